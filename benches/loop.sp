@@ -1,0 +1,147 @@
+* loop bench: first-tap DFE loop latency over the 64 LAT_CODEs (rows latency_low/high/step, F3)
+* dfe_loop (transistors) with the real lat_dac; ideal bench aids: the input source, the tap and
+* offset sinks, lat_dac's IREF, and a stand-in for bias on IB.
+* Latency = from the SUM zero crossing caused by an input step to the midpoint of the feedback
+* step that the loop then makes at SUM. The midpoint level is the settled SUM with the tap off (A):
+* with the tap on, SUM goes -A+T -> +A+T (input) -> +A-T (feedback), whose midpoint is +A.
+* Each code: one rising and one falling input step; the latency is the mean of both edges.
+.include $ROOT/spice/lim_amp.sp
+.include $ROOT/spice/dfe_loop.sp
+
+.param code=0
+* input amplitude, differential peak-to-peak, fixed: 150 mVppd gives ~110 mVppd cursor at SUM
+* at the slow corner (the slow corner's SUM amplitude, run at every corner)
+.param ain=0.150
+.param vcm={vcc-0.65}
+* trained-like tap: ITAPP = 0.5 mA of the 1.5 mA full scale, ITAPN = the rest (dumped)
+.param itap=0.5m
+.param itfs=1.5m
+
+VCC VCC 0 {vcc}
+VDD VDD 0 {vdd}
+* stand-in for bias: 0.5 mA into an npn13G2 diode (Nx=1) with 400 ohm, unity buffer onto IB
+* (the ideal 0.5 mA fades out within 50 mV of VCC only, so gmin and source stepping never drive the
+* diode node to absurd voltages; at its operating point (~1.4 V headroom) it is exactly 0.5 mA)
+BIBR VCC IBD I=0.5m*(1-exp(-max(v(VCC)-v(IBD),0)/0.05))
+XQB IBD IBD IBE 0 npn13G2 Nx=1
+XRB IBE 0 0 rppd w=1u l=1.284u
+EIB IB 0 IBD 0 1
+* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 500 ps, 20 ps edges
+VINP INP 0 PWL(0 {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 500p {vcm+ain/4} 520p {vcm-ain/4})
+VINN INN 0 PWL(0 {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 500p {vcm-ain/4} 520p {vcm+ain/4})
+* tap DAC stand-in (ideal sinks), offset trim at its centre (equal 50 uA sinks)
+* (each sink fades out within 50 mV of VSS only, as a real drain would: exact at the ~0.5 V it sits
+* at, and no op trouble from an ideal sink on a node held by a cut-off cascode)
+* The tap is steered onto ITAPP over the first 40 ps (total ITAPP+ITAPN constant): the operating
+* point is solved with the loop open (ITAPP = 0), because Newton on the closed high-gain loop failed
+* for a few codes in 64 at some corners; the loop has settled long before the input step at 100 ps.
+BTP ITAPP 0 I=itap*min(time/40e-12,1)*(1-exp(-max(v(ITAPP),0)/0.05))
+BTN ITAPN 0 I=(itfs-itap*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.05))
+BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
+BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
+* lat_dac: real; IREF 100 uA sourced from VDD (bias stand-in), code bits as CMOS levels
+IREF VDD IREF 100u
+VL0 L0 0 {vdd*(code-2*floor(code/2))}
+VL1 L1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VL2 L2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VL3 L3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VL4 L4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VL5 L5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VIDLE IDLE 0 0
+XDAC L0 L1 L2 L3 L4 L5 IREF TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
+XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IB VCC 0 dfe_loop
+* loads outside the loop: err_preamp input on SUM, FF_D input on OUT (bench estimates)
+CSP SUMP 0 15f
+CSN SUMN 0 15f
+COP OUTP 0 15f
+CON OUTN 0 15f
+
+* 10 Gohm from every node to ground: the off taps' pins and the DAC's open switches leave nodes
+* held only by junction leakage, and the operating point of one code in 64 failed at fast without it
+.options rshunt=1e10
+
+.control
+set num_threads=1
+set noinit
+* ---- reference run, tap off (ITAPP 0, all dumped): settled SUM levels A, cursor, CM, power
+alterparam itap=0
+alterparam code=0
+reset
+tran 0.5p 900p 0 1p
+let vd = v(sump)-v(sumn)
+let vcs = (v(sump)+v(sumn))/2
+let ivcc = -i(vcc)
+meas tran ahi find vd at=490p
+meas tran alo find vd at=890p
+meas tran sumcm find vcs at=490p
+meas tran icc avg ivcc from=0 to=900p
+meas tran vccv find v(vcc) at=490p
+let cur = (ahi-alo)*1000
+let cmd = (vccv-sumcm)*1000
+let pw = icc*vccv*1000
+echo "sum_cursor_mvppd = $&cur"
+echo "sum_cm_below_vcc_mv = $&cmd"
+echo "loop_vcc_power_mw = $&pw"
+set ahi = "$&ahi"
+set alo = "$&alo"
+* ---- the 64 codes, tap on
+alterparam itap=0.5m
+set lmin = 1e9
+set lmax = -1e9
+set smax = 0
+set nonmono = 0
+set lprev = -1
+set nfail = 0
+foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alterparam code=$cc
+  reset
+  tran 0.5p 900p 0 1p
+  let vd = v(sump)-v(sumn)
+  let vo = v(outp)-v(outn)
+  * guards: each crossing is given a default far outside, so a missed one is seen, never reused
+  let tzr = 0
+  let tmr = 0
+  let tzf = 0
+  let tmf = 0
+  let tor = 0
+  meas tran tzr when vd=0 rise=1 from=90p to=490p
+  meas tran tmr when vd=$ahi fall=1 from=110p to=495p
+  meas tran tzf when vd=0 fall=1 from=490p to=890p
+  meas tran tmf when vd=$alo rise=1 from=510p to=895p
+  meas tran tor when vo=0 rise=1 from=90p to=490p
+  let lat = ((tmr-tzr)+(tmf-tzf))/2*1e12
+  let dly = (tor-tzr)*1e12
+  if (tzr <= 0) | (tmr <= tzr) | (tzf <= 0) | (tmf <= tzf)
+    let nf = $nfail + 1
+    set nfail = "$&nf"
+    let lat = -1
+  end
+  echo "code $cc: latency $&lat ps, lim_amp delay $&dly ps"
+  if $cc = 0
+    echo "limamp_delay_ps = $&dly"
+  end
+  if lat < $lmin
+    set lmin = "$&lat"
+  end
+  if lat > $lmax
+    set lmax = "$&lat"
+  end
+  if $lprev > 0
+    let st = abs(lat - $lprev)
+    if st > $smax
+      set smax = "$&st"
+    end
+    if lat < $lprev - 0.2
+      let nm = $nonmono + 1
+      set nonmono = "$&nm"
+    end
+  end
+  set lprev = "$&lat"
+end
+echo "latency_min_ps = $lmin"
+echo "latency_max_ps = $lmax"
+echo "latency_step_max_ps = $smax"
+echo "latency_nonmonotonic_steps = $nonmono"
+echo "latency_failed_codes = $nfail"
+.endc
+.end

@@ -1,0 +1,152 @@
+* ctle_stage: one emitter-degenerated CTLE stage, npn13G2 at VCC = 2.5 V, 8 boost codes.
+*
+* Levels: INP/INN and OUTP/OUTN both at VCM = VCC - 0.65 V (F5), so one leaf serves both stages.
+*   The loads drop 2.9 mA x 209 ohm = 0.61 V; emitters sit at VCM - Vbe = 0.87 (slow) ... 1.05 V (fast).
+* Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a 156 uA cascode divider.
+* Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches (a
+*   thermometer decoded from B2..B0) and a MIM. Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the
+*   differential virtual ground: its junction and gate capacitance do not load the signal, and its
+*   source/drain stay at the emitter CM (0.87-1.05 V). A high gate (VDD, above the source) turns a
+*   branch off: a higher code turns more branches off, so more degeneration at DC, less DC gain and
+*   more peaking. Code 7 = all branches off = top boost.
+*   pMOS in an n-well on VDD, |Vgs| = emitter CM = 0.87 V at slow when on (F5).
+* Tails: npn13G2 at the lane's reference density (0.5 mA per unit, 200 mV across the emitter
+*   resistor, made of the same 400 ohm unit as bias's reference), base on IB (IBC line), each
+*   cascoded by an npn13G2 from this leaf's own divider VCASC ~ 0.6*VCC (F6): the tails never see
+*   more than VCASC - Vbe (~0.6 V) however high EP/EN float (power-up, idle). Headroom is tight:
+*   EP/EN sit at 0.82-0.86 V at slow, so tail and cascode get ~0.3 V of Vce each there.
+.subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS
+
+* --- loads: 2.9 mA x 209 ohm = 0.61 V drop, output CM = VCC - 0.62 V = VCM (F5).
+*     w=6u keeps 0.5 mA/um in the rppd; 209 ohm = 4.55 sq plus two 35 ohm.um heads.
+XRLP VCC OUTP VSS rppd w=6u l=4.55u       ; load, P side
+XRLN VCC OUTN VSS rppd w=6u l=4.55u       ; load, N side
+
+* --- pair: 2 instances of Nx=1 a side at 1.5 mA a unit (fT peak, low Cbc/Ccs); two instances
+*     halve the HBT mismatch (10% of area per instance).
+XQ1a OUTN INP EP VSS npn13G2 Nx=1        ; input pair, P side: INP up pulls OUTN down (OUT = +IN)
+XQ1b OUTN INP EP VSS npn13G2 Nx=1
+XQ2a OUTP INN EN VSS npn13G2 Nx=1        ; input pair, N side
+XQ2b OUTP INN EN VSS npn13G2 Nx=1
+
+* --- degeneration between EP and EN: a fixed rppd (the top code) and seven switched branches,
+*     one per code step (thermometer, decoded below), so that each step adds ~1 dB of peaking per
+*     stage: R_E(code) = 126, 189, 249, 308, 370, 438, 511, 592 ohm for codes 0..7 (a binary set of
+*     parallel branches is linear in conductance and bunches the low codes within 1 dB).
+*     Branch j = 0.425*Rb rppd - pMOS (Ron ~0.15*Rb typ) - 0.425*Rb rppd, pMOS off when T_j is high.
+*     The pMOS width follows 1/Rb (Ron*W ~ 2.8 kohm.um at |Vgs| = 0.95 V typ, 3.4 at 0.87 V slow).
+XRF  EP EN VSS rppd w=1u l=2.02u         ; fixed 592 ohm: code 7, ~8 dB peaking a stage
+XCE  EP EN cap_cmim w=9u l=9u            ; 120 fF: zero at 1/(2 pi 592 ohm 120 fF) = 2.2 GHz at code 7
+XR1a EP  D1a VSS rppd w=2u l=0.98u   ; 162 ohm  (branch 1: 382 ohm, on for code < 1)
+XM1  D1a T1 D1b VDD sg13_lv_pmos w=48u l=0.13u ng=10 ; Ron ~57 ohm typ
+XR1b D1b EN VSS rppd w=2u l=0.98u   ; 162 ohm
+XR2a EP  D2a VSS rppd w=1u l=1.01u   ; 330 ohm  (branch 2: 777 ohm, on for code < 2)
+XM2  D2a T2 D2b VDD sg13_lv_pmos w=24u l=0.13u ng=5 ; Ron ~117 ohm typ
+XR2b D2b EN VSS rppd w=1u l=1.01u   ; 330 ohm
+XR3a EP  D3a VSS rppd w=1u l=1.87u   ; 554 ohm  (branch 3: 1304 ohm, on for code < 3)
+XM3  D3a T3 D3b VDD sg13_lv_pmos w=14u l=0.13u ng=3 ; Ron ~196 ohm typ
+XR3b D3b EN VSS rppd w=1u l=1.87u   ; 554 ohm
+XR4a EP  D4a VSS rppd w=1u l=2.74u   ; 779 ohm  (branch 4: 1833 ohm, on for code < 4)
+XM4  D4a T4 D4b VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; Ron ~275 ohm typ
+XR4b D4b EN VSS rppd w=1u l=2.74u   ; 779 ohm
+XR5a EP  D5a VSS rppd w=1u l=3.70u   ; 1026 ohm  (branch 5: 2414 ohm, on for code < 5)
+XM5  D5a T5 D5b VDD sg13_lv_pmos w=7.6u l=0.13u ng=2 ; Ron ~362 ohm typ
+XR5b D5b EN VSS rppd w=1u l=3.70u   ; 1026 ohm
+XR6a EP  D6a VSS rppd w=1u l=4.71u   ; 1288 ohm  (branch 6: 3031 ohm, on for code < 6)
+XM6  D6a T6 D6b VDD sg13_lv_pmos w=6u l=0.13u ng=1 ; Ron ~455 ohm typ
+XR6b D6b EN VSS rppd w=1u l=4.71u   ; 1288 ohm
+XR7a EP  D7a VSS rppd w=1u l=5.94u   ; 1604 ohm  (branch 7: 3774 ohm, on for code < 7)
+XM7  D7a T7 D7b VDD sg13_lv_pmos w=5u l=0.13u ng=1 ; Ron ~566 ohm typ
+XR7b D7b EN VSS rppd w=1u l=5.94u   ; 1604 ohm
+
+* --- thermometer decoder, static sg13_lv CMOS on VDD: T_j = (code >= j), high turns branch j off.
+*     nMOS 0.5u, pMOS 1u (a stack of three 1.5u), l=0.13u: they drive gates only, speed irrelevant.
+* T1 = B0|B1|B2 : NOR3 + INV
+XaP1 VDD B2 na1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XaP2 na1  B1 na2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XaP3 na2  B0 Y1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XaN1 Y1 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XaN2 Y1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XaN3 Y1 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XaIP T1 Y1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XaIN T1 Y1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T2 = B1|B2 : NOR2 + INV
+XbP1 VDD B2 nb1 VDD sg13_lv_pmos w=1u l=0.13u
+XbP2 nb1 B1 Y2 VDD sg13_lv_pmos w=1u l=0.13u
+XbN1 Y2 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XbN2 Y2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XbIP T2 Y2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XbIN T2 Y2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T3 = B2|(B1&B0) : AOI21 + INV
+XcP1 VDD B2 c1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XcP2 c1  B1 Y3 VDD sg13_lv_pmos w=1.5u l=0.13u
+XcP3 c1  B0 Y3 VDD sg13_lv_pmos w=1.5u l=0.13u
+XcN1 Y3 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XcN2 Y3 B1 c2  VSS sg13_lv_nmos w=0.5u l=0.13u
+XcN3 c2 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XcIP T3 Y3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XcIN T3 Y3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T4 = B2 : two inverters (buffer, so the pin sees gates only)
+XdP1 Y4 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XdN1 Y4 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XdIP T4 Y4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XdIN T4 Y4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T5 = B2&(B1|B0) : OAI21 + INV
+XeP1 VDD B2 Y5 VDD sg13_lv_pmos w=1u l=0.13u
+XeP2 VDD B1 e1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XeP3 e1  B0 Y5 VDD sg13_lv_pmos w=1.5u l=0.13u
+XeN1 Y5 B2 e2  VSS sg13_lv_nmos w=0.5u l=0.13u
+XeN2 e2 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XeN3 e2 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XeIP T5 Y5 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XeIN T5 Y5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T6 = B2&B1 : NAND2 + INV
+XfP1 Y6 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XfP2 Y6 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XfN1 Y6 B2 f1  VSS sg13_lv_nmos w=0.5u l=0.13u
+XfN2 f1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XfIP T6 Y6 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XfIN T6 Y6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T7 = B2&B1&B0 : NAND3 + INV
+XgP1 Y7 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XgP2 Y7 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XgP3 Y7 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XgN1 Y7 B2 g1  VSS sg13_lv_nmos w=0.75u l=0.13u
+XgN2 g1 B1 g2  VSS sg13_lv_nmos w=0.75u l=0.13u
+XgN3 g2 B0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XgIP T7 Y7 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XgIN T7 Y7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* --- split tails: 3 mA each = 6 units of the 0.5 mA reference; 3 instances of Nx=2 (1 mA each,
+*     0.5 mA/unit) each with 2 x 400 ohm units in parallel (200 ohm, 200 mV at 1 mA).
+XQcP EP VCASC TP VSS npn13G2 Nx=4        ; cascode P (0.75 mA/unit), keeps TP at VCASC - Vbe
+XQtPa TP IB TPa VSS npn13G2 Nx=2         ; tail P, 1 mA
+XRtPa TPa VSS VSS rppd w=2u l=2.81u m=2  ; 2 x 400 ohm unit = 200 ohm
+XQtPb TP IB TPb VSS npn13G2 Nx=2
+XRtPb TPb VSS VSS rppd w=2u l=2.81u m=2
+XQtPc TP IB TPc VSS npn13G2 Nx=2
+XRtPc TPc VSS VSS rppd w=2u l=2.81u m=2
+XQcN EN VCASC TN VSS npn13G2 Nx=4        ; cascode N
+XQtNa TN IB TNa VSS npn13G2 Nx=2         ; tail N, 1 mA
+XRtNa TNa VSS VSS rppd w=2u l=2.81u m=2
+XQtNb TN IB TNb VSS npn13G2 Nx=2
+XRtNb TNb VSS VSS rppd w=2u l=2.81u m=2
+XQtNc TN IB TNc VSS npn13G2 Nx=2
+XRtNc TNc VSS VSS rppd w=2u l=2.81u m=2
+
+* --- always-on cascode reference VCASC = 0.59*VCC (1.47 V typ), 156 uA, MIM-decoupled (F6).
+XRc1 VCC VCASC VSS rppd w=0.5u l=12.18u  ; 6.4 kohm
+XRc2 VCASC VSS VSS rppd w=0.5u l=18.41u  ; 9.6 kohm: 0.60*VCC unloaded, 3.8 kohm Thevenin; the two
+*                                          cascodes' base current (9 uA typ, 25 uA at 105 C) pulls
+*                                          it to 0.587*VCC typ, 0.56*VCC slow: tail and cascode
+*                                          each keep >= 0.28 V of Vce at slow
+XCc  VCASC VSS cap_cmim w=12u l=12u      ; 216 fF: holds VCASC through the tails' edges
+
+* --- estimated wire capacitance until drawn
+CwOP OUTP VSS 15f ; EST-WIRE load rails to the next stage
+CwON OUTN VSS 15f ; EST-WIRE
+CwEP EP VSS 5f    ; EST-WIRE emitter node, degeneration bank
+CwEN EN VSS 5f    ; EST-WIRE
+CwIP INP VSS 5f   ; EST-WIRE
+CwIN INN VSS 5f   ; EST-WIRE
+.ends ctle_stage

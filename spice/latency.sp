@@ -1,0 +1,123 @@
+* latency: the loop's tunable delay (F3). A fast path (tap 0 = IN) plus a tapped slow path of seven
+* CML buffer cells (~12-15 ps each). Tap k (node Dk, D0 = IN) drives an output pair whose tail is the
+* sink current ITAPSk (through an npn cascode, so the DAC drain sits at VCAS-Vbe ~0.6 V); the eight
+* pairs' collectors share one output load. lat_dac powers two adjacent taps and splits a constant
+* 2 mA between them: the output is the current-weighted sum of two edges ~13 ps apart, so the
+* crossing moves smoothly from tap k to tap k+1. OUT: 2 mA * 150 ohm = 0.3 V single-ended, CML level.
+* Chain cells: 0.5 mA each on IB (Nx=1, 400 ohm), cascoded (IBL falls to VSS in idle).
+* Everything is non-inverting.
+.subckt latency INP INN OUTP OUTN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IB VCC VSS
+* ---- local always-on divider VCAS ~0.6 VCC, 25 kohm
+XRD1 VCC VCAS VSS rppd w=1u l=38.6u
+* 10 kohm
+XRD2 VCAS VSS VSS rppd w=1u l=58.1u
+* 15 kohm
+XCD1 VCAS VSS cap_cmim w=20u l=20u
+* ~0.6 pF decoupling (F6)
+* ---- tap 0 is the input itself (fast path): D0 = IN
+* ---- slow path: seven CML buffers, D(k-1) -> Dk
+* cell 1
+XQ1A D1N INP E1 VSS npn13G2 Nx=1
+XQ1B D1P INN E1 VSS npn13G2 Nx=1
+XQ1C E1 VCAS T1 VSS npn13G2 Nx=1
+XQ1T T1 IB R1 VSS npn13G2 Nx=1
+XR1T R1 VSS VSS rppd w=1u l=1.284u
+XR1P VCC D1P VSS rppd w=1u l=2.06u
+XC1P D1P VSS cap_cmim w=3.4u l=3.4u
+XR1N VCC D1N VSS rppd w=1u l=2.06u
+XC1N D1N VSS cap_cmim w=3.4u l=3.4u
+* 0.5 mA: pair Nx=1, cascode Nx=1, tail Nx=1 on IB with 400 ohm (200 mV / 0.5 mA, as bias);
+* loads 600 ohm (0.3 V swing); MIM CW x CW per side: the cell is RC-limited on purpose, so its
+* delay is set by R*C (~0.69*600 ohm*~40 fF) and its edges are ~3x its delay, as interpolation needs.
+* MIM 4u x 4u (~24 fF) per side in cells 2-6; cell 1 3.4u (tap 0, the lim_amp's own sharper edge,
+* made segment 0 ~2 ps wider); cell 7 4.5u (no next cell to load it). Equal segments: ~17 ps typ.
+* cell 2
+XQ2A D2N D1P E2 VSS npn13G2 Nx=1
+XQ2B D2P D1N E2 VSS npn13G2 Nx=1
+XQ2C E2 VCAS T2 VSS npn13G2 Nx=1
+XQ2T T2 IB R2 VSS npn13G2 Nx=1
+XR2T R2 VSS VSS rppd w=1u l=1.284u
+XR2P VCC D2P VSS rppd w=1u l=2.06u
+XC2P D2P VSS cap_cmim w=4u l=4u
+XR2N VCC D2N VSS rppd w=1u l=2.06u
+XC2N D2N VSS cap_cmim w=4u l=4u
+* cell 3
+XQ3A D3N D2P E3 VSS npn13G2 Nx=1
+XQ3B D3P D2N E3 VSS npn13G2 Nx=1
+XQ3C E3 VCAS T3 VSS npn13G2 Nx=1
+XQ3T T3 IB R3 VSS npn13G2 Nx=1
+XR3T R3 VSS VSS rppd w=1u l=1.284u
+XR3P VCC D3P VSS rppd w=1u l=2.06u
+XC3P D3P VSS cap_cmim w=4u l=4u
+XR3N VCC D3N VSS rppd w=1u l=2.06u
+XC3N D3N VSS cap_cmim w=4u l=4u
+* cell 4
+XQ4A D4N D3P E4 VSS npn13G2 Nx=1
+XQ4B D4P D3N E4 VSS npn13G2 Nx=1
+XQ4C E4 VCAS T4 VSS npn13G2 Nx=1
+XQ4T T4 IB R4 VSS npn13G2 Nx=1
+XR4T R4 VSS VSS rppd w=1u l=1.284u
+XR4P VCC D4P VSS rppd w=1u l=2.06u
+XC4P D4P VSS cap_cmim w=4u l=4u
+XR4N VCC D4N VSS rppd w=1u l=2.06u
+XC4N D4N VSS cap_cmim w=4u l=4u
+* cell 5
+XQ5A D5N D4P E5 VSS npn13G2 Nx=1
+XQ5B D5P D4N E5 VSS npn13G2 Nx=1
+XQ5C E5 VCAS T5 VSS npn13G2 Nx=1
+XQ5T T5 IB R5 VSS npn13G2 Nx=1
+XR5T R5 VSS VSS rppd w=1u l=1.284u
+XR5P VCC D5P VSS rppd w=1u l=2.06u
+XC5P D5P VSS cap_cmim w=4u l=4u
+XR5N VCC D5N VSS rppd w=1u l=2.06u
+XC5N D5N VSS cap_cmim w=4u l=4u
+* cell 6
+XQ6A D6N D5P E6 VSS npn13G2 Nx=1
+XQ6B D6P D5N E6 VSS npn13G2 Nx=1
+XQ6C E6 VCAS T6 VSS npn13G2 Nx=1
+XQ6T T6 IB R6 VSS npn13G2 Nx=1
+XR6T R6 VSS VSS rppd w=1u l=1.284u
+XR6P VCC D6P VSS rppd w=1u l=2.06u
+XC6P D6P VSS cap_cmim w=4u l=4u
+XR6N VCC D6N VSS rppd w=1u l=2.06u
+XC6N D6N VSS cap_cmim w=4u l=4u
+* cell 7
+XQ7A D7N D6P E7 VSS npn13G2 Nx=1
+XQ7B D7P D6N E7 VSS npn13G2 Nx=1
+XQ7C E7 VCAS T7 VSS npn13G2 Nx=1
+XQ7T T7 IB R7 VSS npn13G2 Nx=1
+XR7T R7 VSS VSS rppd w=1u l=1.284u
+XR7P VCC D7P VSS rppd w=1u l=2.06u
+XC7P D7P VSS cap_cmim w=4.5u l=4.5u
+XR7N VCC D7N VSS rppd w=1u l=2.06u
+XC7N D7N VSS cap_cmim w=4.5u l=4.5u
+* ---- tap output pairs: collectors summed on OUT; tail = ITAPSk through a cascode
+XP0A OUTN INP F0 VSS npn13G2 Nx=1
+XP0B OUTP INN F0 VSS npn13G2 Nx=1
+XP0C F0 VCAS ITAPS0 VSS npn13G2 Nx=1
+* Nx=1 pair and cascode: 0-2 mA (< 3 mA/unit); small, as eight hang on OUT
+XP1A OUTN D1P F1 VSS npn13G2 Nx=1
+XP1B OUTP D1N F1 VSS npn13G2 Nx=1
+XP1C F1 VCAS ITAPS1 VSS npn13G2 Nx=1
+XP2A OUTN D2P F2 VSS npn13G2 Nx=1
+XP2B OUTP D2N F2 VSS npn13G2 Nx=1
+XP2C F2 VCAS ITAPS2 VSS npn13G2 Nx=1
+XP3A OUTN D3P F3 VSS npn13G2 Nx=1
+XP3B OUTP D3N F3 VSS npn13G2 Nx=1
+XP3C F3 VCAS ITAPS3 VSS npn13G2 Nx=1
+XP4A OUTN D4P F4 VSS npn13G2 Nx=1
+XP4B OUTP D4N F4 VSS npn13G2 Nx=1
+XP4C F4 VCAS ITAPS4 VSS npn13G2 Nx=1
+XP5A OUTN D5P F5 VSS npn13G2 Nx=1
+XP5B OUTP D5N F5 VSS npn13G2 Nx=1
+XP5C F5 VCAS ITAPS5 VSS npn13G2 Nx=1
+XP6A OUTN D6P F6 VSS npn13G2 Nx=1
+XP6B OUTP D6N F6 VSS npn13G2 Nx=1
+XP6C F6 VCAS ITAPS6 VSS npn13G2 Nx=1
+XP7A OUTN D7P F7 VSS npn13G2 Nx=1
+XP7B OUTP D7N F7 VSS npn13G2 Nx=1
+XP7C F7 VCAS ITAPS7 VSS npn13G2 Nx=1
+XROP VCC OUTP VSS rppd w=2u l=0.895u
+* 150 ohm: 2 mA total tap current -> 0.3 V single-ended; OUT CM ~VCC-0.15 V
+XRON VCC OUTN VSS rppd w=2u l=0.895u
+.ends latency

@@ -1,0 +1,62 @@
+* rx_lane: the 10 Gb/s NRZ receiver lane, pad to 32-bit word at 312.5 MHz (top level).
+* Parent only: instantiates the leaves and parents of doc/blocks.md; no device of its own but the
+* estimated wire capacitance of the long nets between blocks (EST-WIRE, until the lane is drawn).
+* Codes are 1.2 V CMOS, bit 0 first. D[8j+k] is bit j of line k; E[j] is the error sample of D[8j].
+.subckt rx_lane INP INN CKP CKN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3
++ TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 ERR_CODE0
++ ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3
++ OFS_CODE4 OFS_CODE5 IDLE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19
++ D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 E0 E1 E2 E3 CLKW VCC VDD VSS
+* ---- termination and bias
+Xterm INP INN VCM VCC VSS term
+Xbias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS bias
+* ---- CTLE: two stages on the CTLE line of bias (12 mA)
+Xctle INP INN CTP CTN CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 IBC VCC VDD VSS ctle
+Cw_ctp CTP VSS 15f ; EST-WIRE CTLE to gm_summer
+Cw_ctn CTN VSS 15f ; EST-WIRE
+* ---- DACs: tap 24 uA a step (1.5 mA full scale, F11); offset 8 uA a step, steered between SUMP and
+* SUMN (a step moves the SUM offset by 2 x 8 uA x 60 ohm = 0.96 mV, range +-30 mV); threshold 5 uA a
+* step (err_preamp: ~0.32 mV per uA, ~100 mV full scale)
+Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
+Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=8
+Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=5
+Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac
+* ---- first-tap loop: gm_summer, lim_amp, latency (the block to be drawn)
+Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IBL VCC VSS dfe_loop
+* ---- error comparator preamp at SUM level
+Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp
+Cw_sump_err SUMP VSS 10f ; EST-WIRE SUM to err_preamp
+Cw_sumn_err SUMN VSS 10f ; EST-WIRE
+Cw_outp OUTP VSS 20f ; EST-WIRE lim_amp to FF_D
+Cw_outn OUTN VSS 20f ; EST-WIRE
+Cw_epp EPP VSS 20f ; EST-WIRE err_preamp to FF_E
+Cw_epn EPN VSS 20f ; EST-WIRE
+* ---- clock buffer and the CML tree (retimers, dividers, 1:8, pruned error path)
+Xckb CKP CKN CKBP CKBN IBD VCC VSS clk_buf
+Cw_ckbp CKBP VSS 20f ; EST-WIRE clock to FF_D, FF_E and the first divider
+Cw_ckbn CKBN VSS 20f ; EST-WIRE
+Xtree OUTP OUTN EPP EPN CKBP CKBN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N LEP LEN K1P K1N IBD VCC VSS cml_tree
+* ---- level shifters: eight data lines, the error line and the 1.25 GHz clock
+Xls0 L0P L0N DL0 IBD IDLE VCC VDD VSS lvl_shift
+Xls1 L1P L1N DL1 IBD IDLE VCC VDD VSS lvl_shift
+Xls2 L2P L2N DL2 IBD IDLE VCC VDD VSS lvl_shift
+Xls3 L3P L3N DL3 IBD IDLE VCC VDD VSS lvl_shift
+Xls4 L4P L4N DL4 IBD IDLE VCC VDD VSS lvl_shift
+Xls5 L5P L5N DL5 IBD IDLE VCC VDD VSS lvl_shift
+Xls6 L6P L6N DL6 IBD IDLE VCC VDD VSS lvl_shift
+Xls7 L7P L7N DL7 IBD IDLE VCC VDD VSS lvl_shift
+Xlse LEP LEN DLE IBD IDLE VCC VDD VSS lvl_shift
+Xlsk K1P K1N CK1G25 IBD IDLE VCC VDD VSS lvl_shift
+Cw_ck1g25 CK1G25 VSS 30f ; EST-WIRE 1.25 GHz CMOS clock to nine deserialisers and the divider
+* ---- CMOS 1:4 and the word clock
+Xdiv4 CK1G25 CLKW VDD VSS cmos_div4
+Xdes0 DL0 CK1G25 D0 D8 D16 D24 CLKW VDD VSS cmos_deser4
+Xdes1 DL1 CK1G25 D1 D9 D17 D25 CLKW VDD VSS cmos_deser4
+Xdes2 DL2 CK1G25 D2 D10 D18 D26 CLKW VDD VSS cmos_deser4
+Xdes3 DL3 CK1G25 D3 D11 D19 D27 CLKW VDD VSS cmos_deser4
+Xdes4 DL4 CK1G25 D4 D12 D20 D28 CLKW VDD VSS cmos_deser4
+Xdes5 DL5 CK1G25 D5 D13 D21 D29 CLKW VDD VSS cmos_deser4
+Xdes6 DL6 CK1G25 D6 D14 D22 D30 CLKW VDD VSS cmos_deser4
+Xdes7 DL7 CK1G25 D7 D15 D23 D31 CLKW VDD VSS cmos_deser4
+Xdese DLE CK1G25 E0 E1 E2 E3 CLKW VDD VSS cmos_deser4
+.ends rx_lane

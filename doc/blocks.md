@@ -1,0 +1,79 @@
+# Block interfaces of the receiver lane
+
+The contract between the lane's blocks: supplies, signal levels, bias, and the ports of every
+subcircuit in `spice/`. It follows the Architecture (sections "Supplies, devices, common modes and
+stress" and "Blocks") and states where this implementation adds to it. Each block's datasheet
+figures are in `doc/datasheet.md`.
+
+## Supplies and kit devices
+- `VCC` 2.5 V ±5% (npn13G2 CML), `VDD` 1.2 V ±5% (sg13_lv), `VSS` 0 V. Decks set them from the
+  corner parameters `{vcc}` and `{vdd}`.
+- Devices, with the substrate/bulk on `VSS` unless said:
+  `XQ c b e VSS npn13G2 Nx=1` (Nx = 1…10 emitter units of 0.07 × 0.9 µm², Ic < 3 mA per unit;
+  fT peaks near 1.5–3 mA a unit), `XR a b VSS rppd w=1u l=2u` (about 260 Ω/sq),
+  `XC a b cap_cmim w=10u l=10u`, `XM d g s b sg13_lv_nmos w=1u l=0.13u ng=1`, `sg13_lv_pmos` alike.
+- A matched HBT pair is several instances each (the kit's mismatch is per instance, whatever its
+  size).
+- Stress rules of every state (F6): any npn13G2 Vce ≤ 1.6 V; any two terminals of an sg13_lv
+  device, bulk included, ≤ 1.32 V apart.
+- Estimated wire capacitance sits in each schematic as `Cw<name> node VSS <value> ; EST-WIRE`,
+  until the block is drawn.
+
+## Signal levels
+| name | where | common mode | swing |
+|---|---|---|---|
+| input level | pads, term, both CTLE stages, gm_summer IN | VCM = VCC − 0.65 V (± 0.05 V, tracks VCC) | up to 800 mVppd at the pad |
+| SUM level | gm_summer SUM, err_preamp IN, ch_cell 1 IN | VCC − 0.15 … VCC − 0.35 V | cursor ≥ 130 mVppd typ |
+| CML logic | lim_amp OUT, latency IN/OUT, gm_summer FB, latches, dividers, tree, clk_buf out, lvl_shift IN | high ≈ VCC, low ≈ VCC − 0.3 V (CM ≈ VCC − 0.15 V) | 0.3 V single-ended (0.6 Vppd); every CML input works from 0.15 V single-ended and a CM of VCC − 0.1 … VCC − 0.35 V |
+| CMOS | codes, IDLE, lvl_shift OUT, CMOS 1:4, D, E, CLKW | — | 0 / VDD |
+
+A block that needs another level inside (a latch's clock pair, a level shifter) makes it inside,
+with emitter followers, and keeps its ports at the levels above.
+
+## Bias
+- `IREF`: the lane's one reference, 100 µA drawn out of the `IREF` pin by the bench (an ideal sink
+  to VSS). Only `bias` sees it.
+- `IB` ports of CML leaves are **tail-reference voltages**, not currents: `bias` makes each one from
+  an npn13G2 diode (Nx = 1, one instance) carrying 0.5 mA through a 400 Ω rppd emitter resistor
+  (200 mV), with a beta helper so that many tails can hang on one line. A leaf's tail for a current
+  I is an npn13G2 at the same density (I / 0.5 mA instances of Nx = 1, or Nx = I / 0.5 mA) with its
+  base on `IB` and an emitter resistor of 200 mV / I. `IB` sits near 1.05 V at typ (0.9 V slow,
+  1.2 V fast), and falls to VSS in idle for gated lines.
+- Lines out of `bias`: `IBC` (CTLE; keeps about a tenth of its current in idle), `IBL` (loop:
+  gm_summer, ch_cell, latency, err_preamp), `IBD` (clk_buf, latches, dividers, tree, lvl_shift).
+- Every tail that can carry zero current (any gated by idle, any DAC branch) is cascoded by an
+  npn13G2 whose base sits on the leaf's own always-on divider from VCC, `VCAS` ≈ 0.6·VCC (1.5 V typ),
+  MIM-decoupled (F6).
+- DAC references: `bias` sources 100 µA into each DAC's `IREF` pin from VDD (sg13_lv pMOS).
+- DAC outputs are **pairs of sink currents** `xP`/`xN` (nMOS drains in the DAC, total constant):
+  `xP` carries code·LSB, `xN` the rest. A CML leaf takes them on the emitters of npn13G2 cascodes
+  or steering pairs (base on its VCAS), so the DAC drains sit at ≈ 0.6–0.7 V; never a bare sink on a
+  CML node (F6).
+
+## Ports (order as written; CML pins are P/N pairs, codes bit 0 first)
+| cell | ports | notes |
+|---|---|---|
+| term | INP INN VCM VCC VSS | 2 × 50 Ω rppd to VCM; makes VCM from VCC, MIM-decoupled |
+| ctle_stage | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | B = 7 is the top boost; input and output CM both VCM |
+| ctle (parent) | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | two ctle_stage |
+| gm_summer | INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS | FBP high steers ITAPP out of SUMP (subtracts h1 of a previous 1); ITAPN is dumped to VCC; IOFSP/IOFSN are drawn out of SUMP/SUMN through cascodes |
+| ch_cell | INP INN OUTP OUTN IB VCC VSS | Cherry-Hooper, ≥ 16 dB, ≥ 15 GHz |
+| lim_amp (parent) | INP INN OUTP OUTN IB VCC VSS | two ch_cell |
+| latency | INP INN OUTP OUTN ITAPS0 … ITAPS7 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant |
+| lat_dac | L0 … L5 IREF ITAPS0 … ITAPS7 IDLE VDD VSS | added leaf: LAT_CODE to two adjacent tap currents, split by the low bits |
+| dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS7 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
+| err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold set by ITHP |
+| cml_latch | DP DN CKP CKN QP QN IB VCC VSS | transparent while CKP > CKN |
+| cml_dff (parent) | DP DN CKP CKN QP QN IB VCC VSS | takes D on the rising edge of CK |
+| div2 (parent) | CKP CKN QP QN IB VCC VSS | toggles on the rising edge of CK; no reset |
+| demux12 (parent) | DP DN CKP CKN Q0P Q0N Q1P Q1N IB VCC VSS | Q0 is the earlier bit of each pair |
+| clk_buf | CKINP CKINN CKOUTP CKOUTN IB VCC VSS | 100 Ω rppd to its own VCM; drives the retimers and the first divider |
+| cml_tree (parent) | DP DN EP EN CKP CKN L0P L0N … L7P L7N LEP LEN K1P K1N IB VCC VSS | FF_D, FF_E, ÷2 ÷2 ÷2, the 1:8 tree and the pruned error path; L0 … L7 in time order, LE the error sample of L0's bit, K1 the 1.25 GHz clock; lines change just after K1 rises |
+| lvl_shift | INP INN OUT IB IDLE VCC VDD VSS | CML to CMOS; OUT held low while IDLE is high (F7) |
+| cmos_deser4 | DIN CK1G25 Q0 Q1 Q2 Q3 CKW VDD VSS | shifts DIN on CK1G25's falling edge; Q0 is the earliest bit; Q changes on CKW's falling edge |
+| cmos_div4 | CK1G25 CKW VDD VSS | ÷4 on CK1G25's rising edge, no reset |
+| idac | B0 … B5 IREF IOUTP IOUTN IDLE VDD VSS | binary sg13_lv DAC; `unit` parameter = LSB in µA |
+| bias | IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS | adds VCC for its npn references and beta helpers |
+| rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 5 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
+
+Word order: D[8j + k] is bit j of line k (cmos_deser4 k, Q[j]); E[j] is the error sample of D[8j].
