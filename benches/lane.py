@@ -41,7 +41,9 @@ ERR_CODE = 20          # error threshold: a figure for later training; the lane 
 SETTLE_UI = 45         # flight (~35 UI) and start-up before the analog figures
 T0_PS = 200            # block runs: the first TX bit starts 200 ps into the run
 RAMP_PS = 200          # lane deck: supplies, references and DC levels ramp up in 200 ps ...
-LANE_T0_PS = 5000      # ... and the first TX bit starts 5 ns into the run, once the bias has settled
+LANE_T0_PS = 10000     # ... the first TX bit starts 10 ns into the run, while the bias settles ...
+LANE_SETTLE_UI = 100   # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
+#                        supply current has settled (77 mA from VCC at typ; it is within 7 % at 15 ns)
 PARENTS = ["ctle", "lim_amp", "dfe_loop", "cml_dff", "div2", "demux12", "cml_tree", "rx_lane"]
 
 
@@ -106,6 +108,8 @@ def need(figs, key, what):
 def supplies():
     return "\n".join([
         ".option itl1=2000 itl2=500   ; the bias's beta helpers need more Newton steps to a DC point",
+        ".option reltol=3e-3          ; 1.8x faster than 1e-3; the front end's SUM eye, cursor, h1 and",
+        "*                              lim_amp delay agreed to 0.01 mV and 0.01 ps (design notes)",
         "VVCC VCC 0 {vcc}",
         "VVDD VDD 0 {vdd}",
         "VVSS VSS 0 0",
@@ -209,11 +213,13 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
         "\n".join(f"CL{i} D{i} VSS 10f" for i in range(32)),
         "\n".join(f"CLE{i} E{i} VSS 10f" for i in range(4)),
         "CLW CLKW VSS 100f",
+        ".option klu   ; no DC point is solved (uic), and KLU is 27 % faster on this deck",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        "save " + " ".join(f"v({v})" for v in save.values()) + " vvcc#branch vvdd#branch",
         f"tran 1p {tstop:g} 0 2p uic",
         lets,
         "let ivcc = i(vvcc)",
@@ -250,6 +256,7 @@ def front_deck(nbits, c):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        "save v(sump) v(sumn) v(outp) v(outn) v(ctp) v(ctn) v(padp) v(padn)",
         f"tran 1p {(T0_PS * 1e-12 + (nbits + 2) * UI):g} 0 2p",
         "let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
         "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)",
@@ -292,7 +299,8 @@ def latency_sweep():
     """The loop bench's deck (latency per code), rerun here at the corner on a coarse set of
     codes and then on every code of the bracket around one UI (the latency rises with the code)."""
     deck = open(os.path.join(ROOT, "benches/loop.sp")).read().replace("$ROOT", ROOT)
-    deck = "\n".join(l for l in deck.splitlines()[1:] if not l.lower().startswith((".include", ".end")))
+    deck = "\n".join(l for l in deck.splitlines()[1:]
+                     if not l.lower().startswith(".include") and l.strip().lower() != ".end")
     if not re.search(r"^foreach cc [\d ]+$", deck, re.M):
         fail("benches/loop.sp has no `foreach cc` line over the codes")
     lat = {}
@@ -427,7 +435,7 @@ def main():
     bits, body = lane_deck(LANE_BITS, c, phase, tstop, vcm_pad, vcm_ck)
     ngspice("lane", body)
     figs = measure("lane_measure", "--wave", os.path.join(DIR, "lane.dat"), "--bits", bits, "--ui", UI,
-                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", SETTLE_UI)
+                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", LANE_SETTLE_UI)
     for k in ("error_free_bits", "bits_compared", "bit_errors", "latency_ui", "eye_height_mv", "eye_width_ui",
               "sum_cursor_mv", "h1_mv", "energy_pj_per_bit", "power_mw", "power_vcc_mw", "power_vdd_mw",
               "ffd_from_prev_crossing_ps", "ffd_to_next_crossing_ps", "ffd_sample_pos_ui",

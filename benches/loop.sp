@@ -35,8 +35,10 @@ VINN INN 0 PWL(0 {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 500p {vcm-ain/4} 
 * The tap is steered onto ITAPP over the first 40 ps (total ITAPP+ITAPN constant): the operating
 * point is solved with the loop open (ITAPP = 0), because Newton on the closed high-gain loop failed
 * for a few codes in 64 at some corners; the loop has settled long before the input step at 100 ps.
-BTP ITAPP 0 I=itap*min(time/40e-12,1)*(1-exp(-max(v(ITAPP),0)/0.05))
-BTN ITAPN 0 I=(itfs-itap*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.05))
+* (2 uA stays on ITAPP at the operating point, as the DAC's bottom code would: a zero-current
+* cascode emitter is held only by leakage, which gmin stepping handles badly at the fast corner)
+BTP ITAPP 0 I=(2u+(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPP),0)/0.05))
+BTN ITAPN 0 I=(itfs-2u-(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.05))
 BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
 * lat_dac: real; IREF 100 uA sourced from VDD (bias stand-in), code bits as CMOS levels
@@ -56,9 +58,6 @@ CSN SUMN 0 15f
 COP OUTP 0 15f
 CON OUTN 0 15f
 
-* 10 Gohm from every node to ground: the off taps' pins and the DAC's open switches leave nodes
-* held only by junction leakage, and the operating point of one code in 64 failed at fast without it
-.options rshunt=1e10
 
 .control
 set num_threads=1

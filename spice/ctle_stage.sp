@@ -15,6 +15,11 @@
 *   cascoded by an npn13G2 from this leaf's own divider VCASC ~ 0.6*VCC (F6): the tails never see
 *   more than VCASC - Vbe (~0.6 V) however high EP/EN float (power-up, idle). Headroom is tight:
 *   EP/EN sit at 0.82-0.86 V at slow, so tail and cascode get ~0.3 V of Vce each there.
+* Idle (not built yet; second review, case 4): with IBC at its keep-alive tenth, stage 1 drops
+* almost nothing in its loads, so stage 2's emitters rise to ~1.70 V at fast while a held code keeps
+* switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
+* Rule for idle closure: in idle, switch gates to VDD and n-wells returned to VDD through ~10 kohm;
+* gates released on wake once stage 1's common mode has settled.
 .subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS
 
 * --- loads: 2.9 mA x 209 ohm = 0.61 V drop, output CM = VCC - 0.62 V = VCM (F5).

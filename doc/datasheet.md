@@ -1,0 +1,48 @@
+# Datasheet: SG13G2 10 Gb/s NRZ receiver lane (first cut)
+
+Each figure names the run that made it: the bench or deck, the corner, whether it is the schematic
+(every figure here is schematic: no block is drawn yet) and, for pattern runs, the bits simulated.
+"Hand run" means the block's own deck run by its designer (the decks are in `benches/`), not a
+sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
+(ff, 1.26/2.625 V, −40 °C, bcs).
+
+## Lane
+LANE_TABLE
+
+## Channel and fixture (bench `channel`, typ)
+| figure | value | run |
+|---|---|---|
+| loss of the SPICE channel at 5 GHz | 15.98 dB (model 16.00 dB) | `channel` bench, ngspice .ac |
+| pulse error, SPICE against the model's FFT, absolute time | 0.13 % of the cursor peak | `channel` bench, one 100 ps bit |
+| flight, TX edge to the cursor peak | 3.469 ns (34.7 UI) | `channel` bench |
+| cursor peak at the 100 Ω termination, h1 / h−1 | 285 mV, 142.7 / 41.5 mV (single pulse, 1.6 V open-circuit) | model pulse |
+
+![channel loss](channel_loss.png)
+
+## Blocks
+| block | figure | value | run |
+|---|---|---|---|
+| term | VCM | 1.851 / 1.729 / 1.952 V (typ / slow / fast) | hand run, first stage's base current as load |
+| ctle (two stages) | boost DC→5 GHz, code 7 | 19.45 dB typ, 21.55 dB slow | `ctle` bench (ideal stand-in for bias) |
+| ctle | boost per code, typ | 1.2, 4.0, 6.9, 9.5, 12.1, 14.6, 17.1, 19.5 dB (codes 0–7) | `ctle` bench |
+| ctle | output CM | 1.883 V typ, 1.698 V slow | `ctle` bench |
+| ctle | power | 30.5 mW typ | `ctle` bench |
+| bias | IB lines | 1.039 / 0.99 / 1.07 V (typ / slow / fast) | hand run |
+| bias | power | about 5.3 mW typ (VCC and VDD) | hand run |
+| idac (unit 24 µA) | LSB, full scale, DNL, INL | 24.23 µA, 1527 µA, −0.008…+0.011 LSB, 0.13 LSB | hand run, typ, npn cascode load |
+| gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
+| dfe_loop | loop latency per code | see bench `loop` | `loop` bench, 64 codes, each corner |
+| err_preamp | threshold per µA of ITHP, delay | 0.335 mV/µA, 23.5 ps (typ) | hand run |
+| clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
+| cml_tree | PRBS7 bits through L0…L7 | 160 bits, 0 errors at typ, slow, fast | `benches/tree.sp`, hand run |
+| cml_tree | lines after K1 rises, skew | 14.2 ps, 0.2 ps (typ) | `benches/tree.sp` |
+| cml_tree | power | 85.9 mW typ | `benches/tree.sp` |
+| lvl_shift | delay rise/fall, duty (clock) | 209/202 ps, 49.2 % (typ) | `benches/backend.sp` |
+| lvl_shift | power | about 1.2 mW each (typ) | `benches/backend.sp` |
+| cmos_deser4 | Q after CKW falls | 177–241 ps typ, 250–339 ps slow, 128–172 ps fast | `benches/backend.sp` |
+| cmos_div4 | CKW duty | 50.0–50.1 % | `benches/backend.sp` |
+
+## Not measured yet
+The link model (margins, reach, model agreement), the offset bench, the stress bench, half-speed,
+idle and wake, the logic and its flow, and the drawn first-tap loop: all listed in
+`signoff/pending`.
