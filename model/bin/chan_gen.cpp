@@ -20,6 +20,7 @@
 
 #include "chan_spice.h"
 #include "channel.h"
+#include "table.h"
 
 namespace {
 [[noreturn]] void die(const std::string& m) {
@@ -27,29 +28,12 @@ namespace {
     std::exit(1);
 }
 
-// Reads rows of numbers (skips a header line of names).
 std::vector<std::vector<double>> read_table(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) die("cannot read " + path);
-    std::vector<std::vector<double>> rows;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream ss(line);
-        std::vector<double> r;
-        std::string tok;
-        bool num = true;
-        while (ss >> tok) {
-            char* end = nullptr;
-            const double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end != '\0') {
-                num = false;
-                break;
-            }
-            r.push_back(v);
-        }
-        if (num && !r.empty()) rows.push_back(r);
+    try {
+        return table::read_rows(path);
+    } catch (const std::exception& e) {
+        die(e.what());
     }
-    return rows;
 }
 }  // namespace
 

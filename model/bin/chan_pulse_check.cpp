@@ -25,6 +25,7 @@
 #include <vector>
 
 #include "channel.h"
+#include "table.h"
 
 namespace {
 [[noreturn]] void die(const std::string& m) {
@@ -58,25 +59,14 @@ int main(int argc, char** argv) {
     }
     if (data.empty() || t0 < 0.0 || col < 1) die("need --data and --t0 (see --help)");
 
-    std::ifstream in(data);
-    if (!in) die("cannot read " + data);
+    std::vector<std::vector<double>> rows;
+    try {
+        rows = table::read_rows(data);
+    } catch (const std::exception& e) {
+        die(e.what());
+    }
     std::vector<double> ts, vs;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream ss(line);
-        std::vector<double> r;
-        std::string tok;
-        bool num = true;
-        while (ss >> tok) {
-            char* end = nullptr;
-            const double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end != '\0') {
-                num = false;
-                break;
-            }
-            r.push_back(v);
-        }
-        if (!num || r.empty()) continue;  // the header of names
+    for (const auto& r : rows) {
         if (static_cast<int>(r.size()) <= col) die("no column " + std::to_string(col) + " in " + data);
         ts.push_back(r[0]);
         vs.push_back(r[static_cast<std::size_t>(col)]);

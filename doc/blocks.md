@@ -11,7 +11,7 @@ figures are in `doc/datasheet.md`.
 - Devices, with the substrate/bulk on `VSS` unless said:
   `XQ c b e VSS npn13G2 Nx=1` (Nx = 1…10 emitter units of 0.07 × 0.9 µm², Ic < 3 mA per unit;
   fT peaks near 1.5–3 mA a unit), `XR a b VSS rppd w=1u l=2u` (about 260 Ω/sq),
-  `XC a b cap_cmim w=10u l=10u`, `XM d g s b sg13_lv_nmos w=1u l=0.13u ng=1`, `sg13_lv_pmos` alike.
+  `XC a b cap_cmim w=10u l=10u`, `rhigh` for high-value bleeders, `XM d g s b sg13_lv_nmos w=1u l=0.13u ng=1`, `sg13_lv_pmos` alike.
 - A matched HBT pair is several instances each (the kit's mismatch is per instance, whatever its
   size).
 - Stress rules of every state (F6): any npn13G2 Vce ≤ 1.6 V; any two terminals of an sg13_lv
@@ -37,13 +37,15 @@ with emitter followers, and keeps its ports at the levels above.
   an npn13G2 diode (Nx = 1, one instance) carrying 0.5 mA through a 400 Ω rppd emitter resistor
   (200 mV), with a beta helper so that many tails can hang on one line. A leaf's tail for a current
   I is an npn13G2 at the same density (I / 0.5 mA instances of Nx = 1, or Nx = I / 0.5 mA) with its
-  base on `IB` and an emitter resistor of 200 mV / I. `IB` sits near 1.05 V at typ (0.9 V slow,
-  1.2 V fast), and falls to VSS in idle for gated lines.
+  base on `IB` and an emitter resistor of 200 mV / I. `IB` sits at 1.04 V at typ (0.99 V slow,
+  1.07 V fast; bias by hand), and falls to VSS in idle for gated lines.
 - Lines out of `bias`: `IBC` (CTLE; keeps about a tenth of its current in idle), `IBL` (loop:
   gm_summer, ch_cell, latency, err_preamp), `IBD` (clk_buf, latches, dividers, tree, lvl_shift).
 - Every tail that can carry zero current (any gated by idle, any DAC branch) is cascoded by an
   npn13G2 whose base sits on the leaf's own always-on divider from VCC, `VCAS` ≈ 0.6·VCC (1.5 V typ),
-  MIM-decoupled (F6).
+  MIM-decoupled (F6). gm_summer uses 0.58·VCC and a second level, 0.8·VCC, for its stacked
+  cascodes. One deviation: the CML latch's main tail is cascoded by its own clock pair, with an
+  always-on bleed resistor for zero current, since a VCAS cascode does not fit its stack.
 - DAC references: `bias` sources 100 µA into each DAC's `IREF` pin from VDD (sg13_lv pMOS).
 - DAC outputs are **pairs of sink currents** `xP`/`xN` (nMOS drains in the DAC, total constant):
   `xP` carries code·LSB, `xN` the rest. A CML leaf takes them on the emitters of npn13G2 cascodes

@@ -32,6 +32,20 @@ blocks last. Figures are from hand runs or benches at the corner named.
   open: make bias's DC point robust on its own.
 
 ## First-tap loop
+- **ch_cell gain too low** (12 dB at 42 GHz with RF = 500 Ω, R1 = 300 Ω). Fix: RF = 1.2 kΩ, R1 = 400 Ω:
+  18.7 dB and 24 GHz at typ (hand run into a ch_cell load).
+- **Latency range too short.** A 1 mA / 300 Ω CML chain gave only 4–5 ps a tap (26–45 ps in all): the
+  npn13G2 is too fast. Fix: RC-limited chain cells (0.5 mA, 600 Ω, about 24 fF of MIM a side), about
+  17 ps a tap, with edges about three times that, which keeps the interpolation smooth.
+- **Largest latency step just over target** (3.59 ps typ, 4.24 ps slow): segment 0 was 19 ps (tap 0 is
+  lim_amp's sharper edge) and segment 6 was 14 ps (cell 7 has no load after it). Fix: more MIM on
+  cells 1 and 7; now 2.84 ps at typ (loop bench).
+- **gm_summer gain 0.64 V/V** from the small devices' re and rb. Fix: degeneration 125 → 90 Ω, 0.78 V/V.
+- **DC point failed for a few latency codes.** An unselected tap's pin and cascode emitter were held
+  only by leakage. Fix: a 2 µA bleed on each lat_dac output. The tap DAC at code 0 leaves the tap
+  cascode the same way: a bleed in idac is still to come.
+- **Still open:** lim_amp's output swings 0.2–0.24 V single-ended, not 0.3 V (the feedback resistor
+  loads it); above the 0.15 V that CML inputs need.
 
 ## CML retimers, dividers and tree
 - **Latch stack:** a VCAS cascode under the clock pair does not fit at 2.375–2.625 V. The clock pair
@@ -65,6 +79,21 @@ blocks last. Figures are from hand runs or benches at the corner named.
   largest copy was picked. Fix: the earliest lobe within 80 % of the peak.
 
 ## Lane script
+- **No DC point for the whole lane.** Gmin stepping ran for over 15 minutes without an answer, with
+  `itl1`, `rshunt` or the clock held by `.ic` alike: many latches and dividers sit balanced at DC
+  under an AC-coupled clock. Fix: the lane deck starts from zero (`uic`) and ramps the supplies,
+  IREF, the codes, and the DC levels of the TX and the clock source in 200 ps, to the common modes
+  that the front-end and clk_buf runs measured. The 100 nF caps then hold about 0 V, as they do long
+  after power-up; with its DC path at the TX, the pads settle in ns instead of the VCM divider's.
+- **The lane takes about 15 ns to settle after the ramp** (supply current 50 mA at 10 ns, 72 mA at
+  15 ns, 77 mA from 20 ns at typ): bias's dividers and decoupling start slowly. The first TX bit
+  now starts at 10 ns and the eye and energy are measured from 20 ns; an energy averaged from 9.5 ns
+  read 7 % low. Bias's start-up time is still open.
+- **The channel delays the TX's DC ramp by its flight (3.5 ns)**: until it arrives the pads sit near
+  0 V. Harmless once the TX starts later than the flight.
+- **Run time.** The first whole-lane run at typ took 40 minutes for 35 ns. `reltol=3e-3` halved the
+  front-end runs with the same SUM figures (eye, cursor, h1, lim_amp delay within 0.01 mV, 0.01 ps);
+  KLU (usable once no DC point is solved) cut the lane deck by 27 % with the same waveforms.
 - **Balanced clocks at the DC point.** A sine clock delayed by TD sits at its mean before TD, so every
   latch is balanced at the DC point. Fix: the block run sets the clock's time by its phase.
 - **A `singular matrix` warning was taken for a failure.** ngspice recovers from it with gmin; the
