@@ -412,7 +412,7 @@ def main():
     say("tap_code", tap_code)
     # 5. the chosen codes: SUM eye centre in absolute time, lim_amp delay
     f2 = f0 if tap_code == 0 else front_run("front_trained", FRONT_BITS, (CTLE_CODE, tap_code, lat_code, 0, OFS_MID))
-    say("sum_cursor_mv", need(f2, "sum_cursor_mv", "front end, trained"))
+    say("front_sum_cursor_mv", need(f2, "sum_cursor_mv", "front end, trained"))
     say("h1_residual_mv", need(f2, "h1_mv", "front end, trained"))
     say("front_eye_height_mv", need(f2, "eye_height_mv", "front end, trained"))
     say("front_eye_width_ui", need(f2, "eye_width_ui", "front end, trained"))
@@ -439,9 +439,9 @@ def main():
     for k in ("error_free_bits", "bits_compared", "bit_errors", "latency_ui", "eye_height_mv", "eye_width_ui",
               "sum_cursor_mv", "h1_mv", "energy_pj_per_bit", "power_mw", "power_vcc_mw", "power_vdd_mw",
               "ffd_from_prev_crossing_ps", "ffd_to_next_crossing_ps", "ffd_sample_pos_ui",
-              "cm_ctleinp_v", "cm_ctleoutp_v", "cm_ckinp_v", "error_hits", "sum_cm_v"):
+              "cm_ctlein_v", "cm_ctleout_v", "cm_ckin_v", "error_hits", "sum_cm_v"):
         if k in figs:
-            say(k if not k.startswith("cm_") else k.replace("p_v", "_v"), figs[k])
+            say(k, figs[k])
     for k in ("error_free_bits", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"):
         need(figs, k, "lane")
 

@@ -22,7 +22,25 @@ hand-written transistor-level SPICE subcircuit on the kit under `$PDK_ROOT/ihp-s
 
 ## Results
 
-RESULTS_TABLE
+| requirement (row) | limit | result | run that made it |
+|---|---|---|---|
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **210** bits typ, **194** slow, **198** fast; 0 errors | lane bench, whole transistor lane (schematic, estimated wire C), 300 PRBS7 bits through the channel, each corner |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **159.3 mV** slow (161.5 typ, 153.0 fast) | lane bench, same runs, bits 100–300 |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.867 UI** slow (0.912 typ, 0.934 fast) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **19.6 pJ/bit** typ (196 mW: 193 from VCC, 3.5 from VDD) | lane bench, typ, from 20 ns on |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 25.9–144.1 ps, step 2.84; slow 32.5–180.2, 3.39; fast 20.4–114.35, 2.37 | loop bench, dfe_loop (schematic), all 64 codes, each corner |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.55 dB** slow (19.45 typ) | ctle bench, code 7, ac |
+| channel loss (channel_loss) | 15.5–16.5 dB | **15.98 dB** | channel bench, SPICE channel, ac |
+| channel pulse (channel_pulse) | ≤ 5 % | **0.13 %** | channel bench, one bit in absolute time |
+| offset, margins, model agreement, half-speed, wake, stress, logic, flow | | not built yet | listed in `signoff/pending` |
+
+Codes of these runs, chosen by the lane bench from its block runs at each corner: CTLE code 7 (top),
+tap code 0 (the top code over-equalises: h1 with the tap off is −22 mV typ, −51 mV slow, −3.5 mV
+fast, and the tap only subtracts), latency code nearest 100 ps (35 typ, 26 slow, 48 fast). FF_D
+sampled 46/45 ps (typ), 44/42 ps (slow), 47/46 ps (fast) from the crossings before and after its
+clock edge. The link model that trains the codes comes next.
+
+![SUM eye at slow](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -44,7 +62,7 @@ make lane CORNER=typ
 ```
 `make lane` runs the lane bench at one corner (`signoff sim signoff/lane.toml lane --corner typ`):
 block runs that choose the codes, then the whole transistor lane for 300 bits of PRBS7 through the
-channel. It takes about MINUTES minutes on one core. Its decks and logs are in
+channel. It takes about 45 minutes on one core (35 to 40 of them in the whole-lane deck). Its decks and logs are in
 `build/signoff/lane.sim.lane/`.
 
 ## Tests

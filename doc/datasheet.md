@@ -7,7 +7,21 @@ sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 10
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
 ## Lane
-LANE_TABLE
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| PRBS7 bits compared, errors | 210, 0 | 194, 0 | 198, 0 | lane bench, 300 bits, schematic |
+| SUM eye height | 161.5 mV | 159.3 mV | 153.0 mV | lane bench, bits 100–300 |
+| SUM eye width | 0.912 UI | 0.867 UI | 0.934 UI | lane bench |
+| SUM cursor (tap off, front-end run) | 227.7 mVppd | 285.1 mVppd | 186.2 mVppd | lane bench's front-end run, 90 bits |
+| h1 at SUM, tap off | −22.0 mV | −50.7 mV | −3.5 mV | same |
+| power, energy per bit | 196.4 mW, 19.6 pJ/bit | 177.4 mW, 17.7 pJ/bit | 213.5 mW, 21.4 pJ/bit | lane bench, from 20 ns |
+| FF_D edge from the crossing before / after | 46.2 / 44.7 ps | 44.3 / 42.3 ps | 47.1 / 46.0 ps | lane bench |
+| CTLE input / output CM | 1.828 / 1.894 V | 1.697 / 1.741 V | 1.934 / 2.056 V | lane bench |
+| clk_buf input CM, insertion delay | 2.082 V, 11.8 ps | 1.945 V, 13.9 ps | 2.197 V, 10.1 ps | lane bench's clk_buf run |
+| lim_amp delay | 17.3 ps | 21.7 ps | 13.9 ps | lane bench's front-end run |
+| latency code, loop latency | 35, 99.7 ps | 26, 100.2 ps | 48, 100.6 ps | lane bench's loop sweep |
+
+![SUM eye at typ](eye_sum_typ.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |
