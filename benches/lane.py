@@ -130,7 +130,7 @@ def code_sources(prefix, value, bits):
 
 
 def tx(nbits, pattern="prbs7", t0_ps=None):
-    """TX PWL (chan's tx_pwl), 50 ohm per side, 100 nF AC caps per leg (F2), channel, pad+ESD."""
+    """TX PWL (build/bin/tx_pwl), 50 ohm per side, 100 nF AC caps per leg (F2), channel, pad+ESD."""
     inc = os.path.join(DIR, f"tx_{pattern}_{nbits}.inc")
     bits = os.path.join(DIR, f"tx_{pattern}_{nbits}.bits")
     run([os.path.join(ROOT, "build/bin/tx_pwl")] + TX_ARGS(pattern, nbits, inc, bits, T0_PS if t0_ps is None else t0_ps))

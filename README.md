@@ -62,7 +62,7 @@ make lane CORNER=typ
 ```
 `make lane` runs the lane bench at one corner (`signoff sim signoff/lane.toml lane --corner typ`):
 block runs that choose the codes, then the whole transistor lane for 300 bits of PRBS7 through the
-channel. It takes about 45 minutes on one core (35 to 40 of them in the whole-lane deck). Its decks and logs are in
+channel. It takes 30 to 40 minutes on one core, most of it in the whole-lane deck; `make test` runs the three corners side by side (about 35 minutes on 8 cores). Its decks and logs are in
 `build/signoff/lane.sim.lane/`.
 
 ## Tests

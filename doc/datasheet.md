@@ -2,7 +2,7 @@
 
 Each figure names the run that made it: the bench or deck, the corner, whether it is the schematic
 (every figure here is schematic: no block is drawn yet) and, for pattern runs, the bits simulated.
-"Hand run" means the block's own deck run by its designer (the decks are in `benches/`), not a
+"Hand run" means the block's own deck (in `benches/`) or a scratch deck (not kept in the project) run outside sign-off, not a
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
