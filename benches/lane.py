@@ -213,7 +213,7 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
         "\n".join(f"CL{i} D{i} VSS 10f" for i in range(32)),
         "\n".join(f"CLE{i} E{i} VSS 10f" for i in range(4)),
         "CLW CLKW VSS 100f",
-        ".option klu   ; no DC point is solved (uic), and KLU is 27 % faster on this deck",
+        ".option klu   ; no DC point is solved (uic); KLU was 27 % faster on this deck (2 ns compared)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

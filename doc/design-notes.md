@@ -79,7 +79,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
   largest copy was picked. Fix: the earliest lobe within 80 % of the peak.
 
 ## Lane script
-- **No DC point for the whole lane.** Gmin stepping ran for over 15 minutes without an answer, with
+- **No DC point for the whole lane.** Gmin stepping ran for over 10 minutes without an answer, with
   `itl1`, `rshunt` or the clock held by `.ic` alike: many latches and dividers sit balanced at DC
   under an AC-coupled clock. Fix: the lane deck starts from zero (`uic`) and ramps the supplies,
   IREF, the codes, and the DC levels of the TX and the clock source in 200 ps, to the common modes
@@ -93,7 +93,8 @@ blocks last. Figures are from hand runs or benches at the corner named.
   0 V. Harmless once the TX starts later than the flight.
 - **Run time.** The first whole-lane run at typ took 40 minutes for 35 ns. `reltol=3e-3` halved the
   front-end runs with the same SUM figures (eye, cursor, h1, lim_amp delay within 0.01 mV, 0.01 ps);
-  KLU (usable once no DC point is solved) cut the lane deck by 27 % with the same waveforms.
+  KLU (usable once no DC point is solved) cut the lane deck by 27 %; its waveforms were compared with
+  the default solver's over the first 2 ns only (same values), not over a whole run.
 - **Balanced clocks at the DC point.** A sine clock delayed by TD sits at its mean before TD, so every
   latch is balanced at the DC point. Fix: the block run sets the clock's time by its phase.
 - **A `singular matrix` warning was taken for a failure.** ngspice recovers from it with gmin; the
