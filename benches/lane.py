@@ -44,7 +44,7 @@ RAMP_PS = 200          # lane deck: supplies, references and DC levels ramp up i
 LANE_T0_PS = 10000     # ... the first TX bit starts 10 ns into the run, while the bias settles ...
 LANE_SETTLE_UI = 100   # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
 #                        supply current has settled (77 mA from VCC at typ; it is within 7 % at 15 ns)
-PARENTS = ["ctle", "lim_amp", "dfe_loop", "cml_dff", "div2", "demux12", "cml_tree", "rx_lane"]
+PARENTS = ["ctle", "lim_amp", "dfe_loop", "rx_front", "cml_dff", "div2", "demux12", "cml_tree", "rx_lane"]
 
 
 def say(name, value):

@@ -7,26 +7,11 @@
 + ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3
 + OFS_CODE4 OFS_CODE5 IDLE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19
 + D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 E0 E1 E2 E3 CLKW VCC VDD VSS
-* ---- termination and bias
-Xterm INP INN VCM VCC VSS term
-Xbias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS bias
-* ---- CTLE: two stages on the CTLE line of bias (12 mA)
-Xctle INP INN CTP CTN CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 IBC VCC VDD VSS ctle
-Cw_ctp CTP VSS 15f ; EST-WIRE CTLE to gm_summer
-Cw_ctn CTN VSS 15f ; EST-WIRE
-* ---- DACs: tap 24 uA a step (1.5 mA full scale, F11); offset 8 uA a step, steered between SUMP and
-* SUMN (a step moves the SUM offset by 2 x 8 uA x 60 ohm = 0.96 mV, range +-30 mV); threshold 5 uA a
-* step (err_preamp: ~0.32 mV per uA, ~100 mV full scale)
-Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
-Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=8
-Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=5
-Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac
-* ---- first-tap loop: gm_summer, lim_amp, latency (the block to be drawn)
-Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IBL VCC VSS dfe_loop
-* ---- error comparator preamp at SUM level
-Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp
-Cw_sump_err SUMP VSS 10f ; EST-WIRE SUM to err_preamp
-Cw_sumn_err SUMN VSS 10f ; EST-WIRE
+* ---- front end: term, bias, CTLE, DACs, first-tap loop, err_preamp (spice/rx_front.sp)
+Xfront INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2
++ TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3
++ LAT_CODE4 LAT_CODE5 ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0
++ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IDLE IBD VCC VDD VSS rx_front
 Cw_outp OUTP VSS 20f ; EST-WIRE lim_amp to FF_D
 Cw_outn OUTN VSS 20f ; EST-WIRE
 Cw_epp EPP VSS 20f ; EST-WIRE err_preamp to FF_E

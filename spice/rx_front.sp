@@ -1,0 +1,33 @@
+* rx_front: the lane's front end (parent only): termination, bias, the two-stage CTLE, the four
+* DACs, the first-tap loop and the error comparator's preamp. rx_lane and every front-end deck
+* include this one subcircuit, so no deck writes the front end again.
+* No device of its own but the estimated wire capacitance of the nets between its blocks (EST-WIRE).
+* Ports: pads INP/INN; CTLE out CTP/CTN; SUMP/SUMN; lim_amp out OUTP/OUTN (to FF_D); err_preamp out
+* EPP/EPN (to FF_E); codes bit 0 first; IDLE; the IBD line of bias for the back end.
+.subckt rx_front INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2
++ TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3
++ LAT_CODE4 LAT_CODE5 ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0
++ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IDLE IBD VCC VDD VSS
+* ---- termination and bias
+Xterm INP INN VCM VCC VSS term
+Xbias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS bias
+* ---- CTLE: two stages on the CTLE line of bias
+Xctle INP INN CTP CTN CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 IBC VCC VDD VSS ctle
+Cw_ctp CTP VSS 15f ; EST-WIRE CTLE to gm_summer
+Cw_ctn CTN VSS 15f ; EST-WIRE
+* ---- DACs (unit = LSB in uA)
+* tap: 24 uA a step, 1.5 mA full scale (F11)
+Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
+* offset trim: 8 uA a step, steered between SUMP and SUMN (2 x 8 uA x 60 ohm = 0.96 mV a step)
+Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=8
+* error threshold: 5 uA a step (err_preamp ~0.32 mV per uA)
+Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=5
+* loop latency: LAT_CODE to the latency leaf's eight tap currents
+Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac
+* ---- first-tap loop: gm_summer, lim_amp, latency (the block to be drawn)
+Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IBL VCC VSS dfe_loop
+* ---- error comparator preamp at SUM level
+Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp
+Cw_sump_err SUMP VSS 10f ; EST-WIRE SUM to err_preamp
+Cw_sumn_err SUMN VSS 10f ; EST-WIRE
+.ends rx_front
