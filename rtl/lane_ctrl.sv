@@ -1,0 +1,108 @@
+`include "lane_ctrl_defaults.svh"
+// lane_ctrl: the receiver lane's control logic on the word clock CLKW (312.5 MHz; 156.25 MHz at
+// half speed). RTL 1:2 into the 64-bit word on word_clk = CLKW/2; register block; bring-up
+// sequencer with offset calibration, signal detect and SS-LMS tap training over the latency codes;
+// PRBS7/PRBS31 generator and checker. Register map, states and flags: doc/registers.md.
+// idle_req is a primary input (also wired straight to the analog IDLE, F7): it reaches the logic
+// only through a synchroniser. Reset: asynchronous assert, synchronous release.
+module lane_ctrl #(
+  parameter int WAIT_BIAS_WORDS = `LC_WAIT_BIAS_WORDS,
+  parameter int WAKE_WORDS      = `LC_WAKE_WORDS
+) (
+  input  logic        clkw,        // word clock from cmos_div4: 312.5 MHz (156.25 MHz half speed)
+  input  logic        rst_n,       // asynchronous assert, synchronous release (synchroniser inside)
+  input  logic        idle_req,    // primary input; also wired straight to the analog IDLE (F7)
+  input  logic [31:0] din,         // D[i] = i-th bit received of the 32 (bit 0 earliest)
+  input  logic [3:0]  ein,         // E[k] = error sample of D[8k]: 1 when SUM was above the threshold
+  input  logic [5:0]  reg_addr,    // register port on clkw
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic [2:0]  ctle_code,   // -> CTLE_CODE[2:0]
+  output logic [5:0]  tap_code,    // -> TAP_CODE[5:0]  (0 = tap current all dumped to VCC)
+  output logic [5:0]  lat_code,    // -> LAT_CODE[5:0]  (latency rises with the code)
+  output logic [5:0]  err_code,    // -> ERR_CODE[5:0]  (threshold at SUM rises with the code, 0 = none)
+  output logic [5:0]  ofs_code,    // -> OFS_CODE[5:0]  (raising the code LOWERS SUM = SUMP-SUMN)
+  output logic        half_speed,  // mode register bit: 5 Gb/s, tap dumped, CTLE code from its register
+  output logic        word_clk,    // clkw / 2: the 64-bit word's clock (156.25 / 78.125 MHz)
+  output logic [63:0] data_out,    // bits in order received, bit 0 earliest, changes on word_clk rise
+  output logic [3:0]  state,       // sequencer state (encoding in doc/registers.md)
+  output logic        mission,     // 1 in MISSION
+  output logic [7:0]  flags        // sticky flags (time-outs, live input at cal, latency run at an end...)
+);
+`include "lane_ctrl_mission.svh"
+  localparam logic [2:0] CTLE_RESET = CTLE_MISSION;   // CTLE_CODE at reset: the mission code
+
+  logic        rst_s_n, idle_s;
+  logic [31:0] din_q, gen_word, chk_word;
+  logic [3:0]  ein_q;
+  logic        retrain, manual, prbs31, chk_en, gen_out, loopback, inject, chk_clr, sw_rearm;
+  logic [2:0]  ctle10, ctle5;
+  logic [5:0]  m_tap, m_lat, m_err, m_ofs, score_sel;
+  logic        trained, chk_hold, seq_rearm;
+  logic [5:0]  seq_flags;
+  logic        chk_locked, drop_zero, drop_err;
+  logic [31:0] chk_err;
+  logic [47:0] chk_bits;
+  logic [7:0]  chk_locks, chk_drops;
+  logic [9:0]  min_score, score_val;
+  logic [5:0]  run_lo, run_hi, thr_trained;
+  logic [6:0]  ofs_spread, ofs_z;
+  logic [31:0] train_words;
+
+  lane_rst_sync u_rst (.clk(clkw), .arst_n(rst_n), .rst_n(rst_s_n));
+  lane_sync2 u_idle (.clk(clkw), .rst_n(rst_s_n), .d(idle_req), .q(idle_s));
+
+  // D and E launch on CKW's falling edge: one register stage on the rising edge
+  always_ff @(posedge clkw or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      din_q     <= '0;
+      ein_q     <= '0;
+      ctle_code <= CTLE_RESET;
+    end else begin
+      din_q     <= din;
+      ein_q     <= ein;
+      ctle_code <= half_speed ? ctle5 : ctle10;
+    end
+  end
+
+  lane_word12 u_word (.clk(clkw), .rst_n(rst_s_n), .w(gen_out ? gen_word : din_q),
+                      .word_clk(word_clk), .data_out(data_out));
+
+  lane_prbs_gen u_gen (.clk(clkw), .rst_n(rst_s_n), .mode31(prbs31), .inject(inject),
+                       .word(gen_word));
+
+  assign chk_word = loopback ? gen_word : din_q;
+  lane_prbs_chk u_chk (
+    .clk(clkw), .rst_n(rst_s_n), .en(chk_en && !chk_hold), .mode31(prbs31),
+    .rearm(sw_rearm || seq_rearm), .clr(chk_clr), .din(chk_word), .locked(chk_locked),
+    .err_cnt(chk_err), .bit_cnt(chk_bits), .lock_cnt(chk_locks), .drop_cnt(chk_drops),
+    .drop_zero(drop_zero), .drop_err(drop_err)
+  );
+
+  lane_seq #(.WAIT_BIAS_WORDS(WAIT_BIAS_WORDS), .WAKE_WORDS(WAKE_WORDS)) u_seq (
+    .clk(clkw), .rst_n(rst_s_n), .idle_s(idle_s), .din(din_q), .ein(ein_q),
+    .half_speed(half_speed), .manual(manual), .retrain(retrain), .ctle_code(ctle_code),
+    .m_tap(m_tap), .m_lat(m_lat), .m_err(m_err), .m_ofs(m_ofs), .score_sel(score_sel),
+    .state(state), .mission(mission), .trained(trained), .tap_code(tap_code),
+    .lat_code(lat_code), .err_code(err_code), .ofs_code(ofs_code), .chk_hold(chk_hold),
+    .chk_rearm(seq_rearm), .flag_set(seq_flags), .min_score(min_score), .run_lo(run_lo),
+    .run_hi(run_hi), .score_val(score_val), .thr_trained(thr_trained), .ofs_spread(ofs_spread),
+    .ofs_z(ofs_z), .train_words(train_words)
+  );
+
+  lane_regs u_regs (
+    .clk(clkw), .rst_n(rst_s_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
+    .rdata(reg_rdata), .state(state), .mission(mission), .trained(trained), .idle_s(idle_s),
+    .ctle_code(ctle_code), .tap_code(tap_code), .lat_code(lat_code), .err_code(err_code),
+    .ofs_code(ofs_code), .flag_set({drop_err, drop_zero, seq_flags}), .chk_locked(chk_locked),
+    .chk_err(chk_err), .chk_bits(chk_bits), .chk_locks(chk_locks), .chk_drops(chk_drops),
+    .min_score(min_score), .run_lo(run_lo), .run_hi(run_hi), .score_val(score_val),
+    .thr_trained(thr_trained), .ofs_spread(ofs_spread), .ofs_z(ofs_z), .train_words(train_words),
+    .retrain(retrain), .half_speed(half_speed), .manual(manual), .ctle10(ctle10), .ctle5(ctle5),
+    .m_tap(m_tap), .m_lat(m_lat), .m_err(m_err), .m_ofs(m_ofs), .prbs31(prbs31),
+    .chk_en(chk_en), .gen_out(gen_out), .loopback(loopback), .inject(inject), .chk_clr(chk_clr),
+    .chk_rearm(sw_rearm), .score_sel(score_sel), .flags(flags)
+  );
+
+endmodule

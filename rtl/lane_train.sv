@@ -1,0 +1,277 @@
+`include "lane_ctrl_defaults.svh"
+// Tap training (TAP_TRAIN): sign-sign LMS of the tap and of the error threshold, repeated over the
+// latency codes, each code scored with the tap frozen.
+// On the samples with d_k = 1 (E[k] is the error sample of D[8k]; d_{k-1} is D[8k-1], or D[31] of
+// the previous word for k = 0): TAP += sign(e_k) * d_{k-1} (d as +-1, e_k = +1 when E = 1) and the
+// threshold moves up on E = 1 and down on E = 0, so it tracks the ones' level. Both are
+// accumulators with LMS_SHIFT fraction bits (step 2^-LMS_SHIFT code per update); the code is the
+// integer part, saturating at 0 and 63. Each LMS run starts with LMS_COARSE_WORDS words at the
+// larger step 2^-LMS_COARSE_SHIFT (gear shift), so that the tap is pulled in within a few tens of
+// words after a latency change, then dithers at the fine step.
+// Scan: latency code 0 (LMS_FIRST_WORDS), then 1 .. 63 (LMS_STEP_WORDS each, the tap carried on);
+// at each code the tap is frozen, ERR goes to 0.75 of the trained threshold and the hits (d_k = 1
+// and E = 0) are counted over SCORE_WORDS words. Pick: the longest run of consecutive codes whose
+// score is within SCORE_TOL of the fewest (the first such run on a tie); the latency code is its
+// centre; a run that touches code 0 or 63 is flagged (F8). Then LMS again at the chosen code
+// (LMS_FINAL_WORDS). Half speed: no scan, the tap stays 0 (dumped), the threshold alone is tracked.
+module lane_train #(
+  parameter int         SETTLE_WORDS    = `LC_SETTLE_WORDS,
+  parameter int         LMS_SHIFT       = `LC_LMS_SHIFT,
+  parameter int         LMS_COARSE_SHIFT = `LC_LMS_COARSE_SHIFT,
+  parameter int         LMS_COARSE_WORDS = `LC_LMS_COARSE_WORDS,
+  parameter int         LMS_FIRST_WORDS = `LC_LMS_FIRST_WORDS,
+  parameter int         LMS_STEP_WORDS  = `LC_LMS_STEP_WORDS,
+  parameter int         LMS_FINAL_WORDS = `LC_LMS_FINAL_WORDS,
+  parameter int         SCORE_WORDS     = `LC_SCORE_WORDS,
+  parameter int         SCORE_TOL       = `LC_SCORE_TOL,
+  parameter logic [5:0] THR_START       = `LC_THR_START,
+  parameter logic [5:0] LAT_RESET       = `LC_LAT_RESET,
+  parameter logic [5:0] TAP_RESET       = `LC_TAP_RESET
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,      // one cycle: (re)start from tap 0
+  input  logic        run,        // the sequencer is in TAP_TRAIN; everything holds when low
+  input  logic        half,       // half speed: threshold only, no scan
+  input  logic [31:0] din,
+  input  logic [3:0]  ein,
+  input  logic [5:0]  score_sel,
+  output logic [5:0]  tap,
+  output logic [5:0]  lat,
+  output logic [5:0]  err,
+  output logic [5:0]  thr,        // trained threshold (ones' level), at the end of training
+  output logic        done,
+  output logic        f_tap_end,  // pulse: tap or threshold trained to an end of its range
+  output logic        f_lat_end,  // pulse: the best latency run touches code 0 or 63
+  output logic [9:0]  min_score,
+  output logic [5:0]  run_lo,
+  output logic [5:0]  run_hi,
+  output logic [9:0]  score_val
+);
+  typedef enum logic [2:0] {T_IDLE, T_SET, T_LMS, T_SSET, T_SCORE, T_PICK, T_FSET, T_FIN} phase_t;
+
+  localparam int          AW       = 6 + LMS_SHIFT;
+  localparam logic [15:0] SETTLE_N = 16'(SETTLE_WORDS - 1);
+  localparam logic [15:0] FIRST_N  = 16'(LMS_FIRST_WORDS - 1);
+  localparam logic [15:0] STEP_N   = 16'(LMS_STEP_WORDS - 1);
+  localparam logic [15:0] FINAL_N  = 16'(LMS_FINAL_WORDS - 1);
+  localparam logic [15:0] SCORE_N  = 16'(SCORE_WORDS - 1);
+  localparam logic [10:0] TOL      = 11'(SCORE_TOL);
+  localparam logic [15:0] COARSE_N = 16'(LMS_COARSE_WORDS);
+  localparam int          GEAR     = LMS_SHIFT - LMS_COARSE_SHIFT;
+
+  phase_t          ph;
+  logic [15:0]     wcnt;
+  logic [AW-1:0]   tap_acc, thr_acc, tap_nxt, thr_nxt;
+  logic            d31, first, half_q;
+  logic [5:0]      code;
+  logic [11:0]     hits, hits_tot;
+  logic [9:0]      scores [64];
+  logic [9:0]      sc;
+  logic [6:0]      idx;
+  logic [5:0]      cur_start, best_start;
+  logic [6:0]      cur_len, best_len;
+
+  // one word of sign-sign updates and score hits
+  logic signed [3:0] tap_d, thr_d;
+  logic [2:0]        miss;
+  always_comb begin
+    tap_d = '0;
+    thr_d = '0;
+    miss  = '0;
+    for (int k = 0; k < 4; k++) begin
+      if (din[8*k]) begin
+        if (ein[k] == ((k == 0) ? d31 : din[8*k-1])) tap_d = tap_d + 4'sd1;
+        else                                          tap_d = tap_d - 4'sd1;
+        if (ein[k]) thr_d = thr_d + 4'sd1;
+        else        thr_d = thr_d - 4'sd1;
+        if (!ein[k]) miss = miss + 3'd1;
+      end
+    end
+  end
+
+  function automatic logic [AW-1:0] sat_add(input logic [AW-1:0] a, input logic signed [3:0] d,
+                                            input logic coarse);
+    logic signed [AW+1:0] w, dw;
+    dw = (AW+2)'(d);
+    if (coarse) dw = dw <<< GEAR;
+    w = $signed({2'b00, a}) + dw;
+    if (w < 0)                                     return '0;
+    else if (w > $signed({2'b00, {AW{1'b1}}}))     return '1;
+    else                                           return w[AW-1:0];
+  endfunction
+
+  logic coarse;
+  assign coarse   = (wcnt < COARSE_N);
+  assign tap_nxt  = half_q ? tap_acc : sat_add(tap_acc, tap_d, coarse);
+  assign thr_nxt  = sat_add(thr_acc, thr_d, coarse);
+  assign tap      = tap_acc[AW-1 -: 6];
+  assign hits_tot = hits + {9'b0, miss};
+  assign sc       = (hits_tot > 12'd1023) ? 10'd1023 : hits_tot[9:0];
+
+  logic [7:0] thr3;
+  logic [5:0] thr_code, thr75;
+  assign thr_code = thr_acc[AW-1 -: 6];
+  assign thr3     = {2'b0, thr_code} + {1'b0, thr_code, 1'b0};
+  assign thr75    = thr3[7:2];           // 0.75 of the trained threshold, rounded down
+  logic unused_thr3;
+  assign unused_thr3 = ^thr3[1:0];
+
+  // pick pass
+  logic [9:0]  sc_i;
+  logic [10:0] lim;
+  logic        in_run;
+  logic [5:0]  cs;
+  logic [6:0]  cl;
+  always_comb begin
+    sc_i   = scores[idx[5:0]];
+    lim    = {1'b0, min_score} + TOL;
+    in_run = ({1'b0, sc_i} <= lim);
+    cs     = (cur_len == 7'd0) ? idx[5:0] : cur_start;
+    cl     = cur_len + 7'd1;
+  end
+
+  logic [6:0] run_end;
+  assign run_end   = {1'b0, best_start} + best_len - 7'd1;
+  assign run_lo    = best_start;
+  assign run_hi    = run_end[5:0];
+  assign score_val = scores[score_sel];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 64; i++) scores[i] <= '0;
+    end else if (run && ph == T_SCORE && wcnt == SCORE_N) begin
+      scores[code] <= sc;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ph         <= T_IDLE;
+      wcnt       <= '0;
+      tap_acc    <= {TAP_RESET, {LMS_SHIFT{1'b0}}};
+      thr_acc    <= {THR_START, {LMS_SHIFT{1'b0}}};
+      d31        <= 1'b0;
+      first      <= 1'b0;
+      half_q     <= 1'b0;
+      code       <= '0;
+      lat        <= LAT_RESET;
+      err        <= '0;
+      thr        <= '0;
+      hits       <= '0;
+      idx        <= '0;
+      cur_start  <= '0;
+      cur_len    <= '0;
+      best_start <= '0;
+      best_len   <= 7'd1;
+      min_score  <= '1;
+      done       <= 1'b0;
+      f_tap_end  <= 1'b0;
+      f_lat_end  <= 1'b0;
+    end else begin
+      done      <= 1'b0;
+      f_tap_end <= 1'b0;
+      f_lat_end <= 1'b0;
+      if (run) d31 <= din[31];
+      if (start) begin
+        wcnt      <= '0;
+        tap_acc   <= '0;
+        thr_acc   <= {THR_START, {LMS_SHIFT{1'b0}}};
+        err       <= THR_START;
+        half_q    <= half;
+        first     <= 1'b1;
+        min_score <= '1;
+        if (half) begin
+          ph <= T_FSET;
+        end else begin
+          ph   <= T_SET;
+          code <= '0;
+          lat  <= '0;
+        end
+      end else if (run && ph != T_IDLE) begin
+        wcnt <= wcnt + 16'd1;
+        unique case (ph)
+          T_SET: if (wcnt == SETTLE_N) begin
+            ph   <= T_LMS;
+            wcnt <= '0;
+          end
+          T_LMS: begin
+            tap_acc <= tap_nxt;
+            thr_acc <= thr_nxt;
+            err     <= thr_nxt[AW-1 -: 6];
+            if (wcnt == (first ? FIRST_N : STEP_N)) begin
+              ph    <= T_SSET;
+              wcnt  <= '0;
+              first <= 1'b0;
+            end
+          end
+          T_SSET: begin
+            err <= thr75;
+            if (wcnt == SETTLE_N) begin
+              ph   <= T_SCORE;
+              wcnt <= '0;
+              hits <= '0;
+            end
+          end
+          T_SCORE: begin
+            hits <= hits_tot;
+            if (wcnt == SCORE_N) begin
+              wcnt <= '0;
+              if (sc < min_score) min_score <= sc;
+              err <= thr_code;
+              if (code == 6'd63) begin
+                ph        <= T_PICK;
+                idx       <= '0;
+                cur_len   <= '0;
+                cur_start <= '0;
+                best_len  <= '0;
+                best_start <= '0;
+              end else begin
+                code <= code + 6'd1;
+                lat  <= code + 6'd1;
+                ph   <= T_SET;
+              end
+            end
+          end
+          T_PICK: begin
+            if (idx == 7'd64) begin
+              lat       <= best_start + 6'((best_len - 7'd1) >> 1);
+              f_lat_end <= (best_start == 6'd0) || (run_end == 7'd63);
+              ph        <= T_FSET;
+              wcnt      <= '0;
+            end else begin
+              idx <= idx + 7'd1;
+              if (in_run) begin
+                cur_start <= cs;
+                cur_len   <= cl;
+                if (cl > best_len) begin
+                  best_start <= cs;
+                  best_len   <= cl;
+                end
+              end else begin
+                cur_len <= '0;
+              end
+            end
+          end
+          T_FSET: if (wcnt == SETTLE_N) begin
+            ph   <= T_FIN;
+            wcnt <= '0;
+          end
+          T_FIN: begin
+            tap_acc <= tap_nxt;
+            thr_acc <= thr_nxt;
+            err     <= thr_nxt[AW-1 -: 6];
+            if (wcnt == FINAL_N) begin
+              ph        <= T_IDLE;
+              done      <= 1'b1;
+              thr       <= thr_nxt[AW-1 -: 6];
+              f_tap_end <= (!half_q && (tap_nxt[AW-1 -: 6] == 6'd0 || tap_nxt[AW-1 -: 6] == 6'd63))
+                           || thr_nxt[AW-1 -: 6] == 6'd0 || thr_nxt[AW-1 -: 6] == 6'd63;
+            end
+          end
+          default: ph <= T_IDLE;
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,23 @@
+// RTL 1:2: two 32-bit CLKW words into one 64-bit word on word_clk = CLKW/2.
+// data_out[31:0] is the earlier CLKW word (bit 0 earliest); data_out changes on the CLKW edge at
+// which word_clk rises, so it is stable for a whole word_clk period.
+module lane_word12 (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [31:0] w,
+  output logic        word_clk,
+  output logic [63:0] data_out
+);
+  logic [31:0] first;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word_clk <= 1'b0;
+      first    <= '0;
+      data_out <= '0;
+    end else begin
+      word_clk <= ~word_clk;
+      if (word_clk) first <= w;            // word_clk falls: first half of the next word
+      else          data_out <= {w, first}; // word_clk rises: the word is complete
+    end
+  end
+endmodule
