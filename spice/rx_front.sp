@@ -18,10 +18,13 @@ Cw_ctn CTN VSS 15f ; EST-WIRE
 * ---- DACs (unit = LSB in uA)
 * tap: 24 uA a step, 1.5 mA full scale (F11)
 Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
-* offset trim: 8 uA a step, steered between SUMP and SUMN (2 x 8 uA x 60 ohm = 0.96 mV a step)
-Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=8
-* error threshold: 5 uA a step (err_preamp ~0.32 mV per uA)
-Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=5
+* offset trim: 16 uA a step, steered between SUMP and SUMN: 1.59 mV a step at SUM and +-50 mV from
+* zero trim (offset bench, typ; 8 uA gave 0.80 mV and +-25 mV, short of 5 sigma: sigma at CTLE code 0
+* is several mV, L3); LSB kept under the 2 mV that the 3 mV dithered budget allows
+Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=16
+* error threshold: 16 uA a step, 1.008 mA full scale, which is also err_preamp's first-stage current
+* (threshold = ITHP x RE / 2: ~6.8 mV a step, ~426 mV full scale at typ, L2)
+Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=16
 * loop latency: LAT_CODE to the latency leaf's eight tap currents
 Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac
 * ---- first-tap loop: gm_summer, lim_amp, latency (the block to be drawn)
