@@ -1,5 +1,7 @@
 # Receiver lane: build the C++ link model and measurement tools, and run the tests.
 # Library code is model/src/*.cpp; every model/bin/NAME.cpp is a program build/bin/NAME.
+# The programs that drive the control logic (VL_PROGS) are also linked with lane_ctrl, Verilated
+# from rtl/ into build/vl/, and with model/ctrl/*.cpp (the driver of the Verilated lane_ctrl).
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Imodel/src
 LDLIBS   ?= -lm
@@ -8,7 +10,19 @@ SRCS  := $(wildcard model/src/*.cpp)
 OBJS  := $(patsubst model/src/%.cpp,build/obj/%.o,$(SRCS))
 PROGS := $(patsubst model/bin/%.cpp,build/bin/%,$(wildcard model/bin/*.cpp))
 
-.PHONY: all model test lane clean
+# ---- lane_ctrl, Verilated (C++ model of the SystemVerilog; no -march=native anywhere)
+RTL_DIR   ?= rtl
+RTL_TOP   ?= $(RTL_DIR)/lane_ctrl.sv
+RTL_SRCS  := $(wildcard $(RTL_DIR)/*.sv $(RTL_DIR)/*.svh)
+VL_DIR    ?= build/vl
+VL_ROOT   := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VL_LIBS   := $(VL_DIR)/libVlane_ctrl.a $(VL_DIR)/libverilated.a
+VL_CFLAGS := -isystem $(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd -Imodel/ctrl
+VL_PROGS  := build/bin/link_model build/bin/link_test
+CTRL_SRCS := $(wildcard model/ctrl/*.cpp)
+CTRL_OBJS := $(patsubst model/ctrl/%.cpp,build/obj/ctrl/%.o,$(CTRL_SRCS))
+
+.PHONY: all model test lane logic clean
 all: model
 model: $(PROGS)
 
@@ -16,13 +30,32 @@ build/obj/%.o: model/src/%.cpp $(wildcard model/src/*.h)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-build/bin/%: model/bin/%.cpp $(OBJS) $(wildcard model/src/*.h)
+$(filter-out $(VL_PROGS),$(PROGS)): build/bin/%: model/bin/%.cpp $(OBJS) $(wildcard model/src/*.h)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(OBJS) $(LDLIBS)
+
+# Verilator builds the library with its own default optimisation flags (-Os).
+$(VL_DIR)/.stamp: $(RTL_SRCS)
+	@mkdir -p $(VL_DIR)
+	verilator --cc --build -j 2 $(RTL_TOP) -y $(RTL_DIR) -I$(RTL_DIR) --top-module lane_ctrl -Mdir $(VL_DIR) >$(VL_DIR)/verilator.log 2>&1 || (cat $(VL_DIR)/verilator.log; exit 1)
+	@touch $@
+$(VL_LIBS): $(VL_DIR)/.stamp
+
+build/obj/ctrl/%.o: model/ctrl/%.cpp $(wildcard model/ctrl/*.h) $(wildcard model/src/*.h) $(VL_DIR)/.stamp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(VL_CFLAGS) -c -o $@ $<
+
+$(filter $(VL_PROGS),$(PROGS)): build/bin/%: model/bin/%.cpp $(OBJS) $(CTRL_OBJS) $(VL_LIBS) $(wildcard model/src/*.h) $(wildcard model/ctrl/*.h)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(VL_CFLAGS) -o $@ $< $(CTRL_OBJS) $(OBJS) $(VL_LIBS) -pthread $(LDLIBS)
 
 # The tests: the model's own unit tests, then the whole sign-off.
 test: model
 	bash tests/run.sh
+
+# The logic bench: lint, synthesis without latches, and the Verilator bench of lane_ctrl.
+logic:
+	bash tb/run.sh
 
 # One lane run at one corner (typ unless CORNER is given).
 CORNER ?= typ

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The project's tests: the C++ programs' own tests, then the whole sign-off of the lane.
+# The project's tests: the C++ programs' own tests (channel, measurement, link model), then the whole sign-off of the lane.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means every failing row is in
 # signoff/pending; SIGNOFF FAIL or ERROR fails the tests.
 set -uo pipefail
@@ -11,6 +11,7 @@ step() {
 }
 step "channel programs" "bash tests/chan_test.sh"
 step "measurement programs" "bash tests/measure_test.sh"
+step "link model" "bash tests/model_test.sh"
 step "signoff run signoff/lane.toml" "set -o pipefail; mkdir -p build; signoff run signoff/lane.toml 2>&1 | tee build/signoff.log"
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

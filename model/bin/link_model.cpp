@@ -1,0 +1,421 @@
+// link_model: the bit-by-bit link model of the receiver lane, trained by the Verilated lane_ctrl.
+//
+//   link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]
+//              [--ctle-5g K] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
+//              [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]
+//   link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]
+//
+// DIR is a block-figure directory (figures.txt, latency.csv, front_ac_c0..7.csv). The channel is
+// the project's backplane (16 dB at 5 GHz) in the bench fixture (TX 50 ohm a side, 25 ps edges,
+// 800 mVppd, 100 nF AC caps, 200 fF pad).
+//   1. Training at 10 Gb/s: reset, offset calibration with the TX idle, WAIT_SIGNAL, tap and
+//      latency training on PRBS31, MISSION; the clock samples at the SUM eye centre, found again
+//      after each training until it stays within one SUM step.
+//   2. Margin at 10 Gb/s: --bits of PRBS31 (default 200000) at the trained codes, noise-free SUM at
+//      every phase, statistical bathtub at 1e-12 with the SUM noise (block noise and 0.5 mV rms
+//      at the pad referred to SUM by the front end's largest gain up to Nyquist) and 1 ps rms RJ.
+//   3. Margin at 5 Gb/s: UI 200 ps, tap code 0, CTLE --ctle-5g or the best of the 8, RJ 2 ps.
+//   4. Reach: the channel's loss at 5 GHz (chan::fit_loss) at which the 10 Gb/s margin, trained
+//      again at each loss, falls to 0.25 UI (bracket by 4 dB, then bisection to 0.25 dB).
+//   5. --tx-bits: SUM eye height on that TX bit sequence at the trained codes, measured by
+//      meas::measure_eye over the window that lane_measure uses with the same options.
+// --choose: the mission CTLE code: among the codes whose h1 with the tap off (pulse at its peak
+// + 1 UI) is above 0 and within the tap's range (tap code 63) at all three corners, the one with
+// the widest 10 Gb/s margin at the slow corner with tap and latency trained.
+// Prints `name = number` lines and `# ...` comments. Exit 0: all figures printed; 1: usage;
+// 2: unreadable input; 3: a figure could not be computed (training did not reach MISSION...).
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include "analysis.h"
+#include "channel.h"
+#include "ctrl.h"
+#include "eye.h"
+#include "link.h"
+#include "wave.h"
+
+using namespace lm;
+
+namespace {
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]\n"
+                 "                  [--ctle-5g K] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
+                 "                  [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]\n"
+                 "       link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]\n");
+}
+
+void fig(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
+void figi(const char* name, long v) { std::printf("%s = %ld\n", name, v); }
+
+double num(const std::string& opt, const std::string& s) {
+    char* end = nullptr;
+    const double v = std::strtod(s.c_str(), &end);
+    if (end == s.c_str() || *end != '\0' || !std::isfinite(v))
+        throw std::invalid_argument("cannot parse " + opt + " value `" + s + "`");
+    return v;
+}
+
+struct Opts {
+    std::string blocks, trace, bathtub, tx_bits;
+    std::vector<std::string> choose;
+    int ctle = -1, ctle5 = -1, ppui = 32, phases = 128;
+    long bits = 200000, reach_bits = 100000;
+    bool do5g = true, reach = true;
+    double offset_mv = 0, settle_ui = 0, from = -INFINITY, to = INFINITY, max_delay_ui = 400;
+    unsigned long seed = 1;
+};
+
+LinkParams params(const Opts& o, double ui) {
+    LinkParams lp;
+    lp.ui = ui;
+    lp.ppui = o.ppui;
+    lp.extra_offset_mv = o.offset_mv;
+    lp.seed = o.seed;
+    return lp;
+}
+
+// Trained margin at 10 Gb/s on a channel: returns the margin run, fills the training result.
+Margin trained_margin(const Blocks& b, const chan::Channel& ch, const chan::Fixture& fx, const Opts& o, long bits,
+                      int ctle, TrainResult& tr, std::unique_ptr<Link>& l, Tx& tx) {
+    const double ui = 100e-12;
+    auto pulses = make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {ctle});
+    TrainOptions to;
+    to.ctle = o.ctle;   // the register is written only when the option was given
+    tr = train_link(b, pulses, params(o, ui), to, l, tx);
+    if (!tr.mission) throw std::runtime_error("training did not reach MISSION in " + std::to_string(tr.words) + " words");
+    return margin_run(*l, tx, bits, 0.01 * ui);
+}
+
+int ctle_in_force(const Opts& o) {
+    if (o.ctle >= 0) return o.ctle;
+    Ctrl c;
+    c.reset();
+    return c.codes().ctle;
+}
+
+// 5 Gb/s margin at one CTLE code: tap code 0, the other codes as trained at 10 Gb/s.
+Margin margin_5g(const Blocks& b, const chan::Channel& ch, const chan::Fixture& fx, const Opts& o, const Codes& tr,
+                 int ctle, long bits) {
+    const double ui = 200e-12;
+    auto pulses = make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {ctle});
+    Link l(b, pulses, params(o, ui));
+    Codes c = tr;
+    c.ctle = ctle;
+    c.tap = 0;
+    l.set_codes(c);
+    l.set_clock_phase(pulses[ctle].t_peak);
+    Tx tx;
+    l.set_clock_phase(find_eye_centre(l, tx, 4000));
+    l.set_clock_phase(find_eye_centre(l, tx, 4000));
+    return margin_run(l, tx, bits, 0.01 * ui);
+}
+
+void write_bathtub(std::FILE* f, double gbps, const Margin& m) {
+    std::fprintf(f, "# rate_gbps %.0f: t_ui (from the clock phase), log10 BER (noise and RJ)\n", gbps);
+    for (std::size_t i = 0; i < m.t_ui.size(); i += 4) std::fprintf(f, "%.0f,%.5f,%.4f\n", gbps, m.t_ui[i], m.log_ber[i]);
+    std::fprintf(f, "\n\n");
+}
+
+// SUM of the model on a TX bits file (trained codes, no noise), measured like the lane's SUM.
+int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& fx, const Opts& o, const Codes& c) {
+    const double ui = 100e-12;
+    meas::TxBits tb = meas::read_tx_bits(o.tx_bits);
+    if (tb.bit.size() < 32) throw std::runtime_error(o.tx_bits + ": fewer than 32 bits");
+    if (tb.max_dev(ui) > 1e-12)
+        std::printf("# warning: TX bit start times stray %.3g ps from a uniform grid\n", tb.max_dev(ui) * 1e12);
+    auto pulses = make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {c.ctle});
+    Link l(b, pulses, params(o, ui));
+    l.set_codes(c);
+    std::vector<Decision> dec;
+    const long n = static_cast<long>(tb.bit.size()) + 4;   // the TX holds its last bit after the end
+    const std::string path = "/tmp/link_model_sum_" + std::to_string(static_cast<long>(getpid())) + ".dat";
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw std::runtime_error("cannot write " + path);
+    std::fprintf(f, "time sum\n");
+    for (long i = 0; i < n; ++i) {
+        const int bit = tb.bit[std::min<long>(i, static_cast<long>(tb.bit.size()) - 1)];
+        l.step(bit ? 1 : -1, dec);
+        dec.clear();
+        for (int q = 0; q < l.ppui(); ++q) {
+            const long k = i * l.ppui() + q;
+            std::fprintf(f, "%.9e %.7e\n", tb.t0 + k * l.dt(), l.sum_at(k));
+        }
+    }
+    std::fclose(f);
+    meas::Wave w = meas::Wave::read(path);
+    std::remove(path.c_str());
+    const double t_from = std::max(o.from, w.t_begin());
+    const double t_to = std::min(o.to, w.t_end());
+    const double a_from = std::max(t_from, tb.t0 + o.settle_ui * ui);
+    meas::EyeOptions eo;
+    eo.ui = ui;
+    eo.phases = o.phases;
+    eo.max_delay_ui = o.max_delay_ui;
+    meas::EyeResult er;
+    std::string why;
+    std::printf("# model SUM on %s: %zu bits from %.4g ns, window %.4g .. %.4g ns (settle %g UI)\n", o.tx_bits.c_str(),
+                tb.bit.size(), tb.t0 * 1e9, a_from * 1e9, t_to * 1e9, o.settle_ui);
+    if (!meas::measure_eye(w, 0, tb, a_from, t_to, eo, er, why)) {
+        std::printf("# model SUM eye not measured: %s\n", why.c_str());
+        return 3;
+    }
+    fig("eye_height_mv", er.height_best * 1e3);
+    fig("eye_width_ui", er.width_ui);
+    figi("eye_bits", er.bits);
+    fig("eye_sum_cursor_mv", 2 * er.h0 * 1e3);
+    fig("eye_h1_mv", er.h1 * 1e3);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    Opts o;
+    try {
+        for (int i = 1; i < argc; ++i) {
+            const std::string a = argv[i];
+            auto val = [&]() -> std::string {
+                if (i + 1 >= argc) throw std::invalid_argument(a + " needs a value");
+                return argv[++i];
+            };
+            if (a == "--blocks") o.blocks = val();
+            else if (a == "--choose") {
+                for (int k = 0; k < 3; ++k) o.choose.push_back(val());
+            } else if (a == "--ctle") o.ctle = static_cast<int>(num(a, val()));
+            else if (a == "--ctle-5g") o.ctle5 = static_cast<int>(num(a, val()));
+            else if (a == "--bits") o.bits = static_cast<long>(num(a, val()));
+            else if (a == "--reach-bits") o.reach_bits = static_cast<long>(num(a, val()));
+            else if (a == "--ppui") o.ppui = static_cast<int>(num(a, val()));
+            else if (a == "--trace") o.trace = val();
+            else if (a == "--bathtub") o.bathtub = val();
+            else if (a == "--no-5g") o.do5g = false;
+            else if (a == "--no-reach") o.reach = false;
+            else if (a == "--offset-mv") o.offset_mv = num(a, val());
+            else if (a == "--seed") o.seed = static_cast<unsigned long>(num(a, val()));
+            else if (a == "--tx-bits") o.tx_bits = val();
+            else if (a == "--settle-ui") o.settle_ui = num(a, val());
+            else if (a == "--from") o.from = num(a, val());
+            else if (a == "--to") o.to = num(a, val());
+            else if (a == "--phases") o.phases = static_cast<int>(num(a, val()));
+            else if (a == "--max-delay-ui") o.max_delay_ui = num(a, val());
+            else if (a == "-h" || a == "--help") {
+                usage();
+                return 0;
+            } else throw std::invalid_argument("unknown option " + a);
+        }
+        if (o.blocks.empty() == o.choose.empty()) throw std::invalid_argument("give --blocks DIR or --choose S T F");
+        if (o.ctle > 7 || o.ctle5 > 7 || o.ppui < 16 || o.ppui > 256 || o.bits < 1000)
+            throw std::invalid_argument("option out of range");
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "link_model: %s\n", e.what());
+        usage();
+        return 1;
+    }
+    const chan::Channel ch = chan::backplane();
+    const chan::Fixture fx;
+    const double ui = 100e-12;
+    // ------------------------------------------------------------ the mission code's choice
+    if (!o.choose.empty()) {
+        std::vector<Blocks> bc;
+        try {
+            for (auto& d : o.choose) bc.push_back(read_blocks(d));
+        } catch (const std::exception& e) {
+            std::fprintf(stderr, "link_model: %s\n", e.what());
+            return 2;
+        }
+        const char* cn[3] = {"slow", "typ", "fast"};
+        std::vector<std::vector<SumPulse>> pc;
+        for (auto& b : bc) pc.push_back(make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {0, 1, 2, 3, 4, 5, 6, 7}));
+        int best = -1;
+        double best_m = -1;
+        for (int k = 0; k < 8; ++k) {
+            bool ok = true;
+            std::printf("# code %d:", k);
+            for (int c = 0; c < 3; ++c) {
+                const SumPulse& p = pc[c][k];
+                const double h1 = p.at(p.t_peak + ui) * 1e3, range = bc[c].tap_mv(63);
+                std::printf(" %s pulse peak %.1f, h1 %.1f mV (tap range %.1f mV);", cn[c], p.peak * 1e3, h1, range);
+                if (!(h1 > 0 && h1 <= range)) ok = false;
+            }
+            if (!ok) {
+                std::printf(" not eligible\n");
+                continue;
+            }
+            Opts ok_o = o;
+            ok_o.ctle = k;
+            TrainResult tr;
+            std::unique_ptr<Link> l;
+            Tx tx;
+            try {
+                Margin m = trained_margin(bc[0], ch, fx, ok_o, o.bits, k, tr, l, tx);
+                std::printf(" slow: trained tap %d lat %d, margin %.4f UI, eye width %.4f UI (%ld bits)\n", tr.codes.tap,
+                            tr.codes.lat, m.hmargin_ui, m.det_width_ui, m.bits);
+                if (m.hmargin_ui > best_m) {
+                    best_m = m.hmargin_ui;
+                    best = k;
+                }
+            } catch (const std::exception& e) {
+                std::printf(" slow: %s\n", e.what());
+            }
+        }
+        if (best < 0) {
+            std::printf("# no CTLE code leaves 0 < h1 within the tap's range at every corner with a trained margin\n");
+            return 3;
+        }
+        figi("mission_ctle_code", best);
+        fig("mission_hmargin_10g_slow_ui", best_m);
+        return 0;
+    }
+    // ------------------------------------------------------------ one corner
+    Blocks b;
+    try {
+        b = read_blocks(o.blocks);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "link_model: %s\n", e.what());
+        return 2;
+    }
+    int rc = 0;
+    try {
+        std::printf("# link_model: blocks %s, channel %.2f dB at 5 GHz, %d SUM points a UI\n", o.blocks.c_str(),
+                    ch.loss_db(5e9), o.ppui);
+        const int ctle = ctle_in_force(o);
+        TrainResult tr;
+        std::unique_ptr<Link> l;
+        Tx tx;
+        Margin m = trained_margin(b, ch, fx, o, o.bits, ctle, tr, l, tx);
+        const Codes& c = tr.codes;
+        std::printf("# training: %ld word clocks, %ld bits, %d pass(es), %.2f s; flags 0x%02x; the trained eye's centre is"
+                    " %.2f ps from the clock phase trained at\n", tr.words, tr.bits, tr.passes, tr.seconds, tr.flags,
+                    tr.phase_moved * 1e12);
+        std::printf("# latency score per LAT code (hits below 0.75 of the threshold):");
+        for (unsigned s : tr.lat_scores) std::printf(" %u", s);
+        std::printf("\n");
+        figi("mission", tr.mission ? 1 : 0);
+        figi("ctle_code", c.ctle);
+        figi("tap_code", c.tap);
+        figi("lat_code", c.lat);
+        figi("err_code", c.err);
+        figi("ofs_code", c.ofs);
+        figi("latency_score", tr.score);
+        figi("train_words", tr.words);
+        figi("flags", tr.flags);
+        fig("lat_ps", b.latency_ps[c.lat]);
+        fig("clock_phase_ps", l->clock_phase() * 1e12);
+        const double h1off = l->pulse_at(c.ctle, l->clock_phase() + ui);
+        fig("h1_tapoff_mv", h1off * 1e3);
+        fig("h1_residual_mv", m.h1 * 1e3);
+        fig("h2_mv", m.h2 * 1e3);
+        fig("hm1_mv", m.hm1 * 1e3);
+        fig("sum_cursor_mv", 2 * m.h0 * 1e3);
+        fig("tap_weight_mv", b.tap_mv(c.tap));
+        fig("sum_offset_trained_mv", m.offset * 1e3);
+        fig("hmargin_10g_ui", m.hmargin_ui);
+        fig("det_eye_width_10g_ui", m.det_width_ui);
+        fig("det_eye_height_10g_mv", m.height_mv);
+        fig("slope_10g_mv_per_ps", m.slope_mv_per_ps);
+        fig("sum_noise_mv", m.sigma_mv);
+        fig("sum_noise_input_mv", l->sigma_in_v() * 1e3);
+        figi("bits_10g", m.bits);
+        fig("speed_bits_per_s", m.bits / m.seconds);
+        fig("speed_bits_per_cpu_s", m.bits / m.cpu_seconds);
+        std::printf("# pulse window %d UI from %d UI after the TX edge\n", l->pulse_len_ui(), l->pulse_first_ui());
+        if (!o.trace.empty()) {
+            std::FILE* f = std::fopen(o.trace.c_str(), "w");
+            if (!f) throw std::runtime_error("cannot write " + o.trace);
+            std::fprintf(f, "word,ofs_code,tap_code,lat_code,err_code,latency_score,state\n");
+            for (auto& r : tr.trace)
+                std::fprintf(f, "%ld,%d,%d,%d,%d,%u,%d\n", r.word, r.c.ofs, r.c.tap, r.c.lat, r.c.err, r.score, r.state);
+            std::fclose(f);
+        }
+        std::FILE* bt = nullptr;
+        if (!o.bathtub.empty()) {
+            bt = std::fopen(o.bathtub.c_str(), "w");
+            if (!bt) throw std::runtime_error("cannot write " + o.bathtub);
+            write_bathtub(bt, 10, m);
+        }
+        // ---- 5 Gb/s
+        if (o.do5g) {
+            int k5 = o.ctle5;
+            Margin m5;
+            if (k5 >= 0) {
+                m5 = margin_5g(b, ch, fx, o, c, k5, o.bits);
+            } else {
+                for (int k = 0; k < 8; ++k) {
+                    Margin mk = margin_5g(b, ch, fx, o, c, k, o.bits / 2);
+                    std::printf("# 5 Gb/s, CTLE code %d: margin %.4f UI, eye width %.4f UI\n", k, mk.hmargin_ui,
+                                mk.det_width_ui);
+                    if (k5 < 0 || mk.hmargin_ui > m5.hmargin_ui) {
+                        k5 = k;
+                        m5 = mk;
+                    }
+                }
+                m5 = margin_5g(b, ch, fx, o, c, k5, o.bits);
+            }
+            figi("ctle_code_5g", k5);
+            fig("hmargin_5g_ui", m5.hmargin_ui);
+            fig("det_eye_width_5g_ui", m5.det_width_ui);
+            fig("slope_5g_mv_per_ps", m5.slope_mv_per_ps);
+            fig("sum_noise_5g_mv", m5.sigma_mv);
+            figi("bits_5g", m5.bits);
+            if (bt) write_bathtub(bt, 5, m5);
+        }
+        if (bt) std::fclose(bt);
+        // ---- eye on the lane's bits
+        if (!o.tx_bits.empty()) rc = std::max(rc, eye_on_bits(b, ch, fx, o, c));
+        // ---- reach
+        if (o.reach) {
+            const double target = 0.25;
+            auto margin_at = [&](double db) {
+                chan::Channel cc = ch;
+                chan::fit_loss(cc, db, 5e9);
+                TrainResult t2;
+                std::unique_ptr<Link> l2;
+                Tx tx2;
+                Margin mm = trained_margin(b, cc, fx, o, o.reach_bits, ctle, t2, l2, tx2);
+                std::printf("# reach: %.2f dB at 5 GHz: tap %d lat %d ofs %d, margin %.4f UI\n", db, t2.codes.tap,
+                            t2.codes.lat, t2.codes.ofs, mm.hmargin_ui);
+                return mm.hmargin_ui;
+            };
+            double lo = ch.loss_db(5e9), hi;
+            double mlo = m.hmargin_ui;
+            if (mlo >= target) {
+                hi = lo + 4;
+                while (margin_at(hi) >= target) {
+                    lo = hi;
+                    hi += 4;
+                    if (hi > 44) throw std::runtime_error("reach: margin still above 0.25 UI at 44 dB");
+                }
+            } else {
+                hi = lo;
+                lo = hi - 4;
+                while (margin_at(lo) < target) {
+                    hi = lo;
+                    lo -= 4;
+                    if (lo < 2) throw std::runtime_error("reach: margin below 0.25 UI at 2 dB");
+                }
+            }
+            while (hi - lo > 0.26) {
+                const double mid = 0.5 * (lo + hi);
+                (margin_at(mid) >= target ? lo : hi) = mid;
+            }
+            fig("reach_db", lo);
+        }
+    } catch (const std::exception& e) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "link_model: %s\n", e.what());
+        std::printf("# stopped: %s\n", e.what());
+        return 3;
+    }
+    return rc;
+}

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Tests of the link model: the C++ checks of its pieces (build/bin/link_test: ideal channel,
+# the loop against a known h1, training by the Verilated lane_ctrl on tests/cases/blocks_typ,
+# margin against loss), then one link_model run on tests/cases/blocks_typ whose output must be
+# `name = number` and `# ...` lines only and carry every figure of the interface.
+# Prints PASS:/FAIL: lines; exits non-zero on any failure.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+make -s model || { echo "FAIL: make model"; exit 1; }
+fail=0
+./build/bin/link_test tests/cases/blocks_typ || fail=1
+out=$(mktemp)
+trace=$(mktemp)
+./build/bin/link_model --blocks tests/cases/blocks_typ --bits 20000 --no-reach --ctle-5g 3 --trace "$trace" >"$out"
+rc=$?
+if [ "$rc" = 0 ]; then echo "PASS: link_model exits 0 on tests/cases/blocks_typ"; else echo "FAIL: link_model exited $rc"; fail=1; fi
+bad=$(grep -v -E '^# |^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$' "$out" | head -3)
+if [ -z "$bad" ]; then echo "PASS: link_model prints only name = number and # lines"; else echo "FAIL: unparsed lines: $bad"; fail=1; fi
+for k in ctle_code tap_code lat_code err_code ofs_code lat_ps h1_tapoff_mv h1_residual_mv sum_cursor_mv \
+         hmargin_10g_ui det_eye_width_10g_ui slope_10g_mv_per_ps sum_noise_mv bits_10g hmargin_5g_ui \
+         ctle_code_5g bits_5g; do
+  if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model printed no $k"; fail=1; fi
+done
+[ "$fail" = 0 ] && echo "PASS: link_model prints every figure of the interface (reach and eye height by option)"
+if [ "$(head -1 "$trace")" = "word,ofs_code,tap_code,lat_code,err_code,latency_score,state" ] && [ "$(wc -l <"$trace")" -gt 10 ]; then
+  echo "PASS: training trace CSV written"
+else
+  echo "FAIL: training trace CSV"; fail=1
+fi
+rm -f "$out" "$trace"
+exit $fail
