@@ -1,10 +1,12 @@
 * ctle bench: two-stage CTLE (spice/ctle.sp), ac per code, boost from DC (1 MHz) to 5 GHz
 * Eight copies of the ctle, one per CTLE code (codes as DC levels 0/VDD), each from its own VCC
 * source, driven by an ideal differential ac source (1 V diff) at CM = VCM = VCC - 0.65 V and loaded
-* by gm_summer's input (30 fF a side). Tail reference: an ideal stand-in for bias's IBC line
-* (0.5 mA into an npn13G2 diode Nx=1 with a 400 ohm rppd emitter resistor, buffered by a unity VCVS).
+* by gm_summer's input (30 fF a side). Tail reference: the lane's bias (spice/bias.sp) from a
+* 100 uA IREF, IDLE low; every copy's IB on its IBC line.
 * Prints boost_db (code 7), boost_db_c0..c7, dc_gain_db_c0..c7, stage-1 boost, output and
-* mid-point CM per code, IB line voltage, and power_mw (VCC power of one two-stage ctle at code 7).
+* mid-point CM per code, IB line voltage, power_mw (VCC power of one two-stage ctle at code 7), and
+* at code 7 the emitter CMs of both stages and the resting Vce of their tails and cascodes (the
+* smallest Vce under the lane's swing comes from a transient run, design notes).
 .include spice/ctle.sp
 Vd vdd 0 {vdd}
 Vz zero 0 0
@@ -57,11 +59,26 @@ Vin7 i7n cm dc 0 ac -0.5
 X7 i7p i7n o7p o7n vdd vdd vdd ib vcc7 vdd 0 ctle
 CLp7 o7p 0 30f
 CLn7 o7n 0 30f
+* the lane's bias on its own VCC source (its power is not in power_mw): IREF 100 uA drawn out of
+* the IREF pin, IDLE low; IB of every copy on its IBC line; the DAC reference outputs into 0 V
 Vcb vcb 0 {vcc}
-Ir vcb nb 0.5m
-Xqd nb nb ne 0 npn13G2 Nx=1
-Xre ne 0 0 rppd w=2u l=2.81u
-Eib ib 0 nb 0 1
+IIREF iref 0 100u
+Vidle idle 0 0
+Xbias iref ib ibl ibd irtap irlat irerr irofs idle vcb vdd 0 bias
+Vrtap irtap 0 0
+Vrlat irlat 0 0
+Vrerr irerr 0 0
+Vrofs irofs 0 0
+* starting guess for the operating point of every copy (the op of eight two-stage copies with the
+* kit's self-heating HBTs does not always converge from zero): CMs, emitters, tail collectors, VCASC
+.nodeset v(x0.midp)={vcc-0.67} v(x0.midn)={vcc-0.67} v(o0p)={vcc-0.67} v(o0n)={vcc-0.67} v(x0.x1.ep)={vcc-1.45} v(x0.x1.en)={vcc-1.45} v(x0.x1.tp)={0.57*vcc-0.83} v(x0.x1.tn)={0.57*vcc-0.83} v(x0.x1.vcasc)={0.57*vcc} v(x0.x2.ep)={vcc-1.45} v(x0.x2.en)={vcc-1.45} v(x0.x2.tp)={0.57*vcc-0.83} v(x0.x2.tn)={0.57*vcc-0.83} v(x0.x2.vcasc)={0.57*vcc}
+.nodeset v(x1.midp)={vcc-0.67} v(x1.midn)={vcc-0.67} v(o1p)={vcc-0.67} v(o1n)={vcc-0.67} v(x1.x1.ep)={vcc-1.45} v(x1.x1.en)={vcc-1.45} v(x1.x1.tp)={0.57*vcc-0.83} v(x1.x1.tn)={0.57*vcc-0.83} v(x1.x1.vcasc)={0.57*vcc} v(x1.x2.ep)={vcc-1.45} v(x1.x2.en)={vcc-1.45} v(x1.x2.tp)={0.57*vcc-0.83} v(x1.x2.tn)={0.57*vcc-0.83} v(x1.x2.vcasc)={0.57*vcc}
+.nodeset v(x2.midp)={vcc-0.67} v(x2.midn)={vcc-0.67} v(o2p)={vcc-0.67} v(o2n)={vcc-0.67} v(x2.x1.ep)={vcc-1.45} v(x2.x1.en)={vcc-1.45} v(x2.x1.tp)={0.57*vcc-0.83} v(x2.x1.tn)={0.57*vcc-0.83} v(x2.x1.vcasc)={0.57*vcc} v(x2.x2.ep)={vcc-1.45} v(x2.x2.en)={vcc-1.45} v(x2.x2.tp)={0.57*vcc-0.83} v(x2.x2.tn)={0.57*vcc-0.83} v(x2.x2.vcasc)={0.57*vcc}
+.nodeset v(x3.midp)={vcc-0.67} v(x3.midn)={vcc-0.67} v(o3p)={vcc-0.67} v(o3n)={vcc-0.67} v(x3.x1.ep)={vcc-1.45} v(x3.x1.en)={vcc-1.45} v(x3.x1.tp)={0.57*vcc-0.83} v(x3.x1.tn)={0.57*vcc-0.83} v(x3.x1.vcasc)={0.57*vcc} v(x3.x2.ep)={vcc-1.45} v(x3.x2.en)={vcc-1.45} v(x3.x2.tp)={0.57*vcc-0.83} v(x3.x2.tn)={0.57*vcc-0.83} v(x3.x2.vcasc)={0.57*vcc}
+.nodeset v(x4.midp)={vcc-0.67} v(x4.midn)={vcc-0.67} v(o4p)={vcc-0.67} v(o4n)={vcc-0.67} v(x4.x1.ep)={vcc-1.45} v(x4.x1.en)={vcc-1.45} v(x4.x1.tp)={0.57*vcc-0.83} v(x4.x1.tn)={0.57*vcc-0.83} v(x4.x1.vcasc)={0.57*vcc} v(x4.x2.ep)={vcc-1.45} v(x4.x2.en)={vcc-1.45} v(x4.x2.tp)={0.57*vcc-0.83} v(x4.x2.tn)={0.57*vcc-0.83} v(x4.x2.vcasc)={0.57*vcc}
+.nodeset v(x5.midp)={vcc-0.67} v(x5.midn)={vcc-0.67} v(o5p)={vcc-0.67} v(o5n)={vcc-0.67} v(x5.x1.ep)={vcc-1.45} v(x5.x1.en)={vcc-1.45} v(x5.x1.tp)={0.57*vcc-0.83} v(x5.x1.tn)={0.57*vcc-0.83} v(x5.x1.vcasc)={0.57*vcc} v(x5.x2.ep)={vcc-1.45} v(x5.x2.en)={vcc-1.45} v(x5.x2.tp)={0.57*vcc-0.83} v(x5.x2.tn)={0.57*vcc-0.83} v(x5.x2.vcasc)={0.57*vcc}
+.nodeset v(x6.midp)={vcc-0.67} v(x6.midn)={vcc-0.67} v(o6p)={vcc-0.67} v(o6n)={vcc-0.67} v(x6.x1.ep)={vcc-1.45} v(x6.x1.en)={vcc-1.45} v(x6.x1.tp)={0.57*vcc-0.83} v(x6.x1.tn)={0.57*vcc-0.83} v(x6.x1.vcasc)={0.57*vcc} v(x6.x2.ep)={vcc-1.45} v(x6.x2.en)={vcc-1.45} v(x6.x2.tp)={0.57*vcc-0.83} v(x6.x2.tn)={0.57*vcc-0.83} v(x6.x2.vcasc)={0.57*vcc}
+.nodeset v(x7.midp)={vcc-0.67} v(x7.midn)={vcc-0.67} v(o7p)={vcc-0.67} v(o7n)={vcc-0.67} v(x7.x1.ep)={vcc-1.45} v(x7.x1.en)={vcc-1.45} v(x7.x1.tp)={0.57*vcc-0.83} v(x7.x1.tn)={0.57*vcc-0.83} v(x7.x1.vcasc)={0.57*vcc} v(x7.x2.ep)={vcc-1.45} v(x7.x2.en)={vcc-1.45} v(x7.x2.tp)={0.57*vcc-0.83} v(x7.x2.tn)={0.57*vcc-0.83} v(x7.x2.vcasc)={0.57*vcc}
 .control
 set num_threads=1
 op
@@ -95,6 +112,11 @@ let ep1_c7 = v(x7.x1.ep)
 let ep2_c7 = v(x7.x2.ep)
 let vcasc_c7 = v(x7.x1.vcasc)
 print ep1_c7 ep2_c7 vcasc_c7
+let vce_casc1_c7 = v(x7.x1.ep)-v(x7.x1.tp)
+let vce_tail1_c7 = v(x7.x1.tp)-v(x7.x1.tpa)
+let vce_casc2_c7 = v(x7.x2.ep)-v(x7.x2.tp)
+let vce_tail2_c7 = v(x7.x2.tp)-v(x7.x2.tpa)
+print vce_casc1_c7 vce_tail1_c7 vce_casc2_c7 vce_tail2_c7
 let ib_v = v(ib)
 print ib_v
 ac dec 40 1e6 20e9

@@ -1,20 +1,28 @@
 * ctle_stage: one emitter-degenerated CTLE stage, npn13G2 at VCC = 2.5 V, 8 boost codes.
 *
-* Levels: INP/INN and OUTP/OUTN both at VCM = VCC - 0.65 V (F5), so one leaf serves both stages.
-*   The loads drop 2.9 mA x 209 ohm = 0.61 V; emitters sit at VCM - Vbe = 0.87 (slow) ... 1.05 V (fast).
-* Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a 156 uA cascode divider.
+* Levels: INP/INN at VCM = VCC - 0.65 V (F5); OUTP/OUTN at VCC - 0.61 / 0.60 / 0.58 V at slow / typ
+*   / fast with the lane's bias (0.02-0.05 V above VCM), so one leaf serves both stages. The loads
+*   drop 3 mA x 203 ohm = 0.61 V nominal. Emitters at the input CM - Vbe: stage 1 0.94 / 1.01 /
+*   1.08 V, stage 2 0.97 / 1.05 / 1.15 V at slow / typ / fast (ctle bench, real bias; with an ideal
+*   0.5 mA reference in its place stage 2 reaches about 1.2 V at fast). F5 window 0.8-1.2 V.
+* Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a ~300 uA cascode divider.
 * Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches (a
 *   thermometer decoded from B2..B0) and a MIM. Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the
 *   differential virtual ground: its junction and gate capacitance do not load the signal, and its
-*   source/drain stay at the emitter CM (0.87-1.05 V). A high gate (VDD, above the source) turns a
+*   source/drain stay at the emitter CM (0.94-1.15 V). A high gate (VDD, above the source) turns a
 *   branch off: a higher code turns more branches off, so more degeneration at DC, less DC gain and
 *   more peaking. Code 7 = all branches off = top boost.
-*   pMOS in an n-well on VDD, |Vgs| = emitter CM = 0.87 V at slow when on (F5).
+*   pMOS in an n-well on VDD, |Vgs| = emitter CM >= 0.94 V at slow when on, <= 1.15 V at fast (F5).
 * Tails: npn13G2 at the lane's reference density (0.5 mA per unit, 200 mV across the emitter
-*   resistor, made of the same 400 ohm unit as bias's reference), base on IB (IBC line), each
-*   cascoded by an npn13G2 from this leaf's own divider VCASC ~ 0.6*VCC (F6): the tails never see
-*   more than VCASC - Vbe (~0.6 V) however high EP/EN float (power-up, idle). Headroom is tight:
-*   EP/EN sit at 0.82-0.86 V at slow, so tail and cascode get ~0.3 V of Vce each there.
+*   resistor, the same 400 ohm unit as bias's reference), base on IB (IBC line), each side
+*   cascoded by an npn13G2 from this leaf's own divider VCASC ~ 0.57*VCC (F6): the tails never see
+*   more than VCASC - Vbe (~0.6 V) however high EP/EN float (power-up, idle).
+* Headroom (L4): the stack under EP/EN is 0.22 V (tail resistor at slow) + tail + cascode, and
+*   EP/EN follow the stage's input down by its single-ended swing. The pair at 0.5 mA a unit (six
+*   instances) and a load drop 3 % under VCM's lift EP/EN by ~0.08 V at slow over the first cut,
+*   which is about all the F5 window leaves (stage 2 at 1.15-1.2 V at fast); the rest comes from the
+*   parent (ctle), which keeps stage 1 at code 4 or above (DC gain <= 0 dB) so that stage 2's input swings about as
+*   much as the pads.
 * Idle (not built yet; second review, case 4): with IBC at its keep-alive tenth, stage 1 drops
 * almost nothing in its loads, so stage 2's emitters rise to ~1.70 V at fast while a held code keeps
 * switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
@@ -22,17 +30,30 @@
 * gates released on wake once stage 1's common mode has settled.
 .subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS
 
-* --- loads: 2.9 mA x 209 ohm = 0.61 V drop, output CM = VCC - 0.62 V = VCM (F5).
-*     w=6u keeps 0.5 mA/um in the rppd; 209 ohm = 4.55 sq plus two 35 ohm.um heads.
-XRLP VCC OUTP VSS rppd w=6u l=4.55u       ; load, P side
-XRLN VCC OUTN VSS rppd w=6u l=4.55u       ; load, N side
+* --- loads: 3 mA x 203 ohm = 0.61 V drop, output CM 0.02-0.05 V above VCM, so stage 2's emitters
+*     sit about as high as the F5 window lets them at fast (1.15 V, about 1.2 V on an ideal reference).
+*     203 ohm = 0.746 sq plus two 35 ohm.um heads; w=8.5u (54 um2) for mismatch:
+*     1.5%/sqrt(54) = 0.2% a load, 1.8 mV of stage output offset (sigma, diff.) for both.
+XRLP VCC OUTP VSS rppd w=8.5u l=6.35u      ; load, P side
+XRLN VCC OUTN VSS rppd w=8.5u l=6.35u      ; load, N side
 
-* --- pair: 2 instances of Nx=1 a side at 1.5 mA a unit (fT peak, low Cbc/Ccs); two instances
-*     halve the HBT mismatch (10% of area per instance).
+* --- pair: 6 instances of Nx=1 a side at 0.5 mA a unit (the lane's reference density).
+*     Six instances cut the pair's Vbe mismatch to 1/sqrt(3) of two (10% of area per instance:
+*     sigma(dVbe) = Vt*0.1/sqrt(6) a side, 1.3 mV at 105 C), and the lower density lifts EP/EN by
+*     ~65 mV against two instances at 1.5 mA (Vt*ln3 plus the internal re drop) for the cascode
+*     and tail below (L4).
 XQ1a OUTN INP EP VSS npn13G2 Nx=1        ; input pair, P side: INP up pulls OUTN down (OUT = +IN)
 XQ1b OUTN INP EP VSS npn13G2 Nx=1
+XQ1c OUTN INP EP VSS npn13G2 Nx=1
+XQ1d OUTN INP EP VSS npn13G2 Nx=1
+XQ1e OUTN INP EP VSS npn13G2 Nx=1
+XQ1f OUTN INP EP VSS npn13G2 Nx=1
 XQ2a OUTP INN EN VSS npn13G2 Nx=1        ; input pair, N side
 XQ2b OUTP INN EN VSS npn13G2 Nx=1
+XQ2c OUTP INN EN VSS npn13G2 Nx=1
+XQ2d OUTP INN EN VSS npn13G2 Nx=1
+XQ2e OUTP INN EN VSS npn13G2 Nx=1
+XQ2f OUTP INN EN VSS npn13G2 Nx=1
 
 * --- degeneration between EP and EN: a fixed rppd (the top code) and seven switched branches,
 *     one per code step (thermometer, decoded below), so that each step adds ~1 dB of peaking per
@@ -122,29 +143,44 @@ XgN3 g2 B0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XgIP T7 Y7 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XgIN T7 Y7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* --- split tails: 3 mA each = 6 units of the 0.5 mA reference; 3 instances of Nx=2 (1 mA each,
-*     0.5 mA/unit) each with 2 x 400 ohm units in parallel (200 ohm, 200 mV at 1 mA).
+* --- split tails: 3 mA each = 6 units of the 0.5 mA reference, each unit its own instance:
+*     npn13G2 Nx=1 at 0.5 mA over the lane's 400 ohm rppd unit (200 mV), as bias's reference.
+*     Six instances a side (not three of Nx=2) cut the tail's current mismatch by 1/sqrt(2):
+*     per unit dI/I = 0.1*Vt/(0.2 V + Vt) = 1.4% at 105 C (HBT) and 0.5% (rppd, 1.5%/sqrt(5.6 um2)).
 XQcP EP VCASC TP VSS npn13G2 Nx=4        ; cascode P (0.75 mA/unit), keeps TP at VCASC - Vbe
-XQtPa TP IB TPa VSS npn13G2 Nx=2         ; tail P, 1 mA
-XRtPa TPa VSS VSS rppd w=2u l=2.81u m=2  ; 2 x 400 ohm unit = 200 ohm
-XQtPb TP IB TPb VSS npn13G2 Nx=2
-XRtPb TPb VSS VSS rppd w=2u l=2.81u m=2
-XQtPc TP IB TPc VSS npn13G2 Nx=2
-XRtPc TPc VSS VSS rppd w=2u l=2.81u m=2
+XQtPa TP IB TPa VSS npn13G2 Nx=1         ; tail P, 6 x 0.5 mA
+XRtPa TPa VSS VSS rppd w=2u l=2.81u      ; 400 ohm unit, 200 mV
+XQtPb TP IB TPb VSS npn13G2 Nx=1
+XRtPb TPb VSS VSS rppd w=2u l=2.81u
+XQtPc TP IB TPc VSS npn13G2 Nx=1
+XRtPc TPc VSS VSS rppd w=2u l=2.81u
+XQtPd TP IB TPd VSS npn13G2 Nx=1
+XRtPd TPd VSS VSS rppd w=2u l=2.81u
+XQtPe TP IB TPe VSS npn13G2 Nx=1
+XRtPe TPe VSS VSS rppd w=2u l=2.81u
+XQtPf TP IB TPf VSS npn13G2 Nx=1
+XRtPf TPf VSS VSS rppd w=2u l=2.81u
 XQcN EN VCASC TN VSS npn13G2 Nx=4        ; cascode N
-XQtNa TN IB TNa VSS npn13G2 Nx=2         ; tail N, 1 mA
-XRtNa TNa VSS VSS rppd w=2u l=2.81u m=2
-XQtNb TN IB TNb VSS npn13G2 Nx=2
-XRtNb TNb VSS VSS rppd w=2u l=2.81u m=2
-XQtNc TN IB TNc VSS npn13G2 Nx=2
-XRtNc TNc VSS VSS rppd w=2u l=2.81u m=2
+XQtNa TN IB TNa VSS npn13G2 Nx=1         ; tail N, 6 x 0.5 mA
+XRtNa TNa VSS VSS rppd w=2u l=2.81u
+XQtNb TN IB TNb VSS npn13G2 Nx=1
+XRtNb TNb VSS VSS rppd w=2u l=2.81u
+XQtNc TN IB TNc VSS npn13G2 Nx=1
+XRtNc TNc VSS VSS rppd w=2u l=2.81u
+XQtNd TN IB TNd VSS npn13G2 Nx=1
+XRtNd TNd VSS VSS rppd w=2u l=2.81u
+XQtNe TN IB TNe VSS npn13G2 Nx=1
+XRtNe TNe VSS VSS rppd w=2u l=2.81u
+XQtNf TN IB TNf VSS npn13G2 Nx=1
+XRtNf TNf VSS VSS rppd w=2u l=2.81u
 
-* --- always-on cascode reference VCASC = 0.59*VCC (1.47 V typ), 156 uA, MIM-decoupled (F6).
-XRc1 VCC VCASC VSS rppd w=0.5u l=12.18u  ; 6.4 kohm
-XRc2 VCASC VSS VSS rppd w=0.5u l=18.41u  ; 9.6 kohm: 0.60*VCC unloaded, 3.8 kohm Thevenin; the two
-*                                          cascodes' base current (9 uA typ, 25 uA at 105 C) pulls
-*                                          it to 0.587*VCC typ, 0.56*VCC slow: tail and cascode
-*                                          each keep >= 0.28 V of Vce at slow
+* --- always-on cascode reference VCASC = 0.585*VCC unloaded, ~300 uA, MIM-decoupled (F6). The two
+*     cascodes' base current (25 uA at 105 C, 9 uA at 27 C, ~5 uA at -40 C) through the 2 kohm
+*     Thevenin pulls it to 1.34 V at slow (tails ~0.31 V of Vce there), 1.45 V typ, 1.53 V fast;
+*     the stiffer divider (first cut: 156 uA, 3.8 kohm) halves that temperature swing, which had
+*     left the cascodes ~0.30 V under signal at typ while the tails were short at slow (L4).
+XRc1 VCC VCASC VSS rppd w=0.5u l=6.34u   ; 3.4 kohm
+XRc2 VCASC VSS VSS rppd w=0.5u l=9.07u   ; 4.8 kohm
 XCc  VCASC VSS cap_cmim w=12u l=12u      ; 216 fF: holds VCASC through the tails' edges
 
 * --- estimated wire capacitance until drawn
