@@ -2,8 +2,9 @@
 * IREF: 100 uA sourced into the pin (bias's IRxx line) feeds an nMOS diode; each bit i has 2^i unit
 *   nMOS sources (one instance each, m = 2^i, so the kit's per-instance mismatch averages like a real
 *   array) and an nMOS steering pair: B_i high sends its 2^i units to IOUTP, low to IOUTN, so IOUTP
-*   sinks code*unit and IOUTN (63 - code)*unit, total constant (63*unit). IDLE high opens both
-*   switches of every bit: both outputs off.
+*   sinks code*unit and IOUTN (63 - code)*unit, total constant (63*unit), each plus a ~2 uA bleed
+*   (below). IDLE high opens both switches of every bit: both outputs off but for the bleeds, which
+*   stop with the reference (bias switches the DACs' IREF off in idle).
 * Sizes scale with unit: the reference diode is fixed (W=20u L=1u at 100 uA, Vov ~0.2 V); a unit
 *   source is the same device at W = 20u*unit/100, so it runs at the same current density and Vgs
 *   (ratio = unit/100 exactly). L = 1u for matching and output resistance. Switches: W = 1u*unit/24
@@ -14,6 +15,13 @@
 .subckt idac B0 B1 B2 B3 B4 B5 IREF IOUTP IOUTN IDLE VDD VSS params: unit=24
 XMR  IREF IREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4   ; reference diode, 100 uA
 CwR  IREF VSS 10f ; EST-WIRE gate line along the array
+* bleeds (L1): ~2 uA always on in each output (W/L 1/50 of the reference diode, same L, on its gate
+* line), so the cascode or steering pair that an output feeds is never held by leakage alone at the
+* end codes (code 0: IOUTP carries no unit). Outside the code: both outputs gain the same constant
+* ~2 uA, so LSB, DNL and INL are unchanged, IOUTP - IOUTN is unchanged, and IOUTP at code 0 is the
+* bleed (0.08 LSB at unit=24). Off in idle with the reference (bias stops IREF in idle).
+XBP  IOUTP IREF VSS VSS sg13_lv_nmos w=0.4u l=1u      ; IOUTP bleed, ~2 uA
+XBN  IOUTN IREF VSS VSS sg13_lv_nmos w=0.4u l=1u      ; IOUTN bleed, ~2 uA
 * bit 0: 1 unit(s)
 XS0  S0 IREF VSS VSS sg13_lv_nmos w={20u*unit/100} l=1u m=1   ; 1 x unit sources
 XP0  IOUTP GP0 S0 VSS sg13_lv_nmos w={max(0.3u,1u*unit/24)} l=0.13u m=1 ; to IOUTP when B0
