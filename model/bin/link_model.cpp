@@ -1,7 +1,7 @@
 // link_model: the bit-by-bit link model of the receiver lane, trained by the Verilated lane_ctrl.
 //
 //   link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]
-//              [--ctle-5g K] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
+//              [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
 //              [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]
 //   link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]
 //
@@ -14,14 +14,17 @@
 //   2. Margin at 10 Gb/s: --bits of PRBS31 (default 200000) at the trained codes, noise-free SUM at
 //      every phase, statistical bathtub at 1e-12 with the SUM noise (block noise and 0.5 mV rms
 //      at the pad referred to SUM by the front end's largest gain up to Nyquist) and 1 ps rms RJ.
-//   3. Margin at 5 Gb/s: UI 200 ps, tap code 0, CTLE --ctle-5g or the best of the 8, RJ 2 ps.
+//   3. Margin at 5 Gb/s: UI 200 ps, tap code 0, RJ 2 ps; the CTLE code of lane_ctrl's 5 Gb/s
+//      register after reset (half-speed mode takes its code from it), or --ctle-5g K, or the
+//      best of the 8 with --ctle-5g best.
 //   4. Reach: the channel's loss at 5 GHz (chan::fit_loss) at which the 10 Gb/s margin, trained
 //      again at each loss, falls to 0.25 UI (bracket by 4 dB, then bisection to 0.25 dB).
 //   5. --tx-bits: SUM eye height on that TX bit sequence at the trained codes, measured by
 //      meas::measure_eye over the window that lane_measure uses with the same options.
 // --choose: the mission CTLE code: among the codes whose h1 with the tap off (pulse at its peak
 // + 1 UI) is above 0 and within the tap's range (tap code 63) at all three corners, the one with
-// the widest 10 Gb/s margin at the slow corner with tap and latency trained.
+// the widest 10 Gb/s margin at the slow corner with tap and latency trained; and the 5 Gb/s
+// register's code: the widest 5 Gb/s margin at slow (tap dumped) of the 8.
 // Prints `name = number` lines and `# ...` comments. Exit 0: all figures printed; 1: usage;
 // 2: unreadable input; 3: a figure could not be computed (training did not reach MISSION...).
 #include <algorithm>
@@ -50,7 +53,7 @@ namespace {
 void usage() {
     std::fprintf(stderr,
                  "usage: link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]\n"
-                 "                  [--ctle-5g K] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
+                 "                  [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
                  "                  [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]\n"
                  "       link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]\n");
 }
@@ -102,6 +105,15 @@ int ctle_in_force(const Opts& o) {
     Ctrl c;
     c.reset();
     return c.codes().ctle;
+}
+
+// The 5 Gb/s CTLE code in force: --ctle-5g K, else lane_ctrl's 5 Gb/s CTLE register after reset
+// (half-speed mode takes its CTLE code from that register); -2 (--ctle-5g best) asks for the best of 8.
+int ctle5_in_force(const Opts& o) {
+    if (o.ctle5 >= 0 || o.ctle5 == -2) return o.ctle5;
+    Ctrl c;
+    c.reset();
+    return static_cast<int>(c.reg_read(kCtle5) & 7u);
 }
 
 // 5 Gb/s margin at one CTLE code: tap code 0, the other codes as trained at 10 Gb/s.
@@ -193,7 +205,10 @@ int main(int argc, char** argv) {
             else if (a == "--choose") {
                 for (int k = 0; k < 3; ++k) o.choose.push_back(val());
             } else if (a == "--ctle") o.ctle = static_cast<int>(num(a, val()));
-            else if (a == "--ctle-5g") o.ctle5 = static_cast<int>(num(a, val()));
+            else if (a == "--ctle-5g") {
+                const std::string v = val();
+                o.ctle5 = (v == "best") ? -2 : static_cast<int>(num(a, v));
+            }
             else if (a == "--bits") o.bits = static_cast<long>(num(a, val()));
             else if (a == "--reach-bits") o.reach_bits = static_cast<long>(num(a, val()));
             else if (a == "--ppui") o.ppui = static_cast<int>(num(a, val()));
@@ -275,6 +290,29 @@ int main(int argc, char** argv) {
         }
         figi("mission_ctle_code", best);
         fig("mission_hmargin_10g_slow_ui", best_m);
+        // the 5 Gb/s register's value: the code with the widest 5 Gb/s margin at slow (tap dumped),
+        // the other codes as trained at 10 Gb/s with the mission code
+        {
+            Opts mo = o;
+            mo.ctle = best;
+            TrainResult tr;
+            std::unique_ptr<Link> l;
+            Tx tx;
+            trained_margin(bc[0], ch, fx, mo, o.bits, best, tr, l, tx);
+            int k5 = -1;
+            double m5 = -1;
+            for (int k = 0; k < 8; ++k) {
+                Margin mk = margin_5g(bc[0], ch, fx, mo, tr.codes, k, o.bits / 2);
+                std::printf("# 5 Gb/s at slow, CTLE code %d: margin %.4f UI, eye width %.4f UI (%ld bits)\n", k,
+                            mk.hmargin_ui, mk.det_width_ui, mk.bits);
+                if (mk.hmargin_ui > m5) {
+                    m5 = mk.hmargin_ui;
+                    k5 = k;
+                }
+            }
+            figi("half_speed_ctle_code", k5);
+            fig("half_speed_hmargin_5g_slow_ui", m5);
+        }
         return 0;
     }
     // ------------------------------------------------------------ one corner
@@ -346,7 +384,7 @@ int main(int argc, char** argv) {
         }
         // ---- 5 Gb/s
         if (o.do5g) {
-            int k5 = o.ctle5;
+            int k5 = ctle5_in_force(o);
             Margin m5;
             if (k5 >= 0) {
                 m5 = margin_5g(b, ch, fx, o, c, k5, o.bits);
@@ -360,6 +398,7 @@ int main(int argc, char** argv) {
                         m5 = mk;
                     }
                 }
+                std::printf("# 5 Gb/s: CTLE code %d is the best of the 8 (--ctle-5g best)\n", k5);
                 m5 = margin_5g(b, ch, fx, o, c, k5, o.bits);
             }
             figi("ctle_code_5g", k5);
