@@ -30,8 +30,12 @@
 `define LC_LMS_FIRST_WORDS      512   // LMS at latency code 0
 `define LC_LMS_STEP_WORDS       96    // LMS at each further latency code (tap carried on)
 `define LC_LMS_FINAL_WORDS      512   // LMS at the chosen latency code
-`define LC_SCORE_WORDS          256   // score window per latency code (tap frozen)
-`define LC_SCORE_TOL            2     // a code within this many hits of the fewest is in the best run
+`define LC_SCORE_WORDS          1024  // score window per latency code (tap frozen; 4096 E samples, ~2048 ones)
+`define LC_SCORE_TOL            24    // a code is "fewest" when its hits are within
+`define LC_SCORE_TOL_SHIFT      1     //   max(SCORE_TOL, fewest >> SCORE_TOL_SHIFT) of the fewest (at least 3
+                                      //   sigma of a Poisson count at the fewest's level, whatever that level)
+`define LC_SCORE_GAP            3     // a run of "fewest" codes goes on across up to this many codes above the
+                                      //   limit (one to three noisy codes do not split the flat region)
 `define LC_THR_START            6'd32 // ERR code at the start of the threshold tracking
 `define LC_LAT_RESET            6'd32
 `define LC_TAP_RESET            6'd0

@@ -10,10 +10,13 @@
 // words after a latency change, then dithers at the fine step.
 // Scan: latency code 0 (LMS_FIRST_WORDS), then 1 .. 63 (LMS_STEP_WORDS each, the tap carried on);
 // at each code the tap is frozen, ERR goes to 0.75 of the trained threshold and the hits (d_k = 1
-// and E = 0) are counted over SCORE_WORDS words. Pick: the longest run of consecutive codes whose
-// score is within SCORE_TOL of the fewest (the first such run on a tie); the latency code is its
-// centre; a run that touches code 0 or 63 is flagged (F8). Then LMS again at the chosen code
-// (LMS_FINAL_WORDS). Half speed: no scan, the tap stays 0 (dumped), the threshold alone is tracked.
+// and E = 0) are counted over SCORE_WORDS words. Pick: a code counts as "fewest" when its score is
+// at most min + max(SCORE_TOL, min >> SCORE_TOL_SHIFT) (min = the fewest hits of the scan), so that
+// the counting noise of a flat score does not split the flat region; a run of such codes goes on
+// across up to SCORE_GAP consecutive codes above that limit and ends at its last code within it.
+// The longest run is kept (the first on a tie); the latency code is its centre; a run that touches
+// code 0 or 63 is flagged (F8). Then LMS again at the chosen code (LMS_FINAL_WORDS).
+// Half speed: no scan, the tap stays 0 (dumped), the threshold alone is tracked.
 module lane_train #(
   parameter int         SETTLE_WORDS    = `LC_SETTLE_WORDS,
   parameter int         LMS_SHIFT       = `LC_LMS_SHIFT,
@@ -24,6 +27,8 @@ module lane_train #(
   parameter int         LMS_FINAL_WORDS = `LC_LMS_FINAL_WORDS,
   parameter int         SCORE_WORDS     = `LC_SCORE_WORDS,
   parameter int         SCORE_TOL       = `LC_SCORE_TOL,
+  parameter int         SCORE_TOL_SHIFT = `LC_SCORE_TOL_SHIFT,
+  parameter int         SCORE_GAP       = `LC_SCORE_GAP,
   parameter logic [5:0] THR_START       = `LC_THR_START,
   parameter logic [5:0] LAT_RESET       = `LC_LAT_RESET,
   parameter logic [5:0] TAP_RESET       = `LC_TAP_RESET
@@ -57,6 +62,7 @@ module lane_train #(
   localparam logic [15:0] FINAL_N  = 16'(LMS_FINAL_WORDS - 1);
   localparam logic [15:0] SCORE_N  = 16'(SCORE_WORDS - 1);
   localparam logic [10:0] TOL      = 11'(SCORE_TOL);
+  localparam logic [3:0]  GAP_N    = 4'(SCORE_GAP);
   localparam logic [15:0] COARSE_N = 16'(LMS_COARSE_WORDS);
   localparam int          GEAR     = LMS_SHIFT - LMS_COARSE_SHIFT;
 
@@ -65,12 +71,14 @@ module lane_train #(
   logic [AW-1:0]   tap_acc, thr_acc, tap_nxt, thr_nxt;
   logic            d31, first, half_q;
   logic [5:0]      code;
-  logic [11:0]     hits, hits_tot;
+  logic [12:0]     hits, hits_tot;   // up to 4 * SCORE_WORDS
   logic [9:0]      scores [64];
   logic [9:0]      sc;
   logic [6:0]      idx;
   logic [5:0]      cur_start, best_start;
-  logic [6:0]      cur_len, best_len;
+  logic [6:0]      best_len;
+  logic            cur_open;         // a run is open (its gap not yet longer than SCORE_GAP)
+  logic [3:0]      gap;              // codes above the limit since the run's last code within it
 
   // one word of sign-sign updates and score hits
   logic signed [3:0] tap_d, thr_d;
@@ -106,8 +114,8 @@ module lane_train #(
   assign tap_nxt  = half_q ? tap_acc : sat_add(tap_acc, tap_d, coarse);
   assign thr_nxt  = sat_add(thr_acc, thr_d, coarse);
   assign tap      = tap_acc[AW-1 -: 6];
-  assign hits_tot = hits + {9'b0, miss};
-  assign sc       = (hits_tot > 12'd1023) ? 10'd1023 : hits_tot[9:0];
+  assign hits_tot = hits + {10'b0, miss};
+  assign sc       = (hits_tot > 13'd1023) ? 10'd1023 : hits_tot[9:0];
 
   logic [7:0] thr3;
   logic [5:0] thr_code, thr75;
@@ -117,18 +125,19 @@ module lane_train #(
   logic unused_thr3;
   assign unused_thr3 = ^thr3[1:0];
 
-  // pick pass
+  // pick pass: limit min + max(TOL, min >> SCORE_TOL_SHIFT); run length from its start to idx
   logic [9:0]  sc_i;
-  logic [10:0] lim;
+  logic [10:0] tol_rel, lim;
   logic        in_run;
   logic [5:0]  cs;
   logic [6:0]  cl;
   always_comb begin
-    sc_i   = scores[idx[5:0]];
-    lim    = {1'b0, min_score} + TOL;
-    in_run = ({1'b0, sc_i} <= lim);
-    cs     = (cur_len == 7'd0) ? idx[5:0] : cur_start;
-    cl     = cur_len + 7'd1;
+    sc_i    = scores[idx[5:0]];
+    tol_rel = {1'b0, min_score} >> SCORE_TOL_SHIFT;
+    lim     = {1'b0, min_score} + ((tol_rel > TOL) ? tol_rel : TOL);
+    in_run  = ({1'b0, sc_i} <= lim);
+    cs      = cur_open ? cur_start : idx[5:0];
+    cl      = {1'b0, idx[5:0]} - {1'b0, cs} + 7'd1;
   end
 
   logic [6:0] run_end;
@@ -161,7 +170,8 @@ module lane_train #(
       hits       <= '0;
       idx        <= '0;
       cur_start  <= '0;
-      cur_len    <= '0;
+      cur_open   <= 1'b0;
+      gap        <= '0;
       best_start <= '0;
       best_len   <= 7'd1;
       min_score  <= '1;
@@ -222,8 +232,9 @@ module lane_train #(
               if (code == 6'd63) begin
                 ph        <= T_PICK;
                 idx       <= '0;
-                cur_len   <= '0;
+                cur_open  <= 1'b0;
                 cur_start <= '0;
+                gap       <= '0;
                 best_len  <= '0;
                 best_start <= '0;
               end else begin
@@ -242,14 +253,16 @@ module lane_train #(
             end else begin
               idx <= idx + 7'd1;
               if (in_run) begin
+                cur_open  <= 1'b1;
                 cur_start <= cs;
-                cur_len   <= cl;
+                gap       <= '0;
                 if (cl > best_len) begin
                   best_start <= cs;
                   best_len   <= cl;
                 end
-              end else begin
-                cur_len <= '0;
+              end else if (cur_open) begin
+                if (gap == GAP_N) cur_open <= 1'b0;   // more than SCORE_GAP codes above the limit
+                else              gap      <= gap + 4'd1;
               end
             end
           end

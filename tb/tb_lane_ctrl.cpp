@@ -12,6 +12,9 @@
 // cannot cancel, with a flat region of 2*flat_half+1 latency codes around lat_opt (the flat score of
 // F8); pen_max keeps the decisions right so that the score sees the eye, not a decision error run.
 // The codes reach the analog `pipe` words after lane_ctrl changes them (DAC, loop and tree delay).
+// Counting noise of the latency score (case latency_noisy): on each error-sampled bit (bits 8k) of a
+// live input, SUM moves toward zero by dip_mv with probability dip_p[LAT] (rare tail events: the hits
+// of a flat score are then random counts around a per-code mean, as the link model shows at typ).
 #include "Vlane_ctrl.h"
 #include "verilated.h"
 
@@ -82,6 +85,8 @@ struct Analog {
     int lat_opt = 30, flat_half = 3;
     double lat_slope = 6.0, pen_max = 45.0;
     int pipe = 3;
+    double dip_mv = 25.0;
+    std::vector<double> dip_p = std::vector<double>(64, 0.0);   // per LAT code
 };
 
 struct Codes { int tap = 0, lat = 0, err = 0, ofs = 0, ctle = 0; };
@@ -101,6 +106,7 @@ struct Bench {
     long since_ws = -1;                        // words since the last entry to WAIT_SIGNAL
     std::mt19937_64 rng;
     std::normal_distribution<double> nd{0.0, 1.0};
+    std::uniform_real_distribution<double> ud{0.0, 1.0};
     int txprev = 0, dprev = -1;
     int txh[2] = {0, 0};                       // a_{n-2}, a_{n-3}
     std::deque<Codes> pipe;
@@ -153,6 +159,8 @@ struct Bench {
             const int txb = live ? (tx.next() ? 1 : -1) : 0;
             double s = txb * a.h0 + txprev * a.h1 - tapv * dprev + offnet + a.noise * nd(rng);
             s += pen * (late ? txh[0] : txh[1]);   // mistimed feedback: ISI the tap cannot cancel
+            const double dp = a.dip_p[static_cast<std::size_t>(c.lat & 63)];
+            if (txb != 0 && (i % 8) == 0 && dp > 0.0 && ud(rng) < dp) s -= a.dip_mv * (s > 0.0 ? 1.0 : -1.0);
             const int dec = s > 0.0 ? 1 : 0;
             d |= static_cast<std::uint32_t>(dec) << i;
             if ((i % 8) == 0 && s > thr) e |= static_cast<std::uint8_t>(1u << (i / 8));
@@ -642,6 +650,42 @@ Result c_latency_flat() {
     return pass();
 }
 
+// F8 with counting noise (the link model at typ: 0..12 hits a code over 256 words on LAT 13..63, the
+// pick followed the noise). Flat region 13..63: a common mean of 3 hits per 256 words, six codes at 10
+// (the few codes that stand out in both model seeds), and an off-centre dip of three codes (17..19)
+// with no extra hits (noise too: the flat region is still flat); below 13 the mistimed feedback
+// (40 mV a code) gives hundreds of hits. The centre of 13..63 is 38; the run touches code 63 (flagged).
+Result c_latency_noisy() {
+    Bench b(19);
+    b.a.lat_opt = 38;
+    b.a.flat_half = 25;     // flat 13..63
+    b.a.lat_slope = 40.0;
+    std::mt19937_64 r(191);
+    const double ones_per_256 = 256.0 * 4 * 0.5;   // error-sampled ones in 256 words
+    for (int k = 13; k < 64; ++k) b.a.dip_p[k] = 3.0 / ones_per_256;
+    for (int n = 0; n < 6; ++n) b.a.dip_p[25 + static_cast<int>(r() % 38)] = 10.0 / ones_per_256;
+    for (int k = 17; k <= 19; ++k) b.a.dip_p[k] = 0.0;
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const int lat = b.top->lat_code;
+    const int run = b.rd(A_RUN), lo = run & 63, hi = (run >> 8) & 63;
+    std::string sc;
+    int lo_flat = 1023, hi_flat = 0;
+    for (int k = 0; k < 64; ++k) {
+        b.wr(A_SSEL, k);
+        const int v = b.rd(A_SVAL);
+        sc += " " + std::to_string(v);
+        if (k >= 13) { lo_flat = std::min(lo_flat, v); hi_flat = std::max(hi_flat, v); }
+    }
+    std::printf("#   noisy flat score:%s\n", sc.c_str());
+    std::printf("#   noisy flat score: %d..%d hits on 13..63, best run %d..%d (fewest %d), latency code %d (centre 38)\n",
+                lo_flat, hi_flat, lo, hi, b.rd(A_SCORE), lat);
+    if (std::abs(lat - 38) > 3) return miss(fmt("latency code %d, 38 +- 3 wanted (run %d..%d)", lat, lo, hi));
+    if (lo < 11 || lo > 15 || hi != 63) return miss(fmt("run %d..%d, not the flat region 13..63", lo, hi));
+    if (!(b.flags() & F_LAT_END)) return miss("run at code 63 not flagged");
+    return pass();
+}
+
 Result c_latency_end() {
     Bench b(14);
     b.a.lat_opt = 3;
@@ -990,6 +1034,7 @@ int main(int argc, char** argv) {
         {"lms_converge", c_lms_converge},
         {"latency_flat", c_latency_flat},
         {"latency_end", c_latency_end},
+        {"latency_noisy", c_latency_noisy},
         {"half_speed", c_half_speed},
         {"ctle_rerun", c_ctle_rerun},
         {"idle_wake_runts", [] { return idle_case(true); }},

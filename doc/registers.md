@@ -102,14 +102,19 @@ so clear its counters and flags once in MISSION.
   so it tracks the ones' level); both are accumulators with 3 fraction bits (step 1/8 code), with a
   step of 1/2 code in the first 32 words of each LMS run (gear shift). Latency codes 0..63 in turn:
   LMS (512 words at code 0, then 96 words a code, the tap carried on), then the tap frozen, ERR at
-  0.75 of the trained threshold, and the hits (d_k = 1 and E = 0) counted over 256 words. The kept
-  run is the longest run of consecutive codes within 2 hits of the fewest; LAT is its centre; a run
+  0.75 of the trained threshold, and the hits (d_k = 1 and E = 0) counted over 1024 words
+  (SCORE_WORDS). Pick, robust to the counting noise of a flat score: with min the fewest hits of the
+  scan, a code counts as "fewest" when its hits are at most min + max(24, min/2) (SCORE_TOL,
+  SCORE_TOL_SHIFT); a run of such codes goes on across up to 3 consecutive codes above that limit
+  (SCORE_GAP) and ends at its last code within it, so that a few noisy codes do not split the
+  flat region. The kept run is the longest (the first on a tie); LAT is its centre; a run
   touching code 0 or 63 sets LAT_END. Then 512 words of LMS at the chosen code; TAP_END if the tap
   or threshold is at an end. At half speed: no scan, the tap stays dumped, the threshold alone is
   tracked for 512 words.
 - Length at the defaults, reset to MISSION, in the Verilator bench's analog model (quiet partner
-  until WAIT_SIGNAL, data 64 words after it): 26 695 words = 854 240 bits (13 347 64-bit words), of
-  which TAP_TRAIN is about 25 600 words (code 0: 800; codes 1..63: 384 each; pick 65; final 528).
+  until WAIT_SIGNAL, data 64 words after it): 75 847 words = 2 427 104 bits (37 923 64-bit words),
+  of which TAP_TRAIN is 74 737 words (code 0: 1 568; codes 1..63: 1 152 each; pick 65; final 528).
+  In the link model at typ: 75 598 words.
 
 ## Parameters
 Every window and count is a module parameter whose default comes from rtl/lane_ctrl_defaults.svh,
