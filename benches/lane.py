@@ -1,22 +1,41 @@
 #!/usr/bin/env python3
-"""Lane bench of the receiver lane: block runs at the corner, the choice of codes, the whole
-transistor deck, and its measurement.
+"""Lane bench of the receiver lane: block runs at the corner, the link model that trains the codes
+through the Verilated lane_ctrl, and the whole transistor lane with the trained codes.
 
-Run by signoff as a command bench (it starts in the project's root and works in $SIGNOFF_DIR):
-  1. clk_buf alone: its insertion delay (F1);
-  2. the first-tap loop alone: loop latency per latency code, and the code nearest one UI;
-  3. the front end (channel, term, CTLE, loop) with the tap off: SUM cursor and h1 (F11);
-  4. the same with a trial tap code: SUM step per tap code, then the tap code that cancels h1;
-  5. the same with the chosen codes: the SUM eye centre in absolute time and lim_amp's delay;
-  6. cml_dff alone: where in its data eye a clock edge samples best (aperture offset);
-  7. the whole transistor lane (rx_lane) for about 300 bits of PRBS7 with the clock phase of F1,
-     measured by build/bin/lane_measure (C++).
-Until the link model trains the codes, this script chooses them from runs 2 to 4 (the CTLE takes
-its top code). It prints figures as `name = number`; signoff judges the rows. Any failed
-simulation or unreadable figure ends the script with a non-zero exit.
+  python3 benches/lane.py model   bench `model`: (a) block runs, (b) the link model
+  python3 benches/lane.py lane    bench `lane`:  (a), (b), then (c) front-end transients at the
+                                  trained codes and (d) the whole transistor lane
+
+Run by signoff as a command bench: it starts in the project's root, works in $SIGNOFF_DIR and
+includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in every deck.
+
+(a) Block runs into the block-figure directory $SIGNOFF_DIR/blocks (its format is fixed in the
+    interface notes of the link model):
+    front_ac_c0..7.csv  one ac deck of the front end (rx_front: term, bias, CTLE at code K, DACs,
+                        first-tap loop, err_preamp), V(SUM diff)/V(pad diff), tap code 0 (no tap
+                        current), lim_amp and the retimers' inputs loading it; the same deck's
+                        .noise gives the SUM noise per code;
+    latency.csv         the loop bench's deck (benches/loop.sp) at the corner, all 64 codes;
+    figures.txt         tap, threshold and offset lines and the SUM compression level from one DC
+                        deck of the front end (the loop closed, the pads swept at five code sets);
+                        SUM noise (.noise, mission CTLE code); lim_amp delay and the feedback edge
+                        (loop deck).
+(b) build/bin/link_model on that directory: trained codes, margins, reach, h1 (printed).
+(c) lane only: the front end (rx_front) with the channel, transient over more than one PRBS7 period
+    of compared bits at the tap off and at the trained codes: h1 before and the residual after, the
+    SUM eye centre in absolute time and lim_amp's delay (clock phase, F1), and the smallest Vce of
+    every CTLE, gm_summer and lim_amp HBT over the trained run (L4).
+(d) lane only: clk_buf's insertion delay and FF_D's aperture (single-block runs), then the whole
+    transistor lane (rx_lane) with the trained codes for about 300 bits of PRBS7, measured by
+    build/bin/lane_measure (C++); the model's eye height on the same TX bits and window.
+Figures are printed as `name = number`; signoff judges the rows. Any failed simulation, missing
+figure or unparsed line ends the script with a non-zero exit.
 """
+import concurrent.futures
+import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -28,27 +47,31 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 VCC = float(os.environ["SIGNOFF_VCC"])
-MODE = sys.argv[1] if len(sys.argv) > 1 else "lane"
+MODE = sys.argv[1] if len(sys.argv) > 1 else "lane"   # the lane bench without an argument too
+BLOCKS = os.path.join(DIR, "blocks")
 
 UI = 100e-12            # 10 Gb/s
 LANE_BITS = 300         # F4: flight + tree and 1:4 fill + lock + >= 127 compared
-FRONT_BITS = 90         # front-end block runs: enough PRBS7 for a 3-tap regression
-CTLE_CODE = 7           # top boost until the model trains the CTLE code
-TAP_TRIAL = 32          # trial tap code of run 4
-TAP_MAX = 63
-OFS_MID = 32           # offset trim at its centre until the offset calibration runs
-ERR_CODE = 20          # error threshold: a figure for later training; the lane rows do not read E
-SETTLE_UI = 45         # flight (~35 UI) and start-up before the analog figures
-T0_PS = 200            # block runs: the first TX bit starts 200 ps into the run
-RAMP_PS = 200          # lane deck: supplies, references and DC levels ramp up in 200 ps ...
-LANE_T0_PS = 10000     # ... the first TX bit starts 10 ns into the run, while the bias settles ...
-LANE_SETTLE_UI = 100   # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
-#                        supply current has settled (77 mA from VCC at typ; it is within 7 % at 15 ns)
+SETTLE_UI = 45          # front-end runs: flight (~35 UI) and start-up before the analog figures
+FRONT_BITS = SETTLE_UI + 127 + 10   # L7: the SUM fit spans more than one PRBS7 period (127 bits)
+T0_PS = 200             # front-end runs: the first TX bit starts 200 ps into the run
+RAMP_PS = 200           # lane deck: supplies, references and DC levels ramp up in 200 ps ...
+LANE_T0_PS = 10000      # ... the first TX bit starts 10 ns into the run, while the bias settles ...
+LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
+#                         supply current has settled (design notes, lane script)
+DC_CTLE = 0             # CTLE code of the DC deck: the highest DC gain, so that SUM swings widest
+AC_LAT, AC_OFS = 32, 32 # latency and offset codes of the ac deck (tap 0, feedback held: no effect)
 PARENTS = ["ctle", "lim_amp", "dfe_loop", "rx_front", "cml_dff", "div2", "demux12", "cml_tree", "rx_lane"]
+BIAS_READY = True       # every run on the real bias (L10); bias_standin() was the single-block runs'
+#                         aid while bias had no robust DC point (design notes)
+
+CPU_SPICE = [0.0]       # CPU seconds of every ngspice run of this script
 
 
 def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    if value is None or not math.isfinite(float(value)):
+        fail(f"figure {name} is not a number ({value})")
+    print(f"{name} = {float(value):.6g}", flush=True)
 
 
 def note(text):
@@ -57,51 +80,158 @@ def note(text):
 
 def fail(text):
     print(f"lane.py: {text}", file=sys.stderr, flush=True)
+    print(f"# FAILED: {text.splitlines()[0] if text else ''}", flush=True)
     sys.exit(1)
 
 
 def run(cmd, **kw):
-    r = subprocess.run(cmd, capture_output=True, text=True, **kw)
+    r = subprocess.run([str(c) for c in cmd], capture_output=True, text=True, **kw)
     if r.returncode != 0:
-        fail(f"{' '.join(cmd)} exited {r.returncode}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
+        fail(f"{' '.join(map(str, cmd))} exited {r.returncode}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}")
     return r.stdout
 
 
-def ngspice(name, body):
-    """Write DIR/name.sp (header, leaf cells, parents, body) and run it; return its log."""
-    deck = [f"* {name}: lane bench block run at {CORNER}", f".include {HEADER}", f".include {NETLIST}"]
-    deck += [f".include {ROOT}/spice/{p}.sp" for p in PARENTS]
-    deck += [f".include {ROOT}/tests/cases/channel.sp", body, ".end"]
+def deck_text(name, body, parents=True, channel=False):
+    deck = [f"* {name}: lane bench run at {CORNER}", f".include {HEADER}", f".include {NETLIST}"]
+    if parents:
+        deck += [f".include {ROOT}/spice/{p}.sp" for p in PARENTS]
+    if channel:
+        deck += [f".include {ROOT}/tests/cases/channel.sp"]
+    deck += [body, ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def ngspice(name, body, parents=True, channel=False):
+    """Write DIR/name.sp and run it in DIR; return (log, cpu seconds). Fails on any error."""
     path = os.path.join(DIR, name + ".sp")
     with open(path, "w") as f:
-        f.write("\n".join(deck) + "\n")
+        f.write(deck_text(name, body, parents, channel))
     env = dict(os.environ, PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", name + ".sp", "-o", name + ".log"], cwd=DIR, env=env,
-                       capture_output=True, text=True)
+    # the CPU time of this run alone (its own child; runs may overlap in threads)
+    with open(os.path.join(DIR, name + ".out"), "w") as fo, open(os.path.join(DIR, name + ".err"), "w") as fe:
+        p = subprocess.Popen(["ngspice", "-b", name + ".sp", "-o", name + ".log"], cwd=DIR, env=env,
+                             stdout=fo, stderr=fe)
+        _, st, ru = os.wait4(p.pid, 0)
+    p.returncode = status = os.waitstatus_to_exitcode(st)
+    err = open(os.path.join(DIR, name + ".err"), errors="replace").read()
+    cpu = ru.ru_utime + ru.ru_stime
+    CPU_SPICE[0] += cpu
     log = open(os.path.join(DIR, name + ".log"), errors="replace").read()
-    bad = [l for l in log.splitlines() if re.search(r"^\s*error|fatal|timestep too small"
-                                                      r"|could not find|unknown subckt", l, re.I)]
-    if r.returncode != 0 or bad:
-        fail(f"ngspice {name} failed (exit {r.returncode}): " + " | ".join(bad[:5]))
-    return log
+    bad = [l for l in log.splitlines() if re.search(r"^\s*error|fatal|timestep too small|could not find"
+                                                      r"|unknown subckt|no such vector|unknown parameter", l, re.I)]
+    if status != 0 or bad:
+        fail(f"ngspice {name} failed (exit {status}): " + " | ".join(bad[:5]) + "\n" + err[-2000:])
+    return log, cpu
+
+
+def parallel(jobs):
+    """Run up to two jobs (callables) at once (the machine is shared: at most two simulations)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        futs = [ex.submit(j) for j in jobs]
+        return [f.result() for f in futs]
 
 
 def measure(prog, *args):
     out = run([os.path.join(ROOT, "build/bin", prog)] + [str(a) for a in args])
+    return parse_figures(out, prog)
+
+
+def parse_figures(out, what):
     figs = {}
     for line in out.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
         if m:
-            figs[m.group(1)] = float(m.group(2))
-        elif line.strip() and not line.startswith("#"):
-            fail(f"{prog}: unparsed line: {line}")
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                fail(f"{what}: unparsed value: {line}")
+        elif line.strip() and not line.lstrip().startswith("#"):
+            fail(f"{what}: unparsed line: {line}")
     return figs
 
 
 def need(figs, key, what):
-    if key not in figs:
+    if key not in figs or not math.isfinite(figs[key]):
         fail(f"{what}: no figure {key}")
     return figs[key]
+
+
+def read_table(path, what):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: [values]}."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as e:
+        fail(f"{what}: {e}")
+    head = lines[0].split()
+    cols = {h: [] for h in head}
+    for l in lines[1:]:
+        if not l.strip():
+            continue
+        v = l.split()
+        if len(v) != len(head):
+            fail(f"{what}: unparsed line in {path}: {l}")
+        for h, x in zip(head, v):
+            cols[h].append(float(x))
+    if not cols or not cols[head[0]]:
+        fail(f"{what}: {path} holds no data")
+    return cols
+
+
+# ---------------------------------------------------------------- netlist: HBT nodes for Vce (L4)
+def subckts():
+    """Every .subckt of spice/*.sp: name -> (ports, [instance lines])."""
+    defs = {}
+    for fn in sorted(os.listdir(os.path.join(ROOT, "spice"))):
+        if not fn.endswith(".sp"):
+            continue
+        lines, cur = [], None
+        for raw in open(os.path.join(ROOT, "spice", fn)):
+            l = raw.split(";")[0].rstrip()
+            if l.startswith("+") and lines:
+                lines[-1] += " " + l[1:]
+            elif l.strip() and not l.lstrip().startswith("*"):
+                lines.append(l.strip())
+        for l in lines:
+            t = l.split()
+            if t[0].lower() == ".subckt":
+                cur = t[1].lower()
+                defs[cur] = ([p.lower() for p in t[2:] if "=" not in p and p.lower() != "params:"], [])
+            elif t[0].lower().startswith(".ends"):
+                cur = None
+            elif cur and t[0][0] in "xX":
+                defs[cur][1].append(t)
+    return defs
+
+
+def hbt_nodes(top_inst, top_cell, conn, wanted):
+    """(device, collector node, emitter node) of every npn13G2 in the leaves `wanted` below the
+    instance top_inst of top_cell, with the node names ngspice gives them."""
+    defs = subckts()
+    found = []
+
+    def walk(path, cell, conn):
+        ports, insts = defs[cell]
+        m = dict(zip(ports, conn))
+
+        def node(n):
+            n = n.lower()
+            if n in m:
+                return m[n]
+            if n in ("0", "gnd"):
+                return "0"
+            return f"{path}.{n}"
+        for t in insts:
+            # instance: name nodes... cell [params]
+            toks = [x for x in t[1:] if "=" not in x]
+            sub = toks[-1].lower()
+            nodes = toks[:-1]
+            name = f"{path}.{t[0].lower()}"
+            if sub == "npn13g2" and cell in wanted:
+                found.append((name, node(nodes[0]), node(nodes[2])))
+            elif sub in defs:
+                walk(name, sub, [node(x) for x in nodes])
+    walk(top_inst.lower(), top_cell, [c.lower() for c in conn])
+    return found
 
 
 # ---------------------------------------------------------------- fixture pieces
@@ -118,22 +248,59 @@ def supplies():
 
 
 def bias_standin():
-    """Bench aid for the single-block runs (clk_buf, cml_dff): the IBD line from an ideal 0.5 mA
-    into an npn13G2 diode with its 400 ohm rppd, buffered; the same reference as bias's, without
-    bias's own DC-convergence burden (the whole lane and the front end use the real bias)."""
+    """Bench aid for the single-block runs (clk_buf, cml_dff) until the bias has a robust DC point:
+    the IBD line from an ideal 0.5 mA into an npn13G2 diode with its 400 ohm rppd, buffered."""
     return "\n".join(["IBR VCC IBR0 0.5m", "XQBR IBR0 IBR0 IBRE VSS npn13G2 Nx=1",
                       "XRBR IBRE VSS VSS rppd w=2u l=2.81u", "CBR IBR0 VSS 1p", "EIBD IBD VSS IBR0 VSS 1"])
+
+
+def bias_real():
+    """The real bias for a single-block run, on the IREF of supplies(): its IBD line (the other
+    lines unloaded)."""
+    return "\n".join(["VIDLEB IDLEB VSS 0",
+                      "Xbias IREF IBCb IBLb IBD IRTAPb IRLATb IRERRb IROFSb IDLEB VCC VDD VSS bias"])
 
 
 def code_sources(prefix, value, bits):
     return "\n".join(f"V{prefix}{i} {prefix}{i} VSS {VDD if (value >> i) & 1 else 0}" for i in range(bits))
 
 
-def tx(nbits, pattern="prbs7", t0_ps=None):
+def alter_code(prefix, value, bits):
+    return "\n".join(f"alter v{prefix.lower()}{i} dc = {VDD if (value >> i) & 1 else 0}" for i in range(bits))
+
+
+def codes(ctle, tap, lat, err, ofs):
+    return "\n".join([code_sources("CTLE_CODE", ctle, 3), code_sources("TAP_CODE", tap, 6),
+                      code_sources("LAT_CODE", lat, 6), code_sources("ERR_CODE", err, 6),
+                      code_sources("OFS_CODE", ofs, 6), "VIDLE IDLE VSS 0"])
+
+
+FRONT_PORTS = ("INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF " +
+               " ".join(f"CTLE_CODE{i}" for i in range(3)) + " " +
+               " ".join(f"{c}{i}" for c in ("TAP_CODE", "LAT_CODE", "ERR_CODE", "OFS_CODE") for i in range(6)) +
+               " IDLE IBD VCC VDD VSS")
+LANE_PORTS = ("INP INN CKP CKN IREF " + " ".join(f"CTLE_CODE{i}" for i in range(3)) + " " +
+              " ".join(f"{c}{i}" for c in ("TAP_CODE", "LAT_CODE", "ERR_CODE", "OFS_CODE") for i in range(6)) +
+              " IDLE " + " ".join(f"D{i}" for i in range(32)) + " " + " ".join(f"E{i}" for i in range(4)) +
+              " CLKW VCC VDD VSS")
+
+
+def front():
+    """rx_front on the pads PADP/PADN, with the retimers' inputs (FF_D on OUT, FF_E on EP) as loads."""
+    return "\n".join([
+        "Xfront " + FRONT_PORTS.replace("INP INN", "PADP PADN", 1) + " rx_front",
+        "* FF_D and FF_E inputs and their wires (estimates, as in the lane's first landing)",
+        "Cff_op OUTP VSS 40f", "Cff_on OUTN VSS 40f", "Cff_ep EPP VSS 40f", "Cff_en EPN VSS 40f",
+    ])
+
+
+def tx(nbits, pattern="prbs7", t0_ps=None, tag=None):
     """TX PWL (build/bin/tx_pwl), 50 ohm per side, 100 nF AC caps per leg (F2), channel, pad+ESD."""
-    inc = os.path.join(DIR, f"tx_{pattern}_{nbits}.inc")
-    bits = os.path.join(DIR, f"tx_{pattern}_{nbits}.bits")
-    run([os.path.join(ROOT, "build/bin/tx_pwl")] + TX_ARGS(pattern, nbits, inc, bits, T0_PS if t0_ps is None else t0_ps))
+    tag = tag or f"{pattern}_{nbits}"
+    inc = os.path.join(DIR, f"tx_{tag}.inc")
+    bits = os.path.join(DIR, f"tx_{tag}.bits")
+    run([os.path.join(ROOT, "build/bin/tx_pwl"), "--pattern", pattern, "--nbits", nbits, "--ui", "100",
+         "--edge", "25", "--vppd", "1.6", "--t0", T0_PS if t0_ps is None else t0_ps, "-o", inc, "--bits", bits])
     return inc, bits, "\n".join([
         f".include {inc}",
         "RTXP TXP TXP1 50",
@@ -144,11 +311,6 @@ def tx(nbits, pattern="prbs7", t0_ps=None):
         "CPADP PADP VSS 200f        ; pad and ESD, per side",
         "CPADN PADN VSS 200f",
     ])
-
-
-def TX_ARGS(pattern, nbits, inc, bits, t0_ps):
-    return ["--pattern", pattern, "--nbits", str(nbits), "--ui", "100", "--edge", "25",
-            "--vppd", "1.6", "--t0", str(t0_ps), "-o", inc, "--bits", bits]
 
 
 def clock(phase_ps, freq=10e9):
@@ -165,26 +327,365 @@ def clock(phase_ps, freq=10e9):
     ])
 
 
-def codes(ctle, tap, lat, err, ofs):
-    return "\n".join([code_sources("CTLE_CODE", ctle, 3), code_sources("TAP_CODE", tap, 6),
-                      code_sources("LAT_CODE", lat, 6), code_sources("ERR_CODE", err, 6),
-                      code_sources("OFS_CODE", ofs, 6), "VIDLE IDLE VSS 0"])
+def mission_code():
+    path = os.path.join(ROOT, "rtl/lane_ctrl_mission.svh")
+    try:
+        m = re.search(r"CTLE_MISSION\s*=\s*3'd(\d)", open(path).read())
+    except OSError:
+        m = None
+    if not m:
+        note("rtl/lane_ctrl_mission.svh not found or unreadable: the SUM noise at the mission code "
+             "is taken at CTLE code 3 (the placeholder)")
+        return 3
+    return int(m.group(1))
 
 
-LANE_PORTS = ("INP INN CKP CKN IREF " + " ".join(f"CTLE_CODE{i}" for i in range(3)) + " " +
-              " ".join(f"{c}{i}" for c in ("TAP_CODE", "LAT_CODE", "ERR_CODE", "OFS_CODE") for i in range(6)) +
-              " IDLE " + " ".join(f"D{i}" for i in range(32)) + " " + " ".join(f"E{i}" for i in range(4)) +
-              " CLKW VCC VDD VSS")
+# ---------------------------------------------------------------- (a) block runs
+def front_ac(mcode):
+    """One ac deck of the front end: V(SUM diff)/V(pad diff) per CTLE code, and the SUM noise (.noise,
+    integrated 1 MHz..40 GHz) at the mission code. Tap code 0 (no tap current: the loop does not
+    reach SUM). Every analysis solves its own operating point (about 17 CPU-s at typ)."""
+    body = [supplies(), codes(0, 0, AC_LAT, 0, AC_OFS), front(),
+            "* the loop closed as in the lane: at TAP code 0 no tap current flows, so FB does not reach SUM",
+            "* the pads driven through 50 ohm per side (noiseless: the model adds the input noise) and",
+            "* the line card's AC caps; pad and ESD 200 fF per side. The transfer is taken from the pads.",
+            "VACP TXP VSS dc 0 ac 0.5", "VACN TXN VSS dc 0 ac -0.5",
+            "RSP TXP TXP1 50 noisy=0", "RSN TXN TXN1 50 noisy=0",
+            "CACP TXP1 PADP 100n", "CACN TXN1 PADN 100n",
+            "CPADP PADP VSS 200f", "CPADN PADN VSS 200f",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for k in range(8):
+        body += [alter_code("CTLE_CODE", k, 3),
+                 "ac dec 20 1meg 40g",
+                 "let hd = (v(sump)-v(sumn))/(v(padp)-v(padn))",
+                 "let hre = real(hd)", "let him = imag(hd)",
+                 f"wrdata ac_c{k}.dat hre him"]
+        if k == mcode:
+            body += ["noise v(sump,sumn) vacp dec 20 1meg 40g", "setplot previous", "let ons = onoise_spectrum",
+                     f"wrdata noise_c{k}.dat ons"]
+    body += [".endc"]
+    log, cpu = ngspice("front_ac", "\n".join(body))
+    noise = {}
+    os.makedirs(BLOCKS, exist_ok=True)
+    for k in range(8):
+        t = read_table(os.path.join(DIR, f"ac_c{k}.dat"), f"front_ac code {k}")
+        f = t.get("frequency")
+        if f is None or "hre" not in t or "him" not in t:
+            fail(f"front_ac code {k}: columns {list(t)}")
+        if len(f) < 20 * 4.6 or f[0] > 1.01e6 or f[-1] < 0.99 * 40e9:
+            fail(f"front_ac code {k}: {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+        with open(os.path.join(BLOCKS, f"front_ac_c{k}.csv"), "w") as out:
+            out.write(f"# V(SUM diff)/V(pad diff), front_ac deck of benches/lane.py at {CORNER}, CTLE code {k}, "
+                      "TAP code 0, schematic\nf_hz,re,im\n")
+            for a, b, c in zip(f, t["hre"], t["him"]):
+                out.write(f"{a:.6e},{b:.6e},{c:.6e}\n")
+        if k == mcode:
+            n = read_table(os.path.join(DIR, f"noise_c{k}.dat"), f"front_ac noise code {k}")
+            fn, sn = n.get("frequency"), n.get("ons")
+            if fn is None or sn is None or fn[-1] < 0.99 * 40e9:
+                fail(f"front_ac noise code {k}: columns {list(n)}")
+            v2 = sum((fn[i + 1] - fn[i]) * (sn[i] ** 2 + sn[i + 1] ** 2) / 2 for i in range(len(fn) - 1))
+            noise[k] = math.sqrt(v2) * 1e3
+        dc = math.hypot(t["hre"][0], t["him"][0])
+        i5 = min(range(len(f)), key=lambda i: abs(f[i] - 5e9))
+        note(f"front end code {k}: |H| {20 * math.log10(dc):.2f} dB at {f[0]:.3g} Hz, "
+             f"{20 * math.log10(math.hypot(t['hre'][i5], t['him'][i5])):.2f} dB at {f[i5] / 1e9:.3g} GHz" +
+             (f"; SUM noise {noise[k]:.3f} mV rms" if k in noise else ""))
+    return noise, cpu
 
 
+# (tap, err, ofs): three points on each line. The threshold codes stay within the SUM that the DC
+# deck reaches (gm_summer saturates near +-230 mV; ERR 16 is about 110 mV): err_preamp's threshold is
+# linear by construction (ITHP x RE/2), so its line is fitted over codes 0..16 and holds to 63.
+DC_SETS = [(0, 0, 32), (32, 8, 0), (63, 16, 63)]
+
+
+def front_dc():
+    """One DC deck of the front end as the lane has it (the loop closed), CTLE code DC_CTLE, the
+    pads driven by one floating source VD (term sets their common mode). For each (tap, err, ofs)
+    code set of DC_SETS, VD is swept over +-VDMAX: with the loop decided (|VD| large), SUM(+V) =
+    S(V) + o - T and SUM(-V) = -S(V) + o + T (T the tap weight, o the offset), so
+    T(c) - T(0) = -(D(c) - D(0))/2 with D = SUM(+V) - SUM(-V), and o = (SUM(+V) + SUM(-V))/2;
+    the threshold is SUM where err_preamp's output crosses zero; gm_summer's compression is SUM
+    against the CTLE output. (A deck that forced FB to open the loop found no DC point.)"""
+    vmax, dv = 0.15, 0.001
+    body = [supplies(), codes(DC_CTLE, 0, AC_LAT, 0, 32), front(),
+            "* the pads driven by one floating source: term keeps their common mode",
+            "VD PADP PADN dc 0",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for i, (tc, ec, oc) in enumerate(DC_SETS):
+        body += [alter_code("TAP_CODE", tc, 6), alter_code("ERR_CODE", ec, 6), alter_code("OFS_CODE", oc, 6),
+                 f"dc vd {-vmax} {vmax} {dv}",
+                 "let sumd = v(sump)-v(sumn)", "let ctd = v(ctp)-v(ctn)", "let epd = v(epp)-v(epn)",
+                 f"wrdata dc_{i}.dat sumd ctd epd"]
+    body += [".endc"]
+    _, cpu = ngspice("front_dc", "\n".join(body))
+    n = int(round(2 * vmax / dv)) + 1
+    res = []
+    for i in range(len(DC_SETS)):
+        t = read_table(os.path.join(DIR, f"dc_{i}.dat"), f"front_dc set {i}")
+        x = t[list(t)[0]]
+        if abs(len(x) - n) > 1:
+            fail(f"front_dc set {i}: {len(x)} points, {n} expected")
+        t["vd"] = x
+        res.append(t)
+    return res, cpu, n
+
+
+def interp(xs, ys, x):
+    for i in range(len(xs) - 1):
+        if (xs[i] - x) * (xs[i + 1] - x) <= 0 and xs[i + 1] != xs[i]:
+            return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+    fail(f"interpolation at {x} outside {xs[0]} .. {xs[-1]}")
+
+
+def fit_line(pts):
+    n = len(pts)
+    mx = sum(p[0] for p in pts) / n
+    my = sum(p[1] for p in pts) / n
+    sxx = sum((p[0] - mx) ** 2 for p in pts)
+    b = sum((p[0] - mx) * (p[1] - my) for p in pts) / sxx
+    a = my - b * mx
+    dev = max(abs(p[1] - (a + b * p[0])) for p in pts)
+    return a, b, dev
+
+
+def dc_figures(res, n):
+    """Tap, threshold and offset lines and the SUM compression level from the DC deck."""
+    figs = {}
+    tap, ofs, thr = [], [], []
+    d = []
+    for (tc, ec, oc), t in zip(DC_SETS, res):
+        vd, sd, ep = t["vd"], t["sumd"], t["epd"]
+        sp, sm = sd[-1], sd[0]
+        d.append(sp - sm)
+        ofs.append((oc, (sp + sm) / 2 * 1e3))
+        th = None
+        for i in range(len(vd) - 1):
+            if ep[i] < 0 <= ep[i + 1]:
+                th = (sd[i] + (sd[i + 1] - sd[i]) * (0 - ep[i]) / (ep[i + 1] - ep[i])) * 1e3
+                break
+        if th is None:
+            note(f"threshold at code {ec}: err_preamp never crossed zero over SUM "
+                 f"{min(sd) * 1e3:.1f} .. {max(sd) * 1e3:.1f} mV (out of the DC deck's reach)")
+        else:
+            thr.append((ec, th))
+        note(f"DC set tap {tc} err {ec} ofs {oc}: SUM {sm * 1e3:.2f} mV at VD {vd[0]:.3f} V, "
+             f"{sp * 1e3:.2f} mV at VD {vd[-1]:.3f} V")
+    # the bleed T(0): D = 2 G V - 2 T0 at two small V where SUM is 20 and 40 mV (the loop decided,
+    # SUM well below its compression), tap code 0
+    t0 = res[0]
+    mid = min(range(len(t0["vd"])), key=lambda i: abs(t0["vd"][i]))
+    pos = list(range(mid, len(t0["vd"])))
+    v1, v2 = (interp([t0["sumd"][i] for i in pos], [t0["vd"][i] for i in pos], lvl) for lvl in (0.02, 0.04))
+    dd = [interp(t0["vd"], t0["sumd"], v) - interp(t0["vd"], t0["sumd"], -v) for v in (v1, v2)]
+    g = (dd[1] - dd[0]) / (2 * (v2 - v1))
+    tap0 = (g * v1 - dd[0] / 2) * 1e3
+    note(f"tap code 0: pad-to-SUM DC gain {g:.3f} V/V (VD {v1 * 1e3:.2f} and {v2 * 1e3:.2f} mV); "
+         f"bleed T(0) = {tap0:.3f} mV")
+    for (tc, _, _), dc_ in zip(DC_SETS, d):
+        tap.append((tc, tap0 - (dc_ - d[0]) / 2 * 1e3))
+    for c, w in tap:
+        note(f"tap code {c}: {w:.3f} mV at SUM")
+    for c, o in ofs:
+        note(f"offset code {c}: SUM {o:.3f} mV")
+    for c, t in thr:
+        note(f"threshold code {c}: {t:.3f} mV at SUM")
+    a, b, dev = fit_line(tap)
+    figs["tap_mv_per_code"] = b
+    figs["tap_mv_code0"] = tap0
+    note(f"tap line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
+    a, b, dev = fit_line(ofs)
+    figs["ofs_mv_per_code"] = b
+    figs["sum_offset_mv"] = dict(ofs)[32]
+    note(f"offset line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
+    if len(thr) < 3 or thr[0][0] != 0:
+        fail(f"threshold line: only {len(thr)} codes reached ({thr})")
+    a, b, dev = fit_line(thr)
+    figs["err_mv_per_code"] = b
+    figs["err_mv_code0"] = thr[0][1]
+    note(f"threshold line over codes {[c for c, _ in thr]}: {a:.3f} + {b:.4f} mV x code, "
+         f"worst deviation {dev:.3f} mV")
+    # gm_summer compression: SUM against CTLE out, tap code 0 (no tap current), offset code 32;
+    # small-signal gain from the points 20-40 mV from the middle on either side (outside the loop's
+    # switching region), then the SUM level (from the middle) where the gain has fallen by 10 %
+    ct, sd = t0["ctd"], t0["sumd"]
+    m = min(range(len(sd)), key=lambda i: abs(t0["vd"][i]))
+    s0 = sd[m]
+    gl = []
+    for i in range(1, len(sd) - 1):
+        gl.append((sd[i + 1] - sd[i - 1]) / (ct[i + 1] - ct[i - 1]) if ct[i + 1] != ct[i - 1] else float("nan"))
+    ref = [gl[i - 1] for i in range(1, len(sd) - 1) if 0.02 <= abs(sd[i] - s0) <= 0.04]
+    if not ref:
+        fail("SUM compression: no points 20-40 mV from the middle")
+    g0 = sum(ref) / len(ref)
+    lin = []
+    for side in (1, -1):
+        pts = [i for i in range(1, len(sd) - 1) if side * (sd[i] - s0) > 0.04]
+        pts.sort(key=lambda i: side * (sd[i] - s0))
+        hit = next((i for i in pts if gl[i - 1] < 0.9 * g0), None)
+        if hit is None:
+            fail(f"SUM compression: gain never fell by 10 % on the {'+' if side > 0 else '-'} side "
+                 f"(SUM reached {max(side * (x - s0) for x in sd) * 1e3:.1f} mV)")
+        lin.append(abs(sd[hit] - s0) * 1e3)
+    figs["sum_lin_mv"] = min(lin)
+    note(f"gm_summer small-signal gain {g0:.3f} V/V; SUM at 10 % compression {lin[0]:.1f} mV (+), "
+         f"{lin[1]:.1f} mV (-); SUM swing of the sweep {min(sd) * 1e3:.1f} .. {max(sd) * 1e3:.1f} mV")
+    return figs
+
+
+def loop_half(codes_):
+    """benches/loop.sp (the loop bench's deck: drive amplitude, trained-like tap) at the corner, on
+    the codes given: latency, lim_amp delay and the feedback edge per code."""
+    deck = open(os.path.join(ROOT, "benches/loop.sp")).read().replace("$ROOT", ROOT)
+    deck = "\n".join(l for l in deck.splitlines()[1:]
+                     if not l.lower().startswith(".include") and l.strip().lower() != ".end")
+    if not re.search(r"^foreach cc [\d ]+$", deck, re.M):
+        fail("benches/loop.sp has no `foreach cc` line over the codes")
+    deck = re.sub(r"^foreach cc [\d ]+$", "foreach cc " + " ".join(map(str, codes_)), deck, flags=re.M)
+    name = f"loop_{codes_[0]}_{codes_[-1]}"
+    log, cpu = ngspice(name, deck)
+    per = {}
+    for m in re.finditer(r"^code (\d+): latency (\S+) ps, lim_amp delay (\S+) ps, fb rise (\S+) ps", log, re.M):
+        per[int(m.group(1))] = (float(m.group(2)), float(m.group(3)), float(m.group(4)))
+    m = re.search(r"^sum_cursor_mvppd = (\S+)", log, re.M)
+    if not m:
+        fail(f"{name}: no sum_cursor_mvppd")
+    return per, float(m.group(1)), cpu
+
+
+# The model's latency table: the loop deck on every third code and the ends (22 codes), the codes
+# between them interpolated linearly. The latency rises smoothly with the code (the loop bench,
+# every code at every corner: steps of 2.9-3.4 ps, none non-monotonic), so the interpolation errs by
+# well under a step; this third of the deck's cost is what the lane bench can spend at each corner.
+LOOP_CODES = list(range(0, 63, 3)) + [63]
+
+
+def loop_figures(halves):
+    """latency.csv and the loop's figures from the two halves of the loop deck (LOOP_CODES)."""
+    per, cur, cpu = {}, None, 0.0
+    for p, c, u in halves:
+        per.update(p)
+        cur = c
+        cpu += u
+    bad = [k for k in LOOP_CODES if k not in per or not per[k][0] > 0]
+    if bad:
+        fail(f"loop deck: no latency for codes {bad}")
+    xs = sorted(LOOP_CODES)
+    lat = {k: (per[k][0] if k in per else interp(xs, [per[x][0] for x in xs], k)) for k in range(64)}
+    with open(os.path.join(BLOCKS, "latency.csv"), "w") as f:
+        f.write(f"# latency per LAT code at {CORNER}: loop deck (benches/loop.sp) of benches/lane.py, schematic;\n"
+                f"# simulated at codes {' '.join(map(str, xs))}, the others interpolated linearly\n"
+                "code,latency_ps\n")
+        for k in range(64):
+            f.write(f"{k},{lat[k]:.4f}\n")
+    steps = [abs(lat[k + 1] - lat[k]) for k in range(63)]
+    nonmono = sum(1 for k in range(63) if lat[k + 1] < lat[k] - 0.2)
+    k100 = min(per, key=lambda k: abs(per[k][0] - UI * 1e12))
+    if not per[k100][2] > 0:
+        fail(f"loop deck: no feedback edge at code {k100}")
+    if not per[0][1] > 0:
+        fail("loop deck: no lim_amp delay at code 0")
+    note(f"loop deck: latency {lat[0]:.2f} .. {lat[63]:.2f} ps, largest step {max(steps):.2f} ps, "
+         f"{nonmono} non-monotonic steps; code {k100} nearest one UI ({lat[k100]:.2f} ps)")
+    return {"sum_cursor_mvppd": cur, "limamp_delay_ps": per[0][1], "latency_min_ps": min(lat.values()),
+            "latency_max_ps": max(lat.values()), "latency_step_max_ps": max(steps),
+            "fb_rise_ps": per[k100][2], "fb_rise_code": k100}, cpu
+
+
+def block_runs():
+    os.makedirs(BLOCKS, exist_ok=True)
+    mcode = mission_code()
+    (noise, cpu_ac), (dc, cpu_dc, n), h0, h1 = parallel([lambda: front_ac(mcode), front_dc,
+                                                         lambda: loop_half(LOOP_CODES[:len(LOOP_CODES) // 2]),
+                                                         lambda: loop_half(LOOP_CODES[len(LOOP_CODES) // 2:])])
+    lfig, cpu_loop = loop_figures([h0, h1])
+    figs = dc_figures(dc, n)
+    figs["sum_noise_mv"] = noise[mcode]
+    figs["limamp_delay_ps"] = lfig["limamp_delay_ps"]
+    figs["fb_rise_ps"] = lfig["fb_rise_ps"]
+    lines = [f"# block figures of the front end at corner {CORNER} (vdd {VDD} V, vcc {VCC} V), written by",
+             f"# benches/lane.py: front_dc (DC sweeps of the pads, CTLE code {DC_CTLE}, the loop closed), front_ac",
+             f"# (.noise at the mission CTLE code {mcode}), loop (benches/loop.sp: lim_amp delay at code 0, the",
+             f"# feedback edge at code {int(lfig['fb_rise_code'])}, the latency code nearest one UI); schematic netlists",
+             "ui_ps = 100"]
+    order = ["tap_mv_per_code", "tap_mv_code0", "err_mv_per_code", "err_mv_code0", "ofs_mv_per_code",
+             "sum_offset_mv", "sum_noise_mv", "limamp_delay_ps", "fb_rise_ps", "sum_lin_mv"]
+    for k in order:
+        lines.append(f"{k} = {figs[k]:.6g}")
+    with open(os.path.join(BLOCKS, "figures.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    for k in order:
+        say("block_" + k, figs[k])
+    say("block_loop_sum_cursor_mvppd", lfig["sum_cursor_mvppd"])
+    for k in ("latency_min_ps", "latency_max_ps", "latency_step_max_ps"):
+        say("block_" + k, lfig[k])
+    note(f"block runs: CPU s front_ac {cpu_ac:.0f}, front_dc {cpu_dc:.0f}, loop {cpu_loop:.0f}")
+
+
+# ---------------------------------------------------------------- (b) the link model
+MODEL_FIGS = ["ctle_code", "tap_code", "lat_code", "err_code", "ofs_code", "lat_ps", "h1_tapoff_mv",
+              "h1_residual_mv", "sum_cursor_mv", "hmargin_10g_ui", "det_eye_width_10g_ui",
+              "slope_10g_mv_per_ps", "sum_noise_mv", "bits_10g", "hmargin_5g_ui", "ctle_code_5g", "bits_5g",
+              "reach_db"]
+
+
+def link_model(extra=()):
+    exe = os.path.join(ROOT, "build/bin/link_model")
+    if not os.access(exe, os.X_OK):
+        fail("build/bin/link_model is not built (make model): the link model is missing")
+    cmd = [exe, "--blocks", BLOCKS, "--trace", os.path.join(DIR, "training_trace.csv")] + [str(x) for x in extra]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(DIR, "link_model.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + "\n--- stderr\n" + r.stderr)
+    if r.returncode != 0:
+        fail(f"link_model exited {r.returncode}:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
+    return parse_figures(r.stdout, "link_model")
+
+
+# ---------------------------------------------------------------- (c) front-end transients
+def front_tran(name, nbits, c, vce_nodes=None):
+    """rx_front with the channel and the TX: SUM, lim_amp out, CMs; with vce_nodes the collector and
+    emitter nodes of the HBTs named (smallest Vce over the run)."""
+    inc, bits, txt = tx(nbits, tag=f"{name}_{nbits}")
+    save = ["v(sump)", "v(sumn)", "v(outp)", "v(outn)", "v(ctp)", "v(ctn)", "v(padp)", "v(padn)"]
+    vce_nodes = vce_nodes or []
+    nodes = sorted({n for _, c_, e in vce_nodes for n in (c_, e) if n != "0"})
+    vn = {nd: f"n{i}" for i, nd in enumerate(nodes)}
+    body = "\n".join([
+        supplies(), txt, codes(*c), front(),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "save " + " ".join(save + [f"v({nd})" for nd in nodes]),
+        f"tran 1p {(T0_PS * 1e-12 + (nbits + 2) * UI):g} 0 2p",
+        "let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
+        "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)",
+        f"wrdata {name}.dat sump sumn limp limn cm_ctleoutp cm_ctleoutn cm_padp cm_padn",
+    ] + ([ "\n".join(f"let {vn[nd]} = v({nd})" for nd in nodes),
+           f"wrdata {name}_vce.dat " + " ".join(vn[nd] for nd in nodes)] if nodes else []) + [".endc"])
+    _, cpu = ngspice(name, body, channel=True)
+    figs = measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits, "--ui", UI,
+                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", SETTLE_UI, "--sum-only")
+    if nodes:
+        t = read_table(os.path.join(DIR, f"{name}_vce.dat"), f"{name} Vce")
+        tt = t[list(t)[0]]
+        t_from = T0_PS * 1e-12 + SETTLE_UI * UI
+        idx = [i for i, x in enumerate(tt) if x >= t_from]
+        worst = []
+        for dev, c_, e in vce_nodes:
+            vc = t[vn[c_]] if c_ != "0" else [0.0] * len(tt)
+            ve = t[vn[e]] if e != "0" else [0.0] * len(tt)
+            worst.append((min(vc[i] - ve[i] for i in idx), dev))
+        worst.sort()
+        figs["_vce"] = worst
+    return figs, cpu
+
+
+# ---------------------------------------------------------------- (d) the whole lane
 def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
     """The whole lane. Its DC point is found from zero: supplies, IREF and codes ramp up in
     RAMP_PS, and so do the DC levels of the TX and the clock source, to the common modes that the
-    front-end and clk_buf runs measured (vcm_pad, vcm_ck). The AC caps thus start and stay in their
-    steady state (about 0 V across them: the TX's DC equals the pads' common mode), as on a line
-    card long after power-up; a DC point of the whole lane from full supplies did not converge
-    (design notes, lane script)."""
-    inc, bits, txt = tx(nbits, t0_ps=LANE_T0_PS)
+    front-end and clk_buf runs measured (vcm_pad, vcm_ck) (design notes, lane script)."""
+    inc, bits, txt = tx(nbits, t0_ps=LANE_T0_PS, tag=f"lane_{nbits}")
     conn = LANE_PORTS.replace("INP INN", "PADP PADN", 1)
     save = {"sump": "xlane.sump", "sumn": "xlane.sumn", "ffdp": "xlane.outp", "ffdn": "xlane.outn",
             "ckdp": "xlane.ckbp", "ckdn": "xlane.ckbn", "cm_ctleinp": "padp", "cm_ctleinn": "padn",
@@ -230,99 +731,26 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
     return bits, body
 
 
-def front_deck(nbits, c):
-    """Front end alone: fixture, term, bias, CTLE, DACs, the first-tap loop and err_preamp, with
-    the tree's input loads as capacitors. For cursor, h1, tap step, SUM eye and lim_amp delay."""
-    inc, bits, txt = tx(nbits)
-    ctle, tap, lat, err, ofs = c
-    body = "\n".join([
-        supplies(), txt, codes(*c),
-        "Xterm PADP PADN VCM VCC VSS term",
-        "Xbias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS bias",
-        "Xctle PADP PADN CTP CTN CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 IBC VCC VDD VSS ctle",
-        "Xtapdac " + " ".join(f"TAP_CODE{i}" for i in range(6)) + " IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24",
-        "Xofsdac " + " ".join(f"OFS_CODE{i}" for i in range(6)) + " IROFS IOFSP IOFSN IDLE VDD VSS idac unit=8",
-        "Xerrdac " + " ".join(f"ERR_CODE{i}" for i in range(6)) + " IRERR ITHP ITHN IDLE VDD VSS idac unit=5",
-        "Xlatdac " + " ".join(f"LAT_CODE{i}" for i in range(6)) + " IRLAT " +
-        " ".join(f"ITAPS{i}" for i in range(8)) + " IDLE VDD VSS lat_dac",
-        "Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN " + " ".join(f"ITAPS{i}" for i in range(8)) +
-        " IBL VCC VSS dfe_loop",
-        "Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp",
-        "* the lane's estimated wires and the retimers' inputs as loads",
-        "Cw_ctp CTP VSS 15f", "Cw_ctn CTN VSS 15f", "Cw_sp SUMP VSS 10f", "Cw_sn SUMN VSS 10f",
-        "Cw_op OUTP VSS 40f", "Cw_on OUTN VSS 40f", "Cw_ep EPP VSS 40f", "Cw_en EPN VSS 40f",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "save v(sump) v(sumn) v(outp) v(outn) v(ctp) v(ctn) v(padp) v(padn)",
-        f"tran 1p {(T0_PS * 1e-12 + (nbits + 2) * UI):g} 0 2p",
-        "let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
-        "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)",
-        "wrdata front.dat sump sumn limp limn cm_ctleoutp cm_ctleoutn cm_padp cm_padn",
-        ".endc",
-    ])
-    return bits, body
-
-
-def front_run(name, nbits, c):
-    bits, body = front_deck(nbits, c)
-    ngspice(name, body)
-    os.replace(os.path.join(DIR, "front.dat"), os.path.join(DIR, name + ".dat"))
-    return measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits, "--ui", UI,
-                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", SETTLE_UI, "--sum-only")
-
-
 def clkbuf_delay():
     """clk_buf alone, fed as in the lane, loaded by the retimers' clock inputs: insertion delay."""
     body = "\n".join([
-        supplies(), bias_standin(), clock(0.0),
+        supplies(), bias_real() if BIAS_READY else bias_standin(), clock(0.0),
         "Xckb CKP CKN CKBP CKBN IBD VCC VSS clk_buf",
         "* FF_D, FF_E and the first divider: six latch clock inputs and the wire (estimate)",
         "Cl_p CKBP VSS 60f", "Cl_n CKBN VSS 60f",
         ".control", "set num_threads=1", "tran 0.5p 2.2n 0 1p",
         "let vi = v(ckp)-v(ckn)", "let vo = v(ckbp)-v(ckbn)",
+        "let tin = 0", "let tout = 0", "let ckcm = 0",
         "meas tran tin when vi=0 rise=15", "meas tran tout when vo=0 rise=1 from=tin",
         "let d = (tout-tin)*1e12", "echo clkbuf_delay_ps = $&d",
         "let vckcm = (v(ckp)+v(ckn))/2", "meas tran ckcm avg vckcm from=1n to=2.2n", "echo clkbuf_cm_v = $&ckcm",
         ".endc"])
-    log = ngspice("clkbuf", body)
+    log, _ = ngspice("clkbuf", body)
     m = re.search(r"clkbuf_delay_ps = (\S+)", log)
     n = re.search(r"clkbuf_cm_v = (\S+)", log)
-    if not m or not n:
+    if not m or not n or not float(m.group(1)) > 0 or not float(n.group(1)) > 0:
         fail("clk_buf run printed no delay or common mode")
     return float(m.group(1)), float(n.group(1))
-
-
-def latency_sweep():
-    """The loop bench's deck (latency per code), rerun here at the corner on a coarse set of
-    codes and then on every code of the bracket around one UI (the latency rises with the code)."""
-    deck = open(os.path.join(ROOT, "benches/loop.sp")).read().replace("$ROOT", ROOT)
-    deck = "\n".join(l for l in deck.splitlines()[1:]
-                     if not l.lower().startswith(".include") and l.strip().lower() != ".end")
-    if not re.search(r"^foreach cc [\d ]+$", deck, re.M):
-        fail("benches/loop.sp has no `foreach cc` line over the codes")
-    lat = {}
-
-    def sweep(name, code_list):
-        log = ngspice(name, re.sub(r"^foreach cc [\d ]+$", "foreach cc " + " ".join(map(str, code_list)), deck,
-                                   flags=re.M))
-        for m in re.finditer(r"code (\d+): latency (\S+) ps", log):
-            v = float(m.group(2))
-            if v > 0:
-                lat[int(m.group(1))] = v
-
-    coarse = list(range(0, 64, 8)) + [63]
-    sweep("loop_coarse", coarse)
-    if len(lat) < len(coarse):
-        fail(f"loop sweep: {len(coarse) - len(lat)} coarse codes gave no latency")
-    target = UI * 1e12
-    below = [k for k in coarse if lat[k] <= target]
-    lo = max(below) if below else 0
-    hi = min([k for k in coarse if k > lo] or [63])
-    sweep("loop_fine", [k for k in range(lo + 1, hi) if k not in lat])
-    return lat
 
 
 def aperture_offset():
@@ -331,8 +759,8 @@ def aperture_offset():
     Returns the centre of the phases at which every bit is retimed right: where in its own eye a
     clock edge samples best, in ps after the data crossing."""
     pat = "0110100110010110" * 3
-    ok = []
-    for ph in range(2, 100, 4):
+
+    def one(ph):
         pts = []
         for k, b in enumerate(pat):
             v = 0.15 if b == "1" else -0.15
@@ -340,110 +768,173 @@ def aperture_offset():
             pts.append((k * 100 + 90, v))
         dp = " ".join(f"{t}p {{vcc-0.15{v:+.3f}}}" for t, v in pts)
         dn = " ".join(f"{t}p {{vcc-0.15{-v:+.3f}}}" for t, v in pts)
-        meas = []
-        checks = []
+        meas, checks = [], []
         for n in range(8, len(pat) - 1):
-            tck = n * 100 + ph
-            meas.append(f"meas tran q{n} find q at={tck + 50}p")
+            meas.append(f"meas tran q{n} find q at={n * 100 + ph + 50}p")
             checks.append((n, pat[n]))
         body = "\n".join([
-            supplies(), bias_standin(),
+            supplies(), bias_real() if BIAS_READY else bias_standin(),
             "* data at CML logic level (CM vcc-0.15 V, 0.15 V a side), 20 ps edges centred on k x 100 ps",
             f"VDP DP VSS PWL({dp})", f"VDN DN VSS PWL({dn})",
-            "* clock: CML-level sine, rising zero crossings at ph + n x 100 ps (by its phase, so that the",
-            "* latches are not balanced at the DC point)",
+            "* clock: CML-level sine, rising zero crossings at ph + n x 100 ps (set by its phase, so that",
+            "* the latches are not balanced at the DC point)",
             f"VCKP CKP VSS SIN({{vcc-0.15}} 0.15 10G 0 0 {-ph * 3.6:.1f})",
             f"VCKN CKN VSS SIN({{vcc-0.15}} -0.15 10G 0 0 {-ph * 3.6:.1f})",
             "XFF DP DN CKP CKN QP QN IBD VCC VSS cml_dff",
             "CQp QP VSS 20f", "CQn QN VSS 20f",
             ".control", "set num_threads=1", f"tran 0.5p {len(pat) * 100}p 0 1p",
             "let q = v(qp)-v(qn)"] + meas + [".endc"])
-        log = ngspice(f"aperture_{ph}", body)
-        good = True
+        log, _ = ngspice(f"aperture_{ph}", body)
         for n, bit in checks:
             m = re.search(rf"^q{n}\s*=\s*(\S+)", log, re.M)
             if not m:
                 fail(f"aperture run {ph}: no q{n}")
             if (float(m.group(1)) > 0) != (bit == "1"):
-                good = False
-        if good:
-            ok.append(ph)
+                return None
+        return ph
+
+    phases = list(range(2, 100, 4))
+    ok = [p for p in parallel([lambda p=p: one(p) for p in phases]) if p is not None]
     if not ok:
         fail("cml_dff retimed no phase correctly")
     note(f"FF_D retimes every bit with its clock {min(ok)} to {max(ok)} ps after the data crossing")
     return (min(ok) + max(ok)) / 2.0
 
 
+def hits_among_ones(path, bits_path):
+    """E's hits among the ones: at each CLKW rise, E[k] against D[8k] (E[k] is the error sample of
+    D[8k]); returns (hits among the ones, ones sampled)."""
+    t = read_table(path, "lane E hits")
+    tt = t[list(t)[0]]
+    clk = t["clkw"]
+    th = VDD / 2
+    hits = ones = 0
+    for i in range(1, len(tt)):
+        if clk[i - 1] < th <= clk[i] and tt[i] > LANE_T0_PS * 1e-12 + LANE_SETTLE_UI * UI:
+            for k in range(4):
+                if t[f"d{8 * k}"][i] > th:
+                    ones += 1
+                    hits += t[f"e{k}"][i] > th
+    return hits, ones
+
+
 def main():
+    if MODE not in ("model", "lane"):
+        fail("usage: python3 benches/lane.py model|lane")
     os.makedirs(DIR, exist_ok=True)
     shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
                 os.path.join(DIR, ".spiceinit"))
-    run(["make", "-s", "-C", ROOT, "model"])
-    note(f"corner {CORNER}: vdd {VDD} V, vcc {VCC} V")
+    # the programs are built before the sign-off (make model, by make test); benches run side by side
+    # and must not build in one folder at once
+    for prog in ("link_model", "lane_measure", "tx_pwl"):
+        if not os.access(os.path.join(ROOT, "build/bin", prog), os.X_OK):
+            fail(f"build/bin/{prog} is not built: run make model first")
+    note(f"corner {CORNER}: vdd {VDD} V, vcc {VCC} V; mode {MODE}")
+    if not BIAS_READY:
+        note("clk_buf and cml_dff single-block runs use the bias stand-in (bias_standin) until the bias "
+             "has a robust DC point; every other run uses the real bias")
 
-    # 1. clk_buf's insertion delay
-    t_ckb, vcm_ck = clkbuf_delay()
-    say("clkbuf_delay_ps", t_ckb)
-    say("clkbuf_cm_v", vcm_ck)
-    # 2. loop latency per code; the code nearest one UI
-    lat = latency_sweep()
-    lat_code = min(lat, key=lambda k: abs(lat[k] - UI * 1e12))
-    say("lat_code", lat_code)
-    say("loop_latency_ps", lat[lat_code])
-    # 3. the front end with the tap off: cursor and h1 at SUM (F11)
-    f0 = front_run("front_tap0", FRONT_BITS, (CTLE_CODE, 0, lat_code, 0, OFS_MID))
-    h1 = need(f0, "h1_mv", "front end, tap off")
-    say("sum_cursor_tapoff_mv", need(f0, "sum_cursor_mv", "front end, tap off"))
-    say("h1_tapoff_mv", h1)
-    vcm_pad = need(f0, "cm_pad_v", "front end, tap off")
-    say("pad_cm_v", vcm_pad)
-    # 4. a trial tap code: SUM step per code, then the code that cancels h1 (none if h1 <= 0: the
-    #    CTLE at its top code has over-equalised and the tap, which only subtracts, stays at 0)
-    if h1 > 0:
-        f1 = front_run("front_tap_trial", FRONT_BITS, (CTLE_CODE, TAP_TRIAL, lat_code, 0, OFS_MID))
-        per_code = (h1 - need(f1, "h1_mv", "front end, trial tap")) / TAP_TRIAL
-        if per_code <= 0:
-            fail(f"the tap does not reduce h1 ({per_code:.3g} mV a code)")
-        tap_code = max(0, min(TAP_MAX, round(h1 / per_code)))
-        say("tap_mv_per_code", per_code)
+    # (a) block runs
+    block_runs()
+
+    # (b) the link model
+    # The model bench: training, margins at 10 and 5 Gb/s, reach. The lane bench: training, and the
+    # SUM eye height on the lane deck's own TX bits and window (model_agreement); it prints the
+    # model's figures with the prefix model_ (its own names are the transistor runs').
+    tstop = LANE_T0_PS * 1e-12 + (LANE_BITS + 2) * UI
+    if MODE == "model":
+        m = link_model()
+        need_figs = list(MODEL_FIGS)
     else:
-        tap_code = 0
-        note("h1 <= 0 with the tap off: the tap stays at code 0")
-    say("tap_code", tap_code)
-    # 5. the chosen codes: SUM eye centre in absolute time, lim_amp delay
-    f2 = f0 if tap_code == 0 else front_run("front_trained", FRONT_BITS, (CTLE_CODE, tap_code, lat_code, 0, OFS_MID))
-    say("front_sum_cursor_mv", need(f2, "sum_cursor_mv", "front end, trained"))
+        _, lane_bits, _ = tx(LANE_BITS, t0_ps=LANE_T0_PS, tag=f"lane_{LANE_BITS}")
+        m = link_model(["--no-5g", "--no-reach", "--tx-bits", lane_bits, "--settle-ui", LANE_SETTLE_UI,
+                        "--to", f"{tstop:g}"])
+        need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + ["eye_height_mv"]
+    pre = "" if MODE == "model" else "model_"
+    for k in need_figs:
+        say(pre + k, need(m, k, "link_model"))
+    for k, v in m.items():
+        if k not in need_figs:
+            say(pre + k, v)
+    if need(m, "mission", "link_model") != 1:
+        fail("the link model's training did not reach MISSION")
+    if MODE == "model":
+        return
+    c = tuple(int(round(m[k])) for k in ("ctle_code", "tap_code", "lat_code", "err_code", "ofs_code"))
+    note(f"trained codes (ctle, tap, lat, err, ofs) = {c}")
+
+    # (c) front end at the tap off and at the trained codes; Vce of CTLE, gm_summer and lim_amp HBTs
+    vce = hbt_nodes("xfront", "rx_front", FRONT_PORTS.replace("INP INN", "PADP PADN", 1).split(),
+                    {"ctle_stage", "gm_summer", "ch_cell"})
+    if len(vce) < 20:
+        fail(f"only {len(vce)} HBTs found in ctle_stage, gm_summer and ch_cell")
+    c_off = (c[0], 0, c[2], c[3], c[4])
+    (f0, cpu0), (f2, cpu2) = parallel([lambda: front_tran("front_tapoff", FRONT_BITS, c_off),
+                                       lambda: front_tran("front_trained", FRONT_BITS, c, vce)])
+    for f_, what in ((f0, "tap off"), (f2, "trained")):
+        if need(f_, "eye_bits", f"front end, {what}") < 127:
+            fail(f"front end, {what}: the SUM fit spans {f_['eye_bits']:g} bits, less than one PRBS7 period (L7)")
+    say("front_eye_bits", f2["eye_bits"])
+    say("h1_tapoff_mv", need(f0, "h1_mv", "front end, tap off"))
+    say("sum_cursor_tapoff_mv", need(f0, "sum_cursor_mv", "front end, tap off"))
     say("h1_residual_mv", need(f2, "h1_mv", "front end, trained"))
+    say("front_sum_cursor_mv", need(f2, "sum_cursor_mv", "front end, trained"))
     say("front_eye_height_mv", need(f2, "eye_height_mv", "front end, trained"))
     say("front_eye_width_ui", need(f2, "eye_width_ui", "front end, trained"))
     t_sum = need(f2, "sum_delay_ps", "front end, trained")
     t_lim = need(f2, "limamp_delay_ps", "front end, trained")
     say("limamp_delay_ps", t_lim)
-    # 6. FF_D's best sampling point after its data crossing
+    vcm_pad = need(f2, "cm_pad_v", "front end, trained")
+    worst = f2["_vce"]
+    say("min_vce_v", worst[0][0])
+    note(f"smallest Vce: {worst[0][0]:.3f} V at {worst[0][1]} (of {len(worst)} HBTs in ctle_stage, gm_summer, "
+         f"ch_cell); next: " + ", ".join(f"{d} {v:.3f} V" for v, d in worst[1:4]))
+    for group in ("xfront.xctle", "xfront.xloop.xsum", "xfront.xloop.xlim"):
+        g = [w for w in worst if w[1].startswith(group + ".")]
+        if g:
+            note(f"smallest Vce in {group}: {g[0][0]:.3f} V at {g[0][1]}")
+
+    # (d) clk_buf, FF_D aperture, clock phase (F1), the whole lane
+    t_ckb, vcm_ck = clkbuf_delay()
+    say("clkbuf_delay_ps", t_ckb)
+    say("clkbuf_cm_v", vcm_ck)
     t_ap = aperture_offset()
     say("ffd_aperture_ps", t_ap)
-    # F1: clock phase = SUM eye centre (abs) + lim_amp delay + aperture offset - clk_buf delay,
-    # the clock's rising zero crossing placed there (a sine's rising crossing is at its phase 0)
+    # F1: clock phase = SUM eye centre (abs) + lim_amp delay + aperture offset - clk_buf delay
     t_edge = LANE_T0_PS + t_sum + t_lim + (t_ap - UI * 1e12 / 2) - t_ckb
     phase = t_edge % (UI * 1e12)
     say("clock_phase_ps", phase)
-    if MODE == "blocks":
-        return
-    # 7. the whole lane
-    c = (CTLE_CODE, tap_code, lat_code, ERR_CODE, OFS_MID)
-    tstop = LANE_T0_PS * 1e-12 + (LANE_BITS + 2) * UI
     bits, body = lane_deck(LANE_BITS, c, phase, tstop, vcm_pad, vcm_ck)
-    ngspice("lane", body)
+    if bits != lane_bits:
+        fail("the lane deck's TX bits file is not the one the model measured")
+    _, cpu_lane = ngspice("lane", body, channel=True)
     figs = measure("lane_measure", "--wave", os.path.join(DIR, "lane.dat"), "--bits", bits, "--ui", UI,
                    "--vdd", VDD, "--vcc", VCC, "--settle-ui", LANE_SETTLE_UI)
+    for k in ("error_free_bits", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+              "error_hits", "sum_cursor_mv", "h1_mv"):
+        need(figs, k, "lane_measure")
     for k in ("error_free_bits", "bits_compared", "bit_errors", "latency_ui", "eye_height_mv", "eye_width_ui",
-              "sum_cursor_mv", "h1_mv", "energy_pj_per_bit", "power_mw", "power_vcc_mw", "power_vdd_mw",
-              "ffd_from_prev_crossing_ps", "ffd_to_next_crossing_ps", "ffd_sample_pos_ui",
-              "cm_ctlein_v", "cm_ctleout_v", "cm_ckin_v", "error_hits", "sum_cm_v"):
+              "eye_bits", "sum_cursor_mv", "h1_mv", "energy_pj_per_bit", "power_mw", "power_vcc_mw",
+              "power_vdd_mw", "ffd_from_prev_crossing_ps", "ffd_to_next_crossing_ps", "ffd_sample_pos_ui",
+              "cm_ctlein_v", "cm_ctleout_v", "cm_ckin_v", "error_hits", "error_samples", "sum_cm_v"):
         if k in figs:
             say(k, figs[k])
-    for k in ("error_free_bits", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"):
-        need(figs, k, "lane")
+    say("tap_code", c[1])
+    hits, ones = hits_among_ones(os.path.join(DIR, "lane.dat"), bits)
+    if ones < 16:
+        fail(f"only {ones} ones sampled by E")
+    say("error_hits_ones", hits)
+    say("error_ones", ones)
+    say("error_hit_rate_ones", hits / ones)
+    sim_bits = tstop / UI
+    say("cpu_s_per_bit", cpu_lane / sim_bits)
+    note(f"lane deck: {cpu_lane:.0f} CPU s for {sim_bits:.0f} bits simulated (lead-in included)")
+    eh_model = m["eye_height_mv"]
+    eh = figs["eye_height_mv"]
+    if not eh > 0:
+        fail(f"transistor eye height {eh} mV: no eye to compare with")
+    say("eye_height_error_pct", 100 * abs(eh_model - eh) / eh)
+    note(f"CPU s of every ngspice run of this bench: {CPU_SPICE[0]:.0f}")
 
 
 if __name__ == "__main__":

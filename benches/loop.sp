@@ -5,30 +5,41 @@
 * step that the loop then makes at SUM. The midpoint level is the settled SUM with the tap off (A):
 * with the tap on, SUM goes -A+T -> +A+T (input) -> +A-T (feedback), whose midpoint is +A.
 * Each code: one rising and one falling input step; the latency is the mean of both edges.
+* The feedback edge: the 20-80 % time of the feedback step at SUM after the rising input step
+* (from +A+T to +A-T, T = A minus the settled SUM with the tap on), printed per code.
 .include $ROOT/spice/lim_amp.sp
 .include $ROOT/spice/dfe_loop.sp
 
 .param code=0
-* input amplitude, differential peak-to-peak, fixed: 150 mVppd gives ~110 mVppd cursor at SUM
-* at the slow corner (the slow corner's SUM amplitude, run at every corner)
-.param ain=0.150
+* input amplitude, differential peak-to-peak, fixed at every corner (L6): the lane's SUM amplitude
+* at the mission CTLE code at the slow corner, about 400 mVppd at SUM (code 3; the mission code is
+* still the placeholder 3 in rtl/lane_ctrl_mission.svh). The reference run prints the SUM amplitude
+* it gives (sum_cursor_mvppd). Hand runs at slow (reference run, tap off): ain 0.55 V gives 380 mVppd,
+* 0.65 V 431 mVppd, 0.75 V 467 mVppd at SUM (gm_summer compresses); 0.59 V gives about 400 mVppd.
+.param ain=0.59
 .param vcm={vcc-0.65}
-* trained-like tap: ITAPP = 0.5 mA of the 1.5 mA full scale, ITAPN = the rest (dumped)
-.param itap=0.5m
+* tap near its trained value (L6): ITAPP = 0.3 mA of the 1.5 mA full scale, ITAPN = the rest (dumped)
+.param itap=0.3m
 .param itfs=1.5m
 
 VCC VCC 0 {vcc}
 VDD VDD 0 {vdd}
 * stand-in for bias: 0.5 mA into an npn13G2 diode (Nx=1) with 400 ohm, unity buffer onto IB
 * (the ideal 0.5 mA fades out within 50 mV of VCC only, so gmin and source stepping never drive the
-* diode node to absurd voltages; at its operating point (~1.4 V headroom) it is exactly 0.5 mA)
+* diode node to absurd voltages; at its operating point (~1.4 V headroom) it is exactly 0.5 mA).
+* The real bias (its IBL line on IB, IRLAT on lat_dac) gave the same latencies at typ (codes 0 and
+* 63 within 0.05 ps) but no DC point at slow (IREF NaN at its clamp junction, 05:05 UTC): the
+* stand-in stays until it does.
 BIBR VCC IBD I=0.5m*(1-exp(-max(v(VCC)-v(IBD),0)/0.05))
 XQB IBD IBD IBE 0 npn13G2 Nx=1
 XRB IBE 0 0 rppd w=1u l=1.284u
 EIB IB 0 IBD 0 1
-* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 500 ps, 20 ps edges
-VINP INP 0 PWL(0 {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 500p {vcm+ain/4} 520p {vcm-ain/4})
-VINN INN 0 PWL(0 {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 500p {vcm-ain/4} 520p {vcm+ain/4})
+* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 500 ps, 20 ps edges.
+* The operating point is solved at -75 mV (a side +-37.5 mV), reached -ain/2 by a ramp over the first
+* 40 ps: at -ain/2 itself the DC point failed for every code at slow (the bias stand-in's HBT
+* thermal node went NaN; at -75 mV it converges, as the first landing's bench did).
+VINP INP 0 PWL(0 {vcm-0.0375} 40p {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 500p {vcm+ain/4} 520p {vcm-ain/4})
+VINN INN 0 PWL(0 {vcm+0.0375} 40p {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 500p {vcm-ain/4} 520p {vcm+ain/4})
 * tap DAC stand-in (ideal sinks), offset trim at its centre (equal 50 uA sinks)
 * (each sink fades out within 50 mV of VSS only, as a real drain would: exact at the ~0.5 V it sits
 * at, and no op trouble from an ideal sink on a node held by a cut-off cascode)
@@ -42,7 +53,7 @@ BTN ITAPN 0 I=(itfs-2u-(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.0
 BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
 * lat_dac: real; IREF 100 uA sourced from VDD (bias stand-in), code bits as CMOS levels
-IREF VDD IREF 100u
+IRLAT VDD IRLAT 100u
 VL0 L0 0 {vdd*(code-2*floor(code/2))}
 VL1 L1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VL2 L2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -50,7 +61,7 @@ VL3 L3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VL4 L4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VL5 L5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 VIDLE IDLE 0 0
-XDAC L0 L1 L2 L3 L4 L5 IREF TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
+XDAC L0 L1 L2 L3 L4 L5 IRLAT TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
 XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IB VCC 0 dfe_loop
 * loads outside the loop: err_preamp input on SUM, FF_D input on OUT (bench estimates)
 CSP SUMP 0 15f
@@ -84,7 +95,7 @@ echo "loop_vcc_power_mw = $&pw"
 set ahi = "$&ahi"
 set alo = "$&alo"
 * ---- the 64 codes, tap on
-alterparam itap=0.5m
+alterparam itap=0.3m
 set lmin = 1e9
 set lmax = -1e9
 set smax = 0
@@ -108,6 +119,19 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   meas tran tzf when vd=0 fall=1 from=490p to=890p
   meas tran tmf when vd=$alo rise=1 from=510p to=895p
   meas tran tor when vo=0 rise=1 from=90p to=490p
+  * feedback edge: 20 % and 80 % of the step +A+T -> +A-T
+  let shi = 0
+  let t20 = 0
+  let t80 = 0
+  meas tran shi find vd at=490p
+  let l20 = $ahi + 0.6*($ahi - shi)
+  let l80 = $ahi - 0.6*($ahi - shi)
+  meas tran t20 when vd=$&l20 fall=1 from=110p to=495p
+  meas tran t80 when vd=$&l80 fall=1 from=110p to=495p
+  let fbr = (t80-t20)*1e12
+  if (t20 <= tzr) | (t80 <= t20) | (shi >= $ahi)
+    let fbr = -1
+  end
   let lat = ((tmr-tzr)+(tmf-tzf))/2*1e12
   let dly = (tor-tzr)*1e12
   if (tzr <= 0) | (tmr <= tzr) | (tzf <= 0) | (tmf <= tzf)
@@ -115,7 +139,7 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
     set nfail = "$&nf"
     let lat = -1
   end
-  echo "code $cc: latency $&lat ps, lim_amp delay $&dly ps"
+  echo "code $cc: latency $&lat ps, lim_amp delay $&dly ps, fb rise $&fbr ps"
   if $cc = 0
     echo "limamp_delay_ps = $&dly"
   end
