@@ -30,7 +30,10 @@ module lane_ctrl #(
   output logic        mission,     // 1 in MISSION
   output logic [7:0]  flags        // sticky flags (time-outs, live input at cal, latency run at an end...)
 );
+// The file holds both CTLE registers' reset values; CTLE_HALF (5 Gb/s) is used in lane_regs only.
+/* verilator lint_off UNUSEDPARAM */
 `include "lane_ctrl_mission.svh"
+/* verilator lint_on UNUSEDPARAM */
   localparam logic [2:0] CTLE_RESET = CTLE_MISSION;   // CTLE_CODE at reset: the mission code
 
   logic        rst_s_n, idle_s;

@@ -40,7 +40,6 @@
 `define LC_LAT_RESET            6'd32
 `define LC_TAP_RESET            6'd0
 `define LC_ERR_RESET            6'd0
-`define LC_CTLE_HALF_RESET      3'd1  // 5 Gb/s CTLE register reset (placeholder until the model chooses)
 // PRBS checker
 `define LC_CONFIRM_WORDS        2     // clean words (self-synchronising check) before lock
 `define LC_DROP_ERRS            12    // errors over two locked words that drop the lock

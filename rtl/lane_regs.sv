@@ -3,9 +3,7 @@
 // reg_we high; reg_rdata is combinational from reg_addr. Code registers (TAP, LAT, ERR, OFS) read
 // the code in force and are written only in manual mode; entering manual mode copies the codes in
 // force into them. Flags are sticky and cleared by writing ones.
-module lane_regs #(
-  parameter logic [2:0] CTLE_HALF_RESET = `LC_CTLE_HALF_RESET
-) (
+module lane_regs (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [5:0]  addr,
@@ -80,7 +78,7 @@ module lane_regs #(
       half_speed <= 1'b0;
       manual     <= 1'b0;
       ctle10     <= CTLE_MISSION;
-      ctle5      <= CTLE_HALF_RESET;
+      ctle5      <= CTLE_HALF;
       m_tap      <= '0;
       m_lat      <= '0;
       m_err      <= '0;

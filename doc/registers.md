@@ -30,7 +30,7 @@ training algorithm. A "word" below is one CLKW cycle of 32 bits.
 | 0x01 | STATUS | r | [3:0] state, [4] mission, [5] PRBS checker locked, [6] trained (reached MISSION by training since the last start), [7] half_speed, [10:8] ctle_code in force, [11] idle (synchronised idle_req) |
 | 0x02 | FLAGS | r, write 1 to clear | [7:0] sticky flags (below). Reset 0. |
 | 0x03 | CTLE10 | rw | [2:0] CTLE code at 10 Gb/s. Reset CTLE_MISSION from rtl/lane_ctrl_mission.svh. |
-| 0x04 | CTLE5 | rw | [2:0] CTLE code at 5 Gb/s. Reset 1 (a placeholder until the link model chooses the half-speed code). |
+| 0x04 | CTLE5 | rw | [2:0] CTLE code at 5 Gb/s. Reset CTLE_HALF of `rtl/lane_ctrl_mission.svh`, the half-speed code chosen by the link model (`benches/choose_mission.py`). |
 | 0x05 | TAP | r; w in manual | [5:0] TAP code in force (0 at half speed and while dumped) |
 | 0x06 | LAT | r; w in manual | [5:0] LAT code in force. Reset 32. |
 | 0x07 | ERR | r; w in manual | [5:0] ERR code in force. Reset 0. |
