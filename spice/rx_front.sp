@@ -18,9 +18,9 @@ Cw_ctn CTN VSS 15f ; EST-WIRE
 * ---- DACs (unit = LSB in uA)
 * tap: 24 uA a step, 1.5 mA full scale (F11)
 Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
-* offset trim: 16 uA a step, steered between SUMP and SUMN: 1.59 mV a step at SUM and +-50 mV from
-* zero trim (offset bench, typ; 8 uA gave 0.80 mV and +-25 mV, short of 5 sigma: sigma at CTLE code 0
-* is several mV, L3); LSB kept under the 2 mV that the 3 mV dithered budget allows
+* offset trim: 16 uA a step, steered between SUMP and SUMN: 1.77 mV a step at SUM on average (major
+* carry 1.0-2.6 mV) and +-54.4 mV or more from zero trim (offset bench, typ, 30 samples); 8 uA gave
+* +-25 mV, a third of 5 sigma at CTLE code 0 (sigma 16 mV there: still short, L3; see design notes)
 Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=16
 * error threshold: 16 uA a step, 1.008 mA full scale, which is also err_preamp's first-stage current
 * (threshold = ITHP x RE / 2: ~6.8 mV a step, ~426 mV full scale at typ, L2)
