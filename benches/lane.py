@@ -397,7 +397,7 @@ def front_ac(mcode):
 # (tap, err, ofs): three points on each line. The threshold codes stay within the SUM that the DC
 # deck reaches (gm_summer saturates near +-230 mV; ERR 16 is about 110 mV): err_preamp's threshold is
 # linear by construction (ITHP x RE/2), so its line is fitted over codes 0..16 and holds to 63.
-DC_SETS = [(0, 0, 32), (32, 8, 0), (63, 16, 63)]
+DC_SETS = [(0, 16, 32), (32, 8, 0), (63, 0, 63)]   # the highest threshold where the tap takes least
 
 
 def front_dc():
@@ -499,6 +499,7 @@ def dc_figures(res, n):
     figs["ofs_mv_per_code"] = b
     figs["sum_offset_mv"] = dict(ofs)[32]
     note(f"offset line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
+    thr.sort()
     if len(thr) < 3 or thr[0][0] != 0:
         fail(f"threshold line: only {len(thr)} codes reached ({thr})")
     a, b, dev = fit_line(thr)

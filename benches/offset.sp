@@ -1,0 +1,426 @@
+* offset bench: offset at the summing node before and after the dithered trim (rows offset_trimmed,
+* offset_sigma, trim_range; goal trim_cover_sigma; F9, L3). One run = one mismatch sample.
+* The front end (rx_front: term, real bias from IREF = 100 uA, CTLE, the four DACs, the first-tap
+* loop, err_preamp) with the pads left to the termination's VCM (no source: the link partner holds
+* electrical idle) and TAP code 0 (tap dumped, as lane_ctrl does during calibration).
+* For each CTLE code judged (0 = lowest, 3 = mission placeholder, 7 = top), DC operating points only:
+*   zero-trim offset = mean of SUMP-SUMN at OFS codes 31 and 32 (the DAC is linear, zero trim at 31.5);
+*   trim range = how far the trim moves SUM from zero trim to OFS code 0 and to 63, the smaller side
+*   (SUM at 0 and 63 against 32 solved at CTLE code 0 only, once a sample: the DAC feeds
+*   gm_summer's loads, which the CTLE code does not touch);
+*   trim search as lane_ctrl's: start at 32, step the OFS code by one toward balance from the sign of
+*   the decision (lim_amp output OUTP-OUTN; raising the code lowers SUM) until the decision flips;
+*   the code before and the code after the flip are the dither pair (lane_ctrl may stop on either).
+*   A search that reaches code 0 or 63 without a flip is lane_ctrl's time-out.
+* What the trim does: it balances the DECISION, not SUM. After trim SUM sits at lim_amp's own
+* threshold referred to SUM (limamp_vth_mv: the SUM level at which the decision flips, interpolated
+* across the dither pair; lim_amp follows SUM, so it is the same at every CTLE code) give or take
+* the dither step. The offset the trim removes, and the one the architecture's budget "dithered to
+* <= 3 mV" holds, is the offset between the summing node and the decision:
+*   trimmed_mv_cK = |SUMP-SUMN - limamp_vth|, the larger over the dither pair (at most one step);
+*   at a time-out: |SUM at the end code - limamp_vth| with the threshold from a CTLE code whose
+*   search flipped (none flipped: the run fails with an Error line).
+* The absolute SUM level after trim is reported apart, with the threshold beside it:
+*   sum_level_trimmed_mv_cK = |SUMP-SUMN| after trim, the larger over the dither pair (time-out: at
+*   the end code); it is |limamp_vth| plus or minus up to one step.
+* Figures: trimmed_mv (decision-referred offset at SUM after trim, worst over the codes and the two
+* dither codes; row offset_trimmed), sum_level_trimmed_mv (worst absolute SUM level after trim),
+* limamp_vth_mv (signed threshold of largest magnitude over the codes), untrimmed_mv (signed
+* zero-trim offset of largest magnitude over the codes; row offset_sigma), trim_range_mv (worst
+* smaller side over the codes; row trim_range), ops (operating points solved); and per CTLE code K:
+* untrimmed_mv_cK, lsb_mv_cK (SUM step 31 -> 32, the DAC's major carry), trim_range_mv_cK,
+* limamp_vth_mv_cK, trimmed_mv_cK, sum_level_trimmed_mv_cK, ofs_code_cK (the code after the flip,
+* or the end code at a time-out).
+* Measured: DC only, with the input at the termination's VCM; the decision is lim_amp's output at DC
+* (the retimer after it is not in this deck). Any failed operating point ends the run with no figures.
+* Cost: 8 anchor ops a sample (OFS 31 and 32 at each code, 0 and 63 once) plus the codes of the
+* search (see the control section), each op from scratch: 12-15 ops on typ samples 1-3 (the previous
+* search: 12-26), 82-112 CPU-s a sample with the machine loaded (previous deck: ~140).
+.include $ROOT/spice/rx_front.sp
+.include $ROOT/spice/ctle.sp
+.include $ROOT/spice/lim_amp.sp
+.include $ROOT/spice/dfe_loop.sp
+
+* TAP 0 (dumped); latency and error threshold at mid and zero codes: neither reaches SUM at DC
+* with the tap dumped (lat_dac feeds the latency leaf, err_preamp's threshold is inside it)
+.param ktap=0
+.param klat=32
+.param kerr=0
+
+VVCC VCC 0 {vcc}
+VVDD VDD 0 {vdd}
+IIREF IREF 0 100u    ; the lane's reference, drawn out of IREF (bias leaf)
+VIDLE IDLE 0 0
+* CTLE and OFS codes: DC sources altered between operating points (0 / VDD a bit)
+VC0 C0 0 0
+VC1 C1 0 0
+VC2 C2 0 0
+VO0 O0 0 0
+VO1 O1 0 0
+VO2 O2 0 0
+VO3 O3 0 0
+VO4 O4 0 0
+VO5 O5 0 {vdd}
+VT0 T0 0 {vdd*(ktap-2*floor(ktap/2))}
+VT1 T1 0 {vdd*(floor(ktap/2)-2*floor(ktap/4))}
+VT2 T2 0 {vdd*(floor(ktap/4)-2*floor(ktap/8))}
+VT3 T3 0 {vdd*(floor(ktap/8)-2*floor(ktap/16))}
+VT4 T4 0 {vdd*(floor(ktap/16)-2*floor(ktap/32))}
+VT5 T5 0 {vdd*(floor(ktap/32)-2*floor(ktap/64))}
+VL0 L0 0 {vdd*(klat-2*floor(klat/2))}
+VL1 L1 0 {vdd*(floor(klat/2)-2*floor(klat/4))}
+VL2 L2 0 {vdd*(floor(klat/4)-2*floor(klat/8))}
+VL3 L3 0 {vdd*(floor(klat/8)-2*floor(klat/16))}
+VL4 L4 0 {vdd*(floor(klat/16)-2*floor(klat/32))}
+VL5 L5 0 {vdd*(floor(klat/32)-2*floor(klat/64))}
+VE0 E0 0 {vdd*(kerr-2*floor(kerr/2))}
+VE1 E1 0 {vdd*(floor(kerr/2)-2*floor(kerr/4))}
+VE2 E2 0 {vdd*(floor(kerr/4)-2*floor(kerr/8))}
+VE3 E3 0 {vdd*(floor(kerr/8)-2*floor(kerr/16))}
+VE4 E4 0 {vdd*(floor(kerr/16)-2*floor(kerr/32))}
+VE5 E5 0 {vdd*(floor(kerr/32)-2*floor(kerr/64))}
+XFE PADP PADN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF C0 C1 C2 T0 T1 T2 T3 T4 T5
++ L0 L1 L2 L3 L4 L5 E0 E1 E2 E3 E4 E5 O0 O1 O2 O3 O4 O5 IDLE IBD VCC VDD 0 rx_front
+* pad and ESD, per side (no source on the pads: they sit at the termination's VCM)
+CPADP PADP 0 200f
+CPADN PADN 0 200f
+* loads outside rx_front (estimates; no DC effect): retimer FF_D on OUT, FF_E on EP, back end on IBD
+COP OUTP 0 15f
+CON OUTN 0 15f
+CEP EPP 0 15f
+CEN EPN 0 15f
+
+.csparam vddc={vdd}
+* noopiter: straight to gmin stepping (plain Newton fails here). rshunt=1e12: 1 Tohm from every node
+* to ground, fewer gmin-stepping iterations (sample 1: 1885 against 2461 for three ops); SUM moved by
+* at most 0.0001 mV against the run without it (OFS 31, 32, 0 at CTLE code 0)
+.option noopiter rshunt=1e12
+.control
+set num_threads=1
+set noinit
+* ---- One operating point for each code solved: codes altered between ops (no reset: the netlist is
+*      parsed once). Each op starts from scratch (gmin stepping, several hundred Newton iterations):
+*      Newton does not converge from the previous code's solution when the DACs' logic switches.
+* ---- Order of work: CTLE 0 first (OFS 31, 32, 0, 63), then 3, then 7 (OFS 31, 32). The search reads
+*      only the codes it needs: it predicts the code where lane_ctrl's walk sees the decision flip
+*      from SUM at 32, the DAC's profile (SUM at 0, 31, 63 against 32, CTLE code 0) and the decision
+*      threshold at SUM, solves that code and the one before it, and keeps a bracket (the farthest
+*      code known to hold the first sign, the nearest known past the flip) until the two are adjacent.
+*      The threshold is lim_amp's, after SUM: once a CTLE code has its flip pair, the threshold found
+*      there predicts the next codes' pairs (each pair is still solved and its flip checked).
+setplot const
+let nops = 0
+let trw = 0
+let lvw = 0
+let unw = 0
+let rgw = 1e9
+let vthw = 0
+let dlt0 = 0
+let dlt31 = 0
+let dlt63 = 0
+let glim = 78
+* lim_amp's threshold referred to SUM, from the last pair found (vthk = 1 once known)
+let vthk = 0
+let vthv = 0
+* per CTLE code judged (0, 3, 7): time-out flag and SUM at the code where the walk ended
+let tov = vector(3)*0
+let tos = vector(3)*0
+let tod = vector(3)*0
+let icc = 0
+foreach cc 0 3 7
+  setplot const
+  let cv = $cc
+  let bv = (cv - 2*floor(cv/2))*vddc
+  alter VC0 dc = $&bv
+  let bv = (floor(cv/2) - 2*floor(cv/4))*vddc
+  alter VC1 dc = $&bv
+  let bv = (floor(cv/4) - 2*floor(cv/8))*vddc
+  alter VC2 dc = $&bv
+  let sa = vector(64)*0
+  let da = vector(64)*0
+  let ka = vector(64)*0
+  * ---- anchors: zero trim from OFS 31 and 32; the trim's ends 0 and 63 at the first code only
+  *      (the DAC steers its current into SUM's loads, which no CTLE code touches)
+  let anch = 4
+  if $cc > 0
+    let anch = 2
+  end
+  * search state: cfar / cnear as above (cnear = -1 or 64 while none is known)
+  let sg0 = 1
+  let cfar = 32
+  let cnear = 64
+  let ended = 0
+  let tr = -1
+  let lv = -1
+  let code = 32
+  let guard = 0
+  let ia = 0
+  while ended = 0
+    * ---- pick the next code to solve (t), or end
+    let t = -1
+    if ia < anch
+      let t = 31
+      if ia = 1
+        let t = 32
+      end
+      if ia = 2
+        let t = 0
+      end
+      if ia = 3
+        let t = 63
+      end
+      let ia = ia + 1
+    else
+      if ia = anch
+        * anchors done: zero trim, step, range; the walk's direction from the decision at 32
+        let ia = ia + 1
+        if $cc = 0
+          let dlt0 = sa[0] - sa[32]
+          let dlt31 = sa[31] - sa[32]
+          let dlt63 = sa[63] - sa[32]
+        end
+        let s31 = sa[31]
+        let s32 = sa[32]
+        let zt = (s31 + s32)/2
+        let lsb = s31 - s32
+        let up = (s32 + dlt0) - zt
+        let dn = zt - (s32 + dlt63)
+        let rg = up
+        if dn < up
+          let rg = dn
+        end
+        echo "untrimmed_mv_c$cc = $&zt"
+        echo "lsb_mv_c$cc = $&lsb"
+        echo "trim_range_mv_c$cc = $&rg"
+        if da[32] < 0
+          let sg0 = -1
+          let cnear = -1
+        end
+        * 31 already solved: it lies on the walk when the walk goes down (sg0 < 0)
+        if (sg0 < 0) & (da[31] < 0)
+          let cfar = 31
+        end
+        if (sg0 < 0) & (da[31] >= 0)
+          let cnear = 31
+        end
+      end
+      if abs(cnear - cfar) = 1
+        let ended = 1
+      else
+        let guard = guard + 1
+        if guard > 16
+          echo "Error: trim search did not close at CTLE code $cc"
+          quit 1
+        end
+        * threshold at SUM: from the pair of an earlier CTLE code if known, else from a code of this
+        * one whose decision is inside lim_amp's linear range (|d| < 150 mV, gain ~78 from SUM), else
+        * a guess of 0 kept on the side the known decisions allow (3 mV past a saturated one)
+        let vth = 0
+        let hi = 1e9
+        let lo = -1e9
+        if sg0 > 0
+          let hi = sa[cfar] - 3
+          if (cnear >= 0) & (cnear <= 63)
+            let lo = sa[cnear] + 3
+          end
+        else
+          let lo = sa[cfar] + 3
+          if (cnear >= 0) & (cnear <= 63)
+            let hi = sa[cnear] - 3
+          end
+        end
+        if vth > hi
+          let vth = hi
+        end
+        if vth < lo
+          let vth = lo
+        end
+        if lo > hi
+          let vth = (lo + hi)/2
+        end
+        let bestd = 150
+        let j = 0
+        while j < 64
+          if ka[j] = 1
+            if abs(da[j]) < bestd
+              let bestd = abs(da[j])
+              let vth = sa[j] - da[j]/glim
+            end
+          end
+          let j = j + 1
+        end
+        if vthk = 1
+          let vth = vthv
+        end
+        * SUM predicted along the walk: the nearest solved code of this CTLE code plus the DAC's
+        * profile (piecewise linear through 0, 31, 32, 63 of CTLE code 0) between the two codes
+        let t = cfar + sg0
+        let pend = 0
+        while pend = 0
+          let cpr = t
+          let dcv = dlt31 + (dlt0 - dlt31)*(31 - cpr)/31
+          if cpr >= 32
+            let dcv = dlt63*(cpr - 32)/31
+          end
+          let dm = dlt31 + (dlt0 - dlt31)*(31 - cfar)/31
+          if cfar >= 32
+            let dm = dlt63*(cfar - 32)/31
+          end
+          let spr = sa[cfar] + dcv - dm
+          if sg0*(spr - vth) < 0
+            let pend = 1
+          else
+            if (t = 0) | (t = 63)
+              let pend = 1
+            else
+              let t = t + sg0
+            end
+          end
+        end
+        * keep t inside the bracket; the code before a known flip when the prediction passes it
+        if sg0*(t - cnear) >= 0
+          let t = cnear - sg0
+          if (guard > 4) & (abs(cnear - cfar) > 3)
+            let t = cfar + sg0*floor(abs(cnear - cfar)/2)
+          end
+        end
+        * solve the predicted code; once it has flipped, the code before it (the pair)
+        if ka[t] = 1
+          let t = cnear - sg0
+        end
+      end
+    end
+    if ended = 0
+      if ka[t] = 0
+        let bv = (floor(t/1) - 2*floor(t/2))*vddc
+        alter VO0 dc = $&bv
+        let bv = (floor(t/2) - 2*floor(t/4))*vddc
+        alter VO1 dc = $&bv
+        let bv = (floor(t/4) - 2*floor(t/8))*vddc
+        alter VO2 dc = $&bv
+        let bv = (floor(t/8) - 2*floor(t/16))*vddc
+        alter VO3 dc = $&bv
+        let bv = (floor(t/16) - 2*floor(t/32))*vddc
+        alter VO4 dc = $&bv
+        let bv = (floor(t/32) - 2*floor(t/64))*vddc
+        alter VO5 dc = $&bv
+        set ocv = "$&t"
+        * sentinels in the const plot: an op that fails without ending in the const plot (seen once:
+        * typ sample 8, CTLE 7, OFS 29, "Timestep too small") leaves them, and the check below ends
+        * the run instead of reading an empty value
+        let sx = 1e30
+        let dx = 1e30
+        op
+        strcmp nop $curplot const
+        if $nop = 0
+          echo "Error: operating point failed, CTLE code $cc, OFS code $ocv"
+          quit 1
+        end
+        set pl = $curplot
+        let sx = (v(sump)-v(sumn))*1000
+        let dx = (v(outp)-v(outn))*1000
+        set sxv = "$&sx"
+        set dxv = "$&dx"
+        setplot const
+        destroy $pl
+        let okv = 0
+        let chk = abs($sxv) + abs($dxv)
+        if chk < 1e4
+          let okv = 1
+        end
+        if okv = 0
+          echo "Error: operating point failed (no or non-finite SUM), CTLE code $cc, OFS code $ocv"
+          quit 1
+        end
+        let sa[$ocv] = $sxv
+        let da[$ocv] = $dxv
+        let ka[$ocv] = 1
+        let nops = nops + 1
+        echo "CTLE code $cc: OFS $ocv SUM $sxv mV, decision $dxv mV"
+      end
+      if ia > anch
+        if da[t]*sg0 > 0
+          if sg0*(t - cfar) > 0
+            let cfar = t
+          end
+        else
+          if sg0*(cnear - t) > 0
+            let cnear = t
+          end
+        end
+      end
+    end
+  end
+  * ---- the walk's end
+  if (cnear >= 0) & (cnear <= 63)
+    * the walk's flip: dither pair (cfar, cnear); lane_ctrl may stop on either. The decision's
+    * threshold referred to SUM (lim_amp's offset at SUM), interpolated across the pair; the
+    * decision-referred offset is SUM against it, the larger of the pair (at most one step)
+    let vth = sa[cfar] + (sa[cnear] - sa[cfar])*da[cfar]/(da[cfar] - da[cnear])
+    let vthk = 1
+    let vthv = vth
+    let tr = abs(sa[cfar] - vth)
+    if abs(sa[cnear] - vth) > tr
+      let tr = abs(sa[cnear] - vth)
+    end
+    let lv = abs(sa[cnear])
+    if abs(sa[cfar]) > lv
+      let lv = abs(sa[cfar])
+    end
+    let code = cnear
+    echo "limamp_vth_mv_c$cc = $&vth"
+    echo "trimmed_mv_c$cc = $&tr"
+    if abs(vth) > abs(vthw)
+      let vthw = vth
+    end
+    if tr > trw
+      let trw = tr
+    end
+  else
+    * time-out: the walk reached code 0 or 63 without a flip; the decision-referred offset there is
+    * judged after the loop, against the threshold found at another CTLE code
+    let lv = abs(sa[cfar])
+    let code = cfar
+    set ic = "$&icc"
+    let tov[$ic] = 1
+    let tos[$ic] = sa[cfar]
+    let tod[$ic] = da[cfar]
+    echo "CTLE code $cc: trim search reached OFS code $&cfar without a flip (lane_ctrl time-out)"
+  end
+  echo "sum_level_trimmed_mv_c$cc = $&lv"
+  echo "ofs_code_c$cc = $&code"
+  if lv > lvw
+    let lvw = lv
+  end
+  if abs(zt) > abs(unw)
+    let unw = zt
+  end
+  if rg < rgw
+    let rgw = rg
+  end
+  let icc = icc + 1
+end
+* ---- time-outs: SUM at the end code against lim_amp's threshold from a CTLE code that flipped
+let icc = 0
+foreach cc 0 3 7
+  if tov[icc] = 1
+    if vthk = 0
+      echo "Error: no CTLE code's trim search flipped the decision: no threshold to refer the offset to"
+      quit 1
+    end
+    let tr = abs(tos[icc] - vthv)
+    echo "trimmed_mv_c$cc = $&tr"
+    if tr > trw
+      let trw = tr
+    end
+  end
+  let icc = icc + 1
+end
+echo "trimmed_mv = $&trw"
+echo "sum_level_trimmed_mv = $&lvw"
+echo "limamp_vth_mv = $&vthw"
+echo "untrimmed_mv = $&unw"
+echo "trim_range_mv = $&rgw"
+echo "ops = $&nops"
+.endc
+.end
