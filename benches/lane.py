@@ -408,7 +408,7 @@ def front_dc():
     T(c) - T(0) = -(D(c) - D(0))/2 with D = SUM(+V) - SUM(-V), and o = (SUM(+V) + SUM(-V))/2;
     the threshold is SUM where err_preamp's output crosses zero; gm_summer's compression is SUM
     against the CTLE output. (A deck that forced FB to open the loop found no DC point.)"""
-    vmax, dv = 0.15, 0.001
+    vmax, dv = 0.15, 0.002   # 151 points a set: SUM moves about 4 mV a point
     body = [supplies(), codes(DC_CTLE, 0, AC_LAT, 0, 32), front(),
             "* the pads driven by one floating source: term keeps their common mode",
             "VD PADP PADN dc 0",

@@ -268,6 +268,7 @@ std::string fmt(const char* f, ...) {
 }
 
 int g_ctle_mission = -1;
+int g_ctle_half = -1;
 
 // ---------------------------------------------------------------------------------------------
 // cases
@@ -430,7 +431,7 @@ Result c_registers() {
     if (b.rd(A_ID) != 0x1c01) return miss(fmt("ID reads %04x", b.rd(A_ID)));
     if (b.rd(A_CTLE10) != g_ctle_mission) return miss(fmt("CTLE10 reset %d, CTLE_MISSION %d", b.rd(A_CTLE10), g_ctle_mission));
     if (b.top->ctle_code != g_ctle_mission) return miss("ctle_code after reset is not CTLE_MISSION");
-    if (b.rd(A_CTLE5) != 1) return miss("CTLE5 reset not 1");
+    if (b.rd(A_CTLE5) != g_ctle_half) return miss(fmt("CTLE5 reset %d, CTLE_HALF %d", b.rd(A_CTLE5), g_ctle_half));
     if (b.rd(A_PRBS) != P_CHKEN) return miss(fmt("PRBS reset %02x", b.rd(A_PRBS)));
     if (b.rd(A_CTRL) != 0) return miss("CTRL reset not 0");
     if (b.rd(A_FLAGS) != 0) return miss("FLAGS reset not 0");
@@ -954,11 +955,12 @@ Result c_manual() {
     return pass();
 }
 
-int read_ctle_mission() {
+// A reset value of rtl/lane_ctrl_mission.svh (CTLE_MISSION or CTLE_HALF), or -1.
+int read_ctle_reset(const char* name) {
     std::ifstream f("rtl/lane_ctrl_mission.svh");
     std::string s((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
     std::smatch m;
-    if (std::regex_search(s, m, std::regex("CTLE_MISSION\\s*=\\s*3'd([0-7])"))) return std::stoi(m[1]);
+    if (std::regex_search(s, m, std::regex(std::string(name) + "\\s*=\\s*3'd([0-7])"))) return std::stoi(m[1]);
     return -1;
 }
 
@@ -966,9 +968,10 @@ int read_ctle_mission() {
 
 int main(int argc, char** argv) {
     Verilated::commandArgs(argc, argv);
-    g_ctle_mission = read_ctle_mission();
-    if (g_ctle_mission < 0) {
-        std::fprintf(stderr, "tb: cannot read CTLE_MISSION from rtl/lane_ctrl_mission.svh\n");
+    g_ctle_mission = read_ctle_reset("CTLE_MISSION");
+    g_ctle_half = read_ctle_reset("CTLE_HALF");
+    if (g_ctle_mission < 0 || g_ctle_half < 0) {
+        std::fprintf(stderr, "tb: cannot read CTLE_MISSION and CTLE_HALF from rtl/lane_ctrl_mission.svh\n");
         return 2;
     }
     // hand exploration (not a case): TB_BRINGUP="h0=55,h1=30,noise=2,..." runs one bring-up and prints it

@@ -37,16 +37,23 @@ sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 10
 | block | figure | value | run |
 |---|---|---|---|
 | term | VCM | 1.851 / 1.729 / 1.952 V (typ / slow / fast) | hand run, first stage's base current as load |
-| ctle (two stages) | boost DC→5 GHz, code 7 | 19.45 dB typ, 21.55 dB slow | `ctle` bench (ideal stand-in for bias) |
-| ctle | boost per code, typ | 1.2, 4.0, 6.9, 9.5, 12.1, 14.6, 17.1, 19.5 dB (codes 0–7) | `ctle` bench |
-| ctle | output CM | 1.883 V typ, 1.698 V slow | `ctle` bench |
-| ctle | power | 30.5 mW typ | `ctle` bench |
-| bias | IB lines | 1.039 / 0.99 / 1.07 V (typ / slow / fast) | hand run |
-| bias | power | about 5.3 mW typ (VCC and VDD) | hand run |
-| idac (unit 24 µA) | LSB, full scale, DNL, INL | 24.23 µA, 1527 µA, −0.008…+0.011 LSB, 0.13 LSB | hand run, typ, npn cascode load |
+| ctle (two stages) | boost DC→5 GHz, codes 0–7, slow | 6.32, 8.47, 10.39, 12.02, 13.52, 16.20, 18.78, 21.24 dB (row ctle_boost: code 7) | `ctle` bench, slow, on the real bias |
+| ctle | boost, codes 0–7, typ / fast | 5.34 … 19.29 dB / 4.36 … 17.04 dB | `ctle` bench, typ; hand run of the same deck, fast |
+| ctle | DC gain, codes 0–7, slow | 7.76, 4.96, 2.90, 1.29, −0.12, −2.69, −5.10, −7.38 dB | `ctle` bench, slow |
+| ctle | output CM | 1.898 V typ, 1.762 V slow, 2.045 V fast | `ctle` bench (fast: hand run) |
+| ctle | power (two stages, VCC) | 31.4 mW typ, 27.3 mW slow, 35.4 mW fast | same |
+| ctle | smallest Vce under 400 mVppd at the pads | 0.323 / 0.323 / 0.320 V at codes 0 / 3 / 7, slow; 0.341 V typ; 0.360 V fast | hand transient through the bench channel, 140 bits PRBS7, real bias |
+| bias | IB lines IBC / IBL / IBD | 1.047 / 1.044 / 1.043 V typ; 0.994 / 0.993 / 0.992 V slow; 1.087 / 1.081 / 1.081 V fast | `bias` bench (`.op`), lane's tails as loads |
+| bias | settling after a 200 ps supply ramp (1 %) | 5.26 ns typ, 6.02 ns slow, 4.55 ns fast | `bias` bench (ramp) |
+| bias | power (VCC and VDD, base currents and DAC references included) | 5.37 mW typ, 5.14 slow, 5.78 fast | `bias` bench |
+| bias | DAC reference currents | 100.0 µA typ, 98.6 µA slow | hand run (`.op`) |
+| idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
 | dfe_loop | loop latency per code | see bench `loop` | `loop` bench, 64 codes, each corner |
-| err_preamp | threshold per µA of ITHP, delay | 0.335 mV/µA, 23.5 ps (typ) | hand run |
+| err_preamp (DAC unit 16 µA) | threshold full scale (code 63 − code 0) | 425.8 mV typ, 458.3 mV slow, 397.5 mV fast | hand runs, DC (SUM where the output crosses zero), ideal stand-in for bias |
+| err_preamp | mV per code; INL (best-fit line); DNL | 6.76 / 7.28 / 6.32 mV (typ / slow / fast); ≤ 1.16 mV; ≤ 0.16 mV | same |
+| err_preamp | delay, 200 mV SUM step | 21.6–24.0 ps typ, 27.5–29.9 ps slow, 17.0–19.1 ps fast | hand transient |
+| err_preamp | VCC current (DAC's 1.008 mA included), mission / idle | 2.26 / 0.16 mA typ | hand run (`.op`) |
 | clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
 | cml_tree | PRBS7 bits through L0…L7 | 160 bits, 0 errors at typ, slow, fast | `benches/tree.sp`, hand run |
 | cml_tree | lines after K1 rises, skew | 14.2 ps, 0.2 ps (typ) | `benches/tree.sp` |

@@ -25,12 +25,55 @@ blocks last. Figures are from hand runs or benches at the corner named.
   linear in conductance, not in dB. Fix: seven thermometer branches with a decoder in each stage.
 - **bias's VCC-domain pMOS over 1.32 V in idle.** The line is clamped low and the helper's base-emitter
   junction pulls the collector node to about 0.5 V. Fix: a protect pMOS in its own well.
-- **Block runs with bias and one latch found no DC point** (NaN in the HBT thermal node, "timestep
-  too small" at bias's VH follower), though bias alone, and bias with the front end, converge. Fix for
-  now: the single-block runs of the lane script (clk_buf, cml_dff) use an ideal stand-in for the IB
-  reference; the front end and the whole lane use the real bias with `itl1=2000 itl2=500`. Still
-  open: make bias's DC point robust on its own.
-
+- **Block runs with bias and one latch found no DC point** (first cut: NaN in the HBT thermal node,
+  "timestep too small" at bias's VH follower), though bias alone, and bias with the front end,
+  converged. Stop-gap of the first landing: an ideal stand-in for the IB reference in the lane
+  script's single-block runs. Cause and fix in the next note.
+- **No DC point for bias with one latch: the cause (L10).** Under an ideal IREF sink nothing bounded the
+  IREF pin from below: Newton and the stepping methods drove it (a diode-connected sg13_lv pMOS only)
+  far negative, the MOS model returned NaN, and the first HBT thermal node reported it. Fix: a clamp
+  junction on IREF (an npn13G2 emitter on IREF, base and collector on VSS), reverse-biased by
+  0.3–0.6 V in operation. bias with one cml_latch and bias with clk_buf now converge at `.op` with no
+  options at typ, slow and fast; the lane script's clk_buf and cml_dff runs use the real bias (hand
+  runs: 15 of 15; before, cml_dff 0 of 4 at typ). The kit's dantenna diode as the clamp stalled the
+  power-up ramp at 83 ps (time step 4e-17 s) and was dropped; `.nodeset`s in the leaf also gave a DC
+  point but break every run that starts from zero (`uic`, the lane deck) and are not used.
+- **bias's reference diode at 1.71 V Vce at fast** (old bias, `.op`): its collector sat on the loop
+  node, a helper's Vbe above the line. Fix: 1.6 kΩ in series with its collector (Vce ≈ 0.85 V).
+- **DAC references 83–89 µA at slow** through pMOS pass switches with |Vgs| ≈ 0.45 V. Fix: nMOS pass
+  switches on IDLEB (98.6 µA slow, 100.0 µA typ).
+- **The lines took about 15 ns to settle after the supply ramp**: slow gate lines (1 µm mirrors, 50 µA
+  masters charging eleven copies, uncompensated dividers). Fix: 0.5 µm mirrors and a capacitively
+  compensated divider: 5.3 ns typ, 6.0 slow, 4.6 fast (bias bench). A 0.3 µm version settled in 2.7 ns
+  but spread the line voltages over the corners and gave 75–87 µA references. **Still open:** under
+  3 ns; the DAC reference nodes take more than 15 ns (idac's reference diode drives about 3 pF of unit
+  gates); on the ramp the sink cascodes and reference diodes reach 1.65–1.70 V at fast and, entering
+  idle, the IBL/IBD reference diodes 1.71 V for some ns (node C keeps its charge): a discharge path in
+  idle and a gentler start are for the stress bench (layout issue).
+- **idac: cascodes held only by leakage at code 0 (L1).** Fix: a bleed nMOS (1/50 of the reference
+  diode) on each output, about 1.87 µA, off in idle; both outputs gain the same constant, so the LSB
+  and IOUTP − IOUTN are unchanged (unit 24: LSB 24.47 µA, DNL 0.003, INL 0.032 LSB, typ, nominal).
+- **CTLE cascodes and tails short of Vce under signal (L4).** First cut at slow, 400 mVppd PRBS7 at the
+  pads: 0.135 V on stage 2's cascode. Causes: 0.22 V of tail resistor plus tail plus cascode under
+  emitters that follow the input down, and stage 1's DC gain at low codes (+6.6 dB a stage), which
+  made stage 2's input swing more than the pads. Fix: pair at 0.5 mA a unit (6 instances a side,
+  emitters 65 mV higher), loads 3 % less drop, a stiffer cascode divider, and stage 1 held at code
+  4 or more by the parent (so its DC gain is at most about 0 dB): smallest Vce 0.32 V at slow at codes
+  0, 3 and 7 (hand transient through the bench channel, 140 bits). The code table moved up at the low
+  end (slow: 6.3 … 21.2 dB; first cut 1.9 … 21.6 dB). A sharp-edged 400 mVppd at the pads saturates
+  stage 2 at every code whatever the tails do; the pads never carry that behind the channel, so the
+  check drives through the bench channel.
+- **The CTLE's offset at code 0 (L3).** Measured by the offset bench (30 samples, typ): σ 16.0 mV at
+  code 0, 8.7 at code 3, 6.5 at code 7 at SUM. Cause: stage 1's tail mismatch (about 1 % of its 0.6 V
+  load drop) times stage 2's DC gain at code 0 (about 2.6), and stage 1's pair offset times the same.
+  The kit's mismatch is 10 % of area per instance whatever its size (it also scales the emitter
+  resistance), so only more instances help: pair 2 → 6 and tails 3 → 6 instances a side (attempt 1),
+  the trim unit 8 → 16 µA (attempt 2, range ±54 mV). Attempt 3: stage 2's degeneration at codes
+  0–3 raised (126/189/249/308 → 250/280/310/340 Ω): σ at SUM at code 0 fell from 14.4 to 9.3 mV
+  (reduced offset bench, 15 samples, typ), but the ctle bench at slow then found no operating point
+  in 30 minutes, so the boost table could not be shown and the change was taken back. About 7 mV of
+  σ at SUM does not come from the CTLE (gm_summer and the trim DAC at zero trim). Still open: goal
+  trim_cover_sigma (3.35 against 5).
 ## First-tap loop
 - **ch_cell gain too low** (12 dB at 42 GHz with RF = 500 Ω, R1 = 300 Ω). Fix: RF = 1.2 kΩ, R1 = 400 Ω:
   18.7 dB and 24 GHz at typ (hand run into a ch_cell load).
@@ -59,6 +102,13 @@ blocks last. Figures are from hand runs or benches at the corner named.
   0.8·VCC; now ≤ 1.37 V.
 - **Latch divider sag of 0.14 V at slow** with 0.5 mA followers. Fix: divider current about a tenth of
   the follower current.
+- **err_preamp's threshold short of the ones' level (L2).** Simulated full scale 89.0 mV at typ (the
+  file's comment said 105 mV) against h0 ≈ 200 mV at CTLE code 3: the mV per µA and the 5 µA DAC were
+  sized for the old CTLE code, and the old first stage's linearity hung on its tail. Fix: the DAC's
+  two outputs are the first stage's emitter currents (ITHP from one emitter, ITHN split in half onto
+  both by a matched cascode pair), so the emitters differ by exactly ITHP and the threshold is
+  ITHP·RE/2 with the pair balanced at every code; unit 16 µA. Full scale 426 / 458 / 398 mV
+  (typ / slow / fast), INL ≤ 1.8 mV, delay 5–8 ps behind lim_amp (hand runs, ideal stand-in for bias).
 - **`wrdata` failed on a vector named `le`** (a nutmeg operator): renamed.
 
 ## Level shifter and CMOS 1:4
@@ -77,6 +127,66 @@ blocks last. Figures are from hand runs or benches at the corner named.
 ## Measurement code
 - **SUM delay off by two PRBS7 periods.** The PRBS7 correlation peak repeats every 127 UI and the
   largest copy was picked. Fix: the earliest lobe within 80 % of the peak.
+
+## Control logic (lane_ctrl)
+- **Tap not dumped for one word on entering OFFSET_CAL** (bench case tap_off_at_cal): the registered
+  code output used the tap enable's old value. Fix: it takes the enable's next value.
+- **WAIT_SIGNAL never left after a calibration that timed out on a live input**: the signal
+  threshold came from the last quiet-input check, which had seen the live input. Fix: the no-hit
+  code of the last check that found the input quiet (floor of 4 codes).
+- **A CTLE code written during IDLE would not rerun the offset calibration** (found by reading):
+  the change detector tracked the code in every state. Fix: it holds in IDLE and WAKE.
+- **An incomplete `always_comb` passed the latch check**: Yosys with read_slang makes a
+  combinational loop, not a latch cell. Fix: `check -assert` after synthesis (a deliberately
+  latched test module then fails; lane_ctrl passes).
+- **A declaration after its use** was accepted by Verilator and refused by slang. Fix: moved up;
+  both tools run in the logic bench.
+- **Depth of the PRBS checker** (compare, 32-bit popcount, sums, counter in one path: 54 generic
+  levels). Fix: compare registered, judged a word later, counted a word after that; likewise the
+  offset calibration's popcount. A clear or re-arm kills the words in flight (a word judged before
+  a clear was counted after it: 32 bits compared on a dead lane).
+- **The first code of a good run of latency codes was scored with the tap still off**: after codes
+  where the ISI was beyond the tap, LMS at the fine step took about 100 words to pull the tap back.
+  Fix: each LMS run starts with 32 words at half a code a step.
+- **The latency pick followed the noise of a flat score (F8).** The link model at typ scored every
+  code from 13 to 63 (53–143 ps) at 0–12 hits over 256 words; a tolerance of 2 hits broke the flat
+  region into short runs and the pick landed on 17, 23, 29, 31 or 54 with the seed (the centre, 38,
+  is 104.9 ps). Some codes stand out in every seed, so a larger tolerance alone was not enough.
+  Fix: 1024 score words, "fewest" = within min + max(24, min/2), gaps of up to 3 codes bridged;
+  the model then picks 37 or 38 with every seed tried (8). Training from reset to MISSION grew from
+  26 695 to 75 847 words.
+
+## Link model
+- **15 000 bits/s on the first run.** The CTLE's low-frequency shelf makes the SUM pulse 440+ UI long.
+  Fix: exact pattern tables over the first 32 UI only, the tail once a bit by a quadratic fit per
+  8-UI group. Now about 0.44e6 bits per CPU-second (loaded machine); the target of 1e6 is still open
+  (the tail groups cost about 1 µs a bit).
+- **h1 by correlation read 29.2 mV for a known 30 mV** (PRBS31 over 2e4 bits leaks h0). Fix: joint
+  least squares on 1, s_n, s_n−1, s_n−2, s_n+1.
+- **Codes trained at one clock phase were judged at another** (residual h1 −25.5 mV instead of
+  +5.7 mV): the clock moved to the new eye centre after the last training. Fix: a move of more than
+  0.03 UI trains again; the phase trained at is kept after the last pass.
+- **Compression as a tanh let SUM reach 400 mV** where rx_front clips at 231 mV (DC sweep). Fix:
+  u/(1+|u|^6)^(1/6), within 4 mV of the measured DC curve.
+- **With the old 5 µA threshold DAC the threshold pinned at code 63** (114 mV at typ against a ones'
+  level of about 200 mV) and the tap over-trained (residual h1 −29 mV): the model's view of L2, fixed
+  by the 16 µA unit.
+- **The interface's CSV files have commas; the project's table reader splits at blanks.** Fix: a CSV
+  reader in link.cpp.
+
+## Offset bench
+- **One operating point a code costs about 5 s**, plus 3 s a `reset` (71 000 lines with the mismatch
+  libraries). Fix: codes as DC sources changed by `alter`, no reset; `.option noopiter`. A DC sweep of
+  the codes fell back to gmin stepping at every step that switched the DACs' logic, and a stepped
+  transient had not settled after 0.3 ns (slow gate lines and thermal nodes): neither is used.
+- **The first trim search predicted the wrong code** from a saturated decision (≈ 220 mV). Fix: only
+  decisions within 150 mV are read as linear, and a bracket is kept.
+- **A failed operating point was read as SUM = 0** (one sample of 20, "timestep too small" after the
+  ops before it; alone it converged): the failure test let it through and gave a wrong trimmed
+  offset. Fix: each op sets sentinel values first and a non-finite result ends the run with an error.
+- **After trim, SUM sits at lim_amp's own threshold** (σ 4.25 mV, two instances a side in its first
+  stage), so the absolute SUM level after trim read up to 9.5 mV while the residual against the
+  decision was at most 1.95 mV.
 
 ## Lane script
 - **No DC point for the whole lane.** Gmin stepping ran for over 10 minutes without an answer, with
@@ -99,3 +209,34 @@ blocks last. Figures are from hand runs or benches at the corner named.
   latch is balanced at the DC point. Fix: the block run sets the clock's time by its phase.
 - **A `singular matrix` warning was taken for a failure.** ngspice recovers from it with gmin; the
   script now fails on errors, a non-zero exit or a time step too small only.
+- **Run time (L9): no looser step has held yet.** The whole-lane deck spends 82 % of its time in device
+  evaluation and 2.5 % in the linear solve, and the 2 ps maximum step sets almost every point, so
+  the cost is the count of Newton iterations. Gear with a 5 ps maximum step cost 0.4× and matched the
+  reference over the first 12.8 ns, but every run with a step above 2 ps stopped with "timestep too
+  small" in the diode-connected npn13G2 of the 1.25 GHz clock's level shifter (`xlsk.xqdn`), at
+  10–13 ns. The shifter is not the cause: alone (back-end deck) it runs with gear and 5 ps, a
+  capacitor across its diodes left the failure time unchanged, and its nodes are static at the
+  failure. Every failure falls on the first step after an edge of the 10 GHz clock, and it goes
+  away with self-heating off in clk_buf and the CML latches only (a diagnostic, not a fix: the kit's
+  model keeps self-heating): the NaN comes from the thermal node of an npn13G2 there, which ngspice
+  names at the last device of the model's list. Gear with a 3 ps step ran to 14.5 ns at 0.7× the
+  cost, within 2.8 mV of the reference SUM. Still open: the device, then a whole run at 1 %. The
+  reference costs 5.2 CPU-s a bit (CI rerun of the first landing); the target is 2.
+
+## Crossed corners (signoff/crossed.toml, run by hand; the locked corners are unchanged)
+Corners: slow_cold (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C),
+ss_passives_bcs, ff_passives_wcs (the configuration says why each).
+- **ctle bench at fast_hot_low: no operating point** (an HBT thermal node NaN at the first step; every
+  fallback failed, stopped at 25 minutes). bias alone converges there. Open.
+- **bias's DAC references at slow_cold: 89 µA (tap, threshold, trim) and 69 µA (latency)** against
+  98 µA at slow: the nMOS pass switches (gate at VDD) have 0.66–0.69 V of drive and push the pMOS
+  copies out of saturation. Fix proposed: a transmission gate in each line. Open.
+- **CTLE tails at 0.265 V Vce at rest at slow_cold** (0.331 V at slow): VCASC is a VCC divider that
+  does not follow Vbe cold. Open.
+- **The loop bench was voided at ff_passives_wcs**: the feedback edge's crossings do not exist at the
+  fastest codes (21 ps); the latencies themselves met the rows (21.4 / 145.9 ps, step 4.1 ps). Fix:
+  those two measures are listed as may fail (the deck already guards them).
+- Met where run: ctle boost 21.3 dB at slow_cold; loop 26.8 / 162.8 ps, step 3.7 ps at slow_cold;
+  the CML tree and the back end carry their patterns with no error at slow_cold and fast_hot_low
+  (back end also at ss_passives_bcs); bias starts in 4.8–5.8 ns at all four; the threshold DAC
+  reaches 379–483 mV. Not run yet: listed in signoff/pending.
