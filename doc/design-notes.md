@@ -173,6 +173,14 @@ blocks last. Figures are from hand runs or benches at the corner named.
   by the 16 µA unit.
 - **The interface's CSV files have commas; the project's table reader splits at blanks.** Fix: a CSV
   reader in link.cpp.
+- **The mission code leaves the tap nearly idle at slow.** The choice (`benches/choose_mission.py`,
+  block runs at slow, typ and fast, 2026-12-20) found codes 0 and 3–7 outside 0 < h1 within the tap's
+  range at some corner (code 3: h1 −10.6 mV at slow; code 0: 106–134 mV at typ and fast against an
+  89–91 mV range), and of codes 1 and 2 the wider slow margin at code 2 (0.663 against 0.566 UI,
+  2e5 bits). At code 2 the h1 at the pulse peak spreads from 9 mV (slow) to 56 mV (fast) because the
+  CTLE's boost moves with the corner, and at slow SS-LMS trains the tap to 0: the lane meets its
+  margins there on the CTLE alone, and row dfe_in_use (tap ≥ 8 at every corner) stays open. A CTLE
+  whose boost tracks the corner less would let one code leave a middle h1 everywhere.
 
 ## Offset bench
 - **One operating point a code costs about 5 s**, plus 3 s a `reset` (71 000 lines with the mismatch
