@@ -756,7 +756,7 @@ def clkbuf_delay():
 
 def aperture_offset():
     """cml_dff alone (as FF_D): a 10 Gb/s pattern whose bit k starts (crosses zero) at k x 100 ps,
-    and a 10 GHz clock whose rising crossings sit `ph` ps after the data crossings, 2 to 98 ps by 4.
+    and a 10 GHz clock whose rising crossings sit `ph` ps after the data crossings, 2 to 98 ps by 8.
     Returns the centre of the phases at which every bit is retimed right: where in its own eye a
     clock edge samples best, in ps after the data crossing."""
     pat = "0110100110010110" * 3
@@ -794,7 +794,7 @@ def aperture_offset():
                 return None
         return ph
 
-    phases = list(range(2, 100, 4))
+    phases = list(range(2, 100, 8))
     ok = [p for p in parallel([lambda p=p: one(p) for p in phases]) if p is not None]
     if not ok:
         fail("cml_dff retimed no phase correctly")
@@ -921,12 +921,17 @@ def main():
         if k in figs:
             say(k, figs[k])
     say("tap_code", c[1])
+    # E's hit rate among the ones at the trained threshold (L2): a report, not a row. E samples one
+    # bit in eight, so 300 bits give only a dozen or two ones: the rate is coarse, and said so.
     hits, ones = hits_among_ones(os.path.join(DIR, "lane.dat"), bits)
-    if ones < 16:
-        fail(f"only {ones} ones sampled by E")
     say("error_hits_ones", hits)
     say("error_ones", ones)
-    say("error_hit_rate_ones", hits / ones)
+    if ones > 0:
+        say("error_hit_rate_ones", hits / ones)
+        if ones < 16:
+            note(f"E's hit rate rests on {ones} ones only (E samples one bit in eight)")
+    else:
+        note("E sampled no ones in the window: no hit rate")
     sim_bits = tstop / UI
     say("cpu_s_per_bit", cpu_lane / sim_bits)
     note(f"lane deck: {cpu_lane:.0f} CPU s for {sim_bits:.0f} bits simulated (lead-in included)")

@@ -27,23 +27,28 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
+Every figure below is from the sign-off run of `.ci/run` on 2026-12-20 (schematic netlists with
+estimated wire C; the mission CTLE code 2 and the codes that lane_ctrl trained in the link model at
+each corner), unless the row says otherwise.
+
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **210** bits typ, **194** slow, **198** fast; 0 errors | lane bench, whole transistor lane (schematic, estimated wire C), 300 PRBS7 bits through the channel, each corner |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | **159.3 mV** slow (161.5 typ, 153.0 fast) | lane bench, same runs, bits 100–300 |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.867 UI** slow (0.912 typ, 0.934 fast) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **19.6 pJ/bit** typ (196 mW: 193 from VCC, 3.5 from VDD) | lane bench, typ, from 20 ns on |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 25.9–144.1 ps, step 2.84; slow 32.5–180.2, 3.39; fast 20.4–114.35, 2.37 | loop bench, dfe_loop (schematic), all 64 codes, each corner |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.55 dB** slow (19.45 typ) | ctle bench, code 7, ac |
-| channel loss (channel_loss) | 15.5–16.5 dB | **15.98 dB** | channel bench, SPICE channel, ac |
-| channel pulse (channel_pulse) | ≤ 5 % | **0.13 %** | channel bench, one bit in absolute time |
-| offset, margins, model agreement, half-speed, wake, stress, logic, flow | | not built yet | listed in `signoff/pending` |
-
-Codes of these runs, chosen by the lane bench from its block runs at each corner: CTLE code 7 (top),
-tap code 0 (the top code over-equalises: h1 with the tap off is −22 mV typ, −51 mV slow, −3.5 mV
-fast, and the tap only subtracts), latency code nearest 100 ps (35 typ, 26 slow, 48 fast). FF_D
-sampled 46/45 ps (typ), 44/42 ps (slow), 47/46 ps (fast) from the crossings before and after its
-clock edge. The link model that trains the codes comes next.
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | LANE_TYP typ, LANE_SLOW slow; fast not ended within the bench's limit (pending) | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | EYEH_SLOW slow (EYEH_TYP typ) | lane bench, same runs, bits 100–300 |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | EYEW_SLOW slow (EYEW_TYP typ) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | ENERGY_TYP | lane bench, typ, from 20 ns on |
+| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap 1 typ, 1 slow, 5 fast (pending) | link model's training at each corner (lane bench) |
+| model agreement (model_agreement) | ≤ 20 % | AGREE (fast not measured: pending) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
+| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.668 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
+| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.839 UI** (CTLE code 7 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
+| reach (stretch) | ≥ 20 dB | **22.25 dB** | model bench, slow, 1e5 bits a step |
+| offset after trim (offset_trimmed) | ≤ 3 mV | at most 1.81 mV against the decision in 26 of 30 samples; 4 samples' operating points failed (pending) | offset bench, typ, CTLE codes 0, 3, 7 |
+| trim / σ (goal trim_cover_sigma) | ≥ 5 | 3.4 (±54 mV against σ 15.8 mV at CTLE code 0; pending) | offset bench, typ |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 24.7–142.7 ps, step 2.87; slow 31.2–178.8 ps, 3.44; fast 19.6–113.3 ps, 2.38 | loop bench, dfe_loop (schematic), all 64 codes, 402–417 mVppd at SUM (bias still an ideal stand-in there) |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.24 dB** slow | ctle bench, code 7, ac, on the real bias |
+| logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **25** cases | logic bench (Verilator) |
+| channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
+| half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
 ![SUM eye at slow](doc/eye_sum_slow.png)
 

@@ -1,4 +1,4 @@
-# Datasheet: SG13G2 10 Gb/s NRZ receiver lane (first cut)
+# Datasheet: SG13G2 10 Gb/s NRZ receiver lane
 
 Each figure names the run that made it: the bench or deck, the corner, whether it is the schematic
 (every figure here is schematic: no block is drawn yet) and, for pattern runs, the bits simulated.
@@ -63,7 +63,43 @@ sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 10
 | cmos_deser4 | Q after CKW falls | 177–241 ps typ, 250–339 ps slow, 128–172 ps fast | `benches/backend.sp` |
 | cmos_div4 | CKW duty | 50.0–50.1 % | `benches/backend.sp` |
 
+## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
+The model bench's run in the sign-off of `.ci/run` (2026-12-20), block figures from its own
+transistor runs at slow (schematic): mission CTLE code 2 (lane_ctrl's reset value), the other codes
+trained by lane_ctrl in the model.
+| figure | value | run |
+|---|---|---|
+| trained codes (CTLE / TAP / LAT / ERR / OFS) | 2 / 1 / 31 / 22 / 32 (LAT 31 = 112.4 ps) | bench model, slow |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.668 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
+| deterministic eye width, 10 Gb/s | 0.768 UI | same |
+| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 7 from its register (row margin_5g) | 0.839 UI | bench model, slow, 2e5 bits, 2 ps RJ |
+| reach (10 Gb/s margin 0.25 UI, stretch row) | 22.25 dB at 5 GHz | bench model, slow, 1e5 bits a step |
+| speed | 0.24 million bits per CPU-second | bench model, slow, in the sign-off run (machine shared with the other benches) |
+| choice of the CTLE codes at reset | 10 Gb/s code 2 (slow margin 0.663 UI); 5 Gb/s code 7 (0.839 UI) | `benches/choose_mission.py` (block runs at slow, typ, fast; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
+
+![Link model bathtub at slow](bathtub.png)
+![lane_ctrl training in the link model at slow](training.png)
+
+The plots: `bash benches/plots.sh DIR slow` on the block directory of a model bench run at slow
+(1e6 bits PRBS31).
+
+## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7)
+| figure | value | run |
+|---|---|---|
+| samples that ran | 26 of 30 (4 operating points failed: listed in `signoff/pending`) | bench offset in the sign-off run |
+| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.81 mV over the 26 | same |
+| absolute SUM after trim (sits at lim_amp's own threshold) | up to 9.2 mV | same |
+| σ of the untrimmed offset at SUM | 15.8 mV (26 samples; the worst code is 0) | same |
+| trim range, smaller side | 54.0 mV (16 µA a step, 1.0–2.6 mV a step) | same |
+| trim range / σ (goal ≥ 5) | 3.4 | same |
+
+## Control logic (lane_ctrl, `rtl/`)
+| figure | value | run |
+|---|---|---|
+| logic bench cases, failures | 25, 0 | `bash tb/run.sh` (Verilator 5.046) |
+| lint, synthesis | `verilator --lint-only -Wall` clean; Yosys (read_slang) 8 753 generic cells, 1 609 flip-flops, no latch | same |
+| training from reset to MISSION at the defaults | 75 847 word clocks (2 427 104 bits) | logic bench, case sequencer |
+
 ## Not measured yet
-The link model (margins, reach, model agreement), the offset bench, the stress bench, half-speed,
-idle and wake, the logic and its flow, and the drawn first-tap loop: all listed in
-`signoff/pending`.
+The stress bench, half-speed and idle at transistor level, the logic's flow, and the drawn
+first-tap loop: all listed in `signoff/pending`.
