@@ -6,22 +6,25 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane
+## Lane (bench `lane`, the sign-off run of `.ci/run`, 2026-12-20; schematic, estimated wire C)
+Codes: the mission CTLE code 2, the others as lane_ctrl trained them in the link model at the corner
+(typ: tap 1, LAT 36, ERR 24, OFS 31; slow: 1, 31, 22, 32; fast: 5, 21, 25, 31). The whole-lane deck
+runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the fit).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| PRBS7 bits compared, errors | 210, 0 | 194, 0 | 198, 0 | lane bench, 300 bits, schematic |
-| SUM eye height | 161.5 mV | 159.3 mV | 153.0 mV | lane bench, bits 100–300 |
-| SUM eye width | 0.912 UI | 0.867 UI | 0.934 UI | lane bench |
-| SUM cursor (tap off, front-end run) | 227.7 mVppd | 285.1 mVppd | 186.2 mVppd | lane bench's front-end run, 90 bits |
-| h1 at SUM, tap off | −22.0 mV | −50.7 mV | −3.5 mV | same |
-| power, energy per bit | 196.4 mW, 19.6 pJ/bit | 177.4 mW, 17.7 pJ/bit | 213.5 mW, 21.4 pJ/bit | lane bench, from 20 ns |
-| FF_D edge from the crossing before / after | 46.2 / 44.7 ps | 44.3 / 42.3 ps | 47.1 / 46.0 ps | lane bench |
-| CTLE input / output CM | 1.828 / 1.894 V | 1.697 / 1.741 V | 1.934 / 2.056 V | lane bench |
-| clk_buf input CM, insertion delay | 2.082 V, 11.8 ps | 1.945 V, 13.9 ps | 2.197 V, 10.1 ps | lane bench's clk_buf run |
-| lim_amp delay | 17.3 ps | 21.7 ps | 13.9 ps | lane bench's front-end run |
-| latency code, loop latency | 35, 99.7 ps | 26, 100.2 ps | 48, 100.6 ps | lane bench's loop sweep |
+| PRBS7 bits compared, errors | 191, 0 | SLOW_BITS | not ended within the bench's 100 minutes | whole-lane deck, 300 bits |
+| SUM eye height / width | 295.6 mV / 0.773 UI | SLOW_EYE | — | whole-lane deck, bits 100–300 |
+| model's SUM eye height on the same bits, error | 282.8 mV, 4.3 % | 303.9 mV, SLOW_ERR | 237.9 mV | link model at the corner's block figures |
+| power, energy per bit | 201.3 mW (197.8 VCC, 3.5 VDD), 20.1 pJ/bit | SLOW_E | — | whole-lane deck, from 20 ns |
+| FF_D edge from the crossing before / after | 37.9 / 37.6 ps | SLOW_FF | — | whole-lane deck |
+| E's hits among the ones at the trained threshold | 11 of 48 error samples | SLOW_HITS | — | whole-lane deck |
+| SUM cursor, h1 (front-end run, tap off) | 422.2 mVppd, 13.5 mV | 431.7 mVppd, 3.3 mV | 387.8 mVppd, 21.3 mV | front-end transient, 182 bits |
+| h1 residual, SUM eye (front-end run, trained) | 11.9 mV; 288.4 mV / 0.757 UI | 1.6 mV; 353.7 mV / 0.840 UI | 18.1 mV; 222.4 mV / 0.651 UI | same |
+| smallest Vce over the trained front-end run | 0.289 V (CTLE stage-1 cascode) | 0.145 V (gm_summer tail) | 0.310 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
+| lim_amp delay; clk_buf delay | 17.2 ps; 11.9 ps | 21.7 ps; 13.9 ps | 13.9 ps; 10.2 ps | front-end run; clk_buf run |
+| CTLE input / output CM | 1.833 / 1.893 V | SLOW_CM | — | whole-lane deck |
 
-![SUM eye at typ](eye_sum_typ.png)
+![SUM eye at typ (lane bench in the sign-off run: CTLE code 2, tap 1, 300 bits, bits 100-300 shown)](eye_sum_typ.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |

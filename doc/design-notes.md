@@ -248,3 +248,17 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   the CML tree and the back end carry their patterns with no error at slow_cold and fast_hot_low
   (back end also at ss_passives_bcs); bias starts in 4.8–5.8 ns at all four; the threshold DAC
   reaches 379–483 mV. Not run yet: listed in signoff/pending.
+
+## Sign-off run of this issue (`.ci/run`, 2026-12-20)
+- **The typ lane bench ended on its own report.** After the whole lane had carried 191 bits with no
+  error, the script stopped because E had sampled only 13 ones (E samples one bit in eight, and 300
+  bits leave about 25 error samples): a report figure was written as a requirement. Fix: the hit
+  rate is printed however few ones there are, with a note on how few.
+- **The fast corner runs about four times slower than typ** since this issue's circuit changes:
+  the front-end transients took 32 minutes against 8 at typ, the block runs 20 against 7, and the
+  whole-lane deck does not end within the lane bench's limit. Cause not found yet (the first
+  landing's fast deck ran at the typ pace). The bench's limit is 100 minutes so that CI ends within
+  its 120; prbs7 and model_agreement at fast stay pending.
+- **gm_summer's tails at 0.145 V Vce at slow under the lane's swing** (trained front-end run, SUM
+  cursor 432 mVppd at CTLE code 2): the main pair's emitters follow the input down; L4's 0.3 V is not
+  met there (CTLE 0.271 V, lim_amp 0.260 V at slow). Open.
