@@ -33,12 +33,12 @@ each corner), unless the row says otherwise.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | LANE_TYP typ, LANE_SLOW slow; fast not ended within the bench's limit (pending) | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | EYEH_SLOW slow (EYEH_TYP typ) | lane bench, same runs, bits 100–300 |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | EYEW_SLOW slow (EYEW_TYP typ) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | ENERGY_TYP | lane bench, typ, from 20 ns on |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **191** bits typ, 0 errors, **199** bits slow, 0 errors; fast not ended within the bench's limit (pending) | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **361.0 mV** slow (295.6 mV typ) | lane bench, same runs, bits 100–300 |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.853 UI** slow (0.773 UI typ) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **20.1 pJ/bit** typ (201.3 mW: 197.8 from VCC, 3.5 from VDD) | lane bench, typ, from 20 ns on |
 | first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap 1 typ, 1 slow, 5 fast (pending) | link model's training at each corner (lane bench) |
-| model agreement (model_agreement) | ≤ 20 % | AGREE (fast not measured: pending) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
+| model agreement (model_agreement) | ≤ 20 % | typ 4.3 % (model 282.8 mV, transistors 295.6 mV), slow 15.8 % (303.9 against 361.0 mV); fast not measured (pending) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
 | margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.668 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
 | margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.839 UI** (CTLE code 7 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
 | reach (stretch) | ≥ 20 dB | **22.25 dB** | model bench, slow, 1e5 bits a step |

@@ -12,17 +12,17 @@ Codes: the mission CTLE code 2, the others as lane_ctrl trained them in the link
 runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the fit).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| PRBS7 bits compared, errors | 191, 0 | SLOW_BITS | not ended within the bench's 100 minutes | whole-lane deck, 300 bits |
-| SUM eye height / width | 295.6 mV / 0.773 UI | SLOW_EYE | — | whole-lane deck, bits 100–300 |
-| model's SUM eye height on the same bits, error | 282.8 mV, 4.3 % | 303.9 mV, SLOW_ERR | 237.9 mV | link model at the corner's block figures |
-| power, energy per bit | 201.3 mW (197.8 VCC, 3.5 VDD), 20.1 pJ/bit | SLOW_E | — | whole-lane deck, from 20 ns |
-| FF_D edge from the crossing before / after | 37.9 / 37.6 ps | SLOW_FF | — | whole-lane deck |
-| E's hits among the ones at the trained threshold | 11 of 48 error samples | SLOW_HITS | — | whole-lane deck |
+| PRBS7 bits compared, errors | 191, 0 | 199, 0 | not ended within the bench's 100 minutes | whole-lane deck, 300 bits |
+| SUM eye height / width | 295.6 mV / 0.773 UI | 361.0 mV / 0.853 UI | — | whole-lane deck, bits 100–300 |
+| model's SUM eye height on the same bits, error | 282.8 mV, 4.3 % | 303.9 mV, 15.8 % | 237.9 mV | link model at the corner's block figures |
+| power, energy per bit | 201.3 mW (197.8 VCC, 3.5 VDD), 20.1 pJ/bit | 179.4 mW (176.5 VCC, 3.0 VDD), 17.9 pJ/bit | — | whole-lane deck, from 20 ns |
+| FF_D edge from the crossing before / after | 37.9 / 37.6 ps | 42.7 / 41.1 ps | — | whole-lane deck |
+| E: hits, error samples (lane_measure) | 11, 48 | 12, 48 | — | whole-lane deck |
 | SUM cursor, h1 (front-end run, tap off) | 422.2 mVppd, 13.5 mV | 431.7 mVppd, 3.3 mV | 387.8 mVppd, 21.3 mV | front-end transient, 182 bits |
 | h1 residual, SUM eye (front-end run, trained) | 11.9 mV; 288.4 mV / 0.757 UI | 1.6 mV; 353.7 mV / 0.840 UI | 18.1 mV; 222.4 mV / 0.651 UI | same |
 | smallest Vce over the trained front-end run | 0.289 V (CTLE stage-1 cascode) | 0.145 V (gm_summer tail) | 0.310 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
 | lim_amp delay; clk_buf delay | 17.2 ps; 11.9 ps | 21.7 ps; 13.9 ps | 13.9 ps; 10.2 ps | front-end run; clk_buf run |
-| CTLE input / output CM | 1.833 / 1.893 V | SLOW_CM | — | whole-lane deck |
+| CTLE input / output CM | 1.833 / 1.893 V | 1.711 / 1.752 V | — | whole-lane deck |
 
 ![SUM eye at typ (lane bench in the sign-off run: CTLE code 2, tap 1, 300 bits, bits 100-300 shown)](eye_sum_typ.png)
 
