@@ -50,7 +50,7 @@ each corner), unless the row says otherwise.
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
-![SUM eye at typ: lane bench in the sign-off run, CTLE code 2, tap 1, bits 100-300 of 300](doc/eye_sum_typ.png)
+![SUM eye at slow: lane bench in the sign-off run, CTLE code 2, tap 1, bits 100-300 of 300](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.

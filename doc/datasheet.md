@@ -25,6 +25,7 @@ runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the
 | CTLE input / output CM | 1.833 / 1.893 V | 1.711 / 1.752 V | — | whole-lane deck |
 
 ![SUM eye at typ (lane bench in the sign-off run: CTLE code 2, tap 1, 300 bits, bits 100-300 shown)](eye_sum_typ.png)
+![SUM eye at slow (same run, slow)](eye_sum_slow.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |
