@@ -10,7 +10,7 @@ SRCS  := $(wildcard model/src/*.cpp)
 OBJS  := $(patsubst model/src/%.cpp,build/obj/%.o,$(SRCS))
 PROGS := $(patsubst model/bin/%.cpp,build/bin/%,$(wildcard model/bin/*.cpp))
 
-# ---- lane_ctrl, Verilated (C++ model of the SystemVerilog; no -march=native anywhere)
+# ---- lane_ctrl, Verilated (C++ model of the SystemVerilog; no host-specific -march flag anywhere)
 RTL_DIR   ?= rtl
 RTL_TOP   ?= $(RTL_DIR)/lane_ctrl.sv
 RTL_SRCS  := $(wildcard $(RTL_DIR)/*.sv $(RTL_DIR)/*.svh)
