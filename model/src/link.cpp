@@ -1,5 +1,6 @@
 // Link model of the receiver lane: equations in link.h.
 #include "link.h"
+#include "table.h"
 
 #include <algorithm>
 #include <cmath>
@@ -16,38 +17,11 @@ namespace lm {
 namespace {
 constexpr double kTwoPi = 2.0 * M_PI;
 
-// Rows of numbers of a CSV file (fields split at commas or blanks); a line that is not all numbers
-// (a header, a `#` comment) is skipped.
-std::vector<std::vector<double>> read_csv(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path + ": cannot read");
-    std::vector<std::vector<double>> rows;
-    std::string line;
-    while (std::getline(in, line)) {
-        for (auto& ch : line)
-            if (ch == ',' || ch == ';' || ch == '\t' || ch == '\r') ch = ' ';
-        std::istringstream ss(line);
-        std::vector<double> r;
-        std::string tok;
-        bool ok = true;
-        while (ss >> tok) {
-            char* end = nullptr;
-            const double v = std::strtod(tok.c_str(), &end);
-            if (end == tok.c_str() || *end) {
-                ok = false;
-                break;
-            }
-            r.push_back(v);
-        }
-        if (ok && !r.empty()) rows.push_back(r);
-    }
-    return rows;
-}
 }  // namespace
 
 // ---------------------------------------------------------------- FrontTable
 FrontTable FrontTable::read(const std::string& path) {
-    auto rows = read_csv(path);
+    auto rows = table::read_rows(path);
     FrontTable t;
     for (auto& r : rows) {
         if (r.size() != 3) throw std::runtime_error(path + ": a row has " + std::to_string(r.size()) + " fields, not 3");
@@ -148,7 +122,7 @@ Blocks read_blocks(const std::string& dir) {
     if (!(b.fb_rise_ps > 0)) throw std::runtime_error(fig + ": fb_rise_ps must be positive");
     // latency.csv: code,latency_ps for 0..63
     const std::string lp = dir + "/latency.csv";
-    auto rows = read_csv(lp);
+    auto rows = table::read_rows(lp);
     b.latency_ps.assign(64, NAN);
     for (auto& r : rows) {
         if (r.size() != 2) throw std::runtime_error(lp + ": a row has " + std::to_string(r.size()) + " fields, not 2");

@@ -13,6 +13,8 @@ std::vector<std::vector<double>> read_rows(const std::string& path) {
     std::vector<std::vector<double>> rows;
     std::string line;
     while (std::getline(in, line)) {
+        for (auto& ch : line)
+            if (ch == ',' || ch == ';' || ch == '\t' || ch == '\r') ch = ' ';
         std::istringstream ss(line);
         std::vector<double> r;
         std::string tok;

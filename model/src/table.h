@@ -1,5 +1,5 @@
-// Numeric tables in text files: rows of whitespace-separated numbers, as ngspice's wrdata and
-// print write them. A line that is not all numbers (a header of names, a comment) is skipped.
+// Numeric tables in text files: rows of numbers separated by blanks (as ngspice's wrdata and
+// print write them) or by commas or semicolons (CSV). A line that is not all numbers (a header of names, a comment) is skipped.
 #pragma once
 #include <string>
 #include <vector>
