@@ -7,8 +7,8 @@
 *     IBL: gm_summer 8, ch_cell 2 x 8, latency 7, err_preamp ~5 units at 0.5 mA: 36 units, 18 mA
 *     IBD: clk_buf, retimers, dividers, demux tree, error path, lvl_shift: 38 mA in 191 emitter
 *          units (most at low density): 190 units of 0.2 mA (Nx=1, 1.1 kohm)
-* - the four DAC references feed the lane's real DACs (idac tap unit=24, offset unit=8, error
-*   unit=5, lat_dac), codes 0, outputs held at 0.6 V (their cascode emitters in the lane)
+* - the four DAC references feed the lane's real DACs (idac tap unit=24, the 7-bit offset trim
+*   idac7 unit=16, error unit=5, lat_dac), codes 0, outputs held at 0.6 V (their cascode emitters)
 * Supplies: VCC, VDD and IREF rise from 0 in 200 ps (uic: every node starts at 0 V); the IREF sink
 * is ideal with a real sink's compliance (it fades within 50 mV of VSS). IDLE low (mission).
 * Prints: the operating point from full supplies (.op, must converge): each line's voltage
@@ -17,6 +17,8 @@
 * bias_settle_ns (last time any IB line is outside 1 % of its operating-point value, from t = 0),
 * dac_settle_ns (same for the DACs' total output currents), and bias_end_error_pct (largest
 * difference between a line at the end of the ramp run and its operating-point value).
+* the 7-bit offset trim DAC (a library cell too: signoff then drops this copy)
+.include $ROOT/spice/idac7.sp
 .param tramp=200p
 * supplies of bias (measured) and of the loads (not counted)
 VCC VCC 0 dc {vcc} pwl(0 0 {tramp} {vcc})
@@ -48,7 +50,7 @@ VTN TPN DOUT 0
 XTAP 0 0 0 0 0 0 IRTAP TPP TPN IDLE VDDL 0 idac unit=24
 VOP OPP DOUT 0
 VON OPN DOUT 0
-XOFS 0 0 0 0 0 0 IROFS OPP OPN IDLE VDDL 0 idac unit=8
+XOFS 0 0 0 0 0 0 0 IROFS OPP OPN IDLE VDDL 0 idac7 unit=16
 VEP EPP DOUT 0
 VEN EPN DOUT 0
 XERR 0 0 0 0 0 0 IRERR EPP EPN IDLE VDDL 0 idac unit=5

@@ -4,14 +4,16 @@
 * loop, err_preamp) with the pads left to the termination's VCM (no source: the link partner holds
 * electrical idle) and TAP code 0 (tap dumped, as lane_ctrl does during calibration).
 * For each CTLE code judged (0 = lowest, 3 = mission placeholder, 7 = top), DC operating points only:
-*   zero-trim offset = mean of SUMP-SUMN at OFS codes 31 and 32 (the DAC is linear, zero trim at 31.5);
-*   trim range = how far the trim moves SUM from zero trim to OFS code 0 and to 63, the smaller side
-*   (SUM at 0 and 63 against 32 solved at CTLE code 0 only, once a sample: the DAC feeds
+*   zero-trim offset = mean of SUMP-SUMN at OFS codes 63 and 64 (the 7-bit trim balances between
+*   them: IOFSP - IOFSN = (2c - 127) units);
+*   trim range = how far the trim moves SUM from zero trim to OFS code 0 and to 127, the smaller side
+*   (SUM at 0 and 127 against 64 solved at CTLE code 0 only, once a sample: the DAC feeds
 *   gm_summer's loads, which the CTLE code does not touch);
-*   trim search as lane_ctrl's: start at 32, step the OFS code by one toward balance from the sign of
-*   the decision (lim_amp output OUTP-OUTN; raising the code lowers SUM) until the decision flips;
-*   the code before and the code after the flip are the dither pair (lane_ctrl may stop on either).
-*   A search that reaches code 0 or 63 without a flip is lane_ctrl's time-out.
+*   trim search as lane_ctrl's: start at the reset code 64, step the OFS code by one toward balance
+*   from the sign of the decision (lim_amp output OUTP-OUTN; raising the code lowers SUM) until the
+*   decision flips; the code before and the code after the flip are the dither pair (lane_ctrl
+*   stops once the direction has reversed, on either). A search that reaches code 0 or 127 without
+*   a flip is lane_ctrl's time-out.
 * What the trim does: it balances the DECISION, not SUM. After trim SUM sits at lim_amp's own
 * threshold referred to SUM (limamp_vth_mv: the SUM level at which the decision flips, interpolated
 * across the dither pair; lim_amp follows SUM, so it is the same at every CTLE code) give or take
@@ -28,15 +30,16 @@
 * limamp_vth_mv (signed threshold of largest magnitude over the codes), untrimmed_mv (signed
 * zero-trim offset of largest magnitude over the codes; row offset_sigma), trim_range_mv (worst
 * smaller side over the codes; row trim_range), ops (operating points solved); and per CTLE code K:
-* untrimmed_mv_cK, lsb_mv_cK (SUM step 31 -> 32, the DAC's major carry), trim_range_mv_cK,
+* untrimmed_mv_cK, lsb_mv_cK (SUM step 63 -> 64, the half-step unit changing sides), trim_range_mv_cK,
 * limamp_vth_mv_cK, trimmed_mv_cK, sum_level_trimmed_mv_cK, ofs_code_cK (the code after the flip,
 * or the end code at a time-out).
 * Measured: DC only, with the input at the termination's VCM; the decision is lim_amp's output at DC
 * (the retimer after it is not in this deck). Any failed operating point ends the run with no figures.
-* Cost: 8 anchor ops a sample (OFS 31 and 32 at each code, 0 and 63 once) plus the codes of the
-* search (see the control section), each op from scratch: 12-15 ops on typ samples 1-3 (the previous
-* search: 12-26), 82-112 CPU-s a sample with the machine loaded (previous deck: ~140).
+* Cost: 8 anchor ops a sample (OFS 63 and 64 at each code, 0 and 127 once) plus the codes of the
+* search (see the control section), each op from scratch (reset, then gmin stepping).
 .include $ROOT/spice/rx_front.sp
+* the 7-bit offset trim DAC (a library cell too: signoff then drops this copy)
+.include $ROOT/spice/idac7.sp
 .include $ROOT/spice/ctle.sp
 .include $ROOT/spice/lim_amp.sp
 .include $ROOT/spice/dfe_loop.sp
@@ -51,16 +54,19 @@ VVCC VCC 0 {vcc}
 VVDD VDD 0 {vdd}
 IIREF IREF 0 100u    ; the lane's reference, drawn out of IREF (bias leaf)
 VIDLE IDLE 0 0
-* CTLE and OFS codes: DC sources altered between operating points (0 / VDD a bit)
-VC0 C0 0 0
-VC1 C1 0 0
-VC2 C2 0 0
-VO0 O0 0 0
-VO1 O1 0 0
-VO2 O2 0 0
-VO3 O3 0 0
-VO4 O4 0 0
-VO5 O5 0 {vdd}
+* CTLE and OFS codes (0 / VDD a bit) from the parameters ccode and ocode, which the control section
+* sets with alterparam before each operating point (reset then builds the circuit afresh)
+.param ccode=0 ocode=64
+VC0 C0 0 {vdd*(ccode-2*floor(ccode/2))}
+VC1 C1 0 {vdd*(floor(ccode/2)-2*floor(ccode/4))}
+VC2 C2 0 {vdd*(floor(ccode/4)-2*floor(ccode/8))}
+VO0 O0 0 {vdd*(ocode-2*floor(ocode/2))}
+VO1 O1 0 {vdd*(floor(ocode/2)-2*floor(ocode/4))}
+VO2 O2 0 {vdd*(floor(ocode/4)-2*floor(ocode/8))}
+VO3 O3 0 {vdd*(floor(ocode/8)-2*floor(ocode/16))}
+VO4 O4 0 {vdd*(floor(ocode/16)-2*floor(ocode/32))}
+VO5 O5 0 {vdd*(floor(ocode/32)-2*floor(ocode/64))}
+VO6 O6 0 {vdd*(floor(ocode/64)-2*floor(ocode/128))}
 VT0 T0 0 {vdd*(ktap-2*floor(ktap/2))}
 VT1 T1 0 {vdd*(floor(ktap/2)-2*floor(ktap/4))}
 VT2 T2 0 {vdd*(floor(ktap/4)-2*floor(ktap/8))}
@@ -80,7 +86,7 @@ VE3 E3 0 {vdd*(floor(kerr/8)-2*floor(kerr/16))}
 VE4 E4 0 {vdd*(floor(kerr/16)-2*floor(kerr/32))}
 VE5 E5 0 {vdd*(floor(kerr/32)-2*floor(kerr/64))}
 XFE PADP PADN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF C0 C1 C2 T0 T1 T2 T3 T4 T5
-+ L0 L1 L2 L3 L4 L5 E0 E1 E2 E3 E4 E5 O0 O1 O2 O3 O4 O5 IDLE IBD VCC VDD 0 rx_front
++ L0 L1 L2 L3 L4 L5 E0 E1 E2 E3 E4 E5 O0 O1 O2 O3 O4 O5 O6 IDLE IBD VCC VDD 0 rx_front
 * pad and ESD, per side (no source on the pads: they sit at the termination's VCM)
 CPADP PADP 0 200f
 CPADN PADN 0 200f
@@ -93,21 +99,38 @@ CEN EPN 0 15f
 .csparam vddc={vdd}
 * noopiter: straight to gmin stepping (plain Newton fails here). rshunt=1e12: 1 Tohm from every node
 * to ground, fewer gmin-stepping iterations (sample 1: 1885 against 2461 for three ops); SUM moved by
-* at most 0.0001 mV against the run without it (OFS 31, 32, 0 at CTLE code 0)
+* at most 0.0001 mV against the run without it (OFS 31, 32, 0 at CTLE code 0, 6-bit trim).
+* Operating points by a ladder of iteration limits (control section), with ngspice's own fallbacks
+* after gmin stepping switched off (optran 0 1 0 0 10u 0 after each reset: no source stepping, no
+* transient op). With the default fallbacks, an op whose gmin stepping ran out of iterations went on
+* to source stepping (~5 CPU-minutes, failing) and then to the transient op, which failed with
+* "timestep too small" (4 of 30 typ samples with the 6-bit trim) or, worse, may end "successfully" on
+* a state that is not a DC solution and would be read as one. The ladder: itl2 (Newton iterations a
+* gmin step may take) = 150, then 500 (itl1, the final step, 300 / 1000). With the default 50, 7 of
+* ~400 ops of a 30-sample typ run failed; typ sample 1, CTLE code 3, OFS code 68 (bias leaf of that
+* time) failed at 50 and 100 in a fresh session too (not a matter of the ops before it) and solved at
+* 150 and 500 alike (SUM -6.378 mV); typ sample 2, CTLE code 3, OFS code 63 needed 500. The HBTs'
+* self-heating nodes converge slowly at some codes, and the stepping, short of iterations, shrank
+* its factor until it gave up. Limits on iterations only: an op that converges gives the same SUM to
+* the last digit printed whichever rung solves it; an op costs ~9 / ~21 CPU-s (50: ~6). A failed
+* rung still prints ngspice's error line, which voids the run for the sign-off: the ladder keeps
+* the deck's own figures right, the first rung has to converge for the run to count.
 .option noopiter rshunt=1e12
 .control
 set num_threads=1
 set noinit
-* ---- One operating point for each code solved: codes altered between ops (no reset: the netlist is
-*      parsed once). Each op starts from scratch (gmin stepping, several hundred Newton iterations):
-*      Newton does not converge from the previous code's solution when the DACs' logic switches.
-* ---- Order of work: CTLE 0 first (OFS 31, 32, 0, 63), then 3, then 7 (OFS 31, 32). The search reads
-*      only the codes it needs: it predicts the code where lane_ctrl's walk sees the decision flip
-*      from SUM at 32, the DAC's profile (SUM at 0, 31, 63 against 32, CTLE code 0) and the decision
-*      threshold at SUM, solves that code and the one before it, and keeps a bracket (the farthest
-*      code known to hold the first sign, the nearest known past the flip) until the two are adjacent.
-*      The threshold is lim_amp's, after SUM: once a CTLE code has its flip pair, the threshold found
-*      there predicts the next codes' pairs (each pair is still solved and its flip checked).
+* ---- One operating point for each code solved, each from the same known state: the codes are set
+*      with alterparam and reset builds the circuit afresh (the sample's mismatch is kept), so an op
+*      starts as the first op of a fresh session would, from gmin stepping, whatever the ops before it
+*      (reset: ~2 CPU-s an op).
+* ---- Order of work: CTLE 0 first (OFS 63, 64, 0, 127), then 3, then 7 (OFS 63, 64). The search reads
+*      only the codes it needs: it predicts the code where lane_ctrl's walk (from the reset code 64)
+*      sees the decision flip from SUM at 64, the DAC's profile (SUM at 0, 63, 127 against 64, CTLE
+*      code 0) and the decision threshold at SUM, solves that code and the one before it, and keeps a
+*      bracket (the farthest code known to hold the first sign, the nearest known past the flip) until
+*      the two are adjacent. The threshold is lim_amp's, after SUM: once a CTLE code has its flip
+*      pair, the threshold found there predicts the next codes' pairs (each pair is still solved and
+*      its flip checked).
 setplot const
 let nops = 0
 let trw = 0
@@ -116,8 +139,8 @@ let unw = 0
 let rgw = 1e9
 let vthw = 0
 let dlt0 = 0
-let dlt31 = 0
 let dlt63 = 0
+let dlt127 = 0
 let glim = 78
 * lim_amp's threshold referred to SUM, from the last pair found (vthk = 1 once known)
 let vthk = 0
@@ -129,62 +152,55 @@ let tod = vector(3)*0
 let icc = 0
 foreach cc 0 3 7
   setplot const
-  let cv = $cc
-  let bv = (cv - 2*floor(cv/2))*vddc
-  alter VC0 dc = $&bv
-  let bv = (floor(cv/2) - 2*floor(cv/4))*vddc
-  alter VC1 dc = $&bv
-  let bv = (floor(cv/4) - 2*floor(cv/8))*vddc
-  alter VC2 dc = $&bv
-  let sa = vector(64)*0
-  let da = vector(64)*0
-  let ka = vector(64)*0
-  * ---- anchors: zero trim from OFS 31 and 32; the trim's ends 0 and 63 at the first code only
-  *      (the DAC steers its current into SUM's loads, which no CTLE code touches)
+  let sa = vector(128)*0
+  let da = vector(128)*0
+  let ka = vector(128)*0
+  * ---- anchors: zero trim from OFS 63 and 64; the trim's ends 0 and 127 at the first code only
+  *      (the DAC's current goes into SUM's loads, which no CTLE code touches)
   let anch = 4
   if $cc > 0
     let anch = 2
   end
-  * search state: cfar / cnear as above (cnear = -1 or 64 while none is known)
+  * search state: cfar / cnear as above (cnear = -1 or 128 while none is known)
   let sg0 = 1
-  let cfar = 32
-  let cnear = 64
+  let cfar = 64
+  let cnear = 128
   let ended = 0
   let tr = -1
   let lv = -1
-  let code = 32
+  let code = 64
   let guard = 0
   let ia = 0
   while ended = 0
     * ---- pick the next code to solve (t), or end
     let t = -1
     if ia < anch
-      let t = 31
+      let t = 63
       if ia = 1
-        let t = 32
+        let t = 64
       end
       if ia = 2
         let t = 0
       end
       if ia = 3
-        let t = 63
+        let t = 127
       end
       let ia = ia + 1
     else
       if ia = anch
-        * anchors done: zero trim, step, range; the walk's direction from the decision at 32
+        * anchors done: zero trim, step, range; the walk's direction from the decision at 64
         let ia = ia + 1
         if $cc = 0
-          let dlt0 = sa[0] - sa[32]
-          let dlt31 = sa[31] - sa[32]
-          let dlt63 = sa[63] - sa[32]
+          let dlt0 = sa[0] - sa[64]
+          let dlt63 = sa[63] - sa[64]
+          let dlt127 = sa[127] - sa[64]
         end
-        let s31 = sa[31]
-        let s32 = sa[32]
-        let zt = (s31 + s32)/2
-        let lsb = s31 - s32
-        let up = (s32 + dlt0) - zt
-        let dn = zt - (s32 + dlt63)
+        let s63 = sa[63]
+        let s64 = sa[64]
+        let zt = (s63 + s64)/2
+        let lsb = s63 - s64
+        let up = (s64 + dlt0) - zt
+        let dn = zt - (s64 + dlt127)
         let rg = up
         if dn < up
           let rg = dn
@@ -192,16 +208,16 @@ foreach cc 0 3 7
         echo "untrimmed_mv_c$cc = $&zt"
         echo "lsb_mv_c$cc = $&lsb"
         echo "trim_range_mv_c$cc = $&rg"
-        if da[32] < 0
+        if da[64] < 0
           let sg0 = -1
           let cnear = -1
         end
-        * 31 already solved: it lies on the walk when the walk goes down (sg0 < 0)
-        if (sg0 < 0) & (da[31] < 0)
-          let cfar = 31
+        * 63 already solved: it lies on the walk when the walk goes down (sg0 < 0)
+        if (sg0 < 0) & (da[63] < 0)
+          let cfar = 63
         end
-        if (sg0 < 0) & (da[31] >= 0)
-          let cnear = 31
+        if (sg0 < 0) & (da[63] >= 0)
+          let cnear = 63
         end
       end
       if abs(cnear - cfar) = 1
@@ -220,12 +236,12 @@ foreach cc 0 3 7
         let lo = -1e9
         if sg0 > 0
           let hi = sa[cfar] - 3
-          if (cnear >= 0) & (cnear <= 63)
+          if (cnear >= 0) & (cnear <= 127)
             let lo = sa[cnear] + 3
           end
         else
           let lo = sa[cfar] + 3
-          if (cnear >= 0) & (cnear <= 63)
+          if (cnear >= 0) & (cnear <= 127)
             let hi = sa[cnear] - 3
           end
         end
@@ -240,7 +256,7 @@ foreach cc 0 3 7
         end
         let bestd = 150
         let j = 0
-        while j < 64
+        while j < 128
           if ka[j] = 1
             if abs(da[j]) < bestd
               let bestd = abs(da[j])
@@ -253,24 +269,24 @@ foreach cc 0 3 7
           let vth = vthv
         end
         * SUM predicted along the walk: the nearest solved code of this CTLE code plus the DAC's
-        * profile (piecewise linear through 0, 31, 32, 63 of CTLE code 0) between the two codes
+        * profile (piecewise linear through 0, 63, 64, 127 of CTLE code 0) between the two codes
         let t = cfar + sg0
         let pend = 0
         while pend = 0
           let cpr = t
-          let dcv = dlt31 + (dlt0 - dlt31)*(31 - cpr)/31
-          if cpr >= 32
-            let dcv = dlt63*(cpr - 32)/31
+          let dcv = dlt63 + (dlt0 - dlt63)*(63 - cpr)/63
+          if cpr >= 64
+            let dcv = dlt127*(cpr - 64)/63
           end
-          let dm = dlt31 + (dlt0 - dlt31)*(31 - cfar)/31
-          if cfar >= 32
-            let dm = dlt63*(cfar - 32)/31
+          let dm = dlt63 + (dlt0 - dlt63)*(63 - cfar)/63
+          if cfar >= 64
+            let dm = dlt127*(cfar - 64)/63
           end
           let spr = sa[cfar] + dcv - dm
           if sg0*(spr - vth) < 0
             let pend = 1
           else
-            if (t = 0) | (t = 63)
+            if (t = 0) | (t = 127)
               let pend = 1
             else
               let t = t + sg0
@@ -292,51 +308,61 @@ foreach cc 0 3 7
     end
     if ended = 0
       if ka[t] = 0
-        let bv = (floor(t/1) - 2*floor(t/2))*vddc
-        alter VO0 dc = $&bv
-        let bv = (floor(t/2) - 2*floor(t/4))*vddc
-        alter VO1 dc = $&bv
-        let bv = (floor(t/4) - 2*floor(t/8))*vddc
-        alter VO2 dc = $&bv
-        let bv = (floor(t/8) - 2*floor(t/16))*vddc
-        alter VO3 dc = $&bv
-        let bv = (floor(t/16) - 2*floor(t/32))*vddc
-        alter VO4 dc = $&bv
-        let bv = (floor(t/32) - 2*floor(t/64))*vddc
-        alter VO5 dc = $&bv
         set ocv = "$&t"
-        * sentinels in the const plot: an op that fails without ending in the const plot (seen once:
-        * typ sample 8, CTLE 7, OFS 29, "Timestep too small") leaves them, and the check below ends
-        * the run instead of reading an empty value
-        let sx = 1e30
-        let dx = 1e30
-        op
-        strcmp nop $curplot const
-        if $nop = 0
-          echo "Error: operating point failed, CTLE code $cc, OFS code $ocv"
-          quit 1
-        end
-        set pl = $curplot
-        let sx = (v(sump)-v(sumn))*1000
-        let dx = (v(outp)-v(outn))*1000
-        set sxv = "$&sx"
-        set dxv = "$&dx"
-        setplot const
-        destroy $pl
+        * the codes, then the circuit afresh from them (mismatch kept), then the op; a rung whose op
+        * fails (no op plot, or a non-finite SUM) hands over to the next
         let okv = 0
-        let chk = abs($sxv) + abs($dxv)
-        if chk < 1e4
-          let okv = 1
+        let rung = 0
+        while rung < 2
+          if okv = 0
+            alterparam ocode = $ocv
+            alterparam ccode = $cc
+            reset
+            optran 0 1 0 0 10u 0
+            if rung = 0
+              option itl1=300 itl2=150
+            end
+            if rung = 1
+              option itl1=1000 itl2=500
+            end
+            * sentinels in the const plot: a failed op leaves an empty plot or none, and then these
+            * are what the lines below read
+            let sx = 1e30
+            let dx = 1e30
+            let cmx = 0
+            let chk = 1e30
+            op
+            strcmp nop $curplot const
+            if $nop <> 0
+              set pl = $curplot
+              let sx = (v(sump)-v(sumn))*1000
+              let dx = (v(outp)-v(outn))*1000
+              let cmx = ((v(sump)+v(sumn))/2 - v(vcc))*1000
+              set sxv = "$&sx"
+              set dxv = "$&dx"
+              set cmv = "$&cmx"
+              setplot const
+              destroy $pl
+              let chk = abs($sxv) + abs($dxv)
+              if chk < 1e4
+                let okv = 1
+              end
+            end
+            if okv = 0
+              echo "CTLE code $cc, OFS code $ocv: no operating point at iteration limit rung $&rung"
+            end
+          end
+          let rung = rung + 1
         end
         if okv = 0
-          echo "Error: operating point failed (no or non-finite SUM), CTLE code $cc, OFS code $ocv"
+          echo "Error: operating point failed at every iteration limit, CTLE code $cc, OFS code $ocv"
           quit 1
         end
         let sa[$ocv] = $sxv
         let da[$ocv] = $dxv
         let ka[$ocv] = 1
         let nops = nops + 1
-        echo "CTLE code $cc: OFS $ocv SUM $sxv mV, decision $dxv mV"
+        echo "CTLE code $cc: OFS $ocv SUM $sxv mV, decision $dxv mV, SUM common mode VCC$cmv mV"
       end
       if ia > anch
         if da[t]*sg0 > 0
@@ -352,7 +378,7 @@ foreach cc 0 3 7
     end
   end
   * ---- the walk's end
-  if (cnear >= 0) & (cnear <= 63)
+  if (cnear >= 0) & (cnear <= 127)
     * the walk's flip: dither pair (cfar, cnear); lane_ctrl may stop on either. The decision's
     * threshold referred to SUM (lim_amp's offset at SUM), interpolated across the pair; the
     * decision-referred offset is SUM against it, the larger of the pair (at most one step)
@@ -377,7 +403,7 @@ foreach cc 0 3 7
       let trw = tr
     end
   else
-    * time-out: the walk reached code 0 or 63 without a flip; the decision-referred offset there is
+    * time-out: the walk reached code 0 or 127 without a flip; the decision-referred offset there is
     * judged after the loop, against the threshold found at another CTLE code
     let lv = abs(sa[cfar])
     let code = cfar

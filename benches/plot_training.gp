@@ -14,7 +14,7 @@ set xlabel "word clocks (32 bits each)"
 set ylabel "code"
 set y2label "sequencer state"
 set y2range [0:8]
-set yrange [0:64]
+set yrange [0:128]   # OFS is 7 bits (0..127); TAP, LAT and ERR 6 bits (0..63)
 set ytics nomirror
 set y2tics 1
 set grid

@@ -22,7 +22,7 @@ module lane_ctrl #(
   output logic [5:0]  tap_code,    // -> TAP_CODE[5:0]  (0 = tap current all dumped to VCC)
   output logic [5:0]  lat_code,    // -> LAT_CODE[5:0]  (latency rises with the code)
   output logic [5:0]  err_code,    // -> ERR_CODE[5:0]  (threshold at SUM rises with the code, 0 = none)
-  output logic [5:0]  ofs_code,    // -> OFS_CODE[5:0]  (raising the code LOWERS SUM = SUMP-SUMN)
+  output logic [6:0]  ofs_code,    // -> OFS_CODE[6:0]  (raising the code LOWERS SUM = SUMP-SUMN)
   output logic        half_speed,  // mode register bit: 5 Gb/s, tap dumped, CTLE code from its register
   output logic        word_clk,    // clkw / 2: the 64-bit word's clock (156.25 / 78.125 MHz)
   output logic [63:0] data_out,    // bits in order received, bit 0 earliest, changes on word_clk rise
@@ -41,7 +41,8 @@ module lane_ctrl #(
   logic [3:0]  ein_q;
   logic        retrain, manual, prbs31, chk_en, gen_out, loopback, inject, chk_clr, sw_rearm;
   logic [2:0]  ctle10, ctle5;
-  logic [5:0]  m_tap, m_lat, m_err, m_ofs, score_sel;
+  logic [5:0]  m_tap, m_lat, m_err, score_sel;
+  logic [6:0]  m_ofs;
   logic        trained, chk_hold, seq_rearm;
   logic [5:0]  seq_flags;
   logic        chk_locked, drop_zero, drop_err;

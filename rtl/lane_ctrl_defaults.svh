@@ -13,9 +13,12 @@
                                       // (quiet: ~4.4 sigma of noise, ~5 codes; live: the ones' level, >= 30 codes)
 `define LC_OFS_WORDS            16    // trim: words (32 decisions each) per balance window
 `define LC_OFS_RAIL_WINDOWS     2     // windows pinned at an end of the trim range before the time-out
-`define LC_OFS_TIMEOUT_WORDS    8192  // whole calibration (live input retried until then)
+`define LC_OFS_TIMEOUT_WORDS    8192  // whole calibration (live input retried until then); a quiet
+                                      // input takes at most 5184: two quiet checks of up to 64 x 24
+                                      // words, 66 trim windows of 32 (mid-scale 64 down to code 0, then
+                                      // OFS_RAIL_WINDOWS there)
 `define LC_LIVE_WAIT_WORDS      256   // wait before the quiet check is retried after a live input
-`define LC_OFS_RESET            6'd32
+`define LC_OFS_RESET            7'd64 // mid-scale of the 7-bit trim (balance between 63 and 64)
 // signal detect (WAIT_SIGNAL)
 `define LC_SD_WORDS             32    // window, words
 `define LC_SD_HITS              16    // E hits (of 4 per word) that make a window live

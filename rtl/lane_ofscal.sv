@@ -9,7 +9,7 @@
 //    half means SUM > 0, so the OFS code is raised (raising it lowers SUM), else lowered. It stops
 //    when the direction has reversed in two consecutive windows (dithered over two windows) and
 //    keeps, of the last two codes, the one whose window was nearer balance. Pinned at an end of the
-//    range for OFS_RAIL_WINDOWS windows: flag OFS_END and stop there.
+//    7-bit range (code 0 or 127) for OFS_RAIL_WINDOWS windows: flag OFS_END and stop there.
 // 3. Quiet-input check again (a live input in it: flag, restore, retry).
 // The whole calibration has a time-out of OFS_TIMEOUT_WORDS (flag, the sequencer goes on).
 module lane_ofscal #(
@@ -20,7 +20,7 @@ module lane_ofscal #(
   parameter int         OFS_RAIL_WINDOWS  = `LC_OFS_RAIL_WINDOWS,
   parameter int         OFS_TIMEOUT_WORDS = `LC_OFS_TIMEOUT_WORDS,
   parameter int         LIVE_WAIT_WORDS   = `LC_LIVE_WAIT_WORDS,
-  parameter logic [5:0] OFS_RESET         = `LC_OFS_RESET
+  parameter logic [6:0] OFS_RESET         = `LC_OFS_RESET
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -28,7 +28,7 @@ module lane_ofscal #(
   input  logic        run,         // the sequencer is in OFFSET_CAL; everything holds when low
   input  logic [31:0] din,
   input  logic [3:0]  ein,
-  output logic [5:0]  ofs,         // OFS code, held outside the calibration
+  output logic [6:0]  ofs,         // OFS code (7 bits, 0..127), held outside the calibration
   output logic [5:0]  err,         // ERR code for the quiet-input check
   output logic        done,        // one cycle: the calibration ended
   output logic        f_end,       // pulse: time-out at an end of the trim range
@@ -57,7 +57,7 @@ module lane_ofscal #(
   logic        after;
   logic [10:0] hits;
   logic [OW-1:0] ones;
-  logic [5:0]  ofs_start, prev_code;
+  logic [6:0]  ofs_start, prev_code;
   logic [OW-1:0] prev_mag;
   logic        have_dir, last_dir, rev_prev;
   logic [2:0]  rail_cnt;
@@ -106,7 +106,7 @@ module lane_ofscal #(
     mag      = up ? (ones_tot - HALF) : (HALF - ones_tot);
     dir      = eq ? (have_dir ? !last_dir : 1'b1) : up;
     rev      = have_dir && (dir != last_dir);
-    at_rail  = dir ? (ofs == 6'd63) : (ofs == 6'd0);
+    at_rail  = dir ? (ofs == 7'd127) : (ofs == 7'd0);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -233,7 +233,7 @@ module lane_ofscal #(
                   rail_cnt  <= '0;
                   prev_code <= ofs;
                   prev_mag  <= mag;
-                  ofs       <= dir ? ofs + 6'd1 : ofs - 6'd1;
+                  ofs       <= dir ? ofs + 7'd1 : ofs - 7'd1;
                 end
               end
             end

@@ -19,7 +19,7 @@ module lane_regs (
   input  logic [5:0]  tap_code,
   input  logic [5:0]  lat_code,
   input  logic [5:0]  err_code,
-  input  logic [5:0]  ofs_code,
+  input  logic [6:0]  ofs_code,
   input  logic [7:0]  flag_set,
   input  logic        chk_locked,
   input  logic [31:0] chk_err,
@@ -43,7 +43,7 @@ module lane_regs (
   output logic [5:0]  m_tap,
   output logic [5:0]  m_lat,
   output logic [5:0]  m_err,
-  output logic [5:0]  m_ofs,
+  output logic [6:0]  m_ofs,
   output logic        prbs31,
   output logic        chk_en,
   output logic        gen_out,
@@ -129,7 +129,7 @@ module lane_regs (
           A_TAP:    if (manual) m_tap <= wdata[5:0];
           A_LAT:    if (manual) m_lat <= wdata[5:0];
           A_ERR:    if (manual) m_err <= wdata[5:0];
-          A_OFS:    if (manual) m_ofs <= wdata[5:0];
+          A_OFS:    if (manual) m_ofs <= wdata[6:0];
           A_PRBS: begin
             prbs31    <= wdata[0];
             chk_en    <= wdata[1];
@@ -157,7 +157,7 @@ module lane_regs (
       A_TAP:    rdata = {10'b0, tap_code};
       A_LAT:    rdata = {10'b0, lat_code};
       A_ERR:    rdata = {10'b0, err_code};
-      A_OFS:    rdata = {10'b0, ofs_code};
+      A_OFS:    rdata = {9'b0, ofs_code};
       A_PRBS:   rdata = {12'b0, loopback, gen_out, chk_en, prbs31};
       A_CHK:    rdata = {15'b0, chk_locked};
       A_ERRL:   rdata = s_err[15:0];

@@ -25,7 +25,7 @@ module lane_seq #(
   input  logic [5:0]  m_tap,
   input  logic [5:0]  m_lat,
   input  logic [5:0]  m_err,
-  input  logic [5:0]  m_ofs,
+  input  logic [6:0]  m_ofs,
   input  logic [5:0]  score_sel,
   output logic [3:0]  state,
   output logic        mission,
@@ -33,7 +33,7 @@ module lane_seq #(
   output logic [5:0]  tap_code,
   output logic [5:0]  lat_code,
   output logic [5:0]  err_code,
-  output logic [5:0]  ofs_code,
+  output logic [6:0]  ofs_code,
   output logic        chk_hold,     // IDLE and WAKE: the checker holds
   output logic        chk_rearm,    // pulse at the end of WAKE
   output logic [5:0]  flag_set,     // OFS_END, OFS_LIVE, OFS_TIMEOUT, SIG_TIMEOUT, TAP_END, LAT_END
@@ -58,7 +58,8 @@ module lane_seq #(
   logic        oc_start, sd_start, tt_start;
   logic        oc_done, sd_done, tt_done;
   logic        oc_end, oc_live, oc_to, sd_to, tt_tap_end, tt_lat_end;
-  logic [5:0]  oc_ofs, oc_err, sd_err, tt_tap, tt_lat, tt_err;
+  logic [5:0]  oc_err, sd_err, tt_tap, tt_lat, tt_err;
+  logic [6:0]  oc_ofs;
   logic [6:0]  oc_zq;
   logic [3:0]  nxt;
   logic        start_cal, start_sd, start_tt, counting;

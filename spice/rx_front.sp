@@ -1,13 +1,14 @@
 * rx_front: the lane's front end (parent only): termination, bias, the two-stage CTLE, the four
-* DACs, the first-tap loop and the error comparator's preamp. rx_lane and every front-end deck
-* include this one subcircuit, so no deck writes the front end again.
+* DACs (three 6-bit idac, the 7-bit offset trim idac7), the first-tap loop and the error
+* comparator's preamp. rx_lane and every front-end deck include this one subcircuit, so no deck
+* writes the front end again.
 * No device of its own but the estimated wire capacitance of the nets between its blocks (EST-WIRE).
 * Ports: pads INP/INN; CTLE out CTP/CTN; SUMP/SUMN; lim_amp out OUTP/OUTN (to FF_D); err_preamp out
 * EPP/EPN (to FF_E); codes bit 0 first; IDLE; the IBD line of bias for the back end.
 .subckt rx_front INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2
 + TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3
 + LAT_CODE4 LAT_CODE5 ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0
-+ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IDLE IBD VCC VDD VSS
++ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 OFS_CODE6 IDLE IBD VCC VDD VSS
 * ---- termination and bias
 Xterm INP INN VCM VCC VSS term
 Xbias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS bias
@@ -18,10 +19,12 @@ Cw_ctn CTN VSS 15f ; EST-WIRE
 * ---- DACs (unit = LSB in uA)
 * tap: 24 uA a step, 1.5 mA full scale (F11)
 Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP ITAPN IDLE VDD VSS idac unit=24
-* offset trim: 16 uA a step, steered between SUMP and SUMN: 1.77 mV a step at SUM on average (major
-* carry 1.0-2.6 mV) and +-54.4 mV or more from zero trim (offset bench, typ, 30 samples); 8 uA gave
-* +-25 mV, a third of 5 sigma at CTLE code 0 (sigma 16 mV there: still short, L3; see design notes)
-Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IROFS IOFSP IOFSN IDLE VDD VSS idac unit=16
+* offset trim: 7 bits, 16 uA a unit, sign-magnitude (idac7): IOUTP - IOUTN = (2c - 127) x 16 uA, so
+* 32 uA a code into gm_summer's 60 ohm loads, ~1.76 mV a step at SUM and about +-110 mV from
+* balance (between codes 63 and 64; raising the code lowers SUM). Only the difference is drawn out
+* of SUM (|2c - 127| x 16 uA), so SUM's common mode does not carry the 2 mA that a 127-unit steering
+* DAC would. The 6-bit trim (+-54 mV) was 3.4 sigma at CTLE code 0 (sigma 15.8 mV; L3, design notes)
+Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 OFS_CODE6 IROFS IOFSP IOFSN IDLE VDD VSS idac7 unit=16
 * error threshold: 16 uA a step, 1.008 mA full scale, which is also err_preamp's first-stage current
 * (threshold = ITHP x RE / 2: ~6.8 mV a step, ~426 mV full scale at typ, L2)
 Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=16

@@ -5,13 +5,13 @@
 .subckt rx_lane INP INN CKP CKN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3
 + TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 ERR_CODE0
 + ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3
-+ OFS_CODE4 OFS_CODE5 IDLE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19
-+ D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 E0 E1 E2 E3 CLKW VCC VDD VSS
++ OFS_CODE4 OFS_CODE5 OFS_CODE6 IDLE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17
++ D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 E0 E1 E2 E3 CLKW VCC VDD VSS
 * ---- front end: term, bias, CTLE, DACs, first-tap loop, err_preamp (spice/rx_front.sp)
 Xfront INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2
 + TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3
 + LAT_CODE4 LAT_CODE5 ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0
-+ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 IDLE IBD VCC VDD VSS rx_front
++ OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 OFS_CODE6 IDLE IBD VCC VDD VSS rx_front
 Cw_outp OUTP VSS 20f ; EST-WIRE lim_amp to FF_D
 Cw_outn OUTN VSS 20f ; EST-WIRE
 Cw_epp EPP VSS 20f ; EST-WIRE err_preamp to FF_E

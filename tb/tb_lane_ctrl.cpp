@@ -3,9 +3,11 @@
 // `failures = N`. A miss is a figure; the program exits non-zero only if it could not run.
 //
 // Analog model, per bit n (mV at SUM, differential):
-//   SUM = a_n*h0 + a_{n-1}*h1 - TAP*tap_step*d_{n-1} + offset - (OFS - 31.5)*ofs_lsb + noise
+//   SUM = a_n*h0 + a_{n-1}*h1 - TAP*tap_step*d_{n-1} + offset - (OFS - 63.5)*ofs_lsb + noise
 //         + pen(LAT) * (a_{n-2} if LAT > lat_opt, else a_{n-3})
 //   D = SUM > 0; E (bits 8k) = SUM > err0 + ERR*err_lsb.
+// OFS is the 7-bit trim code (0..127, balance between 63 and 64, ofs_lsb = the trim DAC's LSB at SUM,
+// about 1.76 mV: a range of about +-112 mV).
 // a_n = +-1 from the partner's PRBS, or 0 with the input quiet (electrical idle); d_{n-1} = +-1 from the
 // previous decision (the loop feeds back decisions); noise Gaussian, seeded. pen(LAT) = min(pen_max,
 // lat_slope * max(0, |LAT - lat_opt| - flat_half)): a mistimed feedback adds ISI that the first tap
@@ -55,6 +57,8 @@ const char* kStateName[] = {"RESET", "WAIT_BIAS", "OFFSET_CAL", "WAIT_SIGNAL", "
                             "?14", "?15"};
 // defaults of rtl/lane_ctrl_defaults.svh that the cases rely on
 const int kWaitBias = 512, kWakeWords = 256, kOfsTimeout = 8192, kSigTimeout = 16384;
+const int kOfsReset = 64;          // LC_OFS_RESET: mid-scale of the 7-bit trim
+const double kOfsZero = 63.5;      // the trim DAC's balance, between codes 63 and 64
 
 struct Prbs {
     int order = 7, tap = 6;
@@ -80,7 +84,7 @@ std::uint32_t prbs_word(Prbs& g) {
 }
 
 struct Analog {
-    double h0 = 65.0, h1 = 25.0, tap_step = 1.0, ofs_lsb = 1.0, err_lsb = 1.7, err0 = 0.0;
+    double h0 = 65.0, h1 = 25.0, tap_step = 1.0, ofs_lsb = 1.76, err_lsb = 1.7, err0 = 0.0;
     double offset = 5.0, noise = 1.0;
     int lat_opt = 30, flat_half = 3;
     double lat_slope = 6.0, pen_max = 45.0;
@@ -149,7 +153,7 @@ struct Bench {
         const Codes c = pipe.empty() ? now() : pipe.front();
         const bool live = live_fn(*this);
         const double thr = a.err0 + c.err * a.err_lsb;
-        const double offnet = a.offset - (c.ofs - 31.5) * a.ofs_lsb;
+        const double offnet = a.offset - (c.ofs - kOfsZero) * a.ofs_lsb;
         const double tapv = c.tap * a.tap_step;
         const double pen = std::min(a.pen_max, a.lat_slope * std::max(0, std::abs(c.lat - a.lat_opt) - a.flat_half));
         const bool late = c.lat > a.lat_opt;
@@ -435,7 +439,7 @@ Result c_registers() {
     if (b.rd(A_PRBS) != P_CHKEN) return miss(fmt("PRBS reset %02x", b.rd(A_PRBS)));
     if (b.rd(A_CTRL) != 0) return miss("CTRL reset not 0");
     if (b.rd(A_FLAGS) != 0) return miss("FLAGS reset not 0");
-    if (b.rd(A_OFS) != 32 || b.rd(A_TAP) != 0 || b.rd(A_LAT) != 32 || b.rd(A_ERR) != 0)
+    if (b.rd(A_OFS) != kOfsReset || b.rd(A_TAP) != 0 || b.rd(A_LAT) != 32 || b.rd(A_ERR) != 0)
         return miss("code reset values");
     // read back
     b.wr(A_CTLE10, 6);
@@ -446,9 +450,9 @@ Result c_registers() {
     if (b.top->ctle_code != 6) return miss("ctle_code does not follow CTLE10");
     // codes not writable outside manual mode
     b.wr(A_TAP, 33);
-    b.wr(A_OFS, 7);
+    b.wr(A_OFS, 100);
     b.run(2);
-    if (b.rd(A_TAP) == 33 || b.rd(A_OFS) == 7) return miss("code registers written outside manual mode");
+    if (b.rd(A_TAP) == 33 || b.rd(A_OFS) == 100) return miss("code registers written outside manual mode");
     // self-clearing bits read 0
     b.wr(A_PRBS, P_CHKEN | P_CLR | P_SNAP | P_REARM | P_INJECT);
     b.run(2);
@@ -467,6 +471,18 @@ Result c_registers() {
     if (b.rd(A_FLAGS) & F_CHK_DEAD) return miss("CHK_DEAD not cleared by writing one");
     // unmapped address reads 0
     if (b.rd(0x30) != 0) return miss("unmapped address reads non-zero");
+    // OFS is 7 bits: in manual mode 127, 69 and 0 are written, read back and drive ofs_code; bit 7 is not kept
+    b.wr(A_CTRL, 4);
+    b.run(2);
+    b.wr(A_OFS, 0xff);
+    b.run(2);
+    if (b.rd(A_OFS) != 127 || b.top->ofs_code != 127) return miss(fmt("OFS 0xff written in manual mode reads %d (code %d), 127 wanted", b.rd(A_OFS), b.top->ofs_code));
+    b.wr(A_OFS, 69);
+    b.run(2);
+    if (b.rd(A_OFS) != 69 || b.top->ofs_code != 69) return miss(fmt("OFS 69 written in manual mode reads %d", b.rd(A_OFS)));
+    b.wr(A_OFS, 0);
+    b.run(2);
+    if (b.rd(A_OFS) != 0 || b.top->ofs_code != 0) return miss(fmt("OFS 0 written in manual mode reads %d", b.rd(A_OFS)));
     return pass();
 }
 
@@ -506,7 +522,7 @@ Result c_reset_async() {
     b.top->rst_n = 0;
     b.top->eval();
     if (b.top->state != S_RESET) return miss("state not RESET without a clock edge");
-    if (b.top->tap_code != 0 || b.top->ofs_code != 32 || b.top->lat_code != 32 || b.top->mission)
+    if (b.top->tap_code != 0 || b.top->ofs_code != kOfsReset || b.top->lat_code != 32 || b.top->mission)
         return miss("codes not at reset values without a clock edge");
     b.run(5);
     b.top->rst_n = 1;
@@ -531,7 +547,7 @@ Result offset_case(double offset_mv, bool want_end, int want_code_lo, int want_c
     if (!b.run_until([](Bench& x) { return x.top->state == S_WAIT_SIGNAL; }, 20000))
         return miss("calibration did not end: " + b.trace());
     const int code = b.top->ofs_code;
-    const double resid = offset_mv - (code - 31.5) * b.a.ofs_lsb;
+    const double resid = offset_mv - (code - kOfsZero) * b.a.ofs_lsb;
     if (tap_bad) return miss("tap not dumped during the calibration");
     if (b.flags() & F_OFS_LIVE) return miss("quiet input flagged as live");
     if (b.flags() & F_OFS_TO) return miss("whole-calibration time-out");
@@ -547,16 +563,28 @@ Result offset_case(double offset_mv, bool want_end, int want_code_lo, int want_c
     return pass();
 }
 
+// the codes wanted: the two that bracket the balance 63.5 + offset / ofs_lsb (74.9 and 56.1)
 Result c_offset_converge() {
-    Result r = offset_case(20.0, false, 51, 52);
+    Result r = offset_case(20.0, false, 74, 75);
     if (!r.pass) return miss("+20 mV: " + r.why);
-    r = offset_case(-13.0, false, 18, 19);
+    r = offset_case(-13.0, false, 56, 57);
     if (!r.pass) return miss("-13 mV: " + r.why);
     return pass();
 }
 
-Result c_offset_range_high() { return offset_case(60.0, true, 63, 63); }
-Result c_offset_range_low() { return offset_case(-60.0, true, 0, 0); }
+// near the ends of the 7-bit range (the longest searches, about 60 windows from mid-scale): trimmed
+// within the time-out, no OFS_END; balance 63.5 +- 105 / 1.76 = 123.2 and 3.8
+Result c_offset_wide() {
+    Result r = offset_case(105.0, false, 123, 124);
+    if (!r.pass) return miss("+105 mV: " + r.why);
+    r = offset_case(-105.0, false, 3, 4);
+    if (!r.pass) return miss("-105 mV: " + r.why);
+    return pass();
+}
+
+// beyond the trim range (+-63.5 x 1.76 = +-111.8 mV): pinned at an end, OFS_END
+Result c_offset_range_high() { return offset_case(130.0, true, 127, 127); }
+Result c_offset_range_low() { return offset_case(-130.0, true, 0, 0); }
 
 // partner sends data through the first part of the calibration, then goes quiet
 Result c_live_at_cal() {
@@ -567,7 +595,7 @@ Result c_live_at_cal() {
     b.reset();
     int moved = 0;
     b.monitors.push_back([&](Bench& x) {
-        if (!quiet && x.top->ofs_code != 32) ++moved;
+        if (!quiet && x.top->ofs_code != kOfsReset) ++moved;
     });
     b.run_until([](Bench& x) { return x.top->state == S_OFFSET_CAL; }, 2000);
     b.run(3000);
@@ -578,7 +606,8 @@ Result c_live_at_cal() {
     if (moved) return miss("trim moved while the input was live");
     if (b.flags() & F_OFS_TO) return miss("time-out though the input went quiet in time");
     const int code = b.top->ofs_code;
-    if (code < 41 || code > 42) return miss(fmt("code %d after the input went quiet (41-42 wanted)", code));
+    // the codes that bracket the balance 63.5 + 10 / 1.76 = 69.2
+    if (code < 69 || code > 70) return miss(fmt("code %d after the input went quiet (69-70 wanted)", code));
     return pass();
 }
 
@@ -603,7 +632,7 @@ Result c_tap_off_at_cal() {
     if (!seen) return miss("retrain did not run OFFSET_CAL");
     if (tap_bad) return miss(fmt("tap not 0 on %d words of the calibration", tap_bad));
     const int code = b.top->ofs_code;
-    if (code < 39 || code > 40) return miss(fmt("code %d after retrain", code));
+    if (code < 68 || code > 69) return miss(fmt("code %d after retrain (68-69 wanted: balance 63.5 + 8 / 1.76 = 68.05)", code));
     return pass();
 }
 
@@ -857,7 +886,7 @@ Result c_timeouts() {
     if (!(c.flags() & F_OFS_TO)) return miss("no OFS_TIMEOUT flag");
     if (!(c.flags() & F_OFS_LIVE)) return miss("no OFS_LIVE flag");
     if (cal < kOfsTimeout - 10 || cal > kOfsTimeout + 10) return miss(fmt("time-out after %ld words", cal));
-    if (c.top->ofs_code != 32) return miss("trim moved on a live input");
+    if (c.top->ofs_code != kOfsReset) return miss("trim moved on a live input");
     if (!c.to_mission()) return miss("no MISSION after the calibration time-out");
     return pass();
 }
@@ -931,14 +960,14 @@ Result c_manual() {
     b.wr(A_TAP, 17);
     b.wr(A_LAT, 9);
     b.wr(A_ERR, 20);
-    b.wr(A_OFS, 40);
+    b.wr(A_OFS, 100);   // above 63: the trim's seventh bit
     b.run(3);
-    if (b.top->tap_code != 17 || b.top->lat_code != 9 || b.top->err_code != 20 || b.top->ofs_code != 40)
+    if (b.top->tap_code != 17 || b.top->lat_code != 9 || b.top->err_code != 20 || b.top->ofs_code != 100)
         return miss("codes do not follow the manual registers");
     b.states.clear();
     b.run(20000);
     if (b.trace() != "MISSION") return miss("training in manual mode: " + b.trace());
-    if (b.top->tap_code != 17 || b.top->ofs_code != 40) return miss("manual codes changed");
+    if (b.top->tap_code != 17 || b.top->ofs_code != 100) return miss("manual codes changed");
     b.wr(A_CTRL, 4 | 2);
     b.run(3);
     if (b.top->tap_code != 0) return miss("tap not dumped in manual half speed");
@@ -1011,7 +1040,7 @@ int main(int argc, char** argv) {
         if (std::getenv("TB_SCAN"))
             for (int i = 0; i < 64; ++i) { b.wr(A_SSEL, i); std::printf("# score %d: %d\n", i, b.rd(A_SVAL)); }
         std::printf("mission %d words %ld trace %s tap %d lat %d err %d ofs %d flags %02x resid_mv %.2f run %d..%d\n", ok, b.train_words(), b.trace().c_str(),
-                    b.top->tap_code, b.top->lat_code, b.top->err_code, b.top->ofs_code, b.flags(), b.a.offset - (b.top->ofs_code - 31.5) * b.a.ofs_lsb,
+                    b.top->tap_code, b.top->lat_code, b.top->err_code, b.top->ofs_code, b.flags(), b.a.offset - (b.top->ofs_code - kOfsZero) * b.a.ofs_lsb,
                     b.rd(A_RUN) & 63, (b.rd(A_RUN) >> 8) & 63);
         b.wr(A_PRBS, P_CHKEN | P_CLR);
         b.run(1000);
@@ -1030,6 +1059,7 @@ int main(int argc, char** argv) {
         {"sequencer", [&] { return c_sequencer(train_words); }},
         {"reset_async", c_reset_async},
         {"offset_converge", c_offset_converge},
+        {"offset_wide", c_offset_wide},
         {"offset_range_high", c_offset_range_high},
         {"offset_range_low", c_offset_range_low},
         {"live_at_cal", c_live_at_cal},

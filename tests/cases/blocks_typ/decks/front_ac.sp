@@ -11,6 +11,7 @@
 .include $ROOT/spice/ctle_stage.sp
 .include $ROOT/spice/ctle.sp
 .include $ROOT/spice/idac.sp
+.include $ROOT/spice/idac7.sp
 .include $ROOT/spice/lat_dac.sp
 .include $ROOT/spice/gm_summer.sp
 .include $ROOT/spice/ch_cell.sp
@@ -20,7 +21,7 @@
 .include $ROOT/spice/err_preamp.sp
 .include $ROOT/spice/rx_front.sp
 .option itl1=2000 itl2=500
-.param ccode=0 tcode=0 lcode=32 ecode=0 ocode=32
+.param ccode=0 tcode=0 lcode=32 ecode=0 ocode=64
 VVCC VCC 0 {vcc}
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
@@ -54,8 +55,9 @@ VO2 O2 VSS {vdd*(floor(ocode/4)-2*floor(ocode/8))}
 VO3 O3 VSS {vdd*(floor(ocode/8)-2*floor(ocode/16))}
 VO4 O4 VSS {vdd*(floor(ocode/16)-2*floor(ocode/32))}
 VO5 O5 VSS {vdd*(floor(ocode/32)-2*floor(ocode/64))}
+VO6 O6 VSS {vdd*(floor(ocode/64)-2*floor(ocode/128))}
 XF INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF C0 C1 C2 T0 T1 T2 T3 T4 T5 L0 L1 L2 L3 L4 L5
-+ E0 E1 E2 E3 E4 E5 O0 O1 O2 O3 O4 O5 IDLE IBD VCC VDD VSS rx_front
++ E0 E1 E2 E3 E4 E5 O0 O1 O2 O3 O4 O5 O6 IDLE IBD VCC VDD VSS rx_front
 Cop OUTP VSS 40f
 Con OUTN VSS 40f
 Cep EPP VSS 40f

@@ -2,7 +2,7 @@
 * Hand deck of the link model's typ test inputs: replace $ROOT (here and in body.inc) by the project's
 * root, copy the kit's ngspice .spiceinit beside it, run PDK=ihp-sg13g2 ngspice -b DECK.
 * (pad diff) so that term sets the common mode.
-*  offset: o = (SUM(+V) + SUM(-V))/2 at V = 30 mV (the loop's own tap term cancels), OFS codes 0, 63
+*  offset: o = (SUM(+V) + SUM(-V))/2 at V = 30 mV (the loop's own tap term cancels), OFS codes 0, 127
 *  tap:    D(code) = SUM(+V) - SUM(-V) at V = 150 mV, TAP codes 0, 63: T(code) - T(0) = -(D(code) - D(0))/2;
 *  error threshold and compression: DC sweep of VD at ERR code 32 (wrdata, post-processed)
 .include body.inc
@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-foreach oc 0 63
+foreach oc 0 127
   alterparam ocode=$oc
   reset
   alter vd dc = 0.03
@@ -23,7 +23,7 @@ foreach oc 0 63
   let sm = (v(sump)-v(sumn))*1000
   echo "ofs $oc: sum_plus_mv $spv sum_minus_mv $&sm"
 end
-alterparam ocode=32
+alterparam ocode=64
 foreach tc 0 63
   alterparam tcode=$tc
   reset

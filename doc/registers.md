@@ -13,8 +13,9 @@ training algorithm. A "word" below is one CLKW cycle of 32 bits.
 - `din[31:0]`, `ein[3:0]`: sampled on the CLKW rise (the deserialiser launches them on CKW's falling
   edge) and registered once before use. `din[i]` is the i-th bit received (bit 0 earliest); `ein[k]`
   is the error sample of `din[8k]`, 1 when SUM was above the threshold set by ERR_CODE.
-- Code outputs (`ctle_code`, `tap_code`, `lat_code`, `err_code`, `ofs_code`) are flop outputs,
-  except that `tap_code` is forced to 0 by `half_speed` (itself a flop output) through a gate.
+- Code outputs (`ctle_code` [2:0], `tap_code`, `lat_code`, `err_code` [5:0], `ofs_code` [6:0]: the
+  offset trim is 7 bits, OFS_CODE0..6) are flop outputs, except that `tap_code` is forced to 0 by
+  `half_speed` (itself a flop output) through a gate.
   After a code change the logic ignores SETTLE_WORDS (16) words, which covers a delay from code to
   `din`/`ein` of up to about 14 words (the bench uses 3; 6, 12 and 14 were tried by hand).
 - `word_clk` = CLKW/2 (a flop); `data_out[63:0]` changes on the CLKW edge at which `word_clk` rises:
@@ -34,7 +35,7 @@ training algorithm. A "word" below is one CLKW cycle of 32 bits.
 | 0x05 | TAP | r; w in manual | [5:0] TAP code in force (0 at half speed and while dumped) |
 | 0x06 | LAT | r; w in manual | [5:0] LAT code in force. Reset 32. |
 | 0x07 | ERR | r; w in manual | [5:0] ERR code in force. Reset 0. |
-| 0x08 | OFS | r; w in manual | [5:0] OFS code in force. Reset 32. |
+| 0x08 | OFS | r; w in manual | [6:0] OFS code in force (7 bits, 0..127; raising it lowers SUM). Reset 64, mid-scale (the trim DAC's balance is between 63 and 64). |
 | 0x09 | PRBS | rw | [0] PRBS31 (0: PRBS7), generator and checker; [1] checker enable (reset 1); [2] data_out carries the generator instead of the received bits; [3] loopback (the checker takes the generator); [4] inject one bit error into the generator (self-clearing); [5] clear the checker counters (self-clearing); [6] snapshot the counters into 0x0b..0x10 (self-clearing); [7] re-arm the checker (drop lock, seed again; self-clearing). Reset 0x0002. |
 | 0x0a | CHK | r | [0] checker locked |
 | 0x0b, 0x0c | ERRCNT L, H | r | bit errors while locked (32 bits; stops counting once bit 31 is set), at the last snapshot |
@@ -75,7 +76,7 @@ so clear its counters and flags once in MISSION.
 ## Flags (`flags[7:0]`, FLAGS register; sticky until written with a 1)
 | bit | name | set when |
 |---|---|---|
-| 0 | OFS_END | the trim stayed at code 0 or 63 for OFS_RAIL_WINDOWS (2) windows: the offset is beyond the trim range (time-out at an end; the sequence goes on) |
+| 0 | OFS_END | the trim stayed at code 0 or 127 for OFS_RAIL_WINDOWS (2) windows: the offset is beyond the trim range (time-out at an end; the sequence goes on) |
 | 1 | OFS_LIVE | a quiet-input check found a live input (the trim is restored and the check retried) |
 | 2 | OFS_TIMEOUT | OFFSET_CAL did not end within OFS_TIMEOUT_WORDS (8192) words (the sequence goes on with the trim it has) |
 | 3 | SIG_TIMEOUT | no sustained live input within SIG_TIMEOUT_WORDS (16384) words of WAIT_SIGNAL (the wait goes on) |
@@ -93,7 +94,9 @@ so clear its counters and flags once in MISSION.
   256 words, check again. Trim: in windows of 16 words (512 decisions), more ones than half means
   SUM > 0, so OFS is raised (raising OFS lowers SUM), else lowered; it stops when the direction
   has reversed in two windows in a row and keeps, of the last two codes, the one nearer balance.
-  Pinned at an end for 2 windows: OFS_END. Then the quiet-input check again. Time-out 8192 words.
+  It starts from the code in force (64 after reset). Pinned at an end (code 0 or 127) for 2 windows:
+  OFS_END. Then the quiet-input check again. Time-out 8192 words; a quiet input takes at most 5184
+  (two quiet checks of up to 64 codes x 24 words, 66 trim windows of 32 words from 64 down to 0).
 - Signal detect (WAIT_SIGNAL; second review case 2). ERR = (Z of the last quiet check) + 4 codes,
   at least 4; a 32-word window is live with ≥ 16 hits of its 128 E samples; 4 live windows in a row
   leave the state. No other exit; the time-out only flags.
@@ -112,7 +115,7 @@ so clear its counters and flags once in MISSION.
   or threshold is at an end. At half speed: no scan, the tap stays dumped, the threshold alone is
   tracked for 512 words.
 - Length at the defaults, reset to MISSION, in the Verilator bench's analog model (quiet partner
-  until WAIT_SIGNAL, data 64 words after it): 75 847 words = 2 427 104 bits (37 923 64-bit words),
+  until WAIT_SIGNAL, data 64 words after it): 75 807 words = 2 425 824 bits (37 903 64-bit words),
   of which TAP_TRAIN is 74 737 words (code 0: 1 568; codes 1..63: 1 152 each; pick 65; final 528).
   In the link model at typ: 75 598 words.
 
