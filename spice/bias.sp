@@ -1,8 +1,14 @@
 * bias: the lane's tail-reference lines IBC, IBL, IBD and the DAC reference currents, from IREF.
 * IREF: 100 uA drawn out of the pin by the bench; MP0 (diode-connected sg13_lv pMOS on VDD) sources
-*   it, and its gate line mirrors it: 4 x 100 uA into the DACs' IREF pins (IRTAP IRLAT IRERR IROFS,
-*   through nMOS pass switches: the DACs' diodes hold the pins near 0.4 V, where a pMOS switch with
-*   its gate at 0 V is barely on) and 100 uA into an nMOS diode NG that sets the lines' 50 uA sinks.
+*   it, and its gate line mirrors it: 4 x 100 uA into the DACs' IREF pins (IRTAP IRLAT IRERR IROFS)
+*   and 100 uA into an nMOS diode NG that sets the lines' 50 uA sinks.
+* DAC reference switches sit on the copies' sources, as sg13_lv pMOS with the gate on IDLE: in
+*   mission Vsg = VDD at every corner, so each drops 18-34 mV. MP0 and MP1 draw through an always-on
+*   pMOS of the same size per copy (gate on VSS), so every copy sees the same source drop and the
+*   mirror ratio is kept. (A switch in the drain path sees the pin's 0.43-0.48 V, where an nMOS with
+*   its gate at VDD has 0.66-0.69 V of drive at ss and 1.14 V, and a pMOS with its gate at 0 V less:
+*   at ss, -40 C the nMOS pass switches took 0.3 V and pushed the copies out of saturation, 89 uA
+*   into idac and 69 uA into lat_dac.)
 * Each IB line: an npn13G2 diode Qd (Nx=1) at 0.5 mA with a 400 ohm rppd emitter resistor (200 mV),
 *   its 0.5 mA from a VCC-domain sg13_lv pMOS mirror (n-well on VCC, every terminal within 1.32 V of
 *   VCC) fed by the sink through an npn13G2 cascode (base VCB = 0.6*VCC). A beta helper Qh
@@ -34,16 +40,17 @@
 .subckt bias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS
 * --- VDD domain: IREF diode, DAC references, sink reference
 XDIR VSS VSS IREF VSS npn13G2 Nx=1   ; emitter on IREF, base and collector on VSS: holds IREF above VSS - Vbe
-XMP0 IREF IREF VDD VDD sg13_lv_pmos w=8u l=0.5u        ; 100 uA diode
-XMPIRTAP KIRTAP IREF VDD VDD sg13_lv_pmos w=8u l=0.5u  ; 100 uA copy
-XMSIRTAP KIRTAP IDLEB IRTAP VSS sg13_lv_nmos w=6u l=0.13u ; nMOS pass switch (the pin sits ~0.4 V): off in idle
-XMPIRLAT KIRLAT IREF VDD VDD sg13_lv_pmos w=8u l=0.5u  ; 100 uA copy
-XMSIRLAT KIRLAT IDLEB IRLAT VSS sg13_lv_nmos w=6u l=0.13u ; nMOS pass switch (the pin sits ~0.4 V): off in idle
-XMPIRERR KIRERR IREF VDD VDD sg13_lv_pmos w=8u l=0.5u  ; 100 uA copy
-XMSIRERR KIRERR IDLEB IRERR VSS sg13_lv_nmos w=6u l=0.13u ; nMOS pass switch (the pin sits ~0.4 V): off in idle
-XMPIROFS KIROFS IREF VDD VDD sg13_lv_pmos w=8u l=0.5u  ; 100 uA copy
-XMSIROFS KIROFS IDLEB IROFS VSS sg13_lv_nmos w=6u l=0.13u ; nMOS pass switch (the pin sits ~0.4 V): off in idle
-XMP1 NG IREF VDD VDD sg13_lv_pmos w=8u l=0.5u          ; 100 uA into the sink diode
+XMW0 VDDS VSS VDD VDD sg13_lv_pmos w=8u l=0.13u m=2     ; always-on copy of the DAC switches (one per copy: MP0, MP1), same drop
+XMP0 IREF IREF VDDS VDD sg13_lv_pmos w=8u l=0.5u        ; 100 uA diode
+XMSIRTAP SIRTAP IDLE VDD VDD sg13_lv_pmos w=8u l=0.13u  ; source switch: on in mission (Vsg = VDD), off in idle
+XMPIRTAP IRTAP IREF SIRTAP VDD sg13_lv_pmos w=8u l=0.5u ; 100 uA copy
+XMSIRLAT SIRLAT IDLE VDD VDD sg13_lv_pmos w=8u l=0.13u  ; source switch: on in mission (Vsg = VDD), off in idle
+XMPIRLAT IRLAT IREF SIRLAT VDD sg13_lv_pmos w=8u l=0.5u ; 100 uA copy
+XMSIRERR SIRERR IDLE VDD VDD sg13_lv_pmos w=8u l=0.13u  ; source switch: on in mission (Vsg = VDD), off in idle
+XMPIRERR IRERR IREF SIRERR VDD sg13_lv_pmos w=8u l=0.5u ; 100 uA copy
+XMSIROFS SIROFS IDLE VDD VDD sg13_lv_pmos w=8u l=0.13u  ; source switch: on in mission (Vsg = VDD), off in idle
+XMPIROFS IROFS IREF SIROFS VDD sg13_lv_pmos w=8u l=0.5u ; 100 uA copy
+XMP1 NG IREF VDDS VDD sg13_lv_pmos w=8u l=0.5u         ; 100 uA into the sink diode
 XMN0 NG NG NGS VSS sg13_lv_nmos w=1u l=0.5u m=4        ; sink reference diode, 4 units of 25 uA
 XMNW NGS VDD VSS VSS sg13_lv_nmos w=2u l=0.13u         ; always-on copy of the sinks' idle switch (same drop)
 XIVp IDLEB IDLE VDD VDD sg13_lv_pmos w=1u l=0.13u      ; IDLE inverter
