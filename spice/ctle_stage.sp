@@ -7,7 +7,13 @@
 *   0.5 mA reference in its place stage 2 reaches about 1.2 V at fast). F5 window 0.8-1.2 V.
 * Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a ~300 uA cascode divider.
 * Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches (a
-*   thermometer decoded from B2..B0) and a MIM. Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the
+*   thermometer decoded from B2..B0) and a MIM.
+* zs (default 1): impedance scale of the whole degeneration network: every rppd of it at w/zs (R x zs,
+*   same squares), every branch pMOS at w/zs (Ron x zs), the MIM at 1/zs of its area (C / zs), so
+*   the zero and the code table keep their frequencies and the stage's gain falls by about zs at
+*   every frequency (re is small beside R_E/2). The parent sets zs = 2 on stage 2 (see ctle). Values
+*   below are at zs = 1.
+*   Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the
 *   differential virtual ground: its junction and gate capacitance do not load the signal, and its
 *   source/drain stay at the emitter CM (0.94-1.15 V). A high gate (VDD, above the source) turns a
 *   branch off: a higher code turns more branches off, so more degeneration at DC, less DC gain and
@@ -28,7 +34,7 @@
 * switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
 * Rule for idle closure: in idle, switch gates to VDD and n-wells returned to VDD through ~10 kohm;
 * gates released on wake once stage 1's common mode has settled.
-.subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS
+.subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS zs=1
 
 * --- loads: 3 mA x 203 ohm = 0.61 V drop, output CM 0.02-0.05 V above VCM, so stage 2's emitters
 *     sit about as high as the F5 window lets them at fast (1.15 V, about 1.2 V on an ideal reference).
@@ -57,33 +63,33 @@ XQ2f OUTP INN EN VSS npn13G2 Nx=1
 
 * --- degeneration between EP and EN: a fixed rppd (the top code) and seven switched branches,
 *     one per code step (thermometer, decoded below), so that each step adds ~1 dB of peaking per
-*     stage: R_E(code) = 126, 189, 249, 308, 370, 438, 511, 592 ohm for codes 0..7 (a binary set of
+*     stage: R_E(code) = 126, 189, 249, 308, 370, 438, 511, 592 ohm x zs for codes 0..7 (a binary set of
 *     parallel branches is linear in conductance and bunches the low codes within 1 dB).
 *     Branch j = 0.425*Rb rppd - pMOS (Ron ~0.15*Rb typ) - 0.425*Rb rppd, pMOS off when T_j is high.
 *     The pMOS width follows 1/Rb (Ron*W ~ 2.8 kohm.um at |Vgs| = 0.95 V typ, 3.4 at 0.87 V slow).
-XRF  EP EN VSS rppd w=1u l=2.02u         ; fixed 592 ohm: code 7, ~8 dB peaking a stage
-XCE  EP EN cap_cmim w=9u l=9u            ; 120 fF: zero at 1/(2 pi 592 ohm 120 fF) = 2.2 GHz at code 7
-XR1a EP  D1a VSS rppd w=2u l=0.98u   ; 162 ohm  (branch 1: 382 ohm, on for code < 1)
-XM1  D1a T1 D1b VDD sg13_lv_pmos w=48u l=0.13u ng=10 ; Ron ~57 ohm typ
-XR1b D1b EN VSS rppd w=2u l=0.98u   ; 162 ohm
-XR2a EP  D2a VSS rppd w=1u l=1.01u   ; 330 ohm  (branch 2: 777 ohm, on for code < 2)
-XM2  D2a T2 D2b VDD sg13_lv_pmos w=24u l=0.13u ng=5 ; Ron ~117 ohm typ
-XR2b D2b EN VSS rppd w=1u l=1.01u   ; 330 ohm
-XR3a EP  D3a VSS rppd w=1u l=1.87u   ; 554 ohm  (branch 3: 1304 ohm, on for code < 3)
-XM3  D3a T3 D3b VDD sg13_lv_pmos w=14u l=0.13u ng=3 ; Ron ~196 ohm typ
-XR3b D3b EN VSS rppd w=1u l=1.87u   ; 554 ohm
-XR4a EP  D4a VSS rppd w=1u l=2.74u   ; 779 ohm  (branch 4: 1833 ohm, on for code < 4)
-XM4  D4a T4 D4b VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; Ron ~275 ohm typ
-XR4b D4b EN VSS rppd w=1u l=2.74u   ; 779 ohm
-XR5a EP  D5a VSS rppd w=1u l=3.70u   ; 1026 ohm  (branch 5: 2414 ohm, on for code < 5)
-XM5  D5a T5 D5b VDD sg13_lv_pmos w=7.6u l=0.13u ng=2 ; Ron ~362 ohm typ
-XR5b D5b EN VSS rppd w=1u l=3.70u   ; 1026 ohm
-XR6a EP  D6a VSS rppd w=1u l=4.71u   ; 1288 ohm  (branch 6: 3031 ohm, on for code < 6)
-XM6  D6a T6 D6b VDD sg13_lv_pmos w=6u l=0.13u ng=1 ; Ron ~455 ohm typ
-XR6b D6b EN VSS rppd w=1u l=4.71u   ; 1288 ohm
-XR7a EP  D7a VSS rppd w=1u l=5.94u   ; 1604 ohm  (branch 7: 3774 ohm, on for code < 7)
-XM7  D7a T7 D7b VDD sg13_lv_pmos w=5u l=0.13u ng=1 ; Ron ~566 ohm typ
-XR7b D7b EN VSS rppd w=1u l=5.94u   ; 1604 ohm
+XRF  EP EN VSS rppd w={1u/zs} l=2.02u         ; fixed 592 ohm: code 7, ~8 dB peaking a stage
+XCE  EP EN cap_cmim w={9u/sqrt(zs)} l={9u/sqrt(zs)} ; 120 fF / zs: zero at 1/(2 pi 592 ohm 120 fF) = 2.2 GHz at code 7
+XR1a EP  D1a VSS rppd w={2u/zs} l=0.98u   ; 162 ohm  (branch 1: 382 ohm, on for code < 1)
+XM1  D1a T1 D1b VDD sg13_lv_pmos w={48u/zs} l=0.13u ng=10 ; Ron ~57 ohm typ
+XR1b D1b EN VSS rppd w={2u/zs} l=0.98u   ; 162 ohm
+XR2a EP  D2a VSS rppd w={1u/zs} l=1.01u   ; 330 ohm  (branch 2: 777 ohm, on for code < 2)
+XM2  D2a T2 D2b VDD sg13_lv_pmos w={24u/zs} l=0.13u ng=5 ; Ron ~117 ohm typ
+XR2b D2b EN VSS rppd w={1u/zs} l=1.01u   ; 330 ohm
+XR3a EP  D3a VSS rppd w={1u/zs} l=1.87u   ; 554 ohm  (branch 3: 1304 ohm, on for code < 3)
+XM3  D3a T3 D3b VDD sg13_lv_pmos w={14u/zs} l=0.13u ng=3 ; Ron ~196 ohm typ
+XR3b D3b EN VSS rppd w={1u/zs} l=1.87u   ; 554 ohm
+XR4a EP  D4a VSS rppd w={1u/zs} l=2.74u   ; 779 ohm  (branch 4: 1833 ohm, on for code < 4)
+XM4  D4a T4 D4b VDD sg13_lv_pmos w={10u/zs} l=0.13u ng=2 ; Ron ~275 ohm typ
+XR4b D4b EN VSS rppd w={1u/zs} l=2.74u   ; 779 ohm
+XR5a EP  D5a VSS rppd w={1u/zs} l=3.70u   ; 1026 ohm  (branch 5: 2414 ohm, on for code < 5)
+XM5  D5a T5 D5b VDD sg13_lv_pmos w={7.6u/zs} l=0.13u ng=2 ; Ron ~362 ohm typ
+XR5b D5b EN VSS rppd w={1u/zs} l=3.70u   ; 1026 ohm
+XR6a EP  D6a VSS rppd w={1u/zs} l=4.71u   ; 1288 ohm  (branch 6: 3031 ohm, on for code < 6)
+XM6  D6a T6 D6b VDD sg13_lv_pmos w={6u/zs} l=0.13u ng=1 ; Ron ~455 ohm typ
+XR6b D6b EN VSS rppd w={1u/zs} l=4.71u   ; 1288 ohm
+XR7a EP  D7a VSS rppd w={1u/zs} l=5.94u   ; 1604 ohm  (branch 7: 3774 ohm, on for code < 7)
+XM7  D7a T7 D7b VDD sg13_lv_pmos w={5u/zs} l=0.13u ng=1 ; Ron ~566 ohm typ
+XR7b D7b EN VSS rppd w={1u/zs} l=5.94u   ; 1604 ohm
 
 * --- thermometer decoder, static sg13_lv CMOS on VDD: T_j = (code >= j), high turns branch j off.
 *     nMOS 0.5u, pMOS 1u (a stack of three 1.5u), l=0.13u: they drive gates only, speed irrelevant.
