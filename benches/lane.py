@@ -20,6 +20,8 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
                         deck of the front end (the loop closed, the pads swept at five code sets);
                         SUM noise (.noise, mission CTLE code); lim_amp delay and the feedback edge
                         (loop deck).
+    sum_compress.csv    gm_summer's compression, lin_mv,sum_mv, from the same DC deck's first set
+                        (tap 0), both signs (write_sum_compress).
 (b) build/bin/link_model on that directory: trained codes, margins, reach, h1 (printed).
 (c) lane only: the front end (rx_front) with the channel, transient over more than one PRBS7 period
     of compared bits at the tap off and at the trained codes: h1 before and the residual after, the
@@ -60,7 +62,9 @@ LANE_T0_PS = 10000      # ... the first TX bit starts 10 ns into the run, while 
 LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
 #                         supply current has settled (design notes, lane script)
 DC_CTLE = 0             # CTLE code of the DC deck: the highest DC gain, so that SUM swings widest
-AC_LAT, AC_OFS = 32, 32 # latency and offset codes of the ac deck (tap 0, feedback held: no effect)
+AC_LAT, AC_OFS = 32, 64 # latency and offset codes of the ac deck (tap 0, feedback held: no effect);
+#                         OFS 64 is the 7-bit trim's mid code (balance between 63 and 64)
+OFS_BITS = 7            # the offset trim DAC (OFS_CODE0..6); the other code buses are 6 bits
 PARENTS = ["ctle", "lim_amp", "dfe_loop", "rx_front", "cml_dff", "div2", "demux12", "cml_tree", "rx_lane"]
 BIAS_READY = True       # every run on the real bias (L10); bias_standin() was the single-block runs'
 #                         aid while bias had no robust DC point (design notes)
@@ -272,15 +276,16 @@ def alter_code(prefix, value, bits):
 def codes(ctle, tap, lat, err, ofs):
     return "\n".join([code_sources("CTLE_CODE", ctle, 3), code_sources("TAP_CODE", tap, 6),
                       code_sources("LAT_CODE", lat, 6), code_sources("ERR_CODE", err, 6),
-                      code_sources("OFS_CODE", ofs, 6), "VIDLE IDLE VSS 0"])
+                      code_sources("OFS_CODE", ofs, OFS_BITS), "VIDLE IDLE VSS 0"])
 
 
+CODE_BUSES = (("TAP_CODE", 6), ("LAT_CODE", 6), ("ERR_CODE", 6), ("OFS_CODE", OFS_BITS))   # port order
 FRONT_PORTS = ("INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF " +
                " ".join(f"CTLE_CODE{i}" for i in range(3)) + " " +
-               " ".join(f"{c}{i}" for c in ("TAP_CODE", "LAT_CODE", "ERR_CODE", "OFS_CODE") for i in range(6)) +
+               " ".join(f"{c}{i}" for c, n in CODE_BUSES for i in range(n)) +
                " IDLE IBD VCC VDD VSS")
 LANE_PORTS = ("INP INN CKP CKN IREF " + " ".join(f"CTLE_CODE{i}" for i in range(3)) + " " +
-              " ".join(f"{c}{i}" for c in ("TAP_CODE", "LAT_CODE", "ERR_CODE", "OFS_CODE") for i in range(6)) +
+              " ".join(f"{c}{i}" for c, n in CODE_BUSES for i in range(n)) +
               " IDLE " + " ".join(f"D{i}" for i in range(32)) + " " + " ".join(f"E{i}" for i in range(4)) +
               " CLKW VCC VDD VSS")
 
@@ -394,10 +399,25 @@ def front_ac(mcode):
     return noise, cpu
 
 
-# (tap, err, ofs): three points on each line. The threshold codes stay within the SUM that the DC
+# (tap, err, ofs): three codes on each line. The threshold codes stay within the SUM that the DC
 # deck reaches (gm_summer saturates near +-230 mV; ERR 16 is about 110 mV): err_preamp's threshold is
 # linear by construction (ITHP x RE/2), so its line is fitted over codes 0..16 and holds to 63.
-DC_SETS = [(0, 16, 32), (32, 8, 0), (63, 0, 63)]   # the highest threshold where the tap takes least
+# The offset trim (7 bits) at its mid code 64 in the three tap sets, and at codes 32 and 96 (about
+# +-56 mV) in two more sets at tap code 0: the offset is read as (SUM(+V) + SUM(-V)) / 2, which holds
+# only while the pads decide the loop (|offset| + tap weight well below S(150 mV), about 145 mV at
+# typ). The trim's ends (codes 0 and 127, about 110 mV) left SUM(+V) at about 33 mV, so near the
+# loop's own decision that the DC sweep crawled by gmin stepping at fast (over 25 CPU-minutes for the
+# two sets); the trim is linear by construction (idac7: one unit a half code, DNL below 0.001 LSB
+# in its hand run), so its slope is read over codes 32 .. 96, the offset at the mid code from the
+# first set.
+DC_SETS = [(0, 16, 64), (32, 8, 64), (63, 0, 64),   # the highest threshold where the tap takes least
+           (0, 16, 32), (0, 0, 96)]                 # the trim at +-32 codes, tap 0
+# The pad sweep of each set (front_dc), end and step in V: the first set is also the model's
+# compression table (sum_compress.csv) and reaches further, past gm_summer's knee at every corner with
+# the CTLE's stage 2 at half gain (+-0.15 V only just reached it); the trim's sets are read at the
+# sweep's ends only (and the threshold where err_preamp crosses), so a coarser step does for them.
+DC_VMAX = [0.225, 0.15, 0.15, 0.15, 0.15]
+DC_DV = [0.003, 0.002, 0.002, 0.004, 0.004]       # 151, 151, 151, 76, 76 points
 
 
 def front_dc():
@@ -408,21 +428,21 @@ def front_dc():
     T(c) - T(0) = -(D(c) - D(0))/2 with D = SUM(+V) - SUM(-V), and o = (SUM(+V) + SUM(-V))/2;
     the threshold is SUM where err_preamp's output crosses zero; gm_summer's compression is SUM
     against the CTLE output. (A deck that forced FB to open the loop found no DC point.)"""
-    vmax, dv = 0.15, 0.002   # 151 points a set: SUM moves about 4 mV a point
-    body = [supplies(), codes(DC_CTLE, 0, AC_LAT, 0, 32), front(),
+    # each set's sweep: DC_VMAX and DC_DV (SUM moves at most about 4-8 mV a point)
+    body = [supplies(), codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
             "* the pads driven by one floating source: term keeps their common mode",
             "VD PADP PADN dc 0",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for i, (tc, ec, oc) in enumerate(DC_SETS):
-        body += [alter_code("TAP_CODE", tc, 6), alter_code("ERR_CODE", ec, 6), alter_code("OFS_CODE", oc, 6),
-                 f"dc vd {-vmax} {vmax} {dv}",
+        body += [alter_code("TAP_CODE", tc, 6), alter_code("ERR_CODE", ec, 6), alter_code("OFS_CODE", oc, OFS_BITS),
+                 f"dc vd {-DC_VMAX[i]} {DC_VMAX[i]} {DC_DV[i]}",
                  "let sumd = v(sump)-v(sumn)", "let ctd = v(ctp)-v(ctn)", "let epd = v(epp)-v(epn)",
                  f"wrdata dc_{i}.dat sumd ctd epd"]
     body += [".endc"]
     _, cpu = ngspice("front_dc", "\n".join(body))
-    n = int(round(2 * vmax / dv)) + 1
     res = []
     for i in range(len(DC_SETS)):
+        n = int(round(2 * DC_VMAX[i] / DC_DV[i])) + 1
         t = read_table(os.path.join(DIR, f"dc_{i}.dat"), f"front_dc set {i}")
         x = t[list(t)[0]]
         if abs(len(x) - n) > 1:
@@ -451,7 +471,8 @@ def fit_line(pts):
 
 
 def dc_figures(res, n):
-    """Tap, threshold and offset lines and the SUM compression level from the DC deck."""
+    """Tap, threshold and offset lines and the SUM compression level from the DC deck; writes the
+    compression table sum_compress.csv into the block directory (write_sum_compress)."""
     figs = {}
     tap, ofs, thr = [], [], []
     d = []
@@ -497,7 +518,7 @@ def dc_figures(res, n):
     note(f"tap line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
     a, b, dev = fit_line(ofs)
     figs["ofs_mv_per_code"] = b
-    figs["sum_offset_mv"] = dict(ofs)[32]
+    figs["sum_offset_mv"] = next(o for c, o in ofs if c == AC_OFS)   # mid code 64, tap 0 (the first set)
     note(f"offset line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
     thr.sort()
     if len(thr) < 3 or thr[0][0] != 0:
@@ -507,7 +528,7 @@ def dc_figures(res, n):
     figs["err_mv_code0"] = thr[0][1]
     note(f"threshold line over codes {[c for c, _ in thr]}: {a:.3f} + {b:.4f} mV x code, "
          f"worst deviation {dev:.3f} mV")
-    # gm_summer compression: SUM against CTLE out, tap code 0 (no tap current), offset code 32;
+    # gm_summer compression: SUM against CTLE out, tap code 0 (no tap current), offset code 64 (mid);
     # small-signal gain from the points 20-40 mV from the middle on either side (outside the loop's
     # switching region), then the SUM level (from the middle) where the gain has fallen by 10 %
     ct, sd = t0["ctd"], t0["sumd"]
@@ -532,7 +553,36 @@ def dc_figures(res, n):
     figs["sum_lin_mv"] = min(lin)
     note(f"gm_summer small-signal gain {g0:.3f} V/V; SUM at 10 % compression {lin[0]:.1f} mV (+), "
          f"{lin[1]:.1f} mV (-); SUM swing of the sweep {min(sd) * 1e3:.1f} .. {max(sd) * 1e3:.1f} mV")
+    write_sum_compress(t0, g0, ofs[0][1])
     return figs
+
+
+def write_sum_compress(t0, g0, o_mv):
+    """sum_compress.csv in the block directory: gm_summer's compression as the link model uses it,
+    SUM against the SUM that the small-signal gain would give, both from their offsets, over the whole
+    sweep of DC set 0 (tap 0, both signs): lin_mv = G0 (CTD - c0), sum_mv = SUM - o, with G0 the
+    small-signal gain SUM/CTD (dc_figures), c0 = (CTD(+V) + CTD(-V)) / 2 and o = (SUM(+V) + SUM(-V)) / 2
+    the set's offset (sum_offset_mv, which the model adds after the compression). SUM keeps the tap
+    bleed T(0) (under 0.15 mV, tap code 0) on either side. The model interpolates the table linearly and
+    needs it monotone: a sweep that is not fails here."""
+    ct, sd = t0["ctd"], t0["sumd"]
+    c0 = (ct[-1] + ct[0]) / 2
+    rows = sorted((g0 * (c - c0) * 1e3, s * 1e3 - o_mv) for c, s in zip(ct, sd))
+    for (x1, y1), (x2, y2) in zip(rows, rows[1:]):
+        if not (x2 > x1 and y2 >= y1):
+            fail(f"SUM compression table: not monotone between lin {x1:.4f} mV (SUM {y1:.4f} mV) and "
+                 f"lin {x2:.4f} mV (SUM {y2:.4f} mV)")
+    (tc, ec, oc) = DC_SETS[0]
+    with open(os.path.join(BLOCKS, "sum_compress.csv"), "w") as f:
+        f.write(f"# generated by benches/lane.py at corner {CORNER} from the front_dc deck's DC set 0 (tap {tc}, "
+                f"err {ec}, ofs {oc}, CTLE code {DC_CTLE}, dc_0.dat):\n"
+                f"# gm_summer's compression, lin_mv = G0 (CTD - c0), sum_mv = SUM - o; G0 = {g0:.5f} V/V, "
+                f"c0 = {c0 * 1e3:.4f} mV, o = {o_mv:.4f} mV\n"
+                "lin_mv,sum_mv\n")
+        for x, y in rows:
+            f.write(f"{x:.4f},{y:.4f}\n")
+    note(f"sum_compress.csv: {len(rows)} points, lin {rows[0][0]:.1f} .. {rows[-1][0]:.1f} mV, "
+         f"SUM {rows[0][1]:.1f} .. {rows[-1][1]:.1f} mV")
 
 
 def loop_half(codes_):

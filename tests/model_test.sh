@@ -22,6 +22,9 @@ for k in ctle_code tap_code lat_code err_code ofs_code lat_ps h1_tapoff_mv h1_re
   if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model printed no $k"; fail=1; fi
 done
 [ "$fail" = 0 ] && echo "PASS: link_model prints every figure of the interface (reach and eye height by option)"
+# tests/cases/blocks_typ has no sum_compress.csv: the model says it falls back to the curve
+if grep -q "^# sum_compression = curve" "$out"; then echo "PASS: link_model names the curve on a block directory without sum_compress.csv"
+else echo "FAIL: link_model did not name its compression (curve) on tests/cases/blocks_typ"; fail=1; fi
 if [ "$(head -1 "$trace")" = "word,ofs_code,tap_code,lat_code,err_code,latency_score,state" ] && [ "$(wc -l <"$trace")" -gt 10 ]; then
   echo "PASS: training trace CSV written"
 else

@@ -21,10 +21,13 @@
 //      again at each loss, falls to 0.25 UI (bracket by 4 dB, then bisection to 0.25 dB).
 //   5. --tx-bits: SUM eye height on that TX bit sequence at the trained codes, measured by
 //      meas::measure_eye over the window that lane_measure uses with the same options.
-// --choose: the mission CTLE code: among the codes whose h1 with the tap off (pulse at its peak
-// + 1 UI) is above 0 and within the tap's range (tap code 63) at all three corners, the one with
-// the widest 10 Gb/s margin at the slow corner with tap and latency trained; and the 5 Gb/s
-// register's code: the widest 5 Gb/s margin at slow (tap dumped) of the 8.
+// --choose: the mission CTLE code (the architecture, section Budgets, row "summing node"): among
+// the codes whose h1 with the tap off (pulse at its peak + 1 UI) is at least 8 tap codes and at
+// most 1/1.5 of the tap's range (tap code 63) at all three corners, and whose tap trained at slow
+// is at least 8 codes, the one with the widest 10 Gb/s margin at the slow corner with tap and
+// latency trained. If no code meets that, the widest slow margin among the codes with 0 < h1
+// within the tap's range at every corner, printed as such (the tap is then not in use everywhere).
+// The 5 Gb/s register's code: the widest 5 Gb/s margin at slow (tap dumped) of the 8.
 // Prints `name = number` lines and `# ...` comments. Exit 0: all figures printed; 1: usage;
 // 2: unreadable input; 3: a figure could not be computed (training did not reach MISSION...).
 #include <algorithm>
@@ -60,6 +63,18 @@ void usage() {
 
 void fig(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
 void figi(const char* name, long v) { std::printf("%s = %ld\n", name, v); }
+
+// Which compression of the summing node the model uses for a block directory (a comment line).
+void print_compression(const Blocks& b, const char* corner) {
+    const std::string at = corner ? std::string(" (") + corner + ")" : "";
+    if (b.compression_table())
+        std::printf("# sum_compression%s = table: %s/sum_compress.csv, %zu points, lin %.1f .. %.1f mV, SUM %.1f .. %.1f mV\n",
+                    at.c_str(), b.dir.c_str(), b.comp_lin_mv.size(), b.comp_lin_mv.front(), b.comp_lin_mv.back(),
+                    b.comp_sum_mv.front(), b.comp_sum_mv.back());
+    else
+        std::printf("# sum_compression%s = curve: u/(1+|u|^6)^(1/6) of sum_lin_mv %.4g (%s has no sum_compress.csv)\n",
+                    at.c_str(), b.sum_lin_mv, b.dir.c_str());
+}
 
 double num(const std::string& opt, const std::string& s) {
     char* end = nullptr;
@@ -250,18 +265,22 @@ int main(int argc, char** argv) {
             return 2;
         }
         const char* cn[3] = {"slow", "typ", "fast"};
+        for (int c = 0; c < 3; ++c) print_compression(bc[c], cn[c]);
         std::vector<std::vector<SumPulse>> pc;
         for (auto& b : bc) pc.push_back(make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {0, 1, 2, 3, 4, 5, 6, 7}));
-        int best = -1;
-        double best_m = -1;
+        // best: among the codes that keep the tap in use (h1 of 8 codes or more, 1.5 x h1 within
+        // the range, trained tap >= 8 at slow); loose: among those with 0 < h1 <= range only
+        int best = -1, loose = -1;
+        double best_m = -1, loose_m = -1;
         for (int k = 0; k < 8; ++k) {
-            bool ok = true;
+            bool ok = true, in_use = true;
             std::printf("# code %d:", k);
             for (int c = 0; c < 3; ++c) {
                 const SumPulse& p = pc[c][k];
                 const double h1 = p.at(p.t_peak + ui) * 1e3, range = bc[c].tap_mv(63);
                 std::printf(" %s pulse peak %.1f, h1 %.1f mV (tap range %.1f mV);", cn[c], p.peak * 1e3, h1, range);
                 if (!(h1 > 0 && h1 <= range)) ok = false;
+                if (!(h1 >= 8 * bc[c].tap_mv_per_code && 1.5 * h1 <= range)) in_use = false;
             }
             if (!ok) {
                 std::printf(" not eligible\n");
@@ -274,21 +293,36 @@ int main(int argc, char** argv) {
             Tx tx;
             try {
                 Margin m = trained_margin(bc[0], ch, fx, ok_o, o.bits, k, tr, l, tx);
-                std::printf(" slow: trained tap %d lat %d, margin %.4f UI, eye width %.4f UI (%ld bits)\n", tr.codes.tap,
-                            tr.codes.lat, m.hmargin_ui, m.det_width_ui, m.bits);
-                if (m.hmargin_ui > best_m) {
+                if (tr.codes.tap < 8) in_use = false;
+                std::printf(" slow: trained tap %d lat %d, margin %.4f UI, eye width %.4f UI (%ld bits); %s\n",
+                            tr.codes.tap, tr.codes.lat, m.hmargin_ui, m.det_width_ui, m.bits,
+                            in_use ? "tap in use" : "tap not in use at every corner");
+                if (in_use && m.hmargin_ui > best_m) {
                     best_m = m.hmargin_ui;
                     best = k;
+                }
+                if (m.hmargin_ui > loose_m) {
+                    loose_m = m.hmargin_ui;
+                    loose = k;
                 }
             } catch (const std::exception& e) {
                 std::printf(" slow: %s\n", e.what());
             }
+        }
+        const bool tap_in_use = best >= 0;
+        if (best < 0 && loose >= 0) {
+            std::printf("# no CTLE code keeps the tap in use (h1 of 8 to 42 codes at every corner, trained tap >= 8 at "
+                        "slow): code %d has the widest slow margin among those with 0 < h1 within the tap's range\n",
+                        loose);
+            best = loose;
+            best_m = loose_m;
         }
         if (best < 0) {
             std::printf("# no CTLE code leaves 0 < h1 within the tap's range at every corner with a trained margin\n");
             return 3;
         }
         figi("mission_ctle_code", best);
+        figi("mission_tap_in_use", tap_in_use ? 1 : 0);
         fig("mission_hmargin_10g_slow_ui", best_m);
         // the 5 Gb/s register's value: the code with the widest 5 Gb/s margin at slow (tap dumped),
         // the other codes as trained at 10 Gb/s with the mission code
@@ -327,6 +361,7 @@ int main(int argc, char** argv) {
     try {
         std::printf("# link_model: blocks %s, channel %.2f dB at 5 GHz, %d SUM points a UI\n", o.blocks.c_str(),
                     ch.loss_db(5e9), o.ppui);
+        print_compression(b, nullptr);
         const int ctle = ctle_in_force(o);
         TrainResult tr;
         std::unique_ptr<Link> l;

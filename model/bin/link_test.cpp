@@ -1,6 +1,6 @@
 // link_test: checks of the link model's pieces against known answers. Prints PASS:/FAIL: lines;
 // exits 1 on any failure, 2 if an input cannot be read.
-//   link_test [BLOCKS_DIR]   (default tests/cases/blocks_typ)
+//   link_test [BLOCKS_DIR [TABLE_DIR]]   (default tests/cases/blocks_typ, tests/cases/sum_compress)
 //  1. an ideal channel (a symbol response with linear edges and no ISI) gives the eye centre in
 //     the middle of the bit, the full deterministic eye, and the analytic bathtub with noise only
 //     (opening = UI - Qinv(2e-12) tr sigma / A) and with RJ only (UI - 2 Qinv(2e-12) sigma_t);
@@ -8,7 +8,11 @@
 //     the tap off;
 //  3. the Verilated lane_ctrl trains the model on the block directory (MISSION, tap inside its
 //     range, residual h1 within two tap steps, offset within 3 mV, also with +15 mV of mismatch);
-//  4. the trained 10 Gb/s margin does not rise with the channel's loss (the reach search's premise).
+//  4. the trained 10 Gb/s margin does not rise with the channel's loss (the reach search's premise);
+//  5. the compression table (the format of sum_compress.csv): a hand-made table is read and sorted,
+//     SUM at the sampling instant follows it (on a point, between points, held beyond its ends, both
+//     signs), and a table whose sum_mv falls is refused.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -88,6 +92,7 @@ SumPulse trapezoid(double a, double a1, double d, double ui, double tr) {
 
 int main(int argc, char** argv) {
     const std::string dir = argc > 1 ? argv[1] : "tests/cases/blocks_typ";
+    const std::string cdir = argc > 2 ? argv[2] : "tests/cases/sum_compress";
     const double ui = 100e-12, d = 2.0e-9, tr = 50e-12, A = 0.1;
     // ---------------------------------------------------------------- 1. ideal channel
     {
@@ -212,6 +217,53 @@ int main(int argc, char** argv) {
             prev = m;
         }
         check(mono, "trained margin does not rise with loss:" + s);
+    }
+    // ---------------------------------------------------------------- 5. the compression table
+    {
+        Blocks b = ideal_blocks(0.5);
+        try {
+            read_sum_compress(cdir + "/hand.csv", b);
+        } catch (const std::exception& e) {
+            std::printf("FAIL: cannot read %s/hand.csv: %s\n", cdir.c_str(), e.what());
+            return 2;
+        }
+        check(b.compression_table() && b.comp_lin_mv.size() == 7 && b.comp_lin_mv.front() == -300 &&
+                  b.comp_lin_mv.back() == 300 && b.comp_sum_mv.front() == -200 && b.comp_sum_mv.back() == 170,
+              "compression table: 7 points read and sorted by lin_mv (-300 .. 300 mV)");
+        // pulse amplitude A (mV), then SUM for the symbols +1 and -1 from the table by hand:
+        // 50 on a point; 150 and 250 between points; 400 beyond both ends (held at 170 / -200)
+        const double want[][3] = {{50, 48, -45}, {150, 120, -117.5}, {250, 160, -172.5}, {400, 170, -200}};
+        for (const auto& w : want) {
+            std::vector<SumPulse> ps(8, trapezoid(w[0] * 1e-3, 0, d, ui, tr));
+            LinkParams lp;
+            lp.noise_in_mv = 0;
+            Link l(b, ps, lp);
+            Codes c;
+            c.tap = 0;   // no tap current (tap_mv_code0 = 0), offset 0 at the mid code
+            l.set_codes(c);
+            l.set_clock_phase(d + ui / 2);   // the middle of the flat top: one symbol alone
+            std::vector<int> sym;
+            std::vector<Decision> dec;
+            for (int n = 0; n < 64; ++n) {
+                sym.push_back(n % 3 == 0 ? -1 : 1);
+                l.step(sym.back(), dec);
+            }
+            double err = 0;
+            for (const auto& x : dec) err = std::max(err, std::abs(x.v * 1e3 - (sym[x.n] > 0 ? w[1] : w[2])));
+            check(dec.size() > 20 && err < 1e-3,
+                  "compression table at lin +-" + std::to_string(w[0]).substr(0, 5) + " mV: SUM " +
+                      std::to_string(w[1]).substr(0, 6) + " / " + std::to_string(w[2]).substr(0, 6) + " mV within " +
+                      std::to_string(err) + " mV (" + std::to_string(dec.size()) + " decisions)");
+        }
+        Blocks b2 = ideal_blocks(0.5);
+        std::string msg;
+        try {
+            read_sum_compress(cdir + "/not_monotone.csv", b2);
+        } catch (const std::exception& e) {
+            msg = e.what();
+        }
+        check(msg.find("not monotone") != std::string::npos && !b2.compression_table(),
+              "compression table whose sum_mv falls is refused (" + msg + ")");
     }
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;

@@ -134,7 +134,33 @@ Blocks read_blocks(const std::string& dir) {
     for (int c = 0; c < 64; ++c)
         if (!std::isfinite(b.latency_ps[c])) throw std::runtime_error(lp + ": code " + std::to_string(c) + " missing");
     for (int k = 0; k < 8; ++k) b.front.push_back(FrontTable::read(dir + "/front_ac_c" + std::to_string(k) + ".csv"));
+    // sum_compress.csv (optional): gm_summer's compression, lin_mv,sum_mv
+    const std::string cp = dir + "/sum_compress.csv";
+    if (std::ifstream(cp)) read_sum_compress(cp, b);
     return b;
+}
+
+void read_sum_compress(const std::string& cp, Blocks& b) {
+    auto cr = table::read_rows(cp);
+    for (auto& r : cr)
+        if (r.size() != 2 || !std::isfinite(r[0]) || !std::isfinite(r[1]))
+            throw std::runtime_error(cp + ": a row has " + std::to_string(r.size()) + " fields, not 2 numbers");
+    if (cr.size() < 3) throw std::runtime_error(cp + ": fewer than 3 rows");
+    std::sort(cr.begin(), cr.end());
+    for (std::size_t i = 1; i < cr.size(); ++i) {
+        if (!(cr[i][0] > cr[i - 1][0]))
+            throw std::runtime_error(cp + ": lin_mv " + std::to_string(cr[i][0]) + " appears twice");
+        if (cr[i][1] < cr[i - 1][1])
+            throw std::runtime_error(cp + ": not monotone: sum_mv falls from " + std::to_string(cr[i - 1][1]) +
+                                     " at lin_mv " + std::to_string(cr[i - 1][0]) + " to " + std::to_string(cr[i][1]) +
+                                     " at lin_mv " + std::to_string(cr[i][0]));
+    }
+    b.comp_lin_mv.clear();
+    b.comp_sum_mv.clear();
+    for (auto& r : cr) {
+        b.comp_lin_mv.push_back(r[0]);
+        b.comp_sum_mv.push_back(r[1]);
+    }
 }
 
 // ---------------------------------------------------------------- the pulse at SUM
@@ -161,15 +187,46 @@ Link::Link(const Blocks& b, const std::vector<SumPulse>& pulses, const LinkParam
     etab_step_ = 8 * tau_ / (ne - 1);
     // e(u) = (1 + tanh(u/tau))/2, rescaled to run from exactly 0 at -4 tau to 1 at +4 tau (0.03 % changes)
     for (int i = 0; i < ne; ++i) etab_[i] = std::tanh((-4 * tau_ + i * etab_step_) / tau_) / std::tanh(4.0) * 0.5 + 0.5;
-    // compression: y = Lc f(x/Lc), f(u) = u / (1 + |u|^6)^(1/6), a smooth clip at +-Lc whose shape
-    // follows the DC transfer of the front end at typ (CTLE code 3: within 4 mV up to its limit);
-    // its large-signal gain f(u)/u is 0.9 at u = 0.9793, where the output is 0.8814 Lc = sum_lin_mv.
-    if (p_.compress && b_.sum_lin_mv > 0) comp_l_ = b_.sum_lin_mv * 1e-3 / (0.9 * 0.979257);
-    const int nc = 1025;
-    ctab_.resize(nc);
-    for (int i = 0; i < nc; ++i) {
-        const double u = -5.0 + 10.0 * i / (nc - 1);
-        ctab_[i] = u / std::pow(1 + std::pow(std::abs(u), 6.0), 1.0 / 6.0);
+    if (b_.compression_table()) {
+        // compression by the table (sum_compress.csv, read and checked by read_blocks): linear between
+        // its points, its end values beyond them. cseg_ gives the segment at the start of each of
+        // 4 n equal cells of lin, so that a lookup walks at most a few segments.
+        const std::size_t n = b_.comp_lin_mv.size();
+        ctab_x_.resize(n);
+        ctab_.resize(n);
+        for (std::size_t i = 0; i < n; ++i) {
+            ctab_x_[i] = b_.comp_lin_mv[i] * 1e-3;
+            ctab_[i] = b_.comp_sum_mv[i] * 1e-3;
+        }
+        clip_lo_ = ctab_.front();
+        clip_hi_ = ctab_.back();
+        if (p_.compress) comp_l_ = std::max(std::abs(ctab_x_.front()), std::abs(ctab_x_.back()));
+        const std::size_t nseg = 4 * n;
+        cseg_inv_ = nseg / (ctab_x_.back() - ctab_x_.front());
+        cseg_.resize(nseg);
+        std::size_t i = 0;
+        for (std::size_t k = 0; k < nseg; ++k) {
+            const double x = ctab_x_.front() + k / cseg_inv_;
+            while (i + 2 < n && ctab_x_[i + 1] <= x) ++i;
+            cseg_[k] = static_cast<std::uint32_t>(i);
+        }
+    } else {
+        // compression by the curve: y = Lc f(x/Lc), f(u) = u / (1 + |u|^6)^(1/6), a smooth clip at +-Lc
+        // whose shape follows the DC transfer of the front end at typ (CTLE code 3: within 4 mV up to
+        // its limit); its large-signal gain f(u)/u is 0.9 at u = 0.9793, where the output is
+        // 0.8814 Lc = sum_lin_mv. Only for a block directory without the table: sum_lin_mv must then be
+        // the large-signal 10 % point, as the hand figure of the typ test directory is; the lane
+        // bench's figure is the point where the incremental gain has fallen by 10 % (about 0.7 of it),
+        // with which the curve is far too hard (design notes, the summing node's compression).
+        if (p_.compress && b_.sum_lin_mv > 0) comp_l_ = b_.sum_lin_mv * 1e-3 / (0.9 * 0.979257);
+        clip_lo_ = -comp_l_;
+        clip_hi_ = comp_l_;
+        const int nc = 1025;
+        ctab_.resize(nc);
+        for (int i = 0; i < nc; ++i) {
+            const double u = -5.0 + 10.0 * i / (nc - 1);
+            ctab_[i] = u / std::pow(1 + std::pow(std::abs(u), 6.0), 1.0 / 6.0);
+        }
     }
     std::size_t rs = 1;
     while (rs < static_cast<std::size_t>(16 * P_)) rs <<= 1;
@@ -268,7 +325,7 @@ void Link::build_lut(int code) {
 
 void Link::set_codes(const Codes& c) {
     if (c.ctle < 0 || c.ctle > 7 || c.tap < 0 || c.tap > 63 || c.lat < 0 || c.lat > 63 || c.err < 0 || c.err > 63 ||
-        c.ofs < 0 || c.ofs > 63)
+        c.ofs < 0 || c.ofs > 127)
         throw std::runtime_error("Link: code out of range");
     const bool ctle_changed = !cur_ || c.ctle != codes_.ctle;
     codes_ = c;
@@ -309,11 +366,19 @@ inline double Link::edge_shape(double u) const {
 
 inline double Link::compress(double x) const {
     if (comp_l_ <= 0) return x;
+    if (!ctab_x_.empty()) {   // the table
+        if (x <= ctab_x_.front()) return clip_lo_;
+        if (x >= ctab_x_.back()) return clip_hi_;
+        const std::size_t k = std::min(cseg_.size() - 1, static_cast<std::size_t>((x - ctab_x_.front()) * cseg_inv_));
+        std::size_t i = cseg_[k];
+        while (ctab_x_[i + 1] < x) ++i;
+        return ctab_[i] + (x - ctab_x_[i]) * (ctab_[i + 1] - ctab_[i]) / (ctab_x_[i + 1] - ctab_x_[i]);
+    }
     const double u = x / comp_l_;
     const double z = (u + 5.0) * 102.4;
-    if (z <= 0) return -comp_l_;
+    if (z <= 0) return clip_lo_;
     const std::size_t i = static_cast<std::size_t>(z);
-    if (i + 1 >= ctab_.size()) return comp_l_;
+    if (i + 1 >= ctab_.size()) return clip_hi_;
     const double a = z - static_cast<double>(i);
     return comp_l_ * (ctab_[i] + a * (ctab_[i + 1] - ctab_[i]));
 }

@@ -7,11 +7,16 @@
 // Equations (the names are those of the block-figure directory, figures.txt):
 //   symbol s_n in {-1, 0, +1}   (0 = TX electrical idle: both sides at the common mode)
 //   x(t)   = sum_n s_n h(t - n UI)                  h = SUM response to one +1 symbol
-//   y(t)   = Lc f(x(t) / Lc), f(u) = u/(1+|u|^6)^(1/6)   compression of the forward path: a smooth
-//            clip at +-Lc, Lc = sum_lin_mv / 0.8814 (f(u)/u = 0.9 where the output is sum_lin_mv)
+//   y(t)   = C(x(t))   compression of the forward path (gm_summer), either
+//            the table: sum_compress.csv, gm_summer's DC transfer (sum_mv against lin_mv, both from
+//            their offsets) interpolated linearly between its points and held at its end values
+//            beyond them; or, where a block directory has no table, the curve:
+//            C(x) = Lc f(x / Lc), f(u) = u/(1+|u|^6)^(1/6), a smooth clip at +-Lc,
+//            Lc = sum_lin_mv / 0.8814 (f(u)/u = 0.9 where the output is sum_lin_mv)
 //   SUM(t) = y(t) + V_ofs - W d(t)
-//   V_ofs  = sum_offset_mv + (ofs_code - 32) ofs_mv_per_code (+ a mismatch offset given on the
-//            command line); equal to V_ofs0 + (ofs_code - 31.5) ofs_mv_per_code with the zero trim at 31.5
+//   V_ofs  = sum_offset_mv + (ofs_code - 64) ofs_mv_per_code (+ a mismatch offset given on the
+//            command line); ofs_code is 7 bits (0..127), sum_offset_mv the offset at the mid code 64;
+//            equal to V_ofs0 + (ofs_code - 63.5) ofs_mv_per_code with the zero trim at 63.5
 //   W      = tap_mv_code0 + tap_code tap_mv_per_code
 //   d(t)   = the lim_amp decision sign(SUM) delayed: a step of shape e() at each SUM zero crossing
 //            t_c, with its midpoint at t_c + latency(lat_code), 20-80 % time fb_rise_ps:
@@ -51,12 +56,21 @@ struct Blocks {
            sum_lin_mv = 0;
     std::vector<double> latency_ps;    // 64 codes
     std::vector<FrontTable> front;     // 8 CTLE codes
+    // sum_compress.csv (optional): lin_mv rising, sum_mv not falling; empty: the curve of sum_lin_mv
+    std::vector<double> comp_lin_mv, comp_sum_mv;
+    bool compression_table() const { return !comp_lin_mv.empty(); }
     double tap_mv(int code) const { return tap_mv_code0 + code * tap_mv_per_code; }
     double err_mv(int code) const { return err_mv_code0 + code * err_mv_per_code; }
-    double ofs_mv(int code) const { return sum_offset_mv + (code - 32) * ofs_mv_per_code; }
+    static constexpr int kOfsMid = 64;   // the offset trim's mid code (7 bits, 0..127)
+    double ofs_mv(int code) const { return sum_offset_mv + (code - kOfsMid) * ofs_mv_per_code; }
 };
 // Reads DIR/figures.txt, DIR/latency.csv, DIR/front_ac_c0..7.csv; every figure is required.
+// DIR/sum_compress.csv, where it exists: rows lin_mv,sum_mv (at least 3; any order), lin_mv
+// all different and sum_mv not falling as lin_mv rises, else an error (the table is not guessed at).
 Blocks read_blocks(const std::string& dir);   // throws std::runtime_error
+// Reads a compression table (the format of sum_compress.csv) into b.comp_lin_mv / comp_sum_mv, with
+// the checks above; throws std::runtime_error.
+void read_sum_compress(const std::string& path, Blocks& b);
 
 // ---------------------------------------------------------------- the pulse at SUM
 // h(t): SUM differential (V) for one +1 symbol (the TX at +vppd/2 open circuit for one UI, against
@@ -71,7 +85,7 @@ struct SumPulse {
 
 // ---------------------------------------------------------------- codes
 struct Codes {
-    int ctle = 3, tap = 0, lat = 32, err = 0, ofs = 32;
+    int ctle = 3, tap = 0, lat = 32, err = 0, ofs = 64;   // ofs: 7 bits, reset at the mid code
     bool operator==(const Codes& o) const {
         return ctle == o.ctle && tap == o.tap && lat == o.lat && err == o.err && ofs == o.ofs;
     }
@@ -167,7 +181,12 @@ private:
     double tau_ = 0, glitch_ = 0;
     std::vector<double> etab_;           // e(u) table over [-4 tau, 4 tau] (e(4 tau) = 0.9997: the rest is folded in at once)
     double etab_step_ = 0;
-    std::vector<double> ctab_;           // f(u) table over [-5, 5] (compression)
+    std::vector<double> ctab_;           // compression: the curve f(u) over u in [-5, 5] (uniform); or
+                                         // the table's sum (V) at ctab_x_
+    std::vector<double> ctab_x_;         // the table's lin (V), rising; empty: the curve
+    std::vector<std::uint32_t> cseg_;    // the table: the segment at the start of each of cseg_ cells
+    double cseg_inv_ = 0;                // cells a volt of lin
+    double clip_lo_ = 0, clip_hi_ = 0;   // V: the compression's output below and above its range
     std::vector<double> xbuf_;           // forward path x at the P points of a bit
     double wsum_[256][3];                // sum of i^m over the set bits i of a byte
     // ring of SUM samples
