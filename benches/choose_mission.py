@@ -11,8 +11,9 @@ figures, and writes rtl/lane_ctrl_mission.svh (a generated file: its first line 
    codes, those that keep the tap in use at every corner (the architecture, section Budgets, row
    "summing node": h1 with the tap off of at least 8 tap codes and at most 1/1.5 of the tap's range,
    and a tap trained at slow of at least 8 codes); of those, the widest 10 Gb/s margin at slow with
-   tap and latency trained by lane_ctrl (if none does, the widest among those with 0 < h1 within
-   the range, and the header says so); and for 5 Gb/s (tap
+   tap and latency trained by lane_ctrl (if none does: of the codes whose h1 is within that window
+   at every corner, the largest tap trained at slow; else the widest margin among those with 0 < h1
+   within the range; the header says so); and for 5 Gb/s (tap
    dumped) the code with the widest margin at slow.
 3. rtl/lane_ctrl_mission.svh with both codes, the run that chose them and each code's figures.
 It is run by hand when a block that moves the pulse at SUM changes (not by the tests: it takes the
@@ -40,6 +41,8 @@ def main():
     ap.add_argument("--out", default="build/choose", help="signoff's output folder for the block runs")
     ap.add_argument("--bits", default="200000", help="PRBS31 bits of each margin run of the choice")
     ap.add_argument("--skip-blocks", action="store_true", help="reuse the block directories already in --out")
+    ap.add_argument("--note", default="", help="a line on where reused block directories came from, "
+                    "written into the generated header")
     a = ap.parse_args()
     os.chdir(ROOT)
     if not a.skip_blocks:
@@ -80,12 +83,12 @@ def main():
         "// and 1.5 x h1 within the tap's range at every corner, tap trained at slow >= 8 codes), the",
         "// widest 10 Gb/s margin at slow with tap and latency trained by lane_ctrl"
         + ("" if figs.get("mission_tap_in_use") == "1" else
-           " (NO code keeps the tap in use: the code below is the widest slow margin among those with"
-           " 0 < h1 within the tap's range at every corner)") + ";",
+           " (NO code keeps the tap in use: see the model's line below on the code taken instead)") + ";",
         "// 5 Gb/s: the widest 5 Gb/s margin at slow with the tap dumped.",
         f"// Chosen: 10 Gb/s code {k10} (margin {float(figs['mission_hmargin_10g_slow_ui']):.3f} UI at slow), "
         f"5 Gb/s code {k5} (margin {float(figs['half_speed_hmargin_5g_slow_ui']):.3f} UI at slow), "
         f"{a.bits} PRBS31 bits a margin run.",
+    ] + ([f"// Block directories: {a.note}"] if a.note else []) + [
         "// Each code's figures, as the model printed them:",
     ] + [f"//   {c}" for c in comments] + [
         f"localparam logic [2:0] CTLE_MISSION = 3'd{k10};",

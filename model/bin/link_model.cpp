@@ -25,8 +25,10 @@
 // the codes whose h1 with the tap off (pulse at its peak + 1 UI) is at least 8 tap codes and at
 // most 1/1.5 of the tap's range (tap code 63) at all three corners, and whose tap trained at slow
 // is at least 8 codes, the one with the widest 10 Gb/s margin at the slow corner with tap and
-// latency trained. If no code meets that, the widest slow margin among the codes with 0 < h1
-// within the tap's range at every corner, printed as such (the tap is then not in use everywhere).
+// latency trained. If no code meets that: of the codes whose h1 is within that window at every
+// corner, the one whose tap trained at slow is largest (nearest to in use); if none is, the widest
+// slow margin among the codes with 0 < h1 within the tap's range at every corner; either printed
+// as such (the tap is then not in use everywhere).
 // The 5 Gb/s register's code: the widest 5 Gb/s margin at slow (tap dumped) of the 8.
 // Prints `name = number` lines and `# ...` comments. Exit 0: all figures printed; 1: usage;
 // 2: unreadable input; 3: a figure could not be computed (training did not reach MISSION...).
@@ -269,18 +271,19 @@ int main(int argc, char** argv) {
         std::vector<std::vector<SumPulse>> pc;
         for (auto& b : bc) pc.push_back(make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {0, 1, 2, 3, 4, 5, 6, 7}));
         // best: among the codes that keep the tap in use (h1 of 8 codes or more, 1.5 x h1 within
-        // the range, trained tap >= 8 at slow); loose: among those with 0 < h1 <= range only
-        int best = -1, loose = -1;
-        double best_m = -1, loose_m = -1;
+        // the range, trained tap >= 8 at slow); near: among the codes whose h1 meets that window at
+        // every corner, the largest tap trained at slow; loose: among those with 0 < h1 <= range only
+        int best = -1, loose = -1, near = -1, near_tap = -1;
+        double best_m = -1, loose_m = -1, near_m = -1;
         for (int k = 0; k < 8; ++k) {
-            bool ok = true, in_use = true;
+            bool ok = true, in_use = true, window = true;
             std::printf("# code %d:", k);
             for (int c = 0; c < 3; ++c) {
                 const SumPulse& p = pc[c][k];
                 const double h1 = p.at(p.t_peak + ui) * 1e3, range = bc[c].tap_mv(63);
                 std::printf(" %s pulse peak %.1f, h1 %.1f mV (tap range %.1f mV);", cn[c], p.peak * 1e3, h1, range);
                 if (!(h1 > 0 && h1 <= range)) ok = false;
-                if (!(h1 >= 8 * bc[c].tap_mv_per_code && 1.5 * h1 <= range)) in_use = false;
+                if (!(h1 >= 8 * bc[c].tap_mv_per_code && 1.5 * h1 <= range)) in_use = window = false;
             }
             if (!ok) {
                 std::printf(" not eligible\n");
@@ -297,6 +300,11 @@ int main(int argc, char** argv) {
                 std::printf(" slow: trained tap %d lat %d, margin %.4f UI, eye width %.4f UI (%ld bits); %s\n",
                             tr.codes.tap, tr.codes.lat, m.hmargin_ui, m.det_width_ui, m.bits,
                             in_use ? "tap in use" : "tap not in use at every corner");
+                if (window && tr.codes.tap > near_tap) {
+                    near_tap = tr.codes.tap;
+                    near = k;
+                    near_m = m.hmargin_ui;
+                }
                 if (in_use && m.hmargin_ui > best_m) {
                     best_m = m.hmargin_ui;
                     best = k;
@@ -310,7 +318,14 @@ int main(int argc, char** argv) {
             }
         }
         const bool tap_in_use = best >= 0;
-        if (best < 0 && loose >= 0) {
+        if (best < 0 && near >= 0) {
+            std::printf("# no CTLE code keeps the tap in use (h1 of 8 to 42 codes at every corner, trained tap >= 8 at "
+                        "slow): of those whose h1 is within that window at every corner, code %d trains the largest tap "
+                        "at slow (%d)\n",
+                        near, near_tap);
+            best = near;
+            best_m = near_m;
+        } else if (best < 0 && loose >= 0) {
             std::printf("# no CTLE code keeps the tap in use (h1 of 8 to 42 codes at every corner, trained tap >= 8 at "
                         "slow): code %d has the widest slow margin among those with 0 < h1 within the tap's range\n",
                         loose);
