@@ -56,8 +56,8 @@ with emitter followers, and keeps its ports at the levels above.
 | cell | ports | notes |
 |---|---|---|
 | term | INP INN VCM VCC VSS | 2 × 50 Ω rppd to VCM; makes VCM from VCC, MIM-decoupled |
-| ctle_stage | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | B = 7 is the top boost; input and output CM both VCM |
-| ctle (parent) | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | two ctle_stage; stage 2 takes the code K, stage 1 max(K, 4) (a decoder of 12 sg13_lv in the parent), so stage 1's DC gain stays at or below about 0 dB (headroom, L4) |
+| ctle_stage | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | B = 7 is the top boost; input and output CM both VCM; parameter zs scales the whole degeneration network's impedance (same zero, about 1/zs of the gain) |
+| ctle (parent) | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | two ctle_stage; stage 2 takes the code K, stage 1 max(K, 4) (a decoder of 12 sg13_lv in the parent), so stage 1's DC gain stays at or below about 0 dB (headroom, L4); stage 2 at zs = 2 (half gain), so SUM's ones stay below gm_summer's knee and one code leaves h1 within the tap's window at every corner |
 | gm_summer | INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS | FBP high steers ITAPP out of SUMP (subtracts h1 of a previous 1); ITAPN is dumped to VCC; IOFSP/IOFSN are drawn out of SUMP/SUMN through cascodes |
 | ch_cell | INP INN OUTP OUTN IB VCC VSS | Cherry-Hooper, ≥ 16 dB, ≥ 15 GHz |
 | lim_amp (parent) | INP INN OUTP OUTN IB VCC VSS | two ch_cell |
@@ -75,8 +75,9 @@ with emitter followers, and keeps its ports at the levels above.
 | cmos_deser4 | DIN CK1G25 Q0 Q1 Q2 Q3 CKW VDD VSS | shifts DIN on CK1G25's falling edge; Q0 is the earliest bit; Q changes on CKW's falling edge |
 | cmos_div4 | CK1G25 CKW VDD VSS | ÷4 on CK1G25's rising edge, no reset |
 | idac | B0 … B5 IREF IOUTP IOUTN IDLE VDD VSS | binary sg13_lv DAC; `unit` parameter = LSB in µA; a 1.9 µA bleed on each output (off in idle), so no cascode it feeds is held by leakage alone |
+| idac7 | B0 … B6 IREF IOUTP IOUTN IDLE VDD VSS | the offset trim: 7 bits in sign-magnitude form (B6 the sign), IOUTP − IOUTN = (2c − 127) × unit, balance between 63 and 64; draws only the difference out of SUM; ~20 µA bleed on each output (off in idle) so neither offset cascode runs starved |
 | bias | IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS | adds VCC for its npn references and beta helpers; an npn13G2 junction clamps IREF from below (its DC point, L10) |
-| rx_front (parent) | INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 5 IDLE IBD VCC VDD VSS | term, bias, ctle, the four DACs (tap 24 µA, trim 16 µA, threshold 16 µA a step), dfe_loop, err_preamp: the front end that rx_lane and every front-end deck include |
-| rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 5 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
+| rx_front (parent) | INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 6 IDLE IBD VCC VDD VSS | term, bias, ctle, the four DACs (tap 24 µA, threshold 16 µA a step, 6 bits; trim 16 µA a step, 7 bits: idac7), dfe_loop, err_preamp: the front end that rx_lane and every front-end deck include |
+| rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 6 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
 
 Word order: D[8j + k] is bit j of line k (cmos_deser4 k, Q[j]); E[j] is the error sample of D[8j].

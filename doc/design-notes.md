@@ -195,6 +195,26 @@ blocks last. Figures are from hand runs or benches at the corner named.
 - **After trim, SUM sits at lim_amp's own threshold** (σ 4.25 mV, two instances a side in its first
   stage), so the absolute SUM level after trim read up to 9.5 mV while the residual against the
   decision was at most 1.95 mV.
+- **Operating points of the offset bench still failed (4 of 30 samples at typ, second attempt).**
+  Cause: each gmin step gets 50 Newton iterations by default; at some codes the npn13G2 thermal
+  nodes converge slowly ("temperature limiting function received NaN"), the step runs out, source
+  stepping follows (about 5 CPU-minutes, fails) and then the transient op ("timestep too small").
+  Not the ops before it: a failing op failed the same alone in a fresh session, and solved with 150
+  or 500 iterations a step to the same SUM. Fix (attempt 2): a fresh circuit (`reset`, mismatch kept)
+  before each op, ngspice's own fall-backs off (`optran 0 1 0 0 10u 0`: its transient op can end
+  "successfully" on a state that is not a DC solution), and a ladder of iteration limits 150 then
+  500, each op behind placeholder values. Hand run at typ, 30 samples, 7-bit trim: 28 ended, but 2
+  of them needed the second rung (the first rung's failure still prints ngspice's error line, which
+  voids the sample) and one failed both; so the rows stay unmeasured by the sign-off. The deck's own
+  figures over the 25 clean samples: trimmed at most 1.79 mV, σ 9.35 mV, trim range 108.1 mV
+  (11.6 σ). Next (attempt 3, not done): reach each code by a DC sweep continued from a solved code.
+- **The trim range covered 3.4 σ (goal 5).** Fix: a 7-bit trim DAC (idac7, below), ±108 mV at the
+  same LSB (1.55–1.86 mV at the middle step, hand run at typ).
+- **A 127-unit steering trim DAC would draw 2 mA out of SUM at every code** (the 6-bit one 1 mA):
+  SUM's common mode about 43 mV lower and 2.5 mW more. Fix: idac7 in sign-magnitude form draws only
+  the difference |2c − 127| units (plus its bleeds) with the same transfer; codes 63 → 64 move one
+  unit, so the middle step cannot go non-monotonic. Hand run of the DAC alone at typ, all 128 codes:
+  30.01 µA a code, DNL and INL below 0.001 LSB.
 
 ## Lane script
 - **No DC point for the whole lane.** Gmin stepping ran for over 10 minutes without an answer, with
@@ -262,3 +282,61 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
 - **gm_summer's tails at 0.145 V Vce at slow under the lane's swing** (trained front-end run, SUM
   cursor 432 mVppd at CTLE code 2): the main pair's emitters follow the input down; L4's 0.3 V is not
   met there (CTLE 0.271 V, lim_amp 0.260 V at slow). Open.
+
+## Second sign-off round of the control-logic issue (2026-12-20, afternoon)
+- **The fast corner ran four times slower: its trained offset code was the trim's end.** At fast the
+  model trained OFS to 63 (the 6-bit end), where the trim DAC's IOUTN carries only its ~2 µA bleed;
+  gm_summer's offset cascodes on that side then run starved, and at −40 °C the transient's Newton
+  stalls on them (22 iterations a point, 1278 rejected points, steps of 0.01–0.04 ps with no node
+  moving 1 µV): 20 bits of the front end took 1507 CPU-s against 78 at OFS 62 (hand runs of the lane
+  script's front-end deck, fast). The sign-magnitude idac7 leaves one side on its bleed at every
+  code, so it would have slowed every fast run. Fix: idac7's bleeds at about 20 µA a side (a
+  keep-alive of the same size, drawn by resistors at gm_summer, ran 20 bits in 76 CPU-s; a 10 µA
+  bleed was not enough). With it: 20 bits at fast, OFS 64, 101 CPU-s; at the end code 127 the run was
+  still going after 4.3 CPU-minutes and was stopped (the trained code sits near the middle; the
+  offset bench is DC). Still slow at fast and not explained: the ctle bench's operating point (717
+  against 66 CPU-s at typ) and the front-end DC deck (1193 CPU-s, gmin stepping at many points).
+- **The first tap trained to 0–1 codes at slow although h1 was 9–10 mV** (row dfe_in_use). Two
+  causes. (a) The link model's SUM compression: its curve takes sum_lin_mv as the level where the
+  large-signal gain has fallen to 0.9, but the lane script measured where the incremental gain has
+  fallen by 10 % (slow 142 against 207 mV), so at slow the curve clipped at 161 mV where gm_summer
+  still rises to 226 mV; the ones sat at a slope of 0.067 and SS-LMS saw 0.7 mV of h1. Fix: the lane
+  script writes gm_summer's own DC transfer (sum_compress.csv, DC set 0, pads swept ±0.225 V) and the
+  model interpolates it (slow tap 0 → 2–5 on the same blocks). (b) The design drove SUM's ones into
+  gm_summer's knee (about 216 mV at slow at code 2). Fix: CTLE stage 2 at half gain (its whole
+  degeneration network at twice the impedance, the zero unchanged; no DC current flows there, so the
+  operating point is unchanged at all three corners; ctle bench at slow 6.97 … 21.57 dB).
+- **One CTLE code could not keep h1 within the tap's window at every corner.** Every time constant of
+  the front end scales with the corner together (rppd and MIM ±10 %, HBT transit time ±11 %, 105 °C
+  and −40 °C), so the boost at 5 GHz moves about one code step a corner step; no element of the kit
+  tracks the other way. At code 2 h1 was 9.1 / 32.6 / 56.3 mV (slow / typ / fast). The spread is in
+  mV and scales with the gain after the CTLE's shaping: at half gain code 1 leaves 17.8 / 32.0 /
+  45.2 mV (front-end ac runs of the lane script's deck), inside 8 codes (11.4 mV) … range / 1.5.
+- **The mission code's choice took the code that leaves the DFE least to do.** Its rule (0 < h1
+  within the range, widest slow margin) picked code 2 (h1 2.8 mV at slow at half gain). Fix: the
+  architecture's summing-node row in the rule (h1 of 8 tap codes or more and 1.5 × h1 within the
+  range at every corner, and a trained tap of 8 or more at slow), with the old rule only as a
+  printed fall-back.
+- **The DC deck's offset reading fails at a large trim**: the offset is read as (SUM(+V) + SUM(−V))/2,
+  which holds only while the pads decide the loop; a 7-bit trim end (112 mV) with tap 32 or 63 is
+  beyond it. Fix: the tap and threshold sets at the middle trim code 64, the trim in two more sets at
+  tap 0. At the trim's ends (codes 0 and 127) SUM(+V) sat at about 33 mV, near the loop's own
+  decision, and the DC sweep crawled by gmin stepping at fast (over 25 CPU-minutes for the two
+  sets, the model bench's block run for the mission choice): the trim sets are at codes 32 and 96.
+- **bias's DAC references at slow_cold were 89 µA and 69 µA** (crossed corner): the nMOS pass
+  switches in the copies' drains had 0.66–0.69 V of drive. A transmission gate does not cure it (both
+  halves are weakest at mid-rail at 1.14 V). Fix: each switch on its copy's source as a pMOS with its
+  gate on IDLE (18–34 mV drop), and an equal always-on pMOS under the reference side, so the mirror
+  ratio is kept: 98.3 / 97.9 µA at slow_cold; typ, slow, fast within 0.5 %; start-up unchanged
+  (bias bench, 5.3 / 6.0 / 4.6 ns).
+- **Crossed corners at 105 °C with the resistors at bcs find no operating point** (loop at
+  fast_hot_low: 29 of 64 codes; loop at ss_passives_bcs: 4 codes; ctle at ss_passives_bcs: none), an
+  npn13G2 thermal node going NaN first. With the loop bench's bias stand-in's emitter resistor as an
+  ideal 400 Ω, one failing code converged (hand run). Open. Met where run: tree at ss_passives_bcs and
+  ff_passives_wcs (no error, smallest swing 272 / 316 mV), back end at ff_passives_wcs, ctle at
+  ff_passives_wcs (21.64 dB).
+- **CTLE tails at slow_cold (0.265 V Vce)**: the stack under the emitters is cascode + tail + 0.2 V
+  tail resistor; cold, Vbe is 0.14 V larger and cascode and tail share about 0.6 V, so no VCASC gets
+  both to 0.3 V with a cascoded tail at this input common mode. Ways out, not taken: drop the cascode
+  (F6 protection lost), halve the tail resistor's drop (tail mismatch doubles, L3), or raise VCM (F5).
+
