@@ -27,30 +27,30 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on 2026-12-20 (schematic netlists with
-estimated wire C; the mission CTLE code 2 and the codes that lane_ctrl trained in the link model at
-each corner), unless the row says otherwise.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of this issue's final
+design, 2026-12-20 evening (schematic netlists with estimated wire C; the mission CTLE code 1 and
+the codes that lane_ctrl trained in the link model at each corner), unless the row says otherwise.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **191** bits typ, 0 errors, **199** bits slow, 0 errors; fast not ended within the bench's limit (pending) | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | **361.0 mV** slow (295.6 mV typ) | lane bench, same runs, bits 100–300 |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.853 UI** slow (0.773 UI typ) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **20.1 pJ/bit** typ (201.3 mW: 197.8 from VCC, 3.5 from VDD) | lane bench, typ, from 20 ns on |
-| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap 1 typ, 1 slow, 5 fast (pending) | link model's training at each corner (lane bench) |
-| model agreement (model_agreement) | ≤ 20 % | typ 4.3 % (model 282.8 mV, transistors 295.6 mV), slow 15.8 % (303.9 against 361.0 mV); fast not measured (pending) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
-| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.668 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
-| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.839 UI** (CTLE code 7 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
-| reach (stretch) | ≥ 20 dB | **22.25 dB** | model bench, slow, 1e5 bits a step |
-| offset after trim (offset_trimmed) | ≤ 3 mV | at most 1.81 mV against the decision in 26 of 30 samples; 4 samples' operating points failed (pending) | offset bench, typ, CTLE codes 0, 3, 7 |
-| trim / σ (goal trim_cover_sigma) | ≥ 5 | 3.4 (±54 mV against σ 15.8 mV at CTLE code 0; pending) | offset bench, typ |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **192** bits typ, 0 errors, **200** bits slow, 0 errors; fast not ended within the bench's limit (pending) | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **231.8 mV** slow (222.2 mV typ) | lane bench, same runs, bits 100–300 |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.778 UI typ) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **19.9 pJ/bit** typ (198.5 mW: 195.0 from VCC, 3.5 from VDD) | lane bench, typ, from 20 ns on |
+| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **21** typ, **8** slow; fast 23 in the model, but its lane bench did not end (pending) | link model's training at each corner (lane bench) |
+| model agreement (model_agreement) | ≤ 20 % | typ **3.7 %** (model 230.4 mV, transistors 222.2 mV), slow **2.9 %** (225.0 against 231.8 mV); fast not measured (pending) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
+| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.655 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
+| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.841 UI** (CTLE code 7 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
+| reach (stretch) | ≥ 20 dB | **21.25 dB** | model bench, slow, 1e5 bits a step |
+| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.82 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
+| trim / σ (goal trim_cover_sigma) | ≥ 5 | **11.6** (±108.0 mV against σ 9.3 mV) | offset bench, typ |
 | loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 24.7–142.7 ps, step 2.87; slow 31.2–178.8 ps, 3.44; fast 19.6–113.3 ps, 2.38 | loop bench, dfe_loop (schematic), all 64 codes, 402–417 mVppd at SUM (bias still an ideal stand-in there) |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.24 dB** slow | ctle bench, code 7, ac, on the real bias |
-| logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **25** cases | logic bench (Verilator) |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias |
+| logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **26** cases | logic bench (Verilator) |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
-![SUM eye at slow: lane bench in the sign-off run, CTLE code 2, tap 1, bits 100-300 of 300](doc/eye_sum_slow.png)
+![SUM eye at slow: lane bench in the sign-off run, CTLE code 1, tap 8, bits 100-300 of 300](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.

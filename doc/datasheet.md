@@ -6,26 +6,29 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, the sign-off run of `.ci/run`, 2026-12-20; schematic, estimated wire C)
-Codes: the mission CTLE code 2, the others as lane_ctrl trained them in the link model at the corner
-(typ: tap 1, LAT 36, ERR 24, OFS 31; slow: 1, 31, 22, 32; fast: 5, 21, 25, 31). The whole-lane deck
-runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the fit).
+## Lane (bench `lane`, the sign-off run of `.ci/run`, 2026-12-20 evening; schematic, estimated wire C)
+Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model at the corner
+(typ: tap 21, LAT 62 (flagged LAT_END), ERR 23, OFS 64; slow: 8, 32, 20, 64; fast: 23, 54, 24, 64).
+The whole-lane deck runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in
+the fit). The fast corner's bench did not end within its 100 minutes (its trained front-end run
+alone took over 46 CPU-minutes; `signoff/pending`).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| PRBS7 bits compared, errors | 191, 0 | 199, 0 | not ended within the bench's 100 minutes | whole-lane deck, 300 bits |
-| SUM eye height / width | 295.6 mV / 0.773 UI | 361.0 mV / 0.853 UI | — | whole-lane deck, bits 100–300 |
-| model's SUM eye height on the same bits, error | 282.8 mV, 4.3 % | 303.9 mV, 15.8 % | 237.9 mV | link model at the corner's block figures |
-| power, energy per bit | 201.3 mW (197.8 VCC, 3.5 VDD), 20.1 pJ/bit | 179.4 mW (176.5 VCC, 3.0 VDD), 17.9 pJ/bit | — | whole-lane deck, from 20 ns |
-| FF_D edge from the crossing before / after | 37.9 / 37.6 ps | 42.7 / 41.1 ps | — | whole-lane deck |
-| E: hits, error samples (lane_measure) | 11, 48 | 12, 48 | — | whole-lane deck |
-| SUM cursor, h1 (front-end run, tap off) | 422.2 mVppd, 13.5 mV | 431.7 mVppd, 3.3 mV | 387.8 mVppd, 21.3 mV | front-end transient, 182 bits |
-| h1 residual, SUM eye (front-end run, trained) | 11.9 mV; 288.4 mV / 0.757 UI | 1.6 mV; 353.7 mV / 0.840 UI | 18.1 mV; 222.4 mV / 0.651 UI | same |
-| smallest Vce over the trained front-end run | 0.289 V (CTLE stage-1 cascode) | 0.145 V (gm_summer tail) | 0.310 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
-| lim_amp delay; clk_buf delay | 17.2 ps; 11.9 ps | 21.7 ps; 13.9 ps | 13.9 ps; 10.2 ps | front-end run; clk_buf run |
-| CTLE input / output CM | 1.833 / 1.893 V | 1.711 / 1.752 V | — | whole-lane deck |
+| PRBS7 bits compared, errors | 192, 0 | 200, 0 | not ended | whole-lane deck, 300 bits |
+| SUM eye height / width | 222.2 mV / 0.778 UI | 231.8 mV / 0.846 UI | — | whole-lane deck, bits 100–300 |
+| model's SUM eye height on the same bits, error | 230.4 mV, 3.7 % | 225.0 mV, 2.9 % | 193.5 mV | link model at the corner's block figures |
+| power, energy per bit | 198.5 mW (195.0 VCC, 3.5 VDD), 19.9 pJ/bit | 176.4 mW (173.4 VCC, 3.0 VDD), 17.6 pJ/bit | — | whole-lane deck, from 20 ns |
+| FF_D edge from the crossing before / after | 38.1 / 37.2 ps | 42.0 / 40.9 ps | — | whole-lane deck |
+| E: hits, error samples (lane_measure) | 5, 48 | 4, 48 | — | whole-lane deck |
+| SUM cursor, h1 (front-end run, tap off) | 307.9 mVppd, 26.8 mV | 313.4 mVppd, 15.1 mV | — | front-end transient, 182 bits |
+| h1 residual, SUM eye (front-end run, trained) | 0.06 mV; 216.8 mV / 0.765 UI | 2.9 mV; 225.9 mV / 0.829 UI | — | same |
+| smallest Vce over the trained front-end run | 0.289 V (CTLE stage-1 cascode; gm_summer 0.318 V) | 0.179 V (gm_summer tail) | — | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
+| lim_amp delay; clk_buf delay | 17.9 ps; 11.9 ps | 22.4 ps; 13.9 ps | — | front-end run; clk_buf run |
+| CTLE input / output CM | 1.833 / 1.895 V | 1.712 / 1.757 V | — | whole-lane deck |
+| whole-lane deck's cost | 3226 CPU-s for 402 bits (8.0 a bit, machine loaded) | 3093 CPU-s (7.7 a bit) | — | same |
 
-![SUM eye at typ (lane bench in the sign-off run: CTLE code 2, tap 1, 300 bits, bits 100-300 shown)](eye_sum_typ.png)
-![SUM eye at slow (same run, slow)](eye_sum_slow.png)
+![SUM eye at typ (lane bench in the sign-off run: CTLE code 1, tap 21, 300 bits, bits 100-300 shown)](eye_sum_typ.png)
+![SUM eye at slow (same run, slow: CTLE code 1, tap 8)](eye_sum_slow.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |
@@ -41,17 +44,18 @@ runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the
 | block | figure | value | run |
 |---|---|---|---|
 | term | VCM | 1.851 / 1.729 / 1.952 V (typ / slow / fast) | hand run, first stage's base current as load |
-| ctle (two stages) | boost DC→5 GHz, codes 0–7, slow | 6.32, 8.47, 10.39, 12.02, 13.52, 16.20, 18.78, 21.24 dB (row ctle_boost: code 7) | `ctle` bench, slow, on the real bias |
-| ctle | boost, codes 0–7, typ / fast | 5.34 … 19.29 dB / 4.36 … 17.04 dB | `ctle` bench, typ; hand run of the same deck, fast |
-| ctle | DC gain, codes 0–7, slow | 7.76, 4.96, 2.90, 1.29, −0.12, −2.69, −5.10, −7.38 dB | `ctle` bench, slow |
+| ctle (two stages, stage 2 at half gain) | boost DC→5 GHz, codes 0–7, slow | 6.97, 9.01, 10.85, 12.44, 13.90, 16.56, 19.12, 21.56 dB (row ctle_boost: code 7) | `ctle` bench, slow, on the real bias |
+| ctle | boost, codes 0–7, typ / fast | 5.79 … 19.37 dB / 4.66 … 17.04 dB | `ctle` bench, typ and fast, hand runs of the half-gain CTLE |
+| ctle | DC gain, code 0 / 7, slow | 2.88 / −13.03 dB | `ctle` bench, slow, hand run of the half-gain CTLE |
 | ctle | output CM | 1.898 V typ, 1.762 V slow, 2.045 V fast | `ctle` bench (fast: hand run) |
 | ctle | power (two stages, VCC) | 31.4 mW typ, 27.3 mW slow, 35.4 mW fast | same |
 | ctle | smallest Vce under 400 mVppd at the pads | 0.323 / 0.323 / 0.320 V at codes 0 / 3 / 7, slow; 0.341 V typ; 0.360 V fast | hand transient through the bench channel, 140 bits PRBS7, real bias |
 | bias | IB lines IBC / IBL / IBD | 1.047 / 1.044 / 1.043 V typ; 0.994 / 0.993 / 0.992 V slow; 1.087 / 1.081 / 1.081 V fast | `bias` bench (`.op`), lane's tails as loads |
-| bias | settling after a 200 ps supply ramp (1 %) | 5.26 ns typ, 6.02 ns slow, 4.55 ns fast | `bias` bench (ramp) |
+| bias | settling after a 200 ps supply ramp (1 %) | 5.28 ns typ, 6.04 ns slow, 4.57 ns fast | `bias` bench (ramp), hand run of the pMOS reference switches |
 | bias | power (VCC and VDD, base currents and DAC references included) | 5.37 mW typ, 5.14 slow, 5.78 fast | `bias` bench |
-| bias | DAC reference currents | 100.0 µA typ, 98.6 µA slow | hand run (`.op`) |
+| bias | DAC reference currents (tap, threshold, trim / latency) | 99.9 / 99.6 µA typ, 98.3 / 98.0 µA slow, 101.2 / 100.9 µA fast, 98.3 / 97.9 µA at the crossed corner slow_cold | hand run (`.op`), DACs at code 0, pins at 0.6 V |
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
+| idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
 | dfe_loop | loop latency per code | see bench `loop` | `loop` bench, 64 codes, each corner |
 | err_preamp (DAC unit 16 µA) | threshold full scale (code 63 − code 0) | 425.8 mV typ, 458.3 mV slow, 397.5 mV fast | hand runs, DC (SUM where the output crosses zero), ideal stand-in for bias |
@@ -68,18 +72,19 @@ runs 300 PRBS7 bits through the channel; the front-end runs 182 bits (139 in the
 | cmos_div4 | CKW duty | 50.0–50.1 % | `benches/backend.sp` |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
-The model bench's run in the sign-off of `.ci/run` (2026-12-20), block figures from its own
-transistor runs at slow (schematic): mission CTLE code 2 (lane_ctrl's reset value), the other codes
-trained by lane_ctrl in the model.
+The model bench's run in the sign-off of `.ci/run` (2026-12-20 evening), block figures from its own
+transistor runs at slow (schematic), gm_summer's compression from its DC transfer (sum_compress.csv):
+mission CTLE code 1 (lane_ctrl's reset value), the other codes trained by lane_ctrl in the model.
 | figure | value | run |
 |---|---|---|
-| trained codes (CTLE / TAP / LAT / ERR / OFS) | 2 / 1 / 31 / 22 / 32 (LAT 31 = 112.4 ps) | bench model, slow |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.668 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
-| deterministic eye width, 10 Gb/s | 0.768 UI | same |
-| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 7 from its register (row margin_5g) | 0.839 UI | bench model, slow, 2e5 bits, 2 ps RJ |
-| reach (10 Gb/s margin 0.25 UI, stretch row) | 22.25 dB at 5 GHz | bench model, slow, 1e5 bits a step |
-| speed | 0.24 million bits per CPU-second | bench model, slow, in the sign-off run (machine shared with the other benches) |
-| choice of the CTLE codes at reset | 10 Gb/s code 2 (slow margin 0.663 UI); 5 Gb/s code 7 (0.839 UI) | `benches/choose_mission.py` (block runs at slow, typ, fast; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
+| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 8 / 32 / 20 / 64 (LAT 32 = 114.6 ps) | bench model, slow |
+| h1 with the tap off, residual after training | 18.6 mV, 1.7 mV | same |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.655 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
+| deterministic eye width, 10 Gb/s | 0.755 UI | same |
+| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 7 from its register (row margin_5g) | 0.841 UI | bench model, slow, 2e5 bits, 2 ps RJ |
+| reach (10 Gb/s margin 0.25 UI, stretch row) | 21.25 dB at 5 GHz | bench model, slow, 1e5 bits a step |
+| speed | 0.22 million bits per CPU-second | bench model, slow, in the sign-off run (machine shared with the other benches) |
+| choice of the CTLE codes at reset | 10 Gb/s code 1 (no code keeps the tap at 8 or more at every corner; code 1 leaves h1 within the tap's window everywhere and trains the largest tap at slow, 7, margin 0.652 UI); 5 Gb/s code 7 (0.841 UI) | `benches/choose_mission.py` (block runs at slow and typ of this design, fast of the same CTLE with the earlier trim and bias; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
 
 ![Link model bathtub at slow](bathtub.png)
 ![lane_ctrl training in the link model at slow](training.png)
@@ -87,20 +92,20 @@ trained by lane_ctrl in the model.
 The plots: `bash benches/plots.sh DIR slow` on the block directory of a model bench run at slow
 (1e6 bits PRBS31).
 
-## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7)
+## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7, 7-bit trim)
 | figure | value | run |
 |---|---|---|
-| samples that ran | 26 of 30 (4 operating points failed: listed in `signoff/pending`) | bench offset in the sign-off run |
-| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.81 mV over the 26 | same |
-| absolute SUM after trim (sits at lim_amp's own threshold) | up to 9.2 mV | same |
-| σ of the untrimmed offset at SUM | 15.8 mV (26 samples; the worst code is 0) | same |
-| trim range, smaller side | 54.0 mV (16 µA a step, 1.0–2.6 mV a step) | same |
-| trim range / σ (goal ≥ 5) | 3.4 | same |
+| samples that ran | 30 of 30 | bench offset in the sign-off run (2026-12-20 evening) |
+| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.82 mV | same |
+| absolute SUM after trim (sits at lim_amp's own threshold) | up to 9.4 mV | same |
+| σ of the untrimmed offset at SUM | 9.3 mV (30 samples, worst code) | same |
+| trim range, smaller side | 108.0 mV (idac7, 16 µA a unit, 1.85 mV a step at code 64) | same |
+| trim range / σ (goal ≥ 5) | 11.6 | same |
 
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |
 |---|---|---|
-| logic bench cases, failures | 25, 0 | `bash tb/run.sh` (Verilator 5.046) |
+| logic bench cases, failures | 26, 0 | `bash tb/run.sh` (Verilator 5.046) |
 | lint, synthesis | `verilator --lint-only -Wall` clean; Yosys (read_slang) 8 753 generic cells, 1 609 flip-flops, no latch | same |
 | training from reset to MISSION at the defaults | 75 847 word clocks (2 427 104 bits) | logic bench, case sequencer |
 

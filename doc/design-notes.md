@@ -316,7 +316,18 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   within the range, widest slow margin) picked code 2 (h1 2.8 mV at slow at half gain). Fix: the
   architecture's summing-node row in the rule (h1 of 8 tap codes or more and 1.5 × h1 within the
   range at every corner, and a trained tap of 8 or more at slow), with the old rule only as a
-  printed fall-back.
+  printed fall-back. Run on the half-gain CTLE (block runs at slow and typ of this tree, fast of the
+  same CTLE with the previous trim and bias): no code keeps the tap in use; code 1 leaves h1 of 18.0 /
+  32.0 / 45.2 mV (slow / typ / fast), inside the window at every corner, but trains the tap to 7 at
+  slow (the tap step at slow is 1.91 mV as the DC deck now reads it), code 2 to 0. The choice then
+  takes, of the codes whose h1 is within the window everywhere, the one that trains the largest tap
+  at slow: code 1 (margin_10g at slow 0.652 against 0.676 UI at code 2, model, 2e5 bits).
+- **Row dfe_in_use, the attempts so far:** (1) the mission code chosen by the model over the three
+  corners (code 2: taps 1 / 1 / 5); (2) CTLE stage 2 at half gain (code 2: 0 / 8 / 15; code 1 at slow
+  5); (3) the model's compression from gm_summer's own DC transfer and the choice's rule from the
+  summing-node row (code 1: 7 at slow in the model bench's block runs). Next: the tap frozen at the
+  mean of SS-LMS's last dither window instead of its last value (at slow the tap moved between 2 and
+  5 over the last 250 words on one block set), or a 7-bit tap DAC (the same range at half the step).
 - **The DC deck's offset reading fails at a large trim**: the offset is read as (SUM(+V) + SUM(−V))/2,
   which holds only while the pads decide the loop; a 7-bit trim end (112 mV) with tap 32 or 63 is
   beyond it. Fix: the tap and threshold sets at the middle trim code 64, the trim in two more sets at
@@ -340,3 +351,19 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   both to 0.3 V with a cascoded tail at this input common mode. Ways out, not taken: drop the cascode
   (F6 protection lost), halve the tail resistor's drop (tail mismatch doubles, L3), or raise VCM (F5).
 
+
+## Sign-off run of the second round (`.ci/run` on a clean clone, 2026-12-20 evening)
+- **The run ended SIGNOFF FAIL on two stale pending rows**: offset_trimmed and the goal
+  trim_cover_sigma passed (30 of 30 samples, worst 1.82 mV; 11.6 σ), but `signoff/pending` still
+  listed them from the hand run at typ, where samples had been voided (that run was of the tree
+  before idac7's bleeds grew to 20 µA). Fix: both rows taken out of the list. Everything else that
+  failed was listed.
+- **The fast corner is still too slow for the lane bench's 100 minutes.** With the trained offset
+  code now at 64, a second cause shows: the trained front-end run at fast (CTLE 1, TAP 23, LAT 54,
+  ERR 24, OFS 64) took over 46 CPU-minutes (the tap-off run a fraction of it), and the fast corner's
+  front-end DC deck about 30 CPU-minutes. Not found yet; the suspect is the same mechanism at another
+  DAC (a latency or tap output left on its bleed, starving an HBT at −40 °C).
+- **The latency pick at typ touches the range's end** (LAT 62 of 63, flag LAT_END, 142.6 ps): with
+  CTLE stage 2 at half gain the latency scores scatter more; the lane carried its 192 bits there.
+- **gm_summer's tails at slow rose from 0.145 to 0.179 V Vce** with the half-gain CTLE (SUM cursor
+  314 mVppd against 432 before); L4's 0.3 V is still not met at slow.
