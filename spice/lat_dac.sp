@@ -27,17 +27,20 @@ XMU2 S2 IREF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=10
 * bit 1 source: 2u = 500 uA
 XMU3 S3 IREF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=20
 * bit 2 source: 4u = 1 mA
-* ---- keep-alive bleeds, ~2 uA on every output (W/L 1/25 of a 50 uA unit): an unselected tap's pin
+* ---- keep-alive bleeds, ~10 uA on every output (W/L 1/5 of a 50 uA unit): an unselected tap's pin
 * and its cascode emitter were otherwise held only by leakage, and the closed loop's operating point
-* then failed for some codes; 8 x 2 uA of off-tap current is < 1% of the 2 mA and is code-independent
-XMK0 ITAPS0 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK1 ITAPS1 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK2 ITAPS2 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK3 ITAPS3 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK4 ITAPS4 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK5 ITAPS5 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK6 ITAPS6 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
-XMK7 ITAPS7 IREF VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1
+* then failed for some codes. 2 uA (the first size) was not enough at fast (-40 C): with the loop
+* chattering on a quiet input, Newton stalled on the unselected taps' cascodes (20 bits of the
+* front-end run: over 900 CPU-s against 126 with 10 uA; design notes). 8 x 10 uA of off-tap current
+* is 4 % of the 2 mA and code-independent; each unselected pair steers its 10 uA by its own tap.
+XMK0 ITAPS0 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK1 ITAPS1 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK2 ITAPS2 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK3 ITAPS3 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK4 ITAPS4 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK5 ITAPS5 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK6 ITAPS6 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK7 ITAPS7 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * ---- fine steering: Lb high puts the bit's current on A (tap k+1). Switch W scaled to current.
 XMA1 A L0 S1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XMB1 B NL0 S1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
