@@ -33,10 +33,15 @@
 `define LC_LMS_FIRST_WORDS      512   // LMS at latency code 0
 `define LC_LMS_STEP_WORDS       96    // LMS at each further latency code (tap carried on)
 `define LC_LMS_FINAL_WORDS      512   // LMS at the chosen latency code
+`define LC_LMS_MEAN_SHIFT       5     // each LMS run ends with tap and threshold at their means over its
+                                      //   last 2^5 = 32 words (within the fine-step part of a run)
 `define LC_SCORE_WORDS          1024  // score window per latency code (tap frozen; 4096 E samples, ~2048 ones)
-`define LC_SCORE_TOL            24    // a code is "fewest" when its hits are within
-`define LC_SCORE_TOL_SHIFT      1     //   max(SCORE_TOL, fewest >> SCORE_TOL_SHIFT) of the fewest (at least 3
-                                      //   sigma of a Poisson count at the fewest's level, whatever that level)
+`define LC_SCORE_TOL            24    // a code is "fewest" when its hits are within max(SCORE_TOL,
+`define LC_SCORE_TOL_SHIFT      1     //   fewest >> SCORE_TOL_SHIFT, (most - fewest) >> SCORE_SPAN_SHIFT) of the
+`define LC_SCORE_SPAN_SHIFT     3     //   fewest: at least 3 sigma of a Poisson count at the fewest's level,
+                                      //   whatever that level, and at least an eighth of the scan's spread (the
+                                      //   score dips where the feedback settles just before the sample, at the
+                                      //   late end of the codes in time; mistimed codes have many times the hits)
 `define LC_SCORE_GAP            3     // a run of "fewest" codes goes on across up to this many codes above the
                                       //   limit (one to three noisy codes do not split the flat region)
 `define LC_THR_START            6'd32 // ERR code at the start of the threshold tracking

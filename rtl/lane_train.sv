@@ -7,15 +7,28 @@
 // accumulators with LMS_SHIFT fraction bits (step 2^-LMS_SHIFT code per update); the code is the
 // integer part, saturating at 0 and 63. Each LMS run starts with LMS_COARSE_WORDS words at the
 // larger step 2^-LMS_COARSE_SHIFT (gear shift), so that the tap is pulled in within a few tens of
-// words after a latency change, then dithers at the fine step.
+// words after a latency change, then dithers at the fine step. Each LMS run ends with the tap and
+// the threshold at the mean of their accumulators over its last 2^LMS_MEAN_SHIFT words (rounded, with
+// the fraction bits kept), not at the last value of their sign-sign dither: a frozen tap a step or
+// two off, and a threshold code one off, change a code's score by far more than its counting noise.
 // Scan: latency code 0 (LMS_FIRST_WORDS), then 1 .. 63 (LMS_STEP_WORDS each, the tap carried on);
-// at each code the tap is frozen, ERR goes to 0.75 of the trained threshold and the hits (d_k = 1
-// and E = 0) are counted over SCORE_WORDS words. Pick: a code counts as "fewest" when its score is
-// at most min + max(SCORE_TOL, min >> SCORE_TOL_SHIFT) (min = the fewest hits of the scan), so that
-// the counting noise of a flat score does not split the flat region; a run of such codes goes on
+// at each code the tap is frozen and the hits (d_k = 1 and E = 0) are counted over SCORE_WORDS
+// words with the error threshold at 0.75 of the trained threshold (the mean ERR code in force over
+// the last window: the accumulator's mean less half a code, the DAC taking its integer part). That
+// level has LMS_SHIFT fraction bits and the ERR code has none: ERR is its integer part for the
+// first part of the window and one code above for the last fraction-part of it (2^-LMS_SHIFT of
+// the window a fraction step, one code change), so that the count follows the trained level
+// smoothly rather than in steps of a whole ERR code (one ERR code is several counting sigmas of
+// the score). Pick: a code counts as "fewest"
+// when its score is at most min + max(SCORE_TOL, min >> SCORE_TOL_SHIFT, (max - min) >>
+// SCORE_SPAN_SHIFT) (min, max = the fewest and the most hits of the scan), so that the counting
+// noise of a flat score does not split the flat region, and so that the dip of the score where the
+// feedback settles just before the sample (a taller eye at the sample, a narrower eye: the late end
+// of the codes in time) does not keep that dip alone; a run of such codes goes on
 // across up to SCORE_GAP consecutive codes above that limit and ends at its last code within it.
 // The longest run is kept (the first on a tie); the latency code is its centre; a run that touches
-// code 0 or 63 is flagged (F8). Then LMS again at the chosen code (LMS_FINAL_WORDS).
+// code 0 or 63 is flagged (F8). Then LMS again at the chosen code (LMS_FINAL_WORDS); the trained
+// tap and threshold are the means of its last window.
 // Half speed: no scan, the tap stays 0 (dumped), the threshold alone is tracked.
 module lane_train #(
   parameter int         SETTLE_WORDS    = `LC_SETTLE_WORDS,
@@ -25,9 +38,11 @@ module lane_train #(
   parameter int         LMS_FIRST_WORDS = `LC_LMS_FIRST_WORDS,
   parameter int         LMS_STEP_WORDS  = `LC_LMS_STEP_WORDS,
   parameter int         LMS_FINAL_WORDS = `LC_LMS_FINAL_WORDS,
+  parameter int         LMS_MEAN_SHIFT  = `LC_LMS_MEAN_SHIFT,
   parameter int         SCORE_WORDS     = `LC_SCORE_WORDS,
   parameter int         SCORE_TOL       = `LC_SCORE_TOL,
   parameter int         SCORE_TOL_SHIFT = `LC_SCORE_TOL_SHIFT,
+  parameter int         SCORE_SPAN_SHIFT = `LC_SCORE_SPAN_SHIFT,
   parameter int         SCORE_GAP       = `LC_SCORE_GAP,
   parameter logic [5:0] THR_START       = `LC_THR_START,
   parameter logic [5:0] LAT_RESET       = `LC_LAT_RESET,
@@ -65,15 +80,19 @@ module lane_train #(
   localparam logic [3:0]  GAP_N    = 4'(SCORE_GAP);
   localparam logic [15:0] COARSE_N = 16'(LMS_COARSE_WORDS);
   localparam int          GEAR     = LMS_SHIFT - LMS_COARSE_SHIFT;
+  localparam int          SW       = AW + LMS_MEAN_SHIFT;
+  localparam logic [15:0] MEAN_N   = 16'(1 << LMS_MEAN_SHIFT);
+  localparam logic [15:0] FRAC_W   = 16'(SCORE_WORDS >> LMS_SHIFT);   // score words a fraction step
 
   phase_t          ph;
   logic [15:0]     wcnt;
   logic [AW-1:0]   tap_acc, thr_acc, tap_nxt, thr_nxt;
+  logic [SW-1:0]   tap_sum, thr_sum;  // sums of the accumulators over an LMS run's last window
   logic            d31, first, half_q;
   logic [5:0]      code;
   logic [12:0]     hits, hits_tot;   // up to 4 * SCORE_WORDS
   logic [9:0]      scores [64];
-  logic [9:0]      sc;
+  logic [9:0]      sc, max_score;
   logic [6:0]      idx;
   logic [5:0]      cur_start, best_start;
   logic [6:0]      best_len;
@@ -117,24 +136,54 @@ module lane_train #(
   assign hits_tot = hits + {10'b0, miss};
   assign sc       = (hits_tot > 13'd1023) ? 10'd1023 : hits_tot[9:0];
 
-  logic [7:0] thr3;
-  logic [5:0] thr_code, thr75;
+  // means over the last window: the sum with this word's value, rounded, LMS_SHIFT fraction bits
+  logic          mean_win, last_lms;
+  logic [SW-1:0] tap_sum_nxt, thr_sum_nxt, tap_mean_w, thr_mean_w;
+  logic [AW-1:0] tap_mean, thr_mean;
+  assign last_lms    = (wcnt == ((ph == T_FIN) ? FINAL_N : (first ? FIRST_N : STEP_N)));
+  assign mean_win    = ((ph == T_FIN) ? (wcnt > FINAL_N - MEAN_N) :
+                                        (wcnt > (first ? FIRST_N : STEP_N) - MEAN_N));
+  assign tap_sum_nxt = tap_sum + SW'(tap_nxt);
+  assign thr_sum_nxt = thr_sum + SW'(thr_nxt);
+  assign tap_mean_w  = (tap_sum_nxt + SW'(MEAN_N >> 1)) >> LMS_MEAN_SHIFT;
+  assign thr_mean_w  = (thr_sum_nxt + SW'(MEAN_N >> 1)) >> LMS_MEAN_SHIFT;
+  assign tap_mean    = tap_mean_w[AW-1:0];   // a mean of AW-bit values: never above the AW-bit range
+  assign thr_mean    = thr_mean_w[AW-1:0];
+  logic unused_mean;
+  assign unused_mean = ^{tap_mean_w[SW-1:AW], thr_mean_w[SW-1:AW]};
+
+  // the score's error threshold: 0.75 of the trained threshold with LMS_SHIFT fraction bits; ERR is
+  // its integer part thr75, and thr75 + 1 from word hi_from on (the last thr75_fr / 2^LMS_SHIFT of
+  // the window). The ERR DAC takes the accumulator's integer part, so the level that the threshold
+  // tracked (the mean ERR code in force) is the accumulator's mean less half a code.
+  localparam logic [AW-1:0] HALF = AW'(1 << (LMS_SHIFT - 1));
+  logic [AW-1:0] thr_lvl;
+  logic [AW+1:0] thr3;
+  logic [5:0]    thr_code, thr75;
+  logic [LMS_SHIFT-1:0] thr75_fr;
+  logic [15:0]   hi_from;
   assign thr_code = thr_acc[AW-1 -: 6];
-  assign thr3     = {2'b0, thr_code} + {1'b0, thr_code, 1'b0};
-  assign thr75    = thr3[7:2];           // 0.75 of the trained threshold, rounded down
+  assign thr_lvl  = (thr_acc > HALF) ? thr_acc - HALF : '0;
+  assign thr3     = {2'b0, thr_lvl} + {1'b0, thr_lvl, 1'b0};
+  assign thr75    = thr3[AW+1 -: 6];                 // 3/4, integer part (at most 47)
+  assign thr75_fr = thr3[LMS_SHIFT+1 : 2];           // 3/4, fraction (rounded down)
+  assign hi_from  = 16'(SCORE_WORDS) - 16'(thr75_fr) * FRAC_W;
   logic unused_thr3;
   assign unused_thr3 = ^thr3[1:0];
 
-  // pick pass: limit min + max(TOL, min >> SCORE_TOL_SHIFT); run length from its start to idx
+  // pick pass: limit min + max(TOL, min >> SCORE_TOL_SHIFT, (max - min) >> SCORE_SPAN_SHIFT); run
+  // length from its start to idx
   logic [9:0]  sc_i;
-  logic [10:0] tol_rel, lim;
+  logic [10:0] tol_rel, tol_span, tol_big, lim;
   logic        in_run;
   logic [5:0]  cs;
   logic [6:0]  cl;
   always_comb begin
     sc_i    = scores[idx[5:0]];
-    tol_rel = {1'b0, min_score} >> SCORE_TOL_SHIFT;
-    lim     = {1'b0, min_score} + ((tol_rel > TOL) ? tol_rel : TOL);
+    tol_rel  = {1'b0, min_score} >> SCORE_TOL_SHIFT;
+    tol_span = ({1'b0, max_score} - {1'b0, min_score}) >> SCORE_SPAN_SHIFT;   // max >= min after a scan
+    tol_big  = (tol_span > tol_rel) ? tol_span : tol_rel;
+    lim      = {1'b0, min_score} + ((tol_big > TOL) ? tol_big : TOL);
     in_run  = ({1'b0, sc_i} <= lim);
     cs      = cur_open ? cur_start : idx[5:0];
     cl      = {1'b0, idx[5:0]} - {1'b0, cs} + 7'd1;
@@ -160,6 +209,8 @@ module lane_train #(
       wcnt       <= '0;
       tap_acc    <= {TAP_RESET, {LMS_SHIFT{1'b0}}};
       thr_acc    <= {THR_START, {LMS_SHIFT{1'b0}}};
+      tap_sum    <= '0;
+      thr_sum    <= '0;
       d31        <= 1'b0;
       first      <= 1'b0;
       half_q     <= 1'b0;
@@ -175,6 +226,7 @@ module lane_train #(
       best_start <= '0;
       best_len   <= 7'd1;
       min_score  <= '1;
+      max_score  <= '0;
       done       <= 1'b0;
       f_tap_end  <= 1'b0;
       f_lat_end  <= 1'b0;
@@ -191,6 +243,7 @@ module lane_train #(
         half_q    <= half;
         first     <= 1'b1;
         min_score <= '1;
+        max_score <= '0;
         if (half) begin
           ph <= T_FSET;
         end else begin
@@ -209,10 +262,14 @@ module lane_train #(
             tap_acc <= tap_nxt;
             thr_acc <= thr_nxt;
             err     <= thr_nxt[AW-1 -: 6];
-            if (wcnt == (first ? FIRST_N : STEP_N)) begin
-              ph    <= T_SSET;
-              wcnt  <= '0;
-              first <= 1'b0;
+            tap_sum <= mean_win ? tap_sum_nxt : '0;
+            thr_sum <= mean_win ? thr_sum_nxt : '0;
+            if (last_lms) begin
+              tap_acc <= tap_mean;       // frozen at the mean of the last window
+              thr_acc <= thr_mean;
+              ph      <= T_SSET;
+              wcnt    <= '0;
+              first   <= 1'b0;
             end
           end
           T_SSET: begin
@@ -225,9 +282,11 @@ module lane_train #(
           end
           T_SCORE: begin
             hits <= hits_tot;
+            err  <= (wcnt + 16'd1 >= hi_from) ? thr75 + 6'd1 : thr75;
             if (wcnt == SCORE_N) begin
               wcnt <= '0;
               if (sc < min_score) min_score <= sc;
+              if (sc > max_score) max_score <= sc;
               err <= thr_code;
               if (code == 6'd63) begin
                 ph        <= T_PICK;
@@ -274,12 +333,17 @@ module lane_train #(
             tap_acc <= tap_nxt;
             thr_acc <= thr_nxt;
             err     <= thr_nxt[AW-1 -: 6];
-            if (wcnt == FINAL_N) begin
+            tap_sum <= mean_win ? tap_sum_nxt : '0;
+            thr_sum <= mean_win ? thr_sum_nxt : '0;
+            if (last_lms) begin
+              tap_acc   <= tap_mean;     // trained: the means of the last window
+              thr_acc   <= thr_mean;
+              err       <= thr_mean[AW-1 -: 6];
               ph        <= T_IDLE;
               done      <= 1'b1;
-              thr       <= thr_nxt[AW-1 -: 6];
-              f_tap_end <= (!half_q && (tap_nxt[AW-1 -: 6] == 6'd0 || tap_nxt[AW-1 -: 6] == 6'd63))
-                           || thr_nxt[AW-1 -: 6] == 6'd0 || thr_nxt[AW-1 -: 6] == 6'd63;
+              thr       <= thr_mean[AW-1 -: 6];
+              f_tap_end <= (!half_q && (tap_mean[AW-1 -: 6] == 6'd0 || tap_mean[AW-1 -: 6] == 6'd63))
+                           || thr_mean[AW-1 -: 6] == 6'd0 || thr_mean[AW-1 -: 6] == 6'd63;
             end
           end
           default: ph <= T_IDLE;

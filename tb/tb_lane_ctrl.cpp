@@ -716,6 +716,79 @@ Result c_latency_noisy() {
     return pass();
 }
 
+// F8 with a score that dips at the late end of the codes in time (the link model at every corner:
+// where the feedback settles just before the sample the eye is taller at the sample, and narrower).
+// Codes 13..55 in time (mistimed outside, 40 mV a code); 60 hits a score window on 13..49, none on
+// 50..55. The pick keeps the centre of 13..55 (34), not of the dip 50..55 alone.
+Result c_latency_late_dip() {
+    Bench b(23);
+    b.a.lat_opt = 34;
+    b.a.flat_half = 21;     // in time on 13..55
+    b.a.lat_slope = 40.0;
+    const double ones_per_window = 1024.0 * 4 * 0.5;   // error-sampled ones in a score window
+    for (int k = 13; k <= 49; ++k) b.a.dip_p[k] = 60.0 / ones_per_window;
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const int lat = b.top->lat_code;
+    const int run = b.rd(A_RUN), lo = run & 63, hi = (run >> 8) & 63;
+    std::string sc;
+    for (int k = 0; k < 64; ++k) {
+        b.wr(A_SSEL, k);
+        sc += " " + std::to_string(b.rd(A_SVAL));
+    }
+    std::printf("#   late dip score:%s\n", sc.c_str());
+    std::printf("#   late dip: best run %d..%d (fewest %d), latency code %d (centre 34)\n", lo, hi, b.rd(A_SCORE), lat);
+    if (std::abs(lat - 34) > 3) return miss(fmt("latency code %d, 34 +- 3 wanted (run %d..%d)", lat, lo, hi));
+    if (lo < 11 || lo > 15 || hi < 53 || hi > 57) return miss(fmt("run %d..%d, not the codes in time 13..55", lo, hi));
+    if (b.flags() & F_LAT_END) return miss("LAT_END flagged inside the range");
+    return pass();
+}
+
+// The score's error threshold: 0.75 of the trained threshold with its fraction, ERR at the integer
+// part and one code above for the fraction's share of the window (one change a window, upward).
+// Codes 18..42 in time; on codes 20..40 the mean ERR over each score window must be within 0.4 code
+// of 0.75 of the ones' level (h0 / err_lsb = 38.2 codes: 28.7), not a whole code below it.
+Result c_score_threshold() {
+    Bench b(29);
+    b.a.flat_half = 12;     // in time on 18..42 (lat_opt 30)
+    std::vector<std::vector<int>> errs(64);
+    bool scan_seen_63 = false, scan_over = false;   // the scan's windows only, not the final LMS
+    b.monitors.push_back([&](Bench& x) {
+        if (x.top->state != S_TAP_TRAIN || scan_over) return;
+        const int lat = x.top->lat_code & 63;
+        if (lat == 63) scan_seen_63 = true;
+        else if (scan_seen_63) { scan_over = true; return; }
+        errs[lat].push_back(x.top->err_code);
+    });
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const double want = 0.75 * (b.a.h0 - b.a.err0) / b.a.err_lsb;
+    const int score_words = 1024;
+    std::string s;
+    int bad = 0;
+    for (int k = 20; k <= 40; ++k) {
+        const std::vector<int>& e = errs[k];
+        if (static_cast<int>(e.size()) < score_words) return miss(fmt("code %d: %zu words seen", k, e.size()));
+        double sum = 0;
+        int changes = 0;
+        bool down = false;
+        const std::size_t first = e.size() - score_words;
+        for (std::size_t i = first; i < e.size(); ++i) {
+            sum += e[i];
+            if (i > first && e[i] != e[i - 1]) {
+                ++changes;
+                if (e[i] != e[i - 1] + 1) down = true;
+            }
+        }
+        const double m = sum / score_words;
+        s += fmt(" %.2f", m);
+        if (changes > 1 || down || std::fabs(m - want) > 0.4) ++bad;
+    }
+    std::printf("#   score threshold, mean ERR a window on codes 20..40 (0.75 of the ones' level %.2f):%s\n", want, s.c_str());
+    if (bad) return miss(fmt("%d of 21 windows off 0.75 of the ones' level by more than 0.4 code, or not one step up", bad));
+    return pass();
+}
+
 Result c_latency_end() {
     Bench b(14);
     b.a.lat_opt = 3;
@@ -1076,6 +1149,8 @@ int main(int argc, char** argv) {
         {"timeouts", c_timeouts},
         {"dead_lane", c_dead_lane},
         {"manual", c_manual},
+        {"latency_late_dip", c_latency_late_dip},
+        {"score_threshold", c_score_threshold},
     };
     int failures = 0;
     const char* only = std::getenv("TB_CASE");

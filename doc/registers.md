@@ -102,16 +102,11 @@ so clear its counters and flags once in MISSION.
   leave the state. No other exit; the time-out only flags.
 - Tap and latency (TAP_TRAIN; F8). On samples with d_k = 1 (d_{k−1} = D[8k−1], or D[31] of the
   previous word for k = 0): TAP += sign(e_k)·d_{k−1}, threshold += e_k (up on E = 1, down on E = 0,
-  so it tracks the ones' level); both are accumulators with 3 fraction bits (step 1/8 code), with a
-  step of 1/2 code in the first 32 words of each LMS run (gear shift). Latency codes 0..63 in turn:
-  LMS (512 words at code 0, then 96 words a code, the tap carried on), then the tap frozen, ERR at
-  0.75 of the trained threshold, and the hits (d_k = 1 and E = 0) counted over 1024 words
-  (SCORE_WORDS). Pick, robust to the counting noise of a flat score: with min the fewest hits of the
-  scan, a code counts as "fewest" when its hits are at most min + max(24, min/2) (SCORE_TOL,
-  SCORE_TOL_SHIFT); a run of such codes goes on across up to 3 consecutive codes above that limit
+  so it tracks the ones' level); both are accumulators with 3 fraction bits (step 1/8 code), with a step of 1/2 code in the first 32 words of each LMS run (gear shift); each LMS run ends with both at their means over its last 32 words (LMS_MEAN_SHIFT), not at the last value of their dither. Latency codes 0..63 in turn:
+  LMS (512 words at code 0, then 96 words a code, the tap carried on), then the tap frozen and the hits (d_k = 1 and E = 0) counted over 1024 words (SCORE_WORDS) with the error threshold at 0.75 of the trained threshold (the mean ERR code in force, with 3 fraction bits: ERR at its integer part, one code above for the last fraction x 1024 words). Pick, robust to the counting noise of a flat score: with min and max the fewest and the most hits of the scan, a code counts as "fewest" when its hits are at most min + max(24, min/2, (max - min)/8) (SCORE_TOL, SCORE_TOL_SHIFT, SCORE_SPAN_SHIFT), so that the dip of the score at the late end of the codes in time does not keep that dip alone; a run of such codes goes on across up to 3 consecutive codes above that limit
   (SCORE_GAP) and ends at its last code within it, so that a few noisy codes do not split the
   flat region. The kept run is the longest (the first on a tie); LAT is its centre; a run
-  touching code 0 or 63 sets LAT_END. Then 512 words of LMS at the chosen code; TAP_END if the tap
+  touching code 0 or 63 sets LAT_END. Then 512 words of LMS at the chosen code, TAP and the threshold at the means of its last 32 words; TAP_END if the tap
   or threshold is at an end. At half speed: no scan, the tap stays dumped, the threshold alone is
   tracked for 512 words.
 - Length at the defaults, reset to MISSION, in the Verilator bench's analog model (quiet partner
