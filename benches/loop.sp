@@ -1,6 +1,7 @@
 * loop bench: first-tap DFE loop latency over the 64 LAT_CODEs (rows latency_low/high/step, F3)
-* dfe_loop (transistors) with the real lat_dac; ideal bench aids: the input source, the tap and
-* offset sinks, lat_dac's IREF, and a stand-in for bias on IB.
+* dfe_loop (transistors) on the real bias (its IBL line on IB, IRLAT into lat_dac) with the real
+* lat_dac; ideal bench aids: the input source, bias's IREF (100 uA, as the lane's), and the tap and
+* offset sinks.
 * Latency = from the SUM zero crossing caused by an input step to the midpoint of the feedback
 * step that the loop then makes at SUM. The midpoint level is the settled SUM with the tap off (A):
 * with the tap on, SUM goes -A+T -> +A+T (input) -> +A-T (feedback), whose midpoint is +A.
@@ -12,10 +13,12 @@
 
 .param code=0
 * input amplitude, differential peak-to-peak, fixed at every corner (L6): the lane's SUM amplitude
-* at the mission CTLE code at the slow corner, about 400 mVppd at SUM (code 3; the mission code is
-* still the placeholder 3 in rtl/lane_ctrl_mission.svh). The reference run prints the SUM amplitude
-* it gives (sum_cursor_mvppd). Hand runs at slow (reference run, tap off): ain 0.55 V gives 380 mVppd,
-* 0.65 V 431 mVppd, 0.75 V 467 mVppd at SUM (gm_summer compresses); 0.59 V gives about 400 mVppd.
+* at the mission CTLE code at the slow corner, about 400 mVppd at SUM. The reference run prints the
+* SUM amplitude it gives (sum_cursor_mvppd: the settled levels after a long run). Hand runs at slow
+* (reference run, tap off, stand-in bias): ain 0.55 V gave 380 mVppd, 0.65 V 431 mVppd, 0.75 V 467
+* mVppd at SUM (gm_summer compresses); 0.59 V about 400 mVppd. Checked against the lane at the
+* mission code 1 at slow (lane bench's front-end runs in the sign-off run of the second round, SUM
+* over 182 PRBS7 bits): 410 mVpp with the tap off, 393 mVpp trained; this deck gave 401.6 mVppd there.
 .param ain=0.59
 .param vcm={vcc-0.65}
 * tap near its trained value (L6): ITAPP = 0.3 mA of the 1.5 mA full scale, ITAPN = the rest (dumped)
@@ -24,16 +27,14 @@
 
 VCC VCC 0 {vcc}
 VDD VDD 0 {vdd}
-* stand-in for bias: 0.5 mA into an npn13G2 diode (Nx=1) with 400 ohm, unity buffer onto IB
-* (the ideal 0.5 mA fades out within 50 mV of VCC only, so gmin and source stepping never drive the
-* diode node to absurd voltages; at its operating point (~1.4 V headroom) it is exactly 0.5 mA).
-* The real bias (its IBL line on IB, IRLAT on lat_dac) gave the same latencies at typ (codes 0 and
-* 63 within 0.05 ps) but no DC point at slow (IREF NaN at its clamp junction, 05:05 UTC): the
-* stand-in stays until it does.
-BIBR VCC IBD I=0.5m*(1-exp(-max(v(VCC)-v(IBD),0)/0.05))
-XQB IBD IBD IBE 0 npn13G2 Nx=1
-XRB IBE 0 0 rppd w=1u l=1.284u
-EIB IB 0 IBD 0 1
+* bias, real (L10): IREF drawn out of its pin as in the lane; its IBL line is the loop's IB (as in
+* rx_front) and IRLAT feeds lat_dac; the other lines are left unloaded. (A stand-in, an ideal 0.5 mA
+* into an npn13G2 diode, served while bias had no robust DC point; with lat_dac's 10 uA bleeds it
+* found no DC point at fast at code 60, at its own HBT. On the real bias, with every operating
+* point solved by gmin stepping from the start (noopiter, below), all 64 codes converged at typ, slow
+* and fast in hand runs.)
+IIREF IREF 0 100u
+Xbias IREF IBCX IB IBDX IRTAPX IRLAT IRERRX IROFSX IDLE VCC VDD 0 bias
 * input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 500 ps, 20 ps edges.
 * The operating point is solved at -75 mV (a side +-37.5 mV), reached -ain/2 by a ramp over the first
 * 40 ps: at -ain/2 itself the DC point failed for every code at slow (the bias stand-in's HBT
@@ -52,8 +53,7 @@ BTP ITAPP 0 I=(2u+(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPP),0)/0.05))
 BTN ITAPN 0 I=(itfs-2u-(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.05))
 BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
-* lat_dac: real; IREF 100 uA sourced from VDD (bias stand-in), code bits as CMOS levels
-IRLAT VDD IRLAT 100u
+* lat_dac: real, on bias's IRLAT; code bits as CMOS levels
 VL0 L0 0 {vdd*(code-2*floor(code/2))}
 VL1 L1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VL2 L2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -70,6 +70,10 @@ COP OUTP 0 15f
 CON OUTN 0 15f
 
 
+* every code's operating point goes straight to gmin stepping (noopiter): with lat_dac's 10 uA
+* bleeds and the real bias, direct Newton ran into a NaN at codes 39 and 60 at fast and the op then
+* failed (hand runs); gmin stepping from the start converged at all 64 codes at every corner
+.option noopiter
 .control
 set num_threads=1
 set noinit
