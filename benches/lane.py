@@ -241,7 +241,9 @@ def hbt_nodes(top_inst, top_cell, conn, wanted):
 # ---------------------------------------------------------------- fixture pieces
 def supplies():
     return "\n".join([
-        ".option itl1=2000 itl2=500   ; the bias's beta helpers need more Newton steps to a DC point",
+        ".option itl1=100 itl2=100    ; plain Newton (100) never converges here but leaves a state from which",
+        "*                              gmin stepping at 100 a step ends 3.5-5.5x sooner than at itl1 2000 /",
+        "*                              itl2 500, same op (design notes); gmin stepping alone fails at slow",
         ".option reltol=3e-3          ; 1.8x faster than 1e-3; the front end's SUM eye, cursor, h1 and",
         "*                              lim_amp delay agreed to 0.01 mV and 0.01 ps (design notes)",
         "VVCC VCC 0 {vcc}",
