@@ -58,9 +58,11 @@ SETTLE_UI = 45          # front-end runs: flight (~35 UI) and start-up before th
 FRONT_BITS = SETTLE_UI + 127 + 10   # L7: the SUM fit spans more than one PRBS7 period (127 bits)
 T0_PS = 200             # front-end runs: the first TX bit starts 200 ps into the run
 RAMP_PS = 200           # lane deck: supplies, references and DC levels ramp up in 200 ps ...
-LANE_T0_PS = 10000      # ... the first TX bit starts 10 ns into the run, while the bias settles ...
-LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 10 ns later, once the
-#                         supply current has settled (design notes, lane script)
+LANE_T0_PS = 3600       # ... the first TX bit starts 3.6 ns into the run, while the bias settles ...
+LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 10 ns later (13.6 ns, the
+#                         tree and 1:4 filled), once the supply current has settled: within 0.05 % at
+#                         typ from 12 ns (design notes, lane script); 6.4 ns earlier than the first
+#                         landing's 10 ns, two word periods (2 x 32 UI), so the words fall on the same bits
 DC_CTLE = 0             # CTLE code of the DC deck: the highest DC gain, so that SUM swings widest
 AC_LAT, AC_OFS = 32, 64 # latency and offset codes of the ac deck (tap 0, feedback held: no effect);
 #                         OFS 64 is the 7-bit trim's mid code (balance between 63 and 64)

@@ -225,8 +225,11 @@ blocks last. Figures are from hand runs or benches at the corner named.
   after power-up; with its DC path at the TX, the pads settle in ns instead of the VCM divider's.
 - **The lane takes about 15 ns to settle after the ramp** (supply current 50 mA at 10 ns, 72 mA at
   15 ns, 77 mA from 20 ns at typ): bias's dividers and decoupling start slowly. The first TX bit
-  now starts at 10 ns and the eye and energy are measured from 20 ns; an energy averaged from 9.5 ns
-  read 7 % low. Bias's start-up time is still open.
+  started at 10 ns and the eye and energy were measured from 20 ns; an energy averaged from 9.5 ns
+  read 7 % low. Now the first TX bit starts at 3.6 ns and the eye and energy are measured from
+  13.6 ns (supply current within 0.05 % of its final value at typ from 12 ns); the shift from 10 ns
+  is two word periods, so the words fall on the same bits (L9: 16 % less CPU; a shift to 4 ns
+  compared 187 and 196 bits at typ and slow instead of 192 and 200). Bias's start-up time is still open.
 - **The channel delays the TX's DC ramp by its flight (3.5 ns)**: until it arrives the pads sit near
   0 V. Harmless once the TX starts later than the flight.
 - **Run time.** The first whole-lane run at typ took 40 minutes for 35 ns. `reltol=3e-3` halved the
@@ -367,3 +370,54 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   CTLE stage 2 at half gain the latency scores scatter more; the lane carried its 192 bits there.
 - **gm_summer's tails at slow rose from 0.145 to 0.179 V Vce** with the half-gain CTLE (SUM cursor
   314 mVppd against 432 before); L4's 0.3 V is still not met at slow.
+
+## Third round of the control-logic issue (2026-12-20, night)
+- **The fast corner's second slowness: lat_dac's unselected taps on a 2 µA bleed.** With the trained
+  codes at fast (CTLE 1, TAP 23, LAT 54), the front-end run sits on a quiet input for the channel's
+  flight and the closed loop chatters there; the latency leaf's unselected tap pairs and cascodes
+  (six of eight at LAT 54) ran on lat_dac's ~2 µA keep-alive bleeds, and at −40 °C Newton stalled on
+  them between 0.07 and 0.1 ns (20 bits of the lane script's front-end deck: over 900 CPU-s, stopped;
+  TAP 0 at LAT 54 88 s, TAP 23 at LAT 32 123 s; the fastest moving nodes at the stall were the
+  latency chain's, balanced within 0.5 mV). Fix: lat_dac's bleeds at ~10 µA (W 0.4 → 2 µm): 126 CPU-s
+  (20 µA: 124 CPU-s). 8 × 10 µA is 4 % of the 2 mA, code-independent. Loop bench at typ after it:
+  25.1–142.4 ps, step 2.84 ps (was 24.7–142.7 / 2.87).
+- **The loop bench's bias stand-in found no DC point at fast at code 60** once the bleeds grew (its own
+  npn13G2 diode, "timestep too small" at the initial point). Fix: the loop bench runs on the real bias
+  (L10), as the lane script's blocks do. On it, direct Newton still hit a NaN at codes 39 and 60 at
+  fast (hand run of the lane script's loop deck) and the op failed; with every op by gmin stepping from
+  the start (`.option noopiter`) all 64 codes converge at typ, slow and fast (hand runs: 25.1–142.4 ps
+  step 2.84, 31.8–178.7 ps step 3.37, 20.0–113.1 ps step 2.42; a 20 µA bleed instead also converged at
+  fast). The real bias costs about 1.5× the stand-in's op.
+- **The latency scores scattered 6–24 times more than a count's noise** (row-free finding
+  latency_pick_end_typ). Cause: each code was scored with the error threshold at 0.75 of the last
+  value of a dithering threshold, rounded down to a whole ERR code (one ERR code about doubles a count
+  at typ), and with the tap frozen at the last value of its dither (13–21 over the usable codes at
+  typ). Fix (lane_train): each LMS run ends with tap and threshold at the means of its last 32 words;
+  the score's threshold keeps its fraction (ERR one code up for the fraction's share of the window);
+  the pick's tolerance is also an eighth of the scan's spread, so the score's dip where the feedback
+  settles just before the sample (taller but narrower eye) is not kept alone. Link model on the
+  sign-off run's block directories, CTLE 1: typ LAT 62 → 44 (margin 0.531 → 0.602 UI), slow 32 → 31
+  (0.655 → 0.660, tap 8 → 9), fast 54 → 48 (0.537 → 0.540); picks now the same over 4 noise seeds
+  (before: typ 57–62, slow 32–41, fast 40–54). Logic bench: cases latency_late_dip and
+  score_threshold (both missed by the old logic). Still flagged LAT_END at typ: every code from 25 up
+  is in time there and lat_dac's codes 56–63 all select the last tap (143 ps), so the usable run
+  reaches code 63; that is the latency range at typ, not the pick.
+- **Mission codes chosen again** on the sign-off run's block directories (slow, typ and fast of one
+  tree): 10 Gb/s code 1 now keeps the tap in use at every corner (slow tap 9), margin 0.660 UI at
+  slow; 5 Gb/s code 6 (0.8412 UI, equal to code 7's).
+- **Every front-end operating point paid for plain Newton that cannot converge.** Cause: its first
+  iterate is already NaN: the sg13_lv devices are evaluated at the all-zero start while ngspice
+  starts every npn13G2 junction at its critical voltage, so a node held only by MOS and fed by a
+  current (bias's IREF pin, the VCC-domain master diodes under their cascodes) is thrown to ~1e8 V
+  (one pMOS diode with a 100 µA sink shows it alone); the "temperature limiting function received NaN"
+  line is the first HBT thermal node on the way, an effect. Every op then ends in gmin stepping, whose
+  cost is bias's beta-helper loops (front end 968 iterations, 278 with an ideal bias). With 2000 plain
+  iterations and 500 a gmin step, one front-end op took 43 / 53 / 60 CPU-s at typ / fast / slow. Fix
+  (lane script's decks): `itl1=100 itl2=100`, the same operating point (every node compared) in 11 /
+  14 / 19 CPU-s; gmin stepping alone (noopiter) fails on the front end at slow. The DC deck's first
+  set at fast: 376 → 68 CPU-s (its sweep points that fall back to gmin stepping pay the same).
+- **A DC-point start of the whole lane was tried again** (L9): an op with the clock balanced, an op
+  with the clock source and clk_buf's pins held, and ngspice's transient op from DC sources: the
+  first Newton iterate is NaN (as on the front end), and gmin stepping had no answer after 475–530
+  CPU-s (stopped); the transient op failed at its first step. The ramp start stays; its lead-in is
+  cut from 10 to 3.6 ns (section Lane script).
