@@ -7,21 +7,25 @@ are in the review table, ``doc/design-review.md``.
 
 1. Quiet-input check mistaken for a live input
 ----------------------------------------------
-*Held for the plan; not built yet.* With a fixed error threshold of about 10 mV before trimming, a
+*Held for the plan; built in lane_ctrl* (offset calibration judges a live input by the spread of
+ERR_CODE; logic bench cases offset_converge, with a quiet input and +20 mV of offset, and
+live_at_cal). With a fixed error threshold of about 10 mV before trimming, a
 part whose own offset at SUM exceeds the threshold hits on every sample, is flagged as a live
 input, retries, and never trims, though the trim range covers it. About a fifth of parts at the
 12 mV sigma that the plan allows. Rule for lane_ctrl's offset calibration (recorded in
 ``signoff/pending``): judge a live input by the spread of ERR_CODE between the all-hits and the
 no-hits thresholds, not by hits at one threshold; a logic case with a quiet input and +20 mV of
-offset must calibrate.
+offset must calibrate. (The rule's line in ``signoff/pending`` went when the logic was built.)
 
 2. Tap training on a partner still in electrical idle
 ------------------------------------------------------
-*Held for the plan; not built yet.* The sequencer went from OFFSET_CAL straight to TAP_TRAIN, so
+*Held for the plan; built in lane_ctrl* (state WAIT_SIGNAL; logic bench cases late_data and
+sequencer). The sequencer went from OFFSET_CAL straight to TAP_TRAIN, so
 LMS could train on noise and the loop could enter MISSION with meaningless codes. Rule for the
 sequencer (recorded in ``signoff/pending``): a WAIT_SIGNAL state between OFFSET_CAL and TAP_TRAIN,
 left only on a sustained live input seen by the error comparator, with a flagged time-out; a logic
-case where data arrives late.
+case where data arrives late. (The rule's line in ``signoff/pending`` went when the logic was
+built.)
 
 3. A dead lane passes the PRBS7 rows
 ------------------------------------
@@ -30,8 +34,9 @@ with 0000000, which predicts zeros for ever. The C++ checker of the lane benches
 (``model/src/prbs.cpp``) refuses an all-zero seed and drops lock on a run of zeros longer than the
 pattern allows (6 for PRBS7, 30 for PRBS31); the measurement tests hold a dead lane (0 bits), a lane
 stuck at one, and a burst of zeros. The fault ``dead_lane_accepted`` of ``signoff/lane.toml`` plants
-the old checker in a copy and the tests must catch it. The on-chip PRBS checkers of lane_ctrl are not
-built yet; the same rule is recorded for them in ``signoff/pending``.
+the old checker in a copy and the tests must catch it. lane_ctrl's on-chip PRBS checkers refuse the
+all-zero seed too (logic bench case dead_lane; the fault ``rtl_checker_accepts_zeros`` plants the
+old rule in a copy of ``rtl/lane_prbs_chk.sv``, and the logic bench must then miss its cases).
 
 4. The second CTLE stage's switches in idle
 -------------------------------------------

@@ -22,13 +22,13 @@ that was made; "to come" names work not built yet. The second review's cases are
 ## Review of the first landing (L1 to L10)
 | id | fix | where it stands in the project |
 |---|---|---|
-| L1 | CTLE_CODE a register whose reset value the model chooses; the lane runs every corner with the codes lane_ctrl trained in the model; a bleed in idac | lane_ctrl's CTLE registers take their reset values from `rtl/lane_ctrl_mission.svh`, written by `benches/choose_mission.py` (the link model's `--choose` over the slow, typ and fast block figures). The lane bench trains the codes in the model at its corner and runs the whole lane with them; it prints h1 with the tap off and the residual after (`h1_tapoff_mv`, `h1_residual_mv`) and the tap code (row dfe_in_use). idac has a 1.9 µA bleed on each output. The choice now keeps the tap in use (the architecture's summing-node row: h1 of 8 tap codes or more and 1.5 × h1 within the range at every corner, a trained tap of 8 or more at slow), and CTLE stage 2 runs at half gain so that one code can (design notes). |
+| L1 | CTLE_CODE a register whose reset value the model chooses; the lane runs every corner with the codes lane_ctrl trained in the model; a bleed in idac | lane_ctrl's CTLE registers take their reset values from `rtl/lane_ctrl_mission.svh`, written by `benches/choose_mission.py` (the link model's `--choose` over the slow, typ and fast block figures). The lane bench trains the codes in the model at its corner and runs the whole lane with them; it prints h1 with the tap off and the residual after (`h1_tapoff_mv`, `h1_residual_mv`) and the tap code (row dfe_in_use). idac has a 1.9 µA bleed on each output. The choice now keeps the tap in use (the architecture's summing-node row: h1 of 8 tap codes or more and 1.5 × h1 within the range at every corner, a trained tap of 8 or more at slow), and CTLE stage 2 runs at half gain so that one code can: on the sign-off run's block directories of one tree, code 1 keeps the tap in use at every corner (slow tap 9 in the model, with the latency scan on means; design notes). |
 | L2 | threshold full scale ≥ 1.5 × the largest h0 at the mission code at slow, err_preamp linear | err_preamp's threshold is ITHP·RE/2 with the first stage's current set by the DAC; 16 µA unit: 426 / 458 / 398 mV full scale at typ / slow / fast, INL ≤ 1.8 mV (hand runs, design notes). The lane bench prints E's hit rate among the ones at the trained threshold. |
 | L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7). Trim unit 8 → 16 µA (±54 mV); CTLE pair and tails 6 instances a side. σ at code 0 (16 mV in the first 30-sample run) was above a fifth of the range. The trim is now 7 bits (idac7, sign-magnitude, ±108 mV at the same LSB); the offset bench's hand run at typ gave σ 9.35 mV and 11.6 σ of range over its 25 clean samples, but 3 of 30 samples' operating points are still voided, so offset_trimmed and the goal stay pending (design notes, offset bench). The logic bench adds the case offset_wide (±105 mV trims with no flag). |
 | L4 | about 0.2 V more CTLE headroom; the lane bench prints the smallest Vce | ctle_stage reworked (design notes): 0.32 V smallest Vce at slow at codes 0, 3 and 7 under 400 mVppd at the pads (hand transient through the bench channel). The lane bench prints `min_vce_v` over every CTLE, gm_summer and lim_amp HBT of its front-end run at the trained codes. |
 | L5 | lvl_shift drive per use, flop overshoot, dump-stack headroom | To come with the stress bench (layout issue). |
-| L6 | loop bench at the lane's SUM amplitude | The loop deck drives 590 mVppd, about 400 mVppd at SUM at slow, with 0.3 mA of tap, and prints `sum_cursor_mvppd`. It still uses an ideal stand-in for bias: with the real bias it found no DC point at slow (L10 below). |
+| L6 | loop bench at the lane's SUM amplitude | The loop deck drives 590 mVppd, about 400 mVppd at SUM at slow (403 mVppd on the real bias, hand run), with 0.3 mA of tap, and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings 410 mVpp with the tap off and 393 mVpp trained (lane bench's front-end runs, sign-off run of the second round). |
 | L7 | h1 and the pulse from a whole PRBS7 period | The lane bench's front-end runs fit over at least 127 bits (it fails otherwise) and print the bits of the fit; the model takes h1 from its pulse. |
 | L8 | legal sizes in every leaf before drawing | To come (layout issue). |
-| L9 | whole-lane deck ≤ 2 CPU-s a bit; CI ≤ 180 CPU-minutes, printed | `.ci/run` prints the CPU minutes of the run; the lane bench prints `cpu_s_per_bit`. The deck is not lean yet: a maximum step above 2 ps ends in a NaN from the self-heating of an npn13G2 in clk_buf or a CML latch at a clock edge (design notes); still open. |
-| L10 | bias starts by itself; no stand-in | bias has an IREF clamp and converges with latches and clk_buf at every corner; the bias bench shows its power-up ramp (5.3 / 6.0 / 4.6 ns to 1 %). The lane script's single-block runs and the ctle bench use the real bias. Still open: the loop bench's stand-in (no DC point at slow with the real bias), settling under 3 ns, and the ramp and idle stress of bias (design notes). |
+| L9 | whole-lane deck ≤ 2 CPU-s a bit; CI ≤ 180 CPU-minutes, printed | `.ci/run` prints the CPU minutes of the run; the lane bench prints `cpu_s_per_bit`. The deck is not lean yet: a maximum step above 2 ps ends in a NaN from the self-heating of an npn13G2 in clk_buf or a CML latch at a clock edge (design notes); still open. Cut so far: the lead-in from 10 to 3.6 ns (16 %), and every front-end operating point 3.5–5.5× cheaper (itl1=100 itl2=100, design notes). |
+| L10 | bias starts by itself; no stand-in | bias has an IREF clamp and converges with latches and clk_buf at every corner; the bias bench shows its power-up ramp (5.3 / 6.0 / 4.6 ns to 1 %). The lane script's single-block runs, the ctle bench and the loop bench use the real bias (the loop bench's ops by gmin stepping from the start: all 64 codes at every corner, hand runs). Still open: settling under 3 ns, and the ramp and idle stress of bias (design notes). |
