@@ -18,7 +18,8 @@
 * (reference run, tap off, stand-in bias): ain 0.55 V gave 380 mVppd, 0.65 V 431 mVppd, 0.75 V 467
 * mVppd at SUM (gm_summer compresses); 0.59 V about 400 mVppd. Checked against the lane at the
 * mission code 1 at slow (lane bench's front-end runs in the sign-off run of the second round, SUM
-* over 182 PRBS7 bits): 410 mVpp with the tap off, 393 mVpp trained; this deck gave 401.6 mVppd there.
+* over 182 PRBS7 bits): 410 mVpp with the tap off, 393 mVpp trained; this deck gave 401.6 mVppd there
+* on the stand-in, 393.2 mVppd on the real bias (sign-off run of 2026-12-21).
 .param ain=0.59
 .param vcm={vcc-0.65}
 * tap near its trained value (L6): ITAPP = 0.3 mA of the 1.5 mA full scale, ITAPN = the rest (dumped)

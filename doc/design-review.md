@@ -27,7 +27,7 @@ that was made; "to come" names work not built yet. The second review's cases are
 | L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7). Trim unit 8 → 16 µA (±54 mV); CTLE pair and tails 6 instances a side. σ at code 0 (16 mV in the first 30-sample run) was above a fifth of the range. The trim is now 7 bits (idac7, sign-magnitude, ±108 mV at the same LSB); the offset bench's hand run at typ gave σ 9.35 mV and 11.6 σ of range over its 25 clean samples, but 3 of 30 samples' operating points are still voided, so offset_trimmed and the goal stay pending (design notes, offset bench). The logic bench adds the case offset_wide (±105 mV trims with no flag). |
 | L4 | about 0.2 V more CTLE headroom; the lane bench prints the smallest Vce | ctle_stage reworked (design notes): 0.32 V smallest Vce at slow at codes 0, 3 and 7 under 400 mVppd at the pads (hand transient through the bench channel). The lane bench prints `min_vce_v` over every CTLE, gm_summer and lim_amp HBT of its front-end run at the trained codes. |
 | L5 | lvl_shift drive per use, flop overshoot, dump-stack headroom | To come with the stress bench (layout issue). |
-| L6 | loop bench at the lane's SUM amplitude | The loop deck drives 590 mVppd, about 400 mVppd at SUM at slow (403 mVppd on the real bias, hand run), with 0.3 mA of tap, and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings 410 mVpp with the tap off and 393 mVpp trained (lane bench's front-end runs, sign-off run of the second round). |
+| L6 | loop bench at the lane's SUM amplitude | The loop deck drives 590 mVppd, about 400 mVppd at SUM at slow (393 mVppd on the real bias, loop bench in the sign-off run of 2026-12-21), with 0.3 mA of tap, and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings 410 mVpp with the tap off and 393 mVpp trained (lane bench's front-end runs, sign-off run of the second round). |
 | L7 | h1 and the pulse from a whole PRBS7 period | The lane bench's front-end runs fit over at least 127 bits (it fails otherwise) and print the bits of the fit; the model takes h1 from its pulse. |
 | L8 | legal sizes in every leaf before drawing | To come (layout issue). |
 | L9 | whole-lane deck ≤ 2 CPU-s a bit; CI ≤ 180 CPU-minutes, printed | `.ci/run` prints the CPU minutes of the run; the lane bench prints `cpu_s_per_bit`. The deck is not lean yet: a maximum step above 2 ps ends in a NaN from the self-heating of an npn13G2 in clk_buf or a CML latch at a clock edge (design notes); still open. Cut so far: the lead-in from 10 to 3.6 ns (16 %), and every front-end operating point 3.5–5.5× cheaper (itl1=100 itl2=100, design notes). |
