@@ -425,8 +425,8 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
 ## Sign-off run of the third round (`.ci/run` on a clean clone of a8974bc, 2026-12-21)
 - **SIGNOFF OPEN, 18 of 25 rows met**: prbs7, dfe_in_use and model_agreement now hold at all three
   corners (191 / 199 / 220 bits error-free at typ / slow / fast; taps 16 / 9 / 24; model against
-  transistors 1.5 / 3.5 / 6.0 %). The fast lane bench ended in about 76 minutes of the run (its
-  block runs in 13). What fails is what is not built: half-speed and idle at transistor level, the
+  transistors 1.5 / 3.5 / 6.0 %). The fast lane bench ended after 72 minutes of its 100 (its block
+  runs in 12). What fails is what is not built: half-speed and idle at transistor level, the
   stress bench, the flow.
 - **CI: 327.7 CPU-minutes** (474.2 in the run before) and 76 minutes wall on 8 cores; still over the
   180 of the budget (L9). The three lane benches took 200 CPU-minutes of ngspice, 2109–2963 CPU-s of
