@@ -251,8 +251,8 @@ blocks last. Figures are from hand runs or benches at the corner named.
   away with self-heating off in clk_buf and the CML latches only (a diagnostic, not a fix: the kit's
   model keeps self-heating): the NaN comes from the thermal node of an npn13G2 there, which ngspice
   names at the last device of the model's list. Gear with a 3 ps step ran to 14.5 ns at 0.7× the
-  cost, within 2.8 mV of the reference SUM. Still open: the device, then a whole run at 1 %. The
-  reference costs 5.2 CPU-s a bit (CI rerun of the first landing); the target is 2.
+  cost, within 2.8 mV of the reference SUM. The device and the mechanism are found since (section Third round,
+  below). The reference costs 5.2 CPU-s a bit (CI rerun of the first landing); the target is 2.
 
 ## Crossed corners (signoff/crossed.toml, run by hand; the locked corners are unchanged)
 Corners: slow_cold (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C),
@@ -431,3 +431,24 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
 - **CI: 327.7 CPU-minutes** (474.2 in the run before) and 76 minutes wall on 8 cores; still over the
   180 of the budget (L9). The three lane benches took 200 CPU-minutes of ngspice, 2109–2963 CPU-s of
   it in the whole-lane decks (6.2–8.8 CPU-s a simulated bit).
+- **The NaN that holds the lane deck's step at 2 ps is found** (L9; a diagnosis: the deck is still
+  at 2 ps). In the step that crosses the buffered 10 GHz clock's edge, the first Newton iterates of a
+  CML latch's transistor run far off (B-E at −15 to −80 V); the kit's npn13G2 is an electro-thermal
+  VBIC, whose power term in such an iterate lifts the thermal node by the simulator's largest allowed
+  move (+100 K an iterate, to ~480 K), where IS(T) is 5e7 times its 300 K value; the base-charge term
+  (q1² + 4 q2)^0.5 then takes the root of a negative number (q1 at its floor 1e-4, q2 = −IS(T)/IKF).
+  A failed step restarts from the last iterate, so the NaN stays, the step is cut to 6e-24 s and the
+  run stops; the device named ("xlsk.xqdn") is only the last npn13G2 of the list. Found (a trap on the
+  first invalid floating-point operation, preloaded for the diagnosis only) in the 1:2 stage's
+  flip-flop 0, master latch, clock switch XQ5 (trapezoidal, 5 ps), and in another latch's XQ1 (gear,
+  4 ps). The thermal nodes at the accepted points are smooth (0.5–9 K, no ringing). Without
+  self-heating IS(T) stays small and the root stays real, which is why self-heating off in the
+  latches hid it; masking that one root does not cure it (the iterate runs further off). Runs at typ,
+  130 bits: trapezoidal or gear at 5 ps, gear at 4 ps, gear with trtol 1, self-heating off in clk_buf
+  alone, in cml_latch alone or in the front end all stop; trapezoidal at 4 ps ran. 300 bits at typ
+  against the 2 ps deck (7.44 CPU-s a bit, 191 bits error-free, 208.05 mV, 0.8130 UI, 19.879 pJ/bit):
+  trapezoidal at 3 ps 5.61 CPU-s a bit, the same 191 bits, eye −0.10 %, width +0.02 %, energy
+  +0.01 %, SUM within 1.93 mV; at 2.5 ps 6.27 CPU-s a bit, within 0.05 %; gear at 3 ps compared other
+  bits (195) and moved SUM 7.7 mV. A 3 ps step is a margin, not a cure (the NaN path is in the
+  simulator and stays; 4–5 ps reached it within 0.5–8 ns of data in six runs); it is not taken yet,
+  because it has not run at slow and fast.
