@@ -450,5 +450,6 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   trapezoidal at 3 ps 5.61 CPU-s a bit, the same 191 bits, eye −0.10 %, width +0.02 %, energy
   +0.01 %, SUM within 1.93 mV; at 2.5 ps 6.27 CPU-s a bit, within 0.05 %; gear at 3 ps compared other
   bits (195) and moved SUM 7.7 mV. A 3 ps step is a margin, not a cure (the NaN path is in the
-  simulator and stays; 4–5 ps reached it within 0.5–8 ns of data in six runs); it is not taken yet,
-  because it has not run at slow and fast.
+  simulator and stays; 4–5 ps reached it within 0.5–8 ns of data in six runs); it is not taken yet:
+  at slow and fast it has run 130 bits only (both ran through, with typ's clock phase and common
+  modes), not the whole 300-bit run, and no sign-off run has shown it.
