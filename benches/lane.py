@@ -21,7 +21,7 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
                         SUM noise (.noise, mission CTLE code); lim_amp delay and the feedback edge
                         (loop deck).
     sum_compress.csv    gm_summer's compression, lin_mv,sum_mv, from the same DC deck's first set
-                        (tap 0), both signs (write_sum_compress).
+                        (tap 0), both signs (dc_figures, benches/dcfig.py).
 (b) build/bin/link_model on that directory: trained codes, margins, reach, h1 (printed).
 (c) lane only: the front end (rx_front) with the channel, transient over more than one PRBS7 period
     of compared bits at the tap off and at the trained codes: h1 before and the residual after, the
@@ -41,6 +41,9 @@ import resource
 import shutil
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcfig  # noqa: E402  (benches/dcfig.py: the DC figures' reader)
 
 ROOT = os.getcwd()
 DIR = os.environ["SIGNOFF_DIR"]
@@ -416,10 +419,11 @@ def front_ac(mcode):
 # first set.
 DC_SETS = [(0, 16, 64), (32, 8, 64), (63, 0, 64),   # the highest threshold where the tap takes least
            (0, 16, 32), (0, 0, 96)]                 # the trim at +-32 codes, tap 0
-# The pad sweep of each set (front_dc), end and step in V: the first set is also the model's
-# compression table (sum_compress.csv) and reaches further, past gm_summer's knee at every corner with
-# the CTLE's stage 2 at half gain (+-0.15 V only just reached it); the trim's sets are read at the
-# sweep's ends only (and the threshold where err_preamp crosses), so a coarser step does for them.
+# The pad sweep of each set (front_dc), end and step in V. Every set is read at the same pad voltages
+# (+-0.15 V, benches/dcfig.py: the design review of the training round, T2); the first set reaches
+# further because it is also the model's compression table (sum_compress.csv), past gm_summer's knee
+# at every corner with the CTLE's stage 2 at half gain (+-0.15 V only just reached it); the trim's
+# sets are read at +-0.15 V and where err_preamp crosses, so a coarser step does for them.
 DC_VMAX = [0.225, 0.15, 0.15, 0.15, 0.15]
 DC_DV = [0.003, 0.002, 0.002, 0.004, 0.004]       # 151, 151, 151, 76, 76 points
 
@@ -456,137 +460,34 @@ def front_dc():
     return res, cpu, n
 
 
-def interp(xs, ys, x):
-    for i in range(len(xs) - 1):
-        if (xs[i] - x) * (xs[i + 1] - x) <= 0 and xs[i + 1] != xs[i]:
-            return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
-    fail(f"interpolation at {x} outside {xs[0]} .. {xs[-1]}")
-
-
-def fit_line(pts):
-    n = len(pts)
-    mx = sum(p[0] for p in pts) / n
-    my = sum(p[1] for p in pts) / n
-    sxx = sum((p[0] - mx) ** 2 for p in pts)
-    b = sum((p[0] - mx) * (p[1] - my) for p in pts) / sxx
-    a = my - b * mx
-    dev = max(abs(p[1] - (a + b * p[0])) for p in pts)
-    return a, b, dev
-
-
-def dc_figures(res, n):
-    """Tap, threshold and offset lines and the SUM compression level from the DC deck; writes the
-    compression table sum_compress.csv into the block directory (write_sum_compress)."""
-    figs = {}
-    tap, ofs, thr = [], [], []
-    d = []
-    for (tc, ec, oc), t in zip(DC_SETS, res):
-        vd, sd, ep = t["vd"], t["sumd"], t["epd"]
-        sp, sm = sd[-1], sd[0]
-        d.append(sp - sm)
-        ofs.append((oc, (sp + sm) / 2 * 1e3))
-        th = None
-        for i in range(len(vd) - 1):
-            if ep[i] < 0 <= ep[i + 1]:
-                th = (sd[i] + (sd[i + 1] - sd[i]) * (0 - ep[i]) / (ep[i + 1] - ep[i])) * 1e3
-                break
-        if th is None:
-            note(f"threshold at code {ec}: err_preamp never crossed zero over SUM "
-                 f"{min(sd) * 1e3:.1f} .. {max(sd) * 1e3:.1f} mV (out of the DC deck's reach)")
-        else:
-            thr.append((ec, th))
-        note(f"DC set tap {tc} err {ec} ofs {oc}: SUM {sm * 1e3:.2f} mV at VD {vd[0]:.3f} V, "
-             f"{sp * 1e3:.2f} mV at VD {vd[-1]:.3f} V")
-    # the bleed T(0): D = 2 G V - 2 T0 at two small V where SUM is 20 and 40 mV (the loop decided,
-    # SUM well below its compression), tap code 0
-    t0 = res[0]
-    mid = min(range(len(t0["vd"])), key=lambda i: abs(t0["vd"][i]))
-    pos = list(range(mid, len(t0["vd"])))
-    v1, v2 = (interp([t0["sumd"][i] for i in pos], [t0["vd"][i] for i in pos], lvl) for lvl in (0.02, 0.04))
-    dd = [interp(t0["vd"], t0["sumd"], v) - interp(t0["vd"], t0["sumd"], -v) for v in (v1, v2)]
-    g = (dd[1] - dd[0]) / (2 * (v2 - v1))
-    tap0 = (g * v1 - dd[0] / 2) * 1e3
-    note(f"tap code 0: pad-to-SUM DC gain {g:.3f} V/V (VD {v1 * 1e3:.2f} and {v2 * 1e3:.2f} mV); "
-         f"bleed T(0) = {tap0:.3f} mV")
-    for (tc, _, _), dc_ in zip(DC_SETS, d):
-        tap.append((tc, tap0 - (dc_ - d[0]) / 2 * 1e3))
-    for c, w in tap:
-        note(f"tap code {c}: {w:.3f} mV at SUM")
-    for c, o in ofs:
-        note(f"offset code {c}: SUM {o:.3f} mV")
-    for c, t in thr:
-        note(f"threshold code {c}: {t:.3f} mV at SUM")
-    a, b, dev = fit_line(tap)
-    figs["tap_mv_per_code"] = b
-    figs["tap_mv_code0"] = tap0
-    note(f"tap line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
-    a, b, dev = fit_line(ofs)
-    figs["ofs_mv_per_code"] = b
-    figs["sum_offset_mv"] = next(o for c, o in ofs if c == AC_OFS)   # mid code 64, tap 0 (the first set)
-    note(f"offset line: {a:.3f} + {b:.4f} mV x code, worst deviation {dev:.3f} mV")
-    thr.sort()
-    if len(thr) < 3 or thr[0][0] != 0:
-        fail(f"threshold line: only {len(thr)} codes reached ({thr})")
-    a, b, dev = fit_line(thr)
-    figs["err_mv_per_code"] = b
-    figs["err_mv_code0"] = thr[0][1]
-    note(f"threshold line over codes {[c for c, _ in thr]}: {a:.3f} + {b:.4f} mV x code, "
-         f"worst deviation {dev:.3f} mV")
-    # gm_summer compression: SUM against CTLE out, tap code 0 (no tap current), offset code 64 (mid);
-    # small-signal gain from the points 20-40 mV from the middle on either side (outside the loop's
-    # switching region), then the SUM level (from the middle) where the gain has fallen by 10 %
-    ct, sd = t0["ctd"], t0["sumd"]
-    m = min(range(len(sd)), key=lambda i: abs(t0["vd"][i]))
-    s0 = sd[m]
-    gl = []
-    for i in range(1, len(sd) - 1):
-        gl.append((sd[i + 1] - sd[i - 1]) / (ct[i + 1] - ct[i - 1]) if ct[i + 1] != ct[i - 1] else float("nan"))
-    ref = [gl[i - 1] for i in range(1, len(sd) - 1) if 0.02 <= abs(sd[i] - s0) <= 0.04]
-    if not ref:
-        fail("SUM compression: no points 20-40 mV from the middle")
-    g0 = sum(ref) / len(ref)
-    lin = []
-    for side in (1, -1):
-        pts = [i for i in range(1, len(sd) - 1) if side * (sd[i] - s0) > 0.04]
-        pts.sort(key=lambda i: side * (sd[i] - s0))
-        hit = next((i for i in pts if gl[i - 1] < 0.9 * g0), None)
-        if hit is None:
-            fail(f"SUM compression: gain never fell by 10 % on the {'+' if side > 0 else '-'} side "
-                 f"(SUM reached {max(side * (x - s0) for x in sd) * 1e3:.1f} mV)")
-        lin.append(abs(sd[hit] - s0) * 1e3)
-    figs["sum_lin_mv"] = min(lin)
-    note(f"gm_summer small-signal gain {g0:.3f} V/V; SUM at 10 % compression {lin[0]:.1f} mV (+), "
-         f"{lin[1]:.1f} mV (-); SUM swing of the sweep {min(sd) * 1e3:.1f} .. {max(sd) * 1e3:.1f} mV")
-    write_sum_compress(t0, g0, ofs[0][1])
-    return figs
-
-
-def write_sum_compress(t0, g0, o_mv):
-    """sum_compress.csv in the block directory: gm_summer's compression as the link model uses it,
-    SUM against the SUM that the small-signal gain would give, both from their offsets, over the whole
-    sweep of DC set 0 (tap 0, both signs): lin_mv = G0 (CTD - c0), sum_mv = SUM - o, with G0 the
-    small-signal gain SUM/CTD (dc_figures), c0 = (CTD(+V) + CTD(-V)) / 2 and o = (SUM(+V) + SUM(-V)) / 2
-    the set's offset (sum_offset_mv, which the model adds after the compression). SUM keeps the tap
-    bleed T(0) (under 0.15 mV, tap code 0) on either side. The model interpolates the table linearly and
-    needs it monotone: a sweep that is not fails here."""
-    ct, sd = t0["ctd"], t0["sumd"]
-    c0 = (ct[-1] + ct[0]) / 2
-    rows = sorted((g0 * (c - c0) * 1e3, s * 1e3 - o_mv) for c, s in zip(ct, sd))
-    for (x1, y1), (x2, y2) in zip(rows, rows[1:]):
-        if not (x2 > x1 and y2 >= y1):
-            fail(f"SUM compression table: not monotone between lin {x1:.4f} mV (SUM {y1:.4f} mV) and "
-                 f"lin {x2:.4f} mV (SUM {y2:.4f} mV)")
+def dc_figures(res):
+    """Tap, threshold and offset lines and the SUM compression level from the DC deck (benches/dcfig.py,
+    every set read at the same pad voltages; a fit off its line by more than 0.5 mV fails the run);
+    writes the compression table sum_compress.csv into the block directory."""
+    try:
+        figs, t0, g0 = dcfig.dc_figures(DC_SETS, res, note)
+        rows, c0 = dcfig.sum_compress_rows(t0, g0, figs["sum_offset_mv"])
+    except dcfig.DcFigError as e:
+        fail(f"front_dc: {e}")
     (tc, ec, oc) = DC_SETS[0]
     with open(os.path.join(BLOCKS, "sum_compress.csv"), "w") as f:
         f.write(f"# generated by benches/lane.py at corner {CORNER} from the front_dc deck's DC set 0 (tap {tc}, "
                 f"err {ec}, ofs {oc}, CTLE code {DC_CTLE}, dc_0.dat):\n"
                 f"# gm_summer's compression, lin_mv = G0 (CTD - c0), sum_mv = SUM - o; G0 = {g0:.5f} V/V, "
-                f"c0 = {c0 * 1e3:.4f} mV, o = {o_mv:.4f} mV\n"
+                f"c0 = {c0 * 1e3:.4f} mV, o = {figs['sum_offset_mv']:.4f} mV\n"
                 "lin_mv,sum_mv\n")
         for x, y in rows:
             f.write(f"{x:.4f},{y:.4f}\n")
     note(f"sum_compress.csv: {len(rows)} points, lin {rows[0][0]:.1f} .. {rows[-1][0]:.1f} mV, "
          f"SUM {rows[0][1]:.1f} .. {rows[-1][1]:.1f} mV")
+    return figs
+
+
+def interp(xs, ys, x):
+    try:
+        return dcfig.interp(xs, ys, x)
+    except dcfig.DcFigError as e:
+        fail(str(e))
 
 
 def loop_half(codes_):
@@ -655,7 +556,7 @@ def block_runs():
                                                          lambda: loop_half(LOOP_CODES[:len(LOOP_CODES) // 2]),
                                                          lambda: loop_half(LOOP_CODES[len(LOOP_CODES) // 2:])])
     lfig, cpu_loop = loop_figures([h0, h1])
-    figs = dc_figures(dc, n)
+    figs = dc_figures(dc)
     figs["sum_noise_mv"] = noise[mcode]
     figs["limamp_delay_ps"] = lfig["limamp_delay_ps"]
     figs["fb_rise_ps"] = lfig["fb_rise_ps"]

@@ -11,6 +11,7 @@ step() {
 }
 step "channel programs" "bash tests/chan_test.sh"
 step "measurement programs" "bash tests/measure_test.sh"
+step "DC-figure reader" "python3 tests/dc_reader_test.py"
 step "link model" "bash tests/model_test.sh"
 step "signoff run signoff/lane.toml" "set -o pipefail; mkdir -p build; signoff run signoff/lane.toml 2>&1 | tee build/signoff.log"
 echo "$passed passed, $failed failed"
