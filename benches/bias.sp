@@ -138,5 +138,7 @@ if ed*100 > bias_end_error_pct
   let bias_end_error_pct = ed*100
 end
 print bias_end_error_pct
+* this run's CPU for .ci/run's table of CPU-minutes per bench (a report figure)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

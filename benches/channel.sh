@@ -121,3 +121,6 @@ if command -v gnuplot > /dev/null; then
     gnuplot -e "csv='channel_loss.csv'; png='channel_loss.png'" "$root/benches/plot_channel.gp" ||
         echo "channel.sh: plot failed (not a figure of the bench)" >&2
 fi
+
+# this bench's CPU (its children) for .ci/run's table of CPU-minutes per bench (a report figure)
+times | awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "bench_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'

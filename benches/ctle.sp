@@ -202,5 +202,7 @@ let dc_gain_db_c7 = gdc7
 print boost_db_c7 stage1_boost_db_c7 dc_gain_db_c7
 let boost_db = boost_db_c7
 print boost_db
+* this run's CPU for .ci/run's table of CPU-minutes per bench (a report figure)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

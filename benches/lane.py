@@ -774,6 +774,13 @@ def hits_among_ones(path, bits_path):
     return hits, ones
 
 
+def bench_cpu():
+    """This bench's CPU seconds so far: the script and every program it ran (ngspice, the link model,
+    the measurement code), for .ci/run's table of CPU-minutes per bench (a report figure)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
 def main():
     if MODE not in ("model", "lane"):
         fail("usage: python3 benches/lane.py model|lane")
@@ -815,6 +822,7 @@ def main():
     if need(m, "mission", "link_model") != 1:
         fail("the link model's training did not reach MISSION")
     if MODE == "model":
+        say("bench_cpu_s", bench_cpu())
         return
     c = tuple(int(round(m[k])) for k in ("ctle_code", "tap_code", "lat_code", "err_code", "ofs_code"))
     note(f"trained codes (ctle, tap, lat, err, ofs) = {c}")
@@ -896,6 +904,7 @@ def main():
         fail(f"transistor eye height {eh} mV: no eye to compare with")
     say("eye_height_error_pct", 100 * abs(eh_model - eh) / eh)
     note(f"CPU s of every ngspice run of this bench: {CPU_SPICE[0]:.0f}")
+    say("bench_cpu_s", bench_cpu())
 
 
 if __name__ == "__main__":

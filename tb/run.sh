@@ -40,4 +40,8 @@ echo "# synth: yosys synth -top lane_ctrl: ${cells:-?} cells, ${ffs} flip-flops,
     echo "tb/run.sh: the bench did not build" >&2
     exit 1
 }
-"$OUT/obj/tb_lane_ctrl"
+st=0
+"$OUT/obj/tb_lane_ctrl" || st=$?
+# this bench's CPU (its children: Verilator, Yosys, the bench) for .ci/run's table (a report figure)
+times | awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "bench_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'
+exit "$st"
