@@ -22,7 +22,7 @@ VL_PROGS  := build/bin/link_model build/bin/link_test
 CTRL_SRCS := $(wildcard model/ctrl/*.cpp)
 CTRL_OBJS := $(patsubst model/ctrl/%.cpp,build/obj/ctrl/%.o,$(CTRL_SRCS))
 
-.PHONY: all model test lane logic clean
+.PHONY: all model test lane logic crossed clean
 all: model
 model: $(PROGS)
 
@@ -61,6 +61,13 @@ logic:
 CORNER ?= typ
 lane: model
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# The crossed corners (a sweep that CI does not run; sweeps/crossed.toml): every bench of that
+# configuration at slow_cold, fast_hot_low, ss_passives_bcs and ff_passives_wcs. Its results, failures
+# too, are recorded in the datasheet (section Crossed corners); it ends SIGNOFF FAIL while a crossed
+# case fails.
+crossed: model
+	signoff run sweeps/crossed.toml
 
 clean:
 	rm -rf build

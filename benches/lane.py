@@ -4,7 +4,8 @@ through the Verilated lane_ctrl, and the whole transistor lane with the trained 
 
   python3 benches/lane.py model   bench `model`: (a) block runs, (b) the link model
   python3 benches/lane.py lane    bench `lane`:  (a), (b), then (c) front-end transients at the
-                                  trained codes and (d) the whole transistor lane
+                                  tap off and the trained codes, (d) the clock phase, (e) the
+                                  LMS gradient runs and (f) the whole transistor lane
 
 Run by signoff as a command bench: it starts in the project's root, works in $SIGNOFF_DIR and
 includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in every deck.
@@ -24,12 +25,18 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
                         (tap 0), both signs (dc_figures, benches/dcfig.py).
 (b) build/bin/link_model on that directory: trained codes, margins, reach, h1 (printed).
 (c) lane only: the front end (rx_front) with the channel, transient over more than one PRBS7 period
-    of compared bits at the tap off and at the trained codes: h1 before and the residual after, the
-    SUM eye centre in absolute time and lim_amp's delay (clock phase, F1), and the smallest Vce of
-    every CTLE, gm_summer and lim_amp HBT over the trained run (L4).
-(d) lane only: clk_buf's insertion delay and FF_D's aperture (single-block runs), then the whole
-    transistor lane (rx_lane) with the trained codes for about 300 bits of PRBS7, measured by
-    build/bin/lane_measure (C++); the model's eye height on the same TX bits and window.
+    of compared bits at the tap off and at the trained codes: h1 before (beside the model's h1 on the
+    same bits at the same sampling phase: T2) and the residual after, the SUM eye centre in absolute
+    time and lim_amp's delay (clock phase, F1), and the smallest Vce of every CTLE, gm_summer and
+    lim_amp HBT over the trained run (L4, T8).
+(d) lane only: clk_buf's insertion delay and FF_D's aperture (single-block runs), the clock phase.
+(e) lane only: T1, the LMS gradient of the transistors' E at the trained tap +-2 and +-4 codes: the
+    front end with clk_buf and the retimers FF_D and FF_E (as the lane has them) at the lane's clock
+    phase, started from zero as the lane deck is.
+(f) lane only: the whole transistor lane (rx_lane) with the trained codes for about 300 bits of PRBS7,
+    measured by build/bin/lane_measure (C++); the model's eye height on the same TX bits and window;
+    E's hit rate among the ones split by the previous bit and the trained tap's point of the LMS
+    gradient, from the lane's own FF_D and FF_E at full rate.
 Figures are printed as `name = number`; signoff judges the rows. Any failed simulation, missing
 figure or unparsed line ends the script with a non-zero exit.
 """
@@ -66,6 +73,7 @@ LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 
 #                         tree and 1:4 filled), once the supply current has settled: within 0.05 % at
 #                         typ from 12 ns (design notes, lane script); 6.4 ns earlier than the first
 #                         landing's 10 ns, two word periods (2 x 32 UI), so the words fall on the same bits
+FRONT_E_BITS = LANE_SETTLE_UI + 127 + 10   # the retimed front-end runs (T1): the lane's settle + a PRBS7 period
 DC_CTLE = 0             # CTLE code of the DC deck: the highest DC gain, so that SUM swings widest
 AC_LAT, AC_OFS = 32, 64 # latency and offset codes of the ac deck (tap 0, feedback held: no effect);
 #                         OFS 64 is the 7-bit trim's mid code (balance between 63 and 64)
@@ -134,7 +142,8 @@ def ngspice(name, body, parents=True, channel=False):
 
 
 def parallel(jobs):
-    """Run up to two jobs (callables) at once (the machine is shared: at most two simulations)."""
+    """Run up to two jobs (callables) at once (the machine is shared: at most two simulations); the
+    results in the jobs' order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
         futs = [ex.submit(j) for j in jobs]
         return [f.result() for f in futs]
@@ -297,12 +306,29 @@ LANE_PORTS = ("INP INN CKP CKN IREF " + " ".join(f"CTLE_CODE{i}" for i in range(
               " CLKW VCC VDD VSS")
 
 
-def front():
-    """rx_front on the pads PADP/PADN, with the retimers' inputs (FF_D on OUT, FF_E on EP) as loads."""
+def front(retimed=False):
+    """rx_front on the pads PADP/PADN. Without retimers, the retimers' inputs (FF_D on OUT, FF_E on EP)
+    are loads; with them (retimed=True), retimers() adds the real ones."""
+    lines = ["Xfront " + FRONT_PORTS.replace("INP INN", "PADP PADN", 1) + " rx_front"]
+    if not retimed:
+        lines += ["* FF_D and FF_E inputs and their wires (estimates, as in the lane's first landing)",
+                  "Cff_op OUTP VSS 40f", "Cff_on OUTN VSS 40f", "Cff_ep EPP VSS 40f", "Cff_en EPN VSS 40f"]
+    return "\n".join(lines)
+
+
+def retimers_on(ck):
+    """The bench clock (ck: clock()'s text) into clk_buf and the tree's two retimers as the lane has them (cml_tree): FF_D
+    on lim_amp's output and FF_E on err_preamp's, both on clk_buf's output, on bias's IBD line (the
+    front end's IBD port). Loads: the next stages and wires as estimates (the first 1:2 and the pruned
+    error path on DR and ER, the first divider on CKB)."""
     return "\n".join([
-        "Xfront " + FRONT_PORTS.replace("INP INN", "PADP PADN", 1) + " rx_front",
-        "* FF_D and FF_E inputs and their wires (estimates, as in the lane's first landing)",
-        "Cff_op OUTP VSS 40f", "Cff_on OUTN VSS 40f", "Cff_ep EPP VSS 40f", "Cff_en EPN VSS 40f",
+        ck,
+        "Xckb CKP CKN CKBP CKBN IBD VCC VSS clk_buf",
+        "XFFD OUTP OUTN CKBP CKBN DRP DRN IBD VCC VSS cml_dff it=1m nt=2 ief=0.3m",
+        "XFFE EPP EPN CKBP CKBN ERP ERN IBD VCC VSS cml_dff it=1m nt=2 ief=0.3m",
+        "* next stages and wires (estimates): two latch inputs on DR, one on ER, the first divider on CKB",
+        "Cdr_p DRP VSS 25f", "Cdr_n DRN VSS 25f", "Cer_p ERP VSS 15f", "Cer_n ERN VSS 15f",
+        "Cck_p CKBP VSS 30f", "Cck_n CKBN VSS 30f",
     ])
 
 
@@ -600,31 +626,50 @@ def link_model(extra=()):
 
 
 # ---------------------------------------------------------------- (c) front-end transients
-def front_tran(name, nbits, c, vce_nodes=None):
+def front_tran(name, nbits, c, vce_nodes=None, retimed=None):
     """rx_front with the channel and the TX: SUM, lim_amp out, CMs; with vce_nodes the collector and
-    emitter nodes of the HBTs named (smallest Vce over the run)."""
-    inc, bits, txt = tx(nbits, tag=f"{name}_{nbits}")
+    emitter nodes of the HBTs named (smallest Vce over the run). With retimed = (phase_ps, vcm_pad,
+    vcm_ck), clk_buf and the retimers FF_D and FF_E clocked at that phase, and E's figures (e_stats)
+    from their outputs; such a run starts from zero as the lane deck does (ramped(): no DC point was
+    found with the retimers on), its first TX bit at LANE_T0_PS, and its figures from LANE_SETTLE_UI
+    after that bit, as in the lane deck (the pads' common mode still moved by 60 mV at 45 UI after a
+    ramped start, a hand run at typ); the op-started runs' figures are from SETTLE_UI after it."""
+    t0, settle = (T0_PS, SETTLE_UI) if retimed is None else (LANE_T0_PS, LANE_SETTLE_UI)
+    inc, bits, txt = tx(nbits, t0_ps=t0, tag=f"{name}_{nbits}")
     save = ["v(sump)", "v(sumn)", "v(outp)", "v(outn)", "v(ctp)", "v(ctn)", "v(padp)", "v(padn)"]
+    lets = ["let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
+            "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)"]
+    cols = "sump sumn limp limn cm_ctleoutp cm_ctleoutn cm_padp cm_padn"
+    if retimed is None:
+        fixture = [supplies(), txt, codes(*c), front()]
+        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 2p"
+    else:
+        phase_ps, vcm_pad, vcm_ck = retimed
+        sup, txt, ck, cod = ramped(txt, phase_ps, c, vcm_pad, vcm_ck)
+        fixture = [sup, txt, cod, front(retimed=True), retimers_on(ck),
+                   ".option klu   ; no DC point is solved (uic), as in the lane deck"]
+        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 2p uic"
+        save += ["v(ckbp)", "v(ckbn)", "v(drp)", "v(drn)", "v(erp)", "v(ern)"]
+        lets += ["let ckb = v(ckbp)-v(ckbn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)"]
+        cols += " ckb dr er"
     vce_nodes = vce_nodes or []
     nodes = sorted({n for _, c_, e in vce_nodes for n in (c_, e) if n != "0"})
     vn = {nd: f"n{i}" for i, nd in enumerate(nodes)}
-    body = "\n".join([
-        supplies(), txt, codes(*c), front(),
+    body = "\n".join(fixture + [
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "save " + " ".join(save + [f"v({nd})" for nd in nodes]),
-        f"tran 1p {(T0_PS * 1e-12 + (nbits + 2) * UI):g} 0 2p",
-        "let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
-        "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)",
-        f"wrdata {name}.dat sump sumn limp limn cm_ctleoutp cm_ctleoutn cm_padp cm_padn",
+        "save " + " ".join(save + [f"v({nd})" for nd in nodes]), tran] + lets + [
+        f"wrdata {name}.dat {cols}",
     ] + ([ "\n".join(f"let {vn[nd]} = v({nd})" for nd in nodes),
            f"wrdata {name}_vce.dat " + " ".join(vn[nd] for nd in nodes)] if nodes else []) + [".endc"])
     _, cpu = ngspice(name, body, channel=True)
     figs = measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits, "--ui", UI,
-                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", SETTLE_UI, "--sum-only")
+                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", settle, "--sum-only")
+    t_from = t0 * 1e-12 + settle * UI
+    if retimed is not None:
+        figs["_e"] = e_stats(os.path.join(DIR, name + ".dat"), bits, name, t_from)
     if nodes:
         t = read_table(os.path.join(DIR, f"{name}_vce.dat"), f"{name} Vce")
         tt = t[list(t)[0]]
-        t_from = T0_PS * 1e-12 + SETTLE_UI * UI
         idx = [i for i, x in enumerate(tt) if x >= t_from]
         worst = []
         for dev, c_, e in vce_nodes:
@@ -636,22 +681,66 @@ def front_tran(name, nbits, c, vce_nodes=None):
     return figs, cpu
 
 
+def e_stats(path, bits_path, what, t_from):
+    """E and D at full rate from a retimed front-end run (front_tran with phase_ps): at each rising
+    crossing of the buffered clock after the settle time, D and E are the signs of FF_D's and FF_E's
+    outputs 70 ps later (both retimers change just after the edge and hold for the period). D's
+    sequence is aligned with the TX bits (PRBS7: one alignment fits); then among the ones (d_k = 1)
+    E's hit rate (E = 1: SUM above the threshold) after a one and after a zero, and the sign-sign LMS
+    gradient of the tap as lane_ctrl forms it, sum of sign(e_k) * d_(k-1) over the ones (d and e as
+    +-1), divided by the ones. Returns a dict; ffd_bit_errors counts the bits that D got wrong at the
+    best alignment (the figures then rest on a retimer that erred, and the caller says so)."""
+    t = read_table(path, f"{what} retimers")
+    tt = t[list(t)[0]]
+    ck, dr, er = t["ckb"], t["dr"], t["er"]
+    d, e = [], []
+    j = 0
+    for i in range(1, len(tt)):
+        if ck[i - 1] < 0 <= ck[i] and tt[i] >= t_from:
+            ts = tt[i] + 0.7 * UI
+            while j < len(tt) - 1 and tt[j + 1] < ts:
+                j += 1
+            if j >= len(tt) - 1:
+                break
+            f = (ts - tt[j]) / (tt[j + 1] - tt[j])
+            d.append(1 if dr[j] + f * (dr[j + 1] - dr[j]) > 0 else 0)
+            e.append(1 if er[j] + f * (er[j + 1] - er[j]) > 0 else 0)
+    txb = [int(l.split()[1]) for l in open(bits_path) if l.strip() and not l.startswith("#")
+           and len(l.split()) >= 2 and l.split()[0].isdigit()]
+    if len(d) < 127 + 8:
+        fail(f"{what}: only {len(d)} clock edges after the settle time")
+    best = None
+    for k in range(0, len(txb) - 1):
+        n = min(len(d), len(txb) - k)
+        if n < 127:
+            break
+        wrong = sum(1 for i in range(n) if d[i] != txb[k + i])
+        if best is None or wrong < best[1]:
+            best = (k, wrong, n)
+    k, wrong, n = best
+    if wrong:
+        note(f"{what}: FF_D got {wrong} of {n} bits wrong at the best alignment (TX bit {k} first)")
+    r = {"bits": n, "ffd_bit_errors": wrong, "hits_after1": 0, "ones_after1": 0, "hits_after0": 0, "ones_after0": 0, "grad": 0}
+    for i in range(1, n):
+        if d[i] == 1:
+            prev = "1" if d[i - 1] else "0"
+            r["ones_after" + prev] += 1
+            r["hits_after" + prev] += e[i]
+            r["grad"] += (2 * e[i] - 1) * (2 * d[i - 1] - 1)
+    ones = r["ones_after1"] + r["ones_after0"]
+    r["ones"] = ones
+    r["grad_norm"] = r["grad"] / ones if ones else float("nan")
+    return r
+
+
 # ---------------------------------------------------------------- (d) the whole lane
-def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
-    """The whole lane. Its DC point is found from zero: supplies, IREF and codes ramp up in
-    RAMP_PS, and so do the DC levels of the TX and the clock source, to the common modes that the
-    front-end and clk_buf runs measured (vcm_pad, vcm_ck) (design notes, lane script)."""
-    inc, bits, txt = tx(nbits, t0_ps=LANE_T0_PS, tag=f"lane_{nbits}")
-    conn = LANE_PORTS.replace("INP INN", "PADP PADN", 1)
-    save = {"sump": "xlane.sump", "sumn": "xlane.sumn", "ffdp": "xlane.outp", "ffdn": "xlane.outn",
-            "ckdp": "xlane.ckbp", "ckdn": "xlane.ckbn", "cm_ctleinp": "padp", "cm_ctleinn": "padn",
-            "cm_ctleoutp": "xlane.ctp", "cm_ctleoutn": "xlane.ctn", "cm_ckinp": "ckp", "cm_ckinn": "ckn",
-            "clkw": "clkw"}
-    for i in range(32):
-        save[f"d{i}"] = f"d{i}"
-    for i in range(4):
-        save[f"e{i}"] = f"e{i}"
-    lets = "\n".join(f"let {k} = v({v})" for k, v in save.items())
+def ramped(txt, phase_ps, c, vcm_pad, vcm_ck):
+    """The fixture of a run that starts from zero (uic, no DC point): supplies, IREF and the codes
+    ramp up in RAMP_PS, and so do the DC levels of the TX (txt, from tx()) and of the clock source
+    (at phase_ps) to the common modes that the tap-off front-end and clk_buf runs measured (vcm_pad,
+    vcm_ck). Returns (supplies, TX, clock, codes) as deck text. A DC point of the lane, and of the
+    front end with clk_buf and the retimers, was not found (design notes, lane script; first Newton
+    iterate NaN, then every fallback failed)."""
     r = f"{RAMP_PS}p"
     txt = txt.replace("RTXP TXP TXP1 50", f"VDCP TXQP TXP PWL(0 0 {r} {vcm_pad:.4f})\nRTXP TXQP TXP1 50")
     txt = txt.replace("RTXN TXN TXN1 50", f"VDCN TXQN TXN PWL(0 0 {r} {vcm_pad:.4f})\nRTXN TXQN TXN1 50")
@@ -663,6 +752,28 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
     sup = sup.replace("IIREF IREF VSS 100u ", f"IIREF IREF VSS PWL(0 0 {r} 100u)")
     cod = re.sub(r"^(V\S+ \S+ VSS) ([\d.]+)$", lambda m: m.group(1) + (f" PWL(0 0 {r} {m.group(2)})"
                  if float(m.group(2)) > 0 else " 0"), codes(*c), flags=re.M)
+    return sup, txt, ck, cod
+
+
+def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
+    """The whole lane. Its DC point is found from zero: supplies, IREF and codes ramp up in
+    RAMP_PS, and so do the DC levels of the TX and the clock source, to the common modes that the
+    front-end and clk_buf runs measured (vcm_pad, vcm_ck) (design notes, lane script)."""
+    inc, bits, txt = tx(nbits, t0_ps=LANE_T0_PS, tag=f"lane_{nbits}")
+    conn = LANE_PORTS.replace("INP INN", "PADP PADN", 1)
+    save = {"sump": "xlane.sump", "sumn": "xlane.sumn", "ffdp": "xlane.outp", "ffdn": "xlane.outn",
+            "ckdp": "xlane.ckbp", "ckdn": "xlane.ckbn", "drp": "xlane.xtree.drp", "drn": "xlane.xtree.drn",
+            "erp": "xlane.xtree.erp", "ern": "xlane.xtree.ern", "cm_ctleinp": "padp", "cm_ctleinn": "padn",
+            "cm_ctleoutp": "xlane.ctp", "cm_ctleoutn": "xlane.ctn", "cm_ckinp": "ckp", "cm_ckinn": "ckn",
+            "clkw": "clkw"}
+    for i in range(32):
+        save[f"d{i}"] = f"d{i}"
+    for i in range(4):
+        save[f"e{i}"] = f"e{i}"
+    lets = "\n".join(f"let {k} = v({v})" for k, v in save.items())
+    lets += "\nlet ckb = v(xlane.ckbp)-v(xlane.ckbn)\nlet dr = v(xlane.xtree.drp)-v(xlane.xtree.drn)"
+    lets += "\nlet er = v(xlane.xtree.erp)-v(xlane.xtree.ern)"
+    sup, txt, ck, cod = ramped(txt, phase_ps, c, vcm_pad, vcm_ck)
     body = "\n".join([
         sup, txt, ck, cod,
         f"Xlane {conn} rx_lane",
@@ -681,7 +792,7 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
         lets,
         "let ivcc = i(vvcc)",
         "let ivdd = i(vvdd)",
-        "wrdata lane.dat " + " ".join(save.keys()) + " ivcc ivdd",
+        "wrdata lane.dat " + " ".join(save.keys()) + " ckb dr er ivcc ivdd",
         ".endc",
     ])
     return bits, body
@@ -810,9 +921,12 @@ def main():
         need_figs = list(MODEL_FIGS)
     else:
         _, lane_bits, _ = tx(LANE_BITS, t0_ps=LANE_T0_PS, tag=f"lane_{LANE_BITS}")
+        _, tapoff_bits, _ = tx(FRONT_BITS, tag=f"front_tapoff_{FRONT_BITS}")   # the tap-off front-end run's bits
         m = link_model(["--no-5g", "--no-reach", "--tx-bits", lane_bits, "--settle-ui", LANE_SETTLE_UI,
-                        "--to", f"{tstop:g}"])
-        need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + ["eye_height_mv"]
+                        "--to", f"{tstop:g}", "--tapoff-bits", tapoff_bits, "--tapoff-settle-ui", SETTLE_UI])
+        need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + ["eye_height_mv",
+                                                                                     "eye_tapoff_h1_mv",
+                                                                                     "eye_tapoff_fit_delay_ps"]
     pre = "" if MODE == "model" else "model_"
     for k in need_figs:
         say(pre + k, need(m, k, "link_model"))
@@ -827,19 +941,32 @@ def main():
     c = tuple(int(round(m[k])) for k in ("ctle_code", "tap_code", "lat_code", "err_code", "ofs_code"))
     note(f"trained codes (ctle, tap, lat, err, ofs) = {c}")
 
-    # (c) front end at the tap off and at the trained codes; Vce of CTLE, gm_summer and lim_amp HBTs
+    # (c) the front end with the tap off and at the trained codes (no retimers): h1 before training and
+    # the residual after, the SUM eye centre and lim_amp's delay for the clock phase (F1), the pads'
+    # common mode, the smallest Vce of the CTLE, gm_summer and lim_amp HBTs (L4, T8)
     vce = hbt_nodes("xfront", "rx_front", FRONT_PORTS.replace("INP INN", "PADP PADN", 1).split(),
                     {"ctle_stage", "gm_summer", "ch_cell"})
     if len(vce) < 20:
         fail(f"only {len(vce)} HBTs found in ctle_stage, gm_summer and ch_cell")
     c_off = (c[0], 0, c[2], c[3], c[4])
-    (f0, cpu0), (f2, cpu2) = parallel([lambda: front_tran("front_tapoff", FRONT_BITS, c_off),
-                                       lambda: front_tran("front_trained", FRONT_BITS, c, vce)])
+    (f0, _), (f2, _) = parallel([lambda: front_tran("front_tapoff", FRONT_BITS, c_off),
+                                 lambda: front_tran("front_trained", FRONT_BITS, c, vce)])
     for f_, what in ((f0, "tap off"), (f2, "trained")):
         if need(f_, "eye_bits", f"front end, {what}") < 127:
             fail(f"front end, {what}: the SUM fit spans {f_['eye_bits']:g} bits, less than one PRBS7 period (L7)")
     say("front_eye_bits", f2["eye_bits"])
     say("h1_tapoff_mv", need(f0, "h1_mv", "front end, tap off"))
+    # T2: h1 of the model and of the transistors side by side at the same sampling phase: the model's
+    # SUM on the same TX bits with the tap off, fitted at its eye's best phase, and the transistors'
+    # SUM fitted at that same delay after each bit's start
+    _, bits0, _ = tx(FRONT_BITS, tag=f"front_tapoff_{FRONT_BITS}")
+    f0m = measure("lane_measure", "--wave", os.path.join(DIR, "front_tapoff.dat"), "--bits", bits0, "--ui", UI,
+                  "--vdd", VDD, "--vcc", VCC, "--settle-ui", SETTLE_UI, "--sum-only",
+                  "--h-at-ps", m["eye_tapoff_fit_delay_ps"])
+    say("h1_tapoff_at_model_phase_mv", need(f0m, "h1_mv", "front end, tap off, at the model's phase"))
+    note(f"h1 with the tap off at the same sampling phase ({m['eye_tapoff_fit_delay_ps']:.1f} ps after each bit's "
+         f"start, the model's best): model {m['eye_tapoff_h1_mv']:.2f} mV, transistors {f0m['h1_mv']:.2f} mV "
+         f"(the transistors at their own best phase: {f0['h1_mv']:.2f} mV)")
     say("sum_cursor_tapoff_mv", need(f0, "sum_cursor_mv", "front end, tap off"))
     say("h1_residual_mv", need(f2, "h1_mv", "front end, trained"))
     say("front_sum_cursor_mv", need(f2, "sum_cursor_mv", "front end, trained"))
@@ -853,21 +980,33 @@ def main():
     say("min_vce_v", worst[0][0])
     note(f"smallest Vce: {worst[0][0]:.3f} V at {worst[0][1]} (of {len(worst)} HBTs in ctle_stage, gm_summer, "
          f"ch_cell); next: " + ", ".join(f"{d} {v:.3f} V" for v, d in worst[1:4]))
-    for group in ("xfront.xctle", "xfront.xloop.xsum", "xfront.xloop.xlim"):
+    for group, key in (("xfront.xctle", "min_vce_ctle_v"), ("xfront.xloop.xsum", "min_vce_gm_summer_v"),
+                       ("xfront.xloop.xlim", "min_vce_lim_amp_v")):
         g = [w for w in worst if w[1].startswith(group + ".")]
         if g:
+            say(key, g[0][0])
             note(f"smallest Vce in {group}: {g[0][0]:.3f} V at {g[0][1]}")
 
-    # (d) clk_buf, FF_D aperture, clock phase (F1), the whole lane
-    t_ckb, vcm_ck = clkbuf_delay()
+    # (d) clk_buf, FF_D aperture, clock phase (F1)
+    (t_ckb, vcm_ck), t_ap = parallel([clkbuf_delay, aperture_offset])
     say("clkbuf_delay_ps", t_ckb)
     say("clkbuf_cm_v", vcm_ck)
-    t_ap = aperture_offset()
     say("ffd_aperture_ps", t_ap)
     # F1: clock phase = SUM eye centre (abs) + lim_amp delay + aperture offset - clk_buf delay
     t_edge = LANE_T0_PS + t_sum + t_lim + (t_ap - UI * 1e12 / 2) - t_ckb
     phase = t_edge % (UI * 1e12)
     say("clock_phase_ps", phase)
+
+    # (e) T1: the LMS gradient of the transistors' E at the trained tap +-2 and +-4 codes: the front end
+    # with clk_buf and the retimers FF_D and FF_E at the lane's clock phase (the trained tap's own
+    # point comes from the whole lane below)
+    taps = sorted({min(63, max(0, c[1] + k)) for k in (-4, -2, 2, 4)} - {c[1]})
+    runs = parallel([(lambda t_=t_: (t_, front_tran(f"front_e_tap{t_}", FRONT_E_BITS, (c[0], t_, c[2], c[3], c[4]),
+                                                     None, (phase, vcm_pad, vcm_ck))))
+                     for t_ in taps])
+    grads = {t_: f_["_e"] for t_, (f_, _) in runs}
+
+    # (f) the whole lane
     bits, body = lane_deck(LANE_BITS, c, phase, tstop, vcm_pad, vcm_ck)
     if bits != lane_bits:
         fail("the lane deck's TX bits file is not the one the model measured")
@@ -884,8 +1023,8 @@ def main():
         if k in figs:
             say(k, figs[k])
     say("tap_code", c[1])
-    # E's hit rate among the ones at the trained threshold (L2): a report, not a row. E samples one
-    # bit in eight, so 300 bits give only a dozen or two ones: the rate is coarse, and said so.
+    # E's hit rate among the ones at the trained threshold (L2): on E[3:0] (one bit in eight, so 300
+    # bits give only a dozen or two ones: coarse, and said so) ...
     hits, ones = hits_among_ones(os.path.join(DIR, "lane.dat"), bits)
     say("error_hits_ones", hits)
     say("error_ones", ones)
@@ -895,6 +1034,43 @@ def main():
             note(f"E's hit rate rests on {ones} ones only (E samples one bit in eight)")
     else:
         note("E sampled no ones in the window: no hit rate")
+    # ... and at full rate on the retimers' outputs FF_D and FF_E of the same run (T1): the hit rate
+    # among the ones split by the previous bit (aim 0.5 +- 0.1 each), and the trained tap's point of
+    # the LMS gradient
+    e = e_stats(os.path.join(DIR, "lane.dat"), bits, "lane", LANE_T0_PS * 1e-12 + LANE_SETTLE_UI * UI)
+    grads[c[1]] = e
+    say("e_bits", e["bits"])
+    say("e_ffd_bit_errors", e["ffd_bit_errors"])
+    for prev in ("1", "0"):
+        say(f"e_ones_after{prev}", e[f"ones_after{prev}"])
+        if e[f"ones_after{prev}"]:
+            say(f"e_hit_rate_after{prev}", e[f"hits_after{prev}"] / e[f"ones_after{prev}"])
+        else:
+            note(f"no one after a {prev} among the retimed bits: no hit rate")
+    note(f"E (FF_E) at the trained codes over {e['bits']} retimed bits of the whole lane: hits among the ones "
+         f"{e['hits_after1']} of {e['ones_after1']} after a one, {e['hits_after0']} of {e['ones_after0']} after a "
+         "zero (aim 0.5 +- 0.1 each)")
+    gl = sorted((t_, g_["grad_norm"]) for t_, g_ in grads.items())
+    for t_ in sorted(grads):
+        if grads[t_]["ffd_bit_errors"]:
+            note(f"the gradient at tap {t_} rests on a run whose FF_D erred on {grads[t_]['ffd_bit_errors']} bits")
+    for t_, g_ in gl:
+        say("lms_gradient_tap" + (f"{t_ - c[1]:+d}".replace("+", "p").replace("-", "m") if t_ != c[1] else "0"), g_)
+    note("LMS gradient of the transistors' E (sum of sign(e) d_prev over the ones, per one; the trained tap's "
+         "from the whole lane, the others from front-end runs with the retimers): " +
+         ", ".join(f"tap {t_} {g_:+.3f}" for t_, g_ in gl))
+    zero = None
+    for (ta, ga), (tb, gb) in zip(gl, gl[1:]):
+        if ga > 0 >= gb or ga >= 0 > gb:
+            zero = ta + (tb - ta) * ga / (ga - gb) if ga != gb else (ta + tb) / 2
+            break
+    if zero is None:
+        note(f"the LMS gradient does not cross zero between taps {gl[0][0]} and {gl[-1][0]}")
+        say("lms_zero_found", 0)
+    else:
+        say("lms_zero_found", 1)
+        say("lms_zero_tap_code", zero)
+        say("lms_zero_from_model_codes", zero - c[1])
     sim_bits = tstop / UI
     say("cpu_s_per_bit", cpu_lane / sim_bits)
     note(f"lane deck: {cpu_lane:.0f} CPU s for {sim_bits:.0f} bits simulated (lead-in included)")

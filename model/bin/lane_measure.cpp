@@ -3,11 +3,14 @@
 //
 //   lane_measure --wave FILE --bits TXBITS --ui 100e-12 --vdd 1.2 --vcc 2.5
 //                [--pattern prbs7|prbs31] [--settle-ui N] [--from S] [--to S]
-//                [--phases P] [--confirm N] [--max-delay-ui N] [--map NAME=COLUMN ...]
+//                [--phases P] [--confirm N] [--max-delay-ui N] [--map NAME=COLUMN ...] [--h-at-ps D]
 //
 // Prints `name = number` lines and `# ...` comments on stdout; errors go to stderr.
 // Exit 0: all figures printed; 1: usage; 2: unreadable input or a required column missing;
 // 3: a required figure could not be computed (the others are printed).
+//
+// --h-at-ps D: the pulse regression (sum_cursor_mv, h1_mv, h2_mv, hm1_mv, sum_offset_mv) at D ps after
+// each TX bit's start instead of at the eye's best phase (h_fit_delay_ps says where it sampled).
 //
 // Windows: the words are the CLKW rising edges within [--from, --to]; the analog figures (eye,
 // energy, common modes, FF_D position) use [max(--from, first TX bit + settle), --to]. The settle
@@ -20,7 +23,7 @@
 //   words_sampled bits_received error_free_bits bits_compared bit_errors lock_drops
 //   d_marginal_samples lock_word latency_ui align_tx_bit tx_bit_errors error_hits error_samples
 //   eye_height_mv eye_width_ui eye_centre_ps eye_centre_abs_ps sum_delay_ps eye_bits
-//   sum_swing_mvppd sum_cursor_mv h1_mv h2_mv hm1_mv sum_offset_mv sum_cm_v
+//   sum_swing_mvppd sum_cursor_mv h1_mv h2_mv hm1_mv sum_offset_mv h_fit_delay_ps sum_cm_v
 //   power_mw power_vcc_mw power_vdd_mw energy_pj_per_bit
 //   ffd_from_prev_crossing_ps ffd_to_next_crossing_ps ffd_sample_pos_ui ffd_clock_edges
 //   cm_<name>_v
@@ -49,7 +52,7 @@ void usage() {
     std::fprintf(stderr,
                  "usage: lane_measure --wave FILE --bits TXBITS --ui S --vdd V --vcc V\n"
                  "       [--pattern prbs7|prbs31] [--settle-ui N] [--from S] [--to S]\n"
-                 "       [--phases P] [--confirm N] [--max-delay-ui N] [--map NAME=COLUMN ...]\n");
+                 "       [--phases P] [--confirm N] [--max-delay-ui N] [--map NAME=COLUMN ...] [--h-at-ps D]\n");
 }
 
 void fig(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
@@ -102,7 +105,7 @@ int main(int argc, char** argv) {
     std::string wave_path, bits_path, pattern = "prbs7";
     double ui = NAN, vdd = NAN, vcc = NAN, settle_ui = 0, from = -INFINITY, to = INFINITY;
     int phases = 128, confirm = 7;
-    double max_delay_ui = 400;
+    double max_delay_ui = 400, h_at = -1;
     bool sum_only = false;   // front-end block runs: SUM (and lim_amp) only, no words or supplies
     std::map<std::string, std::string> colmap;
     try {
@@ -124,6 +127,7 @@ int main(int argc, char** argv) {
             else if (a == "--phases") phases = static_cast<int>(num(a, val()));
             else if (a == "--confirm") confirm = static_cast<int>(num(a, val()));
             else if (a == "--max-delay-ui") max_delay_ui = num(a, val());
+            else if (a == "--h-at-ps") h_at = num(a, val()) * 1e-12;
             else if (a == "--sum-only") sum_only = true;
             else if (a == "--map") {
                 std::string m = val();
@@ -317,6 +321,7 @@ int main(int argc, char** argv) {
         eo.ui = ui;
         eo.phases = phases;
         eo.max_delay_ui = max_delay_ui;
+        eo.fit_delay = h_at;
         EyeResult er;
         std::string why;
         if (!measure_eye(w, csum, tx, a_from, t_to, eo, er, why)) {
@@ -336,6 +341,7 @@ int main(int argc, char** argv) {
             fig("h2_mv", er.h2 * 1e3);
             fig("hm1_mv", er.hm1 * 1e3);
             fig("sum_offset_mv", er.offset * 1e3);
+            fig("h_fit_delay_ps", er.fit_delay * 1e12);
             std::printf("# eye: first bit TX %ld; best phase %d of %d; fold delay %.4g ps\n", er.first_bit,
                         er.best, phases, er.delay * 1e12);
             if (-er.pulse_trough > er.pulse_peak)

@@ -3,6 +3,7 @@
 //   link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]
 //              [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
 //              [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]
+//              [--tapoff-bits FILE --tapoff-settle-ui N]
 //   link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]
 //
 // DIR is a block-figure directory (figures.txt, latency.csv, front_ac_c0..7.csv). The channel is
@@ -21,6 +22,11 @@
 //      again at each loss, falls to 0.25 UI (bracket by 4 dB, then bisection to 0.25 dB).
 //   5. --tx-bits: SUM eye height on that TX bit sequence at the trained codes, measured by
 //      meas::measure_eye over the window that lane_measure uses with the same options.
+//   6. --tapoff-bits: the same on another TX bit sequence with the tap code 0 (the other codes as
+//      trained) from --tapoff-settle-ui UI after its first bit to its end: figures eye_tapoff_*,
+//      h1 at the eye's best phase and eye_tapoff_fit_delay_ps, where that is after each bit's start
+//      (the lane script fits the transistors' h1 at the same delay: the design review of the
+//      training round, T2).
 // --choose: the mission CTLE code (the architecture, section Budgets, row "summing node"): among
 // the codes whose h1 with the tap off (pulse at its peak + 1 UI) is at least 8 tap codes and at
 // most 1/1.5 of the tap's range (tap code 63) at all three corners, and whose tap trained at slow
@@ -60,11 +66,13 @@ void usage() {
                  "usage: link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]\n"
                  "                  [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
                  "                  [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]\n"
+                 "                  [--tapoff-bits FILE --tapoff-settle-ui N]\n"
                  "       link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]\n");
 }
 
 void fig(const char* name, double v) { std::printf("%s = %.6g\n", name, v); }
 void figi(const char* name, long v) { std::printf("%s = %ld\n", name, v); }
+void fig(const std::string& name, double v) { fig(name.c_str(), v); }
 
 // Which compression of the summing node the model uses for a block directory (a comment line).
 void print_compression(const Blocks& b, const char* corner) {
@@ -87,12 +95,12 @@ double num(const std::string& opt, const std::string& s) {
 }
 
 struct Opts {
-    std::string blocks, trace, bathtub, tx_bits;
+    std::string blocks, trace, bathtub, tx_bits, tapoff_bits;
     std::vector<std::string> choose;
     int ctle = -1, ctle5 = -1, ppui = 32, phases = 128;
     long bits = 200000, reach_bits = 100000;
     bool do5g = true, reach = true;
-    double offset_mv = 0, settle_ui = 0, from = -INFINITY, to = INFINITY, max_delay_ui = 400;
+    double offset_mv = 0, settle_ui = 0, from = -INFINITY, to = INFINITY, max_delay_ui = 400, tapoff_settle_ui = 0;
     unsigned long seed = 1;
 };
 
@@ -156,11 +164,13 @@ void write_bathtub(std::FILE* f, double gbps, const Margin& m) {
     std::fprintf(f, "\n\n");
 }
 
-// SUM of the model on a TX bits file (trained codes, no noise), measured like the lane's SUM.
-int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& fx, const Opts& o, const Codes& c) {
+// SUM of the model on a TX bits file (codes c, no noise), measured like the lane's SUM over
+// [first bit + settle_ui, to]; figures named with the prefix (eye_ or eye_tapoff_).
+int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& fx, const Opts& o, const Codes& c,
+                const std::string& bits_file, double settle_ui, double from, double to, const std::string& pre) {
     const double ui = 100e-12;
-    meas::TxBits tb = meas::read_tx_bits(o.tx_bits);
-    if (tb.bit.size() < 32) throw std::runtime_error(o.tx_bits + ": fewer than 32 bits");
+    meas::TxBits tb = meas::read_tx_bits(bits_file);
+    if (tb.bit.size() < 32) throw std::runtime_error(bits_file + ": fewer than 32 bits");
     if (tb.max_dev(ui) > 1e-12)
         std::printf("# warning: TX bit start times stray %.3g ps from a uniform grid\n", tb.max_dev(ui) * 1e12);
     auto pulses = make_pulses(ch, fx, b, ui, ui / (4 * o.ppui), {c.ctle});
@@ -184,26 +194,27 @@ int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& f
     std::fclose(f);
     meas::Wave w = meas::Wave::read(path);
     std::remove(path.c_str());
-    const double t_from = std::max(o.from, w.t_begin());
-    const double t_to = std::min(o.to, w.t_end());
-    const double a_from = std::max(t_from, tb.t0 + o.settle_ui * ui);
+    const double t_from = std::max(from, w.t_begin());
+    const double t_to = std::min(to, w.t_end());
+    const double a_from = std::max(t_from, tb.t0 + settle_ui * ui);
     meas::EyeOptions eo;
     eo.ui = ui;
     eo.phases = o.phases;
     eo.max_delay_ui = o.max_delay_ui;
     meas::EyeResult er;
     std::string why;
-    std::printf("# model SUM on %s: %zu bits from %.4g ns, window %.4g .. %.4g ns (settle %g UI)\n", o.tx_bits.c_str(),
-                tb.bit.size(), tb.t0 * 1e9, a_from * 1e9, t_to * 1e9, o.settle_ui);
+    std::printf("# model SUM on %s: %zu bits from %.4g ns, window %.4g .. %.4g ns (settle %g UI)\n", bits_file.c_str(),
+                tb.bit.size(), tb.t0 * 1e9, a_from * 1e9, t_to * 1e9, settle_ui);
     if (!meas::measure_eye(w, 0, tb, a_from, t_to, eo, er, why)) {
         std::printf("# model SUM eye not measured: %s\n", why.c_str());
         return 3;
     }
-    fig("eye_height_mv", er.height_best * 1e3);
-    fig("eye_width_ui", er.width_ui);
-    figi("eye_bits", er.bits);
-    fig("eye_sum_cursor_mv", 2 * er.h0 * 1e3);
-    fig("eye_h1_mv", er.h1 * 1e3);
+    fig(pre + "height_mv", er.height_best * 1e3);
+    fig(pre + "width_ui", er.width_ui);
+    figi((pre + "bits").c_str(), er.bits);
+    fig(pre + "sum_cursor_mv", 2 * er.h0 * 1e3);
+    fig(pre + "h1_mv", er.h1 * 1e3);
+    fig(pre + "fit_delay_ps", er.fit_delay * 1e12);
     return 0;
 }
 
@@ -241,6 +252,8 @@ int main(int argc, char** argv) {
             else if (a == "--to") o.to = num(a, val());
             else if (a == "--phases") o.phases = static_cast<int>(num(a, val()));
             else if (a == "--max-delay-ui") o.max_delay_ui = num(a, val());
+            else if (a == "--tapoff-bits") o.tapoff_bits = val();
+            else if (a == "--tapoff-settle-ui") o.tapoff_settle_ui = num(a, val());
             else if (a == "-h" || a == "--help") {
                 usage();
                 return 0;
@@ -461,7 +474,13 @@ int main(int argc, char** argv) {
         }
         if (bt) std::fclose(bt);
         // ---- eye on the lane's bits
-        if (!o.tx_bits.empty()) rc = std::max(rc, eye_on_bits(b, ch, fx, o, c));
+        if (!o.tx_bits.empty()) rc = std::max(rc, eye_on_bits(b, ch, fx, o, c, o.tx_bits, o.settle_ui, o.from, o.to, "eye_"));
+        if (!o.tapoff_bits.empty()) {
+            Codes c0 = c;
+            c0.tap = 0;
+            rc = std::max(rc, eye_on_bits(b, ch, fx, o, c0, o.tapoff_bits, o.tapoff_settle_ui, -INFINITY, INFINITY,
+                                          "eye_tapoff_"));
+        }
         // ---- reach
         if (o.reach) {
             const double target = 0.25;

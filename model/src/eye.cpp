@@ -278,11 +278,13 @@ bool measure_eye(const Wave& w, std::size_t c, const TxBits& tx, double w0, doub
     r.mean1 = ps.sum1 / ps.n1;
     r.mean0 = ps.sum0 / ps.n0;
 
-    // 3. Least squares at the best phase: y = c + h0 s_k + h1 s_{k-1} + h2 s_{k-2} + hm1 s_{k+1}.
+    // 3. Least squares at the best phase (or at opt.fit_delay): y = c + h0 s_k + h1 s_{k-1} +
+    //    h2 s_{k-2} + hm1 s_{k+1}.
     const int n = 5;
     std::vector<double> A(n * n, 0.0), B(n, 0.0), x;
     long used = 0;
-    const double off = tau + f.phase_offset(best);
+    const double off = opt.fit_delay >= 0 ? opt.fit_delay : tau + f.phase_offset(best);
+    r.fit_delay = off;
     for (long k = 2; k + 1 < N; ++k) {
         double t = tx.t0 + k * ui + off;
         if (t < w0) continue;

@@ -25,6 +25,8 @@ struct EyeOptions {
     int phases = 128;            // phases per UI (>= 64)
     double max_delay_ui = 400;   // longest flight searched by the correlation
     int min_bits = 16;           // fewest aligned bits for any figure
+    double fit_delay = -1;       // s: if >= 0, the pulse regression (offset, h0, h1, h2, hm1) at this
+                                 // delay after each bit's start instead of at the best phase
 };
 
 struct EyeResult {
@@ -42,7 +44,8 @@ struct EyeResult {
     long first_bit = -1;         // TX index of that bit
     double mean1 = 0, mean0 = 0; // V: mean '1' and '0' samples at the best phase
     double offset = 0;           // V: regression constant
-    double h0 = 0, h1 = 0, h2 = 0, hm1 = 0;   // V per +/-1 symbol at the best phase
+    double h0 = 0, h1 = 0, h2 = 0, hm1 = 0;   // V per +/-1 symbol at the best phase (or at fit_delay)
+    double fit_delay = 0;        // s: TX bit start -> where the regression sampled
 };
 
 // Eye of waveform column c of w (a differential signal) against tx over [w0, w1].
