@@ -8,9 +8,13 @@
 *   coarse segments join by one fine step; latency is monotonic in the code by construction.
 * Structure: a mirror of IREF makes four sources (fixed 1u, bit0 1u, bit1 2u, bit2 4u); each bit's
 * source is steered by Lb onto line A (next tap) or line B (this tap); the fixed unit is on B.
-* A 3-to-8 decoder of L5..L3 closes B->ITAPS[k] and A->ITAPS[k+1] (A->ITAPS7 at k = 7).
+* Two binary trees of switches (three levels: L5, L4, L3) take B to ITAPS[k] and A to ITAPS[k+1]
+* (A to ITAPS7 at k = 7); the tree is its own decoder. (The first cut decoded k in eight NAND3 +
+* inverter gates, 64 sg13_lv, each a full PSP103 evaluation at every Newton iteration of every lane
+* run, and closed one switch a path; design review of the training round, T9.)
 * The outputs sit at ~0.6 V (the latency leaf's cascode emitters); an open output floats to at
-* most VCAS-Vbe(leak) ~1.1 V: every device stays within 1.32 V. IDLE high pulls the mirror gate low.
+* most VCAS-Vbe(leak) ~1.1 V, and a closed tree path takes its inner nodes with it: every device
+* stays within 1.32 V. IDLE high pulls the mirror gate low (bias also switches IREF off in idle).
 .subckt lat_dac L0 L1 L2 L3 L4 L5 IREF ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS
 * ---- reference mirror: unit nMOS W/L = 5u/0.5u at 50 uA (Vov ~0.2 V, Vdsat well under the
 * ~0.45 V left at the source drains); reference = 2 units (100 uA), each output unit u = 5 units
@@ -48,108 +52,58 @@ XMA2 A L1 S2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XMB2 B NL1 S2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XMA3 A L2 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=1
 XMB3 B NL2 S3 VSS sg13_lv_nmos w=10u l=0.13u ng=1
-* ---- complements of every code bit (static CMOS inverters, minimum-ish size)
-XIN0 NL0 L0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP0 NL0 L0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIN1 NL1 L1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP1 NL1 L1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIN2 NL2 L2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP2 NL2 L2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIN3 NL3 L3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP3 NL3 L3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIN4 NL4 L4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP4 NL4 L4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIN5 NL5 L5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP5 NL5 L5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* ---- 3-to-8 decoder of k = L5..L3: NAND3 + inverter per output, DEC<t> high selects tap t
-* DEC0: k = 0 (NL5 NL4 NL3)
-XDN0A ND0 NL3 ND0X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN0B ND0X NL4 ND0Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN0C ND0Y NL5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP0A ND0 NL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP0B ND0 NL4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP0C ND0 NL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI0N DEC0 ND0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI0P DEC0 ND0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC1: k = 1 (NL5 NL4 L3)
-XDN1A ND1 L3 ND1X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN1B ND1X NL4 ND1Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN1C ND1Y NL5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP1A ND1 L3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP1B ND1 NL4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP1C ND1 NL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI1N DEC1 ND1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI1P DEC1 ND1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC2: k = 2 (NL5 L4 NL3)
-XDN2A ND2 NL3 ND2X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN2B ND2X L4 ND2Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN2C ND2Y NL5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP2A ND2 NL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP2B ND2 L4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP2C ND2 NL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI2N DEC2 ND2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI2P DEC2 ND2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC3: k = 3 (NL5 L4 L3)
-XDN3A ND3 L3 ND3X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN3B ND3X L4 ND3Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN3C ND3Y NL5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP3A ND3 L3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP3B ND3 L4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP3C ND3 NL5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI3N DEC3 ND3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI3P DEC3 ND3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC4: k = 4 (L5 NL4 NL3)
-XDN4A ND4 NL3 ND4X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN4B ND4X NL4 ND4Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN4C ND4Y L5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP4A ND4 NL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP4B ND4 NL4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP4C ND4 L5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI4N DEC4 ND4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI4P DEC4 ND4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC5: k = 5 (L5 NL4 L3)
-XDN5A ND5 L3 ND5X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN5B ND5X NL4 ND5Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN5C ND5Y L5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP5A ND5 L3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP5B ND5 NL4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP5C ND5 L5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI5N DEC5 ND5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI5P DEC5 ND5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC6: k = 6 (L5 L4 NL3)
-XDN6A ND6 NL3 ND6X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN6B ND6X L4 ND6Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN6C ND6Y L5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP6A ND6 NL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP6B ND6 L4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP6C ND6 L5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI6N DEC6 ND6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI6P DEC6 ND6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* DEC7: k = 7 (L5 L4 L3)
-XDN7A ND7 L3 ND7X VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN7B ND7X L4 ND7Y VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDN7C ND7Y L5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XDP7A ND7 L3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP7B ND7 L4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDP7C ND7 L5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XDI7N DEC7 ND7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDI7P DEC7 ND7 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* ---- tap selection: B -> ITAPS[k], A -> ITAPS[k+1] (A -> ITAPS7 at k = 7). W = 20u for up to
-* 2 mA at ~50 mV drop with Vgs ~0.8 V (slow, VDD 1.14 V)
-XSB0 ITAPS0 DEC0 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA0 ITAPS1 DEC0 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB1 ITAPS1 DEC1 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA1 ITAPS2 DEC1 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB2 ITAPS2 DEC2 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA2 ITAPS3 DEC2 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB3 ITAPS3 DEC3 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA3 ITAPS4 DEC3 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB4 ITAPS4 DEC4 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA4 ITAPS5 DEC4 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB5 ITAPS5 DEC5 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA5 ITAPS6 DEC5 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB6 ITAPS6 DEC6 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA6 ITAPS7 DEC6 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSB7 ITAPS7 DEC7 B VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XSA7 ITAPS7 DEC7 A VSS sg13_lv_nmos w=20u l=0.13u ng=2
+* ---- complements of every code bit (static CMOS inverters, 4u / 2u: they hold the trees' and the
+* steering switches' gates, which the outputs kick through the overlap when they float up on entering
+* idle; at 1u / 0.5u NL5 reached 1.31 V at fast, VDD 1.26 V, hand run of idle entry)
+XIN0 NL0 L0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP0 NL0 L0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XIN1 NL1 L1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP1 NL1 L1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XIN2 NL2 L2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP2 NL2 L2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XIN3 NL3 L3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP3 NL3 L3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XIN4 NL4 L4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP4 NL4 L4 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XIN5 NL5 L5 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XIP5 NL5 L5 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* ---- selection trees: B -> ITAPS[k], A -> ITAPS[k+1] (A -> ITAPS7 at k = 7), k = L5..L3. Every
+* path is three series switches, one a level. The first cut's one switch a path was W = 20u (ng=2)
+* for up to 2 mA at ~50 mV drop with Vgs ~0.8 V (slow, VDD 1.14 V); here three in series, each at
+* 57u (ng=6). The switches and the steering pair above them work as cascodes of the sources (gates
+* at VDD), so the stack's width is the one that holds the sources' drains where the single switch
+* did: every tap current at every code within 1.0 uA (0.05 %) of the first cut's at typ and 5.0 uA
+* (0.3 %) at slow, compliance unchanged (60u: +0.95 % at slow). The inner nodes carry only the
+* selected path's current (no leak path to VSS).
+* B tree: level L5 (B -> BH / BL), level L4, level L3 to the taps
+XBH  BH   L5  B  VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XBL  BL   NL5 B  VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XBHH BHH  L4  BH VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XBHL BHL  NL4 BH VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XBLH BLH  L4  BL VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XBLL BLL  NL4 BL VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XSB0 ITAPS0 NL3 BLL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 0
+XSB1 ITAPS1 L3  BLL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 1
+XSB2 ITAPS2 NL3 BLH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 2
+XSB3 ITAPS3 L3  BLH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 3
+XSB4 ITAPS4 NL3 BHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 4
+XSB5 ITAPS5 L3  BHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 5
+XSB6 ITAPS6 NL3 BHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 6
+XSB7 ITAPS7 L3  BHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 7
+* A tree: the same, each leaf one tap further (k = 7 stays on ITAPS7: both last leaves on ITAPS7,
+* so that path too has three switches and the same drop)
+XAH  AH   L5  A  VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XAL  AL   NL5 A  VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XAHH AHH  L4  AH VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XAHL AHL  NL4 AH VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XALH ALH  L4  AL VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XALL ALL  NL4 AL VSS sg13_lv_nmos w=57u l=0.13u ng=6
+XSA0 ITAPS1 NL3 ALL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 0
+XSA1 ITAPS2 L3  ALL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 1
+XSA2 ITAPS3 NL3 ALH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 2
+XSA3 ITAPS4 L3  ALH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 3
+XSA4 ITAPS5 NL3 AHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 4
+XSA5 ITAPS6 L3  AHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 5
+XSA6 ITAPS7 NL3 AHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 6
+XSA7 ITAPS7 L3  AHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 7
 .ends lat_dac
