@@ -15,21 +15,64 @@
 *   by one code spread 47 mV over the corners against a window of 46 mV (12 mV at slow for 8 tap
 *   codes .. 58 mV at fast, the tap range / 1.5). At half gain the ones sit near 140 mV at code 1
 *   and the spread in mV halves (code 1: h1 17.8 / 32.0 / 45.2 mV at slow / typ / fast).
+* One thermometer decoder serves both stages: T_j = (code >= j), j = 1..7, high turns branch j off.
+*   Stage 1's code max(K, 4) has T1..T4 = 1 at every code and T5..T7 equal to stage 2's, so stage 1
+*   takes VDD on T1..T4 and stage 2's T5..T7. T4 = B2 is the pin itself. The other six lines are
+*   single static CMOS gates on the complemented code (NB = not B; every T_j rises with the code, so
+*   one inverting gate on NB makes it): T1 = NAND3(NB0, NB1, NB2), T2 = NAND2(NB1, NB2),
+*   T3 = OAI21(NB1 | NB0, NB2) = B2 | B1 B0, T5 = AOI21(NB1 NB0, NB2) = B2 (B1 | B0),
+*   T6 = NOR2(NB1, NB2), T7 = NOR3(NB0, NB1, NB2). 38 sg13_lv in all; the first cut had a
+*   decoder in each stage (48 each) and a max(K, 4) decoder here (12): 108, each a full PSP103
+*   evaluation at every Newton iteration of every lane run (design review of the training round, T9).
+*   The gates drive the branch switches' gates only (static 0 / VDD): nMOS 0.5u, pMOS 1u, series
+*   stacks wider (two: 0.75u nMOS / 1u pMOS, three: 0.75u / 1.5u), l=0.13u; speed irrelevant.
+*   Inner nodes are named q.. so that none is a port (ngspice is case-insensitive: b1 is B1).
 .subckt ctle INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS
-X1 INP INN MIDP MIDN S0 S1 VDD IB VCC VDD VSS ctle_stage  ; stage 1, from term, code max(B, 4)
-X2 MIDP MIDN OUTP OUTN B0 B1 B2 IB VCC VDD VSS ctle_stage zs=2 ; stage 2, into gm_summer, code B, half gain
-* stage-1 code bits: S2 = 1 (tied to VDD above), S1 = B1 & B2, S0 = B0 & B2 (NAND2 + inverter
-* each); static sg13_lv CMOS on VDD driving gates only (nMOS 0.5-0.75u, pMOS 1u, l=0.13u).
-XaP1 NS1 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XaP2 NS1 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XaN1 NS1 B1 qa VSS sg13_lv_nmos w=0.75u l=0.13u
-XaN2 qa B2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XaIP S1 NS1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XaIN S1 NS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XbP1 NS0 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XbP2 NS0 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XbN1 NS0 B0 qb VSS sg13_lv_nmos w=0.75u l=0.13u
-XbN2 qb B2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XbIP S0 NS0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XbIN S0 NS0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+X1 INP INN MIDP MIDN VDD VDD VDD VDD T5 T6 T7 IB VCC VDD VSS ctle_stage       ; stage 1, from term, code max(B, 4)
+X2 MIDP MIDN OUTP OUTN T1 T2 T3 B2 T5 T6 T7 IB VCC VDD VSS ctle_stage zs=2    ; stage 2, into gm_summer, code B, half gain
+* complements of the code
+XI0p NB0 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI0n NB0 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI1p NB1 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI1n NB1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI2p NB2 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI2n NB2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T1 = B0 | B1 | B2 = NAND3(NB0, NB1, NB2)
+XaP1 T1 NB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XaP2 T1 NB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XaP3 T1 NB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XaN1 T1 NB0 qa1 VSS sg13_lv_nmos w=0.75u l=0.13u
+XaN2 qa1 NB1 qa2 VSS sg13_lv_nmos w=0.75u l=0.13u
+XaN3 qa2 NB2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+* T2 = B1 | B2 = NAND2(NB1, NB2)
+XbP1 T2 NB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XbP2 T2 NB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XbN1 T2 NB1 qb1 VSS sg13_lv_nmos w=0.75u l=0.13u
+XbN2 qb1 NB2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+* T3 = B2 | (B1 & B0) = OAI21: pull-down NB2 in series with (NB1 || NB0), pull-up NB2 || (NB1 - NB0)
+XcN1 T3 NB2 qc1 VSS sg13_lv_nmos w=0.75u l=0.13u
+XcN2 qc1 NB1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XcN3 qc1 NB0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XcP1 T3 NB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XcP2 T3 NB1 qc2 VDD sg13_lv_pmos w=1u l=0.13u
+XcP3 qc2 NB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* T5 = B2 & (B1 | B0) = AOI21: pull-down NB2 || (NB1 - NB0), pull-up NB2 in series with (NB1 || NB0)
+XeN1 T5 NB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XeN2 T5 NB1 qe1 VSS sg13_lv_nmos w=0.75u l=0.13u
+XeN3 qe1 NB0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XeP1 T5 NB2 qe2 VDD sg13_lv_pmos w=1u l=0.13u
+XeP2 qe2 NB1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XeP3 qe2 NB0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* T6 = B2 & B1 = NOR2(NB1, NB2)
+XfP1 T6 NB1 qf1 VDD sg13_lv_pmos w=1u l=0.13u
+XfP2 qf1 NB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XfN1 T6 NB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XfN2 T6 NB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* T7 = B0 & B1 & B2 = NOR3(NB0, NB1, NB2)
+XgP1 T7 NB0 qg1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XgP2 qg1 NB1 qg2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XgP3 qg2 NB2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XgN1 T7 NB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XgN2 T7 NB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XgN3 T7 NB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ctle

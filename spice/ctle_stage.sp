@@ -6,8 +6,12 @@
 *   1.08 V, stage 2 0.97 / 1.05 / 1.15 V at slow / typ / fast (ctle bench, real bias; with an ideal
 *   0.5 mA reference in its place stage 2 reaches about 1.2 V at fast). F5 window 0.8-1.2 V.
 * Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a ~300 uA cascode divider.
-* Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches (a
-*   thermometer decoded from B2..B0) and a MIM.
+* Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches and
+*   a MIM. The branches take a thermometer code T1..T7 (T_j high turns branch j off; the code K
+*   sets T_j = (K >= j)), decoded once in the parent (ctle) for both stages: the first cut decoded
+*   it in each stage (48 sg13_lv a stage), and the parent made stage 1's max(K, 4) with 12 more;
+*   every one a full PSP103 evaluation at every Newton iteration (design review of the training
+*   round, T9).
 * zs (default 1): impedance scale of the whole degeneration network: every rppd of it at w/zs (R x zs,
 *   same squares), every branch pMOS at w/zs (Ron x zs), the MIM at 1/zs of its area (C / zs), so
 *   the zero and the code table keep their frequencies and the stage's gain falls by about zs at
@@ -17,7 +21,7 @@
 *   differential virtual ground: its junction and gate capacitance do not load the signal, and its
 *   source/drain stay at the emitter CM (0.94-1.15 V). A high gate (VDD, above the source) turns a
 *   branch off: a higher code turns more branches off, so more degeneration at DC, less DC gain and
-*   more peaking. Code 7 = all branches off = top boost.
+*   more peaking. Code 7 = all branches off = top boost. T1..T7 are static 0 / VDD levels.
 *   pMOS in an n-well on VDD, |Vgs| = emitter CM >= 0.94 V at slow when on, <= 1.15 V at fast (F5).
 * Tails: npn13G2 at the lane's reference density (0.5 mA per unit, 200 mV across the emitter
 *   resistor, the same 400 ohm unit as bias's reference), base on IB (IBC line), each side
@@ -34,7 +38,7 @@
 * switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
 * Rule for idle closure: in idle, switch gates to VDD and n-wells returned to VDD through ~10 kohm;
 * gates released on wake once stage 1's common mode has settled.
-.subckt ctle_stage INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS zs=1
+.subckt ctle_stage INP INN OUTP OUTN T1 T2 T3 T4 T5 T6 T7 IB VCC VDD VSS zs=1
 
 * --- loads: 3 mA x 203 ohm = 0.61 V drop, output CM 0.02-0.05 V above VCM, so stage 2's emitters
 *     sit about as high as the F5 window lets them at fast (1.15 V, about 1.2 V on an ideal reference).
@@ -62,8 +66,8 @@ XQ2e OUTP INN EN VSS npn13G2 Nx=1
 XQ2f OUTP INN EN VSS npn13G2 Nx=1
 
 * --- degeneration between EP and EN: a fixed rppd (the top code) and seven switched branches,
-*     one per code step (thermometer, decoded below), so that each step adds ~1 dB of peaking per
-*     stage: R_E(code) = 126, 189, 249, 308, 370, 438, 511, 592 ohm x zs for codes 0..7 (a binary set of
+*     one per code step (thermometer T1..T7 from the parent), so that each step adds ~1 dB of
+*     peaking per stage: R_E(code) = 126, 189, 249, 308, 370, 438, 511, 592 ohm x zs for codes 0..7 (a binary set of
 *     parallel branches is linear in conductance and bunches the low codes within 1 dB).
 *     Branch j = 0.425*Rb rppd - pMOS (Ron ~0.15*Rb typ) - 0.425*Rb rppd, pMOS off when T_j is high.
 *     The pMOS width follows 1/Rb (Ron*W ~ 2.8 kohm.um at |Vgs| = 0.95 V typ, 3.4 at 0.87 V slow).
@@ -90,64 +94,6 @@ XR6b D6b EN VSS rppd w={1u/zs} l=4.71u   ; 1288 ohm
 XR7a EP  D7a VSS rppd w={1u/zs} l=5.94u   ; 1604 ohm  (branch 7: 3774 ohm, on for code < 7)
 XM7  D7a T7 D7b VDD sg13_lv_pmos w={5u/zs} l=0.13u ng=1 ; Ron ~566 ohm typ
 XR7b D7b EN VSS rppd w={1u/zs} l=5.94u   ; 1604 ohm
-
-* --- thermometer decoder, static sg13_lv CMOS on VDD: T_j = (code >= j), high turns branch j off.
-*     nMOS 0.5u, pMOS 1u (a stack of three 1.5u), l=0.13u: they drive gates only, speed irrelevant.
-* T1 = B0|B1|B2 : NOR3 + INV
-XaP1 VDD B2 na1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XaP2 na1  B1 na2 VDD sg13_lv_pmos w=1.5u l=0.13u
-XaP3 na2  B0 Y1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XaN1 Y1 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XaN2 Y1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XaN3 Y1 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XaIP T1 Y1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XaIN T1 Y1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T2 = B1|B2 : NOR2 + INV
-XbP1 VDD B2 nb1 VDD sg13_lv_pmos w=1u l=0.13u
-XbP2 nb1 B1 Y2 VDD sg13_lv_pmos w=1u l=0.13u
-XbN1 Y2 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XbN2 Y2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XbIP T2 Y2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XbIN T2 Y2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T3 = B2|(B1&B0) : AOI21 + INV
-XcP1 VDD B2 c1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XcP2 c1  B1 Y3 VDD sg13_lv_pmos w=1.5u l=0.13u
-XcP3 c1  B0 Y3 VDD sg13_lv_pmos w=1.5u l=0.13u
-XcN1 Y3 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XcN2 Y3 B1 c2  VSS sg13_lv_nmos w=0.5u l=0.13u
-XcN3 c2 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XcIP T3 Y3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XcIN T3 Y3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T4 = B2 : two inverters (buffer, so the pin sees gates only)
-XdP1 Y4 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XdN1 Y4 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XdIP T4 Y4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XdIN T4 Y4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T5 = B2&(B1|B0) : OAI21 + INV
-XeP1 VDD B2 Y5 VDD sg13_lv_pmos w=1u l=0.13u
-XeP2 VDD B1 e1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XeP3 e1  B0 Y5 VDD sg13_lv_pmos w=1.5u l=0.13u
-XeN1 Y5 B2 e2  VSS sg13_lv_nmos w=0.5u l=0.13u
-XeN2 e2 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XeN3 e2 B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XeIP T5 Y5 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XeIN T5 Y5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T6 = B2&B1 : NAND2 + INV
-XfP1 Y6 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XfP2 Y6 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XfN1 Y6 B2 f1  VSS sg13_lv_nmos w=0.5u l=0.13u
-XfN2 f1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XfIP T6 Y6 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XfIN T6 Y6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* T7 = B2&B1&B0 : NAND3 + INV
-XgP1 Y7 B2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XgP2 Y7 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XgP3 Y7 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XgN1 Y7 B2 g1  VSS sg13_lv_nmos w=0.75u l=0.13u
-XgN2 g1 B1 g2  VSS sg13_lv_nmos w=0.75u l=0.13u
-XgN3 g2 B0 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XgIP T7 Y7 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XgIN T7 Y7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- split tails: 3 mA each = 6 units of the 0.5 mA reference, each unit its own instance:
 *     npn13G2 Nx=1 at 0.5 mA over the lane's 400 ohm rppd unit (200 mV), as bias's reference.
