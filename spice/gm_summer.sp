@@ -2,21 +2,40 @@
 * into R_SUM = 60 ohm loads; the tap pair steers ITAPP out of SUMP while FBP is high (subtracts h1
 * of a previous 1); ITAPN is dumped to VCC (F6: tap off dumps, never stops); IOFSP/IOFSN drawn out
 * of SUMP/SUMN through stacked npn cascodes (offset trim).
-* Main path: 2 mA per side, split tails, 125 ohm emitter degeneration: IN->SUM ~0.8 V/V,
-* linear to about +-150 mV per side (CTLE cursor 150-250 mVppd).
+* Main path: 2 mA per side, split tails, 108 ohm emitter degeneration: IN->SUM 0.78 V/V at 2 GHz,
+* typ (0.75 at 1 MHz; gm_summer alone on the real bias), linear to about +-150 mV per side (CTLE
+* cursor 150-250 mVppd).
 * SUM CM = VCC - (60 ohm * side current + 13 ohm * total) ~ VCC-0.2 V (window -0.15 ... -0.35 V).
-* Tails per doc/blocks.md: npn on IB at the 0.5 mA/unit density with a 200 mV emitter resistor,
-* cascoded by an npn on the local VCAS divider (IBL falls to VSS in idle).
+* Tails per the block interfaces (section Bias): npn on IB at the 0.5 mA/unit density with a 200 mV
+* emitter resistor, cascoded by an npn on the local VCAS divider (IBL falls to VSS in idle).
+* Headroom of the main tails (design review of the training round, T8): the stack under the pair's
+*   emitters is the tail resistor (0.19-0.20 V) + tail + cascode, and the emitters follow the input
+*   down by ~60 mV under the lane's swing. At slow_cold (-40 C, Vbe ~0.11 V above slow) the first
+*   cut's emitters sat at 0.81 V at their lowest (front-end run, trained codes): 0.62 V for two
+*   Vce of >= 0.3 V, and a cascode base on a VCC divider cannot serve both that and slow (VCAS at
+*   most 1.41 V for the cascode at slow, at least 1.43 V for the tail at slow_cold). So the pair
+*   runs at half the current density (Nx=2 instances, same count: same mismatch), which lifts the
+*   emitters by 38 mV (slow) and 30 mV (slow_cold), and the degeneration takes back the halved
+*   extrinsic emitter resistance, so the gain at 2-5 GHz is unchanged. Cost: ~7 fF more at each
+*   input (18.9 against 11.6 fF at 5 GHz, typ).
 .subckt gm_summer INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS
-* ---- local always-on divider: VCAS2 ~0.8 VCC (upper cascodes), VCAS ~0.58 VCC (tail cascodes);
-* 0.58 (not 0.6) leaves Vce >= 0.3 V on both tail and cascode with the pair emitters at ~0.95 V (slow).
-* 25 kohm total: ~100 uA, stiff against ~10 uA of cascode base current.
-XRD1 VCC VCAS2 VSS rppd w=1u l=19.2u
-* 5.0 kohm (257 ohm/sq, 70 ohm.um heads)
-XRD2 VCAS2 VCAS VSS rppd w=1u l=21.1u
-* 5.5 kohm
-XRD3 VCAS VSS VSS rppd w=1u l=56.2u
-* 14.5 kohm
+* ---- local always-on divider: VCAS2 = 0.8 VCC (upper cascodes), VCAS = 0.615 VCC unloaded (tail
+* cascodes), 400 uA, MIM-decoupled (F6). Thevenin 1.48 kohm at VCAS: the cascodes on VCAS carry
+* ~5.6 mA (main 4 mA, tap and dump 1.5 mA, trim), whose base current (~29 uA at slow, 105 C; ~9 uA
+* at slow_cold, -40 C) pulls VCAS 44 / 13 mV below its unloaded value. The first cut (100 uA,
+* 6.1 kohm, sized for 10 uA) sagged 177 mV at slow: VCAS 1.20 V against 1.38 V unloaded, the tails
+* in saturation at Vce 0.18 V (T8). The ratio: at slow VCAS 1.42 V puts the tails at Vce 0.39 V and
+* leaves the cascodes 0.31 V at the emitters' lowest; at slow_cold, where the lighter base current
+* sags VCAS 31 mV less, 1.45 V gives the tails 0.32 V and the cascodes 0.31 V (front-end runs at the
+* slow corner's trained codes, 182 bits). Both corners have ~12 mV to spare: the stack under the
+* emitters is 0.70 V at slow and 0.63 V at slow_cold at their lowest, and the ratio splits it.
+* w = 2u: 0.2 mA a um of width.
+XRD1 VCC VCAS2 VSS rppd w=2u l=9.455u
+* 1.25 kohm (257 ohm/sq, 70 ohm.um heads)
+XRD2 VCAS2 VCAS VSS rppd w=2u l=8.725u
+* 1.156 kohm
+XRD3 VCAS VSS VSS rppd w=2u l=29.64u
+* 3.844 kohm
 XCD1 VCAS VSS cap_cmim w=20u l=20u
 * ~0.6 pF decoupling of VCAS (F6)
 XCD2 VCAS2 VSS cap_cmim w=20u l=20u
@@ -27,13 +46,17 @@ XRCM VCC VTOP VSS rppd w=15u l=0.5u
 XRLP VTOP SUMP VSS rppd w=8u l=1.595u
 * R_SUM = 60 ohm (>= 42 ohm, F11); wide for current density and low mismatch
 XRLN VTOP SUMN VSS rppd w=8u l=1.595u
-* ---- main pair: two Nx=1 instances per side (matched pair, per-instance mismatch), 1 mA each
-XQ1A SUMN INP EP VSS npn13G2 Nx=1
-XQ1B SUMN INP EP VSS npn13G2 Nx=1
-XQ2A SUMP INN EN VSS npn13G2 Nx=1
-XQ2B SUMP INN EN VSS npn13G2 Nx=1
-XRDG EP EN VSS rppd w=4u l=1.128u
-* 90 ohm between emitters (45 ohm a side): gain R_SUM/(re+rx+Re) ~ 60/(13+18+45) = 0.8 V/V
+* ---- main pair: two Nx=2 instances per side (matched pair, per-instance mismatch), 1 mA each at
+* 0.5 mA a unit: Vbe 41 mV (slow) / 33 mV (slow_cold) below Nx=1's at 1 mA, for the tail's headroom
+XQ1A SUMN INP EP VSS npn13G2 Nx=2
+XQ1B SUMN INP EP VSS npn13G2 Nx=2
+XQ2A SUMP INN EN VSS npn13G2 Nx=2
+XQ2B SUMP INN EN VSS npn13G2 Nx=2
+XRDG EP EN VSS rppd w=4u l=1.409u
+* 108 ohm between emitters (54 ohm a side): gain R_SUM/(re+rx+Re) ~ 60/(13+9+54) = 0.79 V/V; the
+* first cut had Nx=1 (rx 18 ohm a side) and 90 ohm. Simulated (gm_summer alone, real bias): 0.78 V/V
+* (-2.17 dB) at 2 GHz, typ, the first cut's within 0.02 dB (slow: +0.08 dB); at 1 MHz 0.75 V/V,
+* 0.22 dB above the first cut's, whose denser pair lost more to its own self-heating at low frequency
 * ---- split tails, 2 mA each: cascode Nx=2 (1 mA/unit), tail Nx=4 at 0.5 mA/unit on IB, 100 ohm
 XQCP EP VCAS TP VSS npn13G2 Nx=2
 XQTP TP IB RP VSS npn13G2 Nx=4
