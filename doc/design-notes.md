@@ -453,3 +453,51 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   simulator and stays; 4–5 ps reached it within 0.5–8 ns of data in six runs); it is not taken yet:
   at slow and fast it has run 130 bits only (both ran through, with typ's clock phase and common
   modes), not the whole 300-bit run, and no sign-off run has shown it.
+
+## The lean lane (design review of the training round: T1, T2, T8, T9)
+- **The front end's DACs and CTLE decoders were half its cost (T9).** 548 sg13_lv in the front end,
+  about 380 of them static code logic (idac 81 ×2, idac7 118, lat_dac 113, a decoder in each
+  ctle_stage 48 ×2 plus ctle's 12), each a full PSP103 evaluation at every Newton iteration: the
+  trained front-end run took 1.57 CPU-s a bit at typ (182 bits). Causes: idac and idac7 opened every
+  steering switch in idle through NOR gates, although bias already switches each DAC's reference off
+  in idle; lat_dac decoded its coarse code in gates and then closed one switch a path; both CTLE
+  stages decoded the same code and the parent decoded max(K, 4) again. Fix: one nMOS on each DAC's
+  gate line pulls it to VSS in idle; idac7's sign AND magnitude is two series switches a path;
+  lat_dac selects through two three-level switch trees; one thermometer decoder in ctle serves both
+  stages (stage 1 on VDD for T1–T4). 265 remain; every DAC current at every code within 0.3 % of
+  before (typ, slow, DC hand runs, nominal devices), ctle boost at slow within 0.0001 dB; the trained
+  front-end run 1.00 CPU-s a bit (same run). Series switches sized for the old on-resistance moved the
+  currents by up to +0.95 %: a closed switch with its gate at VDD is a cascode of its source, so the
+  stacks' widths were chosen by simulation (1.75× for idac7, 57u for lat_dac).
+- **Without per-bit idle gates, the DAC switch gates were kicked above VDD on entering idle.** With
+  the sources off, the outputs float up within about 1 ns and couple through the closed switches'
+  overlap into their gate lines: idac7's B6B reached 1.33 V at fast (VDD 1.26 V). Fix: code
+  inverters at 4u/2u (B6B 8u/4u); at most 1.289 V over mission, idle and wake at fast. The first
+  cut's NOR gates had their own: an inner pMOS-stack node at 1.498 V at fast on the IDLE edge (hand
+  runs of idle entry and wake on the real bias, codes all-zero and all-one). Wake is 2–4 ns slower
+  for the tap, threshold and trim DACs (their gate lines start from 0 V).
+- **gm_summer's tails in saturation at slow (T8).** The VCAS divider (100 µA, 6.1 kΩ) was sized for
+  10 µA of cascode base current; the cascodes on VCAS carry 5.6 mA, whose base current at 105 °C is
+  29 µA: VCAS 1.20 V against 1.38 V unloaded, tails at Vce 0.18 V with the base-collector junction
+  0.61 V forward. A stiffer divider alone is not enough: at slow_cold the pair's emitters fall to
+  0.81 V and leave 0.62 V for tail and cascode, so VCAS would need ≤ 1.41 V (cascode at slow) and
+  ≥ 1.43 V (tail at slow_cold). Fix: divider 400 µA (1.48 kΩ), ratio 0.615; main pair Nx=2
+  instances (half the density, same count), which lifts the emitters by 38 / 30 mV; degeneration
+  90 → 108 Ω for the same 2–5 GHz gain. Smallest Vce 0.312 V at slow and slow_cold, VCAS 43.5 mV
+  under unloaded at slow (front-end runs at the slow corner's trained codes, 182 bits, hand runs).
+  Cost: 0.78 mW and 7 fF more at each input; about 12 mV to spare at both corners.
+- **The tap step handed to the model was 13–23 % too large (T2).** The DC deck's first set was read
+  at ±0.225 V at the pads and the others at ±0.15 V, and the two trim sets (tap 0) entered the tap
+  line as extra tap-0 points; the script logged a worst deviation of 37 mV and went on. Fix: every
+  set read at ±0.15 V (interpolated on its own sweep), the tap line over the sets at the middle trim
+  code only, and a fit off its line by more than 0.5 mV fails the run (`benches/dcfig.py`, with a
+  test on sweeps of unequal range and step). On the typ block run of the tree before this issue:
+  1.4405 mV a code, worst deviation 0.264 mV (was read as 1.7596). With the model and the transistors
+  compared on the same bits at the same sampling phase, their tap-off h1 agree (27.32 against
+  26.98 mV, typ; the model's pulse-peak h1 of 32.9 mV was another definition).
+- **The front end with clk_buf and the retimers found no operating point** (first Newton iterate NaN,
+  then gmin stepping, source stepping and the transient op all failed, with itl1/itl2 100, 300 or
+  gmin stepping from the start; typ, the lane script's front-end deck with clk_buf and FF_D, FF_E
+  added). Fix: such a run starts from zero as the lane deck does (supplies, references, codes and the
+  fixture's DC levels ramped in 200 ps, `uic`), its figures from 100 UI after the first TX bit: 45 UI
+  after a ramped start the pads' common mode was still 60 mV under its settled level (hand run, typ).
