@@ -433,7 +433,7 @@ def front_ac(mcode):
 
 
 # (tap, err, ofs): three codes on each line. The threshold codes stay within the SUM that the DC
-# deck reaches (gm_summer saturates near +-230 mV; ERR 16 is about 110 mV): err_preamp's threshold is
+# deck reaches (gm_summer saturates near +-230 mV; ERR 16 is about 79 mV at typ): err_preamp's threshold is
 # linear by construction (ITHP x RE/2), so its line is fitted over codes 0..16 and holds to 63.
 # The offset trim (7 bits) at its mid code 64 in the three tap sets, and at codes 32 and 96 (about
 # +-56 mV) in two more sets at tap code 0: the offset is read as (SUM(+V) + SUM(-V)) / 2, which holds

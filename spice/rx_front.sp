@@ -26,7 +26,7 @@ Xtapdac TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 IRTAP ITAPP 
 * DAC would. The 6-bit trim (+-54 mV) was 3.4 sigma at CTLE code 0 (sigma 15.8 mV; L3, design notes)
 Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 OFS_CODE6 IROFS IOFSP IOFSN IDLE VDD VSS idac7 unit=16
 * error threshold: 16 uA a step, 1.008 mA full scale, which is also err_preamp's first-stage current
-* (threshold = ITHP x RE / 2: ~6.8 mV a step, ~426 mV full scale at typ, L2)
+* (threshold = ITHP x RE / 2: ~4.9 mV a step, ~311 mV full scale at typ, L2; the err_preamp leaf gives the corners)
 Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=16
 * loop latency: LAT_CODE to the latency leaf's eight tap currents
 Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac

@@ -501,3 +501,29 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   added). Fix: such a run starts from zero as the lane deck does (supplies, references, codes and the
   fixture's DC levels ramped in 200 ps, `uic`), its figures from 100 UI after the first TX bit: 45 UI
   after a ramped start the pads' common mode was still 60 mV under its settled level (hand run, typ).
+- **E decided differently after a zero (T1).** The third round's err_preamp (linear threshold
+  stage, then two CML stages of about 6 on 750/375 Ω at 0.4/0.8 mA) clipped on every zero and did
+  not come back within the bit. In `benches/err.sp` (SUM ±155 mV, 50 ps edges, FF_E at the lane's
+  clock phase) E's boundary sat 17.5–37.5 mV over the DC threshold after a 0 and 2.5–12.5 mV after a
+  1 (typ, slow, fast); the whole lane (lane bench at typ, before this repair) hit 22 of 51 ones after
+  a one and 5 of 51 after a zero, and the transistors' LMS gradient did not cross zero within 4 codes
+  above the model's tap. A linear preamp of gain ~1 straight into FF_E was no cure: FF_E's master
+  tracks only in the half period before the edge, from its previous ±0.3 V decision, and its
+  kickback moved a 400 Ω output by ±6 mV (E fired 13 mV high after a 1 and never within +16 mV after a
+  0). Fix: the threshold stage (RE 650 Ω, 400 Ω loads on a 298 Ω common drop) with 26 fF across RE
+  (a zero against its output pole), then one cascoded stage (1 mA, 300 Ω, three Nx=1 devices a side).
+  DC gain 4.6; the boundaries after a 0 and after a 1 agree within 2 mV and sit 1–3 mV over the DC
+  threshold at codes 24 and 32 at typ, slow and fast (hand runs of `benches/err.sp`). The after-0
+  boundary moves about 1 mV per fF across RE: the drawn capacitance must be checked when drawn.
+  Still open: the smallest Vce on a zero is 0.24 V at slow (stage 1's on-side device), and E is
+  about 4 ps faster than lim_amp, so E samples SUM a few ps after FF_D does.
+- **Self-heating in a stage that steers all of its current on every zero.** An Nx=1 npn13G2 heats
+  11 K/mW with a 5 ns time constant: 2 mA through one device gave 10 mV at its input after 0.7 ns of
+  zeros (hand run). Fix: a cascode (pair at Vce ≈ 0.5 V) and three instances a side in
+  err_preamp's stage 2. With self-heating off in the whole preamp (a diagnostic), both boundaries
+  moved only 2 mV.
+- **The error slicer's deck found no operating point at slow** with FF_E, lim_amp, the IB stand-in
+  and idac (first Newton iterate NaN, every fall-back failing). Fix: `.option rshunt=1e10` plus
+  `.nodeset` on the DAC and IB nodes. A DC sweep started from a transient's last state landed on a
+  hot self-heating solution of the stand-in's diode (IB at 0.21 V); fix: `reset` before each code's
+  sweep. Control vectors named b0…b5 were node voltages in the DC plot; renamed cb0…cb5.

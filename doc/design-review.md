@@ -1,34 +1,60 @@
-# Review table of the lane's plan
+# Review table
 
-The findings F1 to F11 of the plan's design review (Design review of the lane's plan), each with
-the test or run of this project that shows it fixed, or the issue still to come. "Shown" names a run
-that was made; "to come" names work not built yet. The second review's cases are in
-`doc/design_review.rst`.
+Every finding of the lane's design reviews, with the test or run of this project that shows it
+fixed, or the issue still to come. "Shown" names a run that was made; "to come" names work not
+built yet. Four rounds: the design review of the lane's plan (F1 to F11), its second reading (cases
+C1 to C5), the review of the first landing (L1 to L10) and the review of the training round (T1 to
+T10). The findings themselves, with their failing cases, are in the reviews; this table says where
+each stands in the project.
 
+## The plan's review (F1 to F11)
 | id | fix in the plan | where it stands in the project |
 |---|---|---|
 | F1 | clock phase = SUM centre + lim_amp delay + FF aperture − clk_buf delay, each from block runs at the corner; channel pulse in absolute time | Built: the lane bench (`benches/lane.py`) takes the SUM eye centre in absolute time and lim_amp's delay from its front-end run, FF_D's aperture from a cml_dff phase sweep and clk_buf's delay from a clk_buf run, all at the corner, and prints `ffd_from_prev_crossing_ps`, `ffd_to_next_crossing_ps` and `ffd_sample_pos_ui` from the whole deck. The channel bench compares the pulse in absolute time from the TX edge (row channel_pulse). |
 | F2 | AC-couple TX and clock (100 nF per leg); the model's S21 includes the caps | Built: both are AC-coupled in every lane deck and in the channel bench's pulse run; the lane bench logs the CTLE input and output and the clock input common modes (`cm_ctlein_v`, `cm_ctleout_v`, `cm_ckin_v`). The channel's DC shunt is drawn line to line so that nothing loads the termination's common mode (design notes, channel). |
 | F3 | tapped slow path, two adjacent taps powered with the current split, LAT_CODE 6 bits; ranges and steps at every corner | Built: `spice/latency.sp`, `spice/lat_dac.sp`; bench `loop` sweeps every code at every corner (rows latency_low, latency_high, latency_step). |
-| F4 | lane decks ≈ 300 bits, idle deck 600–800 bits | Lane deck: 300 bits; the bench prints `bits_compared` beside `error_free_bits`. Idle deck: to come (idle mode). |
-| F5 | VCM = VCC − 0.65 V; output CM = input CM in each CTLE stage; pMOS switches in an n-well on VDD | Built in `spice/term.sp` and `spice/ctle_stage.sp` (output CM 1.883 V at typ against VCM 1.85 V, ctle bench by hand); the lane bench logs both CTLE common modes. The stress rows: to come (stress bench). |
-| F6 | cascoded tails from an always-on divider, ITAP dumped to VCC, trim and threshold through steering pairs | Built in every CML leaf, with one deviation: the CML latch's main tail is cascoded by its clock pair, with a bleed resistor for zero current, since a VCAS cascode does not fit the stack (design notes). Shown only at operating points by hand; the stress bench over every state is to come. |
-| F7 | idle_req straight to the analog IDLE; shifter outputs low in idle; WAIT_BIAS a count; WAKE state | Analog part built: lvl_shift holds OUT low while IDLE is high (shown by hand at three corners). The logic (lane_ctrl) and the idle bench: to come. |
-| F8 | latency score below 0.75 of the threshold; centre of the run of fewest hits; flag a run at an end | Built in lane_ctrl (`rtl/lane_train.sv`): hits below 0.75 of the trained threshold over 1024 words a code, "fewest" within a tolerance of the least count, gaps of up to 3 codes bridged, the centre of the longest run kept, LAT_END flagged. Logic bench cases latency_flat, latency_noisy and latency_end; the planted fault latency_first_of_run must make the logic bench miss. The link model on the typ test figures picks code 37 or 38 (103–105 ps) with every seed tried. |
-| F9 | tap dumped during cal; quiet-input check; dither over two windows; rerun on CTLE-code or speed change; offset at the lowest and top CTLE codes | Built in lane_ctrl (`rtl/lane_ofscal.sv`, `rtl/lane_seq.sv`): tap dumped, quiet-input check by the ERR_CODE spread (second review, case 1), dither over two windows, rerun on a CTLE-code or speed change. Logic bench cases offset_converge, offset_range_high/low, live_at_cal, tap_off_at_cal, ctle_rerun. Offset bench: 30 mismatch samples at CTLE codes 0, 3 and 7 (rows offset_trimmed, offset_sigma, trim_range, goal trim_cover_sigma). |
+| F4 | lane decks ≈ 300 bits, idle deck 600–800 bits | Lane deck: the bits sent leave at least 150 compared at every corner (T9); the bench prints `bits_compared` beside `error_free_bits`. Idle deck: to come (issue of the logic's flow, half-speed and idle). |
+| F5 | VCM = VCC − 0.65 V; output CM = input CM in each CTLE stage; pMOS switches in an n-well on VDD | Built in `spice/term.sp` and `spice/ctle_stage.sp`; the lane bench logs both CTLE common modes. The stress rows: to come (stress bench, issue of the drawn loop). |
+| F6 | cascoded tails from an always-on divider, ITAP dumped to VCC, trim and threshold through steering pairs | Built in every CML leaf, with one deviation: the CML latch's main tail is cascoded by its clock pair, with a bleed resistor for zero current, since a VCAS cascode does not fit the stack (design notes). The clock followers' tails, now one set a clock net (`spice/cml_ckfol.sp`, T9), are cascoded from their own always-on divider. Shown at operating points and in the tree's design deck with IB at zero; the stress bench over every state is to come (issue of the drawn loop). |
+| F7 | idle_req straight to the analog IDLE; shifter outputs low in idle; WAIT_BIAS a count; WAKE state | Built: lvl_shift holds OUT low while IDLE is high (back end's design deck `benches/backend.sp`, which also shows D and CLKW in idle and after it); lane_ctrl's idle_req, WAIT_BIAS and WAKE (logic bench). The idle bench: to come (issue of the logic's flow, half-speed and idle). |
+| F8 | latency score below 0.75 of the threshold; centre of the run of fewest hits; flag a run at an end | Built in lane_ctrl (`rtl/lane_train.sv`); logic bench cases latency_flat, latency_noisy, latency_end, latency_late_dip, score_threshold; the planted fault latency_first_of_run must make the logic bench miss. What the score looks at (T3) is the training issue's. |
+| F9 | tap dumped during cal; quiet-input check; dither over two windows; rerun on CTLE-code or speed change; offset at the lowest and top CTLE codes | Built in lane_ctrl (`rtl/lane_ofscal.sv`, `rtl/lane_seq.sv`); logic bench cases offset_converge, offset_range_high/low, live_at_cal, tap_off_at_cal, ctle_rerun. Offset bench: 30 mismatch samples at CTLE codes 0, 3 and 7 (rows offset_trimmed, offset_sigma, trim_range, goal trim_cover_sigma). Trims taken at bring-up for every code (T6) are the training issue's. |
 | F10 | margin = full bathtub opening at 1e-12; RJ 0.01 UI of the rate; deterministic budget | Built in the link model (`model/src/link.cpp`): the full opening at 1e-12 with 0.01 UI rms RJ of the rate in force, printed beside the deterministic eye width, the SUM crossing slope and the SUM noise (bench model, rows margin_10g, margin_5g). |
 | F11 | SUM cursor ≥ 110 mVppd at slow; R_SUM ≥ 42 Ω; tap range ≥ 1.5 × h1 | Built: R_SUM = 60 Ω, ITAP 0–1.5 mA. The lane bench prints the SUM cursor and h1 (tap off) at its corner. |
 
-## Review of the first landing (L1 to L10)
+## The plan's second reading (C1 to C5)
+| id | case | where it stands in the project |
+|---|---|---|
+| C1 | A quiet-input check by hits at one threshold takes a part whose own offset exceeds the threshold for a live input, and it never trims. | Built in lane_ctrl: a live input is judged by the spread of ERR_CODE between the all-hits and the no-hits thresholds (logic bench cases offset_converge with a quiet input and +20 mV of offset, live_at_cal). |
+| C2 | The sequencer went from OFFSET_CAL straight to TAP_TRAIN, so LMS could train on a partner still in electrical idle. | Built in lane_ctrl: state WAIT_SIGNAL, left on a sustained live input, with a flagged time-out (logic bench cases late_data, sequencer). |
+| C3 | A lane stuck at zero seeds the PRBS7 checker with 0000000 and passes the PRBS rows. | Fixed in the bench's checker (`model/src/prbs.cpp`: no all-zero seed, lock dropped on a zero run longer than the pattern allows; the measurement tests hold a dead lane, a lane stuck at one and a burst of zeros; fault `dead_lane_accepted`) and in lane_ctrl's checkers (logic bench case dead_lane; fault `rtl_checker_accepts_zeros`). |
+| C4 | In idle at fast, stage 2's CTLE switches see 1.70 V (limit 1.32 V): stage 1's keep-alive drops almost nothing in its loads, so stage 2's emitters sit at 1.70 V with the switch gates at 0 V (operating point, CTLE with bias and term, IDLE high, code 0). | Open, listed in `signoff/pending`: switch gates to VDD and n-wells returned to VDD through about 10 kΩ in idle, released on wake once stage 1's common mode has settled; with idle closure (issue of the logic's flow, half-speed and idle). |
+| C5 | No timing agreed between D/E and CLKW. | Fixed in the deserialiser: D and E change after CKW falls, half a word-clock period before the logic's rising edge; their delays after CKW falls at typ, slow and fast are in the datasheet (back end's design deck) and become the logic flow's input delays (issue of the logic's flow). |
+
+## The first landing's review (L1 to L10)
 | id | fix | where it stands in the project |
 |---|---|---|
-| L1 | CTLE_CODE a register whose reset value the model chooses; the lane runs every corner with the codes lane_ctrl trained in the model; a bleed in idac | lane_ctrl's CTLE registers take their reset values from `rtl/lane_ctrl_mission.svh`, written by `benches/choose_mission.py` (the link model's `--choose` over the slow, typ and fast block figures). The lane bench trains the codes in the model at its corner and runs the whole lane with them; it prints h1 with the tap off and the residual after (`h1_tapoff_mv`, `h1_residual_mv`) and the tap code (row dfe_in_use). idac has a 1.9 µA bleed on each output. The choice now keeps the tap in use (the architecture's summing-node row: h1 of 8 tap codes or more and 1.5 × h1 within the range at every corner, a trained tap of 8 or more at slow), and CTLE stage 2 runs at half gain so that one code can: on the sign-off run's block directories of one tree, code 1 keeps the tap in use at every corner (slow tap 9 in the model, with the latency scan on means; design notes). |
-| L2 | threshold full scale ≥ 1.5 × the largest h0 at the mission code at slow, err_preamp linear | err_preamp's threshold is ITHP·RE/2 with the first stage's current set by the DAC; 16 µA unit: 426 / 458 / 398 mV full scale at typ / slow / fast, INL ≤ 1.8 mV (hand runs, design notes). The lane bench prints E's hit rate among the ones at the trained threshold. |
-| L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7). Trim unit 8 → 16 µA (±54 mV); CTLE pair and tails 6 instances a side. σ at code 0 (16 mV in the first 30-sample run) was above a fifth of the range. The trim is now 7 bits (idac7, sign-magnitude, ±108 mV at the same LSB); the offset bench's hand run at typ gave σ 9.35 mV and 11.6 σ of range over its 25 clean samples, but 3 of 30 samples' operating points are still voided, so offset_trimmed and the goal stay pending (design notes, offset bench). The logic bench adds the case offset_wide (±105 mV trims with no flag). |
-| L4 | about 0.2 V more CTLE headroom; the lane bench prints the smallest Vce | ctle_stage reworked (design notes): 0.32 V smallest Vce at slow at codes 0, 3 and 7 under 400 mVppd at the pads (hand transient through the bench channel). The lane bench prints `min_vce_v` over every CTLE, gm_summer and lim_amp HBT of its front-end run at the trained codes. |
-| L5 | lvl_shift drive per use, flop overshoot, dump-stack headroom | To come with the stress bench (layout issue). |
-| L6 | loop bench at the lane's SUM amplitude | The loop deck drives 590 mVppd, about 400 mVppd at SUM at slow (393 mVppd on the real bias, loop bench in the sign-off run of 2026-12-21), with 0.3 mA of tap, and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings 410 mVpp with the tap off and 393 mVpp trained (lane bench's front-end runs, sign-off run of the second round). |
-| L7 | h1 and the pulse from a whole PRBS7 period | The lane bench's front-end runs fit over at least 127 bits (it fails otherwise) and print the bits of the fit; the model takes h1 from its pulse. |
-| L8 | legal sizes in every leaf before drawing | To come (layout issue). |
-| L9 | whole-lane deck ≤ 2 CPU-s a bit; CI ≤ 180 CPU-minutes, printed | `.ci/run` prints the CPU minutes of the run; the lane bench prints `cpu_s_per_bit`. The deck is not lean yet: a maximum step above 2 ps ends in a NaN from the self-heating of an npn13G2 in clk_buf or a CML latch at a clock edge (design notes); still open. Cut so far: the lead-in from 10 to 3.6 ns (16 %), and every front-end operating point 3.5–5.5× cheaper (itl1=100 itl2=100, design notes). |
-| L10 | bias starts by itself; no stand-in | bias has an IREF clamp and converges with latches and clk_buf at every corner; the bias bench shows its power-up ramp (5.3 / 6.0 / 4.6 ns to 1 %). The lane script's single-block runs, the ctle bench and the loop bench use the real bias (the loop bench's ops by gmin stepping from the start: all 64 codes at every corner, hand runs). Still open: settling under 3 ns, and the ramp and idle stress of bias (design notes). |
+| L1 | CTLE_CODE a register whose reset value the model chooses; the lane runs every corner with the codes lane_ctrl trained in the model; a bleed in idac | lane_ctrl's CTLE registers take their reset values from `rtl/lane_ctrl_mission.svh`, written by `benches/choose_mission.py` (the link model's `--choose` over the slow, typ and fast block figures), chosen again on the corrected tap step (T2). The lane bench trains the codes in the model at its corner and runs the whole lane with them; it prints h1 with the tap off and the residual after and the tap code (row dfe_in_use). idac has a bleed on each output. |
+| L2 | threshold full scale ≥ 1.5 × the largest h0 at the mission code at slow, err_preamp linear | err_preamp's threshold is ITHP·RE/2 with the first stage's current set by the DAC (datasheet: full scale at each corner). The lane bench prints E's hit rate among the ones at the trained threshold, split by the previous bit (T1). |
+| L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7); the trim is 7 bits (idac7, sign-magnitude, ±108 mV); rows offset_trimmed, offset_sigma, trim_range and the goal trim_cover_sigma met in the sign-off run. |
+| L4 | about 0.2 V more CTLE headroom; the lane bench prints the smallest Vce | The lane bench prints `min_vce_v` and the smallest Vce of the CTLE, gm_summer and lim_amp HBTs over its trained front-end run at every corner. gm_summer's share at slow was its cascode bias (T8). |
+| L5 | lvl_shift drive strength per use, flop overshoot, dump-stack headroom | The back end's flops and shifters were redrawn with the lean back end (T9; largest node voltages in the datasheet from the back end's design deck); the stress bench's rows: to come (issue of the drawn loop). |
+| L6 | loop bench at the lane's SUM amplitude | The loop deck drives about 400 mVppd at SUM at slow and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings about 393–410 mVpp (lane bench's front-end runs). |
+| L7 | h1 and the pulse from a whole PRBS7 period | The lane bench's front-end runs fit over at least 127 bits (it fails otherwise) and print the bits of the fit. |
+| L8 | legal sizes in every leaf before drawing | To come (issue of the drawn loop). |
+| L9 | whole-lane deck ≤ 2 CPU-s a bit; CI ≤ 180 CPU-minutes, printed | See T9. |
+| L10 | bias starts by itself; no stand-in | bias has an IREF clamp and converges with latches and clk_buf at every corner; every bench of the sign-off runs on the real bias. Still open: settling under 3 ns, and the ramp and idle stress of bias (stress bench, issue of the drawn loop). |
+
+## The training round's review (T1 to T10)
+| id | fix | where it stands in the project |
+|---|---|---|
+| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit: this issue (lean lane); see the row's figures in the datasheet. The lane bench prints E's hit rate among the ones split by the previous bit (whole lane's FF_D and FF_E at full rate) and the LMS gradient of the transistors' E at the trained tap and ±2, ±4 codes with its zero crossing. The model's E path from a block run: to come (training issue). |
+| T2 | every DC set read at the same pad voltages; trim sets out of the tap line; a fit off by more than 0.5 mV fails; the model's and the transistors' h1 at the same phase; the mission code chosen again | Built: `benches/dcfig.py` (the lane script's DC reader) with its test on unequal sweeps (`tests/dc_reader_test.py`); the lane bench prints `h1_tapoff_at_model_phase_mv` beside the model's `eye_tapoff_h1_mv`; the mission code chosen again by `benches/choose_mission.py` (datasheet). |
+| T3 | training by what sets the horizontal opening; each latency code from the same tap and threshold | To come (training issue). |
+| T4 | agreement also on a long-run pattern, on height, width and h1; a CTLE fault that fails a model row | To come (training issue). |
+| T5 | the checker holds from idle_req's assertion | To come (training issue). |
+| T6 | trims at bring-up for every CTLE code and both speeds; a live signal checked at the end of TAP_TRAIN | To come (training issue). |
+| T7 | data_out stable around word_clk's capturing edge | To come (training issue; the flow's timing run checks it in the issue of the logic's flow). |
+| T8 | gm_summer's cascode bias stiff against its base currents | This issue; see the row's figures in the datasheet (VCAS against its unloaded value, gm_summer's smallest Vce at slow). |
+| T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | This issue; the lane bench prints `cpu_s_per_bit`; `.ci/run` prints the CPU-minutes of each bench and in all. |
+| T10 | the check paragraph: Icarus reset test, runts, four faults, CI at 30 minutes with longer sweeps as make targets | The crossed corners are a make target outside `signoff/` (`make crossed`, `sweeps/crossed.toml`), its results in the datasheet. The Icarus reset test, the runt case and the two circuit faults: to come (training issue); the layout fault (issue of the drawn loop). |
