@@ -36,12 +36,15 @@ VDD VDD 0 {vdd}
 * and fast in hand runs.)
 IIREF IREF 0 100u
 Xbias IREF IBCX IB IBDX IRTAPX IRLAT IRERRX IROFSX IDLE VCC VDD 0 bias
-* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 500 ps, 20 ps edges.
+* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 400 ps, 20 ps edges,
+* run to 700 ps. (500 ps and 900 ps until the design review of the training round, T9: the slowest
+* feedback edge, code 63 at slow, ends by ~300 ps after the rising step and ~610 ps after the falling
+* one, so 400 / 700 ps keep every window; latencies moved by at most 0.02 ps, hand runs at slow.)
 * The operating point is solved at -75 mV (a side +-37.5 mV), reached -ain/2 by a ramp over the first
 * 40 ps: at -ain/2 itself the DC point failed for every code at slow (the bias stand-in's HBT
 * thermal node went NaN; at -75 mV it converges, as the first landing's bench did).
-VINP INP 0 PWL(0 {vcm-0.0375} 40p {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 500p {vcm+ain/4} 520p {vcm-ain/4})
-VINN INN 0 PWL(0 {vcm+0.0375} 40p {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 500p {vcm-ain/4} 520p {vcm+ain/4})
+VINP INP 0 PWL(0 {vcm-0.0375} 40p {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 400p {vcm+ain/4} 420p {vcm-ain/4})
+VINN INN 0 PWL(0 {vcm+0.0375} 40p {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 400p {vcm-ain/4} 420p {vcm+ain/4})
 * tap DAC stand-in (ideal sinks), offset trim at its centre (equal 50 uA sinks)
 * (each sink fades out within 50 mV of VSS only, as a real drain would: exact at the ~0.5 V it sits
 * at, and no op trouble from an ideal sink on a node held by a cut-off cascode)
@@ -74,6 +77,16 @@ CON OUTN 0 15f
 * every code's operating point goes straight to gmin stepping (noopiter): with lat_dac's 10 uA
 * bleeds and the real bias, direct Newton ran into a NaN at codes 39 and 60 at fast and the op then
 * failed (hand runs); gmin stepping from the start converged at all 64 codes at every corner
+* Operating point methods (optran after each reset; ngspice's transient op, which can end on a state
+* that is not a DC solution, is never used): gmin stepping, then source stepping; at -40 C (fast,
+* slow_cold) source stepping alone. At fast dynamic and true gmin stepping both failed at all 65 ops
+* and source stepping solved each of them (the sign-off's sequence of methods, 2026-12-21 tree): the
+* same op (SUM within 0.1 uV) in 670 iterations instead of 2800. At typ and slow source stepping
+* fails and gmin stepping converges; at slow_cold both converge. The temperature is read from a bench
+* capacitor after the reference run.
+* Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
+* by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast; every code in the runs of
+* the datasheet); 2 ps moved them by up to +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
 .option noopiter
 .control
 set num_threads=1
@@ -82,15 +95,16 @@ set noinit
 alterparam itap=0
 alterparam code=0
 reset
-tran 0.5p 900p 0 1p
+optran 0 1 1 0 10u 0
+tran 0.5p 700p 0 1.5p
 let vd = v(sump)-v(sumn)
 let vcs = (v(sump)+v(sumn))/2
 let ivcc = -i(vcc)
-meas tran ahi find vd at=490p
-meas tran alo find vd at=890p
-meas tran sumcm find vcs at=490p
-meas tran icc avg ivcc from=0 to=900p
-meas tran vccv find v(vcc) at=490p
+meas tran ahi find vd at=390p
+meas tran alo find vd at=690p
+meas tran sumcm find vcs at=390p
+meas tran icc avg ivcc from=0 to=700p
+meas tran vccv find v(vcc) at=390p
 let cur = (ahi-alo)*1000
 let cmd = (vccv-sumcm)*1000
 let pw = icc*vccv*1000
@@ -99,6 +113,12 @@ echo "sum_cm_below_vcc_mv = $&cmd"
 echo "loop_vcc_power_mw = $&pw"
 set ahi = "$&ahi"
 set alo = "$&alo"
+* the corner's temperature (a bench capacitor's, set once an analysis has run): op method below
+let tkel = @csp[temp]
+set cold = 0
+if tkel < 0
+  set cold = 1
+end
 * ---- the 64 codes, tap on
 alterparam itap=0.3m
 set lmin = 1e9
@@ -110,7 +130,12 @@ set nfail = 0
 foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   alterparam code=$cc
   reset
-  tran 0.5p 900p 0 1p
+  if $cold = 1
+    optran 0 0 1 0 10u 0
+  else
+    optran 0 1 1 0 10u 0
+  end
+  tran 0.5p 700p 0 1.5p
   let vd = v(sump)-v(sumn)
   let vo = v(outp)-v(outn)
   * guards: each crossing is given a default far outside, so a missed one is seen, never reused
@@ -119,20 +144,20 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   let tzf = 0
   let tmf = 0
   let tor = 0
-  meas tran tzr when vd=0 rise=1 from=90p to=490p
-  meas tran tmr when vd=$ahi fall=1 from=110p to=495p
-  meas tran tzf when vd=0 fall=1 from=490p to=890p
-  meas tran tmf when vd=$alo rise=1 from=510p to=895p
-  meas tran tor when vo=0 rise=1 from=90p to=490p
+  meas tran tzr when vd=0 rise=1 from=90p to=390p
+  meas tran tmr when vd=$ahi fall=1 from=110p to=395p
+  meas tran tzf when vd=0 fall=1 from=390p to=690p
+  meas tran tmf when vd=$alo rise=1 from=410p to=695p
+  meas tran tor when vo=0 rise=1 from=90p to=390p
   * feedback edge: 20 % and 80 % of the step +A+T -> +A-T
   let shi = 0
   let t20 = 0
   let t80 = 0
-  meas tran shi find vd at=490p
+  meas tran shi find vd at=390p
   let l20 = $ahi + 0.6*($ahi - shi)
   let l80 = $ahi - 0.6*($ahi - shi)
-  meas tran t20 when vd=$&l20 fall=1 from=110p to=495p
-  meas tran t80 when vd=$&l80 fall=1 from=110p to=495p
+  meas tran t20 when vd=$&l20 fall=1 from=110p to=395p
+  meas tran t80 when vd=$&l80 fall=1 from=110p to=395p
   let fbr = (t80-t20)*1e12
   if (t20 <= tzr) | (t80 <= t20) | (shi >= $ahi)
     let fbr = -1
