@@ -36,7 +36,8 @@
 * Measured: DC only, with the input at the termination's VCM; the decision is lim_amp's output at DC
 * (the retimer after it is not in this deck). Any failed operating point ends the run with no figures.
 * Cost: 8 anchor ops a sample (OFS 63 and 64 at each code, 0 and 127 once) plus the codes of the
-* search (see the control section), each op from scratch (reset, then gmin stepping).
+* search (see the control section), each op from scratch by gmin stepping (no reset between ops: the
+* codes are altered on their sources).
 .include $ROOT/spice/rx_front.sp
 * the 7-bit offset trim DAC (a library cell too: signoff then drops this copy)
 .include $ROOT/spice/idac7.sp
@@ -54,8 +55,8 @@ VVCC VCC 0 {vcc}
 VVDD VDD 0 {vdd}
 IIREF IREF 0 100u    ; the lane's reference, drawn out of IREF (bias leaf)
 VIDLE IDLE 0 0
-* CTLE and OFS codes (0 / VDD a bit) from the parameters ccode and ocode, which the control section
-* sets with alterparam before each operating point (reset then builds the circuit afresh)
+* CTLE and OFS codes (0 / VDD a bit): the parameters give the sources' first values; the control
+* section sets each code by altering the sources' DC values before each operating point
 .param ccode=0 ocode=64
 VC0 C0 0 {vdd*(ccode-2*floor(ccode/2))}
 VC1 C1 0 {vdd*(floor(ccode/2)-2*floor(ccode/4))}
@@ -101,7 +102,7 @@ CEN EPN 0 15f
 * to ground, fewer gmin-stepping iterations (sample 1: 1885 against 2461 for three ops); SUM moved by
 * at most 0.0001 mV against the run without it (OFS 31, 32, 0 at CTLE code 0, 6-bit trim).
 * Operating points by a ladder of iteration limits (control section), with ngspice's own fallbacks
-* after gmin stepping switched off (optran 0 1 0 0 10u 0 after each reset: no source stepping, no
+* after gmin stepping switched off (optran 0 1 0 0 10u 0 before each op: no source stepping, no
 * transient op). With the default fallbacks, an op whose gmin stepping ran out of iterations went on
 * to source stepping (~5 CPU-minutes, failing) and then to the transient op, which failed with
 * "timestep too small" (4 of 30 typ samples with the 6-bit trim) or, worse, may end "successfully" on
@@ -119,10 +120,17 @@ CEN EPN 0 15f
 .control
 set num_threads=1
 set noinit
-* ---- One operating point for each code solved, each from the same known state: the codes are set
-*      with alterparam and reset builds the circuit afresh (the sample's mismatch is kept), so an op
-*      starts as the first op of a fresh session would, from gmin stepping, whatever the ops before it
-*      (reset: ~2 CPU-s an op).
+* ---- One operating point for each code solved, each by gmin stepping from ngspice's junction start
+*      (an op never continues from the one before it). The codes are set by altering the DC values of
+*      their sources, with no reset: a reset rebuilt the whole circuit for every op (typ samples 1
+*      and 2, 29 ops: 303 against 367 CPU-s). Without it the MOSFETs (OSDI) see the previous op's
+*      node voltages at gmin stepping's first iterate, so an op may end at another point inside
+*      ngspice's tolerances: every figure of samples 1 and 2 within 0.0003 mV of the runs with reset,
+*      the same codes searched.
+*      An op continued from the previous code (a DC sweep paused and resumed with the codes altered)
+*      converged at 2 of the 16 code changes of typ sample 1's search (9 of 11 one-bit changes) and
+*      fell back to the full op at the others, 150 iterations later: not used (design notes, offset
+*      bench).
 * ---- Order of work: CTLE 0 first (OFS 63, 64, 0, 127), then 3, then 7 (OFS 63, 64). The search reads
 *      only the codes it needs: it predicts the code where lane_ctrl's walk (from the reset code 64)
 *      sees the decision flip from SUM at 64, the DAC's profile (SUM at 0, 63, 127 against 64, CTLE
@@ -309,15 +317,34 @@ foreach cc 0 3 7
     if ended = 0
       if ka[t] = 0
         set ocv = "$&t"
-        * the codes, then the circuit afresh from them (mismatch kept), then the op; a rung whose op
-        * fails (no op plot, or a non-finite SUM) hands over to the next
+        * the codes onto their sources, then the op; a rung whose op fails (no op plot, or a
+        * non-finite SUM) hands over to the next
         let okv = 0
         let rung = 0
         while rung < 2
           if okv = 0
-            alterparam ocode = $ocv
-            alterparam ccode = $cc
-            reset
+            let ocn = $ocv
+            let ccn = $cc
+            let kob0 = vddc*(ocn-2*floor(ocn/2))
+            let kob1 = vddc*(floor(ocn/2)-2*floor(ocn/4))
+            let kob2 = vddc*(floor(ocn/4)-2*floor(ocn/8))
+            let kob3 = vddc*(floor(ocn/8)-2*floor(ocn/16))
+            let kob4 = vddc*(floor(ocn/16)-2*floor(ocn/32))
+            let kob5 = vddc*(floor(ocn/32)-2*floor(ocn/64))
+            let kob6 = vddc*(floor(ocn/64)-2*floor(ocn/128))
+            let kcb0 = vddc*(ccn-2*floor(ccn/2))
+            let kcb1 = vddc*(floor(ccn/2)-2*floor(ccn/4))
+            let kcb2 = vddc*(floor(ccn/4)-2*floor(ccn/8))
+            alter vo0 dc = $&kob0
+            alter vo1 dc = $&kob1
+            alter vo2 dc = $&kob2
+            alter vo3 dc = $&kob3
+            alter vo4 dc = $&kob4
+            alter vo5 dc = $&kob5
+            alter vo6 dc = $&kob6
+            alter vc0 dc = $&kcb0
+            alter vc1 dc = $&kcb1
+            alter vc2 dc = $&kcb2
             optran 0 1 0 0 10u 0
             if rung = 0
               option itl1=300 itl2=150
