@@ -196,5 +196,7 @@ echo "latency_max_ps = $lmax"
 echo "latency_step_max_ps = $smax"
 echo "latency_nonmonotonic_steps = $nonmono"
 echo "latency_failed_codes = $nfail"
+* this run's CPU for .ci/run's table of CPU-minutes per bench (a report figure)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -475,5 +475,7 @@ echo "limamp_vth_mv = $&vthw"
 echo "untrimmed_mv = $&unw"
 echo "trim_range_mv = $&rgw"
 echo "ops = $&nops"
+* this run's CPU for .ci/run's table of CPU-minutes per bench (a report figure)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end
