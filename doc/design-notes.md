@@ -527,3 +527,30 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   `.nodeset` on the DAC and IB nodes. A DC sweep started from a transient's last state landed on a
   hot self-heating solution of the stand-in's diode (IB at 0.21 V); fix: `reset` before each code's
   sweep. Control vectors named b0…b5 were node voltages in the DC plot; renamed cb0…cb5.
+- **The offset bench took ~75 CPU-minutes for 30 samples (T9).** Cause: every op was solved from
+  scratch by gmin stepping (~970 Newton iterations), after a `reset` that rebuilt the circuit. Fix
+  (first step): the codes are altered on their sources with no reset. Typ, 30 samples, on the front
+  end before its DAC cut: 66 CPU-minutes, 409 ops all on the first rung, the same figures (1.820 mV,
+  σ 9.277 mV, 108.0 mV, 11.64 σ).
+- **A `.nodeset` start over every node did not help the offset bench.** A held emitter of an off or
+  reverse-biased npn13G2 (bias's IREF clamp) never leaves ngspice's nodeset phase, or goes NaN, and
+  each nodeset costs a matrix search at every iteration of that phase (0.26 s an iteration for 950
+  nodesets against 12 ms). With those emitters free, Newton solved the op only at the codes the
+  nodeset was taken at (28 iterations); at any other code, even OFS 63 against 64, it fell back to
+  gmin stepping, because the DAC decoders and the decision path were held at the reference code's
+  state. A nodeset on a missing node is ignored with a warning.
+- **An op continued from the previous code's did not converge.** A DC sweep paused and resumed with
+  the codes changed converged at 2 of 16 code changes of a search, and at 9 of 11 one-bit changes;
+  ramped bits, 3000 iterations, self-heating off (a diagnostic) and rshunt=1e9 did not help, and a
+  transient continuation stopped with "timestep too small". At OFS 63→64 an HBT thermal node's
+  iterate went below −300 K (NaN from the VBIC's `pow(T/Tnom, 0.245)`). KLU was 15 % faster but
+  failed one op in 29.
+- **At fast every loop op ran two failing gmin steppings before source stepping found it.** Dynamic
+  and true gmin stepping failed at all 65 ops; source stepping solved each, 2800 iterations an op
+  and 20.8 CPU-minutes for the bench. Source stepping alone fails at typ and slow. Fix: source
+  stepping alone at −40 °C (670 iterations, the same op); elsewhere gmin then source stepping; the
+  transient-op fallback off.
+- **The loop bench took 15.1 / 17.1 / 20.8 CPU-minutes at typ / slow / fast (T9).** Fix: 1.5 ps
+  step, falling step at 400 ps, run to 700 ps, plus the op method above: 8.9 / 11.8 / 8.05
+  CPU-minutes (hand runs, one core each), every code's latency +0.06 to +0.10 ps. 2 ps moved fast by
+  up to 0.30 ps and was not taken.
