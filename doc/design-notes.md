@@ -554,3 +554,10 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   step, falling step at 400 ps, run to 700 ps, plus the op method above: 8.9 / 11.8 / 8.05
   CPU-minutes (hand runs, one core each), every code's latency +0.06 to +0.10 ps. 2 ps moved fast by
   up to 0.30 ps and was not taken.
+- **With the new error slicer the front end's operating point failed at some CTLE codes.** The lane
+  script's ac deck (front end at CTLE codes 0 to 7) fell through gmin stepping, source stepping and
+  the transient op at codes 4 and 5, and its DC deck crawled (20 CPU-minutes where it took 2.5);
+  at code 0 dynamic gmin stepping failed and true gmin stepping ended (13 CPU-s against 5 with the
+  previous err_preamp). Fix: `.option rshunt=1e10` in the lane script's decks (10 GΩ from every node
+  to ground): dynamic gmin stepping ends at codes 0 and 5 (11–15 CPU-s), SUM within 0.3 µV of the op
+  without it (hand runs, typ).
