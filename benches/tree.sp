@@ -1,35 +1,40 @@
 * tree.sp: own test deck of cml_tree (not a sign-off bench).
 * Hand run (from a folder holding the kit's .spiceinit, PDK=ihp-sg13g2):
-*   ngspice -b /work/main/benches/tree.sp        (corner: edit the header line below)
+*   ngspice -b benches/tree.sp           (corner: edit the header line below)
+*   ngspice -b -D stress benches/tree.sp (also writes tree.raw, every node, for the Vce and swing check)
+*   ngspice -b -D idle benches/tree.sp   (IB held at VSS, as in idle; 3 ns; writes tree.raw)
 * D and E: PRBS7 at 10 Gb/s from ideal CML-level sources (transitions at k x 100 ps, 20 ps edges);
 * CK: ideal 10 GHz CML-level clock, rising crossing mid-bit (50 ps + k x 100 ps, 20 ps edges);
 * IB: ideal stand-in for bias (0.5 mA into an npn13G2 diode over 400 ohm, unity VCVS onto IB);
 * loads: 20 fF a side on every line and LE, 10 x 20 fF a side on K1 (10 level shifters).
 * IB stub's 400 ohm is rppd (as in bias), so tail currents track the tails' rppd as in the lane.
 * Writes tree_out.txt (time/value pairs of K1, L0..L7, LE, differential) and the tree's VCC power.
-* Order check (not part of the deck): sample L0..L7 and LE at each K1 falling crossing after 4 ns;
-* L_k of group m must equal D[o + 8m + k] for one offset o, LE must equal E[o + 8m]; the delay
-* from K1's rising crossing to each line's crossings gives the timing and skew
-* (script used: build/work/cml/chktree.py tree_out.txt D.bits E.bits 4).
+* Checks: python3 benches/tree_check.py benches/tree.sp tree_out.txt 4 [--raw tree.raw --spice spice]
+* samples L0..L7 and LE at each K1 falling crossing after 4 ns: L_k of group m must equal
+* D[o + 8m + k] for one offset o, LE must equal E[o + 8m]; it prints the delay from K1's rising
+* crossing to each line's crossings (timing and skew), K1's edges, and from tree.raw the swing of
+* every latch output and the smallest and largest Vce of every npn13G2 of the tree.
 * tran's max step is 4 ps and the ideal sources are RC-smoothed: with the kit's HBT self-heating
-* a larger step stalls ("timestep too small"). About 14 CPU-s per simulated ns at typ.
+* a larger step stalls ("timestep too small").
 * D bits (bit i occupies i*100 ps .. (i+1)*100 ps):
 *   00000110000101000111100100010110011101010011111010000111000100100110110101101111011000110100101110111001100101010111111100000010000011000010100011110010001011001110101001111101000011100010010011011010
 * E bits:
 *   11111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100001110001
 .include ../build/hdr/typ.spice
 .include ../spice/cml_latch.sp
+.include ../spice/cml_ckfol.sp
 .include ../spice/cml_dff.sp
 .include ../spice/div2.sp
 .include ../spice/demux12.sp
 .include ../spice/cml_tree.sp
 VCC VCC 0 {vcc}
-* bias stand-in, on its own supply so that VCC's current is the tree's
+* bias stand-in, on its own supply so that VCC's current is the tree's; idle=1 holds IB at VSS
+.param idle=0
 VCCB VCCB 0 {vcc}
 Ibref VCCB ibd 0.5m
 XQbref ibd ibd ibe 0 npn13G2 Nx=1
 XRbref ibe 0 0 rppd w=1u l=1.28u
-Ebuf IB 0 ibd 0 1
+Ebuf IB 0 ibd 0 {1-idle}
 VCKP CKP 0 PULSE({vcc-0.3} {vcc} 40p 20p 20p 30p 100p)
 VCKN CKN 0 PULSE({vcc} {vcc-0.3} 40p 20p 20p 30p 100p)
 VDP DP 0 PWL(
@@ -213,7 +218,17 @@ CK1N K1N 0 200f
 .nodeset v(xt.c5p)={vcc} v(xt.c5n)={vcc-0.3} v(xt.c2p)={vcc} v(xt.c2n)={vcc-0.3} v(xt.c1p)={vcc} v(xt.c1n)={vcc-0.3}
 .control
 set num_threads=1
+if $?idle
+  alterparam idle=1
+  reset
+  tran 2p 3n 0 4p
+  write tree.raw
+  quit
+end
 tran 2p 20n 0 4p
+if $?stress
+  write tree.raw
+end
 let k1=v(k1p)-v(k1n)
 let l0=v(l0p)-v(l0n)
 let l1=v(l1p)-v(l1n)
