@@ -2,7 +2,7 @@
 * Hand run (from a folder holding the kit's .spiceinit, PDK=ihp-sg13g2):
 *   ngspice -b benches/tree.sp           (corner: edit the header line below)
 *   ngspice -b -D stress benches/tree.sp (also writes tree.raw, every node, for the Vce and swing check)
-*   ngspice -b -D idle benches/tree.sp   (IB held at VSS, as in idle; 3 ns; writes tree.raw)
+*   ngspice -b -D idle benches/tree.sp   (IB falls to VSS at 1 ns, as in idle; 4 ns; writes tree.raw)
 * D and E: PRBS7 at 10 Gb/s from ideal CML-level sources (transitions at k x 100 ps, 20 ps edges);
 * CK: ideal 10 GHz CML-level clock, rising crossing mid-bit (50 ps + k x 100 ps, 20 ps edges);
 * IB: ideal stand-in for bias (0.5 mA into an npn13G2 diode over 400 ohm, unity VCVS onto IB);
@@ -28,13 +28,15 @@
 .include ../spice/demux12.sp
 .include ../spice/cml_tree.sp
 VCC VCC 0 {vcc}
-* bias stand-in, on its own supply so that VCC's current is the tree's; idle=1 holds IB at VSS
+* bias stand-in, on its own supply so that VCC's current is the tree's; idle=1 takes IB down to
+* VSS in 200 ps from 1 ns on, as bias gates the line in idle (the buffer is an ideal multiplier)
 .param idle=0
 VCCB VCCB 0 {vcc}
 Ibref VCCB ibd 0.5m
 XQbref ibd ibd ibe 0 npn13G2 Nx=1
 XRbref ibe 0 0 rppd w=1u l=1.28u
-Ebuf IB 0 ibd 0 {1-idle}
+Vien ien 0 PWL(0 1 1n 1 1.2n {1-idle})
+Bbuf IB 0 V=v(ibd)*v(ien)
 VCKP CKP 0 PULSE({vcc-0.3} {vcc} 40p 20p 20p 30p 100p)
 VCKN CKN 0 PULSE({vcc} {vcc-0.3} 40p 20p 20p 30p 100p)
 VDP DP 0 PWL(
@@ -221,8 +223,10 @@ set num_threads=1
 if $?idle
   alterparam idle=1
   reset
-  tran 2p 3n 0 4p
+  tran 2p 4n 0 4p
   write tree.raw
+  let ivcc=-i(vcc)
+  meas tran itree_idle avg ivcc from=3n to=4n
   quit
 end
 tran 2p 20n 0 4p

@@ -256,17 +256,25 @@ def main():
         for path, kind, nodes in dev:
             if kind != "npn13g2":
                 continue
-            vc, ve = volt(raw, nodes[0]), volt(raw, nodes[2])
-            d = [a - b for a, b in zip(vc, ve)] if ve is not None else list(vc)
-            vce.append((min(d), max(d), path))
+            vc, vb, ve = volt(raw, nodes[0]), volt(raw, nodes[1]), volt(raw, nodes[2])
+            z = [0.0] * len(vc)
+            d = [a - b for a, b in zip(vc, ve or z)]
+            be = [a - b for a, b in zip(vb, ve or z)]
+            # "on": Vbe within 60 mV of its largest over the run (within a decade of its peak current)
+            be_on = max(be) - 0.06
+            on = [x for x, y in zip(d, be) if y >= be_on]
+            vce.append((min(d), max(d), path, min(on)))
         lo = min(vce)
         hi = max(vce, key=lambda x: x[1])
         print(f"npn13G2 of the tree: {len(vce)}; smallest Vce {lo[0]:.3f} V ({lo[2]}), "
               f"largest Vce {hi[1]:.3f} V ({hi[2]}) over {1e9 * time[-1]:.2f} ns")
         worst = sorted(vce, key=lambda x: -x[1])[:5]
-        print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p in worst))
+        print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p, _ in worst))
         least = sorted(vce)[:5]
-        print("  smallest five: " + ", ".join(f"{p} {v:.3f}" for v, _, p in least))
+        print("  smallest five: " + ", ".join(f"{p} {v:.3f}" for v, _, p, _ in least))
+        least_on = sorted(vce, key=lambda x: x[3])[:5]
+        print("  smallest Vce while on (Vbe within 60 mV of its largest): " +
+              ", ".join(f"{p} {v:.3f}" for _, _, p, v in least_on))
         if hi[1] > 1.6:
             bad += 1
     sys.exit(1 if bad else 0)

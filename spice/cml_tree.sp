@@ -25,12 +25,15 @@
 * Sizes (latch tail it): the rate halves at each stage, so the currents fall.
 .subckt cml_tree DP DN EP EN CKP CKN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N
 + L7P L7N LEP LEN K1P K1N IB VCC VSS
-* clock followers, one pair a net (ief each side): CBS drives 6 clock pairs (FF_D, FF_E at 1 mA,
-* /2 at 0.8 mA) and its trunk; C5S 10 (0.5 / 0.4 mA), C2S 16 (0.4 / 0.3 mA and K1's 2 mA pair),
-* C1S 23 (0.2 mA)
-XFB CKP CKN CBSP CBSN IB VCC VSS cml_ckfol ief=1.5m nt=3 nf=1
-XF5 C5P C5N C5SP C5SN IB VCC VSS cml_ckfol ief=0.8m nt=2 nf=1
-XF2 C2P C2N C2SP C2SN IB VCC VSS cml_ckfol ief=0.5m nt=1 nf=1
+* clock followers, one pair a net (ief each side, sized so that the follower's falling edge, ief /
+* C_net, stays within about 0.3 of the net's half period at typ and 0.4 at slow):
+*   CBS drives 6 clock pairs (FF_D, FF_E at 1 mA, /2 at 0.8 mA) and its trunk, ~110 fF a side;
+*   C5S 10 (0.5 / 0.4 mA), ~110 fF; C2S 16 (0.4 / 0.3 mA and K1's 2 mA pair), ~250 fF;
+*   C1S 23 (0.2 mA), ~220 fF. Followers at ~0.5 mA a unit (nf), so the clock pairs' bases sit
+*   where the latches' own followers put them before (the tails keep their Vce).
+XFB CKP CKN CBSP CBSN IB VCC VSS cml_ckfol ief=1.5m nt=3 nf=3
+XF5 C5P C5N C5SP C5SN IB VCC VSS cml_ckfol ief=0.8m nt=2 nf=2
+XF2 C2P C2N C2SP C2SN IB VCC VSS cml_ckfol ief=0.7m nt=1 nf=1
 XF1 C1P C1N C1SP C1SN IB VCC VSS cml_ckfol ief=0.5m nt=1 nf=1
 * retimers at 10 GHz: 1 mA tails (0.3 V on 300 ohm, tau ~ 300 ohm x 25 fF ~ 8 ps)
 XFFD DP DN CBSP CBSN DRP DRN IB VCC VSS cml_dff it=1m nt=2
