@@ -2,7 +2,7 @@
 * Hand run (from a folder holding the kit's .spiceinit, PDK=ihp-sg13g2):
 *   ngspice -b benches/tree.sp           (corner: edit the header line below)
 *   ngspice -b -D stress benches/tree.sp (also writes tree.raw, every node, for the Vce and swing check)
-*   ngspice -b -D idle benches/tree.sp   (IB falls to VSS at 1 ns, as in idle; 4 ns; writes tree.raw)
+*   ngspice -b -D idle benches/tree.sp   (IB falls to VSS at 1 ns, as in idle; 12 ns; writes tree.raw)
 * D and E: PRBS7 at 10 Gb/s from ideal CML-level sources (transitions at k x 100 ps, 20 ps edges);
 * CK: ideal 10 GHz CML-level clock, rising crossing mid-bit (50 ps + k x 100 ps, 20 ps edges);
 * IB: ideal stand-in for bias (0.5 mA into an npn13G2 diode over 400 ohm, unity VCVS onto IB);
@@ -223,10 +223,10 @@ set num_threads=1
 if $?idle
   alterparam idle=1
   reset
-  tran 2p 4n 0 4p
+  tran 2p 12n 0 4p
   write tree.raw
   let ivcc=-i(vcc)
-  meas tran itree_idle avg ivcc from=3n to=4n
+  meas tran itree_idle avg ivcc from=11n to=12n
   quit
 end
 tran 2p 20n 0 4p

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Checks of the CML tree's design deck (benches/tree.sp); Python standard library only.
 
-  python3 benches/tree_check.py DECK OUT [T0_NS] [--raw RAW --spice DIR]
+  python3 benches/tree_check.py DECK OUT [T0_NS] [--raw RAW --spice DIR [--vce-from NS]]
 
 DECK  the deck that was run (its comment lines "D bits:" and "E bits:" give the patterns);
 OUT   its wrdata file (time/value pairs of K1, L0..L7, LE, differential);
@@ -12,7 +12,8 @@ the delay from each K1 rising crossing to every line's and LE's next crossing, a
 (skew); K1's 20-80 % edge times.
 With --raw (the deck's `write` of every node, ngspice binary raw) and --spice (the folder of the
 tree's cells): the swing of every cml_latch output (max - min after T0) and the smallest and
-largest Vce of every npn13G2 of the tree (the tree instance XT of the deck) over the whole run.
+largest Vce of every npn13G2 of the tree (the tree instance XT of the deck) over the whole run, or
+from --vce-from on (the idle run: IB falls from 1 ns). OUT "-" skips the order and timing checks.
 Exits non-zero on any wrong bit."""
 import re
 import struct
@@ -172,6 +173,9 @@ def main():
         k = args.index("--raw"); raw_path = args[k + 1]; del args[k:k + 2]
     if "--spice" in args:
         k = args.index("--spice"); spice_dir = args[k + 1]; del args[k:k + 2]
+    vce_from = 0.0
+    if "--vce-from" in args:
+        k = args.index("--vce-from"); vce_from = float(args[k + 1]) * 1e-9; del args[k:k + 2]
     deck, out = args[0], args[1]
     t0 = float(args[2]) * 1e-9 if len(args) > 2 else 4e-9
     bad = 0
@@ -253,10 +257,12 @@ def main():
         print(f"latch outputs: {len(sw)}; smallest swing {1000 * sw[0][0]:.1f} mV ({sw[0][2]}), "
               f"next {1000 * sw[1][0]:.1f} mV ({sw[1][2]}), largest {1000 * sw[-1][0]:.1f} mV")
         vce = []
+        kv = next((i for i, v in enumerate(time) if v >= vce_from), 0)
         for path, kind, nodes in dev:
             if kind != "npn13g2":
                 continue
-            vc, vb, ve = volt(raw, nodes[0]), volt(raw, nodes[1]), volt(raw, nodes[2])
+            vc, vb, ve = (volt(raw, n) for n in nodes[:3])
+            vc, vb, ve = vc[kv:], vb[kv:], (ve[kv:] if ve is not None else None)
             z = [0.0] * len(vc)
             d = [a - b for a, b in zip(vc, ve or z)]
             be = [a - b for a, b in zip(vb, ve or z)]
@@ -267,7 +273,7 @@ def main():
         lo = min(vce)
         hi = max(vce, key=lambda x: x[1])
         print(f"npn13G2 of the tree: {len(vce)}; smallest Vce {lo[0]:.3f} V ({lo[2]}), "
-              f"largest Vce {hi[1]:.3f} V ({hi[2]}) over {1e9 * time[-1]:.2f} ns")
+              f"largest Vce {hi[1]:.3f} V ({hi[2]}) from {1e9 * time[kv]:.2f} to {1e9 * time[-1]:.2f} ns")
         worst = sorted(vce, key=lambda x: -x[1])[:5]
         print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p, _ in worst))
         least = sorted(vce)[:5]

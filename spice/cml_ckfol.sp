@@ -9,7 +9,8 @@
 *         latch on the net and the trunk's wire; the falling edge is the follower's: it slews at
 *         ief / C_net, and must keep up with the driver's own edge (see cml_tree for each net).
 *   nt  = emitter units of each follower tail (ief / 0.5 mA, at least 1).
-*   nf  = emitter units of each follower (1 up to ~2 mA: fT peak 1.5-3 mA a unit).
+*   nf  = emitter units of each follower: its Vbe sets the clock pairs' base level, and so the
+*         latches' tail headroom; a low density (0.05-0.3 mA a unit) keeps the bases high.
 * Structure: followers Q1/Q2 from VCC; tails Q5/Q6 on IB at bias's density (0.5 mA a unit,
 * emitter R = (200 mV + Vt ln(nt 0.5 mA / ief)) / ief), each cascoded (Q3/Q4) from the leaf's own
 * always-on divider VCAS ~ 0.62 VCC (F6): in idle IB falls to VSS, the tails carry nothing and the

@@ -29,12 +29,14 @@
 * C_net, stays within about 0.3 of the net's half period at typ and 0.4 at slow):
 *   CBS drives 6 clock pairs (FF_D, FF_E at 1 mA, /2 at 0.8 mA) and its trunk, ~110 fF a side;
 *   C5S 10 (0.5 / 0.4 mA), ~110 fF; C2S 16 (0.4 / 0.3 mA and K1's 2 mA pair), ~250 fF;
-*   C1S 23 (0.2 mA), ~220 fF. Followers at ~0.5 mA a unit (nf), so the clock pairs' bases sit
-*   where the latches' own followers put them before (the tails keep their Vce).
-XFB CKP CKN CBSP CBSN IB VCC VSS cml_ckfol ief=1.5m nt=3 nf=3
-XF5 C5P C5N C5SP C5SN IB VCC VSS cml_ckfol ief=0.8m nt=2 nf=2
-XF2 C2P C2N C2SP C2SN IB VCC VSS cml_ckfol ief=0.7m nt=1 nf=1
-XF1 C1P C1N C1SP C1SN IB VCC VSS cml_ckfol ief=0.5m nt=1 nf=1
+*   C1S 23 (0.2 mA), ~220 fF. Followers at the density of the latches' own followers before
+*   (nf units: 0.3 mA a unit on CBS, 0.16 on C5S, 0.09 on C2S, 0.05 on C1S), so the clock pairs'
+*   bases sit where they were and the tails keep their Vce (at slow_cold the tails' headroom is
+*   VCC - 2 Vbe - 0.2 V less the dip where the clock sides cross).
+XFB CKP CKN CBSP CBSN IB VCC VSS cml_ckfol ief=1.5m nt=3 nf=5
+XF5 C5P C5N C5SP C5SN IB VCC VSS cml_ckfol ief=0.8m nt=2 nf=5
+XF2 C2P C2N C2SP C2SN IB VCC VSS cml_ckfol ief=0.7m nt=1 nf=8
+XF1 C1P C1N C1SP C1SN IB VCC VSS cml_ckfol ief=0.5m nt=1 nf=10
 * retimers at 10 GHz: 1 mA tails (0.3 V on 300 ohm, tau ~ 300 ohm x 25 fF ~ 8 ps)
 XFFD DP DN CBSP CBSN DRP DRN IB VCC VSS cml_dff it=1m nt=2
 XFFE EP EN CBSP CBSN ERP ERN IB VCC VSS cml_dff it=1m nt=2
