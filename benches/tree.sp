@@ -15,7 +15,8 @@
 * crossing to each line's crossings (timing and skew), K1's edges, and from tree.raw the swing of
 * every latch output and the smallest and largest Vce of every npn13G2 of the tree.
 * tran's max step is 4 ps and the ideal sources are RC-smoothed: with the kit's HBT self-heating
-* a larger step stalls ("timestep too small").
+* a larger step stalls ("timestep too small"). About 12 CPU-s per simulated ns at typ (231 s for
+* 20 ns, hand run; 515 s before the clock followers were shared per net).
 * D bits (bit i occupies i*100 ps .. (i+1)*100 ps):
 *   00000110000101000111100100010110011101010011111010000111000100100110110101101111011000110100101110111001100101010111111100000010000011000010100011110010001011001110101001111101000011100010010011011010
 * E bits:
