@@ -19,13 +19,14 @@
 * followers
 XQ1 VCC CKP CSP VSS npn13G2 Nx={nf}
 XQ2 VCC CKN CSN VSS npn13G2 Nx={nf}
-* cascoded tails (cascodes at the tails' unit count: same Vbe as the tails)
+* cascoded tails (cascodes at the tails' unit count: same Vbe as the tails); emitter R in w=2u rppd
+* (~128.5 ohm/um + 35 ohm of heads), so that 133 ohm at 1.5 mA is still 0.76 um long (>= 0.5 um)
 XQ3 CSP VCAS C3 VSS npn13G2 Nx={nt}
 XQ5 C3 IB E5 VSS npn13G2 Nx={nt}
-XRE5 E5 VSS VSS rppd w=1u l={((0.2+0.0257*ln(nt*0.5m/ief))/ief-70)/257*1u}
+XRE5 E5 VSS VSS rppd w=2u l={((0.2+0.0257*ln(nt*0.5m/ief))/ief-35)/128.5*1u}
 XQ4 CSN VCAS C4 VSS npn13G2 Nx={nt}
 XQ6 C4 IB E6 VSS npn13G2 Nx={nt}
-XRE6 E6 VSS VSS rppd w=1u l={((0.2+0.0257*ln(nt*0.5m/ief))/ief-70)/257*1u}
+XRE6 E6 VSS VSS rppd w=2u l={((0.2+0.0257*ln(nt*0.5m/ief))/ief-35)/128.5*1u}
 * always-on VCAS divider, 0.36 / 0.64 of Rdiv = min(25 V / ief, 250k): ~ief/10 (10 uA at least),
 * so the two cascode base currents (2 ief / beta) move it by ~2 %;
 * w=0.5u rppd: ~509 ohm/um + 78 ohm of heads. MIM-decoupled.
