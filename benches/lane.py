@@ -321,18 +321,24 @@ def front(retimed=False):
 
 
 def retimers_on(ck):
-    """The bench clock (ck: clock()'s text) into clk_buf and the tree's two retimers as the lane has them (cml_tree): FF_D
-    on lim_amp's output and FF_E on err_preamp's, both on clk_buf's output, on bias's IBD line (the
-    front end's IBD port). Loads: the next stages and wires as estimates (the first 1:2 and the pruned
-    error path on DR and ER, the first divider on CKB)."""
+    """The bench clock (ck: clock()'s text) into clk_buf and the head of the tree as the lane has it
+    (rx_lane, cml_tree): the CKB net's follower pair, FF_D on lim_amp's output and FF_E on err_preamp's,
+    and the first divider, on bias's IBD line (the front end's IBD port), with the lane's wire
+    estimates. Loads: the next stages on DR and ER (the first 1:2, the pruned error path) and the C5
+    net as estimates."""
     return "\n".join([
         ck,
         "Xckb CKP CKN CKBP CKBN IBD VCC VSS clk_buf",
-        "XFFD OUTP OUTN CKBP CKBN DRP DRN IBD VCC VSS cml_dff it=1m nt=2 ief=0.3m",
-        "XFFE EPP EPN CKBP CKBN ERP ERN IBD VCC VSS cml_dff it=1m nt=2 ief=0.3m",
-        "* next stages and wires (estimates): two latch inputs on DR, one on ER, the first divider on CKB",
+        "Cw_ckbp CKBP VSS 25f", "Cw_ckbn CKBN VSS 25f",
+        "XFB CKBP CKBN CBSP CBSN IBD VCC VSS cml_ckfol ief=1.5m nt=3 nf=5",
+        "XFFD OUTP OUTN CBSP CBSN DRP DRN IBD VCC VSS cml_dff it=1m nt=2",
+        "XFFE EPP EPN CBSP CBSN ERP ERN IBD VCC VSS cml_dff it=1m nt=2",
+        "XDV1 CBSN CBSP C5P C5N IBD VCC VSS div2 it=0.8m nt=2",
+        "Cw_cbsp CBSP VSS 16f", "Cw_cbsn CBSN VSS 16f",
+        "* estimates: lim_amp and err_preamp to the retimers (as rx_lane), the next stages on DR, ER, C5",
+        "Cw_outp OUTP VSS 20f", "Cw_outn OUTN VSS 20f", "Cw_epp EPP VSS 20f", "Cw_epn EPN VSS 20f",
         "Cdr_p DRP VSS 25f", "Cdr_n DRN VSS 25f", "Cer_p ERP VSS 15f", "Cer_n ERN VSS 15f",
-        "Cck_p CKBP VSS 30f", "Cck_n CKBN VSS 30f",
+        "Cc5_p C5P VSS 30f", "Cc5_n C5N VSS 30f",
     ])
 
 
@@ -807,8 +813,12 @@ def clkbuf_delay():
     body = "\n".join([
         supplies(), bias_real() if BIAS_READY else bias_standin(), clock(0.0),
         "Xckb CKP CKN CKBP CKBN IBD VCC VSS clk_buf",
-        "* FF_D, FF_E and the first divider: six latch clock inputs and the wire (estimate)",
-        "Cl_p CKBP VSS 60f", "Cl_n CKBN VSS 60f",
+        "* its load in the lane: the wire to the tree (20 fF in rx_lane, 5 fF in cml_tree: estimates) and the",
+        "* tree's follower pair of the CKB net, whose outputs carry the clock pairs of FF_D, FF_E and the first",
+        "* divider (six) and their trunk (estimate)",
+        "Cl_p CKBP VSS 25f", "Cl_n CKBN VSS 25f",
+        "XFB CKBP CKBN CBSP CBSN IBD VCC VSS cml_ckfol ief=1.5m nt=3 nf=5",
+        "Cs_p CBSP VSS 110f", "Cs_n CBSN VSS 110f",
         ".control", "set num_threads=1", "tran 0.5p 2.2n 0 1p",
         "let vi = v(ckp)-v(ckn)", "let vo = v(ckbp)-v(ckbn)",
         "let tin = 0", "let tout = 0", "let ckcm = 0",
@@ -851,8 +861,13 @@ def aperture_offset():
             "* the latches are not balanced at the DC point)",
             f"VCKP CKP VSS SIN({{vcc-0.15}} 0.15 10G 0 0 {-ph * 3.6:.1f})",
             f"VCKN CKN VSS SIN({{vcc-0.15}} -0.15 10G 0 0 {-ph * 3.6:.1f})",
-            "XFF DP DN CKP CKN QP QN IBD VCC VSS cml_dff",
-            "CQp QP VSS 20f", "CQn QN VSS 20f",
+            "* FF_D on the CKB net as the tree has it: the net's follower pair, FF_E and the first divider",
+            "XCF CKP CKN CSP CSN IBD VCC VSS cml_ckfol ief=1.5m nt=3 nf=5",
+            "XFF DP DN CSP CSN QP QN IBD VCC VSS cml_dff it=1m nt=2",
+            "XFE DP DN CSP CSN QEP QEN IBD VCC VSS cml_dff it=1m nt=2",
+            "XDV CSN CSP C5P C5N IBD VCC VSS div2 it=0.8m nt=2",
+            "CQp QP VSS 20f", "CQn QN VSS 20f", "CEp QEP VSS 5f", "CEn QEN VSS 5f",
+            "C5p C5P VSS 10f", "C5n C5N VSS 10f", "CWp CSP VSS 16f", "CWn CSN VSS 16f",
             ".control", "set num_threads=1", f"tran 0.5p {len(pat) * 100}p 0 1p",
             "let q = v(qp)-v(qn)"] + meas + [".endc"])
         log, _ = ngspice(f"aperture_{ph}", body)

@@ -561,3 +561,24 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   previous err_preamp). Fix: `.option rshunt=1e10` in the lane script's decks (10 GΩ from every node
   to ground): dynamic gmin stepping ends at codes 0 and 5 (11–15 CPU-s), SUM within 0.3 µV of the op
   without it (hand runs, typ).
+- **Shared clock followers lowered every clock pair by the Vbe of a dense follower (T9).** With one
+  follower pair a net at 0.5–1.5 mA in one to three units, the latch tails ran at 0.156 V Vce at
+  slow_cold (K1, on C2S), and the tree's deck found no operating point at fast_hot_low. Cause: a
+  follower at 0.5–0.7 mA a unit has 40–55 mV more Vbe than the per-latch followers had (0.05–0.3 mA
+  each); every clock pair's base and emitter drop by that much, and the tail's Vce (VCC − 2 Vbe −
+  0.2 V, less the dip where the clock sides cross) loses it. Fix: followers at the old density (5 / 5 /
+  8 / 10 units on the CKB, C5, C2 and C1 nets). The operating point then converges at fast_hot_low,
+  and the smallest tail Vce at slow_cold is 0.207 V, on FF_D/FF_E, whose clock level is the same as
+  before (tree deck, 20 ns).
+- **The tree's idle Vce was read before its clock trunks settled.** In idle the shared followers'
+  outputs (50–250 fF trunks) rise slowly toward their leakage balance: a 3 ns window read 1.15 V at
+  most, while at slow the tails were still rising about 1 mV/ns at 12 ns. Fix: the tree deck's idle
+  run lasts 12 ns and reads Vce from 1.5 ns on: 1.287 / 1.162 V at slow / fast.
+- **The device count was cut harder than the lane's cost (T9).** The shared followers removed 306 of
+  970 npn13G2, 204 rppd and 51 MIM, and 4182 of 21,609 equations; the whole-lane deck's analysis time
+  fell only about 5 % (median of five paired runs at typ, 2 ns; the machine's load moved identical
+  runs by ±15 %), because the VBIC is about 12 % of the time. The review's 8–10 % was not reached.
+- **The lane script's aperture grid cannot see the flop's aperture.** With the pattern's 20 ps edges
+  the flop retimes right at every clock phase from about 1 ps to 99.5 ps after the data crossing,
+  for the old flop and the new (hand runs at typ, slow, fast): the 8 ps grid passes everywhere and
+  returns 50 ps, so F1's aperture term is zero to within about 0.5 ps.
