@@ -10,13 +10,13 @@
 *      Each pull-down is an always-on rhigh (~10 uA) plus an rppd switched off by IDLE: in idle, or
 *      with VDD still down at power-up, AP/AN sit at VCC - 2*Vbe(10 uA) ~ 1.0-1.1 V, so no sg13_lv
 *      terminal ever sees more than that, and idle costs ~30 uA from VCC.
-*   3. sg13_lv nMOS differential pair with a pMOS mirror (tail switched by IDLE) and three
-*      inverters: full-swing OUT, forced low in idle.
+*   3. sg13_lv nMOS differential pair with a pMOS mirror (tail switched by IDLE) and one
+*      inverter sized per use (wn): full-swing OUT, held low in idle.
 *
 * Stress (F6): pair/follower npn Vce <= ~1.1 V; tail Vce ~0.45 V, cascode Vce ~0.8 V in mission;
 * in idle (IB at VSS, inputs at VCC) the cascode keeps the tail's collector at <= VCAS - Vbe.
 * Every sg13_lv device sits between VDD and VSS with gates at <= VDD, or at AP/AN (< 1 V).
-.subckt lvl_shift INP INN OUT IB IDLE VCC VDD VSS
+.subckt lvl_shift INP INN OUT IB IDLE VCC VDD VSS wn=0.6u
 
 * --- always-on cascode reference: VCAS = 0.6*VCC, ~10 uA (idle power: ten shifters), MIM-decoupled
 *     so the tail edges do not kick it. rhigh ~1.36 kohm/sq (only the ratio matters here).
@@ -62,17 +62,14 @@ XMn2 D2   AP    S   VSS sg13_lv_nmos w=1.5u l=0.13u ng=1   ; so D2 goes high whe
 XMp1 D1   D1    VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1   ; mirror diode
 XMp2 D2   D1    VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1   ; mirror output
 XMpu D2   IDLEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; idle: D2 held high (tail off: no DC path)
-* --- three inverters, OUT = not D2. No series stack anywhere: a stacked node floats in idle and a
-* clock edge kicked one to VDD + 0.3 V (F6). Idle (F7): D2 high -> N1 low -> N2 high -> OUT low,
-* all static, nothing toggles; XMo4 clamps OUT low at once, before that has propagated.
-XMa1 N1 D2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1         ; first inverter (trimmed for duty cycle)
-XMa2 N1 D2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMb1 N2 N1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1         ; fan-out ~2.5 a stage
-XMb2 N2 N1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-* Output inverter, sized for the K1 shifter's load in the lane: ten CK1G25 inputs (nine cmos_deser4,
-* one cmos_div4, ~25 fF with wiring) at <= 100 ps edges at slow, and no larger, since its Miller
-* kick lifts a lightly loaded OUT (the data shifters) above VDD.
-XMo1 OUT N2   VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=2
-XMo3 OUT N2   VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1
-XMo4 OUT IDLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; holds OUT at VSS in idle (F7)
+* --- one inverter, OUT = not D2, sized per use (parameter wn, the nMOS width; pMOS 2 wn, L5): in
+* the lane the 1.25 GHz clock's shifter (wn = 1u) drives one line driver's gate in cmos_div4 (~15 fF
+* with its wire) and each data shifter (wn = 0.2u) one cmos_deser4's sampler (~2 fF of gate and
+* junction, and the ~6 fF node it samples onto); no larger than the load needs, since its Miller
+* kick lifts a lightly loaded OUT above VDD (the 2.6u inverter of the first cut drove 3 fF to
+* 1.34 V at fast). One stage replaces the first cut's three: no load here needs the gain. No series
+* stack: a stacked node floats in idle and a clock edge kicked one to VDD + 0.3 V (F6).
+* Idle (F7): XMpu holds D2 high, so OUT is held low, static, one inverter delay after XMpu acts.
+XMo1 OUT D2   VDD VDD sg13_lv_pmos w={2*wn} l=0.13u ng=1
+XMo3 OUT D2   VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends lvl_shift
