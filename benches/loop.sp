@@ -87,7 +87,12 @@ CON OUTN 0 15f
 * Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
 * by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast; every code in the runs of
 * the datasheet); 2 ps moved them by up to +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
-.option noopiter
+* rshunt=1e12: 1 Tohm from every node to ground. The DACs' decoders of the lean lane (design review of
+* the training round, T9) are trees of series switches, and a node between two open switches has no DC
+* path: without it every op at LAT codes 6 and up failed at typ (gmin and source stepping, NaN in an
+* HBT's thermal node); with it codes 6 and 9 solved, latency within 0.02 ps of the deck with the
+* former decoders (hand runs of the lane bench's loop_0_30 deck at typ).
+.option noopiter rshunt=1e12
 .control
 set num_threads=1
 set noinit
