@@ -473,7 +473,14 @@ def front_dc():
     the threshold is SUM where err_preamp's output crosses zero; gm_summer's compression is SUM
     against the CTLE output. (A deck that forced FB to open the loop found no DC point.)"""
     # each set's sweep: DC_VMAX and DC_DV (SUM moves at most about 4-8 mV a point)
-    body = [supplies(), codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
+    # rshunt 1e8 here (1e10 in the other decks): at slow the op at the positive end of a sweep (the loop
+    # decided the other way) failed with 1e10 (gmin, source stepping and the transient op; the sign-off
+    # run of 2026-12-21), as the DAC decoders' series switches leave nodes with no DC path; with 1e8 it
+    # solves, SUM within 0.054 mV of the 1e10 deck on the half that solved with both (design notes)
+    sup = supplies().replace(".option rshunt=1e10 ", ".option rshunt=1e8  ")
+    if sup == supplies():
+        fail("front_dc: supplies() has no rshunt line to replace")
+    body = [sup, codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
             "* the pads driven by one floating source: term keeps their common mode",
             "VD PADP PADN dc 0",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]

@@ -55,8 +55,8 @@ lane_ctrl trained in the link model at each corner), unless the row says otherwi
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 Block figures and their runs are in `doc/datasheet.md`; the interfaces in `doc/blocks.md`; design
-failures in `doc/design-notes.md`; the review tables in `doc/design-review.md` and
-`doc/design_review.rst`.
+failures in `doc/design-notes.md`; the review table (every finding of the design reviews and where
+it stands) in `doc/design-review.md`.
 
 ## Tools the project needs
 - `signoff` (the project's sign-off command, on the machine's PATH). Its last line is the verdict:
