@@ -582,3 +582,19 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   the flop retimes right at every clock phase from about 1 ps to 99.5 ps after the data crossing,
   for the old flop and the new (hand runs at typ, slow, fast): the 8 ps grid passes everywhere and
   returns 50 ps, so F1's aperture term is zero to within about 0.5 ps.
+- **After the DAC cut the loop deck's op failed at LAT codes 6 and up, and the lane bench stopped
+  there.** The sign-off run of the merged tree (2026-12-21, afternoon) gave no latency above code 3
+  at typ in the lane script's loop run (gmin and source stepping failed, a NaN in an HBT's thermal
+  node first), and the lane bench stopped. Cause: lat_dac now selects through trees of series
+  switches, and a node between two open switches has no DC path; the former decoders (swapped back
+  into the same deck, a diagnostic) solved codes 6 and 9. Fix: `.option rshunt=1e12` in the loop
+  deck (1 TΩ from every node to ground): codes 6 and 9 solve, latency within 0.02 ps of the deck
+  with the former decoders (hand runs of the lane bench's loop deck at typ).
+- **At slow the lane script's DC deck failed at the positive end of its sweep.** The same sign-off
+  run's model bench at slow stopped in the front end's DC sweep at VD = +3 mV, where the loop's
+  decision flips (gmin, source stepping and the transient op all failed; trouble named at the bias
+  leaf's IREF clamp, which is only the last device of ngspice's list). Swept in two halves from each
+  end toward zero, the negative half solved and the op at +0.225 V did not. With rshunt 1e8 in that
+  deck alone (10 GΩ elsewhere) every set solves; SUM within 0.054 mV of the 1e10 deck on the half
+  that solved with both (hand runs of the model bench's front_dc deck at slow), against the reader's
+  0.5 mV bound on a fit.
