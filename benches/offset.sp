@@ -116,6 +116,9 @@ CEN EPN 0 15f
 * the last digit printed whichever rung solves it; an op costs ~9 / ~21 CPU-s (50: ~6). A failed
 * rung still prints ngspice's error line, which voids the run for the sign-off: the ladder keeps
 * the deck's own figures right, the first rung has to converge for the run to count.
+* Lean lane (2026-12-21): rungs 500 then 1500 (itl1 1000 / 3000). With err_preamp's cascode base
+* line repaired, 28 of 30 typ samples solved every op on the 150 rung (5-6 CPU-s an op, 39.5
+* CPU-minutes for the 30) and samples 26 and 27 each failed one op there that the 500 rung solved.
 .option noopiter rshunt=1e12
 .control
 set num_threads=1
@@ -347,10 +350,10 @@ foreach cc 0 3 7
             alter vc2 dc = $&kcb2
             optran 0 1 0 0 10u 0
             if rung = 0
-              option itl1=300 itl2=150
+              option itl1=1000 itl2=500
             end
             if rung = 1
-              option itl1=1000 itl2=500
+              option itl1=3000 itl2=1500
             end
             * sentinels in the const plot: a failed op leaves an empty plot or none, and then these
             * are what the lines below read

@@ -70,7 +70,7 @@
 *   VCAS - Vbe (ITHN: 0.2 V lower at code 0); the stage needs no tail of its own (F6).
 * Stage 2 (gain, clip): a cascoded pair, 1.0 mA from IB, 300 ohm loads: 0.3 V single-ended at
 *   CML logic level (high VCC, low VCC - 0.3 V), the level FF_E's latch input takes. The cascode
-*   bases sit on VCC (their Vbc is at most the 0.3 V swing, as in the CML latches); stage 1's loads
+*   bases sit on VCC through ~0.5 kohm (their Vbc is at most the 0.3 V swing, as in the CML latches); stage 1's loads
 *   hang from RCM, which carries the DAC's constant 1.008 mA, so stage 1's output sits 0.5 V below
 *   VCC and stage 2's pair gets ~0.5 V of Vce. Tail on IB (200 mV emitter resistor), cascoded
 *   from VCAS (F6: IB falls to VSS in idle).
@@ -112,10 +112,17 @@ XQ3C C3N AP E3 VSS npn13G2 Nx=1
 XQ4A C3P AN E3 VSS npn13G2 Nx=1
 XQ4B C3P AN E3 VSS npn13G2 Nx=1
 XQ4C C3P AN E3 VSS npn13G2 Nx=1
-* output cascodes, bases on VCC: the pair's collectors at VCC - Vbe (Vce ~0.55 V, no Miller C on
-* stage 1's outputs); Nx=2 for the whole 1 mA when steered
-XQ3K OUTN VCC C3N VSS npn13G2 Nx=2
-XQ4K OUTP VCC C3P VSS npn13G2 Nx=2
+* output cascodes, bases on VCC through RKB: the pair's collectors at VCC - Vbe (Vce ~0.55 V, no
+* Miller C on stage 1's outputs); Nx=2 for the whole 1 mA when steered
+XQ3K OUTN KB C3N VSS npn13G2 Nx=2
+XQ4K OUTP KB C3P VSS npn13G2 Nx=2
+* the cascodes' base line: ~0.5 kohm from VCC (their ~5 uA of base current drops ~3 mV) and 0.1 pF
+* to VCC, so KB follows VCC above ~3 GHz as a base tied to it would. With the bases on VCC itself
+* ngspice found no DC point of the front end with mismatch (offset bench, 24 of 30 typ samples:
+* NaN in an HBT's thermal node, then every fall-back failed); with 0.5 or 2 kohm in the base line,
+* or with the cascodes removed (a diagnostic), it found them (design notes, offset bench)
+XRKB VCC KB VSS rppd w=1u l=1.7u
+XCKB VCC KB cap_cmim w=8.16u l=8.16u
 * loads 300 ohm: 1.0 mA x 300 ohm = 0.3 V single-ended when steered (CML logic level)
 XRL2P VCC OUTP VSS rppd w=2u l=2.062u
 XRL2N VCC OUTN VSS rppd w=2u l=2.062u

@@ -598,3 +598,22 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   deck alone (10 GΩ elsewhere) every set solves; SUM within 0.054 mV of the 1e10 deck on the half
   that solved with both (hand runs of the model bench's front_dc deck at slow), against the reader's
   0.5 mV bound on a fit.
+- **With the new error slicer the offset bench found no DC point in 24 of 30 typ samples.** The
+  sign-off run of the merged tree (2026-12-21, afternoon): "temperature limiting function received
+  NaN", then gmin stepping, source stepping and every rung failed, all nodes NaN at the end. Found
+  by hand runs of typ sample 1's deck: with the nominal libraries it solves; resistor mismatch alone
+  or HBT mismatch alone breaks it; rshunt 1e8 to 1e12, a nodeset or a cascoded reference on IREF,
+  source stepping alone, the DAC decoders of before the cut, and ERR codes 1 or 32 instead of 0 do
+  not help; the previous err_preamp does, and so does the new one with its stage-2 cascodes removed
+  (a diagnostic). Cause: the cascodes' bases sat on VCC itself. Fix: the base line through ~0.5 kΩ
+  (rppd) with 0.1 pF to VCC. In the hand runs (an ideal 0.5 or 2 kΩ and 100 fF to VSS) samples 1
+  and 2 solve (untrimmed +20.07 / −14.18 mV at CTLE code 0; sample 1 within 0.0003 mV of the run
+  with the cascodes removed); the threshold line unchanged (4.9336 mV a code, 0.70 mV at code 0,
+  err deck at typ). The err deck's decision runs now stop at their first time
+  point with or without this change (the tree's and the DACs' merges changed the leaves it
+  includes): its after-0 / after-1 boundaries were not rerun.
+- **A transient continuation is no way round it.** One run from zero (supplies ramped in 200 ps,
+  uic) solves sample 1's power-up at a 100 ps maximum step (SUM within 0.8 µV of the op after 40 ns,
+  nominal libraries), but a 1 ns or 200 ps step stops with "timestep too small" at 3.1–3.7 ns, and a
+  code step 63→64 at 40 ns stopped at 100 ps too; SUM settles with a ~7 ns constant, so 30–40 ns a
+  code would cost as much as the op.
