@@ -56,24 +56,25 @@ with emitter followers, and keeps its ports at the levels above.
 | cell | ports | notes |
 |---|---|---|
 | term | INP INN VCM VCC VSS | 2 × 50 Ω rppd to VCM; makes VCM from VCC, MIM-decoupled |
-| ctle_stage | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | B = 7 is the top boost; input and output CM both VCM; parameter zs scales the whole degeneration network's impedance (same zero, about 1/zs of the gain) |
-| ctle (parent) | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | two ctle_stage; stage 2 takes the code K, stage 1 max(K, 4) (a decoder of 12 sg13_lv in the parent), so stage 1's DC gain stays at or below about 0 dB (headroom, L4); stage 2 at zs = 2 (half gain), so SUM's ones stay below gm_summer's knee and one code leaves h1 within the tap's window at every corner |
+| ctle_stage | INP INN OUTP OUTN T1 … T7 IB VCC VDD VSS | T1 … T7 the boost code as a thermometer (T_k high for code ≥ k), made once in the parent; input and output CM both VCM; parameter zs scales the whole degeneration network's impedance (same zero, about 1/zs of the gain) |
+| ctle (parent) | INP INN OUTP OUTN B0 B1 B2 IB VCC VDD VSS | two ctle_stage on one thermometer decoder (T9); stage 2 takes the code K, stage 1 max(K, 4) (its T1 … T4 tied to VDD), so stage 1's DC gain stays at or below about 0 dB (headroom, L4); stage 2 at zs = 2 (half gain), so SUM's ones stay below gm_summer's knee and one code leaves h1 within the tap's window at every corner |
 | gm_summer | INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS | FBP high steers ITAPP out of SUMP (subtracts h1 of a previous 1); ITAPN is dumped to VCC; IOFSP/IOFSN are drawn out of SUMP/SUMN through cascodes |
 | ch_cell | INP INN OUTP OUTN IB VCC VSS | Cherry-Hooper, ≥ 16 dB, ≥ 15 GHz |
 | lim_amp (parent) | INP INN OUTP OUTN IB VCC VSS | two ch_cell |
 | latency | INP INN OUTP OUTN ITAPS0 … ITAPS7 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant |
-| lat_dac | L0 … L5 IREF ITAPS0 … ITAPS7 IDLE VDD VSS | added leaf: LAT_CODE to two adjacent tap currents, split by the low bits |
+| lat_dac | L0 … L5 IREF ITAPS0 … ITAPS7 IDLE VDD VSS | LAT_CODE to two adjacent tap currents, split by the low bits; the pair of taps selected through two three-level trees of series switches (T9) |
 | dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS7 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
-| err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold ITHP·RE/2; ITHP and ITHN are its first stage's emitter currents (the DAC's 1.008 mA at unit 16 µA) |
-| cml_latch | DP DN CKP CKN QP QN IB VCC VSS | transparent while CKP > CKN |
-| cml_dff (parent) | DP DN CKP CKN QP QN IB VCC VSS | takes D on the rising edge of CK |
-| div2 (parent) | CKP CKN QP QN IB VCC VSS | toggles on the rising edge of CK; no reset |
-| demux12 (parent) | DP DN CKP CKN Q0P Q0N Q1P Q1N IB VCC VSS | Q0 is the earlier bit of each pair |
+| err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold ITHP·RE/2; ITHP and ITHN are its first stage's emitter currents (the DAC's 1.008 mA at unit 16 µA); a linear threshold stage, then one cascoded gain stage of 1 mA into 300 Ω (CML logic level at OUT), so E decides alike after a 0 and after a 1 (T1) |
+| cml_latch | DP DN CSP CSN QP QN IB VCC VSS | the core only: transparent while CSP > CSN; CS is the clock one Vbe down, from the net's cml_ckfol; parameters it (tail A), nt (tail units), np (clock-pair units) |
+| cml_ckfol | CKP CKN CSP CSN IB VCC VSS | the clock emitter followers of one clock net, shared by every latch on it (T9), with cascoded tails from their own always-on divider; parameters ief (A a side), nt, nf |
+| cml_dff (parent) | DP DN CSP CSN QP QN IB VCC VSS | two cml_latch on one follower output CS; takes D on the rising edge of CS |
+| div2 (parent) | CSP CSN QP QN IB VCC VSS | toggles on the rising edge of CS; no reset |
+| demux12 (parent) | DP DN CSP CSN Q0P Q0N Q1P Q1N IB VCC VSS | Q0 is the earlier bit of each pair |
 | clk_buf | CKINP CKINN CKOUTP CKOUTN IB VCC VSS | 100 Ω rppd to its own VCM; drives the retimers and the first divider |
 | cml_tree (parent) | DP DN EP EN CKP CKN L0P L0N … L7P L7N LEP LEN K1P K1N IB VCC VSS | FF_D, FF_E, ÷2 ÷2 ÷2, the 1:8 tree and the pruned error path; L0 … L7 in time order, LE the error sample of L0's bit, K1 the 1.25 GHz clock; lines change just after K1 rises |
-| lvl_shift | INP INN OUT IB IDLE VCC VDD VSS | CML to CMOS; OUT held low while IDLE is high (F7) |
-| cmos_deser4 | DIN CK1G25 Q0 Q1 Q2 Q3 CKW VDD VSS | shifts DIN on CK1G25's falling edge; Q0 is the earliest bit; Q changes on CKW's falling edge |
-| cmos_div4 | CK1G25 CKW VDD VSS | ÷4 on CK1G25's rising edge, no reset |
+| lvl_shift | INP INN OUT IB IDLE VCC VDD VSS | CML to CMOS; OUT held low while IDLE is high (F7); parameter wn sizes its one output inverter per use (data lines, clock) |
+| cmos_deser4 | DINB SCKP SCKN IDLEB PH0 PH0B … PH3 PH3B Q0 Q1 Q2 Q3 VDD VSS | 31 sg13_lv, dynamic storage (no keepers: the codes live in lane_ctrl): samples DINB (the line's complement) in each bit's first half, copies it on PHj, and hands the word to Q in PH3, after CKW falls; Q0 is the earliest bit; in idle every node is driven and Q sits at VDD |
+| cmos_div4 | CK1G25 IDLE CKW SCKP SCKN IDLEB PH0 PH0B … PH3 PH3B VDD VSS | the word clock CKW (÷4, a Johnson counter that needs no reset), the clock lines and the four copy phases, made once for the nine cmos_deser4 (CK1G25 here is the 1.25 GHz clock's complement) |
 | idac | B0 … B5 IREF IOUTP IOUTN IDLE VDD VSS | binary sg13_lv DAC; `unit` parameter = LSB in µA; a 1.9 µA bleed on each output (off in idle), so no cascode it feeds is held by leakage alone |
 | idac7 | B0 … B6 IREF IOUTP IOUTN IDLE VDD VSS | the offset trim: 7 bits in sign-magnitude form (B6 the sign), IOUTP − IOUTN = (2c − 127) × unit, balance between 63 and 64; draws only the difference out of SUM; ~20 µA bleed on each output (off in idle) so neither offset cascode runs starved |
 | bias | IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS | adds VCC for its npn references and beta helpers; an npn13G2 junction clamps IREF from below (its DC point, L10) |
