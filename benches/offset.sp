@@ -116,10 +116,13 @@ CEN EPN 0 15f
 * the last digit printed whichever rung solves it; an op costs ~9 / ~21 CPU-s (50: ~6). A failed
 * rung still prints ngspice's error line, which voids the run for the sign-off: the ladder keeps
 * the deck's own figures right, the first rung has to converge for the run to count.
-* Lean lane (2026-12-21): rungs 500 then 1500 (itl1 1000 / 3000). With err_preamp's cascode base
-* line repaired, 28 of 30 typ samples solved every op on the 150 rung (5-6 CPU-s an op, 39.5
-* CPU-minutes for the 30) and samples 26 and 27 each failed one op there that the 500 rung solved.
-.option noopiter rshunt=1e12
+* Lean lane (2026-12-21): rshunt 1e10. With err_preamp's cascode base line repaired, 28 of 30 typ
+* samples solved every op on the 150 rung at rshunt 1e12 (5-6 CPU-s an op, 39.5 CPU-minutes for the
+* 30); samples 26 and 27 each failed one op there (CTLE 3, OFS 65 / 57) that the 500 rung solved, and
+* the 500 rung first made every op ~2.5x slower. At 1e10 both samples solve every op on the 150 rung,
+* in 72 / 74 CPU-s against 108 / 101 (hand runs); the DAC decoders' series switches leave nodes with
+* no DC path, as in the loop deck.
+.option noopiter rshunt=1e10
 .control
 set num_threads=1
 set noinit
@@ -350,10 +353,10 @@ foreach cc 0 3 7
             alter vc2 dc = $&kcb2
             optran 0 1 0 0 10u 0
             if rung = 0
-              option itl1=1000 itl2=500
+              option itl1=300 itl2=150
             end
             if rung = 1
-              option itl1=3000 itl2=1500
+              option itl1=1000 itl2=500
             end
             * sentinels in the const plot: a failed op leaves an empty plot or none, and then these
             * are what the lines below read
