@@ -33,7 +33,7 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
 (e) lane only: T1, the LMS gradient of the transistors' E at the trained tap +-2 and +-4 codes: the
     front end with clk_buf and the retimers FF_D and FF_E (as the lane has them) at the lane's clock
     phase, started from zero as the lane deck is.
-(f) lane only: the whole transistor lane (rx_lane) with the trained codes for about 300 bits of PRBS7,
+(f) lane only: the whole transistor lane (rx_lane) with the trained codes for 268 bits of PRBS7,
     measured by build/bin/lane_measure (C++); the model's eye height on the same TX bits and window;
     E's hit rate among the ones split by the previous bit and the trained tap's point of the LMS
     gradient, from the lane's own FF_D and FF_E at full rate.
@@ -63,7 +63,7 @@ MODE = sys.argv[1] if len(sys.argv) > 1 else "lane"   # the lane bench without a
 BLOCKS = os.path.join(DIR, "blocks")
 
 UI = 100e-12            # 10 Gb/s
-LANE_BITS = 300         # F4: flight + tree and 1:4 fill + lock + >= 127 compared
+LANE_BITS = 268         # F4, T9: flight + tree and 1:4 fill + lock + >= 150 compared at every corner
 SETTLE_UI = 45          # front-end runs: flight (~35 UI) and start-up before the analog figures
 FRONT_BITS = SETTLE_UI + 127 + 10   # L7: the SUM fit spans more than one PRBS7 period (127 bits)
 T0_PS = 200             # front-end runs: the first TX bit starts 200 ps into the run
@@ -74,6 +74,14 @@ LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 
 #                         typ from 12 ns (design notes, lane script); 6.4 ns earlier than the first
 #                         landing's 10 ns, two word periods (2 x 32 UI), so the words fall on the same bits
 FRONT_E_BITS = LANE_SETTLE_UI + 127 + 10   # the retimed front-end runs (T1): the lane's settle + a PRBS7 period
+# The long transients (the lane deck and every front-end run) at one setting (T9): a 3 ps maximum
+# step and looser absolute tolerances. Measured against the 2 ps deck over whole lane runs at slow
+# and fast and 300 bits at typ (design notes, lane script: the D words bit for bit, SUM, energy).
+# A step above 3 ps reaches a NaN born in a CML latch's electro-thermal npn13G2 (design notes). The
+# short delay runs (clk_buf, aperture) keep their 0.5-1 ps steps, and the loop deck its 1.5 ps: they
+# measure single delays to a tenth of a ps.
+TRAN_STEP = "3p"
+TRAN_TOL = ".option abstol=1e-10 vntol=1e-5 chgtol=1e-13   ; defaults 1e-12, 1e-6, 1e-14 (T9)"
 DC_CTLE = 0             # CTLE code of the DC deck: the highest DC gain, so that SUM swings widest
 AC_LAT, AC_OFS = 32, 64 # latency and offset codes of the ac deck (tap 0, feedback held: no effect);
 #                         OFS 64 is the 7-bit trim's mid code (balance between 63 and 64)
@@ -133,6 +141,7 @@ def ngspice(name, body, parents=True, channel=False):
     err = open(os.path.join(DIR, name + ".err"), errors="replace").read()
     cpu = ru.ru_utime + ru.ru_stime
     CPU_SPICE[0] += cpu
+    note(f"ngspice {name}: {cpu:.0f} CPU s")
     log = open(os.path.join(DIR, name + ".log"), errors="replace").read()
     bad = [l for l in log.splitlines() if re.search(r"^\s*error|fatal|timestep too small|could not find"
                                                       r"|unknown subckt|no such vector|unknown parameter", l, re.I)]
@@ -658,14 +667,16 @@ def front_tran(name, nbits, c, vce_nodes=None, retimed=None):
             "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)"]
     cols = "sump sumn limp limn cm_ctleoutp cm_ctleoutn cm_padp cm_padn"
     if retimed is None:
-        fixture = [supplies(), txt, codes(*c), front()]
-        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 2p"
+        # KLU: with the tap on, the sparse solver took 5x longer or more on the same run (typ, 4 ns:
+        # over 7 minutes against 45 s; design notes)
+        fixture = [supplies(), txt, codes(*c), front(), TRAN_TOL, ".option klu"]
+        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 {TRAN_STEP}"
     else:
         phase_ps, vcm_pad, vcm_ck = retimed
         sup, txt, ck, cod = ramped(txt, phase_ps, c, vcm_pad, vcm_ck)
-        fixture = [sup, txt, cod, front(retimed=True), retimers_on(ck),
+        fixture = [sup, txt, cod, front(retimed=True), retimers_on(ck), TRAN_TOL,
                    ".option klu   ; no DC point is solved (uic), as in the lane deck"]
-        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 2p uic"
+        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 {TRAN_STEP} uic"
         save += ["v(ckbp)", "v(ckbn)", "v(drp)", "v(drn)", "v(erp)", "v(ern)"]
         lets += ["let ckb = v(ckbp)-v(ckbn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)"]
         cols += " ckb dr er"
@@ -799,13 +810,14 @@ def lane_deck(nbits, c, phase_ps, tstop, vcm_pad, vcm_ck):
         "\n".join(f"CLE{i} E{i} VSS 10f" for i in range(4)),
         "CLW CLKW VSS 100f",
         ".option klu   ; no DC point is solved (uic); KLU was 27 % faster on this deck (2 ns compared)",
+        TRAN_TOL,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
         "save " + " ".join(f"v({v})" for v in save.values()) + " vvcc#branch vvdd#branch",
-        f"tran 1p {tstop:g} 0 2p uic",
+        f"tran 1p {tstop:g} 0 {TRAN_STEP} uic",
         lets,
         "let ivcc = i(vvcc)",
         "let ivdd = i(vvdd)",
