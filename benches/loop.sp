@@ -161,8 +161,19 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   meas tran shi find vd at=390p
   let l20 = $ahi + 0.6*($ahi - shi)
   let l80 = $ahi - 0.6*($ahi - shi)
-  meas tran t20 when vd=$&l20 fall=1 from=110p to=395p
-  meas tran t80 when vd=$&l80 fall=1 from=110p to=395p
+  * each level measured only where SUM reaches it: at the fastest codes at fast the feedback can
+  * turn SUM before it climbs to the 20 % level, and a crossing that is not there made ngspice print
+  * an error line (lane bench at fast, code 0: 20 ps latency); the rise is then reported as -1
+  let vmx = 0
+  let vmn = 0
+  meas tran vmx max vd from=110p to=395p
+  meas tran vmn min vd from=110p to=395p
+  if vmx > l20
+    meas tran t20 when vd=$&l20 fall=1 from=110p to=395p
+  end
+  if vmn < l80
+    meas tran t80 when vd=$&l80 fall=1 from=110p to=395p
+  end
   let fbr = (t80-t20)*1e12
   if (t20 <= tzr) | (t80 <= t20) | (shi >= $ahi)
     let fbr = -1

@@ -617,3 +617,33 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   nominal libraries), but a 1 ns or 200 ps step stops with "timestep too small" at 3.1–3.7 ns, and a
   code step 63→64 at 40 ns stopped at 100 ps too; SUM settles with a ~7 ns constant, so 30–40 ns a
   code would cost as much as the op.
+- **The CMOS 1:4 and ÷4 were half of the whole-lane deck (T9).** Nine cmos_deser4 of 176 sg13_lv
+  each (static flops with keepers, a shift register on CK1G25 and a parallel load on CKW) and a
+  44-device cmos_div4: 1628 MOSFETs, each a full PSP103 evaluation at every Newton iteration. The
+  state need not survive idle (the codes live in lane_ctrl). Fix: one transmission-gate sampler a
+  line on shared clock lines (SCKP/SCKN straight off CK1G25), three copies on the copy phases
+  PH0…PH2 and the word handed to Q in PH3, all dynamic (no keeper), no series stack (no inner node
+  to be kicked by a gate edge, L5); cmos_div4 makes the clock lines and the four phases once for the
+  nine (a two-flop Johnson counter that needs no reset). 31 MOSFETs a deserialiser, 90 in cmos_div4;
+  lvl_shift one output inverter sized per use (12 MOSFETs, was 17). The back end's design deck
+  (`benches/backend.sp`, hand runs, 170 bits, idle and wake): 0 errors at typ, slow and fast; Q
+  after CKW falls 336–406 / 316–428 / 361–406 ps; margin of the data's phase about ±300–380 ps;
+  largest difference between two terminals of an sg13_lv device 1.268 / 1.208 / 1.315 V. In idle
+  every node is driven from the held-low data line, so D sits at VDD (shown in the same deck).
+- **Sparse's pivots made the trained front-end run 3x slower than the tap-off run.** In the lane
+  bench at typ the trained run (tap 20) took 750 CPU-s for 182 bits against 246 for the tap-off run
+  of the same length, and the retimed runs with the tap on (KLU) 1.5 CPU-s a bit. The same deck for
+  4 ns: over 7 minutes on Sparse 1.3 (not finished), 45 CPU-s on KLU, op included (hand runs at
+  typ). Fix: the op-started front-end runs on KLU too (the toolnotes' KLU op failure was an HBT op's:
+  watched at every corner in the lane bench's runs).
+- **The solver settings against the 2 ps deck over whole runs at slow and fast (T9).** The whole-lane
+  deck (the typ-trained codes and clock phase of the third round's sign-off run, 300 bits, 33.8 ns,
+  the lean tree), 2 ps against 3 ps with abstol 1e-10, vntol 1e-5, chgtol 1e-13: slow 3.26 → 2.41
+  CPU-s a bit, fast 4.45 → 3.32 (one core each, machine loaded). The D words from 13.7 ns on (after
+  the lane's settle) identical bit for bit, 6 / 7 words (slow / fast); the two words before differ,
+  and carry bits sent while bias and its DAC references still settle (L10); fast 222 bits error-free
+  in both; at slow the 2 ps run's checker locked on the second word, whose early bits differ, and
+  counted 0 error-free bits against 197 for the 3 ps run (a checker that locks before the lane has
+  settled: see the open items). Eye height −0.05 % / −0.18 %, width −0.01 % / +0.03 %, energy
+  +0.006 % / +0.005 %, SUM within 0.92 / 4.61 mV point by point from 13.6 ns (fast: edges 0.3 ps
+  apart). Taken for the lane deck and every front-end run; the 4 ps step still reaches the NaN.
