@@ -1035,10 +1035,12 @@ def main():
     phase = t_edge % (UI * 1e12)
     say("clock_phase_ps", phase)
 
-    # (e) T1: the LMS gradient of the transistors' E at the trained tap +-2 and +-4 codes: the front end
+    # (e) T1: the LMS gradient of the transistors' E at the trained tap -4 and +4 codes: the front end
     # with clk_buf and the retimers FF_D and FF_E at the lane's clock phase (the trained tap's own
-    # point comes from the whole lane below)
-    taps = sorted({min(63, max(0, c[1] + k)) for k in (-4, -2, 2, 4)} - {c[1]})
+    # point comes from the whole lane below); the zero between them by linear interpolation. The
+    # points at +-2 were dropped for the bench's CPU (T9): in the lane bench at typ and slow they moved
+    # the zero by 0.06 code at typ and 0.37 at slow against the three points alone (design notes)
+    taps = sorted({min(63, max(0, c[1] + k)) for k in (-4, 4)} - {c[1]})
     runs = parallel([(lambda t_=t_: (t_, front_tran(f"front_e_tap{t_}", FRONT_E_BITS, (c[0], t_, c[2], c[3], c[4]),
                                                      None, (phase, vcm_pad, vcm_ck))))
                      for t_ in taps])
