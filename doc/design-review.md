@@ -48,13 +48,13 @@ each stands in the project.
 ## The training round's review (T1 to T10)
 | id | fix | where it stands in the project |
 |---|---|---|
-| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit: this issue (lean lane); see the row's figures in the datasheet. The lane bench prints E's hit rate among the ones split by the previous bit (whole lane's FF_D and FF_E at full rate) and the LMS gradient of the transistors' E at the trained tap and ±2, ±4 codes with its zero crossing. The model's E path from a block run: to come (training issue). |
-| T2 | every DC set read at the same pad voltages; trim sets out of the tap line; a fit off by more than 0.5 mV fails; the model's and the transistors' h1 at the same phase; the mission code chosen again | Built: `benches/dcfig.py` (the lane script's DC reader) with its test on unequal sweeps (`tests/dc_reader_test.py`); the lane bench prints `h1_tapoff_at_model_phase_mv` beside the model's `eye_tapoff_h1_mv`; the mission code chosen again by `benches/choose_mission.py` (datasheet). |
+| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit built (lean-lane issue): err_preamp a linear threshold stage and one cascoded gain stage (design notes). Shown by the lane bench at each corner: E's hit rate among the ones split by the previous bit, from the whole lane's FF_D and FF_E at full rate (`e_hit_rate_after1`, `e_hit_rate_after0`; typ 0.49 / 0.53, slow 0.57 / 0.52; aim 0.5 ± 0.1), and the LMS gradient of the transistors' E at the trained tap and ±4 codes with its zero (`lms_zero_from_model_codes`: typ −1.46, slow +0.52 codes; within 2). The model's E path from a block run: to come (training issue). |
+| T2 | every DC set read at the same pad voltages; trim sets out of the tap line; a fit off by more than 0.5 mV fails; the model's and the transistors' h1 at the same phase; the mission code chosen again | Built: `benches/dcfig.py` (the lane script's DC reader) with its test on unequal sweeps (`tests/dc_reader_test.py`); tap step 1.44 mV a code at typ, 1.50 at slow (lane and model benches). The lane bench prints `h1_tapoff_at_model_phase_mv` beside the model's `eye_tapoff_h1_mv` (slow: 17.91 against 16.68 mV). The mission code chosen again by `benches/choose_mission.py` on the corrected figures (`rtl/lane_ctrl_mission.svh`, datasheet). |
 | T3 | training by what sets the horizontal opening; each latency code from the same tap and threshold | To come (training issue). |
 | T4 | agreement also on a long-run pattern, on height, width and h1; a CTLE fault that fails a model row | To come (training issue). |
 | T5 | the checker holds from idle_req's assertion | To come (training issue). |
 | T6 | trims at bring-up for every CTLE code and both speeds; a live signal checked at the end of TAP_TRAIN | To come (training issue). |
 | T7 | data_out stable around word_clk's capturing edge | To come (training issue; the flow's timing run checks it in the issue of the logic's flow). |
-| T8 | gm_summer's cascode bias stiff against its base currents | This issue; see the row's figures in the datasheet (VCAS against its unloaded value, gm_summer's smallest Vce at slow). |
-| T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | This issue; the lane bench prints `cpu_s_per_bit`; `.ci/run` prints the CPU-minutes of each bench and in all. |
+| T8 | gm_summer's cascode bias stiff against its base currents | Built (lean-lane issue): VCAS divider at 400 µA, pair at Nx=2, degeneration 108 Ω (design notes); VCAS 43.5 mV under its unloaded value at slow (hand run). Shown by the lane bench: gm_summer's smallest Vce over the trained front-end run, `min_vce_gm_summer_v`, 0.312 V at slow (aim ≥ 0.3 V). The lane's smallest Vce elsewhere (lim_amp's second cell, 0.263 V at slow; CTLE 0.270 V) stays open under L4. |
+| T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | Partly (lean-lane issue): device cuts (DACs and decoders, shared clock followers, the CMOS 1:4 and ÷4), a 3 ps step with looser absolute tolerances, KLU in the front-end runs, 268 bits sent, the gradient's runs at ±4 only, the loop and offset benches lean; the lane bench prints `cpu_s_per_bit` and `.ci/run` the CPU-minutes of each bench and in all. Still missed, in `signoff/pending` with the best figures: the deck's CPU a bit (2.65 at slow), the lane bench's and the offset bench's CPU, and CI's total. |
 | T10 | the check paragraph: Icarus reset test, runts, four faults, CI at 30 minutes with longer sweeps as make targets | The crossed corners are a make target outside `signoff/` (`make crossed`, `sweeps/crossed.toml`), its results in the datasheet. The Icarus reset test, the runt case and the two circuit faults: to come (training issue); the layout fault (issue of the drawn loop). |
