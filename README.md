@@ -27,30 +27,33 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit a8974bc,
-2026-12-21 (schematic netlists with estimated wire C; the mission CTLE code 1 and the codes that
-lane_ctrl trained in the link model at each corner), unless the row says otherwise.
+Every figure below is from the benches of the sign-off configuration run one at a time with
+`signoff sim` on the lean lane's tree (2026-12-21 afternoon; the commit of each run in the datasheet;
+schematic netlists with estimated wire C; the mission CTLE code 1 and the codes that lane_ctrl trained
+in the link model at each corner), unless the row says otherwise. `.ci/run` runs them all again.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **191** bits typ, **199** slow, **220** fast, 0 errors | lane bench, whole transistor lane, 300 PRBS7 bits through the channel |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | **232.0 mV** slow (207.7 mV typ, 184.1 mV fast) | lane bench, same runs, from bit 100 on |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.849 UI** slow (0.812 UI typ, 0.767 UI fast) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **19.9 pJ/bit** typ (198.8 mW: 195.3 from VCC, 3.5 from VDD) | lane bench, typ, from 13.6 ns on |
-| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **16** typ, **9** slow, **24** fast | link model's training at each corner (lane bench) |
-| model agreement (model_agreement) | ≤ 20 % | **1.5 %** typ (model 210.7 mV, transistors 207.7 mV), **3.5 %** slow (223.8 against 232.0 mV), **6.0 %** fast (195.1 against 184.1 mV) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
-| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.661 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
-| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.841 UI** (CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
-| reach (stretch) | ≥ 20 dB | **21.25 dB** | model bench, slow, 1e5 bits a step |
-| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.82 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
-| trim / σ (goal trim_cover_sigma) | ≥ 5 | **11.6** (±108.0 mV against σ 9.3 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 25.1–142.4 ps, step 2.84; slow 31.9–179.7 ps, 3.34; fast 19.9–112.7 ps, 2.45 | loop bench, dfe_loop (schematic) on the real bias, all 64 codes, 393–426 mVppd at SUM |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **164** bits typ, **165** slow, **189** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **231.5 mV** slow (207.0 mV typ, 182.4 mV fast) | lane bench, same runs, from bit 100 on |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.766 UI fast) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.5 pJ/bit** typ (184.7 mW: 182.5 from VCC, 2.3 from VDD) | lane bench, typ, from 13.6 ns on |
+| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **20** typ, **11** slow, **27** fast | link model's training at each corner (lane bench) |
+| model agreement (model_agreement) | ≤ 20 % | **0.4 %** typ (model 207.7 mV, transistors 207.0 mV), **3.4 %** slow (223.6 against 231.5 mV), **4.6 %** fast (190.8 against 182.4 mV) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
+| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.645 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
+| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.836 UI** (CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
+| reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
+| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
+| trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 25.3–142.6 ps, step 2.56; slow 32.2–180.0 ps, 3.14; fast 20.1–113.0 ps, 2.45 | fast: loop bench, all 64 codes; typ and slow: the lane and model benches' loop runs (every third code), real bias, about 400 mVppd at SUM |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of the third round, a8974bc; the decoder cut since moved it by at most 0.0001 dB, hand runs); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **28** cases | logic bench (Verilator) |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
+| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.52; **fast 0.30 / 0.48, −3.5 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4) |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.42** typ, **2.65** slow, **3.02** fast (missed) | lane bench, 3 ps step |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
-![SUM eye at slow: lane bench in the sign-off run, CTLE code 1, tap 9, bits 100-300 of 300](doc/eye_sum_slow.png)
+![SUM eye at slow: lane bench in the sign-off run of the third round (a8974bc), CTLE code 1, tap 9, bits 100-300 of 300; not redrawn for the lean lane](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -75,9 +78,10 @@ make lane CORNER=typ
 `make lane` runs the lane bench at one corner (`signoff sim signoff/lane.toml lane --corner typ`):
 block runs of the front end and the loop at that corner (ac per CTLE code, DC lines of tap,
 threshold and trim, SUM noise, loop latency), the link model, in which the Verilated lane_ctrl
-trains the codes, then front-end runs at the trained codes and the whole transistor lane for 300
-bits of PRBS7 through the channel with those codes. The whole-lane deck takes most of it (37 CPU-minutes at
-typ in the sign-off run of 2026-12-21, 338 bits simulated with the lead-in; the whole bench 58). Its decks and logs are in
+trains the codes, then front-end runs at the trained codes (among them the error slicer's runs at
+the trained tap ±4) and the whole transistor lane for 268 bits of PRBS7 through the channel with
+those codes. At typ the bench takes 33 CPU-minutes, the whole-lane deck 12 of them (306 bits
+simulated with the lead-in, 2.42 CPU-s a bit; `signoff sim` at 5ec3cdf). Its decks and logs are in
 `build/signoff/lane.sim.lane/`. `signoff sim signoff/lane.toml model --corner slow` runs the block runs
 and the model alone (margins at 10 and 5 Gb/s, reach).
 
@@ -94,9 +98,11 @@ make test
 ```
 runs the C++ programs' own tests (channel, measurement code, link model) and then the whole sign-off
 (`signoff run signoff/lane.toml`); it passes on SIGNOFF OPEN or PASS. `.ci/run` installs what it
-uses, runs it and prints the CPU minutes of the run: 327.7 CPU-minutes and 76 minutes on this
-machine's 8 cores on 2026-12-21, against a budget of 180 (the first landing's review, L9: open, in
-`signoff/pending`).
+uses, runs it and prints the CPU-minutes of each bench of the sign-off (from each run's log) and of
+the whole run, against a budget of 150 CPU-minutes for what is built before layout and 180 in all
+(the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`).
+`make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
+failures in the datasheet).
 
 ## Layout of the project
 | folder | what |

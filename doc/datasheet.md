@@ -6,28 +6,32 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, the sign-off run of `.ci/run` on a clean clone of a8974bc, 2026-12-21; schematic, estimated wire C)
-Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model at the corner
-(typ: tap 16, LAT 43 (flagged LAT_END), ERR 23, OFS 64; slow: 9, 31, 21, 64; fast: 24, 47, 25, 64).
-The whole-lane deck runs 300 PRBS7 bits through the channel (the first at 3.6 ns); the front-end
-runs 182 bits (139 in the fit).
+## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 afternoon; schematic, estimated wire C)
+Runs: typ at 5ec3cdf, slow at 385f751, fast at 15808be (the two later ones before the gradient's
+runs were cut to ±4: slow and fast ran the ±2 points too; the figures below are the same code
+otherwise). Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model
+at the corner (typ: tap 20, LAT 43 (flagged LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast:
+27, 47, 33, 64). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns),
+3 ps maximum step; the front-end runs 182 bits (139 in the fit).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| PRBS7 bits compared, errors | 191, 0 | 199, 0 | 220, 0 | whole-lane deck, 300 bits |
-| SUM eye height / width | 207.7 mV / 0.812 UI | 232.0 mV / 0.849 UI | 184.1 mV / 0.767 UI | whole-lane deck, from bit 100 |
-| model's SUM eye height on the same bits, error | 210.7 mV, 1.5 % | 223.8 mV, 3.5 % | 195.1 mV, 6.0 % | link model at the corner's block figures |
-| power, energy per bit | 198.8 mW (195.3 VCC, 3.5 VDD), 19.9 pJ/bit | 176.5 mW (173.5 VCC, 3.0 VDD), 17.6 pJ/bit | 219.8 mW (215.6 VCC, 4.2 VDD), 22.0 pJ/bit | whole-lane deck, from 13.6 ns |
-| FF_D edge from the crossing before / after | 40.2 / 38.8 ps | 42.1 / 40.7 ps | 37.5 / 36.5 ps | whole-lane deck |
-| E: hits, error samples (lane_measure) | 3, 40 | 3, 40 | 1, 44 | whole-lane deck |
-| SUM cursor, h1 (front-end run, tap off) | 308.0 mVppd, 26.2 mV | 313.4 mVppd, 15.1 mV | 297.7 mVppd, 35.0 mV | front-end transient, 182 bits |
-| h1 residual, SUM eye (front-end run, trained) | 2.7 mV; 201.8 mV / 0.793 UI | 1.5 mV; 225.8 mV / 0.832 UI | 1.2 mV; 178.2 mV / 0.744 UI | same |
-| smallest Vce over the trained front-end run | 0.289 V (CTLE stage-1 cascode; gm_summer 0.317 V) | 0.179 V (gm_summer tail) | 0.310 V (CTLE stage-1 cascode) | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
-| lim_amp delay; clk_buf delay | 17.8 ps; 11.9 ps | 22.4 ps; 13.9 ps | 14.2 ps; 10.2 ps | front-end run; clk_buf run |
-| CTLE input / output CM | 1.824 / 1.896 V | 1.704 / 1.758 V | 1.927 / 2.044 V | whole-lane deck |
-| whole-lane deck's cost | 2230 CPU-s for 338 bits (6.6 a bit) | 2109 CPU-s (6.2 a bit) | 2963 CPU-s (8.8 a bit) | same (8 cores shared with the other benches) |
-| the whole lane bench's ngspice CPU | 3478 CPU-s | 3732 CPU-s | 4787 CPU-s | same |
+| PRBS7 bits compared, errors | 164, 0 | 165, 0 | 189, 0 | whole-lane deck, 268 bits |
+| SUM eye height / width | 207.0 mV / 0.810 UI | 231.5 mV / 0.846 UI | 182.4 mV / 0.766 UI | whole-lane deck, from bit 100 |
+| model's SUM eye height on the same bits, error | 207.7 mV, 0.4 % | 223.6 mV, 3.4 % | 190.8 mV, 4.6 % | link model at the corner's block figures |
+| power, energy per bit | 184.7 mW (182.5 VCC, 2.3 VDD), 18.5 pJ/bit | 164.1 mW (162.2 VCC, 1.9 VDD), 16.4 pJ/bit | 204.8 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
+| FF_D edge from the crossing before / after | 41.1 / 37.7 ps | 42.7 / 39.7 ps | 39.2 / 35.1 ps | whole-lane deck |
+| E's hit rate among the ones after a 1 / after a 0 (T1, aim 0.5 ± 0.1) | 0.45 / 0.52 | 0.57 / 0.52 | 0.30 / 0.48 (missed) | whole-lane deck, FF_D and FF_E at full rate, 169 bits (44 ones each) |
+| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.52 against 11 (+0.52) | 23.5 against 27 (−3.5, missed) | front-end runs with the retimers at tap −4 / +4 and the whole lane at the tap (slow, fast: ±2 too) |
+| SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.5 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
+| h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.40 / 28.46 mV | 17.91 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
+| h1 residual, SUM eye (front-end run, trained) | −1.6 mV; 199.7 mV / 0.788 UI | 0.2 mV; 224.6 mV / 0.827 UI | −2.5 mV; 174.3 mV / 0.740 UI | same |
+| smallest Vce over the trained front-end run (L4, T8) | 0.289 V (CTLE stage-1 cascode); gm_summer 0.337 V | 0.263 V (lim_amp's second cell); CTLE 0.270 V; gm_summer 0.312 V | 0.310 V (CTLE); gm_summer 0.393 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
+| lim_amp delay; clk_buf delay | 18.0 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
+| CTLE input / output CM | 1.822 / 1.895 V | 1.702 / 1.757 V | 1.924 / 2.044 V | whole-lane deck |
+| whole-lane deck's cost (T9, target 2) | 742 CPU-s for 306 bits (2.42 a bit) | 810 (2.65) | 924 (3.02) | same (machine shared) |
+| the lane bench's CPU (target 40 CPU-minutes) | 1985 CPU-s | 2585 CPU-s (with ±2) | 3107 CPU-s (with ±2) | same |
 
-![SUM eye at typ (lane bench in the sign-off run: CTLE code 1, tap 16, 300 bits, from bit 100)](eye_sum_typ.png)
+![SUM eye at typ (lane bench in the sign-off run of the third round, a8974bc: CTLE code 1, tap 16, 300 bits, from bit 100; not redrawn for the lean lane)](eye_sum_typ.png)
 ![SUM eye at slow (same run, slow: CTLE code 1, tap 9)](eye_sum_slow.png)
 
 ## Channel and fixture (bench `channel`, typ)
@@ -58,50 +62,73 @@ runs 182 bits (139 in the fit).
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest step | typ 25.1–142.4 ps, 2.84 ps; slow 31.9–179.7 ps, 3.34 ps; fast 19.9–112.7 ps, 2.45 ps | `loop` bench in the sign-off run (2026-12-21), real bias, all 64 codes |
-| err_preamp (DAC unit 16 µA) | threshold full scale (code 63 − code 0) | 425.8 mV typ, 458.3 mV slow, 397.5 mV fast | hand runs, DC (SUM where the output crosses zero), ideal stand-in for bias |
-| err_preamp | mV per code; INL (best-fit line); DNL | 6.76 / 7.28 / 6.32 mV (typ / slow / fast); ≤ 1.16 mV; ≤ 0.16 mV | same |
-| err_preamp | delay, 200 mV SUM step | 21.6–24.0 ps typ, 27.5–29.9 ps slow, 17.0–19.1 ps fast | hand transient |
-| err_preamp | VCC current (DAC's 1.008 mA included), mission / idle | 2.26 / 0.16 mA typ | hand run (`.op`) |
+| dfe_loop | loop latency, codes 0–63, largest step | typ 25.3–142.6 ps, 2.56 ps; slow 32.2–180.0 ps, 3.14 ps (every third code: the lane and model benches' loop runs); fast 20.1–113.0 ps, 2.45 ps (`loop` bench, all 64 codes, 416 CPU-s) | `signoff sim`, 2026-12-21 afternoon, real bias |
+| err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
+| err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |
+| err_preamp | E's decision after a 0 and after a 1 | boundaries within 2 mV of each other, 1–3 mV over the DC threshold at codes 24 and 32 (typ, slow, fast; before the cascode base line, whose decision runs stop on the lean tree: `signoff/pending`); in the whole lane, E's hit rate among the ones after a 1 / after a 0: 0.45 / 0.52 typ, 0.57 / 0.52 slow, 0.30 / 0.48 fast (missed after a 1: `signoff/pending`) | `benches/err.sp` hand runs; lane bench |
+| err_preamp | VCC current in idle | 156 µA typ | `benches/err.sp`, typ, after the cascode base line |
 | clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
 | cml_tree | PRBS7 bits through L0…L7 | 160 bits, 0 errors at typ, slow, fast | `benches/tree.sp`, hand run |
 | cml_tree | lines after K1 rises, skew | 14.2 ps, 0.2 ps (typ) | `benches/tree.sp` |
-| cml_tree | power | 85.9 mW typ | `benches/tree.sp` |
-| lvl_shift | delay rise/fall, duty (clock) | 209/202 ps, 49.2 % (typ) | `benches/backend.sp` |
-| lvl_shift | power | about 1.2 mW each (typ) | `benches/backend.sp` |
-| cmos_deser4 | Q after CKW falls | 177–241 ps typ, 250–339 ps slow, 128–172 ps fast | `benches/backend.sp` |
-| cmos_div4 | CKW duty | 50.0–50.1 % | `benches/backend.sp` |
+| cml_tree | power | 72.75 mW typ (85.9 before the clock followers were shared per net) | `benches/tree.sp` |
+| cml_tree | crossed corners slow_cold / fast_hot_low: bits, lines after K1, smallest Vce | 160 bits right at both; 21.3–21.5 / 23.0–23.3 ps; 0.200 V at slow_cold (latch tails) | `benches/tree.sp -D stress`, hand runs, 20 ns |
+| back end (lvl_shift, cmos_div4, cmos_deser4) | bits through, typ / slow / fast | 0 errors over 170 bits PRBS7 with idle and wake, at each | `benches/backend.sp`, hand runs of the lean back end (31 MOSFETs a cmos_deser4, 90 in cmos_div4, 12 a lvl_shift) |
+| cmos_deser4 | Q after CKW falls | 336–406 ps typ, 316–428 ps slow, 361–406 ps fast | same |
+| back end | margin of the data's phase against CK1G25 | about ±300–380 ps | same |
+| back end | largest difference between two terminals of an sg13_lv device | 1.268 / 1.208 / 1.315 V (typ / slow / fast) | same |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
-The model bench's run in the sign-off of `.ci/run` (2026-12-21), block figures from its own
-transistor runs at slow (schematic), gm_summer's compression from its DC transfer (sum_compress.csv):
-mission CTLE code 1 (lane_ctrl's reset value), the other codes trained by lane_ctrl in the model.
+The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit d90e9e7,
+2026-12-21 afternoon), block figures from its own transistor runs at slow (schematic), gm_summer's
+compression from its DC transfer (sum_compress.csv): mission CTLE code 1 (lane_ctrl's reset value),
+the other codes trained by lane_ctrl in the model.
 | figure | value | run |
 |---|---|---|
-| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 9 / 31 / 21 / 64 (LAT 31 = 113.1 ps) | bench model, slow |
-| h1 with the tap off, residual after training | 18.2 mV, −0.45 mV | same |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.661 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
-| deterministic eye width, 10 Gb/s | 0.755 UI | same |
-| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | 0.841 UI | bench model, slow, 2e5 bits, 2 ps RJ |
-| reach (10 Gb/s margin 0.25 UI, stretch row) | 21.25 dB at 5 GHz | bench model, slow, 1e5 bits a step |
-| speed | 0.42 million bits per CPU-second | bench model, slow, in the sign-off run (machine shared with the other benches) |
-| choice of the CTLE codes at reset | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 18.0 / 32.0 / 45.2 mV at slow / typ / fast, trained tap 9 at slow; margin 0.660 UI at slow); 5 Gb/s code 6 (0.8412 UI, equal to code 7's) | `benches/choose_mission.py --skip-blocks` on the block directories of the lane bench in the sign-off run of 2026-12-20 evening (slow, typ and fast of one tree; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
+| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 11 / 30 / 29 / 64 (LAT 30 = 111.2 ps) | bench model, slow |
+| tap step, threshold step, trim step (DC reader, every set at ±0.15 V at the pads) | 1.5045 mV, 5.2326 mV, −1.8782 mV a code (worst fit deviation 0.244 / 0.014 / 0.025 mV) | same, the front end's DC deck |
+| h1 with the tap off, residual after training | 20.0 mV, 0.79 mV | same |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.645 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
+| deterministic eye width, 10 Gb/s | 0.745 UI | same |
+| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | 0.836 UI | bench model, slow, 2e5 bits, 2 ps RJ |
+| reach (10 Gb/s margin 0.25 UI, stretch row) | 21 dB at 5 GHz | bench model, slow, 1e5 bits a step |
+| the bench's CPU | 547 CPU-s | same |
+| choice of the CTLE codes at reset (T2: on the corrected tap step) | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 19.1 / 33.1 / 45.2 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 11 at slow; margin 0.645 UI at slow); 5 Gb/s code 6 (0.837 UI) | `benches/choose_mission.py --skip-blocks` on the model bench's block directories at slow, typ and fast of the lean tree (2026-12-21 afternoon; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
 
 ![Link model bathtub at slow](bathtub.png)
 ![lane_ctrl training in the link model at slow](training.png)
 
 The plots: `bash benches/plots.sh DIR slow` on the block directory of a model bench run at slow
-(1e6 bits PRBS31).
+(1e6 bits PRBS31); the two above are the third round's (model bench at slow of a8974bc), not redrawn
+for the lean lane (gnuplot is not on this machine).
 
 ## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7, 7-bit trim)
+`signoff sim signoff/lane.toml offset --corner typ --samples 30` at commit c26dc0f (2026-12-21
+afternoon: err_preamp's cascode base line repaired, rshunt 1e10).
 | figure | value | run |
 |---|---|---|
-| samples that ran | 30 of 30 | bench offset in the sign-off run (2026-12-21; the same figures as on 2026-12-20) |
-| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.82 mV | same |
-| absolute SUM after trim (sits at lim_amp's own threshold) | up to 9.4 mV | same |
-| σ of the untrimmed offset at SUM | 9.3 mV (30 samples, worst code) | same |
-| trim range, smaller side | 108.0 mV (idac7, 16 µA a unit, 1.85 mV a step at code 64) | same |
-| trim range / σ (goal ≥ 5) | 11.6 | same |
+| samples that ran | 30 of 30 | bench offset |
+| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.81 mV | same |
+| absolute SUM after trim (sits at lim_amp's own threshold) | up to 10.3 mV | same |
+| σ of the untrimmed offset at SUM | 10.8 mV (30 samples, worst code) | same |
+| trim range, smaller side | 111.1 mV (idac7, 16 µA a unit, 1.81 mV a step at code 64) | same |
+| trim range / σ (goal ≥ 5) | 10.3 | same |
+| the bench's CPU | 35.8 CPU-minutes (13-16 operating points a sample, 47-95 CPU-s a sample) | same |
+
+## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI; and the design decks by hand)
+The crossings that the specification's ranges allow (`sweeps/crossed.toml` says why each): slow_cold
+(ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
+MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
+1.26/2.625 V, −40 °C). `make crossed` at commit 5ec3cdf (2026-12-21 afternoon; SIGNOFF FAIL, on the
+loop rows) and hand runs of `benches/tree.sp -D stress` (20 ns) and `benches/backend.sp` (170 bits,
+idle and wake) with the same corners' headers. Failures are listed in `signoff/pending`.
+| bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|
+| ctle: boost at code 7 (≥ 12 dB) | 21.45 dB | 17.12 dB | 17.07 dB | 21.64 dB |
+| ctle: tail / cascode Vce at rest, code 7 | 0.266 / 0.369 V (below 0.3 V) | 0.393 / 0.409 V | 0.402 / 0.371 V | 0.373 / 0.399 V |
+| loop: latency range, largest step | no DC point (reference run) | 23.1–124.7 ps, 2.27 ps | no DC point (reference run) | no DC point (reference run) |
+| bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
+| tree: 160 line bits; lines after K1 rises; smallest Vce | 0 wrong; 21.3–21.5 ps; 0.200 V | 0 wrong; 23.0–23.3 ps; 0.203 V (0.379 V while on) | no DC point | 0 wrong; 17.8–18.0 ps; 0.291 V |
+| back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | BEFF |
 
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |

@@ -254,7 +254,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
   cost, within 2.8 mV of the reference SUM. The device and the mechanism are found since (section Third round,
   below). The reference costs 5.2 CPU-s a bit (CI rerun of the first landing); the target is 2.
 
-## Crossed corners (signoff/crossed.toml, run by hand; the locked corners are unchanged)
+## Crossed corners (`make crossed`, sweeps/crossed.toml; the locked corners are unchanged)
 Corners: slow_cold (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C),
 ss_passives_bcs, ff_passives_wcs (the configuration says why each).
 - **ctle bench at fast_hot_low: no operating point** (an HBT thermal node NaN at the first step; every
@@ -271,6 +271,16 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   the CML tree and the back end carry their patterns with no error at slow_cold and fast_hot_low
   (back end also at ss_passives_bcs); bias starts in 4.8–5.8 ns at all four; the threshold DAC
   reaches 379–483 mV. Not run yet: listed in signoff/pending.
+- **Again on the lean lane (2026-12-21 afternoon: `make crossed` and hand runs of the tree and
+  back-end design decks).** Mended by the lean lane's changes: the ctle bench now finds its DC point
+  at all four (boost 17.1–21.6 dB at code 7), and the loop bench runs at fast_hot_low (23.1–124.7 ps,
+  step 2.27 ps). Still failing: the loop bench's reference run finds no DC point at slow_cold,
+  ss_passives_bcs and ff_passives_wcs (rshunt 1e10 did not help at slow_cold); the CTLE tails rest
+  at 0.266 V at slow_cold; the tree carries 160 bits right at slow_cold, fast_hot_low and
+  ff_passives_wcs but finds no DC point at ss_passives_bcs, and its latch tails run at 0.200 V at
+  slow_cold; the lean back end reads no word at slow_cold (CKW never crosses VDD/2: the sampled-flop
+  back end is a regression there, the third round's static one ran), and after wake at fast_hot_low
+  reads only 20 bits in the window (right). Listed in signoff/pending; not mended in this issue.
 
 ## Sign-off run of this issue (`.ci/run`, 2026-12-20)
 - **The typ lane bench ended on its own report.** After the whole lane had carried 191 bits with no
@@ -647,3 +657,18 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   settled: see the open items). Eye height −0.05 % / −0.18 %, width −0.01 % / +0.03 %, energy
   +0.006 % / +0.005 %, SUM within 0.92 / 4.61 mV point by point from 13.6 ns (fast: edges 0.3 ps
   apart). Taken for the lane deck and every front-end run; the 4 ps step still reaches the NaN.
+- **The lane bench at ≤ 40 CPU-minutes a corner (T9).** At typ on the lean tree with the 2 ps deck
+  the bench took 4333 CPU-s: the lane deck 1177 (338 bits), the four gradient runs about 1400, the
+  trained front-end run 750 (Sparse, above), the aperture grid 300. Fix: the 3 ps settings in every
+  long transient, KLU in the op-started front-end runs, 268 bits sent (164 / 165 compared at typ /
+  slow), the gradient at the trained tap and ±4 only. Lane bench at typ: 1985 CPU-s (the lane deck
+  742); at slow with the four gradient runs still in it, 2585 CPU-s.
+- **The whole-lane deck still costs more than 2 CPU-s a bit (T9), after three attempts.** (1) Device
+  cuts: the front end's DACs and decoders (548 → 265 sg13_lv), the clock followers shared per net
+  (970 → 664 npn13G2), the CMOS 1:4 and ÷4 (1628 → 369 sg13_lv), lvl_shift (170 → 120): 8.3 → 3.5
+  CPU-s a bit at typ (lane bench, 2 ps). The lane is now 754 sg13_lv, 666 npn13G2, 483 resistors;
+  device load is 15–16.5 ms a Newton iteration against 32.6, at 2.8–3.7 iterations a time point.
+  (2) The solver: a 3 ps step with looser absolute tolerances, 2.42 / 2.65 / 3.02 at typ / slow /
+  fast (lane bench). (3) Larger steps: 4 and 5 ps reach the NaN of a latch's electro-thermal
+  npn13G2 within 0.5–8 ns of data; gear at 3 ps moved SUM by 7.7 mV. What would close it: fewer
+  npn13G2 in the tree (409 of the 666) or a step past the NaN, neither done here.

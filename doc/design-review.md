@@ -36,7 +36,7 @@ each stands in the project.
 |---|---|---|
 | L1 | CTLE_CODE a register whose reset value the model chooses; the lane runs every corner with the codes lane_ctrl trained in the model; a bleed in idac | lane_ctrl's CTLE registers take their reset values from `rtl/lane_ctrl_mission.svh`, written by `benches/choose_mission.py` (the link model's `--choose` over the slow, typ and fast block figures), chosen again on the corrected tap step (T2). The lane bench trains the codes in the model at its corner and runs the whole lane with them; it prints h1 with the tap off and the residual after and the tap code (row dfe_in_use). idac has a bleed on each output. |
 | L2 | threshold full scale ≥ 1.5 × the largest h0 at the mission code at slow, err_preamp linear | err_preamp's threshold is ITHP·RE/2 with the first stage's current set by the DAC (datasheet: full scale at each corner). The lane bench prints E's hit rate among the ones at the trained threshold, split by the previous bit (T1). |
-| L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7); the trim is 7 bits (idac7, sign-magnitude, ±108 mV); rows offset_trimmed, offset_sigma, trim_range and the goal trim_cover_sigma met in the sign-off run. |
+| L3 | offset bench now; trim widened or mismatch cut as σ needs | Offset bench built (30 samples, CTLE codes 0, 3, 7); the trim is 7 bits (idac7, sign-magnitude, ±111 mV); rows offset_trimmed, offset_sigma, trim_range and the goal trim_cover_sigma met (offset bench at typ, 30 of 30 samples, 2026-12-21 afternoon, after err_preamp's cascode base line was repaired: the bench had found no DC point in 24 of 30 samples). |
 | L4 | about 0.2 V more CTLE headroom; the lane bench prints the smallest Vce | The lane bench prints `min_vce_v` and the smallest Vce of the CTLE, gm_summer and lim_amp HBTs over its trained front-end run at every corner. gm_summer's share at slow was its cascode bias (T8). |
 | L5 | lvl_shift drive strength per use, flop overshoot, dump-stack headroom | The back end's flops and shifters were redrawn with the lean back end (T9; largest node voltages in the datasheet from the back end's design deck); the stress bench's rows: to come (issue of the drawn loop). |
 | L6 | loop bench at the lane's SUM amplitude | The loop deck drives about 400 mVppd at SUM at slow and prints `sum_cursor_mvppd`; the lane's SUM at the mission code at slow swings about 393–410 mVpp (lane bench's front-end runs). |
