@@ -128,7 +128,7 @@ idle and wake) with the same corners' headers. Failures are listed in `signoff/p
 | loop: latency range, largest step | no DC point (reference run) | 23.1–124.7 ps, 2.27 ps | no DC point (reference run) | no DC point (reference run) |
 | bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
 | tree: 160 line bits; lines after K1 rises; smallest Vce | 0 wrong; 21.3–21.5 ps; 0.200 V | 0 wrong; 23.0–23.3 ps; 0.203 V (0.379 V while on) | no DC point | 0 wrong; 17.8–18.0 ps; 0.291 V |
-| back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | BEFF |
+| back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors |
 
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |
