@@ -672,3 +672,16 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   fast (lane bench). (3) Larger steps: 4 and 5 ps reach the NaN of a latch's electro-thermal
   npn13G2 within 0.5–8 ns of data; gear at 3 ps moved SUM by 7.7 mV. What would close it: fewer
   npn13G2 in the tree (409 of the 666) or a step past the NaN, neither done here.
+- **The lean back end reads no word at slow_cold (crossed corner): CKW never crosses VDD/2.** Found
+  by hand runs of the back end's design deck at slow_cold (20 ns probe runs and part 1 of the deck).
+  Cause: the clock shifter's two-Vbe level shift leaves AP/AN at 0.29–0.68 V (common mode about
+  0.48 V, not 0.75 V) when VCC is 5 % low at −40 °C; the nMOS pair runs near its threshold, D2 swings
+  only 0.18–0.82 V into the one wn = 1u output inverter, and CK1G25 stays between 0.64 and 1.16 V, so
+  SCKN never rises. Behind it two more limits: with the pair at 4u the clock's duty is 0.66 (D2
+  centred below the inverter's threshold), SCKN is high for about 250 ps with SCKP about 100 ps
+  late, and the counter's 0.3u slave gates cannot flip it; with those at 0.6u the counter runs, but
+  PH3 ends 651 ps after the bit starts against the next mid-bit at 334 ps (57 of 125 bits wrong), and
+  the 0.6u slave gates lift an inner node to 1.3305 V at fast, over the 1.32 V limit. Not fixed (the
+  partial fix was not kept). Open: a clock shifter whose duty does not follow the AP/AN level, and a
+  faster copy-phase chain (already tight at slow: PH3 ends at 514 ps against the next mid-bit at
+  463 ps, read right only because NB2 changes a little after the mid-bit).
