@@ -45,12 +45,12 @@ in the link model at each corner), unless the row says otherwise. `.ci/run` runs
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
 | offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
 | trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ 25.3–142.6 ps, step 2.56; slow 32.2–180.0 ps, 3.14; fast 20.1–113.0 ps, 2.45 | fast: loop bench, all 64 codes; typ and slow: the lane and model benches' loop runs (every third code), real bias, about 400 mVppd at SUM |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of the third round, a8974bc; the decoder cut since moved it by at most 0.0001 dB, hand runs); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | **typ: no value** (ops at codes 61 and 62 fail; the other 62 codes 25.3–142.6 ps, listed in `signoff/pending`); slow 32.2–180.0 ps, step 3.33; fast 20.1–113.0 ps, 2.45 | loop bench, all 64 codes, real bias, about 400 mVppd at SUM, in the sign-off run of `.ci/run` on a clean clone of ef0b34b |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of ef0b34b); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **28** cases | logic bench (Verilator) |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
-| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.52; **fast 0.30 / 0.48, −3.5 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4) |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.42** typ, **2.65** slow, **3.02** fast (missed) | lane bench, 3 ps step |
+| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.89; **fast 0.30 / 0.48, −3.70 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4); the zeros at slow and fast from the sign-off run of ef0b34b |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.33** typ, **2.22** slow, **3.15** fast (missed) | lane bench, 3 ps step, in the sign-off run of ef0b34b (6 cores; one at a time with `signoff sim`: 2.42 / 2.65 / 3.02) |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
 ![SUM eye at slow: lane bench in the sign-off run of the third round (a8974bc), CTLE code 1, tap 9, bits 100-300 of 300; not redrawn for the lean lane](doc/eye_sum_slow.png)
@@ -100,7 +100,9 @@ runs the C++ programs' own tests (channel, measurement code, link model) and the
 (`signoff run signoff/lane.toml`); it passes on SIGNOFF OPEN or PASS. `.ci/run` installs what it
 uses, runs it and prints the CPU-minutes of each bench of the sign-off (from each run's log) and of
 the whole run, against a budget of 150 CPU-minutes for what is built before layout and 180 in all
-(the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`).
+(the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`). On
+a clean clone of ef0b34b (2026-12-21 afternoon, 6 of this machine's 8 cores): 196.1 CPU-minutes in
+all, the lane bench 114.6 (three corners), offset 34.9, loop 27.7, model 8.4, ctle 4.1.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet).
 

@@ -21,7 +21,7 @@ at the corner (typ: tap 20, LAT 43 (flagged LAT_END), ERR 31, OFS 64; slow: 11, 
 | power, energy per bit | 184.7 mW (182.5 VCC, 2.3 VDD), 18.5 pJ/bit | 164.1 mW (162.2 VCC, 1.9 VDD), 16.4 pJ/bit | 204.8 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
 | FF_D edge from the crossing before / after | 41.1 / 37.7 ps | 42.7 / 39.7 ps | 39.2 / 35.1 ps | whole-lane deck |
 | E's hit rate among the ones after a 1 / after a 0 (T1, aim 0.5 ± 0.1) | 0.45 / 0.52 | 0.57 / 0.52 | 0.30 / 0.48 (missed) | whole-lane deck, FF_D and FF_E at full rate, 169 bits (44 ones each) |
-| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.52 against 11 (+0.52) | 23.5 against 27 (−3.5, missed) | front-end runs with the retimers at tap −4 / +4 and the whole lane at the tap (slow, fast: ±2 too) |
+| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.89 against 11 (+0.89) | 23.30 against 27 (−3.70, missed) | front-end runs with the retimers at tap −4 / +4 and the whole lane at the tap (slow, fast: the sign-off run of ef0b34b; the hand runs with ±2 too gave 11.52 and 23.5) |
 | SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.5 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
 | h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.40 / 28.46 mV | 17.91 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
 | h1 residual, SUM eye (front-end run, trained) | −1.6 mV; 199.7 mV / 0.788 UI | 0.2 mV; 224.6 mV / 0.827 UI | −2.5 mV; 174.3 mV / 0.740 UI | same |
@@ -62,7 +62,7 @@ at the corner (typ: tap 20, LAT 43 (flagged LAT_END), ERR 31, OFS 64; slow: 11, 
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest step | typ 25.3–142.6 ps, 2.56 ps; slow 32.2–180.0 ps, 3.14 ps (every third code: the lane and model benches' loop runs); fast 20.1–113.0 ps, 2.45 ps (`loop` bench, all 64 codes, 416 CPU-s) | `signoff sim`, 2026-12-21 afternoon, real bias |
+| dfe_loop | loop latency, codes 0–63, largest step | typ: the ops at codes 61 and 62 fail (the other 62: 25.3–142.6 ps); slow 32.2–180.0 ps, 3.33 ps; fast 20.1–113.0 ps, 2.45 ps | `loop` bench, all 64 codes, real bias, in the sign-off run of ef0b34b (733 / 440 CPU-s at slow / fast) |
 | err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
 | err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |
 | err_preamp | E's decision after a 0 and after a 1 | boundaries within 2 mV of each other, 1–3 mV over the DC threshold at codes 24 and 32 (typ, slow, fast; before the cascode base line, whose decision runs stop on the lean tree: `signoff/pending`); in the whole lane, E's hit rate among the ones after a 1 / after a 0: 0.45 / 0.52 typ, 0.57 / 0.52 slow, 0.30 / 0.48 fast (missed after a 1: `signoff/pending`) | `benches/err.sp` hand runs; lane bench |

@@ -685,3 +685,13 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   partial fix was not kept). Open: a clock shifter whose duty does not follow the AP/AN level, and a
   faster copy-phase chain (already tight at slow: PH3 ends at 514 ps against the next mid-bit at
   463 ps, read right only because NB2 changes a little after the mid-bit).
+- **The loop bench's ops at LAT codes 61 and 62 fail at typ.** The sign-off run of ef0b34b (the lean
+  lane, rshunt 1e12 in the loop deck): 62 of 64 codes solve at typ and all 64 at slow and fast; at
+  codes 61 and 62 gmin and then source stepping fail. Tried on the same deck at typ (hand runs, all
+  64 codes): rshunt 1e10 solves 61 and 62 (latency at 60 and 63 the same to 0.001 ps) but fails 4
+  other ops at typ and 1 at fast; 1e11 fails 6; itl1 300 / itl2 150 fails 2 (of the 62 codes it
+  reached); gmin stepping alone fails 2; source stepping alone fails every op. Cause: the DAC decoders' series switches leave nodes with no DC
+  path, so each op's convergence rests on a shunt to ground of a size that suits some codes and not
+  others. Open (signoff/pending: latency rows at typ); the fix is in the circuit (keepers on
+  lat_dac's tree nodes, as idac7's were tried for the offset bench) or an op continued from the
+  last code's.

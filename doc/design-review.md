@@ -48,7 +48,7 @@ each stands in the project.
 ## The training round's review (T1 to T10)
 | id | fix | where it stands in the project |
 |---|---|---|
-| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit built (lean-lane issue): err_preamp a linear threshold stage and one cascoded gain stage (design notes). Shown by the lane bench at each corner: E's hit rate among the ones split by the previous bit, from the whole lane's FF_D and FF_E at full rate (`e_hit_rate_after1`, `e_hit_rate_after0`; typ 0.49 / 0.53, slow 0.57 / 0.52; aim 0.5 ± 0.1), and the LMS gradient of the transistors' E at the trained tap and ±4 codes with its zero (`lms_zero_from_model_codes`: typ −1.46, slow +0.52 codes; within 2). The model's E path from a block run: to come (training issue). |
+| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit built (lean-lane issue): err_preamp a linear threshold stage and one cascoded gain stage (design notes). Shown by the lane bench at each corner: E's hit rate among the ones split by the previous bit, from the whole lane's FF_D and FF_E at full rate (`e_hit_rate_after1`, `e_hit_rate_after0`; typ 0.45 / 0.52, slow 0.57 / 0.52, fast 0.30 / 0.48; aim 0.5 ± 0.1), and the LMS gradient of the transistors' E at the trained tap and ±4 codes with its zero (`lms_zero_from_model_codes`: typ −1.94, slow +0.89 codes, within 2; fast −3.70, missed, with E's hit rate after a 1 at 0.30: `signoff/pending`). The model's E path from a block run: to come (training issue). |
 | T2 | every DC set read at the same pad voltages; trim sets out of the tap line; a fit off by more than 0.5 mV fails; the model's and the transistors' h1 at the same phase; the mission code chosen again | Built: `benches/dcfig.py` (the lane script's DC reader) with its test on unequal sweeps (`tests/dc_reader_test.py`); tap step 1.44 mV a code at typ, 1.50 at slow (lane and model benches). The lane bench prints `h1_tapoff_at_model_phase_mv` beside the model's `eye_tapoff_h1_mv` (slow: 17.91 against 16.68 mV). The mission code chosen again by `benches/choose_mission.py` on the corrected figures (`rtl/lane_ctrl_mission.svh`, datasheet). |
 | T3 | training by what sets the horizontal opening; each latency code from the same tap and threshold | To come (training issue). |
 | T4 | agreement also on a long-run pattern, on height, width and h1; a CTLE fault that fails a model row | To come (training issue). |
