@@ -30,7 +30,7 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
     time and lim_amp's delay (clock phase, F1), and the smallest Vce of every CTLE, gm_summer and
     lim_amp HBT over the trained run (L4, T8).
 (d) lane only: clk_buf's insertion delay and FF_D's aperture (single-block runs), the clock phase.
-(e) lane only: T1, the LMS gradient of the transistors' E at the trained tap +-2 and +-4 codes: the
+(e) lane only: T1, the LMS gradient of the transistors' E at the trained tap +-4 codes: the
     front end with clk_buf and the retimers FF_D and FF_E (as the lane has them) at the lane's clock
     phase, started from zero as the lane deck is.
 (f) lane only: the whole transistor lane (rx_lane) with the trained codes for 268 bits of PRBS7,
@@ -75,8 +75,9 @@ LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 
 #                         landing's 10 ns, two word periods (2 x 32 UI), so the words fall on the same bits
 FRONT_E_BITS = LANE_SETTLE_UI + 127 + 10   # the retimed front-end runs (T1): the lane's settle + a PRBS7 period
 # The long transients (the lane deck and every front-end run) at one setting (T9): a 3 ps maximum
-# step and looser absolute tolerances. Measured against the 2 ps deck over whole lane runs at slow
-# and fast and 300 bits at typ (design notes, lane script: the D words bit for bit, SUM, energy).
+# step and looser absolute tolerances. Measured against the 2 ps deck over whole 300-bit lane runs
+# at slow and fast (design notes, the solver settings: the D words bit for bit, SUM, energy); at typ
+# only its cost was measured (50 and 100 bits), not its figures.
 # A step above 3 ps reaches a NaN born in a CML latch's electro-thermal npn13G2 (design notes). The
 # short delay runs (clk_buf, aperture) keep their 0.5-1 ps steps, and the loop deck its 1.5 ps: they
 # measure single delays to a tenth of a ps.

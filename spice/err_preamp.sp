@@ -63,14 +63,15 @@
 *   whole input sits across RE, which carries ITHP/2: VTH = ITHP x RE / 2, linear by construction
 *   over every code, and the pair's current, gain and common mode at the crossing do not move
 *   with the code. The pair is linear within a few % over about +-300 mV of SUM around the
-*   threshold, so a zero at -h0 leaves it in range. The split's emitter resistors (0.1 V at code 32) make the halves
-*   follow the resistors' match rather than two single HBTs' Vbe (the review's lesser finding:
-*   about 20 mV of threshold sigma at ERR 23 from the bare split).
+*   threshold, so a zero at -h0 leaves it in range. The split's emitter resistors (0.1 V at
+*   code 32) make the halves follow the resistors' match rather than two single HBTs' Vbe (the
+*   review's lesser finding: about 20 mV of threshold sigma at ERR 23 from the bare split).
 *   Each DAC output enters through an npn13G2 cascode on VCAS, so the DAC drains sit at
 *   VCAS - Vbe (ITHN: 0.2 V lower at code 0); the stage needs no tail of its own (F6).
 * Stage 2 (gain, clip): a cascoded pair, 1.0 mA from IB, 300 ohm loads: 0.3 V single-ended at
 *   CML logic level (high VCC, low VCC - 0.3 V), the level FF_E's latch input takes. The cascode
-*   bases sit on VCC through ~0.5 kohm (their Vbc is at most the 0.3 V swing, as in the CML latches); stage 1's loads
+*   bases sit on VCC through 0.51 kohm (their Vbc is at most the 0.3 V swing, as in the CML
+*   latches); stage 1's loads
 *   hang from RCM, which carries the DAC's constant 1.008 mA, so stage 1's output sits 0.5 V below
 *   VCC and stage 2's pair gets ~0.5 V of Vce. Tail on IB (200 mV emitter resistor), cascoded
 *   from VCAS (F6: IB falls to VSS in idle).
@@ -116,8 +117,9 @@ XQ4C C3P AN E3 VSS npn13G2 Nx=1
 * Miller C on stage 1's outputs); Nx=2 for the whole 1 mA when steered
 XQ3K OUTN KB C3N VSS npn13G2 Nx=2
 XQ4K OUTP KB C3P VSS npn13G2 Nx=2
-* the cascodes' base line: ~0.5 kohm from VCC (their ~5 uA of base current drops ~3 mV) and 0.1 pF
-* to VCC, so KB follows VCC above ~3 GHz as a base tied to it would. With the bases on VCC itself
+* the cascodes' base line: 0.51 kohm from VCC (rppd 1u x 1.7u: 507 ohm, and the cap_cmim 101 fF, in
+* an op and a 1 GHz ac run at typ; their ~5 uA of base current drops ~3 mV) and 0.1 pF to VCC,
+* so KB follows VCC above ~3 GHz as a base tied to it would. With the bases on VCC itself
 * ngspice found no DC point of the front end with mismatch (offset bench, 24 of 30 typ samples:
 * NaN in an HBT's thermal node, then every fall-back failed); with 0.5 or 2 kohm in the base line,
 * or with the cascodes removed (a diagnostic), it found them (design notes, offset bench)
