@@ -854,56 +854,103 @@ def clkbuf_delay():
 
 
 def aperture_offset():
-    """cml_dff alone (as FF_D): a 10 Gb/s pattern whose bit k starts (crosses zero) at k x 100 ps,
-    and a 10 GHz clock whose rising crossings sit `ph` ps after the data crossings, 2 to 98 ps by 8.
-    Returns the centre of the phases at which every bit is retimed right: where in its own eye a
-    clock edge samples best, in ps after the data crossing."""
-    pat = "0110100110010110" * 3
-
-    def one(ph):
-        pts = []
-        for k, b in enumerate(pat):
-            v = 0.15 if b == "1" else -0.15
-            pts.append((k * 100 + 10, v))
-            pts.append((k * 100 + 90, v))
-        dp = " ".join(f"{t}p {{vcc-0.15{v:+.3f}}}" for t, v in pts)
-        dn = " ".join(f"{t}p {{vcc-0.15{-v:+.3f}}}" for t, v in pts)
-        meas, checks = [], []
-        for n in range(8, len(pat) - 1):
-            meas.append(f"meas tran q{n} find q at={n * 100 + ph + 50}p")
-            checks.append((n, pat[n]))
-        body = "\n".join([
-            supplies(), bias_real() if BIAS_READY else bias_standin(),
-            "* data at CML logic level (CM vcc-0.15 V, 0.15 V a side), 20 ps edges centred on k x 100 ps",
-            f"VDP DP VSS PWL({dp})", f"VDN DN VSS PWL({dn})",
-            "* clock: CML-level sine, rising zero crossings at ph + n x 100 ps (set by its phase, so that",
-            "* the latches are not balanced at the DC point)",
-            f"VCKP CKP VSS SIN({{vcc-0.15}} 0.15 10G 0 0 {-ph * 3.6:.1f})",
-            f"VCKN CKN VSS SIN({{vcc-0.15}} -0.15 10G 0 0 {-ph * 3.6:.1f})",
-            "* FF_D on the CKB net as the tree has it: the net's follower pair, FF_E and the first divider",
-            "XCF CKP CKN CSP CSN IBD VCC VSS cml_ckfol ief=1.5m nt=3 nf=5",
-            "XFF DP DN CSP CSN QP QN IBD VCC VSS cml_dff it=1m nt=2",
-            "XFE DP DN CSP CSN QEP QEN IBD VCC VSS cml_dff it=1m nt=2",
-            "XDV CSN CSP C5P C5N IBD VCC VSS div2 it=0.8m nt=2",
-            "CQp QP VSS 20f", "CQn QN VSS 20f", "CEp QEP VSS 5f", "CEn QEN VSS 5f",
-            "C5p C5P VSS 10f", "C5n C5N VSS 10f", "CWp CSP VSS 16f", "CWn CSN VSS 16f",
-            ".control", "set num_threads=1", f"tran 0.5p {len(pat) * 100}p 0 1p",
-            "let q = v(qp)-v(qn)"] + meas + [".endc"])
-        log, _ = ngspice(f"aperture_{ph}", body)
-        for n, bit in checks:
-            m = re.search(rf"^q{n}\s*=\s*(\S+)", log, re.M)
-            if not m:
-                fail(f"aperture run {ph}: no q{n}")
-            if (float(m.group(1)) > 0) != (bit == "1"):
-                return None
-        return ph
-
-    phases = list(range(2, 100, 8))
-    ok = [p for p in parallel([lambda p=p: one(p) for p in phases]) if p is not None]
-    if not ok:
+    """cml_dff alone (as FF_D, on the CKB net with its neighbours), in one transient in which the
+    clock's phase slides through the data eye (F1, T9). The data alternate at 10 Gb/s, bit k starting
+    (crossing zero) at k x 100 ps: every bit a transition, since a bit equal to its neighbour is
+    retimed right at any phase and would leave a hole in the scan. Clock edge k rises V(PH) ps after
+    a data crossing, V(PH) a piecewise-linear phase program: held at the eye's middle while the flop
+    starts (the first 8 bits are not judged), then through the eye at 2 ps a clock period, across the
+    crossing (+-6 ps) at 0.5 ps, and on to the eye's middle again at 2 ps; the clock's period is then
+    100.5 or 102 ps, a little off the data rate. Every edge (its rising crossing t_k, read from the
+    run) samples the bit under it, floor(t_k / 100 ps), at phase t_k mod 100 ps after that bit's
+    crossing; Q 50 ps after the edge must be that bit. Returns the centre of the window of phases
+    that retime right (the widest run of them round the circle of phases): where in its own eye a
+    clock edge samples best, in ps after the data crossing. It replaced 13 runs of 4.8 ns at fixed
+    phases (2 to 98 ps by 8: 250-330 CPU-s a corner), whose grid passed everywhere and could not see
+    where the flop fails (design notes)."""
+    lead_ps = 800.0                            # the held phase while the flop starts
+    fine_ps = 6.0                              # either side of the crossing, scanned at the fine slide
+    coarse, fine = 2.0, 0.5                    # ps of phase a clock period (the scan's resolution)
+    pts = [(0.0, 50.0), (lead_ps, 50.0)]       # (time ps, phase ps); phase past 100: the next crossing
+    for ph, slide in ((100 - fine_ps, coarse), (100 + fine_ps, fine), (150.0, coarse)):
+        t, p = pts[-1]
+        pts.append((t + (ph - p) / slide * 100.0, ph))   # `slide` ps of phase every 100 ps of time
+    tstop = pts[-1][0] + 160.0
+    nbits = int(tstop // 100) + 2
+    pat = "01" * (nbits // 2 + 1)
+    dpts = []
+    for k in range(nbits):
+        v = 0.15 if pat[k] == "1" else -0.15
+        dpts += [(k * 100 + 10, v), (k * 100 + 90, v)]
+    dp = " ".join(f"{t}p {{vcc-0.15{v:+.3f}}}" for t, v in dpts)
+    dn = " ".join(f"{t}p {{vcc-0.15{-v:+.3f}}}" for t, v in dpts)
+    php = " ".join(f"{t:.1f}p {p:.3f}" for t, p in pts)
+    body = "\n".join([
+        supplies(), bias_real() if BIAS_READY else bias_standin(),
+        "* data at CML logic level (CM vcc-0.15 V, 0.15 V a side), alternating, 20 ps edges centred on k x 100 ps",
+        f"VDP DP VSS PWL({dp})", f"VDN DN VSS PWL({dn})",
+        "* bench clock (ideal): CML-level sine whose rising crossings sit V(PH) ps after the data crossings:",
+        "* sin(2 pi (t / 100 ps - V(PH) / 100)), V(PH) the phase program in ps (aperture_offset)",
+        f"VPH PH VSS PWL({php})",
+        "BCKP CKP VSS V = {vcc-0.15} + 0.15 * sin(6.2831853 * (time * 1e10 - v(ph) * 0.01))",
+        "BCKN CKN VSS V = {vcc-0.15} - 0.15 * sin(6.2831853 * (time * 1e10 - v(ph) * 0.01))",
+        "* FF_D on the CKB net as the tree has it: the net's follower pair, FF_E and the first divider",
+        "XCF CKP CKN CSP CSN IBD VCC VSS cml_ckfol ief=1.5m nt=3 nf=5",
+        "XFF DP DN CSP CSN QP QN IBD VCC VSS cml_dff it=1m nt=2",
+        "XFE DP DN CSP CSN QEP QEN IBD VCC VSS cml_dff it=1m nt=2",
+        "XDV CSN CSP C5P C5N IBD VCC VSS div2 it=0.8m nt=2",
+        "CQp QP VSS 20f", "CQn QN VSS 20f", "CEp QEP VSS 5f", "CEn QEN VSS 5f",
+        "C5p C5P VSS 10f", "C5n C5N VSS 10f", "CWp CSP VSS 16f", "CWn CSN VSS 16f",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        f"tran 0.5p {tstop:.0f}p 0 1p",
+        "let ck = v(ckp)-v(ckn)", "let q = v(qp)-v(qn)",
+        "wrdata aperture.dat ck q", ".endc"])
+    ngspice("aperture", body)
+    t = read_table(os.path.join(DIR, "aperture.dat"), "aperture run")
+    tt, ck, q = t[list(t)[0]], t["ck"], t["q"]
+    res = []                                   # (phase ps, retimed right)
+    for i in range(1, len(tt)):
+        if not (ck[i - 1] < 0 <= ck[i]):
+            continue
+        te = (tt[i - 1] + (tt[i] - tt[i - 1]) * (0 - ck[i - 1]) / (ck[i] - ck[i - 1])) * 1e12
+        if te < lead_ps or te + 50 > tt[-1] * 1e12:
+            continue
+        k = int(te // 100)
+        qv = interp(tt, q, (te + 50) * 1e-12)
+        res.append((te - 100 * k, (qv > 0) == (pat[k] == "1")))
+    if len(res) < 60:
+        fail(f"aperture run: {len(res)} clock edges judged, 60 or more expected")
+    res.sort()
+    bad = [p for p, ok in res if not ok]
+    # the window: the widest run of phases that retime right, taken round the circle of phases from
+    # the first failure; one that reached across the data crossing (phases on both sides of 100 ps)
+    # would mean a flop that samples the crossing itself
+    if bad:
+        i0 = next(i for i, (p, ok) in enumerate(res) if not ok)
+        seq = res[i0 + 1:] + [(p + 100, ok) for p, ok in res[:i0 + 1]]
+    else:
+        seq = res
+    runs, cur = [], []
+    for p, ok in seq + [(None, False)]:
+        if ok:
+            cur.append(p)
+        elif cur:
+            runs.append(cur)
+            cur = []
+    if not runs:
         fail("cml_dff retimed no phase correctly")
-    note(f"FF_D retimes every bit with its clock {min(ok)} to {max(ok)} ps after the data crossing")
-    return (min(ok) + max(ok)) / 2.0
+    win = max(runs, key=lambda r: r[-1] - r[0])
+    a, b = win[0], win[-1]
+    if a < 100 <= b:
+        fail(f"cml_dff's window of right phases reaches across the data crossing ({a:.1f} to {b - 100:.1f} ps): "
+             "wrong at " + ", ".join(f"{p:.1f}" for p in bad) + " ps")
+    if a >= 100:
+        a, b = a - 100, b - 100
+    note(f"aperture run: {len(res)} clock edges at {res[0][0]:.1f} to {res[-1][0]:.1f} ps, by {coarse:g} ps "
+         f"in the eye and {fine:g} ps within {fine_ps:g} ps of the crossing; {len(bad)} retimed wrong"
+         + (f" (at {', '.join(f'{p:.1f}' for p in bad)} ps)" if bad else ""))
+    note(f"FF_D retimes every bit with its clock {a:.1f} to {b:.1f} ps after the data crossing")
+    return (a + b) / 2.0
 
 
 def hits_among_ones(path, bits_path):
