@@ -490,12 +490,13 @@ def front_dc():
     # At fast the deck costs 2-3x typ (261 / 81 CPU-s in the sign-off run): every operating point that
     # the sweep solves from scratch (each set's first point, and each point whose Newton fails: in set 0
     # at fast one, between VD 0 and +42 mV, near where the loop lets go of SUM) is followed by points
-    # whose Newton fails too (two at fast; one at typ and slow, as their counts read), each solved from scratch by gmin
-    # stepping (about 4.5 CPU-s each at fast): gmin steppings a set 2-3 at typ and slow, 6-8 at fast
-    # (34 in all, about 11 of them causes). The failures after such a point come from
-    # the state that the gmin-stepped point leaves, not from the step: they fail with a 50 uV step as
-    # with 3 mV; itl2 400 or 1000, reltol 1e-3, KLU, noopiter and rshunt 1e9 or 1e10 keep them, and
-    # spice3 gmin stepping (gminsteps 10) finds no first point (hand runs at fast, set 0; design notes)
+    # whose Newton fails too (two at fast; one at typ and slow, as their counts read), each solved
+    # from scratch by gmin stepping (about 4.5 CPU-s each at fast): gmin steppings a set 2-3 at typ
+    # and slow, 6-8 at fast (34 in all, about 11 of them causes). The failures after such a point
+    # come from the state that the gmin-stepped point leaves, not from the step: they fail with a
+    # 50 uV step as with 3 mV; itl2 400 or 1000, reltol 1e-3, KLU, noopiter and rshunt 1e9 or 1e10
+    # keep them, and spice3 gmin stepping (gminsteps 10) finds no first point (hand runs at fast,
+    # set 0; design notes)
     sup = supplies().replace(".option rshunt=1e10 ", ".option rshunt=1e8  ")
     if sup == supplies():
         fail("front_dc: supplies() has no rshunt line to replace")
