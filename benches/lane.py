@@ -544,13 +544,15 @@ def interp(xs, ys, x):
 
 def loop_half(codes_):
     """benches/loop.sp (the loop bench's deck: drive amplitude, trained-like tap) at the corner, on
-    the codes given: latency, lim_amp delay and the feedback edge per code."""
+    the codes given (its code list: one operating point and one transient that steps through them in
+    this order): latency, lim_amp delay and the feedback edge per code."""
     deck = open(os.path.join(ROOT, "benches/loop.sp")).read().replace("$ROOT", ROOT)
     deck = "\n".join(l for l in deck.splitlines()[1:]
                      if not l.lower().startswith(".include") and l.strip().lower() != ".end")
-    if not re.search(r"^foreach cc [\d ]+$", deck, re.M):
-        fail("benches/loop.sp has no `foreach cc` line over the codes")
-    deck = re.sub(r"^foreach cc [\d ]+$", "foreach cc " + " ".join(map(str, codes_)), deck, flags=re.M)
+    if not re.search(r"^set codes = \( [\d ]+\)$", deck, re.M):
+        fail("benches/loop.sp has no `set codes = ( ... )` line of the codes it runs")
+    deck = re.sub(r"^set codes = \( [\d ]+\)$", "set codes = ( " + " ".join(map(str, codes_)) + " )", deck,
+                  flags=re.M)
     name = f"loop_{codes_[0]}_{codes_[-1]}"
     log, cpu = ngspice(name, deck)
     per = {}

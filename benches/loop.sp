@@ -1,22 +1,25 @@
 * loop bench: first-tap DFE loop latency over the 64 LAT_CODEs (rows latency_low/high/step, F3)
 * dfe_loop (transistors) on the real bias (its IBL line on IB, IRLAT into lat_dac) with the real
-* lat_dac; ideal bench aids: the input source, bias's IREF (100 uA, as the lane's), and the tap and
-* offset sinks.
+* lat_dac; ideal bench aids: the input source, bias's IREF (100 uA, as the lane's), the tap and
+* offset sinks, and the LAT code bits (sources standing in for lane_ctrl's register outputs).
 * Latency = from the SUM zero crossing caused by an input step to the midpoint of the feedback
 * step that the loop then makes at SUM. The midpoint level is the settled SUM with the tap off (A):
 * with the tap on, SUM goes -A+T -> +A+T (input) -> +A-T (feedback), whose midpoint is +A.
 * Each code: one rising and one falling input step; the latency is the mean of both edges.
 * The feedback edge: the 20-80 % time of the feedback step at SUM after the rising input step
 * (from +A+T to +A-T, T = A minus the settled SUM with the tap on), printed per code.
+* One operating point and one transient for every code (design review of the training round, T9):
+* a reference segment with the tap off, then one segment a code, in which the code bits step, lat_dac
+* settles, and the input makes its two steps. (Until then each code had its own operating point and
+* 700 ps run: 65 ops by gmin stepping, two of which failed at typ, LAT codes 61 and 62.)
 .include $ROOT/spice/lim_amp.sp
 .include $ROOT/spice/dfe_loop.sp
 
-.param code=0
 * input amplitude, differential peak-to-peak, fixed at every corner (L6): the lane's SUM amplitude
-* at the mission CTLE code at the slow corner, about 400 mVppd at SUM. The reference run prints the
-* SUM amplitude it gives (sum_cursor_mvppd: the settled levels after a long run). Hand runs at slow
-* (reference run, tap off, stand-in bias): ain 0.55 V gave 380 mVppd, 0.65 V 431 mVppd, 0.75 V 467
-* mVppd at SUM (gm_summer compresses); 0.59 V about 400 mVppd. Checked against the lane at the
+* at the mission CTLE code at the slow corner, about 400 mVppd at SUM. The reference segment prints
+* the SUM amplitude it gives (sum_cursor_mvppd: the settled levels after a long run). Hand runs at
+* slow (reference run, tap off, stand-in bias): ain 0.55 V gave 380 mVppd, 0.65 V 431 mVppd, 0.75 V
+* 467 mVppd at SUM (gm_summer compresses); 0.59 V about 400 mVppd. Checked against the lane at the
 * mission code 1 at slow (lane bench's front-end runs in the sign-off run of the second round, SUM
 * over 182 PRBS7 bits): 410 mVpp with the tap off, 393 mVpp trained; this deck gave 401.6 mVppd there
 * on the stand-in, 393.2 mVppd on the real bias (sign-off run of 2026-12-21).
@@ -29,41 +32,35 @@
 VCC VCC 0 {vcc}
 VDD VDD 0 {vdd}
 * bias, real (L10): IREF drawn out of its pin as in the lane; its IBL line is the loop's IB (as in
-* rx_front) and IRLAT feeds lat_dac; the other lines are left unloaded. (A stand-in, an ideal 0.5 mA
-* into an npn13G2 diode, served while bias had no robust DC point; with lat_dac's 10 uA bleeds it
-* found no DC point at fast at code 60, at its own HBT. On the real bias, with every operating
-* point solved by gmin stepping from the start (noopiter, below), all 64 codes converged at typ, slow
-* and fast in hand runs.)
+* rx_front) and IRLAT feeds lat_dac; the other lines are left unloaded.
 IIREF IREF 0 100u
 Xbias IREF IBCX IB IBDX IRTAPX IRLAT IRERRX IROFSX IDLE VCC VDD 0 bias
-* input: held at -ain/2 (a long run of 0), rising step at 100 ps, falling step at 400 ps, 20 ps edges,
-* run to 700 ps. (500 ps and 900 ps until the design review of the training round, T9: the slowest
-* feedback edge, code 63 at slow, ends by ~300 ps after the rising step and ~610 ps after the falling
-* one, so 400 / 700 ps keep every window; latencies moved by at most 0.02 ps, hand runs at slow.)
-* The operating point is solved at -75 mV (a side +-37.5 mV), reached -ain/2 by a ramp over the first
-* 40 ps: at -ain/2 itself the DC point failed for every code at slow (the bias stand-in's HBT
-* thermal node went NaN; at -75 mV it converges, as the first landing's bench did).
-VINP INP 0 PWL(0 {vcm-0.0375} 40p {vcm-ain/4} 100p {vcm-ain/4} 120p {vcm+ain/4} 400p {vcm+ain/4} 420p {vcm-ain/4})
-VINN INN 0 PWL(0 {vcm+0.0375} 40p {vcm+ain/4} 100p {vcm+ain/4} 120p {vcm-ain/4} 400p {vcm-ain/4} 420p {vcm+ain/4})
+* input and code bits: piecewise-linear sources whose corners the .control section writes from the
+* code list before the run (the values here are the operating point's only). The operating point is
+* solved at -75 mV (a side +-37.5 mV), reached -ain/2 by a ramp over the first 40 ps: at -ain/2
+* itself the DC point failed for every code at slow (the bias stand-in's HBT thermal node went NaN;
+* at -75 mV it converges, as the first landing's bench did).
+VINP INP 0 PWL(0 {vcm-0.0375} 1n {vcm-0.0375})
+VINN INN 0 PWL(0 {vcm+0.0375} 1n {vcm+0.0375})
+VL0 L0 0 PWL(0 0 1n 0)
+VL1 L1 0 PWL(0 0 1n 0)
+VL2 L2 0 PWL(0 0 1n 0)
+VL3 L3 0 PWL(0 0 1n 0)
+VL4 L4 0 PWL(0 0 1n 0)
+VL5 L5 0 PWL(0 0 1n 0)
 * tap DAC stand-in (ideal sinks), offset trim at its centre (equal 50 uA sinks)
 * (each sink fades out within 50 mV of VSS only, as a real drain would: exact at the ~0.5 V it sits
 * at, and no op trouble from an ideal sink on a node held by a cut-off cascode)
-* The tap is steered onto ITAPP over the first 40 ps (total ITAPP+ITAPN constant): the operating
-* point is solved with the loop open (ITAPP = 0), because Newton on the closed high-gain loop failed
-* for a few codes in 64 at some corners; the loop has settled long before the input step at 100 ps.
-* (2 uA stays on ITAPP at the operating point, as the DAC's bottom code would: a zero-current
-* cascode emitter is held only by leakage, which gmin stepping handles badly at the fast corner)
-BTP ITAPP 0 I=(2u+(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPP),0)/0.05))
-BTN ITAPN 0 I=(itfs-2u-(itap-2u)*min(time/40e-12,1))*(1-exp(-max(v(ITAPN),0)/0.05))
+* The tap is off for the reference segment (2 uA on ITAPP at the operating point, as the DAC's
+* bottom code would: a zero-current cascode emitter is held only by leakage, which gmin stepping
+* handles badly at the fast corner; 0 from 40 ps) and is steered onto ITAPP from 700 to 740 ps (total
+* ITAPP+ITAPN constant); the first code's input step comes 60 ps later, as it did after each code's
+* own op with the tap ramped in.
+.param tref=700p
+BTP ITAPP 0 I=(2u*max(1-time/40p,0)+itap*min(max((time-tref)/40p,0),1))*(1-exp(-max(v(ITAPP),0)/0.05))
+BTN ITAPN 0 I=(itfs-2u*max(1-time/40p,0)-itap*min(max((time-tref)/40p,0),1))*(1-exp(-max(v(ITAPN),0)/0.05))
 BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
-* lat_dac: real, on bias's IRLAT; code bits as CMOS levels
-VL0 L0 0 {vdd*(code-2*floor(code/2))}
-VL1 L1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VL2 L2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VL3 L3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VL4 L4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VL5 L5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 VIDLE IDLE 0 0
 XDAC L0 L1 L2 L3 L4 L5 IRLAT TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
 XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IB VCC 0 dfe_loop
@@ -73,36 +70,149 @@ CSN SUMN 0 15f
 COP OUTP 0 15f
 CON OUTN 0 15f
 
-
-* every code's operating point goes straight to gmin stepping (noopiter): with lat_dac's 10 uA
-* bleeds and the real bias, direct Newton ran into a NaN at codes 39 and 60 at fast and the op then
-* failed (hand runs); gmin stepping from the start converged at all 64 codes at every corner
-* Operating point methods (optran after each reset; ngspice's transient op, which can end on a state
-* that is not a DC solution, is never used): gmin stepping, then source stepping; at -40 C (fast,
-* slow_cold) source stepping alone. At fast dynamic and true gmin stepping both failed at all 65 ops
-* and source stepping solved each of them (the sign-off's sequence of methods, 2026-12-21 tree): the
-* same op (SUM within 0.1 uV) in 670 iterations instead of 2800. At typ and slow source stepping
-* fails and gmin stepping converges; at slow_cold both converge. The temperature is read from a bench
-* capacitor after the reference run.
-* Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
-* by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast; every code in the runs of
-* the datasheet); 2 ps moved them by up to +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
-* rshunt=1e12: 1 Tohm from every node to ground. The DACs' decoders of the lean lane (design review of
-* the training round, T9) are trees of series switches, and a node between two open switches has no DC
-* path: without it every op at LAT codes 6 and up failed at typ (gmin and source stepping, NaN in an
-* HBT's thermal node); with it codes 6 and 9 solved, latency within 0.02 ps of the deck with the
-* former decoders (hand runs of the lane bench's loop_0_30 deck at typ).
-.option noopiter rshunt=1e12
+* The one operating point: gmin stepping from the start (noopiter; with lat_dac's 10 uA bleeds and
+* the real bias, direct Newton ran into a NaN at some codes), then source stepping; at -40 C (fast,
+* slow_cold) source stepping alone (at fast dynamic and true gmin stepping both failed where source
+* stepping solved, the same op in 670 iterations instead of 2800; at typ and slow source stepping
+* fails). The temperature is the corner header's (.temp).
+* rshunt=1e12: 1 Tohm from every node to ground (it solved LAT codes 6 and up at typ when each code
+* had its own op; lat_dac's tree nodes all have a DC path through a closed switch to a tap, but one
+* that carries no current and sits near threshold). KLU and the lane deck's tolerances: every latency
+* within 0.005 ps of the run with the default solver and tolerances, 30 % less CPU (typ, 64 codes).
+.option noopiter rshunt=1e12 klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .control
 set num_threads=1
 set noinit
-* ---- reference run, tap off (ITAPP 0, all dumped): settled SUM levels A, cursor, CM, power
-alterparam itap=0
-alterparam code=0
-reset
-optran 0 1 1 0 10u 0
-tran 0.5p 700p 0 1.5p
+* ---- the codes, in the order run
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
+* ---- schedule (s, whole ps): each code's segment: the bits step (20 ps edges, as a register's
+* output) at tc, the input rises at tr = tc + tset, falls at tf = tr + hh, and the next code's bits
+* step at tf + hh (after the falling edge's feedback). tset: lat_dac and the loop settle. A new
+* coarse code k re-routes both trees and is the slowest (tsetk: at 800 ps the latencies at codes 8,
+* 16, ..., 56 were still 0.3-0.9 ps off those of each code's own op, typ and slow); the A line taking
+* current (fine code from 0) next (tsetl); a share moved between two taps already on the quickest
+* (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step. hh: a bound on the slowest corner's latency at the code (slow: 32 ps at code 0,
+* 180 ps from 56 on) plus 120 ps for the feedback edge to settle before SUM's settled level is read
+* (10 ps before the falling step). The first code is set from the operating point on; its input
+* steps at 800 ps, 60 ps after the tap's ramp (as after each code's own op before).
+let tsets = 300e-12
+let tsetl = 1000e-12
+let tsetk = 2500e-12
+let edge = 20e-12
+let ain = 0.59
+* ---- the operating point's levels, read from the deck's own sources
+let wp = @vinp[pwl]
+let wn = @vinn[pwl]
+let vddv = @vdd[dc]
+let p0 = wp[1]
+let n0 = wn[1]
+let vcmv = (p0 + n0)/2
+let lo = vcmv - ain/4
+let hi = vcmv + ain/4
+* the reference segment (tap off): input held low, rising step at 100 ps, falling at 400 ps
+set sp = ( 0 $&p0 40e-12 $&lo 100e-12 $&lo 120e-12 $&hi 400e-12 $&hi 420e-12 $&lo )
+set sn = ( 0 $&n0 40e-12 $&hi 100e-12 $&hi 120e-12 $&lo 400e-12 $&lo 420e-12 $&hi )
+* ---- every segment's times (whole ps, so that they print exactly) and the bits' corners
+let ncode = 0
+foreach cc $codes
+  let ncode = ncode + 1
+end
+let ttr = vector(ncode)
+let ttf = vector(ncode)
+let tte = vector(ncode)
+let n = 0
+let t = 700e-12
+foreach cc $codes
+  let c = $cc
+  let cm = c
+  if c > 56
+    let cm = 56
+  end
+  let hh = floor(160 + 150*cm/56)*1e-12
+  if n = 0
+    * the first code: set from the operating point on, its input step 60 ps after the tap's ramp
+    let tr = 800e-12
+    set s0 = ( 0 0 )
+    set s1 = ( 0 0 )
+    set s2 = ( 0 0 )
+    set s3 = ( 0 0 )
+    set s4 = ( 0 0 )
+    set s5 = ( 0 0 )
+  else
+    * a step that sends the current down a path of lat_dac's trees that carried none settles
+    * slowest (tsetl): a new segment (coarse code k) or the A line taking current (fine code f from
+    * 0); every other step, a share moved between two taps already on, in tsets
+    let tr = t + tsets
+    let ka = floor(c/8)
+    let pa = floor(cp/8)
+    let fa = c - 8*ka
+    let fp = cp - 8*pa
+    if (fa > 0) & (fp = 0)
+      let tr = t + tsetl
+    end
+    if ka <> pa
+      let tr = t + tsetk
+    end
+  end
+  let t2 = t + edge
+  if n = 0
+    let cp = c
+  end
+  let b = (floor(c/1) - 2*floor(c/2))*vddv
+  let bp = (floor(cp/1) - 2*floor(cp/2))*vddv
+  set s0 = ( $s0 $&t $&bp $&t2 $&b )
+  let b = (floor(c/2) - 2*floor(c/4))*vddv
+  let bp = (floor(cp/2) - 2*floor(cp/4))*vddv
+  set s1 = ( $s1 $&t $&bp $&t2 $&b )
+  let b = (floor(c/4) - 2*floor(c/8))*vddv
+  let bp = (floor(cp/4) - 2*floor(cp/8))*vddv
+  set s2 = ( $s2 $&t $&bp $&t2 $&b )
+  let b = (floor(c/8) - 2*floor(c/16))*vddv
+  let bp = (floor(cp/8) - 2*floor(cp/16))*vddv
+  set s3 = ( $s3 $&t $&bp $&t2 $&b )
+  let b = (floor(c/16) - 2*floor(c/32))*vddv
+  let bp = (floor(cp/16) - 2*floor(cp/32))*vddv
+  set s4 = ( $s4 $&t $&bp $&t2 $&b )
+  let b = (floor(c/32) - 2*floor(c/64))*vddv
+  let bp = (floor(cp/32) - 2*floor(cp/64))*vddv
+  set s5 = ( $s5 $&t $&bp $&t2 $&b )
+  let tf = tr + hh
+  let te = tf + hh
+  let ttr[n] = tr
+  let ttf[n] = tf
+  let tte[n] = te
+  let tr2 = tr + edge
+  let tf2 = tf + edge
+  set sp = ( $sp $&tr $&lo $&tr2 $&hi $&tf $&hi $&tf2 $&lo )
+  set sn = ( $sn $&tr $&hi $&tr2 $&lo $&tf $&lo $&tf2 $&hi )
+  let n = n + 1
+  let cp = c
+  let t = te
+end
+alter @vinp[pwl] = [ $sp ]
+alter @vinn[pwl] = [ $sn ]
+alter @vl0[pwl] = [ $s0 ]
+alter @vl1[pwl] = [ $s1 ]
+alter @vl2[pwl] = [ $s2 ]
+alter @vl3[pwl] = [ $s3 ]
+alter @vl4[pwl] = [ $s4 ]
+alter @vl5[pwl] = [ $s5 ]
+* ---- the one operating point (gmin then source stepping; at -40 C source stepping alone; the
+* transient op is never used: it can end on a state that is not a DC solution) and the transient
+* Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
+* by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast); 2 ps moved them by up to
+* +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
+if $temp < 0
+  optran 0 0 1 0 10u 0
+else
+  optran 0 1 1 0 10u 0
+end
+let tend = t
+save v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
+tran 0.5p $&tend 0 1.5p
+* ---- reference segment, tap off (ITAPP 0, all dumped): settled SUM levels A, cursor, CM, power
 let vd = v(sump)-v(sumn)
+let vo = v(outp)-v(outn)
 let vcs = (v(sump)+v(sumn))/2
 let ivcc = -i(vcc)
 meas tran ahi find vd at=390p
@@ -118,47 +228,57 @@ echo "sum_cm_below_vcc_mv = $&cmd"
 echo "loop_vcc_power_mw = $&pw"
 set ahi = "$&ahi"
 set alo = "$&alo"
-* the corner's temperature (a bench capacitor's, set once an analysis has run): op method below
-let tkel = @csp[temp]
-set cold = 0
-if tkel < 0
-  set cold = 1
-end
-* ---- the 64 codes, tap on
-alterparam itap=0.3m
+* ---- the codes, tap on
 set lmin = 1e9
 set lmax = -1e9
 set smax = 0
 set nonmono = 0
 set lprev = -1
 set nfail = 0
-foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code=$cc
-  reset
-  if $cold = 1
-    optran 0 0 1 0 10u 0
-  else
-    optran 0 1 1 0 10u 0
+set dmax = 0
+let n = 0
+foreach cc $codes
+  let tr = ttr[n]
+  let tf = ttf[n]
+  let te = tte[n]
+  let a1 = tr - 10e-12
+  let a2 = tf - 10e-12
+  let b1 = tr + 10e-12
+  let b2 = tf - 5e-12
+  let c2 = te - 10e-12
+  let d1 = tf + 10e-12
+  let d2 = te - 5e-12
+  * lat_dac's settling before the rising step: the largest move of a tap output (TS0..TS7) over the
+  * last 50 ps, in uV (the slowest moves are a tap turned on from its bleed)
+  let q1 = tr - 50e-12
+  let drift = 0
+  foreach k 0 1 2 3 4 5 6 7
+    meas tran vq1 find v(ts$k) at=$&q1
+    meas tran vq2 find v(ts$k) at=$&tr
+    let dq = abs(vq2 - vq1)*1e6
+    if dq > drift
+      let drift = dq
+    end
   end
-  tran 0.5p 700p 0 1.5p
-  let vd = v(sump)-v(sumn)
-  let vo = v(outp)-v(outn)
+  if drift > $dmax
+    set dmax = "$&drift"
+  end
   * guards: each crossing is given a default far outside, so a missed one is seen, never reused
   let tzr = 0
   let tmr = 0
   let tzf = 0
   let tmf = 0
   let tor = 0
-  meas tran tzr when vd=0 rise=1 from=90p to=390p
-  meas tran tmr when vd=$ahi fall=1 from=110p to=395p
-  meas tran tzf when vd=0 fall=1 from=390p to=690p
-  meas tran tmf when vd=$alo rise=1 from=410p to=695p
-  meas tran tor when vo=0 rise=1 from=90p to=390p
+  meas tran tzr when vd=0 rise=1 from=$&a1 to=$&a2
+  meas tran tmr when vd=$ahi fall=1 from=$&b1 to=$&b2
+  meas tran tzf when vd=0 fall=1 from=$&a2 to=$&c2
+  meas tran tmf when vd=$alo rise=1 from=$&d1 to=$&d2
+  meas tran tor when vo=0 rise=1 from=$&a1 to=$&a2
   * feedback edge: 20 % and 80 % of the step +A+T -> +A-T
   let shi = 0
   let t20 = 0
   let t80 = 0
-  meas tran shi find vd at=390p
+  meas tran shi find vd at=$&a2
   let l20 = $ahi + 0.6*($ahi - shi)
   let l80 = $ahi - 0.6*($ahi - shi)
   * each level measured only where SUM reaches it: at the fastest codes at fast the feedback can
@@ -166,13 +286,13 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   * an error line (lane bench at fast, code 0: 20 ps latency); the rise is then reported as -1
   let vmx = 0
   let vmn = 0
-  meas tran vmx max vd from=110p to=395p
-  meas tran vmn min vd from=110p to=395p
+  meas tran vmx max vd from=$&b1 to=$&b2
+  meas tran vmn min vd from=$&b1 to=$&b2
   if vmx > l20
-    meas tran t20 when vd=$&l20 fall=1 from=110p to=395p
+    meas tran t20 when vd=$&l20 fall=1 from=$&b1 to=$&b2
   end
   if vmn < l80
-    meas tran t80 when vd=$&l80 fall=1 from=110p to=395p
+    meas tran t80 when vd=$&l80 fall=1 from=$&b1 to=$&b2
   end
   let fbr = (t80-t20)*1e12
   if (t20 <= tzr) | (t80 <= t20) | (shi >= $ahi)
@@ -180,38 +300,47 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   end
   let lat = ((tmr-tzr)+(tmf-tzf))/2*1e12
   let dly = (tor-tzr)*1e12
-  if (tzr <= 0) | (tmr <= tzr) | (tzf <= 0) | (tmf <= tzf)
+  if (tzr <= a1) | (tmr <= tzr) | (tzf <= a2) | (tmf <= tzf)
     let nf = $nfail + 1
     set nfail = "$&nf"
     let lat = -1
   end
-  echo "code $cc: latency $&lat ps, lim_amp delay $&dly ps, fb rise $&fbr ps"
-  if $cc = 0
+  echo "code $cc: latency $&lat ps, lim_amp delay $&dly ps, fb rise $&fbr ps, lat_dac drift $&drift uV"
+  if n = 0
     echo "limamp_delay_ps = $&dly"
   end
-  if lat < $lmin
-    set lmin = "$&lat"
-  end
-  if lat > $lmax
-    set lmax = "$&lat"
-  end
-  if $lprev > 0
-    let st = abs(lat - $lprev)
-    if st > $smax
-      set smax = "$&st"
+  if lat > 0
+    if lat < $lmin
+      set lmin = "$&lat"
     end
-    if lat < $lprev - 0.2
-      let nm = $nonmono + 1
-      set nonmono = "$&nm"
+    if lat > $lmax
+      set lmax = "$&lat"
+    end
+    if $lprev > 0
+      let st = abs(lat - $lprev)
+      if st > $smax
+        set smax = "$&st"
+      end
+      if lat < $lprev - 0.2
+        let nm = $nonmono + 1
+        set nonmono = "$&nm"
+      end
     end
   end
   set lprev = "$&lat"
+  let n = n + 1
 end
-echo "latency_min_ps = $lmin"
-echo "latency_max_ps = $lmax"
-echo "latency_step_max_ps = $smax"
+* a code without a latency leaves the range and step with no value (their rows then fail), never
+* a value from the other codes
+if $nfail = 0
+  echo "latency_min_ps = $lmin"
+  echo "latency_max_ps = $lmax"
+  echo "latency_step_max_ps = $smax"
+end
 echo "latency_nonmonotonic_steps = $nonmono"
 echo "latency_failed_codes = $nfail"
+echo "lat_dac_drift_max_uv = $dmax"
+rusage everything
 * this run's CPU for .ci/run's table of CPU-minutes per bench (a report figure)
 shell sh $ROOT/benches/cpu.sh
 .endc
