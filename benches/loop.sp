@@ -71,10 +71,10 @@ COP OUTP 0 15f
 CON OUTN 0 15f
 
 * The one operating point: gmin stepping from the start (noopiter; with lat_dac's 10 uA bleeds and
-* the real bias, direct Newton ran into a NaN at some codes), then source stepping; at -40 C (fast,
-* slow_cold) source stepping alone (at fast dynamic and true gmin stepping both failed where source
-* stepping solved, the same op in 670 iterations instead of 2800; at typ and slow source stepping
-* fails). The temperature is the corner header's (.temp).
+* the real bias, direct Newton ran into a NaN at some codes), then source stepping. Under KLU gmin
+* stepping solves it at fast (-40 C) too, where source stepping alone failed (hand runs, code 0: the
+* same latency to 0.0001 ps as the default solver with source stepping; with the default solver at
+* fast gmin stepping failed and source stepping solved).
 * rshunt=1e12: 1 Tohm from every node to ground (it solved LAT codes 6 and up at typ when each code
 * had its own op; lat_dac's tree nodes all have a DC path through a closed switch to a tap, but one
 * that carries no current and sits near threshold). KLU and the lane deck's tolerances: every latency
@@ -197,16 +197,12 @@ alter @vl2[pwl] = [ $s2 ]
 alter @vl3[pwl] = [ $s3 ]
 alter @vl4[pwl] = [ $s4 ]
 alter @vl5[pwl] = [ $s5 ]
-* ---- the one operating point (gmin then source stepping; at -40 C source stepping alone; the
-* transient op is never used: it can end on a state that is not a DC solution) and the transient
+* ---- the one operating point (gmin then source stepping; the transient op is never used: it can
+* end on a state that is not a DC solution) and the transient
 * Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
 * by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast); 2 ps moved them by up to
 * +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
-if $temp < 0
-  optran 0 0 1 0 10u 0
-else
-  optran 0 1 1 0 10u 0
-end
+optran 0 1 1 0 10u 0
 let tend = t
 save v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
 tran 0.5p $&tend 0 1.5p
