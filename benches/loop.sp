@@ -86,15 +86,18 @@ set noinit
 * ---- the codes, in the order run
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
 * ---- schedule (s, whole ps): each code's segment: the bits step (20 ps edges, as a register's
-* output) at tc, the input rises at tr = tc + tset, falls at tf = tr + hh, and the next code's bits
-* step at tf + hh (after the falling edge's feedback). tset: lat_dac and the loop settle. A new
+* output) at tc, the input rises at tr = tc + tset, falls at tf = tr + 300 ps, and the next code's
+* bits step at tf + hh (after the falling edge's feedback). tset: lat_dac and the loop settle. A new
 * coarse code k re-routes both trees and is the slowest (tsetk: at 800 ps the latencies at codes 8,
 * 16, ..., 56 were still 0.3-0.9 ps off those of each code's own op, typ and slow); the A line taking
 * current (fine code from 0) next (tsetl); a share moved between two taps already on the quickest
-* (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step. hh: a bound on the slowest corner's latency at the code (slow: 32 ps at code 0,
-* 180 ps from 56 on) plus 120 ps for the feedback edge to settle before SUM's settled level is read
-* (10 ps before the falling step). The first code is set from the operating point on; its input
-* steps at 800 ps, 60 ps after the tap's ramp (as after each code's own op before).
+* (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step.
+* The rising half stays 300 ps, as before: SUM's settled level with the tap on, read 10 ps before
+* the falling step, still creeps after the feedback step (at hh it read up to 1.8 mV low at typ and
+* the feedback edge came out 1 ps slower). hh: a bound on the slowest corner's latency at the code
+* (slow: 32 ps at code 0, 180 ps from 56 on) plus 120 ps.
+* The first code is set from the operating point on; its input steps at 800 ps, 60 ps after the
+* tap's ramp (as after each code's own op before).
 let tsets = 300e-12
 let tsetl = 1000e-12
 let tsetk = 2500e-12
@@ -176,7 +179,7 @@ foreach cc $codes
   let b = (floor(c/32) - 2*floor(c/64))*vddv
   let bp = (floor(cp/32) - 2*floor(cp/64))*vddv
   set s5 = ( $s5 $&t $&bp $&t2 $&b )
-  let tf = tr + hh
+  let tf = tr + 300e-12
   let te = tf + hh
   let ttr[n] = tr
   let ttf[n] = tf
