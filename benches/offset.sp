@@ -36,8 +36,9 @@
 * Measured: DC only, with the input at the termination's VCM; the decision is lim_amp's output at DC
 * (the retimer after it is not in this deck). Any failed operating point ends the run with no figures.
 * Cost: 8 anchor ops a sample (OFS 63 and 64 at each code, 0 and 127 once) plus the codes of the
-* search (see the control section), each op from scratch by gmin stepping (no reset between ops: the
-* codes are altered on their sources).
+* search (see the control section). Every op is the next point of one DC sweep held paused between
+* ops (the codes altered on their sources, no reset), so Newton starts from the op before it; where
+* that fails, ngspice's sweep solves the point from scratch by gmin stepping.
 .include $ROOT/spice/rx_front.sp
 * the 7-bit offset trim DAC (a library cell too: signoff then drops this copy)
 .include $ROOT/spice/idac7.sp
@@ -55,6 +56,8 @@ VVCC VCC 0 {vcc}
 VVDD VDD 0 {vdd}
 IIREF IREF 0 100u    ; the lane's reference, drawn out of IREF (bias leaf)
 VIDLE IDLE 0 0
+* the counter that the control section sweeps, one point an op (a bench fixture, tied to nothing)
+VSTEP STEP 0 0
 * CTLE and OFS codes (0 / VDD a bit): the parameters give the sources' first values; the control
 * section sets each code by altering the sources' DC values before each operating point
 .param ccode=0 ocode=64
@@ -122,22 +125,34 @@ CEN EPN 0 15f
 * the 500 rung first made every op ~2.5x slower. At 1e10 both samples solve every op on the 150 rung,
 * in 72 / 74 CPU-s against 108 / 101 (hand runs); the DAC decoders' series switches leave nodes with
 * no DC path, as in the loop deck.
+* Continued ops (T9, 2026-12-21): the first rung's itl2 at 50 again. The continuation's attempt from
+* the op before costs itl2 iterations where it fails, and gmin stepping's steps at 50 were no less
+* sure than at 150 here: 30 of 30 typ samples solved every op on the first rung (signoff sim, typ,
+* 30 samples), every figure of samples 1-3 within 0.00002 mV of the deck of solved-from-scratch ops.
+* optran's first argument 0 turns ngspice's plain Newton attempt from the junction start back on
+* (itl1 iterations, it fails) before gmin stepping: with it off (optran 1) gmin stepping took more
+* iterations, not fewer (samples 1-3: 76-100 against 44-65 CPU-s), so it stays on.
 .option noopiter rshunt=1e10
 .control
 set num_threads=1
 set noinit
-* ---- One operating point for each code solved, each by gmin stepping from ngspice's junction start
-*      (an op never continues from the one before it). The codes are set by altering the DC values of
-*      their sources, with no reset: a reset rebuilt the whole circuit for every op (typ samples 1
-*      and 2, 29 ops: 303 against 367 CPU-s). Without it the MOSFETs (OSDI) see the previous op's
-*      node voltages at gmin stepping's first iterate, so an op may end at another point inside
-*      ngspice's tolerances: every figure of samples 1 and 2 within 0.0003 mV of the runs with reset,
-*      the same codes searched.
-*      An op continued from the previous code (a DC sweep paused and resumed with the codes altered)
-*      converged at 2 of the 16 code changes of typ sample 1's search (9 of 11 one-bit changes) and
-*      fell back to the full op at the others, 150 iterations later: not used (design notes, offset
-*      bench).
-* ---- Order of work: CTLE 0 first (OFS 63, 64, 0, 127), then 3, then 7 (OFS 63, 64). The search reads
+* ---- One operating point for each code solved, each the next point of a DC sweep of the counter
+*      VSTEP that is paused after every point (`stop after`), the codes altered on their sources, and
+*      resumed: ngspice's sweep starts Newton from the last point, and where that does not converge
+*      within itl2 iterations it solves the point from scratch by gmin stepping (the op's own way).
+*      An op continued from a code that differs only in the CTLE code converges in ~30 iterations,
+*      and one after a 5 % step of IREF in 5; a change of the OFS code seldom does (typ sample 1's
+*      ops in search order: 0 of 13 changes, also at itl2 400; 1 of 13 with keepers on idac7's inner
+*      nodes or with self-heating off, both diagnostics; with the bits ramped in 12-24 steps or at
+*      rshunt 1e8 most changes still fell back; idac7 alone, its outputs on ideal sources, goes
+*      from 63 to 64 in 12: design notes, offset bench). So the anchors come first, in an order
+*      where consecutive ops differ only in the CTLE code wherever they can; a search whose first
+*      code is the one the sweep sits on is cheap too. Every figure of typ samples 1-3 within
+*      0.00002 mV of the deck that solved each op from scratch, the same codes searched; 6-15 of a
+*      sample's 9-20 ops still go through gmin stepping (30 typ samples).
+*      No reset between ops: a reset rebuilt the whole circuit for every op (typ samples 1 and 2,
+*      29 ops: 303 against 367 CPU-s).
+* ---- Order of work: the anchors of all three CTLE codes (above), then the search at 0, 3, 7. It reads
 *      only the codes it needs: it predicts the code where lane_ctrl's walk (from the reset code 64)
 *      sees the decision flip from SUM at 64, the DAC's profile (SUM at 0, 63, 127 against 64, CTLE
 *      code 0) and the decision threshold at SUM, solves that code and the one before it, and keeps a
@@ -163,12 +178,138 @@ let vthv = 0
 let tov = vector(3)*0
 let tos = vector(3)*0
 let tod = vector(3)*0
+* ---- The anchors first (OFS 63 and 64 at CTLE codes 0, 3, 7; OFS 0 and 127 at CTLE code 0), in an
+*      order where consecutive ops differ only in the CTLE code wherever they can: 0/63, 3/63, 7/63,
+*      7/64, 3/64, 0/64, 0/0, 0/127. The per-code loop below reads them and solves only the search.
+let sall = vector(384)*0
+let dall = vector(384)*0
+let kall = vector(384)*0
+let dcon = 0
+let kpt = 0
+let pcl = vector(8)
+let pol = vector(8)
+compose pcl values 0 3 7 7 3 0 0 0
+compose pol values 63 63 63 64 64 64 0 127
+let ip = 0
+while ip < 8
+  let ccp = pcl[ip]
+  let ocp = pol[ip]
+  set ccv = "$&ccp"
+  set ocv = "$&ocp"
+  let okv = 0
+  let rung = 0
+  while rung < 2
+    if okv = 0
+      let ocn = $ocv
+      let ccn = $ccv
+      let kob0 = vddc*(ocn-2*floor(ocn/2))
+      let kob1 = vddc*(floor(ocn/2)-2*floor(ocn/4))
+      let kob2 = vddc*(floor(ocn/4)-2*floor(ocn/8))
+      let kob3 = vddc*(floor(ocn/8)-2*floor(ocn/16))
+      let kob4 = vddc*(floor(ocn/16)-2*floor(ocn/32))
+      let kob5 = vddc*(floor(ocn/32)-2*floor(ocn/64))
+      let kob6 = vddc*(floor(ocn/64)-2*floor(ocn/128))
+      let kcb0 = vddc*(ccn-2*floor(ccn/2))
+      let kcb1 = vddc*(floor(ccn/2)-2*floor(ccn/4))
+      let kcb2 = vddc*(floor(ccn/4)-2*floor(ccn/8))
+      alter vo0 dc = $&kob0
+      alter vo1 dc = $&kob1
+      alter vo2 dc = $&kob2
+      alter vo3 dc = $&kob3
+      alter vo4 dc = $&kob4
+      alter vo5 dc = $&kob5
+      alter vo6 dc = $&kob6
+      alter vc0 dc = $&kcb0
+      alter vc1 dc = $&kcb1
+      alter vc2 dc = $&kcb2
+      * sentinels: a failed point leaves no new row, and then these are what the lines below read
+      let sx = 1e30
+      let dx = 1e30
+      let cmx = 0
+      let chk = 1e30
+      if rung = 1
+        let dcon = 0
+      end
+      if dcon = 0
+        * a fresh sweep (the first op, or the second rung after a failed one)
+        optran 0 1 0 0 10u 0
+        if rung = 0
+          option itl1=300 itl2=50
+        end
+        if rung = 1
+          option itl1=1000 itl2=500
+        end
+        let kpt = 1
+        delete all
+        stop after 1
+        dc vstep 0 10000 1
+        set dcpl = $curplot
+        let dcon = 1
+      else
+        let kpt = kpt + 1
+        delete all
+        stop after $&kpt
+        resume
+      end
+      setplot $dcpl
+      let npt = length(v(sump))
+      if npt = kpt
+        let lp = kpt - 1
+        if kpt = 1
+          let sx = (v(sump)-v(sumn))*1000
+          let dx = (v(outp)-v(outn))*1000
+          let cmx = ((v(sump)+v(sumn))/2 - v(vcc))*1000
+        else
+          let sx = (v(sump)[lp]-v(sumn)[lp])*1000
+          let dx = (v(outp)[lp]-v(outn)[lp])*1000
+          let cmx = ((v(sump)[lp]+v(sumn)[lp])/2 - v(vcc)[lp])*1000
+        end
+      end
+      set sxv = "$&sx"
+      set dxv = "$&dx"
+      set cmv = "$&cmx"
+      setplot const
+      let chk = abs($sxv) + abs($dxv)
+      if chk < 1e4
+        let okv = 1
+        if rung = 1
+          * back to the first rung's limits for the ops continued after it
+          option itl1=300 itl2=50
+        end
+      else
+        let dcon = 0
+        echo "CTLE code $ccv, OFS code $ocv: no operating point at iteration limit rung $&rung"
+      end
+    end
+    let rung = rung + 1
+  end
+  if okv = 0
+    echo "Error: operating point failed at every iteration limit, CTLE code $ccv, OFS code $ocv"
+    quit 1
+  end
+  let ipc = floor(ccp/3)*128 + ocp
+  let sall[ipc] = $sxv
+  let dall[ipc] = $dxv
+  let kall[ipc] = 1
+  let nops = nops + 1
+  echo "CTLE code $ccv: OFS $ocv SUM $sxv mV, decision $dxv mV, SUM common mode VCC$cmv mV"
+  let ip = ip + 1
+end
 let icc = 0
 foreach cc 0 3 7
   setplot const
   let sa = vector(128)*0
   let da = vector(128)*0
   let ka = vector(128)*0
+  * the anchors solved above
+  foreach ja 63 64 0 127
+    let ipc = icc*128 + $ja
+    if kall[ipc] = 1
+      let sa[$ja] = sall[ipc]
+      let da[$ja] = dall[ipc]
+      let ka[$ja] = 1
+    end
+  end
   * ---- anchors: zero trim from OFS 63 and 64; the trim's ends 0 and 127 at the first code only
   *      (the DAC's current goes into SUM's loads, which no CTLE code touches)
   let anch = 4
@@ -323,14 +464,15 @@ foreach cc 0 3 7
     if ended = 0
       if ka[t] = 0
         set ocv = "$&t"
-        * the codes onto their sources, then the op; a rung whose op fails (no op plot, or a
-        * non-finite SUM) hands over to the next
+        set ccv = "$cc"
+        * the codes onto their sources, then the op (see above: the next point of the paused
+        * sweep); a rung whose op fails hands over to the next
         let okv = 0
         let rung = 0
         while rung < 2
           if okv = 0
             let ocn = $ocv
-            let ccn = $cc
+            let ccn = $ccv
             let kob0 = vddc*(ocn-2*floor(ocn/2))
             let kob1 = vddc*(floor(ocn/2)-2*floor(ocn/4))
             let kob2 = vddc*(floor(ocn/4)-2*floor(ocn/8))
@@ -351,44 +493,69 @@ foreach cc 0 3 7
             alter vc0 dc = $&kcb0
             alter vc1 dc = $&kcb1
             alter vc2 dc = $&kcb2
-            optran 0 1 0 0 10u 0
-            if rung = 0
-              option itl1=300 itl2=150
-            end
-            if rung = 1
-              option itl1=1000 itl2=500
-            end
-            * sentinels in the const plot: a failed op leaves an empty plot or none, and then these
-            * are what the lines below read
+            * sentinels: a failed point leaves no new row, and then these are what the lines below read
             let sx = 1e30
             let dx = 1e30
             let cmx = 0
             let chk = 1e30
-            op
-            strcmp nop $curplot const
-            if $nop <> 0
-              set pl = $curplot
-              let sx = (v(sump)-v(sumn))*1000
-              let dx = (v(outp)-v(outn))*1000
-              let cmx = ((v(sump)+v(sumn))/2 - v(vcc))*1000
-              set sxv = "$&sx"
-              set dxv = "$&dx"
-              set cmv = "$&cmx"
-              setplot const
-              destroy $pl
-              let chk = abs($sxv) + abs($dxv)
-              if chk < 1e4
-                let okv = 1
+            if rung = 1
+              let dcon = 0
+            end
+            if dcon = 0
+              * a fresh sweep (the first op, or the second rung after a failed one)
+              optran 0 1 0 0 10u 0
+              if rung = 0
+                option itl1=300 itl2=50
+              end
+              if rung = 1
+                option itl1=1000 itl2=500
+              end
+              let kpt = 1
+              delete all
+              stop after 1
+              dc vstep 0 10000 1
+              set dcpl = $curplot
+              let dcon = 1
+            else
+              let kpt = kpt + 1
+              delete all
+              stop after $&kpt
+              resume
+            end
+            setplot $dcpl
+            let npt = length(v(sump))
+            if npt = kpt
+              let lp = kpt - 1
+              if kpt = 1
+                let sx = (v(sump)-v(sumn))*1000
+                let dx = (v(outp)-v(outn))*1000
+                let cmx = ((v(sump)+v(sumn))/2 - v(vcc))*1000
+              else
+                let sx = (v(sump)[lp]-v(sumn)[lp])*1000
+                let dx = (v(outp)[lp]-v(outn)[lp])*1000
+                let cmx = ((v(sump)[lp]+v(sumn)[lp])/2 - v(vcc)[lp])*1000
               end
             end
-            if okv = 0
-              echo "CTLE code $cc, OFS code $ocv: no operating point at iteration limit rung $&rung"
+            set sxv = "$&sx"
+            set dxv = "$&dx"
+            set cmv = "$&cmx"
+            setplot const
+            let chk = abs($sxv) + abs($dxv)
+            if chk < 1e4
+              let okv = 1
+              if rung = 1
+                * back to the first rung's limits for the ops continued after it
+                option itl1=300 itl2=50
+              end
+            else
+              let dcon = 0
+              echo "CTLE code $ccv, OFS code $ocv: no operating point at iteration limit rung $&rung"
             end
           end
           let rung = rung + 1
         end
         if okv = 0
-          echo "Error: operating point failed at every iteration limit, CTLE code $cc, OFS code $ocv"
+          echo "Error: operating point failed at every iteration limit, CTLE code $ccv, OFS code $ocv"
           quit 1
         end
         let sa[$ocv] = $sxv
