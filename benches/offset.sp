@@ -136,6 +136,8 @@ CEN EPN 0 15f
 .control
 set num_threads=1
 set noinit
+* the sweep keeps only what the deck reads (all 3461 node vectors a point cost ~4 % more CPU)
+save sump sumn outp outn vcc
 * ---- One operating point for each code solved, each the next point of a DC sweep of the counter
 *      VSTEP that is paused after every point (`stop after`), the codes altered on their sources, and
 *      resumed: ngspice's sweep starts Newton from the last point, and where that does not converge
