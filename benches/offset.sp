@@ -101,8 +101,9 @@ CEP EPP 0 15f
 CEN EPN 0 15f
 
 .csparam vddc={vdd}
-* noopiter: straight to gmin stepping (plain Newton fails here). rshunt=1e12: 1 Tohm from every node
-* to ground, fewer gmin-stepping iterations (sample 1: 1885 against 2461 for three ops); SUM moved by
+* noopiter: straight to gmin stepping (plain Newton fails here; the control section's optran turns
+* the plain attempt back on, which measured cheaper: see "Continued ops" below). rshunt=1e12: 1 Tohm
+* from every node to ground, fewer gmin-stepping iterations (sample 1: 1885 against 2461 for three ops); SUM moved by
 * at most 0.0001 mV against the run without it (OFS 31, 32, 0 at CTLE code 0, 6-bit trim).
 * Operating points by a ladder of iteration limits (control section), with ngspice's own fallbacks
 * after gmin stepping switched off (optran 0 1 0 0 10u 0 before each op: no source stepping, no
@@ -125,13 +126,15 @@ CEN EPN 0 15f
 * the 500 rung first made every op ~2.5x slower. At 1e10 both samples solve every op on the 150 rung,
 * in 72 / 74 CPU-s against 108 / 101 (hand runs); the DAC decoders' series switches leave nodes with
 * no DC path, as in the loop deck.
-* Continued ops (T9, 2026-12-21): the first rung's itl2 at 50 again. The continuation's attempt from
-* the op before costs itl2 iterations where it fails, and gmin stepping's steps at 50 were no less
-* sure than at 150 here: 30 of 30 typ samples solved every op on the first rung (signoff sim, typ,
-* 30 samples), every figure of samples 1-3 within 0.00002 mV of the deck of solved-from-scratch ops.
-* optran's first argument 0 turns ngspice's plain Newton attempt from the junction start back on
-* (itl1 iterations, it fails) before gmin stepping: with it off (optran 1) gmin stepping took more
-* iterations, not fewer (samples 1-3: 76-100 against 44-65 CPU-s), so it stays on.
+* Continued ops (T9, 2026-12-21): the first rung's itl2 at 50 again. Where the continuation from the
+* op before fails it costs itl2 iterations, and gmin stepping's steps at 50 were no less sure than at
+* 150 here: 30 of 30 typ samples solved every op on the first rung, and all 810 figures of the 30
+* (ops included) lie within 0.0001 mV of the last CI run of the deck that solved each op from scratch
+* (signoff sim, typ, 30 samples). Newton iterations, typ samples 1-3: 9634 / 9024 / 7371 against
+* 14790 / 15194 / 15961 before. optran's first argument 0 turns ngspice's plain Newton attempt from
+* the junction start back on (itl1 iterations; it fails) before gmin stepping: with it off (optran
+* 1) gmin stepping took more iterations, not fewer (samples 1-3: 76-100 against 44-65 CPU-s), so it
+* stays on; itl1 100 instead of 300 changed no iteration count.
 .option noopiter rshunt=1e10
 .control
 set num_threads=1
