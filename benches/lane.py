@@ -577,11 +577,15 @@ def loop_half(codes_):
     return per, float(m.group(1)), cpu
 
 
-# The model's latency table: the loop deck on every third code and the ends (22 codes), the codes
-# between them interpolated linearly. The latency rises smoothly with the code (the loop bench,
-# every code at every corner: steps of 2.9-3.4 ps, none non-monotonic), so the interpolation errs by
-# well under a step; this third of the deck's cost is what the lane bench can spend at each corner.
-LOOP_CODES = list(range(0, 63, 3)) + [63]
+# The model's latency table: the loop deck on the first code of each of lat_dac's eight coarse
+# segments and on code 63 (9 codes), the codes between them interpolated linearly. Within a coarse
+# segment the latency is nearly linear in the fine code, and its bends (segment ends, and the top
+# at typ where codes 56-63 all select the last tap) fall on the codes run: against the loop bench's
+# 64 codes (one-op deck, 2026-12-21 evening) the interpolation errs by at most 0.99 / 1.24 / 0.95 ps
+# at typ / slow / fast, less than with every third code (1.11 / 1.40 / 0.85 ps, 22 codes), whose
+# grid missed the top's bend at 56. Every code here is a coarse step, which lat_dac settles slowest
+# (the deck waits 2.5 ns), so 9 codes cost about two thirds of the 22.
+LOOP_CODES = list(range(0, 64, 8)) + [63]
 
 
 def loop_figures(halves):

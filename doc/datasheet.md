@@ -120,12 +120,14 @@ The crossings that the specification's ranges allow (`sweeps/crossed.toml` says 
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
 1.26/2.625 V, −40 °C). `make crossed` at commit 5ec3cdf (2026-12-21 afternoon; SIGNOFF FAIL, on the
 loop rows) and hand runs of `benches/tree.sp -D stress` (20 ns) and `benches/backend.sp` (170 bits,
-idle and wake) with the same corners' headers. Failures are listed in `signoff/pending`.
+idle and wake) with the same corners' headers. The loop rows at slow_cold, ss_passives_bcs and
+ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on the one-op loop deck
+(2026-12-21 evening; 415 / 5 / 407 CPU-s). Failures are listed in `signoff/pending`.
 | bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|
 | ctle: boost at code 7 (≥ 12 dB) | 21.45 dB | 17.12 dB | 17.07 dB | 21.64 dB |
 | ctle: tail / cascode Vce at rest, code 7 | 0.266 / 0.369 V (below 0.3 V) | 0.393 / 0.409 V | 0.402 / 0.371 V | 0.373 / 0.399 V |
-| loop: latency range, largest step | no DC point (reference run) | 23.1–124.7 ps, 2.27 ps | no DC point (reference run) | no DC point (reference run) |
+| loop: latency range, largest step | 27.95–164.58 ps, 3.42 ps (one-op deck) | 23.1–124.7 ps, 2.27 ps | no DC point (the one op: bias's IREF clamp goes NaN) | 21.79–145.32 ps, 4.30 ps (one-op deck) |
 | bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
 | tree: 160 line bits; lines after K1 rises; smallest Vce | 0 wrong; 21.3–21.5 ps; 0.200 V | 0 wrong; 23.0–23.3 ps; 0.203 V (0.379 V while on) | no DC point | 0 wrong; 17.8–18.0 ps; 0.291 V |
 | back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors |

@@ -694,4 +694,67 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   path, so each op's convergence rests on a shunt to ground of a size that suits some codes and not
   others. Open (signoff/pending: latency rows at typ); the fix is in the circuit (keepers on
   lat_dac's tree nodes, as idac7's were tried for the offset bench) or an op continued from the
-  last code's.
+  last code's. (Found later, below: lat_dac has no node without a DC path; the one-op loop deck
+  closed it.)
+
+## CI's cost, second pass (design review of the training round, T9; 2026-12-21 evening)
+- **The loop bench's ops at LAT 61 and 62 failed at typ, and the bench cost 469 / 705 / 422 CPU-s
+  (typ / slow / fast, in CI).** Cause: each code had its own op by gmin stepping (65 ops) and its own
+  700 ps run. lat_dac has no node without a DC path (every tree node reaches a tap through a closed
+  switch), but those paths carry no current and sit near threshold, so each op's convergence rested
+  on the size of rshunt; idac7 does have such nodes (P_k floats when B_k = B6 = 0, N_k when
+  B_k = B6 = 1). Fix: one op and one transient in which bench PWL sources step the code bits between
+  segments, with KLU, the lane deck's tolerances and only the measured nodes saved. Every code solves
+  at every locked corner; latencies within 0.16 ps of the former deck at every code that solved with
+  it; 389 / 340 / 407 CPU-s (signoff sim, one corner at a time, machine shared). The feedback edge's
+  20–80 % time reads up to 1.1 ps (12 %) longer than with each code's own op, and lim_amp's delay up
+  to 0.25 ps shorter (the long run's history, thermal or SUM's tail, is the likely cause; not
+  pinned down): the model takes the feedback edge from this deck. The same deck now finds the loop
+  at the crossed corners slow_cold and ff_passives_wcs (no DC point there before); ss_passives_bcs
+  still has none (bias's IREF clamp).
+- **lat_dac settles slowly after a code step.** At 800 ps after a new coarse code the tap outputs
+  still drifted 20–67 mV and latencies at codes 8, 16, …, 56 were 0.3–0.9 ps off; after a fine step
+  from 0 the latency was 0.6 ps off at 100 ps and 0.13 ps off at 300 ps (typ, code 1). Cause: the
+  tree switches (gate at VDD, source about 0.6 V) conduct near threshold through 57u ng=6 devices,
+  so a path that carried no current takes nanoseconds to take its share. Fix in the bench: waits of
+  2.5 ns (new coarse code), 1 ns (the fine line taking current) and 0.3 ns; each code prints its
+  tap outputs' drift before its input step (1.1–1.8 mV at most). The circuit is unchanged; lane_ctrl
+  dwells many word clocks (3.2 ns each) at a code before it scores it.
+- **Under KLU the loop op at fast failed with source stepping alone**, where with the default solver
+  gmin stepping had failed and source stepping solved. Fix: gmin then source stepping at every
+  corner (under KLU gmin stepping solves it; code 0, the same latency as the default solver).
+- **A shorter rising half read SUM's settled level before it settled** (1.8 mV low at typ, the
+  feedback edge 1 ps slower). Fix: the rising half stays 300 ps.
+- **The lane bench's latency table on 9 codes instead of 22.** Against the loop bench's 64 codes
+  (one-op deck) at typ / slow / fast, linear interpolation from the first code of each coarse segment
+  and code 63 errs by at most 0.99 / 1.24 / 0.95 ps, from every third code by 1.11 / 1.40 / 0.85 ps
+  (whose grid missed the top's bend at 56). The model bench at slow (signoff sim): the same trained
+  codes (CTLE 1, tap 11, LAT 30, ERR 29), margin_10g 0.645 UI and margin_5g 0.836 UI as before;
+  its loop runs 99 CPU-s against 223.
+- **The aperture grid cost 250–330 CPU-s a corner and could not see the flop fail.** Cause: 13
+  fixed-phase runs of 4.8 ns, 8 ps apart, every one passing; half the pattern's bits had no
+  transition, so they could not fail at any phase. Fix: one run with alternating data and a clock
+  whose phase slides 2 ps a period through the eye and 0.5 ps a period within ±6 ps of the crossing.
+  Window 0.0–99.5 / 0.0–99.0 / 1.0–99.5 ps, answer 49.75 / 49.50 / 50.25 ps (was 50 at each), 27 / 31
+  / 22 CPU-s at typ / slow / fast (a driver calling the function on the sign-off run's netlists).
+  Fixed-phase runs agree at the window's ends (fast: 0.5 ps wrong, 1.0 ps right; slow: 99.5 ps wrong,
+  99.0 ps right).
+- **The front-end DC deck costs 261 CPU-s at fast against 81 at typ.** Cause: after every point
+  solved from scratch the sweep's next points fail Newton too (two at fast, apparently one at typ and
+  slow) and are each solved from scratch by gmin stepping, about 4.5 CPU-s each at fast; not a
+  step-size effect (they fail at a 50 µV step). Raising itl2, reltol 1e-3, KLU, noopiter, rshunt
+  1e9/1e10 do not help; spice3 gmin stepping finds no first point (hand runs, fast, set 0). Open.
+- **The offset bench solved every op from scratch (82 CPU-s a sample in CI, 41.0 CPU-minutes for
+  30).** Cause: each op ran plain Newton from the junction start, then gmin stepping from zero, about
+  700–1100 iterations an op. Fix: every op is the next point of one DC sweep of a counter source,
+  paused after each point and resumed with the codes changed, so Newton starts from the previous op
+  and falls back to gmin stepping where it fails; the anchors first, in CTLE-only steps (about 30
+  iterations each); first rung itl2 50. Typ, 30 samples: 28.9 CPU-minutes (3 at once) against 37.7
+  for the former deck run the same way; Newton iterations of samples 1–3 fall 35–54 %; all 810
+  figures within 0.0001 mV of the sign-off run's.
+- **An op continued across an OFS code change seldom converges** (typ sample 1: 0 of 13 in search
+  order, also with 400 iterations). Keepers on idac7's inner nodes, self-heating off, rshunt 1e8/1e7,
+  bits ramped in 12–24 steps and err_preamp removed (diagnostics) do not cure it; idac7 alone on
+  ideal outputs continues from 63 to 64 in 12 iterations. Cause not found (suspect: Newton's first
+  step after a switch path opens drags idac7's outputs on gm_summer's offset cascode emitters).
+  Open: the route to the offset bench's 20 CPU-minutes.
