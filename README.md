@@ -27,10 +27,11 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
-Every figure below is from the benches of the sign-off configuration run one at a time with
-`signoff sim` on the lean lane's tree (2026-12-21 afternoon; the commit of each run in the datasheet;
-schematic netlists with estimated wire C; the mission CTLE code 1 and the codes that lane_ctrl trained
-in the link model at each corner), unless the row says otherwise. `.ci/run` runs them all again.
+Every figure below is from the benches of the sign-off configuration run with `signoff sim` one
+bench and one corner at a time on the lean lane's tree (2026-12-21; the commit of each run in the
+datasheet: the lane benches at b349816; schematic netlists with estimated wire C; the mission CTLE
+code 1 and the codes that lane_ctrl trained in the link model at each corner), unless the row says
+otherwise. `.ci/run` runs them all again.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
@@ -43,14 +44,14 @@ in the link model at each corner), unless the row says otherwise. `.ci/run` runs
 | margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.645 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
 | margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.836 UI** (CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
-| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
+| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim (b5d6356) |
 | trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | **typ: no value** (ops at codes 61 and 62 fail; the other 62 codes 25.3–142.6 ps, listed in `signoff/pending`); slow 32.2–180.0 ps, step 3.33; fast 20.1–113.0 ps, 2.45 | loop bench, all 64 codes, real bias, about 400 mVppd at SUM, in the sign-off run of `.ci/run` on a clean clone of ef0b34b |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of ef0b34b); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **25.3–142.6 ps**, step **2.83**; slow **32.2–180.0 ps**, **3.32**; fast **20.1–113.0 ps**, **2.47** | loop bench, all 64 codes in one transient, real bias, about 400 mVppd at SUM (caf578f) |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of `.ci/run` on a clean clone of 6f8d58b); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **28** cases | logic bench (Verilator) |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
-| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.89; **fast 0.30 / 0.48, −3.70 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4); the zeros at slow and fast from the sign-off run of ef0b34b |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.33** typ, **2.22** slow, **3.15** fast (missed) | lane bench, 3 ps step, in the sign-off run of ef0b34b (6 cores; one at a time with `signoff sim`: 2.42 / 2.65 / 3.02) |
+| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.89; **fast 0.30 / 0.48, −3.70 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4) |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.68** typ, **2.56** slow, **3.50** fast (missed) | lane bench, 3 ps step (the three corners at once on the shared machine; 2.42 / 2.65 / 3.02 one at a time in the afternoon) |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
 ![SUM eye at slow: lane bench in the sign-off run of the third round (a8974bc), CTLE code 1, tap 9, bits 100-300 of 300; not redrawn for the lean lane](doc/eye_sum_slow.png)
@@ -80,8 +81,8 @@ block runs of the front end and the loop at that corner (ac per CTLE code, DC li
 threshold and trim, SUM noise, loop latency), the link model, in which the Verilated lane_ctrl
 trains the codes, then front-end runs at the trained codes (among them the error slicer's runs at
 the trained tap ±4) and the whole transistor lane for 268 bits of PRBS7 through the channel with
-those codes. At typ the bench takes 33 CPU-minutes, the whole-lane deck 12 of them (306 bits
-simulated with the lead-in, 2.42 CPU-s a bit; `signoff sim` at 5ec3cdf). Its decks and logs are in
+those codes. At typ the bench takes 30 CPU-minutes, the whole-lane deck 14 of them (306 bits
+simulated with the lead-in, 2.68 CPU-s a bit; `signoff sim` at b349816, three lane benches at once). Its decks and logs are in
 `build/signoff/lane.sim.lane/`. `signoff sim signoff/lane.toml model --corner slow` runs the block runs
 and the model alone (margins at 10 and 5 Gb/s, reach).
 
@@ -101,8 +102,10 @@ runs the C++ programs' own tests (channel, measurement code, link model) and the
 uses, runs it and prints the CPU-minutes of each bench of the sign-off (from each run's log) and of
 the whole run, against a budget of 150 CPU-minutes for what is built before layout and 180 in all
 (the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`). On
-a clean clone of ef0b34b (2026-12-21 afternoon, 6 of this machine's 8 cores): 196.1 CPU-minutes in
-all, the lane bench 114.6 (three corners), offset 34.9, loop 27.7, model 8.4, ctle 4.1.
+a clean clone of 6f8d58b (2026-12-21 afternoon, the machine's 8 cores): 206.9 CPU-minutes in all,
+the lane bench 121.6 (three corners), offset 41.0, loop 26.6, model 8.2, ctle 3.4. The second pass
+since (one bench and corner at a time with `signoff sim`, on a shared machine): lane 30.2 / 30.2 /
+41.9 at typ / slow / fast, offset 28.9, loop 6.5 / 5.7 / 6.8, model 5.9.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet).
 

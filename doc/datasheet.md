@@ -6,30 +6,31 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 afternoon; schematic, estimated wire C)
-Runs: typ at 5ec3cdf, slow at 385f751, fast at 15808be (the two later ones before the gradient's
-runs were cut to ±4: slow and fast ran the ±2 points too; the figures below are the same code
-otherwise). Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model
-at the corner (typ: tap 20, LAT 43 (flagged LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast:
-27, 47, 33, 64). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns),
+## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 evening; schematic, estimated wire C)
+Runs: typ, slow and fast at b349816 (the one-op loop deck, the 9-code latency table, the sliding
+aperture run; the three at once on the shared machine, two cores each). Codes: the mission CTLE code
+1, the others as lane_ctrl trained them in the link model at the corner (typ: tap 20, LAT 43 (flagged
+LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast: 27, 48, 33, 64; LAT at fast was 47 on the
+22-code table). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns),
 3 ps maximum step; the front-end runs 182 bits (139 in the fit).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
 | PRBS7 bits compared, errors | 164, 0 | 165, 0 | 189, 0 | whole-lane deck, 268 bits |
 | SUM eye height / width | 207.0 mV / 0.810 UI | 231.5 mV / 0.846 UI | 182.4 mV / 0.766 UI | whole-lane deck, from bit 100 |
 | model's SUM eye height on the same bits, error | 207.7 mV, 0.4 % | 223.6 mV, 3.4 % | 190.8 mV, 4.6 % | link model at the corner's block figures |
-| power, energy per bit | 184.7 mW (182.5 VCC, 2.3 VDD), 18.5 pJ/bit | 164.1 mW (162.2 VCC, 1.9 VDD), 16.4 pJ/bit | 204.8 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
-| FF_D edge from the crossing before / after | 41.1 / 37.7 ps | 42.7 / 39.7 ps | 39.2 / 35.1 ps | whole-lane deck |
+| power, energy per bit | 184.7 mW (182.5 VCC, 2.3 VDD), 18.5 pJ/bit | 164.1 mW (162.2 VCC, 1.9 VDD), 16.4 pJ/bit | 204.7 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
+| FF_D edge from the crossing before / after | 40.8 / 38.0 ps | 42.2 / 40.2 ps | 39.4 / 34.9 ps | whole-lane deck |
+| FF_D's window of right phases, its centre (the clock phase's aperture term) | 0.0–99.5 ps, 49.75 ps | 0.0–99.0 ps, 49.50 ps | 1.0–99.5 ps, 50.25 ps | the lane bench's one sliding-phase run of cml_dff on the CKB net (68 clock edges) |
 | E's hit rate among the ones after a 1 / after a 0 (T1, aim 0.5 ± 0.1) | 0.45 / 0.52 | 0.57 / 0.52 | 0.30 / 0.48 (missed) | whole-lane deck, FF_D and FF_E at full rate, 169 bits (44 ones each) |
-| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.89 against 11 (+0.89) | 23.30 against 27 (−3.70, missed) | front-end runs with the retimers at tap −4 / +4 and the whole lane at the tap (slow, fast: the sign-off run of ef0b34b; the hand runs with ±2 too gave 11.52 and 23.5) |
+| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.89 against 11 (+0.89) | 23.30 against 27 (−3.70, missed) | front-end runs with the retimers at tap −4 / +4 (237 bits from zero) and the whole lane at the tap |
 | SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.5 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
 | h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.40 / 28.46 mV | 17.91 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
 | h1 residual, SUM eye (front-end run, trained) | −1.6 mV; 199.7 mV / 0.788 UI | 0.2 mV; 224.6 mV / 0.827 UI | −2.5 mV; 174.3 mV / 0.740 UI | same |
 | smallest Vce over the trained front-end run (L4, T8) | 0.289 V (CTLE stage-1 cascode); gm_summer 0.337 V | 0.263 V (lim_amp's second cell); CTLE 0.270 V; gm_summer 0.312 V | 0.310 V (CTLE); gm_summer 0.393 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
 | lim_amp delay; clk_buf delay | 18.0 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
 | CTLE input / output CM | 1.822 / 1.895 V | 1.702 / 1.757 V | 1.924 / 2.044 V | whole-lane deck |
-| whole-lane deck's cost (T9, target 2) | 742 CPU-s for 306 bits (2.42 a bit) | 810 (2.65) | 924 (3.02) | same (machine shared) |
-| the lane bench's CPU (target 40 CPU-minutes) | 1985 CPU-s | 2585 CPU-s (with ±2) | 3107 CPU-s (with ±2) | same |
+| whole-lane deck's cost (T9, target 2) | 821 CPU-s for 306 bits (2.68 a bit) | 784 (2.56) | 1070 (3.50) | same (three lane benches at once; 742 / 810 / 924 one at a time in the afternoon) |
+| the lane bench's CPU (target 40 CPU-minutes) | 1813 CPU-s (30.2 min) | 1812 CPU-s (30.2 min) | 2513 CPU-s (41.9 min) | same; front-end DC deck 91 / 125 / 276, loop runs 106 / 103 / 110, aperture 30–33, gradient runs 487 / 467 / 618 |
 
 ![SUM eye at typ (lane bench in the sign-off run of the third round, a8974bc: CTLE code 1, tap 16, 300 bits, from bit 100; not redrawn for the lean lane)](eye_sum_typ.png)
 ![SUM eye at slow (same run, slow: CTLE code 1, tap 9)](eye_sum_slow.png)
@@ -62,7 +63,9 @@ at the corner (typ: tap 20, LAT 43 (flagged LAT_END), ERR 31, OFS 64; slow: 11, 
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest step | typ: the ops at codes 61 and 62 fail (the other 62: 25.3–142.6 ps); slow 32.2–180.0 ps, 3.33 ps; fast 20.1–113.0 ps, 2.45 ps | `loop` bench, all 64 codes, real bias, in the sign-off run of ef0b34b (733 / 440 CPU-s at slow / fast) |
+| dfe_loop | loop latency, codes 0–63, largest step | typ 25.26–142.64 ps, 2.83 ps; slow 32.22–180.03 ps, 3.32 ps; fast 20.08–112.97 ps, 2.47 ps; no step back anywhere | `loop` bench (one op and one transient through the 64 codes), real bias, `signoff sim` one corner each at caf578f (2026-12-21 evening; 389 / 340 / 407 CPU-s) |
+| dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.80 / 19.11 / 11.67 ps; 416.5 / 398.9 / 425.3 mVppd (typ / slow / fast) | same runs |
+| lat_dac | settling after a code step (the loop deck's waits) | a new coarse code: still 20–67 mV of drift on a tap output and 0.3–0.9 ps of latency error 800 ps after the step, so the deck waits 2.5 ns; 1.1–1.8 mV of drift at the input step with the waits | same runs and hand runs at typ and slow |
 | err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
 | err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |
 | err_preamp | E's decision after a 0 and after a 1 | boundaries within 2 mV of each other, 1–3 mV over the DC threshold at codes 24 and 32 (typ, slow, fast; before the cascode base line, whose decision runs stop on the lean tree: `signoff/pending`); in the whole lane, E's hit rate among the ones after a 1 / after a 0: 0.45 / 0.52 typ, 0.57 / 0.52 slow, 0.30 / 0.48 fast (missed after a 1: `signoff/pending`) | `benches/err.sp` hand runs; lane bench |
@@ -91,7 +94,7 @@ the other codes trained by lane_ctrl in the model.
 | deterministic eye width, 10 Gb/s | 0.745 UI | same |
 | horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | 0.836 UI | bench model, slow, 2e5 bits, 2 ps RJ |
 | reach (10 Gb/s margin 0.25 UI, stretch row) | 21 dB at 5 GHz | bench model, slow, 1e5 bits a step |
-| the bench's CPU | 547 CPU-s | same |
+| the bench's CPU | 547 CPU-s (353 CPU-s at b349816's parent with the one-op loop deck and the 9-code table: the same trained codes, margin_10g 0.645 UI, margin_5g 0.836 UI) | same |
 | choice of the CTLE codes at reset (T2: on the corrected tap step) | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 19.1 / 33.1 / 45.2 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 11 at slow; margin 0.645 UI at slow); 5 Gb/s code 6 (0.837 UI) | `benches/choose_mission.py --skip-blocks` on the model bench's block directories at slow, typ and fast of the lean tree (2026-12-21 afternoon; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
 
 ![Link model bathtub at slow](bathtub.png)
@@ -102,8 +105,9 @@ The plots: `bash benches/plots.sh DIR slow` on the block directory of a model be
 for the lean lane (gnuplot is not on this machine).
 
 ## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7, 7-bit trim)
-`signoff sim signoff/lane.toml offset --corner typ --samples 30` at commit c26dc0f (2026-12-21
-afternoon: err_preamp's cascode base line repaired, rshunt 1e10).
+`signoff sim signoff/lane.toml offset --corner typ --samples 30 -j 3` at commit b5d6356 (2026-12-21
+evening: each op continued from the last along one paused DC sweep); every figure of the 30 samples
+within 0.0001 mV of the sign-off run of 6f8d58b.
 | figure | value | run |
 |---|---|---|
 | samples that ran | 30 of 30 | bench offset |
@@ -112,7 +116,7 @@ afternoon: err_preamp's cascode base line repaired, rshunt 1e10).
 | σ of the untrimmed offset at SUM | 10.8 mV (30 samples, worst code) | same |
 | trim range, smaller side | 111.1 mV (idac7, 16 µA a unit, 1.81 mV a step at code 64) | same |
 | trim range / σ (goal ≥ 5) | 10.3 | same |
-| the bench's CPU | 35.8 CPU-minutes (13-16 operating points a sample, 47-95 CPU-s a sample) | same |
+| the bench's CPU (target 20 CPU-minutes) | 28.9 CPU-minutes (9–20 operating points a sample; three samples at once on a shared machine; the former deck run the same way: 37.7, and 41.0 in the sign-off run of 6f8d58b) | same |
 
 ## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI; and the design decks by hand)
 The crossings that the specification's ranges allow (`sweeps/crossed.toml` says why each): slow_cold

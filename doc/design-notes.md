@@ -752,6 +752,15 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   iterations each); first rung itl2 50. Typ, 30 samples: 28.9 CPU-minutes (3 at once) against 37.7
   for the former deck run the same way; Newton iterations of samples 1–3 fall 35–54 %; all 810
   figures within 0.0001 mV of the sign-off run's.
+- **The retimed front-end runs (T1's gradient at tap ±4) from an operating point: not taken.** They
+  start from zero as the lane deck does (273 UI simulated for 137 bits judged). Started from an op
+  instead (the clock's and TX's DC levels from their sources, 45 UI of settle as the other front-end
+  runs), typ's two runs took 194 / 180 CPU-s against 244 / 249 and gave gradients +0.176 / −0.235 at
+  taps 16 / 24 (against +0.072 / −0.217: the sign-sign estimate over about 68 ones moves by about
+  0.12 at one sigma); at fast the op failed ("timestep too small" at bias's IREF clamp, taps 23 and
+  31; hand runs through the lane script's functions on the sign-off run's netlists). Settling the
+  from-zero runs less (60 UI instead of 100, from the same runs' waveforms) moved the gradient at
+  tap −4 by up to +0.11: kept at 100.
 - **An op continued across an OFS code change seldom converges** (typ sample 1: 0 of 13 in search
   order, also with 400 iterations). Keepers on idac7's inner nodes, self-heating off, rshunt 1e8/1e7,
   bits ramped in 12–24 steps and err_preamp removed (diagnostics) do not cure it; idac7 alone on
