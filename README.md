@@ -51,7 +51,7 @@ otherwise. `.ci/run` runs them all again.
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **28** cases | logic bench (Verilator) |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
 | error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.89; **fast 0.30 / 0.48, −3.70 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4) |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.68** typ, **2.56** slow, **3.50** fast (missed) | lane bench, 3 ps step (the three corners at once on the shared machine; 2.42 / 2.65 / 3.02 one at a time in the afternoon) |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.03** typ, **1.92** slow, **2.49** fast (missed at typ and fast) | lane bench, 3 ps step, in the sign-off run of `.ci/run` on a clean clone of aa87ba7 (8 cores; 2.68 / 2.56 / 3.50 in the `signoff sim` runs of b349816 on a machine shared with other runs) |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
 ![SUM eye at slow: lane bench in the sign-off run of the third round (a8974bc), CTLE code 1, tap 9, bits 100-300 of 300; not redrawn for the lean lane](doc/eye_sum_slow.png)
@@ -103,9 +103,10 @@ uses, runs it and prints the CPU-minutes of each bench of the sign-off (from eac
 the whole run, against a budget of 150 CPU-minutes for what is built before layout and 180 in all
 (the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`). On
 a clean clone of 6f8d58b (2026-12-21 afternoon, the machine's 8 cores): 206.9 CPU-minutes in all,
-the lane bench 121.6 (three corners), offset 41.0, loop 26.6, model 8.2, ctle 3.4. The second pass
-since (one bench and corner at a time with `signoff sim`, on a shared machine): lane 30.2 / 30.2 /
-41.9 at typ / slow / fast, offset 28.9, loop 6.5 / 5.7 / 6.8, model 5.9.
+the lane bench 121.6 (three corners), offset 41.0, loop 26.6, model 8.2, ctle 3.4. After the second
+pass, on a clean clone of aa87ba7 (2026-12-21 evening, 8 cores, 31.7 minutes of wall-clock):
+**151.3 CPU-minutes** in all (1.3 over the 150), the benches 145.8: lane 90.6 (27.5 / 27.6 / 35.6
+at typ / slow / fast), offset 26.9, loop 19.0, model 4.9, ctle 4.3.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet).
 

@@ -30,7 +30,9 @@ LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast: 27, 48, 33, 64; LAT at fas
 | lim_amp delay; clk_buf delay | 18.0 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
 | CTLE input / output CM | 1.822 / 1.895 V | 1.702 / 1.757 V | 1.924 / 2.044 V | whole-lane deck |
 | whole-lane deck's cost (T9, target 2) | 821 CPU-s for 306 bits (2.68 a bit) | 784 (2.56) | 1070 (3.50) | same (three lane benches at once; 742 / 810 / 924 one at a time in the afternoon) |
+| the same in the sign-off run of `.ci/run` on a clean clone of aa87ba7 | 622 (2.03) | 588 (1.92) | 763 (2.49) | lane bench in CI (the same figures as above to the last digit: bits, eyes, energy, T1) |
 | the lane bench's CPU (target 40 CPU-minutes) | 1813 CPU-s (30.2 min) | 1812 CPU-s (30.2 min) | 2513 CPU-s (41.9 min) | same; front-end DC deck 91 / 125 / 276, loop runs 106 / 103 / 110, aperture 30–33, gradient runs 487 / 467 / 618 |
+| the same in the sign-off run of aa87ba7 | 1649 CPU-s (27.5 min) | 1655 CPU-s (27.6 min) | 2135 CPU-s (35.6 min) | front-end DC deck 96 / 135 / 306 |
 
 ![SUM eye at typ (lane bench in the sign-off run of the third round, a8974bc: CTLE code 1, tap 16, 300 bits, from bit 100; not redrawn for the lean lane)](eye_sum_typ.png)
 ![SUM eye at slow (same run, slow: CTLE code 1, tap 9)](eye_sum_slow.png)

@@ -752,6 +752,13 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   iterations each); first rung itl2 50. Typ, 30 samples: 28.9 CPU-minutes (3 at once) against 37.7
   for the former deck run the same way; Newton iterations of samples 1–3 fall 35–54 %; all 810
   figures within 0.0001 mV of the sign-off run's.
+- **CI after the second pass: 151.3 CPU-minutes, 1.3 over the 150 (T9).** `.ci/run` on a clean clone
+  of aa87ba7 (8 cores, 31.7 minutes): lane 90.6 (27.5 / 27.6 / 35.6 a corner), offset 26.9, loop
+  19.0, model 4.9, ctle 4.3; builds, the programs' tests, the logic bench and the faults the rest.
+  The whole-lane deck there: 2.03 / 1.92 / 2.49 CPU-s a bit, against 2.68 / 2.56 / 3.50 for the same
+  deck in `signoff sim` runs while three lane benches and other runs shared the machine: the CPU
+  figures move by a quarter with the machine's load. The largest part left that is not simulation
+  of the lane itself: the front-end DC deck at fast (306 CPU-s, above).
 - **The retimed front-end runs (T1's gradient at tap ±4) from an operating point: not taken.** They
   start from zero as the lane deck does (273 UI simulated for 137 bits judged). Started from an op
   instead (the clock's and TX's DC levels from their sources, 45 UI of settle as the other front-end
