@@ -263,17 +263,19 @@ def hbt_nodes(top_inst, top_cell, conn, wanted):
 
 
 # ---------------------------------------------------------------- fixture pieces
-def supplies():
+def supplies(rshunt="1e10"):
+    """Options, supplies and IREF of every deck; rshunt: the shunt from every node to ground (the DC
+    deck takes 1e8: front_dc)."""
     return "\n".join([
         ".option itl1=100 itl2=100    ; plain Newton (100) never converges here but leaves a state from which",
         "*                              gmin stepping at 100 a step ends 3.5-5.5x sooner than at itl1 2000 /",
         "*                              itl2 500, same op (design notes); gmin stepping alone fails at slow",
         ".option reltol=3e-3          ; 1.8x faster than 1e-3; the front end's SUM eye, cursor, h1 and",
         "*                              lim_amp delay agreed to 0.01 mV and 0.01 ps (design notes)",
-        ".option rshunt=1e10          ; 10 Gohm from every node to ground: with the error slicer of the",
-        "*                              lean lane the front end's op failed at CTLE codes 4 and 5 (gmin and",
-        "*                              source stepping); with it, dynamic gmin stepping ends, SUM within",
-        "*                              0.3 uV of the op without it (design notes)",
+        f".option rshunt={rshunt:<14}; from every node to ground: with the error slicer of the lean lane",
+        "*                              the front end's op failed at CTLE codes 4 and 5 (gmin and source",
+        "*                              stepping); with 1e10, dynamic gmin stepping ends, SUM within 0.3 uV",
+        "*                              of the op without it (design notes); the DC deck takes 1e8",
         "VVCC VCC 0 {vcc}",
         "VVDD VDD 0 {vdd}",
         "VVSS VSS 0 0",
@@ -497,12 +499,7 @@ def front_dc():
     # 50 uV step as with 3 mV; itl2 400 or 1000, reltol 1e-3, KLU, noopiter and rshunt 1e9 or 1e10
     # keep them, and spice3 gmin stepping (gminsteps 10) finds no first point (hand runs at fast,
     # set 0; design notes)
-    sup = supplies().replace(".option rshunt=1e10 ", ".option rshunt=1e8  ")
-    if sup == supplies():
-        fail("front_dc: supplies() has no rshunt line to replace")
-    body = [sup, "* rshunt 1e8 in this deck, 1e10 in the others (the line above keeps the others' comment): "
-            "at slow the op at a sweep's positive end failed with 1e10 (design notes)",
-            codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
+    body = [supplies(rshunt="1e8"), codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
             "* the pads driven by one floating source: term keeps their common mode",
             "VD PADP PADN dc 0",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
