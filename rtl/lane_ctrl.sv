@@ -5,9 +5,12 @@
 // PRBS7/PRBS31 generator and checker. Register map, states and flags: doc/registers.md.
 // idle_req is a primary input (also wired straight to the analog IDLE, F7): it reaches the logic
 // only through a synchroniser. Reset: asynchronous assert, synchronous release.
+// The PRBS checker takes D CHK_DELAY_WORDS words late and holds from the synchronised idle_req, so
+// the words that the level shifters force to zero at idle_req's assertion never reach it (T5).
 module lane_ctrl #(
   parameter int WAIT_BIAS_WORDS = `LC_WAIT_BIAS_WORDS,
-  parameter int WAKE_WORDS      = `LC_WAKE_WORDS
+  parameter int WAKE_WORDS      = `LC_WAKE_WORDS,
+  parameter int CHK_DELAY_WORDS = `LC_CHK_DELAY_WORDS
 ) (
   input  logic        clkw,        // word clock from cmos_div4: 312.5 MHz (156.25 MHz half speed)
   input  logic        rst_n,       // asynchronous assert, synchronous release (synchroniser inside)
@@ -25,10 +28,10 @@ module lane_ctrl #(
   output logic [6:0]  ofs_code,    // -> OFS_CODE[6:0]  (raising the code LOWERS SUM = SUMP-SUMN)
   output logic        half_speed,  // mode register bit: 5 Gb/s, tap dumped, CTLE code from its register
   output logic        word_clk,    // clkw / 2: the 64-bit word's clock (156.25 / 78.125 MHz)
-  output logic [63:0] data_out,    // bits in order received, bit 0 earliest, changes on word_clk rise
+  output logic [63:0] data_out,    // bits in order received, bit 0 earliest, launched on word_clk's fall
   output logic [3:0]  state,       // sequencer state (encoding in doc/registers.md)
   output logic        mission,     // 1 in MISSION
-  output logic [7:0]  flags        // sticky flags (time-outs, live input at cal, latency run at an end...)
+  output logic [8:0]  flags        // sticky flags (time-outs, live input at cal, latency run at an end...)
 );
 // The file holds both CTLE registers' reset values; CTLE_HALF (5 Gb/s) is used in lane_regs only.
 /* verilator lint_off UNUSEDPARAM */
@@ -39,12 +42,13 @@ module lane_ctrl #(
   logic        rst_s_n, idle_s;
   logic [31:0] din_q, gen_word, chk_word;
   logic [3:0]  ein_q;
-  logic        retrain, manual, prbs31, chk_en, gen_out, loopback, inject, chk_clr, sw_rearm;
-  logic [2:0]  ctle10, ctle5;
+  logic        retrain, tap_train, manual, prbs31, chk_en, gen_out, loopback, inject, chk_clr, sw_rearm;
+  logic [2:0]  ctle10, ctle5, ctle_req;
   logic [5:0]  m_tap, m_lat, m_err, score_sel;
   logic [6:0]  m_ofs;
-  logic        trained, chk_hold, seq_rearm;
-  logic [5:0]  seq_flags;
+  logic        trained, trims_ok, chk_hold, seq_rearm;
+  logic [55:0] trims;
+  logic [6:0]  seq_flags;
   logic        chk_locked, drop_zero, drop_err;
   logic [31:0] chk_err;
   logic [47:0] chk_bits;
@@ -60,15 +64,26 @@ module lane_ctrl #(
   // D and E launch on CKW's falling edge: one register stage on the rising edge
   always_ff @(posedge clkw or negedge rst_s_n) begin
     if (!rst_s_n) begin
-      din_q     <= '0;
-      ein_q     <= '0;
-      ctle_code <= CTLE_RESET;
+      din_q <= '0;
+      ein_q <= '0;
     end else begin
-      din_q     <= din;
-      ein_q     <= ein;
-      ctle_code <= half_speed ? ctle5 : ctle10;
+      din_q <= din;
+      ein_q <= ein;
     end
   end
+  assign ctle_req = half_speed ? ctle5 : ctle10;
+
+  // the checker's input: CHK_DELAY_WORDS words behind din_q (or the generator in loopback); the
+  // line shifts in every state, so at wake it holds words received after idle
+  logic [31:0] chk_line [CHK_DELAY_WORDS + 1];
+  assign chk_line[0] = loopback ? gen_word : din_q;
+  for (genvar g = 0; g < CHK_DELAY_WORDS; g++) begin : g_chk_delay
+    always_ff @(posedge clkw or negedge rst_s_n) begin
+      if (!rst_s_n) chk_line[g + 1] <= '0;
+      else          chk_line[g + 1] <= chk_line[g];
+    end
+  end
+  assign chk_word = chk_line[CHK_DELAY_WORDS];
 
   lane_word12 u_word (.clk(clkw), .rst_n(rst_s_n), .w(gen_out ? gen_word : din_q),
                       .word_clk(word_clk), .data_out(data_out));
@@ -76,19 +91,19 @@ module lane_ctrl #(
   lane_prbs_gen u_gen (.clk(clkw), .rst_n(rst_s_n), .mode31(prbs31), .inject(inject),
                        .word(gen_word));
 
-  assign chk_word = loopback ? gen_word : din_q;
   lane_prbs_chk u_chk (
-    .clk(clkw), .rst_n(rst_s_n), .en(chk_en && !chk_hold), .mode31(prbs31),
+    .clk(clkw), .rst_n(rst_s_n), .en(chk_en && !chk_hold && !idle_s), .mode31(prbs31),
     .rearm(sw_rearm || seq_rearm), .clr(chk_clr), .din(chk_word), .locked(chk_locked),
     .err_cnt(chk_err), .bit_cnt(chk_bits), .lock_cnt(chk_locks), .drop_cnt(chk_drops),
     .drop_zero(drop_zero), .drop_err(drop_err)
   );
 
-  lane_seq #(.WAIT_BIAS_WORDS(WAIT_BIAS_WORDS), .WAKE_WORDS(WAKE_WORDS)) u_seq (
+  lane_seq #(.WAIT_BIAS_WORDS(WAIT_BIAS_WORDS), .WAKE_WORDS(WAKE_WORDS), .CTLE_RESET(CTLE_RESET)) u_seq (
     .clk(clkw), .rst_n(rst_s_n), .idle_s(idle_s), .din(din_q), .ein(ein_q),
-    .half_speed(half_speed), .manual(manual), .retrain(retrain), .ctle_code(ctle_code),
-    .m_tap(m_tap), .m_lat(m_lat), .m_err(m_err), .m_ofs(m_ofs), .score_sel(score_sel),
-    .state(state), .mission(mission), .trained(trained), .tap_code(tap_code),
+    .half_speed(half_speed), .manual(manual), .retrain(retrain), .tap_train(tap_train),
+    .ctle_req(ctle_req), .m_tap(m_tap), .m_lat(m_lat), .m_err(m_err), .m_ofs(m_ofs),
+    .score_sel(score_sel), .state(state), .mission(mission), .trained(trained),
+    .trims_ok(trims_ok), .trims(trims), .ctle_code(ctle_code), .tap_code(tap_code),
     .lat_code(lat_code), .err_code(err_code), .ofs_code(ofs_code), .chk_hold(chk_hold),
     .chk_rearm(seq_rearm), .flag_set(seq_flags), .min_score(min_score), .run_lo(run_lo),
     .run_hi(run_hi), .score_val(score_val), .thr_trained(thr_trained), .ofs_spread(ofs_spread),
@@ -98,12 +113,15 @@ module lane_ctrl #(
   lane_regs u_regs (
     .clk(clkw), .rst_n(rst_s_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
     .rdata(reg_rdata), .state(state), .mission(mission), .trained(trained), .idle_s(idle_s),
+    .trims_ok(trims_ok), .trims(trims),
     .ctle_code(ctle_code), .tap_code(tap_code), .lat_code(lat_code), .err_code(err_code),
-    .ofs_code(ofs_code), .flag_set({drop_err, drop_zero, seq_flags}), .chk_locked(chk_locked),
+    .ofs_code(ofs_code), .flag_set({seq_flags[6], drop_err, drop_zero, seq_flags[5:0]}),
+    .chk_locked(chk_locked),
     .chk_err(chk_err), .chk_bits(chk_bits), .chk_locks(chk_locks), .chk_drops(chk_drops),
     .min_score(min_score), .run_lo(run_lo), .run_hi(run_hi), .score_val(score_val),
     .thr_trained(thr_trained), .ofs_spread(ofs_spread), .ofs_z(ofs_z), .train_words(train_words),
-    .retrain(retrain), .half_speed(half_speed), .manual(manual), .ctle10(ctle10), .ctle5(ctle5),
+    .retrain(retrain), .tap_train(tap_train), .half_speed(half_speed), .manual(manual),
+    .ctle10(ctle10), .ctle5(ctle5),
     .m_tap(m_tap), .m_lat(m_lat), .m_err(m_err), .m_ofs(m_ofs), .prbs31(prbs31),
     .chk_en(chk_en), .gen_out(gen_out), .loopback(loopback), .inject(inject), .chk_clr(chk_clr),
     .chk_rearm(sw_rearm), .score_sel(score_sel), .flags(flags)

@@ -13,7 +13,7 @@
                                       // (quiet: ~4.4 sigma of noise, ~5 codes; live: the ones' level, >= 30 codes)
 `define LC_OFS_WORDS            16    // trim: words (32 decisions each) per balance window
 `define LC_OFS_RAIL_WINDOWS     2     // windows pinned at an end of the trim range before the time-out
-`define LC_OFS_TIMEOUT_WORDS    8192  // whole calibration (live input retried until then); a quiet
+`define LC_OFS_TIMEOUT_WORDS    8192  // calibration of one CTLE code (live input retried until then); a quiet
                                       // input takes at most 5184: two quiet checks of up to 64 x 24
                                       // words, 66 trim windows of 32 (mid-scale 64 down to code 0, then
                                       // OFS_RAIL_WINDOWS there)
@@ -26,6 +26,8 @@
 `define LC_SD_MARGIN            4     // ERR codes above the quiet no-hit code
 `define LC_SD_MIN               4     // lowest signal-detect ERR code
 `define LC_SIG_TIMEOUT_WORDS    16384 // flag (the state is left only on a live input)
+`define LC_SC_WINDOWS           8     // live-signal check after TAP_TRAIN (tap dumped): lost when SD_COUNT
+                                      //   live windows in a row do not come within this many windows
 // SS-LMS and the latency scan
 `define LC_LMS_SHIFT            3     // step = 2^-3 code per sign-sign update
 `define LC_LMS_COARSE_SHIFT     1     // step 2^-1 code in the first LMS_COARSE_WORDS of each LMS run
@@ -49,6 +51,9 @@
 `define LC_TAP_RESET            6'd0
 `define LC_ERR_RESET            6'd0
 // PRBS checker
+`define LC_CHK_DELAY_WORDS      2     // the checker's input runs this many words behind D (the idle_req
+                                      //   synchroniser's depth), so that it holds before the words that
+                                      //   the level shifters forced to zero reach it (T5)
 `define LC_CONFIRM_WORDS        2     // clean words (self-synchronising check) before lock
 `define LC_DROP_ERRS            12    // errors over two locked words that drop the lock
 `endif

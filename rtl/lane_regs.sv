@@ -15,12 +15,14 @@ module lane_regs (
   input  logic        mission,
   input  logic        trained,
   input  logic        idle_s,
+  input  logic        trims_ok,
+  input  logic [55:0] trims,
   input  logic [2:0]  ctle_code,
   input  logic [5:0]  tap_code,
   input  logic [5:0]  lat_code,
   input  logic [5:0]  err_code,
   input  logic [6:0]  ofs_code,
-  input  logic [7:0]  flag_set,
+  input  logic [8:0]  flag_set,
   input  logic        chk_locked,
   input  logic [31:0] chk_err,
   input  logic [47:0] chk_bits,
@@ -36,6 +38,7 @@ module lane_regs (
   input  logic [31:0] train_words,
   // controls out
   output logic        retrain,     // pulse
+  output logic        tap_train,   // pulse
   output logic        half_speed,
   output logic        manual,
   output logic [2:0]  ctle10,
@@ -52,7 +55,7 @@ module lane_regs (
   output logic        chk_clr,     // pulse
   output logic        chk_rearm,   // pulse
   output logic [5:0]  score_sel,
-  output logic [7:0]  flags
+  output logic [8:0]  flags
 );
 `include "lane_ctrl_mission.svh"
 
@@ -62,12 +65,13 @@ module lane_regs (
                          A_ERRH = 6'h0c, A_BIT0 = 6'h0d, A_BIT1 = 6'h0e, A_BIT2 = 6'h0f,
                          A_LOCKS = 6'h10, A_SCORE = 6'h11, A_RUN = 6'h12, A_SSEL = 6'h13,
                          A_SVAL = 6'h14, A_THR = 6'h15, A_OFSQ = 6'h16, A_TWL = 6'h17,
-                         A_TWH = 6'h18, A_ID = 6'h3f;
+                         A_TWH = 6'h18, A_TRIM01 = 6'h19, A_TRIM23 = 6'h1a, A_TRIM45 = 6'h1b,
+                         A_TRIM67 = 6'h1c, A_ID = 6'h3f;
   localparam logic [15:0] ID_VALUE = 16'h1c01;
 
   logic        snap;
   logic        unused_wdata;
-  assign unused_wdata = ^wdata[15:8];   // the upper byte is not used by any register
+  assign unused_wdata = ^wdata[15:9];   // bits 15:9 are not used by any register
   logic [31:0] s_err;
   logic [47:0] s_bits;
   logic [7:0]  s_locks, s_drops;
@@ -75,6 +79,7 @@ module lane_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       retrain    <= 1'b0;
+      tap_train  <= 1'b0;
       half_speed <= 1'b0;
       manual     <= 1'b0;
       ctle10     <= CTLE_MISSION;
@@ -99,6 +104,7 @@ module lane_regs (
       s_drops    <= '0;
     end else begin
       retrain   <= 1'b0;
+      tap_train <= 1'b0;
       inject    <= 1'b0;
       chk_clr   <= 1'b0;
       chk_rearm <= 1'b0;
@@ -116,6 +122,7 @@ module lane_regs (
             retrain    <= wdata[0];
             half_speed <= wdata[1];
             manual     <= wdata[2];
+            tap_train  <= wdata[3];
             if (wdata[2] && !manual) begin
               m_tap <= tap_code;
               m_lat <= lat_code;
@@ -123,7 +130,7 @@ module lane_regs (
               m_ofs <= ofs_code;
             end
           end
-          A_FLAGS:  flags  <= (flags & ~wdata[7:0]) | flag_set;
+          A_FLAGS:  flags  <= (flags & ~wdata[8:0]) | flag_set;
           A_CTLE10: ctle10 <= wdata[2:0];
           A_CTLE5:  ctle5  <= wdata[2:0];
           A_TAP:    if (manual) m_tap <= wdata[5:0];
@@ -150,8 +157,9 @@ module lane_regs (
   always_comb begin
     unique case (addr)
       A_CTRL:   rdata = {13'b0, manual, half_speed, 1'b0};
-      A_STATUS: rdata = {4'b0, idle_s, ctle_code, half_speed, trained, chk_locked, mission, state};
-      A_FLAGS:  rdata = {8'b0, flags};
+      A_STATUS: rdata = {3'b0, trims_ok, idle_s, ctle_code, half_speed, trained, chk_locked, mission,
+                         state};
+      A_FLAGS:  rdata = {7'b0, flags};
       A_CTLE10: rdata = {13'b0, ctle10};
       A_CTLE5:  rdata = {13'b0, ctle5};
       A_TAP:    rdata = {10'b0, tap_code};
@@ -174,6 +182,10 @@ module lane_regs (
       A_OFSQ:   rdata = {1'b0, ofs_z, 1'b0, ofs_spread};
       A_TWL:    rdata = train_words[15:0];
       A_TWH:    rdata = train_words[31:16];
+      A_TRIM01: rdata = {1'b0, trims[13:7], 1'b0, trims[6:0]};
+      A_TRIM23: rdata = {1'b0, trims[27:21], 1'b0, trims[20:14]};
+      A_TRIM45: rdata = {1'b0, trims[41:35], 1'b0, trims[34:28]};
+      A_TRIM67: rdata = {1'b0, trims[55:49], 1'b0, trims[48:42]};
       A_ID:     rdata = ID_VALUE;
       default:  rdata = 16'b0;
     endcase

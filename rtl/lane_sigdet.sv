@@ -1,8 +1,11 @@
 `include "lane_ctrl_defaults.svh"
-// Signal detect (WAIT_SIGNAL). The ERR code is set SD_MARGIN codes above the lowest code at which
-// the last quiet check saw no hit (at least SD_MIN). A window of SD_WORDS words is live when the
-// error comparator hits at least SD_HITS times; SD_COUNT live windows in a row end the state. No
-// other exit: after SIG_TIMEOUT_WORDS the time-out is flagged once and the wait goes on.
+// Signal detect (WAIT_SIGNAL) and the live-signal check at the end of TAP_TRAIN (SIG_CHECK, T6).
+// The ERR code is set SD_MARGIN codes above the lowest code at which the quiet checks saw no hit (at
+// least SD_MIN). A window of SD_WORDS words is live when the error comparator hits at least SD_HITS
+// times; SD_COUNT live windows in a row end the state (done). Wait (check = 0 at start): no other
+// exit; after SIG_TIMEOUT_WORDS the time-out is flagged once and the wait goes on. Check (check = 1
+// at start, the tap dumped by the sequencer): `lost` once SC_WINDOWS windows have passed without
+// SD_COUNT live windows in a row.
 module lane_sigdet #(
   parameter int SETTLE_WORDS      = `LC_SETTLE_WORDS,
   parameter int SD_WORDS          = `LC_SD_WORDS,
@@ -10,16 +13,19 @@ module lane_sigdet #(
   parameter int SD_COUNT          = `LC_SD_COUNT,
   parameter int SD_MARGIN         = `LC_SD_MARGIN,
   parameter int SD_MIN            = `LC_SD_MIN,
-  parameter int SIG_TIMEOUT_WORDS = `LC_SIG_TIMEOUT_WORDS
+  parameter int SIG_TIMEOUT_WORDS = `LC_SIG_TIMEOUT_WORDS,
+  parameter int SC_WINDOWS        = `LC_SC_WINDOWS
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       check,      // at start: a bounded check (lost after SC_WINDOWS windows)
   input  logic       run,
   input  logic [6:0] z,          // no-hit code of the last quiet check (64: none)
   input  logic [3:0] ein,
   output logic [5:0] err,
   output logic       done,       // one cycle: sustained live input
+  output logic       lost,       // one cycle: check mode, no sustained live input in SC_WINDOWS windows
   output logic       f_timeout   // pulse, once per wait
 );
   typedef enum logic [1:0] {S_IDLE, S_SET, S_CNT} phase_t;
@@ -31,12 +37,14 @@ module lane_sigdet #(
   localparam logic [3:0]  COUNT_N  = 4'(SD_COUNT - 1);
   localparam logic [7:0]  MARGIN   = 8'(SD_MARGIN);
   localparam logic [7:0]  CODE_MIN = 8'(SD_MIN);
+  localparam logic [4:0]  SC_N     = 5'(SC_WINDOWS - 1);
 
   phase_t      ph;
   logic [15:0] wcnt, tcnt;
   logic [10:0] hits, hits_tot;
   logic [3:0]  live_cnt;
-  logic        to_done;
+  logic        to_done, chk;
+  logic [4:0]  win_cnt;
   logic [2:0]  e_pc;
   logic [7:0]  sd_sum;
   logic [5:0]  sd_code;
@@ -59,18 +67,24 @@ module lane_sigdet #(
       hits      <= '0;
       live_cnt  <= '0;
       to_done   <= 1'b0;
+      chk       <= 1'b0;
+      win_cnt   <= '0;
       err       <= '0;
       done      <= 1'b0;
+      lost      <= 1'b0;
       f_timeout <= 1'b0;
     end else begin
       done      <= 1'b0;
+      lost      <= 1'b0;
       f_timeout <= 1'b0;
       if (start) begin
         ph       <= S_SET;
         wcnt     <= '0;
         tcnt     <= '0;
         live_cnt <= '0;
-        to_done  <= 1'b0;
+        win_cnt  <= '0;
+        chk      <= check;
+        to_done  <= check;   // the check has no time-out flag: it ends by itself
         err      <= sd_code;
       end else if (run && ph != S_IDLE) begin
         wcnt <= wcnt + 16'd1;
@@ -90,14 +104,17 @@ module lane_sigdet #(
           S_CNT: begin
             hits <= hits_tot;
             if (wcnt == SD_N) begin
-              wcnt <= '0;
-              hits <= '0;
-              if (hits_tot >= HITS_MIN) begin
+              wcnt    <= '0;
+              hits    <= '0;
+              win_cnt <= win_cnt + 5'd1;
+              if (hits_tot >= HITS_MIN && live_cnt == COUNT_N) begin
+                done <= 1'b1;
+                ph   <= S_IDLE;
+              end else if (chk && win_cnt == SC_N) begin
+                lost <= 1'b1;
+                ph   <= S_IDLE;
+              end else if (hits_tot >= HITS_MIN) begin
                 live_cnt <= live_cnt + 4'd1;
-                if (live_cnt == COUNT_N) begin
-                  done <= 1'b1;
-                  ph   <= S_IDLE;
-                end
               end else begin
                 live_cnt <= '0;
               end

@@ -1,6 +1,8 @@
 // RTL 1:2: two 32-bit CLKW words into one 64-bit word on word_clk = CLKW/2.
-// data_out[31:0] is the earlier CLKW word (bit 0 earliest); data_out changes on the CLKW edge at
-// which word_clk rises, so it is stable for a whole word_clk period.
+// data_out[31:0] is the earlier CLKW word (bit 0 earliest). data_out is launched on the CLKW edge at
+// which word_clk FALLS, so the 64-bit word's consumer, capturing on word_clk's rise, sees it stable
+// for a whole CLKW period before and after its capturing edge (T7: launching on the rising edge
+// raced that capture with zero hold margin).
 module lane_word12 (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,8 +18,8 @@ module lane_word12 (
       data_out <= '0;
     end else begin
       word_clk <= ~word_clk;
-      if (word_clk) first <= w;            // word_clk falls: first half of the next word
-      else          data_out <= {w, first}; // word_clk rises: the word is complete
+      if (!word_clk) first <= w;            // word_clk rises: first half of the next word
+      else           data_out <= {w, first}; // word_clk falls: the word is complete, launched
     end
   end
 endmodule

@@ -44,16 +44,17 @@ enum : int {
     A_LAT = 0x06, A_ERR = 0x07, A_OFS = 0x08, A_PRBS = 0x09, A_CHK = 0x0a, A_ERRL = 0x0b,
     A_ERRH = 0x0c, A_BIT0 = 0x0d, A_BIT1 = 0x0e, A_BIT2 = 0x0f, A_LOCKS = 0x10, A_SCORE = 0x11,
     A_RUN = 0x12, A_SSEL = 0x13, A_SVAL = 0x14, A_THR = 0x15, A_OFSQ = 0x16, A_TWL = 0x17,
-    A_TWH = 0x18, A_ID = 0x3f
+    A_TWH = 0x18, A_TRIM01 = 0x19, A_ID = 0x3f
 };
+enum : int { C_RETRAIN = 1, C_HALF = 2, C_MANUAL = 4, C_TAP_TRAIN = 8 };
 enum : int { P_MODE31 = 1, P_CHKEN = 2, P_GENOUT = 4, P_LOOP = 8, P_INJECT = 16, P_CLR = 32,
              P_SNAP = 64, P_REARM = 128 };
 enum : int { F_OFS_END = 1, F_OFS_LIVE = 2, F_OFS_TO = 4, F_SIG_TO = 8, F_TAP_END = 16,
-             F_LAT_END = 32, F_CHK_DEAD = 64, F_CHK_DROP = 128 };
+             F_LAT_END = 32, F_CHK_DEAD = 64, F_CHK_DROP = 128, F_SIG_LOST = 256 };
 enum : int { S_RESET = 0, S_WAIT_BIAS = 1, S_OFFSET_CAL = 2, S_WAIT_SIGNAL = 3, S_TAP_TRAIN = 4,
-             S_MISSION = 5, S_IDLE = 6, S_WAKE = 7 };
+             S_MISSION = 5, S_IDLE = 6, S_WAKE = 7, S_SIG_CHECK = 8 };
 const char* kStateName[] = {"RESET", "WAIT_BIAS", "OFFSET_CAL", "WAIT_SIGNAL", "TAP_TRAIN",
-                            "MISSION", "IDLE", "WAKE", "?8", "?9", "?10", "?11", "?12", "?13",
+                            "MISSION", "IDLE", "WAKE", "SIG_CHECK", "?9", "?10", "?11", "?12", "?13",
                             "?14", "?15"};
 // defaults of rtl/lane_ctrl_defaults.svh that the cases rely on
 const int kWaitBias = 512, kWakeWords = 256, kOfsTimeout = 8192, kSigTimeout = 16384;
@@ -89,6 +90,7 @@ struct Analog {
     int lat_opt = 30, flat_half = 3;
     double lat_slope = 6.0, pen_max = 45.0;
     int pipe = 3;
+    double ofs_ctle[8] = {0, 0, 0, 0, 0, 0, 0, 0};   // offset added at each CTLE code (mV)
     double dip_mv = 25.0;
     std::vector<double> dip_p = std::vector<double>(64, 0.0);   // per LAT code
 };
@@ -153,7 +155,7 @@ struct Bench {
         const Codes c = pipe.empty() ? now() : pipe.front();
         const bool live = live_fn(*this);
         const double thr = a.err0 + c.err * a.err_lsb;
-        const double offnet = a.offset - (c.ofs - kOfsZero) * a.ofs_lsb;
+        const double offnet = a.offset + a.ofs_ctle[c.ctle & 7] - (c.ofs - kOfsZero) * a.ofs_lsb;
         const double tapv = c.tap * a.tap_step;
         const double pen = std::min(a.pen_max, a.lat_slope * std::max(0, std::abs(c.lat - a.lat_opt) - a.flat_half));
         const bool late = c.lat > a.lat_opt;
@@ -294,8 +296,8 @@ Result c_order_1to2() {
         const int wc = b.top->word_clk;
         const std::uint64_t dout = b.top->data_out;
         if (wc == prev_wc && n > 2) ++bad_toggle;
-        const bool rise = wc && !prev_wc;
-        if (dout != prev_do && !rise) ++bad_change;
+        const bool rise = wc && !prev_wc, fall = !wc && prev_wc;
+        if (dout != prev_do && !fall) ++bad_change;
         if (rise && n > 8) {
             ++rises;
             const std::uint32_t lo = static_cast<std::uint32_t>(dout), hi = static_cast<std::uint32_t>(dout >> 32);
@@ -310,7 +312,7 @@ Result c_order_1to2() {
         prev_do = dout;
     }
     if (bad_toggle) return miss(fmt("word_clk did not toggle on %d CLKW cycles", bad_toggle));
-    if (bad_change) return miss(fmt("data_out changed %d times off a word_clk rise", bad_change));
+    if (bad_change) return miss(fmt("data_out changed %d times off a word_clk fall", bad_change));
     if (bad_order) return miss(fmt("%d words not {later, earlier} CLKW words", bad_order));
     if (bad_stride) return miss(fmt("%ld words skipped or repeated CLKW words", bad_stride));
     if (rises < 150) return miss("too few word_clk rises");
@@ -463,7 +465,7 @@ Result c_registers() {
     b.raw_fn = [&] { return prbs_word(g); };
     b.run(20);
     b.raw_fn = [] { return 0u; };
-    b.run(6);   // input register, compare, count, flag
+    b.run(8);   // input register, the checker's delay (2), compare, count, flag
     if (!(b.rd(A_FLAGS) & F_CHK_DEAD)) return miss("no flag to clear");
     b.wr(A_FLAGS, F_CHK_DROP);
     if (!(b.rd(A_FLAGS) & F_CHK_DEAD)) return miss("writing another flag's bit cleared CHK_DEAD");
@@ -496,12 +498,12 @@ Result c_sequencer(long& words_out) {
     });
     b.reset();
     if (!b.to_mission()) return miss("no MISSION within 200k words: " + b.trace());
-    const std::string want = "RESET>WAIT_BIAS>OFFSET_CAL>WAIT_SIGNAL>TAP_TRAIN>MISSION";
+    const std::string want = "RESET>WAIT_BIAS>OFFSET_CAL>WAIT_SIGNAL>TAP_TRAIN>SIG_CHECK>MISSION";
     if (b.trace() != want) return miss("order " + b.trace());
     if (wb_end - wb_start != kWaitBias) return miss(fmt("WAIT_BIAS lasted %ld words, %d wanted", wb_end - wb_start, kWaitBias));
     words_out = b.train_words();
     if (words_out + 2 < b.cycle - 3 - 64 || words_out > b.cycle) return miss(fmt("TRAIN_WORDS %ld against %ld cycles", words_out, b.cycle));
-    if (b.flags() & 0x3f) return miss(fmt("training flags %02x on a normal bring-up", b.flags()));
+    if (b.flags() & 0x13f) return miss(fmt("training flags %03x on a normal bring-up", b.flags()));
     if (!b.top->mission) return miss("mission output low in MISSION");
     const long de0 = b.dec_err;
     b.wr(A_PRBS, P_CHKEN | P_CLR);   // count from here (the latency scan makes errors on purpose)
@@ -801,53 +803,205 @@ Result c_latency_end() {
     return pass();
 }
 
-// 5 Gb/s: tap dumped, CTLE from its register, offset rerun on the speed change, no latency scan
+// 5 Gb/s on a live link: CTLE from its register with its trim taken at bring-up, tap dumped, no
+// offset calibration and no latency scan; back at 10 Gb/s the 10 Gb/s codes again (T6)
 Result c_half_speed() {
     Bench b(15);
     b.reset();
     if (!b.to_mission()) return miss("no MISSION at 10 Gb/s");
-    const int lat10 = b.top->lat_code;
+    const int lat10 = b.top->lat_code, tap10 = b.top->tap_code, ofs10 = b.top->ofs_code;
     b.wr(A_CTLE5, 2);
+    const int trim2 = (b.rd(A_TRIM01 + 1) & 0x7f);
     int tap_bad = 0, lat_moved = 0;
     b.monitors.push_back([&](Bench& x) {
         if (x.top->half_speed && x.top->tap_code != 0) ++tap_bad;
         if (x.top->lat_code != lat10) ++lat_moved;
     });
     b.states.clear();
-    b.since_ws = -1;
-    b.wr(A_CTRL, 2);   // half speed
-    b.run(3);
-    if (!b.to_mission()) return miss("no MISSION at half speed: " + b.trace());
+    b.wr(A_CTRL, C_HALF);
+    b.run(2000);
+    if (b.trace() != "MISSION") return miss("MISSION left on the speed change: " + b.trace());
     if (!b.top->half_speed) return miss("half_speed output low");
-    if (b.trace().find("OFFSET_CAL") == std::string::npos) return miss("no offset rerun on the speed change: " + b.trace());
     if (tap_bad) return miss("tap not dumped at half speed");
-    if (b.top->tap_code != 0) return miss("tap not 0 in MISSION at half speed");
     if (b.top->ctle_code != 2) return miss(fmt("ctle_code %d, CTLE5 = 2", b.top->ctle_code));
-    if (lat_moved) return miss("latency scanned at half speed");
+    if (b.top->ofs_code != trim2) return miss(fmt("ofs_code %d at CTLE code 2, its stored trim %d", b.top->ofs_code, trim2));
+    if (lat_moved) return miss("latency moved at half speed");
     b.wr(A_PRBS, P_CHKEN | P_CLR);
     b.run(200);
     if (!b.locked() || b.errs() != 0) return miss("PRBS7 not error-free at half speed");
-    // back to full speed: the mission CTLE code again, retrained
+    // back to full speed: the mission CTLE code, its trim and the trained tap again, still MISSION
     b.wr(A_CTRL, 0);
-    b.run(3);
-    if (!b.to_mission()) return miss("no MISSION back at 10 Gb/s");
-    if (b.top->ctle_code != g_ctle_mission || b.top->tap_code < 8) return miss("10 Gb/s codes not restored");
+    b.run(100);
+    if (b.trace() != "MISSION") return miss("MISSION left on the way back: " + b.trace());
+    if (b.top->ctle_code != g_ctle_mission || b.top->tap_code != tap10 || b.top->ofs_code != ofs10)
+        return miss(fmt("10 Gb/s codes not restored (ctle %d tap %d ofs %d)", b.top->ctle_code, b.top->tap_code, b.top->ofs_code));
+    if (b.flags() & (F_OFS_TO | F_OFS_LIVE | F_SIG_LOST)) return miss(fmt("flags %03x", b.flags()));
     return pass();
 }
 
-Result c_ctle_rerun() {
+// T6: trims at bring-up for every CTLE code (the bench's offset differs by code), and a partner that
+// never goes quiet again: a CTLE code written in MISSION and a speed change switch the stored trim in
+// and stay in MISSION with no time-out; a tap retraining on the live link runs no calibration.
+Result c_ctle_live() {
     Bench b(16);
+    const double per_code[8] = {6.0, -4.0, 10.0, -8.0, 3.0, 12.0, -10.0, 0.0};
+    for (int k = 0; k < 8; ++k) b.a.ofs_ctle[k] = per_code[k];
+    bool up = false;   // the partner sends from WAIT_SIGNAL on, and never stops
+    b.live_fn = [&](Bench& x) {
+        if (x.since_ws >= x.partner_delay) up = true;
+        return up;
+    };
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION: " + b.trace());
+    auto trim = [&](int k) { return (b.rd(A_TRIM01 + k / 2) >> (8 * (k & 1))) & 0x7f; };
+    auto resid = [&](int k, int code) { return b.a.offset + per_code[k] - (code - kOfsZero) * b.a.ofs_lsb; };
+    std::string t;
+    int bad = 0;
+    for (int k = 0; k < 8; ++k) {
+        t += fmt(" %d:%d(%+.1f)", k, trim(k), resid(k, trim(k)));
+        if (std::fabs(resid(k, trim(k))) > 3.0) ++bad;
+    }
+    std::printf("#   trims at bring-up, CTLE code:trim(residual mV):%s\n", t.c_str());
+    if (bad || !(b.rd(A_STATUS) & 0x1000)) return miss("trims not taken for every CTLE code:" + t);
+    const int tap0 = b.top->tap_code;
+    const int code = (g_ctle_mission + 3) & 7;
+    b.states.clear();
+    b.wr(A_CTLE10, code);
+    b.run(2000);
+    if (b.trace() != "MISSION") return miss("CTLE code written in MISSION: " + b.trace());
+    if (b.top->ctle_code != code || b.top->ofs_code != trim(code)) return miss(fmt("ctle %d ofs %d, trim of code %d is %d", b.top->ctle_code, b.top->ofs_code, code, trim(code)));
+    if (b.top->tap_code != tap0) return miss("tap moved in MISSION");
+    b.wr(A_PRBS, P_CHKEN | P_CLR);
+    b.run(300);
+    if (!b.locked() || b.errs() != 0) return miss("PRBS7 not error-free after the CTLE change");
+    b.wr(A_CTLE5, 5);
+    b.wr(A_CTRL, C_HALF);
+    b.run(2000);
+    if (b.trace() != "MISSION") return miss("speed change in MISSION: " + b.trace());
+    if (b.top->ctle_code != 5 || b.top->ofs_code != trim(5)) return miss("half speed: CTLE5's code or its trim not in force");
+    b.wr(A_CTRL, 0);
+    b.run(100);
+    if (b.top->ctle_code != code || b.top->ofs_code != trim(code)) return miss("10 Gb/s code or trim not back");
+    // tap and latency trained again on the live link: no OFFSET_CAL
+    b.wr(A_CTRL, C_TAP_TRAIN);
+    b.run(3);
+    if (!b.to_mission()) return miss("no MISSION after the tap retraining: " + b.trace());
+    if (b.trace() != "MISSION>WAIT_SIGNAL>TAP_TRAIN>SIG_CHECK>MISSION") return miss("tap retraining: " + b.trace());
+    if (std::abs(b.top->tap_code - 25) > 3) return miss(fmt("tap %d after the retraining", b.top->tap_code));
+    if (b.flags() & (F_OFS_TO | F_OFS_LIVE | F_SIG_LOST | F_SIG_TO)) return miss(fmt("flags %03x", b.flags()));
+    b.wr(A_PRBS, P_CHKEN | P_CLR);
+    b.run(300);
+    if (!b.locked() || b.errs() != 0) return miss("PRBS7 not error-free after the retraining");
+    return pass();
+}
+
+// T6: the partner falls silent 20000 words into TAP_TRAIN and stays silent for 120000 words: the
+// check at the end of TAP_TRAIN flags SIG_LOST and the lane waits (no MISSION with the codes trained
+// on noise); when the partner returns, it trains again with the stored trims and reaches MISSION.
+Result c_partner_drop() {
+    Bench b(26);
+    long tt_words = 0, quiet_from = -1;
+    bool mission_quiet = false;
+    b.live_fn = [&](Bench& x) {
+        if (x.top->state == S_TAP_TRAIN) ++tt_words;
+        if (quiet_from < 0 && tt_words >= 20000) quiet_from = x.cycle;
+        if (quiet_from >= 0) return x.cycle >= quiet_from + 120000;
+        return x.follow();
+    };
+    b.monitors.push_back([&](Bench& x) {
+        if (quiet_from >= 0 && x.cycle < quiet_from + 120000 && x.top->mission) mission_quiet = true;
+    });
+    b.reset();
+    if (!b.run_until([&](Bench&) { return quiet_from >= 0; }, 200000)) return miss("TAP_TRAIN not reached");
+    b.states.clear();
+    b.run(119000);
+    if (mission_quiet) return miss("MISSION entered with the partner silent: " + b.trace());
+    if (!(b.flags() & F_SIG_LOST)) return miss("loss of the signal not flagged: " + b.trace());
+    if (b.top->state != S_WAIT_SIGNAL) return miss(fmt("state %s while the partner is silent", kStateName[b.top->state & 15]));
+    if (b.top->tap_code != 0) return miss("tap not dumped while waiting");
+    if (!b.to_mission(200000)) return miss("no MISSION once the partner returned: " + b.trace());
+    if (b.trace().find("OFFSET_CAL") != std::string::npos) return miss("calibrated again: " + b.trace());
+    if (std::abs(b.top->tap_code - 25) > 3 || std::abs(b.top->lat_code - b.a.lat_opt) > 1)
+        return miss(fmt("tap %d lat %d after the partner returned", b.top->tap_code, b.top->lat_code));
+    std::printf("#   partner drop: %s; tap %d lat %d err %d\n", b.trace().c_str(), b.top->tap_code, b.top->lat_code, b.top->err_code);
+    return pass();
+}
+
+// T5: entering idle counts no error. Worst case of the synchroniser: the level shifters force D to
+// zero one word before the edge at which idle_req is first seen. The counters are read with no
+// clear after the wake: 0 errors, no drop, no CHK_DEAD or CHK_DROP.
+Result c_idle_counts() {
+    Bench b(27);
+    b.set_pattern(31, 0x2468);
     b.reset();
     if (!b.to_mission()) return miss("no MISSION");
-    b.states.clear();
-    b.since_ws = -1;
-    b.wr(A_CTLE10, (g_ctle_mission + 1) & 7);
-    b.run(10);
-    if (b.trace().find("OFFSET_CAL") == std::string::npos) return miss("no offset rerun on a CTLE code change");
-    if (!b.to_mission()) return miss("no MISSION after the rerun");
-    b.states.clear();
-    b.run(2000);
-    if (b.trace() != "MISSION") return miss("rerun without a change: " + b.trace());
+    b.wr(A_PRBS, P_MODE31 | P_CHKEN | P_REARM);
+    b.run(100);
+    if (!b.locked()) return miss("PRBS31 not locked before idle");
+    b.wr(A_PRBS, P_MODE31 | P_CHKEN | P_CLR);
+    b.run(4);
+    b.wr(A_FLAGS, 0x1ff);
+    const int drops0 = b.drops();
+    const std::uint64_t bits0 = b.bits();
+    b.raw = true;
+    b.raw_din = 0;
+    b.raw_ein = 0;
+    b.tick();                 // D already forced to zero; idle_req missed at this edge
+    b.top->idle_req = 1;
+    b.run(6);
+    if (b.top->state != S_IDLE) return miss("IDLE not entered");
+    for (int i = 0; i < 50; ++i) b.top->eval();   // CLKW stopped
+    b.top->idle_req = 0;
+    std::mt19937 r(7);
+    for (int i = 0; i < 7; ++i) {   // restart with garbage words
+        b.raw_din = r();
+        b.raw_ein = static_cast<std::uint8_t>(r() & 15);
+        b.tick();
+    }
+    for (int i = 0; i < 13; ++i) b.tx.next();   // the word slips
+    b.raw = false;
+    b.run(kWakeWords + 200);
+    const std::uint32_t e = b.errs();
+    const int d = b.drops();
+    const std::uint64_t n = b.bits();
+    std::printf("#   idle, no clear: %u errors, %d drops, flags %03x, %llu bits compared since the clear\n", e, d - drops0, b.flags(),
+                static_cast<unsigned long long>(n));
+    if (e != 0) return miss(fmt("%u errors counted across idle", e));
+    if (d != drops0) return miss(fmt("%d lock drops across idle", d - drops0));
+    if (b.flags() & (F_CHK_DEAD | F_CHK_DROP)) return miss(fmt("flags %03x after idle", b.flags()));
+    if (!b.locked() || n <= bits0) return miss("checker not locked and counting after the wake");
+    return pass();
+}
+
+// T7: data_out captured on word_clk's rise, as its consumer does: the word is the same just before
+// and just after the capturing edge (a capture flop takes it whatever its clock's delay within a CLKW
+// period), and the captured words are consecutive pairs of received words.
+Result c_capture_word_clk() {
+    Bench b(28);
+    b.raw = true;
+    b.reset();
+    std::vector<std::uint32_t> sent;
+    int caps = 0, unstable = 0, bad = 0;
+    long last = -1;
+    for (long n = 0; n < 400; ++n) {
+        b.raw_din = static_cast<std::uint32_t>(0x85ebca6bu * static_cast<std::uint32_t>(n + 7));
+        sent.push_back(b.raw_din);
+        const int wc0 = b.top->word_clk;
+        const std::uint64_t before = b.top->data_out;
+        b.tick();
+        if (!wc0 && b.top->word_clk && n > 8) {
+            ++caps;
+            if (b.top->data_out != before) ++unstable;
+            long idx = -1;
+            for (long k = 0; k + 1 < static_cast<long>(sent.size()); ++k)
+                if (sent[k] == static_cast<std::uint32_t>(before) && sent[k + 1] == static_cast<std::uint32_t>(before >> 32)) idx = k;
+            if (idx < 0 || (last >= 0 && idx != last + 2)) ++bad;
+            last = idx;
+        }
+    }
+    if (unstable) return miss(fmt("data_out changed at %d of %d capturing edges", unstable, caps));
+    if (bad) return miss(fmt("%d captured words not consecutive pairs", bad));
+    if (caps < 150) return miss("too few capturing edges");
     return pass();
 }
 
@@ -923,7 +1077,7 @@ Result c_late_data() {
         }
     });
     if (!b.to_mission()) return miss("no MISSION: " + b.trace());
-    if (b.trace() != "RESET>WAIT_BIAS>OFFSET_CAL>WAIT_SIGNAL>TAP_TRAIN>MISSION") return miss("order " + b.trace());
+    if (b.trace() != "RESET>WAIT_BIAS>OFFSET_CAL>WAIT_SIGNAL>TAP_TRAIN>SIG_CHECK>MISSION") return miss("order " + b.trace());
     if (ws_words < 10000) return miss(fmt("WAIT_SIGNAL left after %ld words, data came at 10000", ws_words));
     if (ws_words > 10000 + 400) return miss(fmt("WAIT_SIGNAL left %ld words after the data came", ws_words - 10000));
     if (tap_bad) return miss("tap not 0 while waiting");
@@ -993,7 +1147,7 @@ Result c_dead_lane() {
         if (!b.locked()) return miss(fmt("PRBS%d did not lock", order));
         b.wr(A_FLAGS, 0xff);
         dead = true;
-        b.run(6);   // input register, compare, count, flag
+        b.run(8);   // input register, the checker's delay (2), compare, count, flag
         if (b.locked()) return miss(fmt("PRBS%d lock kept on a dead lane", order));
         if (!(b.flags() & F_CHK_DEAD)) return miss(fmt("PRBS%d: no CHK_DEAD flag", order));
         const std::uint64_t n0 = b.bits();
@@ -1016,7 +1170,7 @@ Result c_dead_lane() {
                 return w;
             };
         }
-        b.run(4);
+        b.run(6);
         if (b.drops() != d0 + 1) return miss(fmt("PRBS%d: a burst of zeros did not drop the lock", order));
     }
     return pass();
@@ -1142,7 +1296,10 @@ int main(int argc, char** argv) {
         {"latency_end", c_latency_end},
         {"latency_noisy", c_latency_noisy},
         {"half_speed", c_half_speed},
-        {"ctle_rerun", c_ctle_rerun},
+        {"ctle_live", c_ctle_live},
+        {"partner_drop", c_partner_drop},
+        {"idle_counts", c_idle_counts},
+        {"capture_word_clk", c_capture_word_clk},
         {"idle_wake_runts", [] { return idle_case(true); }},
         {"idle_unseen_runts", [] { return idle_case(false); }},
         {"late_data", c_late_data},
