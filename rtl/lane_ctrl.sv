@@ -73,17 +73,18 @@ module lane_ctrl #(
   end
   assign ctle_req = half_speed ? ctle5 : ctle10;
 
-  // the checker's input: CHK_DELAY_WORDS words behind din_q (or the generator in loopback); the
-  // line shifts in every state, so at wake it holds words received after idle
-  logic [31:0] chk_line [CHK_DELAY_WORDS + 1];
-  assign chk_line[0] = loopback ? gen_word : din_q;
-  for (genvar g = 0; g < CHK_DELAY_WORDS; g++) begin : g_chk_delay
-    always_ff @(posedge clkw or negedge rst_s_n) begin
-      if (!rst_s_n) chk_line[g + 1] <= '0;
-      else          chk_line[g + 1] <= chk_line[g];
+  // the checker's input: CHK_DELAY_WORDS (at least 1) words behind din_q (or the generator in
+  // loopback), word g of the line at [32g +: 32]; it shifts in every state, so at wake it holds
+  // words received after idle
+  logic [32*CHK_DELAY_WORDS-1:0] chk_line;
+  always_ff @(posedge clkw or negedge rst_s_n) begin
+    if (!rst_s_n) chk_line <= '0;
+    else begin
+      chk_line[31:0] <= loopback ? gen_word : din_q;
+      for (int g = 1; g < CHK_DELAY_WORDS; g++) chk_line[32*g +: 32] <= chk_line[32*(g-1) +: 32];
     end
   end
-  assign chk_word = chk_line[CHK_DELAY_WORDS];
+  assign chk_word = chk_line[32*(CHK_DELAY_WORDS-1) +: 32];
 
   lane_word12 u_word (.clk(clkw), .rst_n(rst_s_n), .w(gen_out ? gen_word : din_q),
                       .word_clk(word_clk), .data_out(data_out));

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# lane_ctrl: lint (verilator -Wall), synthesis without latches (yosys, read_slang), and the
-# Verilator bench. Builds into build/logic/. Prints the bench's `# case` lines, `cases = N` and
-# `failures = N`. Exits non-zero only if the lint, the synthesis or the bench could not build or run;
-# a missed case is a figure (failures), not an exit status.
+# lane_ctrl: lint (verilator -Wall), synthesis without latches (yosys, read_slang), the Verilator
+# bench and the Icarus reset and runt cases (tb/tb_reset.sv). Builds into build/logic/. Prints every
+# `# case` line, then `cases = N` and `failures = N` over both simulators. Exits non-zero only if
+# the lint, the synthesis or the Verilator bench could not build or run; a missed case is a figure
+# (failures), not an exit status.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 OUT=build/logic
@@ -41,7 +42,45 @@ echo "# synth: yosys synth -top lane_ctrl: ${cells:-?} cells, ${ffs} flip-flops,
     exit 1
 }
 st=0
-"$OUT/obj/tb_lane_ctrl" || st=$?
+vout=$("$OUT/obj/tb_lane_ctrl") || st=$?
+grep -v '^cases = \|^failures = ' <<<"$vout" || true
+vcases=$(sed -n 's/^cases = \([0-9]*\)$/\1/p' <<<"$vout")
+vfails=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' <<<"$vout")
+
+# 4. Icarus (event-driven): the reset test and the runt case of tb/tb_reset.sv on the RTL as written.
+#    A compile or run failure is printed as a missed case, never skipped. Icarus's notes on the RTL
+#    ("sorry: constant selects ... sensitive to all bits", "unique ... ignored") are kept in the log.
+ICARUS=${ICARUS:-iverilog}
+VVP=${VVP:-vvp}
+icases=2
+ifails=2
+if ! command -v "$ICARUS" > /dev/null 2>&1 || ! command -v "$VVP" > /dev/null 2>&1; then
+    echo "# case icarus_reset: MISS (iverilog or vvp not found)"
+    echo "# case icarus_runts: MISS (iverilog or vvp not found)"
+elif ! "$ICARUS" -g2012 -Irtl -s tb_reset -o "$OUT/tb_reset.vvp" "${SRCS[@]}" tb/tb_reset.sv \
+        > "$OUT/icarus_build.log" 2>&1; then
+    grep -v 'sorry: constant selects\|unique/unique0' "$OUT/icarus_build.log" | tail -20
+    echo "# case icarus_reset: MISS (iverilog -g2012 could not compile the RTL; build/logic/icarus_build.log)"
+    echo "# case icarus_runts: MISS (iverilog -g2012 could not compile the RTL)"
+else
+    iout=$("$VVP" -n "$OUT/tb_reset.vvp" 2>&1) || true
+    grep '^#' <<<"$iout" || true
+    c=$(sed -n 's/^icarus_cases = \([0-9]*\)$/\1/p' <<<"$iout")
+    f=$(sed -n 's/^icarus_failures = \([0-9]*\)$/\1/p' <<<"$iout")
+    if [ -z "$c" ] || [ -z "$f" ]; then
+        tail -10 <<<"$iout"
+        echo "# case icarus_run: MISS (vvp ended without its totals)"
+        icases=3
+        ifails=3
+    else
+        icases=$c
+        ifails=$f
+    fi
+fi
+echo "# icarus: iverilog $("$ICARUS" -V 2>/dev/null | head -1 | awk '{print $4}'), $icases cases, $ifails failures"
+echo "cases = $(( ${vcases:-0} + icases ))"
+echo "failures = $(( ${vfails:-1} + ifails ))"
 # this bench's CPU (its children: Verilator, Yosys, the bench) for .ci/run's table (a report figure)
-times | awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "bench_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }'
+times > "$OUT/times.txt"   # not `times | awk`: a pipeline's subshell has no children of its own
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "bench_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$OUT/times.txt"
 exit "$st"
