@@ -13,8 +13,9 @@
 namespace lm {
 
 const char* state_name(int s) {
-    static const char* n[] = {"RESET", "WAIT_BIAS", "OFFSET_CAL", "WAIT_SIGNAL", "TAP_TRAIN", "MISSION", "IDLE", "WAKE"};
-    return s >= 0 && s < 8 ? n[s] : "?";
+    static const char* n[] = {"RESET", "WAIT_BIAS", "OFFSET_CAL", "WAIT_SIGNAL", "TAP_TRAIN", "MISSION", "IDLE", "WAKE",
+                              "SIG_CHECK"};
+    return s >= 0 && s < 9 ? n[s] : "?";
 }
 
 Ctrl::Ctrl() : ctx_(new VerilatedContext), m_(new Vlane_ctrl(ctx_.get())) {
@@ -146,7 +147,18 @@ TrainResult train_link(const Blocks& b, const std::vector<SumPulse>& pulses, con
             }
             ctrl.word(din, ein);
             const Codes c = ctrl.codes();
-            if (c != l->codes()) l->set_codes(c);
+            // OFFSET_CAL trims every CTLE code in turn with the TX idle (T6). The model's SUM offset
+            // and noise are one figure each, whatever the CTLE code, and an idle TX sends no symbol
+            // to filter: a code whose pulse was not built is presented to the link as the code in
+            // force, which gives the same quiet SUM.
+            Codes cl = c;
+            if (c.ctle != ctle && pulses[static_cast<std::size_t>(c.ctle)].v.empty()) {
+                if (!tx.idle)
+                    throw std::runtime_error("lane_ctrl set CTLE code " + std::to_string(c.ctle) +
+                                             " with the TX on, and the model has no pulse for it");
+                cl.ctle = ctle;
+            }
+            if (cl != l->codes()) l->set_codes(cl);
             const int st = ctrl.state();
             if (tx.idle && (st == kWaitSignal || st == kTapTrain || st == kMission)) tx.idle = false;
             if (st != last_state || w % 64 == 0 || (!r.trace.empty() && c != r.trace.back().c)) {

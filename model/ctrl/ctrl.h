@@ -1,6 +1,6 @@
 // The link model's drive of the Verilated lane_ctrl (rtl/lane_ctrl.sv), through its ports only,
-// and the training run: reset, offset calibration with the TX idle, WAIT_SIGNAL, tap and latency
-// training on PRBS31, MISSION.
+// and the training run: reset, offset calibration at every CTLE code with the TX idle, WAIT_SIGNAL,
+// tap and latency training on PRBS31, the live-signal check (SIG_CHECK), MISSION.
 #pragma once
 #include <cstdint>
 #include <memory>
@@ -20,7 +20,7 @@ enum Reg : int { kCtrl = 0x00, kStatus = 0x01, kFlags = 0x02, kCtle10 = 0x03, kC
                  kRun = 0x12, kSsel = 0x13, kSval = 0x14,
                  kThr = 0x15, kTrainWordsL = 0x17, kTrainWordsH = 0x18, kId = 0x3f };
 enum State : int { kReset = 0, kWaitBias = 1, kOffsetCal = 2, kWaitSignal = 3, kTapTrain = 4, kMission = 5,
-                   kIdle = 6, kWake = 7 };
+                   kIdle = 6, kWake = 7, kSigCheck = 8 };
 const char* state_name(int s);
 
 class Ctrl {
