@@ -59,7 +59,21 @@ module lane_ctrl #(
   logic [31:0] train_words;
 
   lane_rst_sync u_rst (.clk(clkw), .arst_n(rst_n), .rst_n(rst_s_n));
-  lane_sync2 u_idle (.clk(clkw), .rst_n(rst_s_n), .d(idle_req), .q(idle_s));
+
+  // idle_req's catcher: set at once by idle_req (no clock needed), cleared at a CLKW rise once
+  // idle_req is low and the synchroniser has passed the request on (or in reset). An idle whose
+  // CLKW stopped before any edge is still seen at wake (IDLE, WAKE, the checker re-armed), and the
+  // synchroniser sees the request for at least one word. The set's release is asynchronous to
+  // CLKW: a late release is resolved by the two flops of the synchroniser that follow.
+  // (rst_s_n is a synchronous clear here: the flop's asynchronous control is idle_req's set)
+  logic idle_catch;
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clkw or posedge idle_req) begin
+    if (idle_req)                idle_catch <= 1'b1;
+    else if (!rst_s_n || idle_s) idle_catch <= 1'b0;
+  end
+  /* verilator lint_on SYNCASYNCNET */
+  lane_sync2 u_idle (.clk(clkw), .rst_n(rst_s_n), .d(idle_catch), .q(idle_s));
 
   // D and E launch on CKW's falling edge: one register stage on the rising edge
   always_ff @(posedge clkw or negedge rst_s_n) begin

@@ -47,21 +47,23 @@ grep -v '^cases = \|^failures = ' <<<"$vout" || true
 vcases=$(sed -n 's/^cases = \([0-9]*\)$/\1/p' <<<"$vout")
 vfails=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' <<<"$vout")
 
-# 4. Icarus (event-driven): the reset test and the runt case of tb/tb_reset.sv on the RTL as written.
+# 4. Icarus (event-driven): the reset test, the runt case and the capture case of tb/tb_reset.sv on
+#    the RTL as written.
 #    A compile or run failure is printed as a missed case, never skipped. Icarus's notes on the RTL
 #    ("sorry: constant selects ... sensitive to all bits", "unique ... ignored") are kept in the log.
 ICARUS=${ICARUS:-iverilog}
 VVP=${VVP:-vvp}
-icases=2
-ifails=2
+ICASES=(icarus_reset icarus_runts icarus_capture)   # the cases of tb/tb_reset.sv
+icases=${#ICASES[@]}
+ifails=$icases
 if ! command -v "$ICARUS" > /dev/null 2>&1 || ! command -v "$VVP" > /dev/null 2>&1; then
-    echo "# case icarus_reset: MISS (iverilog or vvp not found)"
-    echo "# case icarus_runts: MISS (iverilog or vvp not found)"
+    for c in "${ICASES[@]}"; do echo "# case $c: MISS (iverilog or vvp not found)"; done
 elif ! "$ICARUS" -g2012 -Irtl -s tb_reset -o "$OUT/tb_reset.vvp" "${SRCS[@]}" tb/tb_reset.sv \
         > "$OUT/icarus_build.log" 2>&1; then
     grep -v 'sorry: constant selects\|unique/unique0' "$OUT/icarus_build.log" | tail -20
-    echo "# case icarus_reset: MISS (iverilog -g2012 could not compile the RTL; build/logic/icarus_build.log)"
-    echo "# case icarus_runts: MISS (iverilog -g2012 could not compile the RTL)"
+    for c in "${ICASES[@]}"; do
+        echo "# case $c: MISS (iverilog -g2012 could not compile the RTL; build/logic/icarus_build.log)"
+    done
 else
     iout=$("$VVP" -n "$OUT/tb_reset.vvp" 2>&1) || true
     grep '^#' <<<"$iout" || true
@@ -70,8 +72,8 @@ else
     if [ -z "$c" ] || [ -z "$f" ]; then
         tail -10 <<<"$iout"
         echo "# case icarus_run: MISS (vvp ended without its totals)"
-        icases=3
-        ifails=3
+        icases=$((icases + 1))
+        ifails=$icases
     else
         icases=$c
         ifails=$f
@@ -80,7 +82,7 @@ fi
 echo "# icarus: iverilog $("$ICARUS" -V 2>/dev/null | head -1 | awk '{print $4}'), $icases cases, $ifails failures"
 echo "cases = $(( ${vcases:-0} + icases ))"
 echo "failures = $(( ${vfails:-1} + ifails ))"
-# this bench's CPU (its children: Verilator, Yosys, the bench) for .ci/run's table (a report figure)
+# this bench's CPU (its children: Verilator, Yosys, the bench, Icarus) for .ci/run's table (a report figure)
 times > "$OUT/times.txt"   # not `times | awk`: a pipeline's subshell has no children of its own
 awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "bench_cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$OUT/times.txt"
 exit "$st"

@@ -1005,7 +1005,10 @@ Result c_capture_word_clk() {
     return pass();
 }
 
-// F7: idle with CLKW stopped and restarted with runts and a word slip
+// F7: idle with CLKW stopped and restarted with runts and a word slip. Seen: CLKW runs 6 words
+// with idle_req high before it stops; unseen: it stops at once (idle_req's catcher holds the request
+// for the synchroniser). T5: the counters, cleared before idle, are read after the wake with no
+// clear: no error, no drop, no CHK_DEAD or CHK_DROP.
 Result idle_case(bool seen) {
     Bench b(seen ? 17 : 18);
     b.set_pattern(31, 0x3579);
@@ -1015,8 +1018,10 @@ Result idle_case(bool seen) {
     b.run(100);
     if (!b.locked()) return miss("PRBS31 not locked before idle");
     const Codes before = b.now();
+    b.wr(A_PRBS, P_MODE31 | P_CHKEN | P_CLR);
+    b.run(4);
     const int locks0 = b.locks();
-    b.wr(A_FLAGS, 0xff);
+    b.wr(A_FLAGS, 0x1ff);
     b.states.clear();
     int changed = 0;
     b.monitors.push_back([&](Bench& x) {
@@ -1052,12 +1057,15 @@ Result idle_case(bool seen) {
     b.run(kWakeWords + 200);
     if (changed) return miss(fmt("codes changed on %d words", changed));
     for (int s : b.states)
-        if (s == S_OFFSET_CAL || s == S_WAIT_SIGNAL || s == S_TAP_TRAIN || s == S_WAIT_BIAS)
+        if (s == S_OFFSET_CAL || s == S_WAIT_SIGNAL || s == S_TAP_TRAIN || s == S_WAIT_BIAS || s == S_SIG_CHECK)
             return miss("retrained: " + b.trace());
     if (b.top->state != S_MISSION) return miss("not back in MISSION: " + b.trace());
-    if (seen && b.trace() != "MISSION>IDLE>WAKE>MISSION") return miss("path " + b.trace());
+    if (b.trace() != "MISSION>IDLE>WAKE>MISSION") return miss("path " + b.trace());
     if (!b.locked()) return miss("checker not locked again");
     if (b.locks() <= locks0) return miss("checker did not re-lock (lock count unchanged)");
+    const std::uint32_t e0 = b.errs();
+    if (e0 != 0 || b.drops() != 0 || (b.flags() & (F_CHK_DEAD | F_CHK_DROP)))
+        return miss(fmt("across idle, read with no clear: %u errors, %d drops, flags %03x", e0, b.drops(), b.flags()));
     b.wr(A_PRBS, P_MODE31 | P_CHKEN | P_CLR);
     b.run(300);
     if (b.errs() != 0) return miss("errors after the re-lock");

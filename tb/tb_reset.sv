@@ -2,6 +2,8 @@
 // runt case (T10). Prints `# case NAME: pass` or `# case NAME: MISS (why)` per case; tb/run.sh adds
 // them to the Verilator bench's `cases` and `failures`.
 //
+// icarus_capture (T7): in MISSION, every change of data_out is at least half a CLKW period from
+// every rise of word_clk, the 64-bit word consumer's capturing edge (it is launched on the fall).
 // icarus_reset: every output is checked for unknown bits (x or z): with reset held from time 0 and
 // no clock edge at all (every register address read), with the clock running and reset held, and on
 // every CLKW edge for 3000 words after a release that is not aligned to the clock.
@@ -155,6 +157,23 @@ module tb_reset;
     end
   end
 
+  // ---- data_out around word_clk's capturing edge (T7) -------------------------------------------------
+  // In MISSION with full CLKW cycles: the time from each change of data_out to the nearest rise of
+  // word_clk (the consumer's capturing edge), before or after it.
+  real t_do = -1.0e9, t_wr = -1.0e9, min_gap = 1.0e9;
+  int  n_caps = 0, n_do_changes = 0;
+  wire cap_watch = model_on && clk_run && mission;
+  always @(data_out) if (cap_watch) begin
+    n_do_changes++;
+    t_do = $realtime;
+    if (t_do - t_wr < min_gap) min_gap = t_do - t_wr;
+  end
+  always @(posedge word_clk) if (cap_watch) begin
+    n_caps++;
+    t_wr = $realtime;
+    if (t_wr - t_do < min_gap) min_gap = t_wr - t_do;
+  end
+
   // ---- cases ----------------------------------------------------------------------------------------
   int cases = 0, failures = 0;
   task automatic report(input string name, input int ok, input string why);
@@ -193,10 +212,59 @@ module tb_reset;
   always @(state)
     if (watch_codes && !(state == 4'd5 || state == 4'd6 || state == 4'd7)) bad_states++;
 
-  initial begin : main
-    int ok, cyc, n_unknown0, runts;
-    string why;
+  // One idle: idle_req rises 0.7 ns after a CLKW rise, D and E forced to zero at once; CLKW runs
+  // 6 more words (clock_runs) or stops before its next rise; idle_req falls while it is stopped;
+  // the restart has 40 runts of 2 to 150 ps, 0.1 to 1.5 ns apart, with D and E changing at other
+  // times (every runt followed by an unknown-output check); then full cycles, the partner's words
+  // slipped by 13 bits. Then: IDLE and WAKE seen, back in MISSION.
+  task automatic idle_with_runts(input bit clock_runs, inout string why);
     real w;
+    int  runts;
+    bit  idle_seen;
+    @(posedge clkw);
+    #0.7;
+    idle_req = 1'b1;
+    model_on = 1'b0;
+    din = '0;
+    ein = '0;
+    if (clock_runs) begin
+      wait_words(6);
+      clk_run = 1'b0;
+    end else begin
+      clk_run = 1'b0;   // the clock loop ends its cycle low: no further rise
+    end
+    #40;
+    idle_seen = (state == 4'd6);
+    idle_req = 1'b0;
+    #7.3;
+    runts = 0;
+    for (int i = 0; i < 40; i++) begin
+      w = 0.002 + ($urandom_range(148, 0) / 1000.0);
+      din = $urandom;
+      #($urandom_range(1400, 100) / 1000.0);
+      ein = 4'($urandom);
+      clkw = 1'b1;
+      #(w) clkw = 1'b0;
+      runts++;
+      #0.05 check_known("after a runt");
+      if (state == 4'd6) idle_seen = 1'b1;
+    end
+    #2.0;
+    for (int i = 0; i < 13; i++) void'(prbs_next());
+    model_on = 1'b1;
+    clk_run = 1'b1;
+    for (int i = 0; i < WAKE_WORDS + 300; i++) begin
+      @(posedge clkw);
+      if (state == 4'd6) idle_seen = 1'b1;
+    end
+    if (!idle_seen) why = $sformatf("IDLE never entered (%0s)", clock_runs ? "CLKW ran 6 words" : "CLKW stopped at once");
+    else if (!mission) why = $sformatf("not back in MISSION (state %0d; %0s)", state, clock_runs ? "CLKW ran 6 words" : "CLKW stopped at once");
+    else $display("#   icarus_runts: %0s, %0d runts at idle exit: IDLE, WAKE, back in MISSION", clock_runs ? "CLKW ran 6 words in idle" : "CLKW stopped at idle_req's rise", runts);
+  endtask
+
+  initial begin : main
+    int cyc, n_unknown0;
+    string why;
     for (int k = 0; k < PIPE; k++) begin
       p_tap[k] = '0; p_lat[k] = '0; p_err[k] = '0; p_ofs[k] = 7'd64;
     end
@@ -262,50 +330,25 @@ module tb_reset;
       $display("#   icarus_runts: MISSION at %0s Gb/s after %0d words: ctle %0d tap %0d lat %0d err %0d ofs %0d flags %h",
                half_speed ? "5" : "10", cyc, ctle_code, tap_code, lat_code, err_code, ofs_code, flags);
       wait_words(200);
-      // idle: D forced to zero at once, the synchroniser takes it in a few words
-      #0.7;
       {h_ctle, h_tap, h_lat, h_err, h_ofs, h_half} = {ctle_code, tap_code, lat_code, err_code,
                                                      ofs_code, half_speed};
       watch_codes = 1'b1;
-      idle_req = 1'b1;
-      model_on = 1'b0;
-      din = '0;
-      ein = '0;
-      wait_words(6);
-      if (state != 4'd6) why = $sformatf("IDLE not entered (state %0d)", state);
-      // CLKW stops low; idle_req falls while it is stopped
-      clk_run = 1'b0;
-      #40;
-      idle_req = 1'b0;
-      #7.3;
-      // restart with runts: 40 pulses of 2 to 150 ps, 0.1 to 1.5 ns apart, D and E changing
-      // at other times; every edge is checked for unknown outputs
-      runts = 0;
-      for (int i = 0; i < 40; i++) begin
-        w = 0.002 + ($urandom_range(148, 0) / 1000.0);
-        din = $urandom;
-        #($urandom_range(1400, 100) / 1000.0);
-        ein = 4'($urandom);
-        clkw = 1'b1;
-        #(w) clkw = 1'b0;
-        runts++;
-        #0.05 check_known("after a runt");
-      end
-      #2.0;
-      // full clock again, the partner's words slipped by 13 bits
-      for (int i = 0; i < 13; i++) void'(prbs_next());
-      model_on = 1'b1;
-      clk_run = 1'b1;
-      wait_words(WAKE_WORDS + 300);
+      idle_with_runts(1'b1, why);   // CLKW runs 6 words with idle_req high before it stops
+      if (why.len() == 0) idle_with_runts(1'b0, why);   // CLKW stops at once (no edge in idle)
       watch_codes = 1'b0;
       if (why.len() != 0) ;
       else if (code_changes != 0) why = $sformatf("codes changed %0d times from idle_req's rise", code_changes);
       else if (bad_states != 0) why = $sformatf("%0d states other than IDLE, WAKE and MISSION after idle (retraining)", bad_states);
-      else if (!mission) why = $sformatf("not back in MISSION (state %0d)", state);
       else if (n_unknown != n_unknown0) why = $sformatf("%0d checks with an unknown output; first: %s", n_unknown - n_unknown0, first_unknown);
-      else $display("#   icarus_runts: %0d runts at idle exit, codes held, back in MISSION", runts);
     end
     report("icarus_runts", why.len() == 0, why);
+    // ===== icarus_capture (T7), over the MISSION stretches of icarus_runts ==========================
+    $display("#   icarus_capture: %0d capturing edges, %0d changes of data_out, nearest %.3f ns (CLKW period %.1f ns)",
+             n_caps, n_do_changes, min_gap, TCK);
+    why = "";
+    if (n_caps < 100 || n_do_changes < 100) why = $sformatf("only %0d capturing edges, %0d changes", n_caps, n_do_changes);
+    else if (min_gap < TCK / 2) why = $sformatf("data_out changed %.3f ns from a capturing edge of word_clk", min_gap);
+    report("icarus_capture", why.len() == 0, why);
     $display("icarus_cases = %0d", cases);
     $display("icarus_failures = %0d", failures);
     $finish;
