@@ -4,7 +4,7 @@
 // sequencer with offset calibration, signal detect and SS-LMS tap training over the latency codes;
 // PRBS7/PRBS31 generator and checker. Register map, states and flags: doc/registers.md.
 // idle_req is a primary input (also wired straight to the analog IDLE, F7): it reaches the logic
-// only through a synchroniser. Reset: asynchronous assert, synchronous release.
+// only through a catcher and a synchroniser. Reset: asynchronous assert, synchronous release.
 // The PRBS checker takes D CHK_DELAY_WORDS words late and holds from the synchronised idle_req, so
 // the words that the level shifters force to zero at idle_req's assertion never reach it (T5).
 module lane_ctrl #(
