@@ -23,7 +23,12 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
                         (loop deck).
     sum_compress.csv    gm_summer's compression, lin_mv,sum_mv, from the same DC deck's first set
                         (tap 0), both signs (dc_figures, benches/dcfig.py).
-(b) build/bin/link_model on that directory: trained codes, margins, reach, h1 (printed).
+    err_path.csv        the error path's block run (T1: err_preamp and FF_E with clk_buf, the retimers
+                        and the real bias, driven at SUM): E's switching level after a 0 and after a 1
+                        at two ERR codes beside the DC deck's threshold line; figures.txt gets
+                        err_sample_offset_ps, where E samples SUM against D (err_phase, err_levels).
+(b) build/bin/link_model on that directory: trained codes, margins, reach, h1, and the LMS gradient of
+    the model's E at the trained tap and +-4 with E's split hit rates (printed).
 (c) lane only: the front end (rx_front) with the channel, transient over more than one PRBS7 period
     of compared bits at the tap off and at the trained codes: h1 before (beside the model's h1 on the
     same bits at the same sampling phase: T2) and the residual after, the SUM eye centre in absolute
@@ -617,24 +622,308 @@ def loop_figures(halves):
             "fb_rise_ps": per[k100][2], "fb_rise_code": k100}, cpu
 
 
+# ---------------------------------------------------------------- (a) the error path's block run (T1)
+# The model's E is the transistors' E (the architecture, section Model; the design review of the
+# training round, T1): err_preamp on the real idac and bias, FF_E and FF_D on the tree's clock net
+# (retimers_on: clk_buf, the CKB net's follower pair, FF_D, FF_E, the first divider, the lane's wire
+# estimates), lim_amp on the same SUM, driven at SUM by a bench source through gm_summer's load
+# resistance. SUM as the trained front-end runs show it (sign-off run of the training issue's CI at
+# typ / slow / fast, front_trained): common mode VCC - 0.19 V, the ones and zeros at about +-150 mV
+# (cursor 306 / 314 / 294 mVppd), 4.3 / 4.7 / 4.1 mV/ps at the zero crossings (median); here +-150 mV
+# with linear 60 ps edges (0-100 %, centred on the bit boundaries: 5 mV/ps), through 60 ohm a side
+# (gm_summer's R_SUM) with its collectors (20 fF, estimate) and the SUM wire of dfe_loop and rx_front.
+# Two runs (at most about 60 CPU-s a corner, T9):
+#  err_phase  one transient, alternating bits, ERR code 0 (E a zero-threshold comparator like D), the
+#             clock's phase sliding through the bit at ERR_SLIDE_PS a period (aperture_offset()'s
+#             manner): for D (lim_amp + FF_D) and E (err_preamp + FF_E) the phase after the data
+#             crossing at which each retimes the new bit instead of the old, on rising and falling
+#             bits; their difference is where E samples SUM against D: err_sample_offset_ps =
+#             (D's phase) - (E's phase), positive when E samples later (err_preamp is faster than
+#             lim_amp).
+#  err_lvl_K  per ERR code K of ERR_CODES: a DC sweep of SUM gives err_preamp's DC threshold (its
+#             output's zero) in this deck; then one transient with the clock where FF_D samples the
+#             bit centres (D's phase from err_phase + 50 ps, as the lane's clock is set, F1) and SUM
+#             in groups [0, T, 1, T]: the zeros at -150 mV, the ones at +150 mV, both T at the DC
+#             threshold + d, d rising by ERR_LVL_STEP mV a group over ERR_LVL_RANGE (a sliding-level
+#             run: one transient, many trials). E's switching level after a 0 and after a 1 =
+#             midway between the last T that E reads 0 and the first it reads 1 (by count: the
+#             misses, so a stray flip moves it by one step and is reported).
+# Output: err_path.csv in the block directory (code, DC threshold, boundary after a 0 and after a 1,
+# mV at SUM) and err_sample_offset_ps in figures.txt; the model adds boundary - DC threshold to its
+# threshold line (link.h, E's law).
+ERR_CODES = (24, 32)          # 0.75 and 1.05 of the ones' level: training's threshold tracks the ones
+#                                (codes 29-33 trained at the three corners), the latency score sits at
+#                                0.75 of it; the model interpolates between them and holds the ends (code
+#                                16 cost 20 CPU-s more a corner; in hand runs it lay within 1 and 3 mV of
+#                                code 24's after a 1 and after a 0)
+ERR_H_MV = 150.0              # ones' and zeros' level at SUM (the trained front-end runs' cursor / 2)
+ERR_EDGE_PS = 60.0            # linear SUM edges, 0-100 %
+ERR_SCM = 0.19                # SUM's common mode below VCC
+ERR_SLIDE = (4.0, 22.0, 0.5)  # err_phase: the clock's phase after the data crossing, from, to, ps a period
+#                               (rising and falling bits alternate: each on a 1 ps grid, offset by 0.5 ps)
+ERR_LVL_RANGE = (-1.0, 7.0)   # err_lvl: d from, to (mV over the threshold line) ...
+ERR_LVL_STEP = 1.0            # ... by this step a group
+ERR_LEAD = 3                  # bits before the judged ones (the flops start)
+ERR_SETTLE = 3                # err_lvl: bits of 0/1 after each code change (the DAC settles)
+ERR_STEP = "3p"               # maximum step of both transients
+ERR_KLU = "* sparse 1.3 (KLU left the op of err_lvl with dead retimers: a NaN in a thermal node, design notes)"
+
+
+def err_fixture(code, sum_src, ck):
+    """The error path's deck body: bias, the ERR idac at `code` (None: sum_src drives the code pins),
+    err_preamp and lim_amp on SUM (the bench source sum_src: SP0/SN0 as ideal sources), the retimers on
+    the bench clock ck."""
+    return "\n".join([
+        supplies(), "VIDLE IDLE VSS 0",
+        "Xbias IREF IBCb IBL IBD IRTAPb IRLATb IRERR IROFSb IDLE VCC VDD VSS bias",
+        code_sources("ERR_CODE", code, 6) if code is not None else "* the ERR code pins: below",
+        "Xerrdac " + " ".join(f"ERR_CODE{i}" for i in range(6)) + " IRERR ITHP ITHN IDLE VDD VSS idac unit=16",
+        "* SUM: the bench source (ideal, a fixture) through gm_summer's R_SUM, with its collectors (estimate)",
+        sum_src,
+        "RSP SP0 SUMP 60", "RSN SN0 SUMN 60", "Cgm_p SUMP VSS 20f", "Cgm_n SUMN VSS 20f",
+        "* the SUM wire of dfe_loop (15 fF) and rx_front (10 fF), estimates as there",
+        "Cw_sump SUMP VSS 25f", "Cw_sumn SUMN VSS 25f",
+        "Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp",
+        "XLIM SUMP SUMN OUTP OUTN IBL VCC VSS lim_amp",
+        "* lim_amp's output wire to the latency leaf (dfe_loop, 20 fF) and the latency leaf's input (estimate)",
+        "Cw_lat_p OUTP VSS 35f", "Cw_lat_n OUTN VSS 35f",
+        retimers_on(ck)])
+
+
+def sliding_clock(pts):
+    """The bench clock of clock() whose rising crossings sit V(PH) ps after each 100 ps mark, V(PH) the
+    phase program pts [(time ps, phase ps)] (ideal sources: a fixture). Its amplitude ramps up over the
+    first 200 ps from zero: the operating point then charges the AC caps to the sine's mean, not to
+    its value at time 0 (a sine started at its full amplitude left up to 0.3 V of differential offset
+    on CKP/CKN, the caps holding it for microseconds, and moved the clock's crossings by picoseconds)."""
+    php = " ".join(f"{t:.1f}p {p:.3f}" for t, p in pts)
+    return "\n".join([
+        f"VPH PH VSS PWL({php})",
+        "BCKP CKSP VSS V = 0.3 * min(1, time / 200p) * sin(6.2831853 * (time * 1e10 - v(ph) * 0.01))",
+        "BCKN CKSN VSS V = -0.3 * min(1, time / 200p) * sin(6.2831853 * (time * 1e10 - v(ph) * 0.01))",
+        "RCKP CKSP CKSP1 50", "RCKN CKSN CKSN1 50", "CCKP CKSP1 CKP 100n", "CCKN CKSN1 CKN 100n"])
+
+
+def err_edges(t, t_from, t_to):
+    """Rising crossings of the bench clock source (ck) in [t_from, t_to] (s)."""
+    tt, ck = t[list(t)[0]], t["ck"]
+    out = []
+    for i in range(1, len(tt)):
+        if ck[i - 1] < 0 <= ck[i]:
+            te = tt[i - 1] + (tt[i] - tt[i - 1]) * (0 - ck[i - 1]) / (ck[i] - ck[i - 1])
+            if t_from <= te <= t_to:
+                out.append(te)
+    return out
+
+
+def err_phase():
+    """err_phase (see above): returns (D's phase, E's phase) in ps after the data crossing, each the
+    mean of the rising and falling bits' transitions, and the CPU seconds."""
+    a, b, slide = ERR_SLIDE
+    lead = ERR_LEAD * 100.0
+    pts = [(0.0, a), (lead, a), (lead + (b - a) / slide * 100.0, b)]
+    tstop = pts[-1][0] + 200.0
+    nbits = int(tstop // 100) + 2
+    h, e2 = ERR_H_MV * 1e-3, ERR_EDGE_PS / 2
+    lv = [h if k % 2 else -h for k in range(nbits)]        # bit k starts (crosses zero) at k x 100 ps
+    pw = [(0.0, lv[0])]
+    for k in range(1, nbits):
+        pw += [(k * 100 - e2, lv[k - 1]), (k * 100 + e2, lv[k])]
+    sp = " ".join(f"{t:.1f}p {{vcc-{ERR_SCM}{v / 2:+.4f}}}" for t, v in pw)
+    sn = " ".join(f"{t:.1f}p {{vcc-{ERR_SCM}{-v / 2:+.4f}}}" for t, v in pw)
+    body = "\n".join([
+        err_fixture(0, f"VSP SP0 VSS PWL({sp})\nVSN SN0 VSS PWL({sn})", sliding_clock(pts)),
+        TRAN_TOL, ERR_KLU, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        f"tran 0.5p {tstop:.0f}p 0 {ERR_STEP}",
+        "let ck = v(cksp)-v(cksn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)",
+        "wrdata err_phase.dat ck dr er", ".endc"])
+    _, cpu = ngspice("err_phase", body)
+    t = read_table(os.path.join(DIR, "err_phase.dat"), "err_phase")
+    tt = t[list(t)[0]]
+    res = {"D": {0: [], 1: []}, "E": {0: [], 1: []}}      # path -> rising (1) / falling (0) -> [(phase, late)]
+    for te in err_edges(t, lead * 1e-12, tstop * 1e-12 - 100e-12):
+        k = int((te * 1e12 - (a - 20.0)) // 100.0)          # the crossing that the phase is counted from
+        ph = te * 1e12 - 100.0 * k
+        bit = 1 if lv[k] > 0 else 0
+        for path, col in (("D", "dr"), ("E", "er")):
+            q = 1 if interp(tt, t[col], te + 75e-12) > 0 else 0
+            res[path][bit].append((ph, q == bit))          # late: it retimed the new bit k
+    out = {}
+    for path in ("D", "E"):
+        tr = []
+        for bit in (1, 0):
+            r = sorted(res[path][bit])
+            early = [p for p, late in r if not late]
+            late = [p for p, late in r if late]
+            if not early or not late:
+                fail(f"err_phase: {path} on {'rising' if bit else 'falling'} bits has no transition within "
+                     f"{a:g} .. {b:g} ps ({len(early)} early, {len(late)} late)")
+            if max(early) > min(late):
+                note(f"err_phase: {path} on {'rising' if bit else 'falling'} bits is not monotonic in the phase "
+                     f"(early up to {max(early):.2f} ps, late from {min(late):.2f} ps): taken by count")
+                p0 = r[0][0] + len(early) * slide * 2 - slide
+            else:
+                p0 = (max(early) + min(late)) / 2
+            tr.append(p0)
+        out[path] = tr
+        note(f"err_phase: {path} retimes the new bit from {tr[0]:.2f} ps (rising) / {tr[1]:.2f} ps (falling) "
+             f"after the data crossing at the bench clock's source")
+    return sum(out["D"]) / 2, sum(out["E"]) / 2, cpu
+
+
+def err_levels(phase_ps, line):
+    """err_lvl (see above): one transient through ERR_CODES, one segment a code (the codes switched on
+    their pins, ERR_SETTLE bits for the DAC before the segment's trials), each T at the threshold line
+    of the DC deck (line = (mV at code 0, mV a code)) + d. Returns [(code, line mV, boundary after a 0,
+    after a 1)] in mV at SUM, and the CPU seconds."""
+    lo, hi = ERR_LVL_RANGE
+    ng = int(round((hi - lo) / ERR_LVL_STEP)) + 1
+    h, e2 = ERR_H_MV * 1e-3, ERR_EDGE_PS / 2
+    # bit roles: the lead alternates 0/1; each segment ERR_SETTLE bits of 0/1, then groups [0, T, 1, T]
+    role, seg, start = [], [], []                 # role of each bit, its segment, each segment's first group bit
+    for i in range(ERR_LEAD):
+        role.append("1" if i % 2 else "0")
+        seg.append(0)
+    for si in range(len(ERR_CODES)):
+        for i in range(ERR_SETTLE):
+            role.append("1" if i % 2 else "0")
+            seg.append(si)
+        start.append(len(role))
+        role += ["0", "T", "1", "T"] * ng
+        seg += [si] * (4 * ng)
+    role += ["0", "1"]
+    seg += [len(ERR_CODES) - 1] * 2
+    nb = len(role)
+    thr = [line[0] + c_ * line[1] for c_ in ERR_CODES]     # mV
+    # q: 1 on the T bits, linear edges centred on the bit boundaries; p: the P bits' level, changing in
+    # the middle of T bits (q = 1 there) or, between two P bits, as the SUM edge itself; u: the T level
+    # (threshold line + d), changing in the middle of each group's first bit (q = 0 there)
+    qv = [1.0 if r == "T" else 0.0 for r in role]
+    q = [(0.0, qv[0])]
+    for k in range(1, nb):
+        if qv[k] != qv[k - 1]:
+            q += [(k * 100 - e2, qv[k - 1]), (k * 100 + e2, qv[k])]
+    pl = [h if r == "1" else -h for r in role]
+    p, prev = [(0.0, pl[0])], 0
+    for k in range(1, nb):
+        if role[k] == "T":
+            continue
+        if pl[prev] != pl[k] and role[k - 1] == "T":
+            p += [((k - 0.5) * 100 - 5, pl[prev]), ((k - 0.5) * 100 + 5, pl[k])]
+        elif pl[prev] != pl[k]:
+            p += [(k * 100 - e2, pl[prev]), (k * 100 + e2, pl[k])]
+        prev = k
+    tl, u = [], [(0.0, (thr[0] + lo) * 1e-3)]
+    for si, k0 in enumerate(start):
+        for g in range(ng):
+            v = (thr[si] + lo + g * ERR_LVL_STEP) * 1e-3
+            tm = (k0 + 4 * g) * 100 + 50
+            u += [(tm - 5, u[-1][1]), (tm + 5, v)]
+            tl.append((k0 + 4 * g, si, lo + g * ERR_LVL_STEP))
+    # the code pins: each segment's code from the start of its settle bits (20 ps edges)
+    cpts = {i: [(0.0, VDD if (ERR_CODES[0] >> i) & 1 else 0.0)] for i in range(6)}
+    for si in range(1, len(ERR_CODES)):
+        tsw = (start[si] - ERR_SETTLE) * 100.0
+        for i in range(6):
+            v0, v1 = [VDD if (ERR_CODES[x] >> i) & 1 else 0.0 for x in (si - 1, si)]
+            cpts[i] += [(tsw - 10, v0), (tsw + 10, v1)]
+    pwl = lambda pts: " ".join(f"{t:.1f}p {v:.5f}" for t, v in pts)
+    src = "\n".join([
+        "* sd = (1 - q) p + q u: the P bits' level p, the T level u where q = 1 (ideal sources: a fixture)",
+        f"VQ QQ VSS PWL({pwl(q)})", f"VPP PP VSS PWL({pwl(p)})", f"VUU UU VSS PWL({pwl(u)})",
+        "BSD SD VSS V = (1 - v(qq)) * v(pp) + v(qq) * v(uu)",
+        f"BSP SP0 VSS V = {{vcc-{ERR_SCM}}} + 0.5 * v(sd)", f"BSN SN0 VSS V = {{vcc-{ERR_SCM}}} - 0.5 * v(sd)"])
+    codes_pwl = "\n".join(f"VERR_CODE{i} ERR_CODE{i} VSS PWL({pwl(cpts[i])})" for i in range(6))
+    tstop = nb * 100.0
+    body = "\n".join([
+        err_fixture(None, src + "\n" + codes_pwl, sliding_clock([(0.0, phase_ps)])), TRAN_TOL, ERR_KLU,
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        f"tran 0.5p {tstop:.0f}p 0 {ERR_STEP}",
+        "let ck = v(cksp)-v(cksn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)", "let sd = v(sd)",
+        "wrdata err_lvl.dat ck dr er sd", ".endc"])
+    _, cpu = ngspice("err_lvl", body)
+    t = read_table(os.path.join(DIR, "err_lvl.dat"), "err_lvl")
+    tt = t[list(t)[0]]
+    dec = {}
+    wrong = 0
+    for te in err_edges(t, (ERR_LEAD - 2) * UI, (tstop - 100) * 1e-12):
+        k = int(round((te * 1e12 - phase_ps) / 100.0))
+        if k < ERR_LEAD - 2 or k >= nb - 1:
+            continue
+        dq = interp(tt, t["dr"], te + 75e-12) > 0
+        if dq != (role[k] in ("1", "T")):
+            wrong += 1
+        dec[k] = (interp(tt, t["er"], te + 75e-12) > 0, interp(tt, t["sd"], te - (phase_ps - 50) * 1e-12) * 1e3)
+    if wrong:
+        fail(f"err_lvl: FF_D retimed {wrong} bits wrong: the clock does not sample the bit centres")
+    rows = []
+    for si, c_ in enumerate(ERR_CODES):
+        bd = {}
+        for prev, off in (("0", 1), ("1", 3)):
+            r = [(d_, dec.get(k0 + off)) for k0, s_, d_ in tl if s_ == si]
+            if any(x is None for _, x in r):
+                fail(f"err_lvl: ERR {c_}: a trial after a {prev} has no clock edge")
+            miss = sum(1 for _, x in r if not x[0])
+            flips = sum(1 for a_, b_ in zip(r, r[1:]) if a_[1][0] != b_[1][0])
+            if miss == 0 or miss == ng:
+                fail(f"err_lvl: ERR {c_}: E after a {prev} reads {'1' if miss == 0 else '0'} over the whole range "
+                     f"{lo:+g} .. {hi:+g} mV from the threshold line")
+            if flips != 1:
+                note(f"err_lvl: ERR {c_}: E after a {prev} is not monotonic in the level ({flips} changes): taken by count")
+            bd[prev] = thr[si] + lo + ERR_LVL_STEP * (miss - 0.5)
+            note(f"err_lvl: ERR {c_} after a {prev}: E " + "".join("1" if x[0] else "0" for _, x in r) +
+                 f" for T {lo:+g} .. {hi:+g} mV from the line (SUM at the bit centre {r[0][1][1] - thr[si]:+.2f} .. "
+                 f"{r[-1][1][1] - thr[si]:+.2f} mV from it)")
+        rows.append((c_, thr[si], bd["0"], bd["1"]))
+        note(f"err_lvl: ERR {c_}: threshold line {thr[si]:.2f} mV; E switches at {bd['0']:.2f} mV after a 0 "
+             f"({bd['0'] - thr[si]:+.2f}), {bd['1']:.2f} mV after a 1 ({bd['1'] - thr[si]:+.2f})")
+    return rows, cpu
+
+
+def err_path(ph, line):
+    """The error path's block run (T1) after err_phase (ph: its result) and the DC deck (line: the
+    threshold line, mV at code 0 and mV a code): err_lvl; writes err_path.csv into the block directory;
+    returns the figures, the rows and err_lvl's CPU seconds."""
+    ph_d, ph_e, _ = ph
+    rows, cpu = err_levels(ph_d + 50.0, line)
+    with open(os.path.join(BLOCKS, "err_path.csv"), "w") as f:
+        f.write(f"# generated by benches/lane.py (err_path: decks err_phase and err_lvl) at corner {CORNER}, schematic: "
+                f"E's switching level at SUM after a 0 and after a 1 at each ERR code, beside the threshold line of "
+                f"the DC deck (front_dc) at that code (mV); the clock {ph_d + 50.0:.2f} ps after the bits' start at the "
+                f"bench source (FF_D at the bit centres); {ERR_LVL_STEP:g} mV steps\n"
+                "err_code,thr_mv,after0_mv,after1_mv\n")
+        for c_, thr, b0, b1 in rows:
+            f.write(f"{c_},{thr:.3f},{b0:.3f},{b1:.3f}\n")
+    figs = {"err_sample_offset_ps": ph_d - ph_e}
+    note(f"err_path: D retimes the new bit {ph_d:.2f} ps after the data crossing, E {ph_e:.2f} ps: E samples SUM "
+         f"{ph_d - ph_e:+.2f} ps after D's instant; " + "; ".join(
+             f"ERR {c_}: after a 0 {b0 - thr:+.2f}, after a 1 {b1 - thr:+.2f} mV" for c_, thr, b0, b1 in rows))
+    return figs, rows, cpu
+
+
 def block_runs():
     os.makedirs(BLOCKS, exist_ok=True)
     mcode = mission_code()
-    (noise, cpu_ac), (dc, cpu_dc, n), h0, h1 = parallel([lambda: front_ac(mcode), front_dc,
-                                                         lambda: loop_half(LOOP_CODES[:len(LOOP_CODES) // 2]),
-                                                         lambda: loop_half(LOOP_CODES[len(LOOP_CODES) // 2:])])
+    (noise, cpu_ac), (dc, cpu_dc, n), h0, h1, eph = parallel([
+        lambda: front_ac(mcode), front_dc, lambda: loop_half(LOOP_CODES[:len(LOOP_CODES) // 2]),
+        lambda: loop_half(LOOP_CODES[len(LOOP_CODES) // 2:]), err_phase])
     lfig, cpu_loop = loop_figures([h0, h1])
     figs = dc_figures(dc)
+    # the error path's level run needs the threshold line of the DC deck and the clock phase of err_phase
+    efig, erows, cpu_err = err_path(eph, (figs["err_mv_code0"], figs["err_mv_per_code"]))
+    cpu_err += eph[2]
     figs["sum_noise_mv"] = noise[mcode]
     figs["limamp_delay_ps"] = lfig["limamp_delay_ps"]
     figs["fb_rise_ps"] = lfig["fb_rise_ps"]
+    figs["err_sample_offset_ps"] = efig["err_sample_offset_ps"]
     lines = [f"# block figures of the front end at corner {CORNER} (vdd {VDD} V, vcc {VCC} V), written by",
              f"# benches/lane.py: front_dc (DC sweeps of the pads, CTLE code {DC_CTLE}, the loop closed), front_ac",
              f"# (.noise at the mission CTLE code {mcode}), loop (benches/loop.sp: lim_amp delay at code 0, the",
-             f"# feedback edge at code {int(lfig['fb_rise_code'])}, the latency code nearest one UI); schematic netlists",
+             f"# feedback edge at code {int(lfig['fb_rise_code'])}, the latency code nearest one UI), err_path (where E",
+             "# samples SUM against D, ps, positive later: err_phase; E's levels in err_path.csv); schematic netlists",
              "ui_ps = 100"]
     order = ["tap_mv_per_code", "tap_mv_code0", "err_mv_per_code", "err_mv_code0", "ofs_mv_per_code",
-             "sum_offset_mv", "sum_noise_mv", "limamp_delay_ps", "fb_rise_ps", "sum_lin_mv"]
+             "sum_offset_mv", "sum_noise_mv", "limamp_delay_ps", "fb_rise_ps", "sum_lin_mv", "err_sample_offset_ps"]
     for k in order:
         lines.append(f"{k} = {figs[k]:.6g}")
     with open(os.path.join(BLOCKS, "figures.txt"), "w") as f:
@@ -644,7 +933,10 @@ def block_runs():
     say("block_loop_sum_cursor_mvppd", lfig["sum_cursor_mvppd"])
     for k in ("latency_min_ps", "latency_max_ps", "latency_step_max_ps"):
         say("block_" + k, lfig[k])
-    note(f"block runs: CPU s front_ac {cpu_ac:.0f}, front_dc {cpu_dc:.0f}, loop {cpu_loop:.0f}")
+    for c_, thr, b0, b1 in erows:
+        say(f"block_err{c_}_after0_mv", b0 - thr)
+        say(f"block_err{c_}_after1_mv", b1 - thr)
+    note(f"block runs: CPU s front_ac {cpu_ac:.0f}, front_dc {cpu_dc:.0f}, loop {cpu_loop:.0f}, err_path {cpu_err:.0f}")
 
 
 # ---------------------------------------------------------------- (b) the link model
@@ -1174,6 +1466,16 @@ def main():
         say("lms_zero_found", 1)
         say("lms_zero_tap_code", zero)
         say("lms_zero_from_model_codes", zero - c[1])
+    # T1: the model's own gradient at the same taps (its E at full rate, link_model 5a: model_lms_gradient_*,
+    # printed with the model's figures above) beside the transistors'
+    mg = [(k, m.get(f"lms_gradient_tap{k}")) for k in ("m4", "0", "p4")]
+    note("LMS gradient at the trained tap -4 / 0 / +4, model against transistors: " + ", ".join(
+        f"tap{k} {v:+.3f} / " + (f"{grads[min(63, max(0, c[1] + o))]['grad_norm']:+.3f}"
+                                if min(63, max(0, c[1] + o)) in grads else "-")
+        for (k, v), o in zip(mg, (-4, 0, 4)) if v is not None) +
+        (f"; zero: model {m['lms_zero_from_trained_codes']:+.2f} codes from the trained tap"
+         if "lms_zero_from_trained_codes" in m else "; zero: model none within +-4") +
+        (f", transistors {zero - c[1]:+.2f}" if zero is not None else ", transistors none within +-4"))
     sim_bits = tstop / UI
     say("cpu_s_per_bit", cpu_lane / sim_bits)
     note(f"lane deck: {cpu_lane:.0f} CPU s for {sim_bits:.0f} bits simulated (lead-in included)")

@@ -22,6 +22,24 @@ for k in ctle_code tap_code lat_code err_code ofs_code lat_ps h1_tapoff_mv h1_re
   if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model printed no $k"; fail=1; fi
 done
 [ "$fail" = 0 ] && echo "PASS: link_model prints every figure of the interface (reach and eye height by option)"
+# E's law (the error path's block run, T1): the model's own LMS gradient and E's split hit rates
+for k in lms_gradient_tapm4 lms_gradient_tap0 lms_gradient_tapp4 e_hit_rate_after1 e_hit_rate_after0 lms_zero_found; do
+  if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model printed no $k"; fail=1; fi
+done
+grep -q "^lms_gradient_tap0 = " "$out" && echo "PASS: link_model prints its LMS gradient at the trained tap and +-4, and E's split hit rates"
+# no silent default: a block directory without err_path.csv, or without err_sample_offset_ps, is refused
+nodir=$(mktemp -d)
+cp tests/cases/blocks_typ/*.csv tests/cases/blocks_typ/figures.txt "$nodir"/
+rm "$nodir/err_path.csv"
+msg=$(./build/bin/link_model --blocks "$nodir" --bits 2000 --no-5g --no-reach 2>&1 >/dev/null); rc=$?
+if [ "$rc" = 2 ] && echo "$msg" | grep -q "err_path.csv"; then echo "PASS: a block directory without err_path.csv is refused"
+else echo "FAIL: a block directory without err_path.csv: exit $rc ($msg)"; fail=1; fi
+cp tests/cases/blocks_typ/err_path.csv "$nodir"/
+grep -v "^err_sample_offset_ps" tests/cases/blocks_typ/figures.txt >"$nodir/figures.txt"
+msg=$(./build/bin/link_model --blocks "$nodir" --bits 2000 --no-5g --no-reach 2>&1 >/dev/null); rc=$?
+if [ "$rc" = 2 ] && echo "$msg" | grep -q "err_sample_offset_ps"; then echo "PASS: a block directory without err_sample_offset_ps is refused"
+else echo "FAIL: a block directory without err_sample_offset_ps: exit $rc ($msg)"; fail=1; fi
+rm -rf "$nodir"
 # tests/cases/blocks_typ has no sum_compress.csv: the model says it falls back to the curve
 if grep -q "^# sum_compression = curve" "$out"; then echo "PASS: link_model names the curve on a block directory without sum_compress.csv"
 else echo "FAIL: link_model did not name its compression (curve) on tests/cases/blocks_typ"; fail=1; fi

@@ -22,6 +22,12 @@
 //      again at each loss, falls to 0.25 UI (bracket by 4 dB, then bisection to 0.25 dB).
 //   5. --tx-bits: SUM eye height on that TX bit sequence at the trained codes, measured by
 //      meas::measure_eye over the window that lane_measure uses with the same options.
+//   5a. After training, E at full rate on the trained link (PRBS31, noise on, 40000 bits a point after
+//      2000 of settling): E's hit rate among the ones after a 1 and after a 0 at the trained codes,
+//      and the sign-sign LMS gradient as lane_ctrl forms it (sum over the ones, d_k = 1, of
+//      sign(e_k) d_(k-1), d and e as +-1, per one; what the lane bench's e_stats() computes on the
+//      transistors) at the trained tap and at tap -4 and +4, the other codes as trained, and where it
+//      crosses zero (linear between the points).
 //   6. --tapoff-bits: the same on another TX bit sequence with the tap code 0 (the other codes as
 //      trained) from --tapoff-settle-ui UI after its first bit to its end: figures eye_tapoff_*,
 //      h1 at the eye's best phase and eye_tapoff_fit_delay_ps, where that is after each bit's start
@@ -156,6 +162,32 @@ Margin margin_5g(const Blocks& b, const chan::Channel& ch, const chan::Fixture& 
     l.set_clock_phase(find_eye_centre(l, tx, 4000));
     l.set_clock_phase(find_eye_centre(l, tx, 4000));
     return margin_run(l, tx, bits, 0.01 * ui);
+}
+
+// E at full rate on the link l (set to the codes c): hits among the ones after a 1 / a 0 and the LMS
+// gradient, sum of sign(e_k) d_(k-1) over the ones (d_k = 1), d and e as +-1, per one.
+struct EStats {
+    long ones1 = 0, ones0 = 0, hits1 = 0, hits0 = 0;
+    double grad = NAN;
+};
+EStats e_stats(Link& l, Tx& tx, const Codes& c, long settle, long bits) {
+    l.set_codes(c);
+    std::vector<Decision> dec;
+    for (long i = 0; i < settle; ++i) l.step(tx.next(), dec);
+    dec.clear();
+    for (long i = 0; i < bits; ++i) l.step(tx.next(), dec);
+    EStats s;
+    long g = 0;
+    for (std::size_t i = 1; i < dec.size(); ++i) {
+        if (!dec[i].d) continue;
+        const int p = dec[i - 1].d;
+        (p ? s.ones1 : s.ones0) += 1;
+        (p ? s.hits1 : s.hits0) += dec[i].e;
+        g += (2 * dec[i].e - 1) * (2 * p - 1);
+    }
+    const long ones = s.ones1 + s.ones0;
+    if (ones) s.grad = static_cast<double>(g) / ones;
+    return s;
 }
 
 void write_bathtub(std::FILE* f, double gbps, const Margin& m) {
@@ -431,6 +463,43 @@ int main(int argc, char** argv) {
         fig("speed_bits_per_s", m.bits / m.seconds);
         fig("speed_bits_per_cpu_s", m.bits / m.cpu_seconds);
         std::printf("# pulse window %d UI from %d UI after the TX edge\n", l->pulse_len_ui(), l->pulse_first_ui());
+        // ---- E at full rate: split hit rates and the LMS gradient at the trained tap and +-4 (5a)
+        {
+            const long eb = 40000, es = 2000;
+            std::vector<std::pair<int, double>> gl;
+            for (int k : {-4, 0, 4}) {
+                Codes ck = c;
+                ck.tap = std::clamp(c.tap + k, 0, 63);
+                if (k != 0 && ck.tap == c.tap) continue;
+                const EStats s = e_stats(*l, tx, ck, es, eb);
+                gl.push_back({ck.tap, s.grad});
+                fig(k == 0 ? "lms_gradient_tap0" : (k < 0 ? "lms_gradient_tapm4" : "lms_gradient_tapp4"), s.grad);
+                if (k == 0) {
+                    figi("e_ones_after1", s.ones1);
+                    figi("e_ones_after0", s.ones0);
+                    if (s.ones1) fig("e_hit_rate_after1", static_cast<double>(s.hits1) / s.ones1);
+                    if (s.ones0) fig("e_hit_rate_after0", static_cast<double>(s.hits0) / s.ones0);
+                }
+            }
+            l->set_codes(c);
+            std::sort(gl.begin(), gl.end());
+            bool found = false;
+            for (std::size_t i = 0; i + 1 < gl.size() && !found; ++i) {
+                const double ga = gl[i].second, gb = gl[i + 1].second;
+                if ((ga > 0 && gb <= 0) || (ga >= 0 && gb < 0)) {
+                    const double z = ga != gb ? gl[i].first + (gl[i + 1].first - gl[i].first) * ga / (ga - gb)
+                                              : 0.5 * (gl[i].first + gl[i + 1].first);
+                    fig("lms_zero_tap_code", z);
+                    fig("lms_zero_from_trained_codes", z - c.tap);
+                    found = true;
+                }
+            }
+            figi("lms_zero_found", found ? 1 : 0);
+            std::printf("# E at full rate (model, %ld bits a point, noise on): LMS gradient", eb);
+            for (auto& p : gl) std::printf(" tap %d %+.4f", p.first, p.second);
+            std::printf("; E's law: dE %+.2f ps, delta after a 0 / a 1 at ERR %d: %+.2f / %+.2f mV\n",
+                        b.err_sample_offset_ps, c.err, b.err_delta_mv(c.err, 0), b.err_delta_mv(c.err, 1));
+        }
         if (!o.trace.empty()) {
             std::FILE* f = std::fopen(o.trace.c_str(), "w");
             if (!f) throw std::runtime_error("cannot write " + o.trace);

@@ -265,6 +265,54 @@ int main(int argc, char** argv) {
         check(msg.find("not monotone") != std::string::npos && !b2.compression_table(),
               "compression table whose sum_mv falls is refused (" + msg + ")");
     }
+    // ---------------------------------------------------------------- 6. E's law (link.h, top)
+    {
+        // ones at +100 mV on a flat top; ERR code 50 puts the line at 100 mV (2 mV a code); E's
+        // switching level +2 mV after a 0 and -2 mV after a 1 (the same at codes 40 and 60): every one
+        // after a 1 hits, none after a 0. With dE = +40 ps E samples 90 ps into the bit, on the 50 ps
+        // edge (75 .. 125 ps) of a one followed by a zero: 100 - 200 x 15/50 = 40 mV
+        Blocks b = ideal_blocks(1e-4);
+        b.err_codes = {40, 60};
+        b.err_delta0_mv = {2, 2};
+        b.err_delta1_mv = {-2, -2};
+        check(std::abs(b.err_delta_mv(50, 0) - 2) < 1e-12 && std::abs(b.err_delta_mv(10, 1) + 2) < 1e-12,
+              "E's law: delta interpolated and held at the table's ends");
+        std::vector<SumPulse> ps(8, trapezoid(A, 0, d, ui, tr));
+        LinkParams lp;
+        lp.noise_in_mv = 0;
+        for (double de_ps : {0.0, 40.0}) {
+            b.err_sample_offset_ps = de_ps;
+            Link l(b, ps, lp);
+            Codes c;
+            c.tap = 0;
+            c.err = 50;
+            l.set_codes(c);
+            l.set_clock_phase(d + ui / 2);
+            std::vector<int> sym;
+            std::vector<Decision> dec;
+            meas::PrbsGen gen{meas::kPrbs31, 0x1234567ULL};
+            for (int n = 0; n < 400; ++n) {
+                sym.push_back(gen.next() ? 1 : -1);
+                l.step(sym.back(), dec);
+            }
+            long ok = 0, n1 = 0;
+            double verr = 0;
+            for (std::size_t i = 1; i + 1 < dec.size(); ++i) {
+                const long n = dec[i].n;
+                if (n < 30 || sym[n] < 0) continue;
+                ++n1;
+                const bool after1 = sym[n - 1] > 0;
+                const double ve = (de_ps > 0 && sym[n + 1] < 0) ? 0.040 : 0.100;
+                verr = std::max(verr, std::abs(dec[i].ve - ve));
+                const bool want = ve > (after1 ? 0.098 : 0.102);
+                ok += (dec[i].e == (want ? 1 : 0));
+            }
+            check(n1 > 50 && ok == n1 && verr < 1e-6,
+                  "E's law at dE " + std::to_string(de_ps).substr(0, 4) + " ps: " + std::to_string(ok) + " of " +
+                      std::to_string(n1) + " ones decided as the law says, SUM at E's instant within " +
+                      std::to_string(verr * 1e3) + " mV");
+        }
+    }
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;
 }

@@ -119,6 +119,9 @@ Blocks read_blocks(const std::string& dir) {
     b.limamp_delay_ps = need("limamp_delay_ps");
     b.fb_rise_ps = need("fb_rise_ps");
     b.sum_lin_mv = need("sum_lin_mv");
+    b.err_sample_offset_ps = need("err_sample_offset_ps");
+    if (!(std::abs(b.err_sample_offset_ps) < 50))
+        throw std::runtime_error(fig + ": err_sample_offset_ps must be within +-50 ps");
     if (!(b.fb_rise_ps > 0)) throw std::runtime_error(fig + ": fb_rise_ps must be positive");
     // latency.csv: code,latency_ps for 0..63
     const std::string lp = dir + "/latency.csv";
@@ -134,10 +137,35 @@ Blocks read_blocks(const std::string& dir) {
     for (int c = 0; c < 64; ++c)
         if (!std::isfinite(b.latency_ps[c])) throw std::runtime_error(lp + ": code " + std::to_string(c) + " missing");
     for (int k = 0; k < 8; ++k) b.front.push_back(FrontTable::read(dir + "/front_ac_c" + std::to_string(k) + ".csv"));
+    // err_path.csv: E's switching levels per ERR code (the error path's block run)
+    const std::string ep = dir + "/err_path.csv";
+    auto er = table::read_rows(ep);
+    if (er.empty()) throw std::runtime_error(ep + ": no rows");
+    for (auto& r : er) {
+        if (r.size() != 4) throw std::runtime_error(ep + ": a row has " + std::to_string(r.size()) + " fields, not 4");
+        for (double x : r)
+            if (!std::isfinite(x)) throw std::runtime_error(ep + ": a field is not a number");
+        if (r[0] < 0 || r[0] > 63 || r[0] != std::floor(r[0])) throw std::runtime_error(ep + ": bad code " + std::to_string(r[0]));
+        if (!b.err_codes.empty() && !(r[0] > b.err_codes.back())) throw std::runtime_error(ep + ": codes must rise");
+        b.err_codes.push_back(r[0]);
+        b.err_delta0_mv.push_back(r[2] - r[1]);
+        b.err_delta1_mv.push_back(r[3] - r[1]);
+    }
     // sum_compress.csv (optional): gm_summer's compression, lin_mv,sum_mv
     const std::string cp = dir + "/sum_compress.csv";
     if (std::ifstream(cp)) read_sum_compress(cp, b);
     return b;
+}
+
+double Blocks::err_delta_mv(int code, int prev_d) const {
+    const std::vector<double>& y = prev_d ? err_delta1_mv : err_delta0_mv;
+    if (err_codes.empty()) return 0;
+    if (code <= err_codes.front()) return y.front();
+    if (code >= err_codes.back()) return y.back();
+    std::size_t i = 1;
+    while (err_codes[i] < code) ++i;
+    const double a = (code - err_codes[i - 1]) / (err_codes[i] - err_codes[i - 1]);
+    return y[i - 1] + a * (y[i] - y[i - 1]);
 }
 
 void read_sum_compress(const std::string& cp, Blocks& b) {
@@ -353,6 +381,20 @@ void Link::set_codes(const Codes& c) {
     vofs_ = (b_.ofs_mv(c.ofs) + p_.extra_offset_mv) * 1e-3;
     lat_ = b_.latency_ps[c.lat] * 1e-12;
     thr_ = b_.err_mv(c.err) * 1e-3;
+    thr0_ = thr_ + b_.err_delta_mv(c.err, 0) * 1e-3;
+    thr1_ = thr_ + b_.err_delta_mv(c.err, 1) * 1e-3;
+    eoff_ = b_.err_sample_offset_ps * 1e-12;
+}
+
+// SUM at time t (s) from the ring, t_now the time of sample k (the last one computed); t before the
+// run's first sample gives that sample
+inline double Link::ring_interp(double t, long k, double t_now) const {
+    double x = static_cast<double>(k) - (t_now - t) / dt_;
+    if (x <= 0) return ring_[0];
+    const long i = static_cast<long>(std::floor(x));
+    if (i >= k) return ring_[static_cast<std::size_t>(k) & ring_mask_];
+    const double a = x - static_cast<double>(i);
+    return ring_[static_cast<std::size_t>(i) & ring_mask_] * (1 - a) + ring_[static_cast<std::size_t>(i + 1) & ring_mask_] * a;
 }
 
 inline double Link::edge_shape(double u) const {
@@ -473,26 +515,19 @@ void Link::step(int s, std::vector<Decision>& out) {
             base_ = nd;
         }
         ring_[static_cast<std::size_t>(k) & ring_mask_] = v;
-        // decisions whose instant falls in (t - dt, t]
-        while (static_cast<double>(next_dec_) * ui_ + phase_ <= t) {
+        // decisions whose D instant ts and E instant ts + dE have both been computed (<= t): D from SUM
+        // at ts, E from SUM at ts + dE (E's law, link.h top), both by linear interpolation of the ring
+        // (an instant before the run: its first sample)
+        while (static_cast<double>(next_dec_) * ui_ + phase_ + std::max(0.0, eoff_) <= t) {
             const double ts = static_cast<double>(next_dec_) * ui_ + phase_;
-            if (k == 0 || ts <= t - dt_) {   // instant before the run or missed: decide on this sample
-                Decision dd;
-                dd.n = next_dec_++;
-                dd.v = v;
-                const double nz = sigma_ * nd_(rng_);
-                dd.d = v + nz > 0;
-                dd.e = v + nz > thr_;
-                out.push_back(dd);
-                continue;
-            }
-            const double a = (ts - (t - dt_)) / dt_;
             Decision dd;
             dd.n = next_dec_++;
-            dd.v = prev_v_ + a * (v - prev_v_);
+            dd.v = ring_interp(ts, k, t);
+            dd.ve = ring_interp(ts + eoff_, k, t);
             const double nz = sigma_ * nd_(rng_);
             dd.d = dd.v + nz > 0;
-            dd.e = dd.v + nz > thr_;
+            dd.e = dd.ve + nz > (prev_d_ ? thr1_ : thr0_);
+            prev_d_ = dd.d;
             out.push_back(dd);
         }
         prev_v_ = v;

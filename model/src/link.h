@@ -21,8 +21,17 @@
 //   d(t)   = the lim_amp decision sign(SUM) delayed: a step of shape e() at each SUM zero crossing
 //            t_c, with its midpoint at t_c + latency(lat_code), 20-80 % time fb_rise_ps:
 //            e(u) = (1 + tanh(u / tau)) / 2, tau = fb_rise / (2 atanh 0.6)
-//   D_n    = SUM(n UI + C) + noise > 0,  E = SUM(n UI + C) + noise > err_mv_code0 + err_code err_mv_per_code
+//   D_n    = SUM(n UI + C) + noise_n > 0
 //            C = the clock phase (TX bit start to sampling instant), the SUM eye centre
+//   E_n    = SUM(n UI + C + dE) + noise_n > thr(err_code) + delta(D_(n-1), err_code)   (the transistors' E:
+//            the error path's block run, the design review of the training round, T1)
+//            dE  = err_sample_offset_ps: where E (err_preamp + FF_E) samples SUM against D (lim_amp +
+//                  FF_D) on the same clock, positive when later
+//            thr = err_mv_code0 + err_code err_mv_per_code, the DC threshold line
+//            delta(d, K) = E's switching level at SUM after a bit d (0 or 1) at ERR code K, less the
+//                  line at K (err_path.csv: after0_mv - thr_mv, after1_mv - thr_mv), linear in K between
+//                  the codes of the file and held beyond its first and last code
+//            noise_n is the same draw for D_n and E_n (dE is far shorter than the noise's correlation time)
 #pragma once
 #include <complex>
 #include <cstdint>
@@ -53,8 +62,12 @@ struct Blocks {
     std::string dir;
     double ui_ps = 100, tap_mv_per_code = 0, tap_mv_code0 = 0, err_mv_per_code = 0, err_mv_code0 = 0,
            ofs_mv_per_code = 0, sum_offset_mv = 0, sum_noise_mv = 0, limamp_delay_ps = 0, fb_rise_ps = 0,
-           sum_lin_mv = 0;
+           sum_lin_mv = 0, err_sample_offset_ps = 0;
     std::vector<double> latency_ps;    // 64 codes
+    // err_path.csv: E's switching level after a 0 and after a 1 less the threshold line, mV, at the
+    // codes err_codes (rising); empty (only a Blocks built in memory): delta = 0
+    std::vector<double> err_codes, err_delta0_mv, err_delta1_mv;
+    double err_delta_mv(int code, int prev_d) const;   // delta(prev_d, code) of E's law (link.h, top)
     std::vector<FrontTable> front;     // 8 CTLE codes
     // sum_compress.csv (optional): lin_mv rising, sum_mv not falling; empty: the curve of sum_lin_mv
     std::vector<double> comp_lin_mv, comp_sum_mv;
@@ -64,7 +77,8 @@ struct Blocks {
     static constexpr int kOfsMid = 64;   // the offset trim's mid code (7 bits, 0..127)
     double ofs_mv(int code) const { return sum_offset_mv + (code - kOfsMid) * ofs_mv_per_code; }
 };
-// Reads DIR/figures.txt, DIR/latency.csv, DIR/front_ac_c0..7.csv; every figure is required.
+// Reads DIR/figures.txt, DIR/latency.csv, DIR/front_ac_c0..7.csv, DIR/err_path.csv (rows
+// err_code,thr_mv,after0_mv,after1_mv: at least one, codes 0..63 rising); every figure is required.
 // DIR/sum_compress.csv, where it exists: rows lin_mv,sum_mv (at least 3; any order), lin_mv
 // all different and sum_mv not falling as lin_mv rises, else an error (the table is not guessed at).
 Blocks read_blocks(const std::string& dir);   // throws std::runtime_error
@@ -95,8 +109,9 @@ struct Codes {
 // A decision as the lane makes it.
 struct Decision {
     long n = 0;         // TX bit index
-    int d = 0, e = 0;   // data (SUM > 0) and error (SUM > threshold) samples, noise included
+    int d = 0, e = 0;   // data (SUM > 0) and error (E's law, link.h top) samples, noise included
     double v = 0;       // V: noise-free SUM at the sampling instant
+    double ve = 0;      // V: noise-free SUM at E's instant (the sampling instant + dE)
 };
 
 // ---------------------------------------------------------------- the summing node
@@ -172,6 +187,10 @@ private:
     std::vector<int> hist_;              // last symbols (ring), for the direct sums
     // loop
     double w_ = 0, vofs_ = 0, lat_ = 0, thr_ = 0;
+    double thr0_ = 0, thr1_ = 0;         // E's switching level after a 0 / after a 1 (V)
+    double eoff_ = 0;                    // dE (s)
+    int prev_d_ = 0;                     // the last decision D, for E's law
+    inline double ring_interp(double t, long k, double t_now) const;
     double comp_l_ = 0;
     int dec_ = -1;                       // lim_amp's present decision
     double base_ = -1;                   // d(t) with every finished edge folded in
