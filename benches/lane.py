@@ -634,23 +634,25 @@ def loop_figures(halves):
 # (gm_summer's R_SUM) with its collectors (20 fF, estimate) and the SUM wire of dfe_loop and rx_front.
 # Two runs (at most about 60 CPU-s a corner, T9):
 #  err_phase  one transient, alternating bits, ERR code 0 (E a zero-threshold comparator like D), the
-#             clock's phase sliding through the bit at ERR_SLIDE_PS a period (aperture_offset()'s
+#             clock's phase sliding through the bit as ERR_SLIDE sets (aperture_offset()'s
 #             manner): for D (lim_amp + FF_D) and E (err_preamp + FF_E) the phase after the data
 #             crossing at which each retimes the new bit instead of the old, on rising and falling
 #             bits; their difference is where E samples SUM against D: err_sample_offset_ps =
 #             (D's phase) - (E's phase), positive when E samples later (err_preamp is faster than
 #             lim_amp).
-#  err_lvl_K  per ERR code K of ERR_CODES: a DC sweep of SUM gives err_preamp's DC threshold (its
-#             output's zero) in this deck; then one transient with the clock where FF_D samples the
-#             bit centres (D's phase from err_phase + 50 ps, as the lane's clock is set, F1) and SUM
-#             in groups [0, T, 1, T]: the zeros at -150 mV, the ones at +150 mV, both T at the DC
-#             threshold + d, d rising by ERR_LVL_STEP mV a group over ERR_LVL_RANGE (a sliding-level
-#             run: one transient, many trials). E's switching level after a 0 and after a 1 =
-#             midway between the last T that E reads 0 and the first it reads 1 (by count: the
-#             misses, so a stray flip moves it by one step and is reported).
-# Output: err_path.csv in the block directory (code, DC threshold, boundary after a 0 and after a 1,
-# mV at SUM) and err_sample_offset_ps in figures.txt; the model adds boundary - DC threshold to its
-# threshold line (link.h, E's law).
+#  err_lvl    after the DC deck (front_dc) and err_phase: one transient through the codes of
+#             ERR_CODES (a segment a code, the code pins switched, ERR_SETTLE bits for the DAC), the
+#             clock where FF_D samples the bit centres (D's phase from err_phase + 50 ps, as the lane's
+#             clock is set, F1), SUM in groups [0, T, 1, T]: the zeros at -150 mV, the ones at +150 mV,
+#             both T at the DC deck's threshold line + d, d rising by ERR_LVL_STEP mV a group over
+#             ERR_LVL_RANGE (a sliding-level run: one transient, many trials). E's switching level
+#             after a 0 and after a 1 = midway between the last T that E reads 0 and the first that it
+#             reads 1 (by count of the misses, so a stray flip moves it by one step and is reported).
+#             (A DC sweep of SUM for err_preamp's own threshold in this deck failed at typ, design notes.)
+# Output: err_path.csv in the block directory (code, the line's threshold, E's level after a 0 and
+# after a 1, mV at SUM) and err_sample_offset_ps in figures.txt; the model adds E's level less the
+# line to its threshold line (link.h, E's law). CPU in hand runs through these functions: 42 / 63 /
+# 53 CPU-s at typ / slow / fast (err_phase 16 / 25 / 16, err_lvl 26 / 38 / 37).
 ERR_CODES = (24, 32)          # 0.75 and 1.05 of the ones' level: training's threshold tracks the ones
 #                                (codes 29-33 trained at the three corners), the latency score sits at
 #                                0.75 of it; the model interpolates between them and holds the ends (code
@@ -665,8 +667,9 @@ ERR_LVL_RANGE = (-1.0, 7.0)   # err_lvl: d from, to (mV over the threshold line)
 ERR_LVL_STEP = 1.0            # ... by this step a group
 ERR_LEAD = 3                  # bits before the judged ones (the flops start)
 ERR_SETTLE = 3                # err_lvl: bits of 0/1 after each code change (the DAC settles)
-ERR_STEP = "3p"               # maximum step of both transients
-ERR_KLU = "* sparse 1.3 (KLU left the op of err_lvl with dead retimers: a NaN in a thermal node, design notes)"
+ERR_STEP = "3p"               # maximum step of both transients, as the lane's long transients (T9); against
+#                               2 ps one boundary of eight moved by one step (typ, ERR 32 after a 1: +3.5
+#                               against +2.5 mV), D's and E's phases not at all (hand runs)
 
 
 def err_fixture(code, sum_src, ck):
@@ -733,7 +736,7 @@ def err_phase():
     sn = " ".join(f"{t:.1f}p {{vcc-{ERR_SCM}{-v / 2:+.4f}}}" for t, v in pw)
     body = "\n".join([
         err_fixture(0, f"VSP SP0 VSS PWL({sp})\nVSN SN0 VSS PWL({sn})", sliding_clock(pts)),
-        TRAN_TOL, ERR_KLU, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        TRAN_TOL, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         f"tran 0.5p {tstop:.0f}p 0 {ERR_STEP}",
         "let ck = v(cksp)-v(cksn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)",
         "wrdata err_phase.dat ck dr er", ".endc"])
@@ -836,7 +839,7 @@ def err_levels(phase_ps, line):
     codes_pwl = "\n".join(f"VERR_CODE{i} ERR_CODE{i} VSS PWL({pwl(cpts[i])})" for i in range(6))
     tstop = nb * 100.0
     body = "\n".join([
-        err_fixture(None, src + "\n" + codes_pwl, sliding_clock([(0.0, phase_ps)])), TRAN_TOL, ERR_KLU,
+        err_fixture(None, src + "\n" + codes_pwl, sliding_clock([(0.0, phase_ps)])), TRAN_TOL,
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         f"tran 0.5p {tstop:.0f}p 0 {ERR_STEP}",
         "let ck = v(cksp)-v(cksn)", "let dr = v(drp)-v(drn)", "let er = v(erp)-v(ern)", "let sd = v(sd)",
