@@ -12,6 +12,10 @@
 * a reference segment with the tap off, then one segment a code, in which the code bits step, lat_dac
 * settles, and the input makes its two steps. (Until then each code had its own operating point and
 * 700 ps run: 65 ops by gmin stepping, two of which failed at typ, LAT codes 61 and 62.)
+* The time step is fine (about 1.3 ps) only in the windows where the loop carries an edge that is
+* measured, and up to 10 ps elsewhere (lat_dac settling, SUM's creep after the feedback, the
+* reference segment's settled levels): a step pacer holds it (below). A uniform 1.5 ps step spent
+* 51,400 time points on 75 ns, two thirds of them settling; with the pacer about 27,000 on 80 ns.
 .include $ROOT/spice/lim_amp.sp
 .include $ROOT/spice/dfe_loop.sp
 
@@ -62,6 +66,24 @@ BTN ITAPN 0 I=(itfs-2u*max(1-time/40p,0)-itap*min(max((time-tref)/40p,0),1))*(1-
 BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
 VIDLE IDLE 0 0
+* step pacer: a bench aid (ideal, tied to nothing of the circuit). Two 1 pF capacitors on a sine and
+* a cosine of period ppace, switched on by the gates PG (each code's rising-edge window), PH (each
+* falling-edge window) and PK (a coarse code step) that the .control section writes: their charge's
+* truncation error holds ngspice's step near ppace/9 in the windows (about 1.3 ps, at most 1.8 ps,
+* at 12 ps; sine and cosine together, so that no phase lets it grow), while outside them the step
+* follows the circuit's own truncation error up to the transient's 10 ps limit. The circuit's own error barely
+* limits the step under the lane deck's chgtol (a 10 ps limit alone, no pacer, moved latencies by
+* up to 3.6 ps at typ; chgtol 1e-16 still by 1.7 ps), hence a pacer and not a tolerance. The gates
+* are two PWL sources, as one list of both (1030 words at 64 codes) made ngspice's `set` fail ("too
+* many args") and keep the list it had.
+.param ppace=12p
+VPG PG 0 PWL(0 0 1n 0)
+VPH PH 0 PWL(0 0 1n 0)
+VPK PK 0 PWL(0 0 1n 0)
+BPS PS 0 V=(v(pg)+v(ph)+v(pk))*sin(6.283185307*time/{ppace})
+BPC PC 0 V=(v(pg)+v(ph)+v(pk))*cos(6.283185307*time/{ppace})
+CPS PS 0 1p
+CPC PC 0 1p
 XDAC L0 L1 L2 L3 L4 L5 IRLAT TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
 XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IB VCC 0 dfe_loop
 * loads outside the loop: err_preamp input on SUM, FF_D input on OUT (bench estimates)
@@ -94,8 +116,15 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 * (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step.
 * The rising half stays 300 ps, as before: SUM's settled level with the tap on, read 10 ps before
 * the falling step, still creeps after the feedback step (at hh it read up to 1.8 mV low at typ and
-* the feedback edge came out 1 ps slower). hh: a bound on the slowest corner's latency at the code
-* (slow: 32 ps at code 0, 180 ps from 56 on) plus 120 ps.
+* the feedback edge came out 1 ps slower). hh = 310 ps at every code: the slowest corner's largest
+* latency (slow: 180 ps from code 56 on) plus 130 ps, so that a leaf whose latency scale is out of
+* order (a fault that crosses taps) still gives both crossings at every code and prints its
+* figures (until then hh followed the clean scale per code, 160 ps at code 0; the coarse step
+* there makes the longer wait cheap).
+* Fine-step windows (the pacer's gates): from each input step to lb after it, lb = the slowest
+* corner's latency bound at the code (40 ps at code 0 to 190 ps from 56 on: slow 32 and 180 ps)
+* plus 10 ps, past the feedback step's end at SUM. A latency outside its window (a faulty leaf) is
+* still measured, on the coarse step.
 * The first code is set from the operating point on; its input steps at 800 ps, 60 ps after the
 * tap's ramp (as after each code's own op before).
 let tsets = 300e-12
@@ -113,6 +142,10 @@ let vcmv = (p0 + n0)/2
 let lo = vcmv - ain/4
 let hi = vcmv + ain/4
 * the reference segment (tap off): input held low, rising step at 100 ps, falling at 400 ps
+set sg = ( 0 0 )
+set sh = ( 0 0 )
+set sk = ( 0 0 )
+let nk = 0
 set sp = ( 0 $&p0 40e-12 $&lo 100e-12 $&lo 120e-12 $&hi 400e-12 $&hi 420e-12 $&lo )
 set sn = ( 0 $&n0 40e-12 $&hi 100e-12 $&hi 120e-12 $&lo 400e-12 $&lo 420e-12 $&hi )
 * ---- every segment's times (whole ps, so that they print exactly) and the bits' corners
@@ -131,7 +164,8 @@ foreach cc $codes
   if c > 56
     let cm = 56
   end
-  let hh = floor(160 + 150*cm/56)*1e-12
+  let hh = 310e-12
+  let lb = floor(50 + 150*cm/56)*1e-12
   if n = 0
     * the first code: set from the operating point on, its input step 60 ps after the tap's ramp
     let tr = 800e-12
@@ -155,6 +189,14 @@ foreach cc $codes
     end
     if ka <> pa
       let tr = t + tsetk
+      * the pacer also over the first 150 ps of a coarse step (PK), where lat_dac re-routes both
+      * trees: on a coarse step there the transient stopped at slow ("timestep too small" in bias's
+      * npn13G2, LAT 15 to 16 at a 15 or 20 ps limit, and 31 to 32 with a fault in the latency leaf)
+      let k0 = t + edge
+      let k1 = t + 150e-12
+      let k2 = k1 + 1e-12
+      set sk = ( $sk $&t 0 $&k0 1 $&k1 1 $&k2 0 )
+      let nk = nk + 1
     end
   end
   let t2 = t + edge
@@ -188,6 +230,14 @@ foreach cc $codes
   let tf2 = tf + edge
   set sp = ( $sp $&tr $&lo $&tr2 $&hi $&tf $&hi $&tf2 $&lo )
   set sn = ( $sn $&tr $&hi $&tr2 $&lo $&tf $&lo $&tf2 $&hi )
+  * the pacer's windows: on with the input's own ramp (its corners are breakpoints already), off
+  * over 1 ps at lb
+  let g3 = tr + lb
+  let g4 = g3 + 1e-12
+  set sg = ( $sg $&tr 0 $&tr2 1 $&g3 1 $&g4 0 )
+  let g3 = tf + lb
+  let g4 = g3 + 1e-12
+  set sh = ( $sh $&tf 0 $&tf2 1 $&g3 1 $&g4 0 )
   let n = n + 1
   let cp = c
   let t = te
@@ -200,15 +250,53 @@ alter @vl2[pwl] = [ $s2 ]
 alter @vl3[pwl] = [ $s3 ]
 alter @vl4[pwl] = [ $s4 ]
 alter @vl5[pwl] = [ $s5 ]
+alter @vpg[pwl] = [ $sg ]
+alter @vph[pwl] = [ $sh ]
+alter @vpk[pwl] = [ $sk ]
+* guard: every list holds all its corners (a `set` of too long a list fails with only a line
+* "too many args" and keeps the list as it was: the last codes' steps or windows would be lost with
+* no error); a short one voids the figures below
+set nguard = 0
+let nx = 12 + 8*ncode
+let nq1 = $#sp
+let nq2 = $#sn
+if (nq1 <> nx) | (nq2 <> nx)
+  echo "error: the input's PWL lists hold $&nq1 and $&nq2 values, $&nx expected"
+  set nguard = 1
+end
+let nx = 6*(2 + 4*ncode) + 2*(2 + 8*ncode) + 2 + 8*nk
+let nq = $#s0 + $#s1 + $#s2 + $#s3 + $#s4 + $#s5 + $#sg + $#sh + $#sk
+if nq <> nx
+  echo "error: the code bits' and the pacer's PWL lists hold $&nq values, $&nx expected"
+  set nguard = 1
+end
 * ---- the one operating point (gmin then source stepping; the transient op is never used: it can
 * end on a state that is not a DC solution) and the transient
-* Time step: at most 1.5 ps (1 ps until the design review of the training round, T9). Latencies moved
-* by +0.06 to +0.10 ps against 1 ps (codes 0, 31, 55, 63 at slow and fast); 2 ps moved them by up to
-* +0.30 ps at fast, 3 ps by up to +0.45 ps at typ.
+* Time step: about 1.3 ps (at most 1.8 ps) in the windows (the pacer), up to 10 ps outside. Against
+* the uniform 1.5 ps step used until then (1 ps until the design review of the training round, T9;
+* 1.5 ps moved latencies by +0.06 to +0.10 ps against 1 ps, 2 ps by up to +0.30 ps at fast, 3 ps by
+* up to +0.45 ps at typ), every latency of the 64 codes within 0.025 / 0.019 / 0.040 ps at typ /
+* slow / fast (design notes). Up to 20 ps outside the windows stopped the run at slow ("timestep too
+* small" in bias's diode at LAT code 16's coarse step, 18.7 ns); a pacer period of 14 ps moved
+* latencies by up to 0.125 ps at fast for 10 % fewer time points.
 optran 0 1 1 0 10u 0
 let tend = t
-save v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
-tran 0.5p $&tend 0 1.5p
+save v(pg) v(ph) v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
+tran 0.5p $&tend 0 10p
+* the time points, how many lie in the pacer's windows, and the largest step inside them; a step
+* over 2 ps there (1.78 ps the largest seen at typ, slow and fast) voids the figures
+let gq = v(pg)+v(ph)
+let nt = length(gq)
+let nfine = mean(gq gt 0.5)*nt
+let tt = time
+let dtw = (tt[1,nt-1] - tt[0,nt-2])*(gq[1,nt-1] gt 0.5)*(gq[0,nt-2] gt 0.5)*1e12
+let dtmax = vecmax(dtw)
+echo "time points $&nt, in the fine-step windows $&nfine, largest step there $&dtmax ps"
+if dtmax > 2
+  echo "error: a step of $&dtmax ps in the fine-step windows"
+  let ng = $nguard + 1
+  set nguard = "$&ng"
+end
 * ---- reference segment, tap off (ITAPP 0, all dumped): settled SUM levels A, cursor, CM, power
 let vd = v(sump)-v(sumn)
 let vo = v(outp)-v(outn)
@@ -329,9 +417,10 @@ foreach cc $codes
   set lprev = "$&lat"
   let n = n + 1
 end
-* a code without a latency leaves the range and step with no value (their rows then fail), never
-* a value from the other codes
-if $nfail = 0
+* a code without a latency, a source cut short or a coarse step in a window leaves the range and
+* step with no value (their rows then fail), never a value from the other codes
+let nbad = $nfail + $nguard
+if nbad = 0
   echo "latency_min_ps = $lmin"
   echo "latency_max_ps = $lmax"
   echo "latency_step_max_ps = $smax"
