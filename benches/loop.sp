@@ -12,10 +12,11 @@
 * a reference segment with the tap off, then one segment a code, in which the code bits step, lat_dac
 * settles, and the input makes its two steps. (Until then each code had its own operating point and
 * 700 ps run: 65 ops by gmin stepping, two of which failed at typ, LAT codes 61 and 62.)
-* The time step is fine (about 1.3 ps) only in the windows where the loop carries an edge that is
-* measured, and up to 10 ps elsewhere (lat_dac settling, SUM's creep after the feedback, the
-* reference segment's settled levels): a step pacer holds it (below). A uniform 1.5 ps step spent
-* 51,400 time points on 75 ns, two thirds of them settling; with the pacer about 27,000 on 80 ns.
+* The time step is fine (about 1.45 ps) only in the windows where the loop carries an edge that is
+* measured, over the reference segment and over a coarse code step, and up to 15 ps elsewhere
+* (lat_dac settling, SUM's creep after the feedback): a step pacer holds it (below). A
+* uniform 1.5 ps step spent 51,400 time points on 75 ns, two thirds of them settling; with the pacer
+* 23,200 on 80 ns.
 .include $ROOT/spice/lim_amp.sp
 .include $ROOT/spice/dfe_loop.sp
 
@@ -67,17 +68,18 @@ BOP IOFSP 0 I=50u*(1-exp(-max(v(IOFSP),0)/0.05))
 BON IOFSN 0 I=50u*(1-exp(-max(v(IOFSN),0)/0.05))
 VIDLE IDLE 0 0
 * step pacer: a bench aid (ideal, tied to nothing of the circuit). Two 1 pF capacitors on a sine and
-* a cosine of period ppace, switched on by the gates PG (each code's rising-edge window), PH (each
+* a cosine of period ppace, switched on by the gates PG (the reference segment, whose settled SUM
+* levels moved by up to 0.13 mV on the coarse step, and each code's rising-edge window), PH (each
 * falling-edge window) and PK (a coarse code step) that the .control section writes: their charge's
-* truncation error holds ngspice's step near ppace/9 in the windows (about 1.3 ps, at most 1.8 ps,
-* at 12 ps; sine and cosine together, so that no phase lets it grow), while outside them the step
-* follows the circuit's own truncation error up to the transient's 10 ps limit. The circuit's own error barely
-* limits the step under the lane deck's chgtol (a 10 ps limit alone, no pacer, moved latencies by
-* up to 3.6 ps at typ; chgtol 1e-16 still by 1.7 ps), hence a pacer and not a tolerance. The gates
-* are two PWL sources, as one list of both (1030 words at 64 codes) made ngspice's `set` fail ("too
-* many args") and keep the list it had.
-.param ppace=12p
-VPG PG 0 PWL(0 0 1n 0)
+* truncation error holds ngspice's step near ppace/9 in the windows (about 1.45 ps, at most 1.9 ps,
+* at 13 ps; sine and cosine together, so that no phase lets it grow), while outside them the step
+* follows the circuit's own truncation error up to the transient's 15 ps limit. The circuit's own
+* error barely limits the step under the lane deck's chgtol (a 10 ps limit alone, no pacer, moved
+* latencies by up to 3.6 ps at typ; chgtol 1e-16 still by 1.7 ps), hence a pacer and not a
+* tolerance. The rising and the falling windows are two PWL sources: one list of both (1030 words
+* at 64 codes) made ngspice's `set` fail ("too many args") and keep the list it had.
+.param ppace=13p
+VPG PG 0 PWL(0 1 1n 1)
 VPH PH 0 PWL(0 0 1n 0)
 VPK PK 0 PWL(0 0 1n 0)
 BPS PS 0 V=(v(pg)+v(ph)+v(pk))*sin(6.283185307*time/{ppace})
@@ -142,7 +144,7 @@ let vcmv = (p0 + n0)/2
 let lo = vcmv - ain/4
 let hi = vcmv + ain/4
 * the reference segment (tap off): input held low, rising step at 100 ps, falling at 400 ps
-set sg = ( 0 0 )
+set sg = ( 0 1 760e-12 1 761e-12 0 )
 set sh = ( 0 0 )
 set sk = ( 0 0 )
 let nk = 0
@@ -264,7 +266,7 @@ if (nq1 <> nx) | (nq2 <> nx)
   echo "error: the input's PWL lists hold $&nq1 and $&nq2 values, $&nx expected"
   set nguard = 1
 end
-let nx = 6*(2 + 4*ncode) + 2*(2 + 8*ncode) + 2 + 8*nk
+let nx = 6*(2 + 4*ncode) + 2*(2 + 8*ncode) + 4 + 2 + 8*nk
 let nq = $#s0 + $#s1 + $#s2 + $#s3 + $#s4 + $#s5 + $#sg + $#sh + $#sk
 if nq <> nx
   echo "error: the code bits' and the pacer's PWL lists hold $&nq values, $&nx expected"
@@ -272,19 +274,20 @@ if nq <> nx
 end
 * ---- the one operating point (gmin then source stepping; the transient op is never used: it can
 * end on a state that is not a DC solution) and the transient
-* Time step: about 1.3 ps (at most 1.8 ps) in the windows (the pacer), up to 10 ps outside. Against
+* Time step: about 1.45 ps (at most 1.9 ps) in the windows (the pacer), up to 15 ps outside. Against
 * the uniform 1.5 ps step used until then (1 ps until the design review of the training round, T9;
 * 1.5 ps moved latencies by +0.06 to +0.10 ps against 1 ps, 2 ps by up to +0.30 ps at fast, 3 ps by
-* up to +0.45 ps at typ), every latency of the 64 codes within 0.025 / 0.019 / 0.040 ps at typ /
-* slow / fast (design notes). Up to 20 ps outside the windows stopped the run at slow ("timestep too
-* small" in bias's diode at LAT code 16's coarse step, 18.7 ns); a pacer period of 14 ps moved
-* latencies by up to 0.125 ps at fast for 10 % fewer time points.
+* up to +0.45 ps at typ), every latency of the 64 codes within 0.045 / 0.035 / 0.082 ps at typ /
+* slow / fast (design notes); with a 12 ps pacer and a 10 ps limit within 0.025 / 0.030 / 0.045 ps
+* for 11 % more time points, with 14 ps and 10 ps within 0.125 ps at fast. Without the pacer over
+* a coarse code step, a 15 or 20 ps limit stopped the run at slow ("timestep too small" in bias's
+* npn13G2 at LAT 15 to 16, 18.7 ns).
 optran 0 1 1 0 10u 0
 let tend = t
 save v(pg) v(ph) v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
-tran 0.5p $&tend 0 10p
-* the time points, how many lie in the pacer's windows, and the largest step inside them; a step
-* over 2 ps there (1.78 ps the largest seen at typ, slow and fast) voids the figures
+tran 0.5p $&tend 0 15p
+* the time points, how many lie in the pacer's edge windows, and the largest step inside them; a
+* step over 2.5 ps there (1.86 ps the largest seen at typ, slow and fast) voids the figures
 let gq = v(pg)+v(ph)
 let nt = length(gq)
 let nfine = mean(gq gt 0.5)*nt
@@ -292,7 +295,7 @@ let tt = time
 let dtw = (tt[1,nt-1] - tt[0,nt-2])*(gq[1,nt-1] gt 0.5)*(gq[0,nt-2] gt 0.5)*1e12
 let dtmax = vecmax(dtw)
 echo "time points $&nt, in the fine-step windows $&nfine, largest step there $&dtmax ps"
-if dtmax > 2
+if dtmax > 2.5
   echo "error: a step of $&dtmax ps in the fine-step windows"
   let ng = $nguard + 1
   set nguard = "$&ng"
