@@ -79,6 +79,13 @@ Vrofs irofs 0 0
 .nodeset v(x5.midp)={vcc-0.67} v(x5.midn)={vcc-0.67} v(o5p)={vcc-0.67} v(o5n)={vcc-0.67} v(x5.x1.ep)={vcc-1.45} v(x5.x1.en)={vcc-1.45} v(x5.x1.tp)={0.57*vcc-0.83} v(x5.x1.tn)={0.57*vcc-0.83} v(x5.x1.vcasc)={0.57*vcc} v(x5.x2.ep)={vcc-1.45} v(x5.x2.en)={vcc-1.45} v(x5.x2.tp)={0.57*vcc-0.83} v(x5.x2.tn)={0.57*vcc-0.83} v(x5.x2.vcasc)={0.57*vcc}
 .nodeset v(x6.midp)={vcc-0.67} v(x6.midn)={vcc-0.67} v(o6p)={vcc-0.67} v(o6n)={vcc-0.67} v(x6.x1.ep)={vcc-1.45} v(x6.x1.en)={vcc-1.45} v(x6.x1.tp)={0.57*vcc-0.83} v(x6.x1.tn)={0.57*vcc-0.83} v(x6.x1.vcasc)={0.57*vcc} v(x6.x2.ep)={vcc-1.45} v(x6.x2.en)={vcc-1.45} v(x6.x2.tp)={0.57*vcc-0.83} v(x6.x2.tn)={0.57*vcc-0.83} v(x6.x2.vcasc)={0.57*vcc}
 .nodeset v(x7.midp)={vcc-0.67} v(x7.midn)={vcc-0.67} v(o7p)={vcc-0.67} v(o7n)={vcc-0.67} v(x7.x1.ep)={vcc-1.45} v(x7.x1.en)={vcc-1.45} v(x7.x1.tp)={0.57*vcc-0.83} v(x7.x1.tn)={0.57*vcc-0.83} v(x7.x1.vcasc)={0.57*vcc} v(x7.x2.ep)={vcc-1.45} v(x7.x2.en)={vcc-1.45} v(x7.x2.tp)={0.57*vcc-0.83} v(x7.x2.tn)={0.57*vcc-0.83} v(x7.x2.vcasc)={0.57*vcc}
+* Operating point and ac solver: noopiter (straight to gmin stepping; direct Newton from the
+* nodesets failed at slow and dynamic gmin stepping then failed too, so that true gmin stepping
+* solved it) and KLU. Each op (the explicit one and the ac's own) took about 2100 iterations at
+* 41 ms with the default solver, 225 CPU-s for the bench at slow in CI; under KLU dynamic gmin
+* stepping solves it in 890 iterations at 12 ms. Every printed figure within a relative 3e-9 of the
+* former deck's at typ, slow and fast; 11 / 28 / 15 CPU-s against 42 / 225 / 120 (signoff sim).
+.option noopiter klu
 .control
 set num_threads=1
 op
