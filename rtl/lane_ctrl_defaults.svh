@@ -26,22 +26,39 @@
 `define LC_SD_MARGIN            4     // ERR codes above the quiet no-hit code
 `define LC_SD_MIN               4     // lowest signal-detect ERR code
 `define LC_SIG_TIMEOUT_WORDS    16384 // flag (the state is left only on a live input)
-// SS-LMS and the latency scan
+// SS-LMS and the latency scan (T3: what sets the horizontal opening)
 `define LC_LMS_SHIFT            3     // step = 2^-3 code per sign-sign update
 `define LC_LMS_COARSE_SHIFT     1     // step 2^-1 code in the first LMS_COARSE_WORDS of each LMS run
-`define LC_LMS_COARSE_WORDS     32    // (gear shift: fast pull-in after a latency change, then fine)
-`define LC_LMS_FIRST_WORDS      512   // LMS at latency code 0
-`define LC_LMS_STEP_WORDS       96    // LMS at each further latency code (tap carried on)
-`define LC_LMS_FINAL_WORDS      512   // LMS at the chosen latency code
-`define LC_LMS_MEAN_SHIFT       5     // each LMS run ends with tap and threshold at their means over its
-                                      //   last 2^5 = 32 words (within the fine-step part of a run)
+`define LC_LMS_COARSE_WORDS     32    // (gear shift: fast pull-in from the start point, then fine)
+`define LC_Q_SHIFT              3     // at 10 Gb/s the threshold tracks the 2^-3 = 1/8 quantile of the ones:
+                                      //   low enough to lie below gm_summer's compression (about 0.8 of the
+                                      //   ones' median at typ, 16 dB), frequent enough to be counted in a few
+                                      //   hundred words (the link model: the tap where the 1/8 quantile is as
+                                      //   often missed after a 0 as after a 1 is within about 3 codes of the
+                                      //   widest opening at slow, typ and fast on 12, 16 and 20 dB)
+`define LC_TAP_HIT_SHIFT        2     // on a hit after a 1 the tap goes down 2^-2 code; after a 0 it goes up
+`define LC_TAP_UP_RATIO         2     //   2x that: it settles where the hits after a 1 are twice those after a
+                                      //   0 (the link model: the widest opening lies 0-15 codes above the
+                                      //   balance of the two, never below it; 2:1 is about 3-6 codes above)
+`define LC_LAT_START            6'd32 // latency code of the start LMS: mid-range, within 70-120 ps at every
+                                      //   corner (the loop table), where the feedback lands in time
+`define LC_LMS_FIRST_WORDS      512   // LMS at LAT_START: the start tap and threshold of every scan code
+`define LC_LMS_STEP_WORDS       0     // tap LMS at each scan code before its score (0: the tap held at the
+                                      //   start tap, so that the score sees the latency alone)
+`define LC_LMS_FINAL_WORDS      512   // LMS at the chosen latency code (from the start tap and threshold)
+`define LC_LMS_LEVEL_WORDS      256   // then the threshold alone tracks the ones' median (the tap held): THR
+`define LC_LMS_MEAN_SHIFT       6     // each LMS run ends with tap and threshold at their means over its
+                                      //   last 2^6 = 64 words (within the fine-step part of every run, the
+                                      //   shortest being LMS_LEVEL_WORDS; about 16 tap moves)
 `define LC_SCORE_WORDS          1024  // score window per latency code (tap frozen; 4096 E samples, ~2048 ones)
-`define LC_SCORE_TOL            24    // a code is "fewest" when its hits are within max(SCORE_TOL,
-`define LC_SCORE_TOL_SHIFT      1     //   fewest >> SCORE_TOL_SHIFT, (most - fewest) >> SCORE_SPAN_SHIFT) of the
-`define LC_SCORE_SPAN_SHIFT     3     //   fewest: at least 3 sigma of a Poisson count at the fewest's level,
-                                      //   whatever that level, and at least an eighth of the scan's spread (the
-                                      //   score dips where the feedback settles just before the sample, at the
-                                      //   late end of the codes in time; mistimed codes have many times the hits)
+`define LC_SCORE_QUARTERS       4     // the score's threshold: 4/4 of the start threshold's level, the ones'
+                                      //   1/8 quantile (about 256 hits a window where the start code is)
+`define LC_SCORE_TOL            24    // a code is in time when its hits are at most max(fewest + SCORE_TOL,
+`define LC_SCORE_REF_SHIFT      2     //   min(1.25 x the start code's, the midpoint of fewest and most)): the
+                                      //   start code's inner eye within about a quarter of its hits (the
+                                      //   model's in-time codes: within 0.7-1.5 x the start code's, mistimed
+                                      //   ones 2-8 x; 1/8 of ~2048 ones is ~256 hits, sigma ~16); the floor is
+                                      //   3 sigma of a Poisson count of ~60 hits
 `define LC_SCORE_GAP            3     // a run of "fewest" codes goes on across up to this many codes above the
                                       //   limit (one to three noisy codes do not split the flat region)
 `define LC_THR_START            6'd32 // ERR code at the start of the threshold tracking

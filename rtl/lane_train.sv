@@ -1,35 +1,48 @@
 `include "lane_ctrl_defaults.svh"
-// Tap training (TAP_TRAIN): sign-sign LMS of the tap and of the error threshold, repeated over the
-// latency codes, each code scored with the tap frozen.
-// On the samples with d_k = 1 (E[k] is the error sample of D[8k]; d_{k-1} is D[8k-1], or D[31] of
-// the previous word for k = 0): TAP += sign(e_k) * d_{k-1} (d as +-1, e_k = +1 when E = 1) and the
-// threshold moves up on E = 1 and down on E = 0, so it tracks the ones' level. Both are
-// accumulators with LMS_SHIFT fraction bits (step 2^-LMS_SHIFT code per update); the code is the
-// integer part, saturating at 0 and 63. Each LMS run starts with LMS_COARSE_WORDS words at the
-// larger step 2^-LMS_COARSE_SHIFT (gear shift), so that the tap is pulled in within a few tens of
-// words after a latency change, then dithers at the fine step. Each LMS run ends with the tap and
-// the threshold at the mean of their accumulators over its last 2^LMS_MEAN_SHIFT words (rounded, with
-// the fraction bits kept), not at the last value of their sign-sign dither: a frozen tap a step or
-// two off, and a threshold code one off, change a code's score by far more than its counting noise.
-// Scan: latency code 0 (LMS_FIRST_WORDS), then 1 .. 63 (LMS_STEP_WORDS each, the tap carried on);
-// at each code the tap is frozen and the hits (d_k = 1 and E = 0) are counted over SCORE_WORDS
-// words with the error threshold at 0.75 of the trained threshold (the mean ERR code in force over
-// the last window: the accumulator's mean less half a code, the DAC taking its integer part). That
-// level has LMS_SHIFT fraction bits and the ERR code has none: ERR is its integer part for the
-// first part of the window and one code above for the last fraction-part of it (2^-LMS_SHIFT of
-// the window a fraction step, one code change), so that the count follows the trained level
-// smoothly rather than in steps of a whole ERR code (one ERR code is several counting sigmas of
-// the score). Pick: a code counts as "fewest"
-// when its score is at most min + max(SCORE_TOL, min >> SCORE_TOL_SHIFT, (max - min) >>
-// SCORE_SPAN_SHIFT) (min, max = the fewest and the most hits of the scan), so that the counting
-// noise of a flat score does not split the flat region, and so that the dip of the score where the
-// feedback settles just before the sample (a taller eye at the sample, a narrower eye: the late end
-// of the codes in time) does not keep that dip alone; a run of such codes goes on
-// across up to SCORE_GAP consecutive codes above that limit and ends at its last code within it.
-// The longest run is kept (the first on a tie); the latency code is its centre; a run that touches
-// code 0 or 63 is flagged (F8). Then LMS again at the chosen code (LMS_FINAL_WORDS); the trained
-// tap and threshold are the means of its last window.
-// Half speed: no scan, the tap stays 0 (dumped), the threshold alone is tracked.
+// Tap training (TAP_TRAIN): sign-sign LMS of the tap against an error threshold that tracks a low
+// quantile of the ones, a latency scan scored at that threshold with every code started from the
+// same tap and threshold, and the ones' level tracked at the end.
+// What sets the horizontal opening (the design review of the training round, T3): gm_summer
+// compresses SUM, so the ones' median hides the ISI that closes the eye's inner edge and its width;
+// the ones' low tail does not. So, at 10 Gb/s, the threshold tracks the 2^-Q_SHIFT quantile of the
+// ones (on d_k = 1: up one step on E = 1, down 2^Q_SHIFT - 1 steps on E = 0), and the tap moves
+// on its hits only (d_k = 1 and E = 0; E[k] is the error sample of D[8k], d_{k-1} is D[8k-1], or
+// D[31] of the previous word for k = 0): down 2^-TAP_HIT_SHIFT code on a hit after a 1 (the tap
+// takes too much off), up TAP_UP_RATIO times that on a hit after a 0 (too little). It settles
+// where the ones fall below the quantile TAP_UP_RATIO times as often after a 1 as after a 0: the
+// inner edge of the eye about as high whatever the previous bit, which is where that edge is
+// highest (a search for the fewest hits over the tap), leaning a little to the over-equalised side,
+// where the link model's widest opening lies (TAP_UP_RATIO in lane_ctrl_defaults.svh). Tap and
+// threshold are accumulators with LMS_SHIFT fraction bits (the threshold's step 2^-LMS_SHIFT code),
+// the code being the integer part (saturating at 0 and 63); each LMS run starts with
+// LMS_COARSE_WORDS words at the larger step 2^-LMS_COARSE_SHIFT (gear shift), then goes on at the
+// fine step, and ends with the tap and threshold at the means of their accumulators over its last
+// 2^LMS_MEAN_SHIFT words (rounded, with the fraction bits kept).
+// Start: LMS of tap and threshold at latency code LAT_START (LMS_FIRST_WORDS): the start tap TAP0
+// and start threshold THR0. Scan: latency codes 0 .. 63, each from TAP0 and THR0 (nothing carried
+// from one code to the next): with LMS_STEP_WORDS > 0 the tap alone is trained again (from TAP0,
+// the threshold held at THR0) for that many words, else it is held at TAP0; then, with the tap
+// frozen, the hits (d_k = 1 and E = 0) are counted over SCORE_WORDS words with the error threshold
+// at SCORE_QUARTERS / 4 of THR0's level (the mean ERR code in force over the last window: the
+// accumulator's mean less half a code). That level has LMS_SHIFT fraction bits and the ERR code has
+// none: ERR is its integer part for the first part of the window and one code above for the last
+// fraction-part of it (one code change a window), so that the count follows the level smoothly
+// rather than in steps of a whole ERR code. Pick: a code is in time when its score is at most
+// max(min + SCORE_TOL, min(ref + ref >> SCORE_REF_SHIFT, min + (max - min) / 2)) (min, max = the
+// fewest and the most hits of the scan, ref = the hits at LAT_START, where the start threshold is
+// the 1/8 quantile): the codes whose inner eye is about as high as at the start code, wherever the
+// scan's fewest lies (the score dips deeply where the feedback lands near the sample, inside or at
+// the end of the codes in time, and a limit taken from that dip would keep the dip alone), with
+// the midpoint between fewest and most as a cap for a start code that is itself mistimed and
+// SCORE_TOL as a floor for the counting noise of a flat score; a run of such codes goes on across
+// up to SCORE_GAP consecutive codes above that limit and ends at its last code within it. The
+// longest run is kept (the first on a tie); the latency code is its centre; a run that touches
+// code 0 or 63 is flagged (F8). Then LMS of tap and
+// threshold again at the chosen code from TAP0 and THR0 (LMS_FINAL_WORDS); the trained tap is the
+// mean of its last window. Last, with the tap held, the threshold tracks the ones' median (up on
+// E = 1, down on E = 0) for LMS_LEVEL_WORDS: the trained threshold (THR) is the ones' level, its
+// mean over the last window.
+// Half speed: no scan, the tap stays 0 (dumped), the threshold alone tracks the ones' median.
 module lane_train #(
   parameter int         SETTLE_WORDS    = `LC_SETTLE_WORDS,
   parameter int         LMS_SHIFT       = `LC_LMS_SHIFT,
@@ -38,14 +51,19 @@ module lane_train #(
   parameter int         LMS_FIRST_WORDS = `LC_LMS_FIRST_WORDS,
   parameter int         LMS_STEP_WORDS  = `LC_LMS_STEP_WORDS,
   parameter int         LMS_FINAL_WORDS = `LC_LMS_FINAL_WORDS,
+  parameter int         LMS_LEVEL_WORDS = `LC_LMS_LEVEL_WORDS,
+  parameter int         Q_SHIFT         = `LC_Q_SHIFT,
+  parameter int         TAP_HIT_SHIFT   = `LC_TAP_HIT_SHIFT,
+  parameter int         TAP_UP_RATIO    = `LC_TAP_UP_RATIO,
+  parameter int         SCORE_QUARTERS  = `LC_SCORE_QUARTERS,
   parameter int         LMS_MEAN_SHIFT  = `LC_LMS_MEAN_SHIFT,
   parameter int         SCORE_WORDS     = `LC_SCORE_WORDS,
   parameter int         SCORE_TOL       = `LC_SCORE_TOL,
-  parameter int         SCORE_TOL_SHIFT = `LC_SCORE_TOL_SHIFT,
-  parameter int         SCORE_SPAN_SHIFT = `LC_SCORE_SPAN_SHIFT,
+  parameter int         SCORE_REF_SHIFT = `LC_SCORE_REF_SHIFT,
   parameter int         SCORE_GAP       = `LC_SCORE_GAP,
   parameter logic [5:0] THR_START       = `LC_THR_START,
   parameter logic [5:0] LAT_RESET       = `LC_LAT_RESET,
+  parameter logic [5:0] LAT_START       = `LC_LAT_START,
   parameter logic [5:0] TAP_RESET       = `LC_TAP_RESET
 ) (
   input  logic        clk,
@@ -68,13 +86,14 @@ module lane_train #(
   output logic [5:0]  run_hi,
   output logic [9:0]  score_val
 );
-  typedef enum logic [2:0] {T_IDLE, T_SET, T_LMS, T_SSET, T_SCORE, T_PICK, T_FSET, T_FIN} phase_t;
+  typedef enum logic [3:0] {T_IDLE, T_SET, T_LMS, T_SSET, T_SCORE, T_PICK, T_FSET, T_FIN, T_LVL} phase_t;
 
   localparam int          AW       = 6 + LMS_SHIFT;
   localparam logic [15:0] SETTLE_N = 16'(SETTLE_WORDS - 1);
   localparam logic [15:0] FIRST_N  = 16'(LMS_FIRST_WORDS - 1);
-  localparam logic [15:0] STEP_N   = 16'(LMS_STEP_WORDS - 1);
+  localparam logic [15:0] STEP_N   = 16'((LMS_STEP_WORDS > 0) ? LMS_STEP_WORDS - 1 : 0);
   localparam logic [15:0] FINAL_N  = 16'(LMS_FINAL_WORDS - 1);
+  localparam logic [15:0] LEVEL_N  = 16'(LMS_LEVEL_WORDS - 1);
   localparam logic [15:0] SCORE_N  = 16'(SCORE_WORDS - 1);
   localparam logic [10:0] TOL      = 11'(SCORE_TOL);
   localparam logic [3:0]  GAP_N    = 4'(SCORE_GAP);
@@ -83,10 +102,14 @@ module lane_train #(
   localparam int          SW       = AW + LMS_MEAN_SHIFT;
   localparam logic [15:0] MEAN_N   = 16'(1 << LMS_MEAN_SHIFT);
   localparam logic [15:0] FRAC_W   = 16'(SCORE_WORDS >> LMS_SHIFT);   // score words a fraction step
+  localparam logic signed [7:0] QDN = 8'(1 - (1 << Q_SHIFT));   // quantile: the step down on E = 0
+  localparam logic signed [7:0] TAP_DN = 8'(1 << (LMS_SHIFT - TAP_HIT_SHIFT));   // tap step on a hit after a 1
+  localparam logic signed [7:0] TAP_UP = 8'(TAP_UP_RATIO << (LMS_SHIFT - TAP_HIT_SHIFT));   // after a 0
 
   phase_t          ph;
   logic [15:0]     wcnt;
   logic [AW-1:0]   tap_acc, thr_acc, tap_nxt, thr_nxt;
+  logic [AW-1:0]   tap0, thr0;       // the start tap and threshold: every scan code and the final LMS
   logic [SW-1:0]   tap_sum, thr_sum;  // sums of the accumulators over an LMS run's last window
   logic            d31, first, half_q;
   logic [5:0]      code;
@@ -99,8 +122,15 @@ module lane_train #(
   logic            cur_open;         // a run is open (its gap not yet longer than SCORE_GAP)
   logic [3:0]      gap;              // codes above the limit since the run's last code within it
 
+  // what adapts in this phase: the tap (10 Gb/s LMS runs), the threshold (the start and final LMS
+  // at the low quantile; the level run and half speed at the median); held otherwise
+  logic tap_on, thr_on, quant;
+  assign tap_on = !half_q && (ph == T_LMS || ph == T_FIN);
+  assign thr_on = (ph == T_LMS && first) || ph == T_FIN || ph == T_LVL;
+  assign quant  = !half_q && (ph == T_LMS || ph == T_FIN);
+
   // one word of sign-sign updates and score hits
-  logic signed [3:0] tap_d, thr_d;
+  logic signed [7:0] tap_d, thr_d;
   logic [2:0]        miss;
   always_comb begin
     tap_d = '0;
@@ -108,41 +138,51 @@ module lane_train #(
     miss  = '0;
     for (int k = 0; k < 4; k++) begin
       if (din[8*k]) begin
-        if (ein[k] == ((k == 0) ? d31 : din[8*k-1])) tap_d = tap_d + 4'sd1;
-        else                                          tap_d = tap_d - 4'sd1;
-        if (ein[k]) thr_d = thr_d + 4'sd1;
-        else        thr_d = thr_d - 4'sd1;
+        if (!ein[k]) begin                       // a hit: the tap moves only on a hit
+          if ((k == 0) ? d31 : din[8*k-1]) tap_d = tap_d - TAP_DN;   // after a 1: over-equalised
+          else                              tap_d = tap_d + TAP_UP;   // after a 0: under-equalised
+        end
+        if (ein[k])     thr_d = thr_d + 8'sd1;
+        else if (quant) thr_d = thr_d + QDN;
+        else            thr_d = thr_d - 8'sd1;
         if (!ein[k]) miss = miss + 3'd1;
       end
     end
   end
 
-  function automatic logic [AW-1:0] sat_add(input logic [AW-1:0] a, input logic signed [3:0] d,
+  function automatic logic [AW-1:0] sat_add(input logic [AW-1:0] a, input logic signed [7:0] d,
                                             input logic coarse);
-    logic signed [AW+1:0] w, dw;
-    dw = (AW+2)'(d);
+    logic signed [AW+9:0] w, dw;
+    dw = (AW+10)'(d);
     if (coarse) dw = dw <<< GEAR;
-    w = $signed({2'b00, a}) + dw;
+    w = $signed({10'b0, a}) + dw;
     if (w < 0)                                     return '0;
-    else if (w > $signed({2'b00, {AW{1'b1}}}))     return '1;
+    else if (w > $signed({10'b0, {AW{1'b1}}}))     return '1;
     else                                           return w[AW-1:0];
   endfunction
 
   logic coarse;
   assign coarse   = (wcnt < COARSE_N);
-  assign tap_nxt  = half_q ? tap_acc : sat_add(tap_acc, tap_d, coarse);
-  assign thr_nxt  = sat_add(thr_acc, thr_d, coarse);
+  assign tap_nxt  = tap_on ? sat_add(tap_acc, tap_d, coarse) : tap_acc;
+  assign thr_nxt  = thr_on ? sat_add(thr_acc, thr_d, coarse) : thr_acc;
   assign tap      = tap_acc[AW-1 -: 6];
   assign hits_tot = hits + {10'b0, miss};
   assign sc       = (hits_tot > 13'd1023) ? 10'd1023 : hits_tot[9:0];
 
   // means over the last window: the sum with this word's value, rounded, LMS_SHIFT fraction bits
   logic          mean_win, last_lms;
+  logic [15:0]   run_n;
   logic [SW-1:0] tap_sum_nxt, thr_sum_nxt, tap_mean_w, thr_mean_w;
   logic [AW-1:0] tap_mean, thr_mean;
-  assign last_lms    = (wcnt == ((ph == T_FIN) ? FINAL_N : (first ? FIRST_N : STEP_N)));
-  assign mean_win    = ((ph == T_FIN) ? (wcnt > FINAL_N - MEAN_N) :
-                                        (wcnt > (first ? FIRST_N : STEP_N) - MEAN_N));
+  always_comb begin
+    unique case (ph)
+      T_FIN:   run_n = FINAL_N;
+      T_LVL:   run_n = LEVEL_N;
+      default: run_n = first ? FIRST_N : STEP_N;
+    endcase
+  end
+  assign last_lms    = (wcnt == run_n);
+  assign mean_win    = (wcnt > run_n - MEAN_N);
   assign tap_sum_nxt = tap_sum + SW'(tap_nxt);
   assign thr_sum_nxt = thr_sum + SW'(thr_nxt);
   assign tap_mean_w  = (tap_sum_nxt + SW'(MEAN_N >> 1)) >> LMS_MEAN_SHIFT;
@@ -152,38 +192,39 @@ module lane_train #(
   logic unused_mean;
   assign unused_mean = ^{tap_mean_w[SW-1:AW], thr_mean_w[SW-1:AW]};
 
-  // the score's error threshold: 0.75 of the trained threshold with LMS_SHIFT fraction bits; ERR is
-  // its integer part thr75, and thr75 + 1 from word hi_from on (the last thr75_fr / 2^LMS_SHIFT of
-  // the window). The ERR DAC takes the accumulator's integer part, so the level that the threshold
-  // tracked (the mean ERR code in force) is the accumulator's mean less half a code.
+  // the score's error threshold: SCORE_QUARTERS / 4 of THR0's level with LMS_SHIFT fraction bits;
+  // ERR is its integer part sc_int, and sc_int + 1 from word hi_from on (the last sc_fr / 2^LMS_SHIFT
+  // of the window). The ERR DAC takes the accumulator's integer part, so the level that the
+  // threshold tracked (the mean ERR code in force) is the accumulator's mean less half a code.
   localparam logic [AW-1:0] HALF = AW'(1 << (LMS_SHIFT - 1));
   logic [AW-1:0] thr_lvl;
-  logic [AW+1:0] thr3;
-  logic [5:0]    thr_code, thr75;
-  logic [LMS_SHIFT-1:0] thr75_fr;
+  logic [AW+2:0] thr_q;
+  logic [5:0]    sc_int;
+  logic [LMS_SHIFT-1:0] sc_fr;
   logic [15:0]   hi_from;
-  assign thr_code = thr_acc[AW-1 -: 6];
-  assign thr_lvl  = (thr_acc > HALF) ? thr_acc - HALF : '0;
-  assign thr3     = {2'b0, thr_lvl} + {1'b0, thr_lvl, 1'b0};
-  assign thr75    = thr3[AW+1 -: 6];                 // 3/4, integer part (at most 47)
-  assign thr75_fr = thr3[LMS_SHIFT+1 : 2];           // 3/4, fraction (rounded down)
-  assign hi_from  = 16'(SCORE_WORDS) - 16'(thr75_fr) * FRAC_W;
-  logic unused_thr3;
-  assign unused_thr3 = ^thr3[1:0];
+  assign thr_lvl  = (thr0 > HALF) ? thr0 - HALF : '0;
+  assign thr_q    = (AW+3)'(thr_lvl) * (AW+3)'(SCORE_QUARTERS);   // SCORE_QUARTERS <= 4: fits
+  assign sc_int   = thr_q[AW+1 -: 6];                 // / 4, integer part (at most 63)
+  assign sc_fr    = thr_q[LMS_SHIFT+1 : 2];           // / 4, fraction (rounded down)
+  assign hi_from  = 16'(SCORE_WORDS) - 16'(sc_fr) * FRAC_W;
+  logic unused_thr_q;
+  assign unused_thr_q = ^{thr_q[AW+2], thr_q[1:0]};
 
-  // pick pass: limit min + max(TOL, min >> SCORE_TOL_SHIFT, (max - min) >> SCORE_SPAN_SHIFT); run
-  // length from its start to idx
-  logic [9:0]  sc_i;
-  logic [10:0] tol_rel, tol_span, tol_big, lim;
+  // pick pass: limit max(min + TOL, min(ref + ref >> SCORE_REF_SHIFT, min + (max - min) / 2)), ref =
+  // the start code's score; run length from its start to idx
+  logic [9:0]  sc_i, sc_ref;
+  logic [10:0] lim_ref, lim_mid, lim_lo, lim_tol, lim;
   logic        in_run;
   logic [5:0]  cs;
   logic [6:0]  cl;
   always_comb begin
     sc_i    = scores[idx[5:0]];
-    tol_rel  = {1'b0, min_score} >> SCORE_TOL_SHIFT;
-    tol_span = ({1'b0, max_score} - {1'b0, min_score}) >> SCORE_SPAN_SHIFT;   // max >= min after a scan
-    tol_big  = (tol_span > tol_rel) ? tol_span : tol_rel;
-    lim      = {1'b0, min_score} + ((tol_big > TOL) ? tol_big : TOL);
+    sc_ref  = scores[LAT_START];
+    lim_ref = {1'b0, sc_ref} + ({1'b0, sc_ref} >> SCORE_REF_SHIFT);
+    lim_mid = {1'b0, min_score} + (({1'b0, max_score} - {1'b0, min_score}) >> 1);   // max >= min after a scan
+    lim_lo  = (lim_ref < lim_mid) ? lim_ref : lim_mid;
+    lim_tol = {1'b0, min_score} + TOL;
+    lim     = (lim_lo > lim_tol) ? lim_lo : lim_tol;
     in_run  = ({1'b0, sc_i} <= lim);
     cs      = cur_open ? cur_start : idx[5:0];
     cl      = {1'b0, idx[5:0]} - {1'b0, cs} + 7'd1;
@@ -209,6 +250,8 @@ module lane_train #(
       wcnt       <= '0;
       tap_acc    <= {TAP_RESET, {LMS_SHIFT{1'b0}}};
       thr_acc    <= {THR_START, {LMS_SHIFT{1'b0}}};
+      tap0       <= {TAP_RESET, {LMS_SHIFT{1'b0}}};
+      thr0       <= {THR_START, {LMS_SHIFT{1'b0}}};
       tap_sum    <= '0;
       thr_sum    <= '0;
       d31        <= 1'b0;
@@ -249,7 +292,7 @@ module lane_train #(
         end else begin
           ph   <= T_SET;
           code <= '0;
-          lat  <= '0;
+          lat  <= LAT_START;
         end
       end else if (run && ph != T_IDLE) begin
         wcnt <= wcnt + 16'd1;
@@ -269,11 +312,17 @@ module lane_train #(
               thr_acc <= thr_mean;
               ph      <= T_SSET;
               wcnt    <= '0;
-              first   <= 1'b0;
+              if (first) begin           // the start point of every scan code and of the final LMS
+                tap0  <= tap_mean;
+                thr0  <= thr_mean;
+                first <= 1'b0;
+                code  <= '0;
+                lat   <= '0;
+              end
             end
           end
           T_SSET: begin
-            err <= thr75;
+            err <= sc_int;
             if (wcnt == SETTLE_N) begin
               ph   <= T_SCORE;
               wcnt <= '0;
@@ -282,12 +331,14 @@ module lane_train #(
           end
           T_SCORE: begin
             hits <= hits_tot;
-            err  <= (wcnt + 16'd1 >= hi_from) ? thr75 + 6'd1 : thr75;
+            err  <= (wcnt + 16'd1 >= hi_from) ? sc_int + 6'd1 : sc_int;
             if (wcnt == SCORE_N) begin
-              wcnt <= '0;
+              wcnt    <= '0;
+              tap_acc <= tap0;           // the next code starts from the same tap and threshold
+              thr_acc <= thr0;
               if (sc < min_score) min_score <= sc;
               if (sc > max_score) max_score <= sc;
-              err <= thr_code;
+              err <= thr0[AW-1 -: 6];
               if (code == 6'd63) begin
                 ph        <= T_PICK;
                 idx       <= '0;
@@ -299,7 +350,7 @@ module lane_train #(
               end else begin
                 code <= code + 6'd1;
                 lat  <= code + 6'd1;
-                ph   <= T_SET;
+                ph   <= (LMS_STEP_WORDS > 0) ? T_SET : T_SSET;
               end
             end
           end
@@ -307,6 +358,8 @@ module lane_train #(
             if (idx == 7'd64) begin
               lat       <= best_start + 6'((best_len - 7'd1) >> 1);
               f_lat_end <= (best_start == 6'd0) || (run_end == 7'd63);
+              tap_acc   <= tap0;         // the final LMS starts from the same tap and threshold
+              thr_acc   <= thr0;
               ph        <= T_FSET;
               wcnt      <= '0;
             end else begin
@@ -329,21 +382,26 @@ module lane_train #(
             ph   <= T_FIN;
             wcnt <= '0;
           end
-          T_FIN: begin
+          T_FIN, T_LVL: begin
             tap_acc <= tap_nxt;
             thr_acc <= thr_nxt;
             err     <= thr_nxt[AW-1 -: 6];
             tap_sum <= mean_win ? tap_sum_nxt : '0;
             thr_sum <= mean_win ? thr_sum_nxt : '0;
             if (last_lms) begin
-              tap_acc   <= tap_mean;     // trained: the means of the last window
-              thr_acc   <= thr_mean;
-              err       <= thr_mean[AW-1 -: 6];
-              ph        <= T_IDLE;
-              done      <= 1'b1;
-              thr       <= thr_mean[AW-1 -: 6];
-              f_tap_end <= (!half_q && (tap_mean[AW-1 -: 6] == 6'd0 || tap_mean[AW-1 -: 6] == 6'd63))
-                           || thr_mean[AW-1 -: 6] == 6'd0 || thr_mean[AW-1 -: 6] == 6'd63;
+              tap_acc <= tap_mean;       // trained: the means of the last window
+              thr_acc <= thr_mean;
+              err     <= thr_mean[AW-1 -: 6];
+              wcnt    <= '0;
+              if (ph == T_FIN && !half_q) begin
+                ph <= T_LVL;             // then the ones' level, the tap held
+              end else begin
+                ph        <= T_IDLE;
+                done      <= 1'b1;
+                thr       <= thr_mean[AW-1 -: 6];
+                f_tap_end <= (!half_q && (tap_acc[AW-1 -: 6] == 6'd0 || tap_acc[AW-1 -: 6] == 6'd63))
+                             || thr_mean[AW-1 -: 6] == 6'd0 || thr_mean[AW-1 -: 6] == 6'd63;
+              end
             end
           end
           default: ph <= T_IDLE;

@@ -744,51 +744,6 @@ Result c_latency_late_dip() {
     return pass();
 }
 
-// The score's error threshold: 0.75 of the trained threshold with its fraction, ERR at the integer
-// part and one code above for the fraction's share of the window (one change a window, upward).
-// Codes 18..42 in time; on codes 20..40 the mean ERR over each score window must be within 0.4 code
-// of 0.75 of the ones' level (h0 / err_lsb = 38.2 codes: 28.7), not a whole code below it.
-Result c_score_threshold() {
-    Bench b(29);
-    b.a.flat_half = 12;     // in time on 18..42 (lat_opt 30)
-    std::vector<std::vector<int>> errs(64);
-    bool scan_seen_63 = false, scan_over = false;   // the scan's windows only, not the final LMS
-    b.monitors.push_back([&](Bench& x) {
-        if (x.top->state != S_TAP_TRAIN || scan_over) return;
-        const int lat = x.top->lat_code & 63;
-        if (lat == 63) scan_seen_63 = true;
-        else if (scan_seen_63) { scan_over = true; return; }
-        errs[lat].push_back(x.top->err_code);
-    });
-    b.reset();
-    if (!b.to_mission()) return miss("no MISSION");
-    const double want = 0.75 * (b.a.h0 - b.a.err0) / b.a.err_lsb;
-    const int score_words = 1024;
-    std::string s;
-    int bad = 0;
-    for (int k = 20; k <= 40; ++k) {
-        const std::vector<int>& e = errs[k];
-        if (static_cast<int>(e.size()) < score_words) return miss(fmt("code %d: %zu words seen", k, e.size()));
-        double sum = 0;
-        int changes = 0;
-        bool down = false;
-        const std::size_t first = e.size() - score_words;
-        for (std::size_t i = first; i < e.size(); ++i) {
-            sum += e[i];
-            if (i > first && e[i] != e[i - 1]) {
-                ++changes;
-                if (e[i] != e[i - 1] + 1) down = true;
-            }
-        }
-        const double m = sum / score_words;
-        s += fmt(" %.2f", m);
-        if (changes > 1 || down || std::fabs(m - want) > 0.4) ++bad;
-    }
-    std::printf("#   score threshold, mean ERR a window on codes 20..40 (0.75 of the ones' level %.2f):%s\n", want, s.c_str());
-    if (bad) return miss(fmt("%d of 21 windows off 0.75 of the ones' level by more than 0.4 code, or not one step up", bad));
-    return pass();
-}
-
 Result c_latency_end() {
     Bench b(14);
     b.a.lat_opt = 3;
@@ -1057,6 +1012,192 @@ Result c_manual() {
     return pass();
 }
 
+// T3: every code of the latency scan starts from the same tap and threshold. The tap is held at the
+// start tap over the whole scan (nothing carried from a mistimed code into the next: the mistimed
+// codes 0..26 and 34..63 here have up to 45 mV of ISI the tap cannot cancel), every score window
+// has its ERR at the same level (its integer part, then one code up for the fraction's share), and
+// the final LMS at the chosen code starts from that tap too.
+Result c_scan_same_start() {
+    Bench b(37);
+    b.a.lat_slope = 15.0;   // mistimed codes: many hits, a sign-sign tap would run off there
+    std::vector<int> lat_w, tap_w, err_w;
+    b.monitors.push_back([&](Bench& x) {
+        if (x.top->state != S_TAP_TRAIN) return;
+        lat_w.push_back(x.top->lat_code);
+        tap_w.push_back(x.top->tap_code);
+        err_w.push_back(x.top->err_code);
+    });
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    // the scan: from the first word at code 0 to the last word at code 63
+    std::size_t s0 = 0, s1 = 0;
+    while (s0 < lat_w.size() && lat_w[s0] != 0) ++s0;
+    for (std::size_t i = s0; i < lat_w.size(); ++i)
+        if (lat_w[i] == 63) s1 = i;
+    if (s0 >= lat_w.size() || s1 <= s0) return miss("no scan over codes 0..63 seen");
+    const int tap0 = tap_w[s0];
+    int tap_moves = 0, err_lo = 64, err_hi = -1;
+    for (std::size_t i = s0; i <= s1; ++i) {
+        if (tap_w[i] != tap0) ++tap_moves;
+        if (i > s0 && lat_w[i] == lat_w[i - 1] && i + 1 <= s1 && lat_w[i + 1] == lat_w[i]) {   // inside a code's words
+            err_lo = std::min(err_lo, err_w[i]);
+            err_hi = std::max(err_hi, err_w[i]);
+        }
+    }
+    // the final LMS: its first word at the chosen code after the scan
+    const int tap_final_start = (s1 + 1 < tap_w.size()) ? tap_w[s1 + 1] : -1;
+    std::printf("#   scan from tap %d: %d words of %zu with another tap; ERR %d..%d inside the codes; final LMS from tap %d, "
+                "trained tap %d lat %d\n", tap0, tap_moves, s1 - s0 + 1, err_lo, err_hi, tap_final_start,
+                b.top->tap_code, b.top->lat_code);
+    if (tap_moves) return miss(fmt("the tap left the start tap %d on %d words of the scan", tap0, tap_moves));
+    if (tap0 < 20 || tap0 > 30) return miss(fmt("start tap %d, 25 wanted (h1 / step)", tap0));
+    if (err_hi - err_lo > 1) return miss(fmt("ERR %d..%d during the scan: not one threshold for every code", err_lo, err_hi));
+    if (tap_final_start != tap0) return miss(fmt("the final LMS started from tap %d, not %d", tap_final_start, tap0));
+    if (std::abs(b.top->lat_code - b.a.lat_opt) > 1) return miss(fmt("latency code %d, %d wanted", b.top->lat_code, b.a.lat_opt));
+    return pass();
+}
+
+// T3: the tap chosen by the ones' low tail, not by their median, where gm_summer compresses SUM.
+// Forward path x = a_n h0 + a_{n-1} h1 + a_{n-2} h2 + a_{n-3} h3, compressed y = Lc tanh(x / Lc);
+// SUM = y - TAP * step * d_{n-1} + offset - trim + noise (the tap current enters after the
+// compression, as in gm_summer). The ones' medians after a 1 and after a 0 are near C(h0 + h1) and
+// C(h0 - h1): a median balance (the SS-LMS at the ones' level) takes only about (C(h0 + h1) -
+// C(h0 - h1)) / 2 off, well below h1; the inner edge of the eye (the ones' low tail, where
+// compression is weak) is highest further up. Wanted: the tap where the ones below their 1/8
+// quantile are TAP_UP_RATIO (2) times as many after a 1 as after a 0, within 3 codes, computed here
+// from the 8 patterns and the noise; and at least 5 codes above the median balance.
+Result c_tap_compressed() {
+    const double h0 = 60, h1 = 30, h2 = 15, h3 = 8, lc = 60, noise = 1.0, offset = 3.0;
+    Bench b(41);
+    b.a.noise = noise;
+    // the ones by pattern (a_{n-1}, a_{n-2}, a_{n-3}), decisions right: SUM = y - tap * a_{n-1}
+    auto ones = [&](double tap, std::vector<double>& mu, std::vector<int>& prev) {
+        mu.clear();
+        prev.clear();
+        for (int p = 0; p < 8; ++p) {
+            const int a1 = (p & 1) ? 1 : -1, a2 = (p & 2) ? 1 : -1, a3 = (p & 4) ? 1 : -1;
+            mu.push_back(lc * std::tanh((h0 + a1 * h1 + a2 * h2 + a3 * h3) / lc) - tap * a1);
+            prev.push_back(a1);
+        }
+    };
+    auto cdf = [&](double z) { return 0.5 * std::erfc(-z / std::sqrt(2.0)); };
+    auto below = [&](const std::vector<double>& mu, const std::vector<int>& prev, double q, int which) {
+        double s = 0;
+        int n = 0;
+        for (std::size_t i = 0; i < mu.size(); ++i)
+            if (which == 0 || prev[i] == which) { s += cdf((q - mu[i]) / noise); ++n; }
+        return s / n;
+    };
+    auto quantile = [&](const std::vector<double>& mu, const std::vector<int>& prev, double p, int which) {
+        double lo = -200, hi = 200;
+        for (int it = 0; it < 60; ++it) {
+            const double m = 0.5 * (lo + hi);
+            (below(mu, prev, m, which) < p ? lo : hi) = m;
+        }
+        return 0.5 * (lo + hi);
+    };
+    double t_q = -1, t_med = -1, best_q = 1e9, best_med = 1e9;
+    for (double t = 0; t <= 63; t += 0.25) {
+        std::vector<double> mu;
+        std::vector<int> prev;
+        ones(t, mu, prev);
+        const double q = quantile(mu, prev, 1.0 / 8, 0);
+        const double r = std::fabs(below(mu, prev, q, 1) - 2 * below(mu, prev, q, -1));
+        if (r < best_q) { best_q = r; t_q = t; }
+        const double d = std::fabs(quantile(mu, prev, 0.5, 1) - quantile(mu, prev, 0.5, -1));
+        if (d < best_med) { best_med = d; t_med = t; }
+    }
+    // the analog of this case, through raw words (decisions feed the loop back)
+    int a[4] = {0, 0, 0, 0};   // a_n, a_{n-1}, a_{n-2}, a_{n-3}
+    int dprev = -1;
+    b.raw = true;
+    b.raw_fn = [&]() -> std::uint32_t {
+        const Codes c = b.pipe.empty() ? b.now() : b.pipe.front();
+        const bool live = b.live_fn(b);
+        const double thr = b.a.err0 + c.err * b.a.err_lsb;
+        const double offnet = offset - (c.ofs - kOfsZero) * b.a.ofs_lsb;
+        std::uint32_t d = 0;
+        std::uint8_t e = 0;
+        for (int i = 0; i < 32; ++i) {
+            a[3] = a[2];
+            a[2] = a[1];
+            a[1] = a[0];
+            a[0] = live ? (b.tx.next() ? 1 : -1) : 0;
+            const double x = a[0] * h0 + a[1] * h1 + a[2] * h2 + a[3] * h3;
+            const double s = lc * std::tanh(x / lc) - c.tap * b.a.tap_step * dprev + offnet + noise * b.nd(b.rng);
+            const int dec = s > 0.0 ? 1 : 0;
+            d |= static_cast<std::uint32_t>(dec) << i;
+            if ((i % 8) == 0 && s > thr) e |= static_cast<std::uint8_t>(1u << (i / 8));
+            dprev = dec ? 1 : -1;
+        }
+        b.raw_ein = e;
+        return d;
+    };
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const int tap = b.top->tap_code;
+    std::printf("#   compressed ones: trained tap %d; low-tail (1/8 quantile, 2:1) balance %.2f, median balance %.2f "
+                "(h1 %.0f mV, step %.1f mV)\n", tap, t_q, t_med, h1, b.a.tap_step);
+    if (t_q - t_med < 5) return miss(fmt("the case does not tell the two apart (%.2f against %.2f)", t_q, t_med));
+    if (std::fabs(tap - t_q) > 3) return miss(fmt("tap %d, %.1f wanted (the median balance is %.1f)", tap, t_q, t_med));
+    if (b.flags() & F_TAP_END) return miss("TAP_END flagged");
+    return pass();
+}
+
+// T3: the score's threshold is the start threshold, the ones' 1/8 quantile, below their median (the
+// ones' level THR), the same for every code; ERR at its integer part, then one code up for the
+// fraction's share of the window (one change a window, upward). Codes 18..42 in time.
+Result c_score_quantile() {
+    Bench b(43);
+    b.a.flat_half = 12;     // in time on 18..42 (lat_opt 30)
+    std::vector<std::vector<int>> errs(64);
+    bool scan_seen_63 = false, scan_over = false, scan_on = false;
+    b.monitors.push_back([&](Bench& x) {
+        if (x.top->state != S_TAP_TRAIN || scan_over) return;
+        const int lat = x.top->lat_code & 63;
+        if (lat == 0) scan_on = true;   // the scan starts at code 0 (the start LMS is at another code)
+        if (!scan_on) return;
+        if (lat == 63) scan_seen_63 = true;
+        else if (scan_seen_63) { scan_over = true; return; }
+        errs[lat].push_back(x.top->err_code);
+    });
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const double level = (b.a.h0 - b.a.err0) / b.a.err_lsb;   // the ones' median, in ERR codes
+    const int score_words = 1024;
+    std::string s;
+    int bad = 0;
+    double m_lo = 1e9, m_hi = -1e9;
+    for (int k = 20; k <= 40; ++k) {
+        const std::vector<int>& e = errs[k];
+        if (static_cast<int>(e.size()) < score_words) return miss(fmt("code %d: %zu words seen", k, e.size()));
+        double sum = 0;
+        int changes = 0;
+        bool down = false;
+        const std::size_t first = e.size() - score_words;
+        for (std::size_t i = first; i < e.size(); ++i) {
+            sum += e[i];
+            if (i > first && e[i] != e[i - 1]) {
+                ++changes;
+                if (e[i] != e[i - 1] + 1) down = true;
+            }
+        }
+        const double m = sum / score_words;
+        m_lo = std::min(m_lo, m);
+        m_hi = std::max(m_hi, m);
+        s += fmt(" %.2f", m);
+        if (changes > 1 || down) ++bad;
+    }
+    std::printf("#   score threshold, mean ERR a window on codes 20..40 (the ones' median %.2f, THR %d):%s\n", level,
+                b.rd(A_THR), s.c_str());
+    if (bad) return miss(fmt("%d of 21 windows with more than one ERR change or a change down", bad));
+    if (m_hi - m_lo > 0.01) return miss(fmt("score threshold %.2f..%.2f: not the same for every code", m_lo, m_hi));
+    if (!(m_lo < level - 0.4 && m_lo > level - 4.0))
+        return miss(fmt("score threshold %.2f, not below the ones' median %.2f by 0.4 to 4 codes", m_lo, level));
+    if (std::fabs(b.rd(A_THR) - level) > 1.5) return miss(fmt("THR %d, the ones' median %.2f wanted", b.rd(A_THR), level));
+    return pass();
+}
+
 // A reset value of rtl/lane_ctrl_mission.svh (CTLE_MISSION or CTLE_HALF), or -1.
 int read_ctle_reset(const char* name) {
     std::ifstream f("rtl/lane_ctrl_mission.svh");
@@ -1150,7 +1291,9 @@ int main(int argc, char** argv) {
         {"dead_lane", c_dead_lane},
         {"manual", c_manual},
         {"latency_late_dip", c_latency_late_dip},
-        {"score_threshold", c_score_threshold},
+        {"scan_same_start", c_scan_same_start},
+        {"tap_compressed", c_tap_compressed},
+        {"score_quantile", c_score_quantile},
     };
     int failures = 0;
     const char* only = std::getenv("TB_CASE");

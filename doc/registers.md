@@ -100,15 +100,34 @@ so clear its counters and flags once in MISSION.
 - Signal detect (WAIT_SIGNAL; second review case 2). ERR = (Z of the last quiet check) + 4 codes,
   at least 4; a 32-word window is live with ≥ 16 hits of its 128 E samples; 4 live windows in a row
   leave the state. No other exit; the time-out only flags.
-- Tap and latency (TAP_TRAIN; F8). On samples with d_k = 1 (d_{k−1} = D[8k−1], or D[31] of the
-  previous word for k = 0): TAP += sign(e_k)·d_{k−1}, threshold += e_k (up on E = 1, down on E = 0,
-  so it tracks the ones' level); both are accumulators with 3 fraction bits (step 1/8 code), with a step of 1/2 code in the first 32 words of each LMS run (gear shift); each LMS run ends with both at their means over its last 32 words (LMS_MEAN_SHIFT), not at the last value of their dither. Latency codes 0..63 in turn:
-  LMS (512 words at code 0, then 96 words a code, the tap carried on), then the tap frozen and the hits (d_k = 1 and E = 0) counted over 1024 words (SCORE_WORDS) with the error threshold at 0.75 of the trained threshold (the mean ERR code in force, with 3 fraction bits: ERR at its integer part, one code above for the last fraction x 1024 words). Pick, robust to the counting noise of a flat score: with min and max the fewest and the most hits of the scan, a code counts as "fewest" when its hits are at most min + max(24, min/2, (max - min)/8) (SCORE_TOL, SCORE_TOL_SHIFT, SCORE_SPAN_SHIFT), so that the dip of the score at the late end of the codes in time does not keep that dip alone; a run of such codes goes on across up to 3 consecutive codes above that limit
-  (SCORE_GAP) and ends at its last code within it, so that a few noisy codes do not split the
-  flat region. The kept run is the longest (the first on a tie); LAT is its centre; a run
-  touching code 0 or 63 sets LAT_END. Then 512 words of LMS at the chosen code, TAP and the threshold at the means of its last 32 words; TAP_END if the tap
-  or threshold is at an end. At half speed: no scan, the tap stays dumped, the threshold alone is
-  tracked for 512 words.
+- Tap and latency (TAP_TRAIN; F8, and T3 of the design review of the training round: training by
+  what sets the horizontal opening). At 10 Gb/s the threshold tracks the 1/8 quantile of the ones
+  (on d_k = 1: up one step on E = 1, down 7 steps on E = 0; Q_SHIFT), below gm_summer's
+  compression, and the tap moves on its hits only (d_k = 1 and E = 0; d_{k−1} = D[8k−1], or D[31]
+  of the previous word for k = 0): down 1/4 code on a hit after a 1, up 1/2 code on a hit after a
+  0 (TAP_HIT_SHIFT, TAP_UP_RATIO), so that it settles where the ones below the quantile are twice
+  as many after a 1 as after a 0 (the inner edge of the eye about as high whatever the previous
+  bit, leaning to the over-equalised side where the link model's widest opening lies). Both are
+  accumulators with 3 fraction bits (the threshold's step 1/8 code), 4 times the step in the first
+  32 words of each LMS run (gear shift); each LMS run ends with both at their means over its last
+  64 words (LMS_MEAN_SHIFT). Start: 512 words of LMS at LAT code 32 (LAT_START): the start tap and
+  threshold. Then latency codes 0..63 in turn, each from that tap and threshold (nothing carried
+  from one code to the next; LMS_STEP_WORDS = 0: the tap is held at the start tap): the hits
+  counted over 1024 words (SCORE_WORDS) with the error threshold at the start threshold's level
+  (the mean ERR code in force, with 3 fraction bits: ERR at its integer part, one code above for
+  the last fraction x 1024 words; SCORE_QUARTERS = 4/4 of it). Pick: a code is in time when its
+  hits are at most max(fewest + 24, min(1.25 x the hits at code 32, the midpoint of the fewest and
+  the most)) (SCORE_TOL, SCORE_REF_SHIFT): its inner eye about as high as at the start code,
+  wherever the scan's fewest lies (the score dips deeply where the feedback lands near the sample),
+  capped at the midpoint for a start code that is itself mistimed; a run of such codes goes on
+  across up to 3 consecutive codes above that limit (SCORE_GAP) and ends at its last code within
+  it. The kept run is the longest (the first on a tie); LAT is its centre; a run touching code 0
+  or 63 sets LAT_END. Then 512 words of LMS of tap and threshold at the chosen code from the start
+  tap and threshold, TAP at the mean of its last 64 words; then 256 words with the tap held and the
+  threshold tracking the ones' median (up on E = 1, down on E = 0; LMS_LEVEL_WORDS): THR and ERR
+  are the ones' level, the mean of its last 64 words. TAP_END if the tap or threshold is at an
+  end. SCORE, RUN and SVAL read the hits at the 1/8 quantile of the start code. At half speed: no
+  scan, the tap stays dumped, the threshold alone tracks the ones' median for 512 words.
 - Length at the defaults, reset to MISSION, in the Verilator bench's analog model (quiet partner
   until WAIT_SIGNAL, data 64 words after it): 75 807 words = 2 425 824 bits (37 903 64-bit words),
   of which TAP_TRAIN is 74 737 words (code 0: 1 568; codes 1..63: 1 152 each; pick 65; final 528).
