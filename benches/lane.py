@@ -1017,18 +1017,24 @@ def main():
     # SUM eye height on the lane deck's own TX bits and window (model_agreement); it prints the
     # model's figures with the prefix model_ (its own names are the transistor runs').
     tstop = LANE_T0_PS * 1e-12 + (LANE_BITS + 2) * UI
+    # Both print, beside the trained 10 Gb/s margin, the best of a sweep of tap and latency on the
+    # project's channel and on it scaled to 12 and 20 dB (--best-sweep: the design review of the
+    # training round, T3): margin_trained_ui_16db, margin_best_ui_16db, margin_gap_ui_16db,
+    # lat_trained_ps_16db and the same for 12db and 20db.
     if MODE == "model":
-        m = link_model()
+        m = link_model(["--best-sweep"])
         need_figs = list(MODEL_FIGS)
     else:
         _, lane_bits, _ = tx(LANE_BITS, t0_ps=LANE_T0_PS, tag=f"lane_{LANE_BITS}")
         _, tapoff_bits, _ = tx(FRONT_BITS, tag=f"front_tapoff_{FRONT_BITS}")   # the tap-off front-end run's bits
-        m = link_model(["--no-5g", "--no-reach", "--tx-bits", lane_bits, "--settle-ui", LANE_SETTLE_UI,
+        m = link_model(["--no-5g", "--no-reach", "--best-sweep", "--tx-bits", lane_bits, "--settle-ui", LANE_SETTLE_UI,
                         "--to", f"{tstop:g}", "--tapoff-bits", tapoff_bits, "--tapoff-settle-ui", SETTLE_UI])
         need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + ["eye_height_mv",
                                                                                      "eye_tapoff_h1_mv",
                                                                                      "eye_tapoff_fit_delay_ps"]
     pre = "" if MODE == "model" else "model_"
+    need_figs += [f"{k}_{db}db" for db in (16, 12, 20)
+                  for k in ("margin_trained_ui", "margin_best_ui", "margin_gap_ui", "lat_trained_ps")]
     for k in need_figs:
         say(pre + k, need(m, k, "link_model"))
     for k, v in m.items():

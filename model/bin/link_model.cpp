@@ -3,7 +3,7 @@
 //   link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]
 //              [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
 //              [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]
-//              [--tapoff-bits FILE --tapoff-settle-ui N]
+//              [--tapoff-bits FILE --tapoff-settle-ui N] [--best-sweep]
 //   link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]
 //
 // DIR is a block-figure directory (figures.txt, latency.csv, front_ac_c0..7.csv). The channel is
@@ -27,6 +27,11 @@
 //      h1 at the eye's best phase and eye_tapoff_fit_delay_ps, where that is after each bit's start
 //      (the lane script fits the transistors' h1 at the same delay: the design review of the
 //      training round, T2).
+//   7. --best-sweep (T3): beside the trained 10 Gb/s margin, the best margin of a sweep of the tap
+//      and LAT codes (the other codes as trained), the gap and the trained latency in ps (the loop
+//      table), on the project's channel and on it scaled to 12 and 20 dB at 5 GHz (trained again on
+//      each): figures margin_trained_ui_16db, margin_best_ui_16db, margin_gap_ui_16db,
+//      lat_trained_ps_16db (and _12db, _20db); see best_sweep().
 // --choose: the mission CTLE code (the architecture, section Budgets, row "summing node"): among
 // the codes whose h1 with the tap off (pulse at its peak + 1 UI) is at least 8 tap codes and at
 // most 1/1.5 of the tap's range (tap code 63) at all three corners, and whose tap trained at slow
@@ -67,6 +72,7 @@ void usage() {
                  "                  [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
                  "                  [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]\n"
                  "                  [--tapoff-bits FILE --tapoff-settle-ui N]\n"
+                 "                  [--best-sweep]\n"
                  "       link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]\n");
 }
 
@@ -102,6 +108,7 @@ struct Opts {
     bool do5g = true, reach = true;
     double offset_mv = 0, settle_ui = 0, from = -INFINITY, to = INFINITY, max_delay_ui = 400, tapoff_settle_ui = 0;
     unsigned long seed = 1;
+    bool best_sweep = false;   // --best-sweep (T3)
 };
 
 LinkParams params(const Opts& o, double ui) {
@@ -218,6 +225,129 @@ int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& f
     return 0;
 }
 
+
+// ---- T3: the trained margin beside the best of a sweep of tap and latency (--best-sweep)
+// The design review of the training round, T3: training must find the tap and latency codes that
+// give the widest horizontal opening. Each point of the sweep is a fresh link at the trained codes
+// but its tap and LAT codes (CTLE, ERR and OFS as trained), the same PRBS31 bits from the same
+// start (kSweepSettle bits run first, not folded), and its margin is the widest bathtub opening at
+// 1e-12 within +-1 UI of the trained clock phase (the clock placed at that opening's centre, as the
+// bench places it at the eye's). A coarse grid every kSweepCoarseStep codes of tap and latency at
+// kSweepCoarseBits; a fine grid of +-kSweepFineHalf codes around each of the kSweepSeeds best coarse
+// points at kSweepFineBits; then the trained codes and the kSweepFinal best fine points again at
+// --bits (the figures: the short runs only rank, and the final run takes out the favour that a
+// short run gets from being the largest of many). gap = best - trained (>= 0: the trained point is
+// one of those compared). Long PRBS31 runs close the eye more the longer the run (the margin
+// still falls from 2e5 to 1e6 bits on a 20 dB channel), so the figures hold for --bits only.
+constexpr int kSweepCoarseStep = 4;       // 16 x 16 codes: the margin's ridge over latency is ~10 codes wide
+constexpr long kSweepCoarseBits = 8000;   // ranks the regions (the worst 10-bit patterns of PRBS31 come by ~2000)
+constexpr int kSweepSeeds = 3;            // the fine grid around the 3 best coarse points: short runs rank the
+                                          //   ridge's flat top loosely (long PRBS31 runs are missing)
+constexpr int kSweepFineHalf = 1;
+constexpr long kSweepFineBits = 20000;
+constexpr int kSweepFinal = 3;
+constexpr long kSweepSettle = 600;        // past the pulse window and the loop's start
+
+// Widest run of log10 BER below -12 anywhere in the bathtub (UI), ends interpolated.
+double widest_opening_ui(const Margin& m) {
+    const auto& t = m.t_ui;
+    const auto& f = m.log_ber;
+    const double lv = -12.0;
+    double best = 0;
+    for (std::size_t a = 0; a < t.size();) {
+        if (!(f[a] < lv)) {
+            ++a;
+            continue;
+        }
+        std::size_t b = a;
+        while (b + 1 < t.size() && f[b + 1] < lv) ++b;
+        double ta = t[a], tb = t[b];
+        if (a > 0) ta = t[a - 1] + (t[a] - t[a - 1]) * (f[a - 1] - lv) / (f[a - 1] - f[a]);
+        if (b + 1 < t.size()) tb = t[b] + (t[b + 1] - t[b]) * (lv - f[b]) / (f[b + 1] - f[b]);
+        best = std::max(best, tb - ta);
+        a = b + 1;
+    }
+    return best;
+}
+
+double sweep_point(const Blocks& b, const std::vector<SumPulse>& pulses, const Opts& o, Codes c, int tap, int lat,
+                   double phase, long bits) {
+    const double ui = 100e-12;
+    Link l(b, pulses, params(o, ui));
+    c.tap = tap;
+    c.lat = lat;
+    l.set_codes(c);
+    l.set_clock_phase(phase);
+    Tx tx;
+    std::vector<Decision> dec;
+    for (long i = 0; i < kSweepSettle; ++i) {
+        l.step(tx.next(), dec);
+        dec.clear();
+    }
+    return widest_opening_ui(margin_run(l, tx, bits, 0.01 * ui));
+}
+
+// One channel: train on it (or take the training given), sweep, print the figures with the suffix.
+void best_sweep(const Blocks& b, const chan::Channel& cc, const chan::Fixture& fx, const Opts& o, int ctle,
+                const std::string& sfx, const TrainResult* given, double given_phase) {
+    const double ui = 100e-12;
+    const std::clock_t c0 = std::clock();
+    TrainResult tr;
+    double phase = given_phase;
+    if (given) {
+        tr = *given;
+    } else {
+        std::unique_ptr<Link> l;
+        Tx tx;
+        trained_margin(b, cc, fx, o, kSweepFineBits, ctle, tr, l, tx);
+        phase = l->clock_phase();
+    }
+    auto pulses = make_pulses(cc, fx, b, ui, ui / (4 * o.ppui), {tr.codes.ctle});
+    struct Pt { int tap, lat; double m; };
+    auto by_m = [](const Pt& x, const Pt& y) { return x.m > y.m; };
+    std::vector<Pt> coarse, pts;
+    for (int tap = 0; tap < 64; tap += kSweepCoarseStep)
+        for (int lat = 0; lat < 64; lat += kSweepCoarseStep)
+            coarse.push_back({tap, lat, sweep_point(b, pulses, o, tr.codes, tap, lat, phase, kSweepCoarseBits)});
+    std::sort(coarse.begin(), coarse.end(), by_m);
+    const Pt cb = coarse.front();
+    std::vector<char> seen(64 * 64, 0);
+    for (int k = 0; k < kSweepSeeds && k < static_cast<int>(coarse.size()); ++k) {
+        const int r = kSweepFineHalf;
+        for (int tap = std::max(0, coarse[k].tap - r); tap <= std::min(63, coarse[k].tap + r); ++tap)
+            for (int lat = std::max(0, coarse[k].lat - r); lat <= std::min(63, coarse[k].lat + r); ++lat) {
+                if (seen[tap * 64 + lat]) continue;
+                seen[tap * 64 + lat] = 1;
+                pts.push_back({tap, lat, sweep_point(b, pulses, o, tr.codes, tap, lat, phase, kSweepFineBits)});
+            }
+    }
+    std::sort(pts.begin(), pts.end(), by_m);
+    const double mt = sweep_point(b, pulses, o, tr.codes, tr.codes.tap, tr.codes.lat, phase, o.bits);
+    Pt best{tr.codes.tap, tr.codes.lat, mt};
+    for (int i = 0; i < kSweepFinal && i < static_cast<int>(pts.size()); ++i) {
+        if (pts[i].tap == tr.codes.tap && pts[i].lat == tr.codes.lat) continue;
+        const double m = sweep_point(b, pulses, o, tr.codes, pts[i].tap, pts[i].lat, phase, o.bits);
+        if (m > best.m) best = {pts[i].tap, pts[i].lat, m};
+    }
+    const double cpu = static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC;
+    std::printf("# best sweep, %s (%.2f dB at 5 GHz): trained tap %d lat %d (%.1f ps) err %d, margin %.4f UI; best tap %d"
+                " lat %d (%.1f ps), margin %.4f UI; coarse best tap %d lat %d; %ld / %ld / %ld bits; flags 0x%02x; %.1f CPU-s\n",
+                sfx.c_str(), cc.loss_db(5e9), tr.codes.tap, tr.codes.lat, b.latency_ps[tr.codes.lat], tr.codes.err, mt,
+                best.tap, best.lat, b.latency_ps[best.lat], best.m, cb.tap, cb.lat, kSweepCoarseBits, kSweepFineBits,
+                o.bits, tr.flags, cpu);
+    std::printf("# best sweep, %s: latency score per LAT code:", sfx.c_str());
+    for (unsigned v : tr.lat_scores) std::printf(" %u", v);
+    std::printf("\n");
+    fig("margin_trained_ui_" + sfx, mt);
+    fig("margin_best_ui_" + sfx, best.m);
+    fig("margin_gap_ui_" + sfx, best.m - mt);
+    fig("lat_trained_ps_" + sfx, b.latency_ps[tr.codes.lat]);
+    fig("lat_best_ps_" + sfx, b.latency_ps[best.lat]);
+    figi(("tap_trained_" + sfx).c_str(), tr.codes.tap);
+    figi(("tap_best_" + sfx).c_str(), best.tap);
+    fig("best_sweep_cpu_s_" + sfx, cpu);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -254,6 +384,7 @@ int main(int argc, char** argv) {
             else if (a == "--max-delay-ui") o.max_delay_ui = num(a, val());
             else if (a == "--tapoff-bits") o.tapoff_bits = val();
             else if (a == "--tapoff-settle-ui") o.tapoff_settle_ui = num(a, val());
+            else if (a == "--best-sweep") o.best_sweep = true;
             else if (a == "-h" || a == "--help") {
                 usage();
                 return 0;
@@ -480,6 +611,16 @@ int main(int argc, char** argv) {
             c0.tap = 0;
             rc = std::max(rc, eye_on_bits(b, ch, fx, o, c0, o.tapoff_bits, o.tapoff_settle_ui, -INFINITY, INFINITY,
                                           "eye_tapoff_"));
+        }
+        // ---- T3: the trained margin beside the best of a sweep of tap and latency, on the project's
+        // channel and on it scaled to 12 and 20 dB at 5 GHz
+        if (o.best_sweep) {
+            best_sweep(b, ch, fx, o, ctle, "16db", &tr, l->clock_phase());
+            for (double db : {12.0, 20.0}) {
+                chan::Channel cc = ch;
+                chan::fit_loss(cc, db, 5e9);
+                best_sweep(b, cc, fx, o, ctle, std::to_string(static_cast<int>(db)) + "db", nullptr, 0);
+            }
         }
         // ---- reach
         if (o.reach) {
