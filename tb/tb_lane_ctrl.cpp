@@ -1198,6 +1198,36 @@ Result c_score_quantile() {
     return pass();
 }
 
+// T3: the pick with a deep dip of the score inside the codes in time (the link model at slow, 16 dB:
+// about 110-155 hits a window on the codes in time, 8-14 on LAT 42..46 where the feedback lands
+// near the sample; a limit taken from the fewest kept that dip alone, LAT 44, 148 ps, 0.12 UI short
+// of the widest opening). Codes 13..55 in time, 300 of the ~2048 ones a window dipped on them but
+// none on 44..48, mistimed outside (40 mV a code). The pick keeps the centre of 13..55 (34).
+Result c_latency_inner_dip() {
+    Bench b(47);
+    b.a.lat_opt = 34;
+    b.a.flat_half = 21;     // in time on 13..55
+    b.a.lat_slope = 40.0;
+    const double ones_per_window = 1024.0 * 4 * 0.5;
+    for (int k = 13; k <= 55; ++k)
+        if (k < 44 || k > 48) b.a.dip_p[k] = 300.0 / ones_per_window;
+    b.reset();
+    if (!b.to_mission()) return miss("no MISSION");
+    const int lat = b.top->lat_code;
+    const int run = b.rd(A_RUN), lo = run & 63, hi = (run >> 8) & 63;
+    std::string sc;
+    for (int k = 0; k < 64; ++k) {
+        b.wr(A_SSEL, k);
+        sc += " " + std::to_string(b.rd(A_SVAL));
+    }
+    std::printf("#   inner dip score:%s\n", sc.c_str());
+    std::printf("#   inner dip: run %d..%d (fewest %d), latency code %d (centre 34)\n", lo, hi, b.rd(A_SCORE), lat);
+    if (std::abs(lat - 34) > 3) return miss(fmt("latency code %d, 34 +- 3 wanted (run %d..%d)", lat, lo, hi));
+    if (lo < 11 || lo > 15 || hi < 53 || hi > 57) return miss(fmt("run %d..%d, not the codes in time 13..55", lo, hi));
+    if (b.flags() & F_LAT_END) return miss("LAT_END flagged inside the range");
+    return pass();
+}
+
 // A reset value of rtl/lane_ctrl_mission.svh (CTLE_MISSION or CTLE_HALF), or -1.
 int read_ctle_reset(const char* name) {
     std::ifstream f("rtl/lane_ctrl_mission.svh");
@@ -1294,6 +1324,7 @@ int main(int argc, char** argv) {
         {"scan_same_start", c_scan_same_start},
         {"tap_compressed", c_tap_compressed},
         {"score_quantile", c_score_quantile},
+        {"latency_inner_dip", c_latency_inner_dip},
     };
     int failures = 0;
     const char* only = std::getenv("TB_CASE");

@@ -530,7 +530,7 @@ int main(int argc, char** argv) {
         std::printf("# training: %ld word clocks, %ld bits, %d pass(es), %.2f s; flags 0x%02x; the trained eye's centre is"
                     " %.2f ps from the clock phase trained at\n", tr.words, tr.bits, tr.passes, tr.seconds, tr.flags,
                     tr.phase_moved * 1e12);
-        std::printf("# latency score per LAT code (hits below 0.75 of the threshold):");
+        std::printf("# latency score per LAT code (hits below the start threshold, the ones' 1/8 quantile):");
         for (unsigned s : tr.lat_scores) std::printf(" %u", s);
         std::printf("\n");
         figi("mission", tr.mission ? 1 : 0);
