@@ -38,8 +38,10 @@
                                       //   widest opening at slow, typ and fast on 12, 16 and 20 dB)
 `define LC_TAP_HIT_SHIFT        2     // on a hit after a 1 the tap goes down 2^-2 code; after a 0 it goes up
 `define LC_TAP_UP_RATIO         2     //   2x that: it settles where the hits after a 1 are twice those after a
-                                      //   0 (the link model: the widest opening lies 0-15 codes above the
-                                      //   balance of the two, never below it; 2:1 is about 3-6 codes above)
+                                      //   0 (the link model, 8000-bit sweeps at slow, typ, fast on 12, 16 and
+                                      //   20 dB: the widest opening 0-15 codes above the balance of the two;
+                                      //   2:1 sits 3-6 codes above it; on 20 dB the 2e5-bit sweep's best tap
+                                      //   is 5-6 codes below the trained one, on 12 dB 1-4 above)
 `define LC_LAT_START            6'd32 // latency code of the start LMS: mid-range, within 70-120 ps at every
                                       //   corner (the loop table), where the feedback lands in time
 `define LC_LMS_FIRST_WORDS      512   // LMS at LAT_START: the start tap and threshold of every scan code

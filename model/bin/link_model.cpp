@@ -48,6 +48,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <ctime>
 #include <fstream>
 #include <stdexcept>
 #include <string>
@@ -224,7 +225,6 @@ int eye_on_bits(const Blocks& b, const chan::Channel& ch, const chan::Fixture& f
     fig(pre + "fit_delay_ps", er.fit_delay * 1e12);
     return 0;
 }
-
 
 // ---- T3: the trained margin beside the best of a sweep of tap and latency (--best-sweep)
 // The design review of the training round, T3: training must find the tap and latency codes that

@@ -129,9 +129,9 @@ so clear its counters and flags once in MISSION.
   end. SCORE, RUN and SVAL read the hits at the 1/8 quantile of the start code. At half speed: no
   scan, the tap stays dumped, the threshold alone tracks the ones' median for 512 words.
 - Length at the defaults, reset to MISSION, in the Verilator bench's analog model (quiet partner
-  until WAIT_SIGNAL, data 64 words after it): 75 807 words = 2 425 824 bits (37 903 64-bit words),
-  of which TAP_TRAIN is 74 737 words (code 0: 1 568; codes 1..63: 1 152 each; pick 65; final 528).
-  In the link model at typ: 75 598 words.
+  until WAIT_SIGNAL, data 64 words after it): 69 007 words = 2 208 224 bits (34 503 64-bit words),
+  of which TAP_TRAIN is 67 937 words (start: 528; codes 0..63: 1 040 each; pick 65; final 528;
+  level 256). In the link model at typ: 68 798 words.
 
 ## Parameters
 Every window and count is a module parameter whose default comes from rtl/lane_ctrl_defaults.svh,
