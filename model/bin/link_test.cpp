@@ -7,7 +7,8 @@
 //  2. the unclocked loop removes a known h1 (latency one UI, tap weight = h1), and leaves it with
 //     the tap off;
 //  3. the Verilated lane_ctrl trains the model on the block directory (MISSION, tap inside its
-//     range, residual h1 within two tap steps, offset within 3 mV, also with +15 mV of mismatch);
+//     range, residual h1 not above two tap steps (the law leans over-equalised; T3's gap to the best
+//     over the tap printed), offset within 3 mV, also with +15 mV of mismatch);
 //  4. the trained 10 Gb/s margin does not rise with the channel's loss (the reach search's premise);
 //  5. the compression table (the format of sum_compress.csv): a hand-made table is read and sorted,
 //     SUM at the sampling instant follows it (on a point, between points, held beyond its ends, both
@@ -183,9 +184,34 @@ int main(int argc, char** argv) {
         check(r.mission, "training reaches MISSION (" + std::to_string(r.words) + " word clocks)");
         check(r.codes.tap > 0 && r.codes.tap < 63, "trained tap code " + std::to_string(r.codes.tap) + " inside 1..62");
         Margin m = margin_run(*l, tx, 30000, 1e-12);
-        check(std::abs(m.h1) < 2 * bt.tap_mv_per_code * 1e-3,
-              "residual h1 " + std::to_string(m.h1 * 1e3) + " mV within two tap steps (" +
-                  std::to_string(2 * bt.tap_mv_per_code) + " mV)");
+        // the tap is trained by what sets the horizontal opening (the design review of the training
+        // round, T3), not to a zero residual h1: its law (down 1/4 code on a hit after a 1, up 1/2
+        // after a 0) leans to the over-equalised side, so the residual h1 is never more than two tap
+        // steps on the under-equalised side
+        check(m.h1 < 2 * bt.tap_mv_per_code * 1e-3,
+              "residual h1 " + std::to_string(m.h1 * 1e3) + " mV not above two tap steps (" +
+                  std::to_string(2 * bt.tap_mv_per_code) + " mV: not under-equalised)");
+        // T3's aim, printed and not failed (an aim, judged on the lane benches' block directories;
+        // this directory is an earlier front end's): the trained margin against the best over the tap
+        // at the trained latency, every fourth code, each point on the next 30000 bits of the same
+        // PRBS31 (the link's history and the TX go on together)
+        {
+            const Codes trained = l->codes();
+            double best = -1;
+            int best_tap = -1;
+            for (int t = trained.tap % 4; t < 64; t += 4) {
+                Codes c = trained;
+                c.tap = t;
+                l->set_codes(c);
+                const Margin ms = margin_run(*l, tx, 30000, 1e-12);
+                if (ms.hmargin_ui > best) best = ms.hmargin_ui, best_tap = t;
+            }
+            l->set_codes(trained);
+            const double gap = best - margin_run(*l, tx, 30000, 1e-12).hmargin_ui;
+            std::printf("%s: T3's aim: trained tap %d, gap %.4f UI to the best over the tap (%.4f UI at tap %d), "
+                        "aim <= 0.02 (printed, not a failure)\n", gap <= 0.02 ? "MET" : "MISS", trained.tap,
+                        gap, best, best_tap);
+        }
         check(std::abs(m.offset) < 3e-3, "trained SUM offset " + std::to_string(m.offset * 1e3) + " mV within 3 mV");
         check(m.hmargin_ui > 0, "trained margin " + std::to_string(m.hmargin_ui) + " UI open");
         // an offset of +15 mV (mismatch) is trimmed by the offset calibration
