@@ -28,7 +28,9 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
     of compared bits at the tap off and at the trained codes: h1 before (beside the model's h1 on the
     same bits at the same sampling phase: T2) and the residual after, the SUM eye centre in absolute
     time and lim_amp's delay (clock phase, F1), and the smallest Vce of every CTLE, gm_summer and
-    lim_amp HBT over the trained run (L4, T8).
+    lim_amp HBT over the trained run (L4, T8). The trained run goes on after its PRBS7 bits with a
+    stretch of PRBS31 that holds a run of 24 ones and one of 21 zeros (long_tail()): SUM's eye height,
+    width and h1 on it, beside the model's on the same bits and window (T4).
 (d) lane only: clk_buf's insertion delay and FF_D's aperture (single-block runs), the clock phase.
 (e) lane only: T1, the LMS gradient of the transistors' E at the trained tap +-4 codes: the
     front end with clk_buf and the retimers FF_D and FF_E (as the lane has them) at the lane's clock
@@ -74,6 +76,11 @@ LANE_SETTLE_UI = 100    # ... and the lane's analog figures (eye, energy) start 
 #                         typ from 12 ns (design notes, lane script); 6.4 ns earlier than the first
 #                         landing's 10 ns, two word periods (2 x 32 UI), so the words fall on the same bits
 FRONT_E_BITS = LANE_SETTLE_UI + 127 + 10   # the retimed front-end runs (T1): the lane's settle + a PRBS7 period
+# T4: the trained front-end run's tail, a PRBS31 stretch with long runs of both polarities (long_tail())
+LONG_SEED = 1879281208  # tx_pwl's PRBS31 state before bit 214 of the sequence from its default state
+LONG_BITS = 110         # bits 214..323: 10 bits, 24 ones (224..247), 7 bits, 21 zeros (255..275), 48 bits
+LONG_FLIGHT_UI = 30     # the stretch's window opens 30 UI after its first TX bit (the channel's flight
+#                         is about 34.5 UI: the window starts on the last PRBS7 bits, not inside the stretch)
 # The long transients (the lane deck and every front-end run) at one setting (T9): a 3 ps maximum
 # step and looser absolute tolerances. Measured against the 2 ps deck over whole 300-bit lane runs
 # at slow and fast (design notes, the solver settings: the D words bit for bit, SUM, energy); at typ
@@ -668,16 +675,65 @@ def link_model(extra=()):
 
 
 # ---------------------------------------------------------------- (c) front-end transients
-def front_tran(name, nbits, c, vce_nodes=None, retimed=None):
+def bits_of(path):
+    """The bit column of a tx_pwl bits file, as a string of 0 and 1."""
+    return "".join(l.split()[1] for l in open(path) if l.strip() and not l.startswith("#"))
+
+
+def long_tail():
+    """The PRBS31 stretch that the trained front-end run sends after its PRBS7 bits (T4), as a string
+    of 0 and 1, from tx_pwl itself (--pattern prbs31 --seed LONG_SEED).
+
+    Why this stretch: the agreement must see the low-frequency gain, so the stretch needs a run of 20
+    or more of each polarity, each followed by enough bits for the ISI after the run to show (the
+    bit after a long run is the eye's worst). In PRBS31 such runs are about two million bits apart
+    on average, except near the sequence's all-ones state: from tx_pwl's default state (all ones)
+    bits 214..323 hold 10 ordinary bits, a run of 24 ones, 7 bits, a run of 21 zeros and 48 bits,
+    one contiguous stretch of the sequence, so no seam of two stretches enters the eye. The last
+    ~34 bits only fill the channel's flight to the end of the window. The stretch is appended to the
+    trained run rather than sent in a run of its own, which would repeat the operating point and the
+    45-UI settle: the trained run's PRBS7 bits, windows and figures stay as they were (its SUM eye
+    centre sets the clock phase), and the 110 bits cost 7-30 CPU-s a corner (hand runs at the
+    reference corners' trained codes, against the same run without them)."""
+    path = os.path.join(DIR, "tx_long_tail.bits")
+    run([os.path.join(ROOT, "build/bin/tx_pwl"), "--pattern", "prbs31", "--seed", LONG_SEED, "--nbits", LONG_BITS,
+         "--ui", "100", "-o", os.path.join(DIR, "tx_long_tail.inc"), "--bits", path])
+    b = bits_of(path)
+    judged = b[:LONG_BITS - 34]
+    if "1" * 20 not in judged or "0" * 20 not in judged:
+        fail("the PRBS31 stretch holds no run of 20 ones and 20 zeros in its judged bits")
+    return b
+
+
+def trained_tx():
+    """(pattern, nbits, tag) of the trained front-end run: FRONT_BITS of PRBS7 as tx() sends them,
+    then long_tail(); the pattern as a literal string for tx_pwl."""
+    _, b7, _ = tx(FRONT_BITS, tag=f"prbs7_{FRONT_BITS}")
+    pat = bits_of(b7) + long_tail()
+    return pat, len(pat), f"front_trained_{len(pat)}"
+
+
+def front_tran(name, nbits, c, vce_nodes=None, retimed=None, tail=None):
     """rx_front with the channel and the TX: SUM, lim_amp out, CMs; with vce_nodes the collector and
     emitter nodes of the HBTs named (smallest Vce over the run). With retimed = (phase_ps, vcm_pad,
     vcm_ck), clk_buf and the retimers FF_D and FF_E clocked at that phase, and E's figures (e_stats)
     from their outputs; such a run starts from zero as the lane deck does (ramped(): no DC point was
     found with the retimers on), its first TX bit at LANE_T0_PS, and its figures from LANE_SETTLE_UI
     after that bit, as in the lane deck (the pads' common mode still moved by 60 mV at 45 UI after a
-    ramped start, a hand run at typ); the op-started runs' figures are from SETTLE_UI after it."""
+    ramped start, a hand run at typ); the op-started runs' figures are from SETTLE_UI after it.
+    With tail = (pattern, nbits, tag) of trained_tx() (op-started runs only), the run sends those
+    bits: its figures stay on the first nbits (the window ends where a run of nbits alone ends), the
+    Vce figures too, and the tail's SUM figures, from LONG_FLIGHT_UI after the tail's first bit to the
+    end, go in figs["_long"] (T4), the smallest Vce over them in figs["_vce_long"]."""
     t0, settle = (T0_PS, SETTLE_UI) if retimed is None else (LANE_T0_PS, LANE_SETTLE_UI)
-    inc, bits, txt = tx(nbits, t0_ps=t0, tag=f"{name}_{nbits}")
+    if tail is None:
+        n_all = nbits
+        inc, bits, txt = tx(nbits, t0_ps=t0, tag=f"{name}_{nbits}")
+    else:
+        if retimed is not None:
+            fail("front_tran: a tail is for the op-started runs only")
+        pat, n_all, tag = tail
+        inc, bits, txt = tx(n_all, pattern=pat, t0_ps=t0, tag=tag)
     save = ["v(sump)", "v(sumn)", "v(outp)", "v(outn)", "v(ctp)", "v(ctn)", "v(padp)", "v(padn)"]
     lets = ["let sump = v(sump)", "let sumn = v(sumn)", "let limp = v(outp)", "let limn = v(outn)",
             "let cm_ctleoutp = v(ctp)", "let cm_ctleoutn = v(ctn)", "let cm_padp = v(padp)", "let cm_padn = v(padn)"]
@@ -686,7 +742,7 @@ def front_tran(name, nbits, c, vce_nodes=None, retimed=None):
         # KLU: with the tap on, the sparse solver took 5x longer or more on the same run (typ, 4 ns:
         # over 7 minutes against 45 s; design notes)
         fixture = [supplies(), txt, codes(*c), front(), TRAN_TOL, ".option klu"]
-        tran = f"tran 1p {(t0 * 1e-12 + (nbits + 2) * UI):g} 0 {TRAN_STEP}"
+        tran = f"tran 1p {(t0 * 1e-12 + (n_all + 2) * UI):g} 0 {TRAN_STEP}"
     else:
         phase_ps, vcm_pad, vcm_ck = retimed
         sup, txt, ck, cod = ramped(txt, phase_ps, c, vcm_pad, vcm_ck)
@@ -706,23 +762,39 @@ def front_tran(name, nbits, c, vce_nodes=None, retimed=None):
     ] + ([ "\n".join(f"let {vn[nd]} = v({nd})" for nd in nodes),
            f"wrdata {name}_vce.dat " + " ".join(vn[nd] for nd in nodes)] if nodes else []) + [".endc"])
     _, cpu = ngspice(name, body, channel=True)
-    figs = measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits, "--ui", UI,
-                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", settle, "--sum-only")
     t_from = t0 * 1e-12 + settle * UI
+    t_to = t0 * 1e-12 + (nbits + 2) * UI             # where a run of nbits alone ends
+    figs = measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits, "--ui", UI,
+                   "--vdd", VDD, "--vcc", VCC, "--settle-ui", settle, "--sum-only",
+                   *(() if tail is None else ("--to", f"{t_to:.12g}")))
+    if tail is not None:
+        figs["_long"] = measure("lane_measure", "--wave", os.path.join(DIR, name + ".dat"), "--bits", bits,
+                                "--ui", UI, "--vdd", VDD, "--vcc", VCC, "--sum-only",
+                                "--from", f"{long_from(nbits, t0):.12g}")
     if retimed is not None:
         figs["_e"] = e_stats(os.path.join(DIR, name + ".dat"), bits, name, t_from)
     if nodes:
         t = read_table(os.path.join(DIR, f"{name}_vce.dat"), f"{name} Vce")
         tt = t[list(t)[0]]
-        idx = [i for i, x in enumerate(tt) if x >= t_from]
-        worst = []
+        idx = [i for i, x in enumerate(tt) if t_from <= x <= t_to]
+        idl = [i for i, x in enumerate(tt) if x > t_to]
+        worst, worst_l = [], []
         for dev, c_, e in vce_nodes:
             vc = t[vn[c_]] if c_ != "0" else [0.0] * len(tt)
             ve = t[vn[e]] if e != "0" else [0.0] * len(tt)
             worst.append((min(vc[i] - ve[i] for i in idx), dev))
+            if idl:
+                worst_l.append((min(vc[i] - ve[i] for i in idl), dev))
         worst.sort()
         figs["_vce"] = worst
+        if worst_l:
+            figs["_vce_long"] = min(worst_l)
     return figs, cpu
+
+
+def long_from(nbits, t0_ps=T0_PS):
+    """Start (s, absolute) of the window of the PRBS31 tail sent after nbits (T4)."""
+    return t0_ps * 1e-12 + (nbits + LONG_FLIGHT_UI) * UI
 
 
 def e_stats(path, bits_path, what, t_from):
@@ -1023,11 +1095,14 @@ def main():
     else:
         _, lane_bits, _ = tx(LANE_BITS, t0_ps=LANE_T0_PS, tag=f"lane_{LANE_BITS}")
         _, tapoff_bits, _ = tx(FRONT_BITS, tag=f"front_tapoff_{FRONT_BITS}")   # the tap-off front-end run's bits
+        tail = trained_tx()                                                   # the trained run's (T4)
+        _, trained_bits, _ = tx(tail[1], pattern=tail[0], tag=tail[2])
         m = link_model(["--no-5g", "--no-reach", "--tx-bits", lane_bits, "--settle-ui", LANE_SETTLE_UI,
-                        "--to", f"{tstop:g}", "--tapoff-bits", tapoff_bits, "--tapoff-settle-ui", SETTLE_UI])
-        need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + ["eye_height_mv",
-                                                                                     "eye_tapoff_h1_mv",
-                                                                                     "eye_tapoff_fit_delay_ps"]
+                        "--to", f"{tstop:g}", "--tapoff-bits", tapoff_bits, "--tapoff-settle-ui", SETTLE_UI,
+                        "--long-bits", trained_bits, "--long-from", f"{long_from(FRONT_BITS):.12g}"])
+        need_figs = [k for k in MODEL_FIGS if "_5g" not in k and k != "reach_db"] + [
+            "eye_height_mv", "eye_tapoff_h1_mv", "eye_tapoff_fit_delay_ps", "eye_long_height_mv",
+            "eye_long_width_ui", "eye_long_h1_mv", "eye_long_sum_cursor_mv"]
     pre = "" if MODE == "model" else "model_"
     for k in need_figs:
         say(pre + k, need(m, k, "link_model"))
@@ -1051,7 +1126,7 @@ def main():
         fail(f"only {len(vce)} HBTs found in ctle_stage, gm_summer and ch_cell")
     c_off = (c[0], 0, c[2], c[3], c[4])
     (f0, _), (f2, _) = parallel([lambda: front_tran("front_tapoff", FRONT_BITS, c_off),
-                                 lambda: front_tran("front_trained", FRONT_BITS, c, vce)])
+                                 lambda: front_tran("front_trained", FRONT_BITS, c, vce, tail=tail)])
     for f_, what in ((f0, "tap off"), (f2, "trained")):
         if need(f_, "eye_bits", f"front end, {what}") < 127:
             fail(f"front end, {what}: the SUM fit spans {f_['eye_bits']:g} bits, less than one PRBS7 period (L7)")
@@ -1087,6 +1162,12 @@ def main():
         if g:
             say(key, g[0][0])
             note(f"smallest Vce in {group}: {g[0][0]:.3f} V at {g[0][1]}")
+    if "_vce_long" in f2:
+        note(f"smallest Vce over the PRBS31 tail: {f2['_vce_long'][0]:.3f} V at {f2['_vce_long'][1]}")
+    # T4: the PRBS31 tail of the trained run (long runs of both polarities), transistors
+    fl = f2["_long"]
+    for k in ("eye_height_mv", "eye_width_ui", "h1_mv", "sum_cursor_mv", "eye_bits"):
+        say("front_long_" + k, need(fl, k, "front end, trained, PRBS31 tail"))
 
     # (d) clk_buf, FF_D aperture, clock phase (F1)
     (t_ckb, vcm_ck), t_ap = parallel([clkbuf_delay, aperture_offset])
@@ -1177,11 +1258,27 @@ def main():
     sim_bits = tstop / UI
     say("cpu_s_per_bit", cpu_lane / sim_bits)
     note(f"lane deck: {cpu_lane:.0f} CPU s for {sim_bits:.0f} bits simulated (lead-in included)")
-    eh_model = m["eye_height_mv"]
+    # model_agreement (T4): the worst of the PRBS7 lane run's eye height and the PRBS31 tail's eye height,
+    # width and h1, each |model - transistors| over a transistor figure: the height and the width over
+    # their own, h1 over the cursor (sum_cursor_mv, the pulse's peak, difference): at the trained tap h1
+    # is a residual near zero (a few mV against a cursor of about 300), so an error over h1 itself would
+    # be a ratio of small numbers; over the cursor it is the share of the signal by which the model
+    # misplaces the first post-cursor, on the same scale as the eye height's error
     eh = figs["eye_height_mv"]
-    if not eh > 0:
-        fail(f"transistor eye height {eh} mV: no eye to compare with")
-    say("eye_height_error_pct", 100 * abs(eh_model - eh) / eh)
+    if not eh > 0 or not fl["eye_height_mv"] > 0:
+        fail(f"transistor eye height {eh} mV (PRBS7, lane), {fl['eye_height_mv']} mV (PRBS31 tail): no eye to compare with")
+    parts = (("prbs7_eye_height", m["eye_height_mv"], eh, eh, "mV"),
+             ("prbs31_eye_height", m["eye_long_height_mv"], fl["eye_height_mv"], fl["eye_height_mv"], "mV"),
+             ("prbs31_eye_width", m["eye_long_width_ui"], fl["eye_width_ui"], fl["eye_width_ui"], "UI"),
+             ("prbs31_h1", m["eye_long_h1_mv"], fl["h1_mv"], fl["sum_cursor_mv"], "mV"))
+    worst_pct = 0.0
+    for k, vm, vt, norm, unit in parts:
+        pct = 100 * abs(vm - vt) / norm
+        worst_pct = max(worst_pct, pct)
+        say(f"agreement_{k}_pct", pct)
+        note(f"agreement {k}: model {vm:.4g} {unit}, transistors {vt:.4g} {unit}"
+             + (f" (over the transistors' cursor {norm:.4g} mV)" if k.endswith("h1") else ""))
+    say("eye_height_error_pct", worst_pct)
     note(f"CPU s of every ngspice run of this bench: {CPU_SPICE[0]:.0f}")
     say("bench_cpu_s", bench_cpu())
 

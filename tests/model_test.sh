@@ -11,7 +11,12 @@ fail=0
 ./build/bin/link_test tests/cases/blocks_typ || fail=1
 out=$(mktemp)
 trace=$(mktemp)
-./build/bin/link_model --blocks tests/cases/blocks_typ --bits 20000 --no-reach --ctle-5g 3 --trace "$trace" >"$out"
+# the eye on a TX bit file with long runs (T4): PRBS31 bits 214..323 from tx_pwl's default state (a run of
+# 24 ones and one of 21 zeros), measured from 30 UI after the first bit
+long=$(mktemp)
+./build/bin/tx_pwl --pattern prbs31 --seed 1879281208 --nbits 110 -o /dev/null --bits "$long" >/dev/null
+./build/bin/link_model --blocks tests/cases/blocks_typ --bits 20000 --no-reach --ctle-5g 3 --trace "$trace" \
+  --long-bits "$long" --long-from 3.2e-9 >"$out"
 rc=$?
 if [ "$rc" = 0 ]; then echo "PASS: link_model exits 0 on tests/cases/blocks_typ"; else echo "FAIL: link_model exited $rc"; fail=1; fi
 bad=$(grep -v -E '^# |^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$' "$out" | head -3)
@@ -20,6 +25,9 @@ for k in ctle_code tap_code lat_code err_code ofs_code lat_ps h1_tapoff_mv h1_re
          hmargin_10g_ui det_eye_width_10g_ui slope_10g_mv_per_ps sum_noise_mv bits_10g hmargin_5g_ui \
          ctle_code_5g bits_5g; do
   if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model printed no $k"; fail=1; fi
+done
+for k in eye_long_height_mv eye_long_width_ui eye_long_h1_mv eye_long_sum_cursor_mv; do
+  if ! grep -q "^$k = " "$out"; then echo "FAIL: link_model --long-bits printed no $k"; fail=1; fi
 done
 [ "$fail" = 0 ] && echo "PASS: link_model prints every figure of the interface (reach and eye height by option)"
 # tests/cases/blocks_typ has no sum_compress.csv: the model says it falls back to the curve
@@ -30,5 +38,5 @@ if [ "$(head -1 "$trace")" = "word,ofs_code,tap_code,lat_code,err_code,latency_s
 else
   echo "FAIL: training trace CSV"; fail=1
 fi
-rm -f "$out" "$trace"
+rm -f "$out" "$trace" "$long"
 exit $fail

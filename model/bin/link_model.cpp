@@ -3,7 +3,7 @@
 //   link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]
 //              [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]
 //              [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]
-//              [--tapoff-bits FILE --tapoff-settle-ui N]
+//              [--tapoff-bits FILE --tapoff-settle-ui N] [--long-bits FILE --long-from S [--long-to S]]
 //   link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]
 //
 // DIR is a block-figure directory (figures.txt, latency.csv, front_ac_c0..7.csv). The channel is
@@ -27,6 +27,11 @@
 //      h1 at the eye's best phase and eye_tapoff_fit_delay_ps, where that is after each bit's start
 //      (the lane script fits the transistors' h1 at the same delay: the design review of the
 //      training round, T2).
+//   7. --long-bits: the same at the trained codes on a third TX bit sequence (the trained front-end
+//      run's bits, whose tail is a PRBS31 stretch with long runs) over [--long-from, --long-to]
+//      (absolute times of SUM, as lane_measure's --from and --to): figures eye_long_* (height,
+//      width, h1, cursor), the model's side of the agreement on long runs (the design review of
+//      the training round, T4).
 // --choose: the mission CTLE code (the architecture, section Budgets, row "summing node"): among
 // the codes whose h1 with the tap off (pulse at its peak + 1 UI) is at least 8 tap codes and at
 // most 1/1.5 of the tap's range (tap code 63) at all three corners, and whose tap trained at slow
@@ -66,7 +71,7 @@ void usage() {
                  "usage: link_model --blocks DIR [--ctle K] [--bits N] [--trace CSV] [--bathtub CSV] [--ppui P]\n"
                  "                  [--ctle-5g K|best] [--no-5g] [--no-reach] [--reach-bits N] [--offset-mv X] [--seed S]\n"
                  "                  [--tx-bits FILE [--settle-ui N] [--from S] [--to S] [--phases P] [--max-delay-ui N]]\n"
-                 "                  [--tapoff-bits FILE --tapoff-settle-ui N]\n"
+                 "                  [--tapoff-bits FILE --tapoff-settle-ui N] [--long-bits FILE --long-from S [--long-to S]]\n"
                  "       link_model --choose SLOW_DIR TYP_DIR FAST_DIR [--bits N] [--ppui P]\n");
 }
 
@@ -95,12 +100,13 @@ double num(const std::string& opt, const std::string& s) {
 }
 
 struct Opts {
-    std::string blocks, trace, bathtub, tx_bits, tapoff_bits;
+    std::string blocks, trace, bathtub, tx_bits, tapoff_bits, long_bits;
     std::vector<std::string> choose;
     int ctle = -1, ctle5 = -1, ppui = 32, phases = 128;
     long bits = 200000, reach_bits = 100000;
     bool do5g = true, reach = true;
     double offset_mv = 0, settle_ui = 0, from = -INFINITY, to = INFINITY, max_delay_ui = 400, tapoff_settle_ui = 0;
+    double long_from = -INFINITY, long_to = INFINITY;
     unsigned long seed = 1;
 };
 
@@ -254,12 +260,17 @@ int main(int argc, char** argv) {
             else if (a == "--max-delay-ui") o.max_delay_ui = num(a, val());
             else if (a == "--tapoff-bits") o.tapoff_bits = val();
             else if (a == "--tapoff-settle-ui") o.tapoff_settle_ui = num(a, val());
+            else if (a == "--long-bits") o.long_bits = val();
+            else if (a == "--long-from") o.long_from = num(a, val());
+            else if (a == "--long-to") o.long_to = num(a, val());
             else if (a == "-h" || a == "--help") {
                 usage();
                 return 0;
             } else throw std::invalid_argument("unknown option " + a);
         }
         if (o.blocks.empty() == o.choose.empty()) throw std::invalid_argument("give --blocks DIR or --choose S T F");
+        if (!o.long_bits.empty() && !std::isfinite(o.long_from))
+            throw std::invalid_argument("--long-bits needs --long-from (the window's start, s)");
         if (o.ctle > 7 || o.ctle5 > 7 || o.ppui < 16 || o.ppui > 256 || o.bits < 1000)
             throw std::invalid_argument("option out of range");
     } catch (const std::exception& e) {
@@ -481,6 +492,8 @@ int main(int argc, char** argv) {
             rc = std::max(rc, eye_on_bits(b, ch, fx, o, c0, o.tapoff_bits, o.tapoff_settle_ui, -INFINITY, INFINITY,
                                           "eye_tapoff_"));
         }
+        if (!o.long_bits.empty())
+            rc = std::max(rc, eye_on_bits(b, ch, fx, o, c, o.long_bits, 0, o.long_from, o.long_to, "eye_long_"));
         // ---- reach
         if (o.reach) {
             const double target = 0.25;
