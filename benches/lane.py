@@ -693,9 +693,9 @@ def long_tail():
     ~34 bits only fill the channel's flight to the end of the window. The stretch is appended to the
     trained run rather than sent in a run of its own, which would repeat the operating point and the
     45-UI settle: the trained run's PRBS7 bits, windows and figures stay as they were (its SUM eye
-    centre sets the clock phase), and the 110 bits cost 7-42 CPU-s a corner (hand runs at the
-    reference corners' trained codes and the lane bench at slow, against the same run without
-    them in the reference sign-off run)."""
+    centre sets the clock phase), and the 110 bits cost 7-63 CPU-s a corner (hand runs at the
+    reference corners' trained codes and the lane bench at slow and fast, against the same run
+    without them in the reference sign-off run)."""
     path = os.path.join(DIR, "tx_long_tail.bits")
     run([os.path.join(ROOT, "build/bin/tx_pwl"), "--pattern", "prbs31", "--seed", LONG_SEED, "--nbits", LONG_BITS,
          "--ui", "100", "-o", os.path.join(DIR, "tx_long_tail.inc"), "--bits", path])
