@@ -774,3 +774,154 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   ideal outputs continues from 63 to 64 in 12 iterations. Cause not found (suspect: Newton's first
   step after a switch path opens drags idac7's outputs on gm_summer's offset cascode emitters).
   Open: the route to the offset bench's 20 CPU-minutes.
+
+## Training on transistors, mode changes and circuit faults (design review of the training round: T1, T3–T7, T10; 2026-12-21 night)
+
+### The error path in the model (T1)
+- **The error path's bench clock kept its starting value on its AC caps.** The first decks of the
+  error path's block run fed clk_buf a sine at full amplitude from time 0 through the fixture's
+  100 nF caps; the operating point charged the caps to the sine's value at time 0, up to 0.3 V of
+  differential offset on CKP/CKN for the whole run. In the phase run D's and E's switching phases
+  came out about 12 ps late (their difference unchanged); in the level run clk_buf hardly switched
+  and neither retimer toggled (106 bits wrong). Fix: the fixture's sine ramps up from zero over its
+  first 200 ps, so the operating point charges the caps to the sine's mean.
+- **A DC sweep of SUM found no point in the error path's deck** (with clk_buf, the retimers and the
+  real bias: "timestep too small" in bias at SUM = 84.7 mV after 124 CPU-s, typ). Fix: the deck has
+  no DC analysis; the level run takes its SUM levels from the front-end DC deck's threshold line and
+  records E's switching levels against that line, the line the model adds them to.
+- **The first cut of the error path's block run cost 76–100 CPU-s a corner** (three ERR codes,
+  −3 … +7 mV, 2 ps step). Fix: the lane's 3 ps step (against 2 ps one boundary of eight moved by one
+  1 mV step), all codes in one transient, ERR 24 and 32 only (ERR 16 lay within 1–3 mV of ERR 24), levels
+  −1 … +7 mV, the phase scan over 4 … 22 ps: 42 / 63 / 53 CPU-s at typ / slow / fast (hand runs).
+- **E's own law moves the model's gradient zero at fast by only 1.4 codes (still open).** With E
+  sampled dE = 3.5 ps after D and its threshold shifted by the previous bit (fast: +2.5 / +2.5 mV at
+  ERR 24, +1.5 / +2.5 mV at ERR 32, after a 0 / after a 1), the model's SS-LMS gradient zero at fast
+  moved from +0.54 to −0.86 codes from the trained tap 27 (dE alone −0.35, the levels alone −0.07);
+  the transistors' zero stayed at −3.70 (lane bench at fast, codes of the last sign-off run). What
+  remains is in the summing node, not in E: on the lane's own bits at tap 27 the transistors' h1 is
+  −2.50 mV against the model's −0.69 mV, and FF_D samples 2.2 ps past the eye centre (0.534 UI).
+
+### Training by the horizontal opening (T3)
+- **Training optimised what compression hides.** The latency scan scored each code by the ones below
+  0.75 of their median and trained the tap by SS-LMS at that median, carrying tap and threshold from
+  code to code. At typ it kept LAT 43 (114.9 ps), flagged LAT_END; on a 12 dB channel the tap trained
+  to 6 at typ and 14 at fast, 0.034 and 0.030 UI short of the sweep's best (link model --best-sweep,
+  2e5 bits). Cause: gm_summer compresses SUM, so a median balance takes only
+  (C(h0+h1) − C(h0−h1))/2 off, below h1, and the centre-based score sees the flattened centre. Fix:
+  the threshold tracks the ones' 1/8 quantile; the tap moves on hits only (−1/4 code after a 1, +1/2
+  after a 0); every scan code starts from the tap and threshold of one LMS at LAT 32; THR is the
+  median tracked last with the tap held. 12 dB gaps 0.0143 (typ) and 0.0087 (fast). Logic case
+  tap_compressed: the old design trains tap 13 where 21 is wanted.
+- **A latency limit taken from the scan's fewest hits kept a dip alone.** A first pick rule (in time
+  when hits ≤ min + max(24, min, (max − min)/8)) chose LAT 44 (147.8 ps) at slow on 16 dB, 0.516 UI
+  against 0.635: the score dips to 8–14 hits on LAT 42–46, where the feedback lands near the sample,
+  inside codes of 110–155 hits. Fix: the limit is 1.25 × the start code's hits, capped at the
+  midpoint of fewest and most and floored at fewest + 24: slow picks LAT 29 (107.4 ps), 0.638 UI,
+  gap 0. Logic case latency_inner_dip: the old pick keeps LAT 46.
+- **The tap × latency sweep ranked on short runs.** With an 8000-bit coarse grid the sweep's best
+  at slow on 16 dB was 0.6354 UI while trained points gave 0.639–0.641 at 2e5 bits, so the gap read
+  0: long PRBS31 runs close the eye more the longer the run (one 20 dB point: 0.295 / 0.256 / 0.260
+  / 0.211 / 0.194 UI at 8e3 / 2e4 / 5e4 / 2e5 / 1e6 bits). Fix: a fine grid around the 3 best coarse
+  points, and the trained point and the 3 best rerun at the margin's bits. It is the best found, so
+  a printed gap is a lower bound.
+- **The training's tap is no longer the SS-LMS balance, so T1's two checks no longer measure E.**
+  T1's checks (E's hit rate among the ones after a 1 and after a 0 each 0.5 ± 0.1 at the trained
+  threshold; the transistors' SS-LMS gradient crossing zero within 2 codes of the model's tap) are
+  the SS-LMS balance written out: at the LMS tap the two hit rates are equal. The new tap is
+  over-equalised on purpose (model residual h1 −6.0 / −6.8 / −10.6 mV at slow / typ / fast), so at
+  typ E hits 0.295 of the ones after a 1 and 0.614 after a 0 on transistors: the split follows the
+  residual h1, not a memory of E. Kept printed and listed as unmet (signoff/pending); the check
+  that follows the new law (the transistors' hits at the 1/8 quantile after a 1 against after a 0
+  at the trained tap ± 4) is not built yet.
+- **link_test's trained-tap check was SS-LMS's.** It asked for a residual h1 within two tap steps of
+  zero (−16.8 mV on tests/cases/blocks_typ under the new law). Fix: the law's own property (the
+  residual never more than two tap steps on the under-equalised side), and T3's gap to the best
+  over the tap printed as an aim (0.027 UI on that earlier front end: a printed miss).
+
+### Agreement that can fail (T4) and the circuit faults
+- **The agreement row saw no long runs.** model_agreement compared the SUM eye height on PRBS7
+  only (runs of at most 7), so a +1.5 dB low-frequency error planted in the model's CTLE table moved
+  it by 7.6 % while margin_10g fell by 0.15 UI. Fix: the trained front-end run goes on with PRBS31
+  bits 214–323 from tx_pwl's default state (runs of 24 ones and 21 zeros, one unbroken piece of the
+  sequence); the row is the worst of the PRBS7 lane eye height and the stretch's eye height, width
+  and h1 (h1 as a share of the cursor). Hand runs and lane benches at the last sign-off's codes:
+  stretch 2.1 / 3.0 / 7.1 % at typ / slow / fast, the row 2.1 / 3.4 / 7.05 %. A planted +1.5 dB
+  (+3 dB) model error moves the stretch to 10.7 % (13.0 %) at slow: errors of that size still pass
+  the 20 % limit.
+- **Long runs lower the CTLE's stage-1 cascode Vce.** Over the PRBS31 stretch stage 1's cascode
+  falls to 0.254 V at slow against the PRBS7 window's smallest of 0.263 V (lim_amp); typ 0.273 V
+  against 0.289 V, fast 0.294 V against 0.310 V (L4, T8: earlier Vce figures came from PRBS7 only).
+- **A CTLE slip of about 1.5 dB that no model row sees.** ctle_stage's fixed degeneration resistor
+  without its impedance scale (+2.1 dB DC gain, −1.3 dB boost at the mission code, stage 2, slow)
+  passed every row: margin_10g 0.609 UI, agreement 3.2 %, 166 error-free bits, ctle_boost 16.3 dB
+  (model bench and lane bench at slow with the patch). Cause: the model's CTLE table is the ac run
+  of the same leaf, so model and transistors move together; a slip of the circuit is not an error
+  of the model. The same holds for the degeneration capacitor scaled by 1/zs per side instead of
+  1/sqrt(zs) (−1.9 dB boost at the mission code, −3.6 dB at code 7; see the fault below).
+- **The loop bench spent two thirds of its time points waiting (T9).** ngspice holds one maximum
+  step for a whole transient; the deck held 1.5 ps for the edges it measures and so also over the
+  ~50 of 75 ns where lat_dac settles and the deck waits: 51,433 time points, 6.2 / 5.7 / 6.1
+  CPU-minutes a corner in CI. A looser limit alone is no cure: under the deck's chgtol=1e-13 the
+  circuit's own truncation error hardly limits the step (a 10 ps limit: latencies up to 3.6 ps off
+  at typ; chgtol 1e-15 / 1e-16: 2.8 / 1.7 ps off). Shorter settling waits cost accuracy (up to
+  0.22 ps off). Fix: a step pacer, a bench fixture tied to nothing of the circuit (two 1 pF
+  capacitors on a sine and a cosine of 13 ps period, gated by PWL sources), that holds the step
+  near 1.45 ps (at most 1.86 ps) from each input step to the slow corner's latency bound plus
+  10 ps, over the reference segment and over the first 150 ps of each coarse code step, and up to
+  15 ps elsewhere. Every latency within 0.045 / 0.035 / 0.082 ps of the former deck at typ / slow
+  / fast; 23,186 time points, 131 / 134 / 159 CPU-s (signoff sim, 64 codes). A 12 ps period:
+  11 % more points; 14 ps: 0.125 ps off at fast.
+- **A `set` of over about 1000 words fails with one line and keeps the old list.** The pacer's
+  first gate list held both windows of every code (1030 words); at codes 62 and 63 `set` printed
+  "too many args" and kept code 61's list, so those codes ran on the coarse step, 3.55 ps high, with
+  figures printed and no error. Fix: rising and falling windows in two sources (514 words each),
+  and a guard on every list's length that withholds the figures, as does a step over 2.5 ps inside
+  a window.
+- **A 15 or 20 ps step outside the windows stopped the loop bench at slow** ("timestep too small"
+  in bias at LAT 15 to 16; with the latency fault at LAT 31 to 32): the coarse step ran across a
+  coarse code change, where lat_dac re-routes both trees. Fix: the pacer also over the first 150 ps
+  of each coarse code step.
+- **The loop deck's wait after the falling step followed the clean latency scale** (160 ps at LAT
+  0 up to 310 ps): a leaf fault that reorders the scale (about 182 ps at LAT 0 at slow) would lose
+  the falling crossing and print no range, a crash rather than a caught fault. Fix: 310 ps at every
+  code.
+- **The CTLE bench took 225 CPU-s at slow for one ac sweep:** two operating points of eight
+  two-stage copies, each a failed direct Newton, a failed dynamic gmin stepping and a true gmin
+  stepping (about 2,100 iterations at 41 ms). Fix: `.option noopiter klu`: 890 iterations, every
+  figure within a relative 3e-9, 11 / 28 / 15 CPU-s against 42 / 225 / 120 (signoff sim).
+
+### The logic at mode changes (T5, T6, T7) and the Icarus cases (T10)
+- **Entering idle counted bit errors (T5).** The level shifters force D to zero when idle_req rises,
+  but the checker held only from state IDLE, three words later: with the counters cleared before
+  idle, a wake left 14 errors, 1 drop and CHK_DEAD (case idle_counts, the synchroniser's worst
+  case; the review's run read 22). The old idle case passed only because it cleared the counters
+  after the wake. Fix: the checker takes D two words late (the synchroniser's depth) and holds from
+  the synchronised idle_req; the idle cases read the counters with no clear: 0 errors, 0 drops, no
+  flag.
+- **An idle whose CLKW stopped at once was never seen.** With no CLKW edge while idle_req was high,
+  the synchroniser missed it: no IDLE or WAKE, no re-arm, and the checker judged the restart's
+  garbage. Fix: a catcher set at once by idle_req in front of the synchroniser (cases
+  idle_unseen_runts and icarus_runts miss without it).
+- **A mode change on a live link started a calibration that could not end (T6).** A CTLE code
+  written in MISSION sent the lane to OFFSET_CAL, whose quiet check never passes while the partner
+  sends: a 8192-word time-out, out of MISSION for 83,079 words. Fix: trims for all eight CTLE codes
+  at bring-up (2,072 words for eight codes against about 400 for one), switched with the code or
+  speed; MISSION stays; CTRL[3] retrains the tap on the live link without calibration.
+- **A partner silent during TAP_TRAIN left codes trained on noise, unflagged (T6).** Fix: SIG_CHECK
+  after TAP_TRAIN with the tap dumped (with the tap on, the feedback toggles a quiet SUM at ±TAP,
+  above the signal-detect threshold), SIG_LOST, back to WAIT_SIGNAL (case partner_drop).
+- **data_out raced its consumer (T7).** It was launched on the edge where word_clk rises: it changed
+  at all 196 capturing edges (Verilator) and 0.000 ns from one (Icarus). Fix: launch on word_clk's
+  fall: 3.200 ns either side (case icarus_capture).
+- **Icarus refused the checker's delay line:** an unpacked array whose element 0 came from `assign`
+  and the others from `always_ff` ("cannot be driven by a continuous assignment"). Fix: one packed
+  register in one `always_ff`, read alike by Verilator, Icarus and yosys.
+- **The Icarus reset test passed with an unknown output** (checked with a hand-planted removal of
+  data_out's reset): the verdict `n ? "" : $sformatf(...)` gives an empty string in Icarus 13. Fix:
+  if/else; that planted removal then misses (176 checks).
+- **The logic bench's bench_cpu_s was always 0.0:** `times` in a pipeline runs in a subshell with no
+  children. Fix: written to a file, then read.
+- **The link model stopped with "no pulse for CTLE code 2"** once the offset sweep set every code:
+  the model builds the pulse of the code in force only. Fix (model/ctrl): while the TX is idle, an
+  unbuilt code is presented as the code in force; the model's offset and noise do not depend on the
+  code, so the quiet SUM is the same.

@@ -101,7 +101,7 @@ synchronised idle_req until the end of WAKE, so the words that the level shifter
 idle_req's rise never reach it, and a wake counts no error (T5); it re-locks after WAKE. It locks and
 drops during training, so clear its counters and flags once in MISSION.
 
-## Flags (`flags[7:0]`, FLAGS register; sticky until written with a 1)
+## Flags (`flags[8:0]`, FLAGS register; sticky until written with a 1)
 | bit | name | set when |
 |---|---|---|
 | 0 | OFS_END | the trim stayed at code 0 or 127 for OFS_RAIL_WINDOWS (2) windows: the offset is beyond the trim range (time-out at an end; the sequence goes on) |
