@@ -13,7 +13,7 @@ set title title
 set xlabel "word clocks (32 bits each)"
 set ylabel "code"
 set y2label "sequencer state"
-set y2range [0:8]
+set y2range [0:9]   # states 0..8 (SIG_CHECK is 8)
 set yrange [0:128]   # OFS is 7 bits (0..127); TAP, LAT and ERR 6 bits (0..63)
 set ytics nomirror
 set y2tics 1
