@@ -722,13 +722,17 @@ Result c_latency_noisy() {
 // where the feedback settles just before the sample the eye is taller at the sample, and narrower).
 // Codes 13..55 in time (mistimed outside, 40 mV a code); 60 hits a score window on 13..49, none on
 // 50..55. The pick keeps the centre of 13..55 (34), not of the dip 50..55 alone.
-Result c_latency_late_dip() {
-    Bench b(23);
+// The score's dip cases: codes 13..55 in time (flat, mistimed outside at 40 mV a code), and on
+// codes from..to, outside hole_lo..hole_hi, `hits` of the ~2048 error-sampled ones of a score window
+// dipped; the pick must keep the centre of 13..55 (34), its run 13..55 (+-2), unflagged.
+Result latency_dip_case(int seed, int from, int to, int hole_lo, int hole_hi, double hits, const char* tag) {
+    Bench b(seed);
     b.a.lat_opt = 34;
     b.a.flat_half = 21;     // in time on 13..55
     b.a.lat_slope = 40.0;
     const double ones_per_window = 1024.0 * 4 * 0.5;   // error-sampled ones in a score window
-    for (int k = 13; k <= 49; ++k) b.a.dip_p[k] = 60.0 / ones_per_window;
+    for (int k = from; k <= to; ++k)
+        if (k < hole_lo || k > hole_hi) b.a.dip_p[k] = hits / ones_per_window;
     b.reset();
     if (!b.to_mission()) return miss("no MISSION");
     const int lat = b.top->lat_code;
@@ -738,13 +742,15 @@ Result c_latency_late_dip() {
         b.wr(A_SSEL, k);
         sc += " " + std::to_string(b.rd(A_SVAL));
     }
-    std::printf("#   late dip score:%s\n", sc.c_str());
-    std::printf("#   late dip: best run %d..%d (fewest %d), latency code %d (centre 34)\n", lo, hi, b.rd(A_SCORE), lat);
+    std::printf("#   %s score:%s\n", tag, sc.c_str());
+    std::printf("#   %s: run %d..%d (fewest %d), latency code %d (centre 34)\n", tag, lo, hi, b.rd(A_SCORE), lat);
     if (std::abs(lat - 34) > 3) return miss(fmt("latency code %d, 34 +- 3 wanted (run %d..%d)", lat, lo, hi));
     if (lo < 11 || lo > 15 || hi < 53 || hi > 57) return miss(fmt("run %d..%d, not the codes in time 13..55", lo, hi));
     if (b.flags() & F_LAT_END) return miss("LAT_END flagged inside the range");
     return pass();
 }
+
+Result c_latency_late_dip() { return latency_dip_case(23, 13, 49, 64, 64, 60.0, "late dip"); }
 
 Result c_latency_end() {
     Bench b(14);
@@ -1365,30 +1371,7 @@ Result c_score_quantile() {
 // near the sample; a limit taken from the fewest kept that dip alone, LAT 44, 148 ps, 0.12 UI short
 // of the widest opening). Codes 13..55 in time, 300 of the ~2048 ones a window dipped on them but
 // none on 44..48, mistimed outside (40 mV a code). The pick keeps the centre of 13..55 (34).
-Result c_latency_inner_dip() {
-    Bench b(47);
-    b.a.lat_opt = 34;
-    b.a.flat_half = 21;     // in time on 13..55
-    b.a.lat_slope = 40.0;
-    const double ones_per_window = 1024.0 * 4 * 0.5;
-    for (int k = 13; k <= 55; ++k)
-        if (k < 44 || k > 48) b.a.dip_p[k] = 300.0 / ones_per_window;
-    b.reset();
-    if (!b.to_mission()) return miss("no MISSION");
-    const int lat = b.top->lat_code;
-    const int run = b.rd(A_RUN), lo = run & 63, hi = (run >> 8) & 63;
-    std::string sc;
-    for (int k = 0; k < 64; ++k) {
-        b.wr(A_SSEL, k);
-        sc += " " + std::to_string(b.rd(A_SVAL));
-    }
-    std::printf("#   inner dip score:%s\n", sc.c_str());
-    std::printf("#   inner dip: run %d..%d (fewest %d), latency code %d (centre 34)\n", lo, hi, b.rd(A_SCORE), lat);
-    if (std::abs(lat - 34) > 3) return miss(fmt("latency code %d, 34 +- 3 wanted (run %d..%d)", lat, lo, hi));
-    if (lo < 11 || lo > 15 || hi < 53 || hi > 57) return miss(fmt("run %d..%d, not the codes in time 13..55", lo, hi));
-    if (b.flags() & F_LAT_END) return miss("LAT_END flagged inside the range");
-    return pass();
-}
+Result c_latency_inner_dip() { return latency_dip_case(47, 13, 55, 44, 48, 300.0, "inner dip"); }
 
 // A reset value of rtl/lane_ctrl_mission.svh (CTLE_MISSION or CTLE_HALF), or -1.
 int read_ctle_reset(const char* name) {
