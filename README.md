@@ -20,7 +20,8 @@ hand-written transistor-level SPICE subcircuit on the kit under `$PDK_ROOT/ihp-s
                          └─ ÷2 ─ ÷2 ─ ÷2 (CML) ─ LS ─ CMOS ÷4 ─ CLKW 312.5 MHz
  IREF 100 µA ─ bias ─ IB lines;  idac: ITAP (TAP_CODE), ITH (ERR_CODE), IOFS (OFS_CODE);  lat_dac: LAT_CODE
  lane_ctrl (rtl/): D[31:0], E[3:0] on CLKW ─ RTL 1:2 ─ data_out[63:0] on word_clk; sequencer, offset
- calibration, SS-LMS of the tap over the latency codes, PRBS7/31, registers ─ the five codes above
+ calibration per CTLE code, tap and threshold trained by the horizontal opening over the latency
+ codes, PRBS7/31, registers ─ the five codes above
 ```
 The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) is one parent,
 `spice/rx_front.sp`, that the lane and every front-end deck include.
@@ -28,33 +29,35 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 ## Results
 
 Every figure below is from the benches of the sign-off configuration run with `signoff sim` one
-bench and one corner at a time on the lean lane's tree (2026-12-21; the commit of each run in the
-datasheet: the lane benches at b349816; schematic netlists with estimated wire C; the mission CTLE
-code 1 and the codes that lane_ctrl trained in the link model at each corner), unless the row says
-otherwise. `.ci/run` runs them all again.
+bench and one corner at a time on this issue's tree (2026-12-21 night: the lane benches at typ,
+slow and fast and the model bench at slow at cf2e2fc or its parent 3f6bbf4, whose netlists, decks
+and programs are the same; schematic netlists with estimated wire C; the mission CTLE code 1 and
+the codes that lane_ctrl trained in the link model at each corner), unless the row says otherwise.
+`.ci/run` runs them all again.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **164** bits typ, **165** slow, **189** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | **231.5 mV** slow (207.0 mV typ, 182.4 mV fast) | lane bench, same runs, from bit 100 on |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.766 UI fast) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.5 pJ/bit** typ (184.7 mW: 182.5 from VCC, 2.3 from VDD) | lane bench, typ, from 13.6 ns on |
-| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **20** typ, **11** slow, **27** fast | link model's training at each corner (lane bench) |
-| model agreement (model_agreement) | ≤ 20 % | **0.4 %** typ (model 207.7 mV, transistors 207.0 mV), **3.4 %** slow (223.6 against 231.5 mV), **4.6 %** fast (190.8 against 182.4 mV) | lane bench: model's SUM eye height on the lane's bits against the transistors' |
-| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.645 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + 1.5 mV SUM noise, 1 ps RJ |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **165** bits typ, **165** slow, **190** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **225.1 mV** slow (202.2 mV typ, 170.1 mV fast) | lane bench, same runs, from bit 100 on |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.768 UI fast) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.5 pJ/bit** typ (184.7 mW: 182.4 from VCC, 2.3 from VDD) | lane bench, typ, from 13.6 ns on |
+| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **22** typ, **15** slow, **32** fast | link model's training at each corner (lane bench) |
+| model agreement (model_agreement) | ≤ 20 % | **2.4 %** typ, **4.8 %** slow, **11.2 %** fast: the worst of the PRBS7 lane eye height (0.6 / 4.8 / 8.1 %) and, on a PRBS31 stretch with runs of 24 ones and 21 zeros, eye height (2.4 / 3.5 / 11.2 %), width (1.2 / 1.4 / 0.7 %) and h1 over the cursor (0.16 / 0.11 / 0.47 %) | lane bench: the model on the lane deck's bits and on the trained front-end run's PRBS31 tail, against the transistors |
+| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.637 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + block noise, 1 ps RJ |
 | margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.836 UI** (CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
 | offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim (b5d6356) |
 | trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **25.3–142.6 ps**, step **2.83**; slow **32.2–180.0 ps**, **3.32**; fast **20.1–113.0 ps**, **2.47** | loop bench, all 64 codes in one transient, real bias, about 400 mVppd at SUM (caf578f) |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (sign-off run of `.ci/run` on a clean clone of 6f8d58b); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
-| logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **28** cases | logic bench (Verilator) |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **25.3–142.7 ps**, step **2.83**; slow **32.2–180.1 ps**, **3.30**; fast **20.1–113.0 ps**, **2.43** | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM (662f238) |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (4e8d01c); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
+| logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **37** cases (34 Verilator, 3 Icarus: reset, runts, capture) | logic bench |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
-| error slicer (T1): E's hit rate among the ones after a 1 / a 0; gradient zero against the model's tap | 0.5 ± 0.1 each; within 2 codes | typ 0.45 / 0.52, −1.94; slow 0.57 / 0.52, +0.89; **fast 0.30 / 0.48, −3.70 (missed)** | lane bench at each corner (whole lane's FF_D and FF_E; front-end runs at tap ±4) |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.03** typ, **1.92** slow, **2.49** fast (missed at typ and fast) | lane bench, 3 ps step, in the sign-off run of `.ci/run` on a clean clone of aa87ba7 (8 cores; 2.68 / 2.56 / 3.50 in the `signoff sim` runs of b349816 on a machine shared with other runs) |
+| training against the best of a tap × latency sweep (T3): gap, trained latency | ≤ 0.02 UI; 90–110 ps | 16 dB: gap 0.005 / 0.000 / 0.000 UI, 110.7 / 112.6 / 97.7 ps; 12 dB: 0.014 / 0.005 / 0.012 UI, 106.4 / 78.4 / 91.0 ps; 20 dB: **0.094 / 0.059 / 0.059 UI (missed)**, 106.4 / 107.4 / 102.7 ps (typ / slow / fast; latencies outside 90–110 ps missed) | link model `--best-sweep` in the lane bench at each corner |
+| error slicer (T1): E's hit rate among the ones after a 1 / a 0 | 0.5 ± 0.1 each (the SS-LMS balance) | typ 0.36 / 0.55, slow 0.57 / 0.66, fast 0.30 / 0.55 (**missed**: the tap is now trained by T3's law, over-equalised on purpose; the model's E carries the error path's block run) | lane bench (whole lane's FF_D and FF_E) |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.00** typ, **2.06** slow, **2.96** fast (missed) | lane bench, 3 ps step, `signoff sim` one corner at a time on a machine shared with other runs |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
-![SUM eye at slow: lane bench in the sign-off run of the third round (a8974bc), CTLE code 1, tap 9, bits 100-300 of 300; not redrawn for the lean lane](doc/eye_sum_slow.png)
+![SUM eye at slow: lane bench at slow (signoff sim, 2026-12-21 night), CTLE code 1, tap 15, bits 100-268 of 268](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -70,6 +73,10 @@ it stands) in `doc/design-review.md`.
 - g++ (C++17) and make; python3 (standard library) for the lane script.
 - Verilator 5 (lane_ctrl's bench, and the link model, which links the Verilated lane_ctrl) and Yosys
   with read_slang built in (the logic bench's synthesis check), on the machine's PATH.
+- Icarus Verilog (`iverilog`, `vvp`; the logic bench's reset, runt and capture cases run lane_ctrl's
+  RTL in an event-driven simulator); `.ci/run` installs the Debian package.
+- gnuplot (Debian `gnuplot-nox`) for the plots in `doc/` only (`benches/plots.sh`, `benches/plot_*.gp`);
+  the tests do not use it.
 
 ## Set up and run the lane
 ```
@@ -117,7 +124,7 @@ failures in the datasheet).
 | `benches/` | ngspice decks (`ctle.sp`, `loop.sp`, `offset.sp`, `bias.sp`; the design decks `tree.sp`, `backend.sp`, `err.sp`), the channel bench, the lane script `lane.py` (benches model and lane) with its DC reader `dcfig.py`, `choose_mission.py`, `cpu.sh` and `cpu_report.py` (CPU a bench), gnuplot scripts |
 | `model/` | C++: the channel (RLGC, S21, FFT pulse, SPICE generator), the TX pattern writer, the measurement code, the link model (`src/link.*`, `src/analysis.*`, `ctrl/` the drive of the Verilated lane_ctrl, `bin/link_model.cpp`) |
 | `rtl/` | lane_ctrl, one module a file; `lane_ctrl_mission.svh` is generated by `benches/choose_mission.py` |
-| `tb/` | lane_ctrl's Verilator bench and `run.sh` (bench logic: lint, synthesis, cases) |
+| `tb/` | lane_ctrl's Verilator bench, its Icarus bench `tb_reset.sv` (reset, runts, capture) and `run.sh` (bench logic: lint, synthesis, cases of both) |
 | `signoff/` | `lane.toml` (benches, cells, faults), `lane.limits.toml` and `dfe_loop.limits.toml` (the locked rows), `pending`: every configuration here is run by CI |
 | `sweeps/` | `crossed.toml`: the crossed corners, a sweep that CI does not run (`make crossed`); its results, failures too, in the datasheet |
 | `tests/` | the programs' tests and planted faults; `tests/cases/channel.sp` is generated by `build/bin/chan_gen`, `tests/cases/blocks_typ/` by the hand decks beside it |

@@ -6,36 +6,42 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 evening; schematic, estimated wire C)
-Runs: typ, slow and fast at b349816 (the one-op loop deck, the 9-code latency table, the sliding
-aperture run; the three at once on the shared machine, two cores each). Codes: the mission CTLE code
-1, the others as lane_ctrl trained them in the link model at the corner (typ: tap 20, LAT 43 (flagged
-LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast: 27, 48, 33, 64; LAT at fast was 47 on the
-22-code table). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns),
-3 ps maximum step; the front-end runs 182 bits (139 in the fit).
+## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 night; schematic, estimated wire C)
+Runs: slow and fast at 3f6bbf4, typ at cf2e2fc (the same netlists, decks and programs: the commits
+between them are faults, docs and the logic bench's cases), each alone on two cores of the shared
+machine. Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model at
+the corner (training by the horizontal opening, T3; the model's E from the error path's block run,
+T1). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns), 3 ps
+maximum step; the front-end runs 182 bits (139 in the fit), the trained one followed by 110 bits of
+PRBS31 (T4).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| PRBS7 bits compared, errors | 164, 0 | 165, 0 | 189, 0 | whole-lane deck, 268 bits |
-| SUM eye height / width | 207.0 mV / 0.810 UI | 231.5 mV / 0.846 UI | 182.4 mV / 0.766 UI | whole-lane deck, from bit 100 |
-| model's SUM eye height on the same bits, error | 207.7 mV, 0.4 % | 223.6 mV, 3.4 % | 190.8 mV, 4.6 % | link model at the corner's block figures |
-| power, energy per bit | 184.7 mW (182.5 VCC, 2.3 VDD), 18.5 pJ/bit | 164.1 mW (162.2 VCC, 1.9 VDD), 16.4 pJ/bit | 204.7 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
-| FF_D edge from the crossing before / after | 40.8 / 38.0 ps | 42.2 / 40.2 ps | 39.4 / 34.9 ps | whole-lane deck |
-| FF_D's window of right phases, its centre (the clock phase's aperture term) | 0.0–99.5 ps, 49.75 ps | 0.0–99.0 ps, 49.50 ps | 1.0–99.5 ps, 50.25 ps | the lane bench's one sliding-phase run of cml_dff on the CKB net (68 clock edges) |
-| E's hit rate among the ones after a 1 / after a 0 (T1, aim 0.5 ± 0.1) | 0.45 / 0.52 | 0.57 / 0.52 | 0.30 / 0.48 (missed) | whole-lane deck, FF_D and FF_E at full rate, 169 bits (44 ones each) |
-| zero of the transistors' LMS gradient against the model's tap (T1, within 2) | 18.06 against 20 (−1.94) | 11.89 against 11 (+0.89) | 23.30 against 27 (−3.70, missed) | front-end runs with the retimers at tap −4 / +4 (237 bits from zero) and the whole lane at the tap |
-| SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.5 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
-| h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.40 / 28.46 mV | 17.91 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
-| h1 residual, SUM eye (front-end run, trained) | −1.6 mV; 199.7 mV / 0.788 UI | 0.2 mV; 224.6 mV / 0.827 UI | −2.5 mV; 174.3 mV / 0.740 UI | same |
-| smallest Vce over the trained front-end run (L4, T8) | 0.289 V (CTLE stage-1 cascode); gm_summer 0.337 V | 0.263 V (lim_amp's second cell); CTLE 0.270 V; gm_summer 0.312 V | 0.310 V (CTLE); gm_summer 0.393 V | same, 89 HBTs of ctle_stage, gm_summer, ch_cell |
-| lim_amp delay; clk_buf delay | 18.0 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
-| CTLE input / output CM | 1.822 / 1.895 V | 1.702 / 1.757 V | 1.924 / 2.044 V | whole-lane deck |
-| whole-lane deck's cost (T9, target 2) | 821 CPU-s for 306 bits (2.68 a bit) | 784 (2.56) | 1070 (3.50) | same (three lane benches at once; 742 / 810 / 924 one at a time in the afternoon) |
-| the same in the sign-off run of `.ci/run` on a clean clone of aa87ba7 | 622 (2.03) | 588 (1.92) | 763 (2.49) | lane bench in CI (the same figures as above to the last digit: bits, eyes, energy, T1) |
-| the lane bench's CPU (target 40 CPU-minutes) | 1813 CPU-s (30.2 min) | 1812 CPU-s (30.2 min) | 2513 CPU-s (41.9 min) | same; front-end DC deck 91 / 125 / 276, loop runs 106 / 103 / 110, aperture 30–33, gradient runs 487 / 467 / 618 |
-| the same in the sign-off run of aa87ba7 | 1649 CPU-s (27.5 min) | 1655 CPU-s (27.6 min) | 2135 CPU-s (35.6 min) | front-end DC deck 96 / 135 / 306 |
+| trained codes TAP / LAT (ps) / ERR / OFS | 22 / 41 (110.7) / 31 / 64; flags 32 | 15 / 31 (112.6) / 28 / 64; flags 0 | 32 / 47 (97.7) / 32 / 64; flags 32 | link model at the corner's block figures (Verilated lane_ctrl) |
+| PRBS7 bits compared, errors | 165, 0 | 165, 0 | 190, 0 | whole-lane deck, 268 bits |
+| SUM eye height / width | 202.2 mV / 0.810 UI | 225.1 mV / 0.846 UI | 170.1 mV / 0.768 UI | whole-lane deck, from bit 100 |
+| model's SUM eye height on the same bits, error | 203.5 mV, 0.6 % | 214.4 mV, 4.8 % | 183.9 mV, 8.1 % | link model on the lane deck's bits |
+| PRBS31 stretch (runs of 24 and 21): eye height, transistors / model, error | 186.8 / 191.3 mV, 2.4 % | 205.7 / 198.4 mV, 3.5 % | 157.0 / 174.5 mV, 11.2 % | trained front-end run's PRBS31 tail (bits 214-323 of tx_pwl's PRBS31), 82-84 bits judged; the model on the same bits |
+| PRBS31 stretch: eye width, error; h1, error (share of the cursor) | 0.786 / 0.795 UI, 1.2 %; -6.8 / -6.4 mV, 0.16 % | 0.821 / 0.832 UI, 1.4 %; -7.5 / -7.9 mV, 0.11 % | 0.745 / 0.740 UI, 0.7 %; -12.5 / -11.2 mV, 0.47 % | same |
+| model_agreement (the worst of the four) | **2.4 %** | **4.8 %** | **11.2 %** | lane bench |
+| power, energy per bit | 184.7 mW (182.4 VCC, 2.3 VDD), 18.5 pJ/bit | 164.0 mW (162.1 VCC, 1.9 VDD), 16.4 pJ/bit | 204.8 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
+| FF_D edge from the crossing before / after | 41.1 / 38.1 ps | 42.5 / 40.4 ps | 38.9 / 35.5 ps | whole-lane deck |
+| E's hit rate among the ones after a 1 / after a 0 (T1's SS-LMS aim 0.5 ± 0.1); the model's | 0.36 / 0.55; model 0.38 / 0.52 | 0.57 / 0.66; model 0.39 / 0.63 | 0.30 / 0.55; model 0.41 / 0.58 | whole-lane deck, FF_D and FF_E at full rate (44 ones each); the model on 40,000 PRBS31 bits |
+| SS-LMS gradient at the trained tap −4 / 0 / +4: transistors; model | +0.014 / -0.182 / -0.304; +0.032 / -0.136 / -0.325 | -0.043 / -0.091 / -0.333; -0.005 / -0.240 / -0.456 | -0.101 / -0.250 / -0.362; -0.026 / -0.170 / -0.337 | front-end runs with the retimers at tap ±4 (237 bits from zero), the whole lane at the tap; the model |
+| error path (block run): E's sampling instant after FF_D's; E's level over the DC line after a 0 / after a 1, ERR 24; ERR 32 | 4.52 ps; 2.5 / 2.5 mV; 1.5 / 3.5 mV | 4.02 ps; 3.5 / 2.5 mV; 2.5 / 5.5 mV | 3.52 ps; 2.5 / 2.5 mV; 1.5 / 2.5 mV | lane script's err_phase and err_lvl runs (err_preamp, FF_D, FF_E, clk_buf, real bias; 0.5 ps and 1 mV steps) |
+| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.588 UI, 0.005, 110.7 ps | 0.640 / 0.640 UI, 0.000, 112.6 ps | 0.527 / 0.527 UI, 0.000, 97.7 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
+| trained / best margin, gap, trained latency (12 dB, T3) | 0.757 / 0.771 UI, 0.014, 106.4 ps | 0.778 / 0.782 UI, 0.005, 78.4 ps | 0.738 / 0.750 UI, 0.012, 91.0 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
+| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.094, 106.4 ps | 0.353 / 0.412 UI, 0.059, 107.4 ps | 0.000 / 0.059 UI, 0.059, 102.7 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
+| SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.4 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
+| h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.34 / 28.46 mV | 17.94 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
+| h1 residual, SUM eye (front-end run, trained, PRBS7 window) | -2.4 mV; 195.3 mV / 0.788 UI | -1.4 mV; 219.6 mV / 0.827 UI | -7.8 mV; 162.2 mV / 0.742 UI | same |
+| smallest Vce, PRBS7 window (L4, T8); over the PRBS31 stretch | 0.289 V; gm_summer 0.337 V; stretch 0.273 V | 0.263 V; gm_summer 0.311 V; stretch 0.254 V | 0.310 V; gm_summer 0.393 V; stretch 0.294 V | trained front-end run, 89 HBTs of ctle_stage, gm_summer, ch_cell |
+| lim_amp delay; clk_buf delay | 17.9 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
+| whole-lane deck's cost (T9, target 2) | 2.00 CPU-s a bit | 2.06 CPU-s a bit | 2.96 CPU-s a bit | lane deck, 306 bits simulated with the lead-in |
+| the lane bench's CPU (target 40 CPU-minutes) | 1410 CPU-s (23.5 min) | 1556 CPU-s (25.9 min) | 2080 CPU-s (34.7 min) | the bench's own CPU |
 
-![SUM eye at typ (lane bench in the sign-off run of the third round, a8974bc: CTLE code 1, tap 16, 300 bits, from bit 100; not redrawn for the lean lane)](eye_sum_typ.png)
-![SUM eye at slow (same run, slow: CTLE code 1, tap 9)](eye_sum_slow.png)
+
+![SUM eye at typ (lane bench at typ, 2026-12-21 night: CTLE code 1, tap 22, bits 100-268 of 268)](eye_sum_typ.png)
+![SUM eye at slow (lane bench at slow, same night: CTLE code 1, tap 15)](eye_sum_slow.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |
@@ -65,12 +71,12 @@ LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast: 27, 48, 33, 64; LAT at fas
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest step | typ 25.26–142.64 ps, 2.83 ps; slow 32.22–180.03 ps, 3.32 ps; fast 20.08–112.97 ps, 2.47 ps; no step back anywhere | `loop` bench (one op and one transient through the 64 codes), real bias, `signoff sim` one corner each at caf578f (2026-12-21 evening; 389 / 340 / 407 CPU-s) |
+| dfe_loop | loop latency, codes 0–63, largest step | typ 25.29–142.66 ps, 2.83 ps; slow 32.24–180.05 ps, 3.30 ps; fast 20.15–113.02 ps, 2.43 ps; no step back anywhere (within 0.045 / 0.035 / 0.082 ps of the unpaced deck) | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim` one corner each at 662f238 (2026-12-21 night): 131 / 134 / 159 CPU-s |
 | dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.80 / 19.11 / 11.67 ps; 416.5 / 398.9 / 425.3 mVppd (typ / slow / fast) | same runs |
 | lat_dac | settling after a code step (the loop deck's waits) | a new coarse code: still 20–67 mV of drift on a tap output and 0.3–0.9 ps of latency error 800 ps after the step, so the deck waits 2.5 ns; 1.1–1.8 mV of drift at the input step with the waits | same runs and hand runs at typ and slow |
 | err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
 | err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |
-| err_preamp | E's decision after a 0 and after a 1 | boundaries within 2 mV of each other, 1–3 mV over the DC threshold at codes 24 and 32 (typ, slow, fast; before the cascode base line, whose decision runs stop on the lean tree: `signoff/pending`); in the whole lane, E's hit rate among the ones after a 1 / after a 0: 0.45 / 0.52 typ, 0.57 / 0.52 slow, 0.30 / 0.48 fast (missed after a 1: `signoff/pending`) | `benches/err.sp` hand runs; lane bench |
+| err_preamp | E's decision after a 0 and after a 1 | E's switching level over the DC threshold line after a 0 / after a 1: ERR 24 2.5 / 2.5, 3.5 / 2.5, 2.5 / 2.5 mV; ERR 32 1.5 / 3.5, 2.5 / 5.5, 1.5 / 2.5 mV (typ / slow / fast); E samples SUM 4.5 / 4.0 / 3.5 ps after FF_D | the lane script's error-path block run (err_lvl, err_phase: err_preamp, lim_amp, FF_D, FF_E, clk_buf on the real bias; 1 mV and 0.5 ps steps) in the lane benches of 2026-12-21 night |
 | err_preamp | VCC current in idle | 156 µA typ | `benches/err.sp`, typ, after the cascode base line |
 | clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
 | cml_tree | PRBS7 bits through L0…L7 | 160 bits, 0 errors at typ, slow, fast | `benches/tree.sp`, hand run |
@@ -83,28 +89,33 @@ LAT_END), ERR 31, OFS 64; slow: 11, 30, 29, 64; fast: 27, 48, 33, 64; LAT at fas
 | back end | largest difference between two terminals of an sg13_lv device | 1.268 / 1.208 / 1.315 V (typ / slow / fast) | same |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
-The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit d90e9e7,
-2026-12-21 afternoon), block figures from its own transistor runs at slow (schematic), gm_summer's
-compression from its DC transfer (sum_compress.csv): mission CTLE code 1 (lane_ctrl's reset value),
-the other codes trained by lane_ctrl in the model.
+The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit cf2e2fc,
+2026-12-21 night), block figures from its own transistor runs at slow (schematic), gm_summer's
+compression from its DC transfer (sum_compress.csv), E's law from the error path's block run
+(err_path.csv): mission CTLE code 1 (lane_ctrl's reset value), the other codes trained by lane_ctrl
+in the model (training by the horizontal opening, T3).
 | figure | value | run |
 |---|---|---|
-| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 11 / 30 / 29 / 64 (LAT 30 = 111.2 ps) | bench model, slow |
-| tap step, threshold step, trim step (DC reader, every set at ±0.15 V at the pads) | 1.5045 mV, 5.2326 mV, −1.8782 mV a code (worst fit deviation 0.244 / 0.014 / 0.025 mV) | same, the front end's DC deck |
-| h1 with the tap off, residual after training | 20.0 mV, 0.79 mV | same |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.645 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
-| deterministic eye width, 10 Gb/s | 0.745 UI | same |
+| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 15 / 31 / 28 / 64 (LAT 31 = 112.6 ps), flags 0, 69,966 word clocks reset to MISSION | bench model, slow |
+| tap step, threshold step, trim step (DC reader, every set at ±0.15 V at the pads) | 1.5045 mV, 5.2326 mV, −1.8782 mV a code | same, the front end's DC deck |
+| error path: E's sampling instant after D's; E's level over the DC threshold line after a 0 / after a 1 at ERR 24 and 32 | 4.02 ps; 3.5 / 2.5 mV and 2.5 / 5.5 mV | same, the error path's block run |
+| h1 with the tap off, residual after training | 20.8 mV, −4.5 mV (over-equalised by the training's law, T3) | same |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.637 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
+| deterministic eye width, 10 Gb/s | 0.734 UI | same |
+| trained against the best of a tap × latency sweep (T3): 16 / 12 / 20 dB | 0.640 / 0.640 UI (gap 0, 112.6 ps); 0.778 / 0.782 (0.005, 78.4 ps); 0.353 / 0.412 (0.059, 107.4 ps) | same, `--best-sweep` (2e5 bits for the trained point and the 3 best) |
+| E's split hit rates among the ones after a 1 / after a 0; the model's SS-LMS gradient at tap −4 / 0 / +4 | 0.39 / 0.63; −0.005 / −0.240 / −0.456 | same, 40,000 PRBS31 bits a point |
 | horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | 0.836 UI | bench model, slow, 2e5 bits, 2 ps RJ |
 | reach (10 Gb/s margin 0.25 UI, stretch row) | 21 dB at 5 GHz | bench model, slow, 1e5 bits a step |
-| the bench's CPU | 547 CPU-s (353 CPU-s at b349816's parent with the one-op loop deck and the 9-code table: the same trained codes, margin_10g 0.645 UI, margin_5g 0.836 UI) | same |
-| choice of the CTLE codes at reset (T2: on the corrected tap step) | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 19.1 / 33.1 / 45.2 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 11 at slow; margin 0.645 UI at slow); 5 Gb/s code 6 (0.837 UI) | `benches/choose_mission.py --skip-blocks` on the model bench's block directories at slow, typ and fast of the lean tree (2026-12-21 afternoon; 2e5 bits a margin run); each code's figures in `rtl/lane_ctrl_mission.svh` |
+| the bench's CPU | 353 CPU-s | same |
+| choice of the CTLE codes at reset | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 19.1 / 33.1 / 45.2 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 15 at slow; margin 0.637 UI at slow); 5 Gb/s code 6 (0.837 UI): unchanged under the new training and E's law | `build/bin/link_model --choose` on the block directories of the lane benches at slow and fast and the error path's hand run at typ (2026-12-21 night); `rtl/lane_ctrl_mission.svh` keeps the afternoon's run of `benches/choose_mission.py`, which chose the same codes |
 
 ![Link model bathtub at slow](bathtub.png)
 ![lane_ctrl training in the link model at slow](training.png)
 
-The plots: `bash benches/plots.sh DIR slow` on the block directory of a model bench run at slow
-(1e6 bits PRBS31); the two above are the third round's (model bench at slow of a8974bc), not redrawn
-for the lean lane (gnuplot is not on this machine).
+The plots: `bash benches/plots.sh DIR CAPTION` on the block directory of the lane bench at slow of
+this round (1e6 bits PRBS31: margin 0.638 UI at 10 Gb/s, 0.836 UI at 5 Gb/s; the training's trace
+shows the start LMS at LAT 32, the scan of the 64 codes from the same tap and threshold, the final
+LMS and the threshold's level; gnuplot-nox installed for them, not used by the tests).
 
 ## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7, 7-bit trim)
 `signoff sim signoff/lane.toml offset --corner typ --samples 30 -j 3` at commit b5d6356 (2026-12-21

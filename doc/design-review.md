@@ -17,7 +17,7 @@ each stands in the project.
 | F5 | VCM = VCC − 0.65 V; output CM = input CM in each CTLE stage; pMOS switches in an n-well on VDD | Built in `spice/term.sp` and `spice/ctle_stage.sp`; the lane bench logs both CTLE common modes. The stress rows: to come (stress bench, issue of the drawn loop). |
 | F6 | cascoded tails from an always-on divider, ITAP dumped to VCC, trim and threshold through steering pairs | Built in every CML leaf, with one deviation: the CML latch's main tail is cascoded by its clock pair, with a bleed resistor for zero current, since a VCAS cascode does not fit the stack (design notes). The clock followers' tails, now one set a clock net (`spice/cml_ckfol.sp`, T9), are cascoded from their own always-on divider. Shown at operating points and in the tree's design deck with IB at zero; the stress bench over every state is to come (issue of the drawn loop). |
 | F7 | idle_req straight to the analog IDLE; shifter outputs low in idle; WAIT_BIAS a count; WAKE state | Built: lvl_shift holds OUT low while IDLE is high (back end's design deck `benches/backend.sp`, which also shows D and CLKW in idle and after it); lane_ctrl's idle_req, WAIT_BIAS and WAKE (logic bench). The idle bench: to come (issue of the logic's flow, half-speed and idle). |
-| F8 | latency score below 0.75 of the threshold; centre of the run of fewest hits; flag a run at an end | Built in lane_ctrl (`rtl/lane_train.sv`); logic bench cases latency_flat, latency_noisy, latency_end, latency_late_dip, score_threshold; the planted fault latency_first_of_run must make the logic bench miss. What the score looks at (T3) is the training issue's. |
+| F8 | latency score below 0.75 of the threshold; centre of the run of fewest hits; flag a run at an end | Built in lane_ctrl (`rtl/lane_train.sv`); the score's level is now the ones' 1/8 quantile (T3) and the run's limit follows the start code's hits; logic bench cases latency_flat, latency_noisy, latency_end, latency_late_dip, latency_inner_dip, score_quantile (score_threshold, which tested the 0.75 level, is replaced by score_quantile); the planted fault latency_first_of_run makes the logic bench miss (5 failures). |
 | F9 | tap dumped during cal; quiet-input check; dither over two windows; rerun on CTLE-code or speed change; offset at the lowest and top CTLE codes | Built in lane_ctrl (`rtl/lane_ofscal.sv`, `rtl/lane_seq.sv`); logic bench cases offset_converge, offset_range_high/low, live_at_cal, tap_off_at_cal, ctle_rerun. Offset bench: 30 mismatch samples at CTLE codes 0, 3 and 7 (rows offset_trimmed, offset_sigma, trim_range, goal trim_cover_sigma). Trims taken at bring-up for every code (T6) are the training issue's. |
 | F10 | margin = full bathtub opening at 1e-12; RJ 0.01 UI of the rate; deterministic budget | Built in the link model (`model/src/link.cpp`): the full opening at 1e-12 with 0.01 UI rms RJ of the rate in force, printed beside the deterministic eye width, the SUM crossing slope and the SUM noise (bench model, rows margin_10g, margin_5g). |
 | F11 | SUM cursor ≥ 110 mVppd at slow; R_SUM ≥ 42 Ω; tap range ≥ 1.5 × h1 | Built: R_SUM = 60 Ω, ITAP 0–1.5 mA. The lane bench prints the SUM cursor and h1 (tap off) at its corner. |
@@ -48,13 +48,13 @@ each stands in the project.
 ## The training round's review (T1 to T10)
 | id | fix | where it stands in the project |
 |---|---|---|
-| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit built (lean-lane issue): err_preamp a linear threshold stage and one cascoded gain stage (design notes). Shown by the lane bench at each corner: E's hit rate among the ones split by the previous bit, from the whole lane's FF_D and FF_E at full rate (`e_hit_rate_after1`, `e_hit_rate_after0`; typ 0.45 / 0.52, slow 0.57 / 0.52, fast 0.30 / 0.48; aim 0.5 ± 0.1), and the LMS gradient of the transistors' E at the trained tap and ±4 codes with its zero (`lms_zero_from_model_codes`: typ −1.94, slow +0.89 codes, within 2; fast −3.70, missed, with E's hit rate after a 1 at 0.30: `signoff/pending`). The model's E path from a block run: to come (training issue). |
+| T1 | an error slicer that decides at the clock edge at small overdrive whatever the previous bit; the link model carries the E path's delay and its dependence on the previous bit | Circuit built (lean-lane issue). The model's E is the transistors' E (training issue): the lane script's error-path block run at each corner (`err_phase`: FF_E's sampling instant against FF_D's, dE 4.0 / 3.5 ps at slow / fast; `err_lvl`: FF_E's switching level after a 0 and after a 1 at ERR 24 and 32, +1.5 to +5.5 mV over the DC threshold line) into the block-figure directory (`err_path.csv`, `err_sample_offset_ps`), and the model decides E = SUM(t + dE) + noise > thr + delta(previous D); `link_test` checks the law. The lane bench prints the model's LMS gradient at the trained tap and ±4 beside the transistors' (slow: −0.005 / −0.240 / −0.456 against −0.043 / −0.091 / −0.333). Not met, in `signoff/pending`: the split hit rates (slow 0.57 / 0.66, fast 0.30 / 0.55) and the gradient's zero within 2 codes: the tap is now trained by T3's law, over-equalised on purpose, so these SS-LMS balances no longer hold at the trained tap; the check that follows the new law is not built (`t1_tap_law_check`). |
 | T2 | every DC set read at the same pad voltages; trim sets out of the tap line; a fit off by more than 0.5 mV fails; the model's and the transistors' h1 at the same phase; the mission code chosen again | Built: `benches/dcfig.py` (the lane script's DC reader) with its test on unequal sweeps (`tests/dc_reader_test.py`); tap step 1.44 mV a code at typ, 1.50 at slow (lane and model benches). The lane bench prints `h1_tapoff_at_model_phase_mv` beside the model's `eye_tapoff_h1_mv` (slow: 17.91 against 16.68 mV). The mission code chosen again by `benches/choose_mission.py` on the corrected figures (`rtl/lane_ctrl_mission.svh`, datasheet). |
-| T3 | training by what sets the horizontal opening; each latency code from the same tap and threshold | To come (training issue). |
-| T4 | agreement also on a long-run pattern, on height, width and h1; a CTLE fault that fails a model row | To come (training issue). |
-| T5 | the checker holds from idle_req's assertion | To come (training issue). |
-| T6 | trims at bring-up for every CTLE code and both speeds; a live signal checked at the end of TAP_TRAIN | To come (training issue). |
-| T7 | data_out stable around word_clk's capturing edge | To come (training issue; the flow's timing run checks it in the issue of the logic's flow). |
+| T3 | training by what sets the horizontal opening; each latency code from the same tap and threshold | Built (`rtl/lane_train.sv`): the threshold tracks the ones' 1/8 quantile, the tap moves on hits (−1/4 code after a 1, +1/2 after a 0), every scan code from the start tap and threshold (LMS at LAT 32), the pick's limit from the start code's hits; logic cases scan_same_start, tap_compressed, score_quantile, latency_inner_dip. `link_model --best-sweep` prints the trained margin beside the best of a tap × latency sweep on 16, 12 and 20 dB, and both the model and the lane benches print it at their corner: 16 and 12 dB gaps 0–0.014 UI (met); on 20 dB 0.059 UI at slow and fast, and trained latencies of 78.4 ps (slow, 12 dB) outside 90–110 ps: listed misses (`t3_trained_vs_best`). |
+| T4 | agreement also on a long-run pattern, on height, width and h1; a CTLE fault that fails a model row | Built: the trained front-end run goes on with a PRBS31 stretch (runs of 24 ones and 21 zeros), `link_model --long-bits` measures the model on the same bits, and model_agreement is the worst of the PRBS7 lane eye height and the stretch's height, width and h1 (slow 4.8 %, fast 11.2 %, the stretch's eye height). The circuit fault `ctle_cap_decade` (the degeneration capacitor a decade short) moves margin_10g to 0.067 UI and is caught by the model bench. Open (`signoff/pending`): a slip of about 1.5 dB is seen by no row (the model's CTLE is the ac run of the same leaf), and a 1.5–3 dB error of the model's table still passes the 20 % row (10.7–13.0 %). |
+| T5 | the checker holds from idle_req's assertion | Built: the checker takes D two words late and holds from the synchronised idle_req, with a catcher that sees an idle whose CLKW stops at once; logic case idle_counts reads the counters with no clear: 0 errors, no CHK_DEAD or CHK_DROP (14 errors, a drop and CHK_DEAD on the previous RTL). |
+| T6 | trims at bring-up for every CTLE code and both speeds; a live signal checked at the end of TAP_TRAIN | Built: OFFSET_CAL trims all eight CTLE codes at bring-up (one table for both speeds: the netlists have no half-speed input; `half_speed_mode` in `signoff/pending`), switched with the code or speed on one edge, MISSION kept on a live link; SIG_CHECK after TAP_TRAIN (tap dumped) with SIG_LOST; logic cases ctle_live, half_speed (speed change), partner_drop. |
+| T7 | data_out stable around word_clk's capturing edge | Built: data_out launched on word_clk's falling edge; Verilator case capture_word_clk and Icarus case icarus_capture (3.200 ns from every capturing edge). The flow's timing run that checks it comes with the logic's flow. |
 | T8 | gm_summer's cascode bias stiff against its base currents | Built (lean-lane issue): VCAS divider at 400 µA, pair at Nx=2, degeneration 108 Ω (design notes); VCAS 43.5 mV under its unloaded value at slow (hand run). Shown by the lane bench: gm_summer's smallest Vce over the trained front-end run, `min_vce_gm_summer_v`, 0.312 V at slow (aim ≥ 0.3 V). The lane's smallest Vce elsewhere (lim_amp's second cell, 0.263 V at slow; CTLE 0.270 V) stays open under L4. |
 | T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | Partly (lean-lane issue): device cuts (DACs and decoders, shared clock followers, the CMOS 1:4 and ÷4), a 3 ps step with looser absolute tolerances, KLU in the front-end runs, 268 bits sent, the gradient's runs at ±4 only; then (second pass) the loop bench as one operating point and one transient through the 64 codes (which also solves LAT 61 and 62 at typ), the lane bench's latency table on 9 codes, FF_D's aperture from one sliding-phase run, the offset bench's operating points continued along one DC sweep; the lane bench prints `cpu_s_per_bit` and `.ci/run` the CPU-minutes of each bench and in all. Still missed, in `signoff/pending` with the best figures: the deck's CPU a bit (2.03 / 1.92 / 2.49 at typ / slow / fast in the sign-off run of aa87ba7, 2.56–3.50 in `signoff sim` runs on a loaded machine), the offset bench's CPU (26.9 CPU-minutes in that run), and CI's total (151.3 CPU-minutes against 150; lane bench 27.5 / 27.6 / 35.6 a corner, within its 40). |
-| T10 | the check paragraph: Icarus reset test, runts, four faults, CI at 30 minutes with longer sweeps as make targets | The crossed corners are a make target outside `signoff/` (`make crossed`, `sweeps/crossed.toml`), its results in the datasheet. The Icarus reset test, the runt case and the two circuit faults: to come (training issue); the layout fault (issue of the drawn loop). |
+| T10 | the check paragraph: Icarus reset test, runts, four faults, CI at 30 minutes with longer sweeps as make targets | The crossed corners are a make target outside `signoff/` (`make crossed`, `sweeps/crossed.toml`), its results in the datasheet. Built (training issue): the Icarus reset test (icarus_reset: no x or z on any output with reset held and no clock, with the clock, and for 3000 words after release) and runt case (icarus_runts: 40 runts of 2–150 ps at each of two idle exits, codes unchanged, no retraining), run and counted by the logic bench (`tb/tb_reset.sv`); the circuit faults ctle_cap_decade (margin_10g) and latency_taps_crossed (latency_step: 66.6 / 85.2 / 52.1 ps), beside the logic faults. The layout fault comes with the drawn loop (`dfe_loop_layout` in `signoff/pending`). |
