@@ -8,7 +8,8 @@ Every run folder that signoff leaves (one a bench, corner and sample) holds the 
 (benches/cpu.sh: the CPU of its ngspice process); a command bench prints `bench_cpu_s = N` (the
 command and everything it ran). The table sums them by bench; a run folder whose log has no such
 line is counted as a run without a figure and named, so that a missing figure is seen, never read as
-zero. The faults' copies are summed apart (their benches rerun in copies of the project).
+zero. The faults' copies are summed apart (their benches rerun in copies of the project: each
+fault's folder holds the copy's sign-off log and, below it, the runs of its benches).
 """
 import os
 import re
@@ -21,8 +22,8 @@ def runs(top):
     """(bench, path, seconds or None) for every run folder below top."""
     for dirpath, dirnames, filenames in os.walk(top):
         log = "command.log" if "command.log" in filenames else ("run.log" if "run.log" in filenames else None)
-        if not log:
-            continue
+        if not log or "run" in dirnames or "spec" in dirnames:
+            continue          # a fault's folder: its run.log is the sign-off of the copy, whose runs are below
         dirnames[:] = []          # a command's own decks below it are counted in its figure
         rel = os.path.relpath(dirpath, top).split(os.sep)
         if "spec" in rel and rel.index("spec") + 1 < len(rel):

@@ -106,14 +106,13 @@ make test
 ```
 runs the C++ programs' own tests (channel, measurement code, link model) and then the whole sign-off
 (`signoff run signoff/lane.toml`); it passes on SIGNOFF OPEN or PASS. `.ci/run` installs what it
-uses, runs it and prints the CPU-minutes of each bench of the sign-off (from each run's log) and of
-the whole run, against a budget of 150 CPU-minutes for what is built before layout and 180 in all
-(the architecture, Budgets; the training round's review, T9: still over, in `signoff/pending`). On
-a clean clone of 6f8d58b (2026-12-21 afternoon, the machine's 8 cores): 206.9 CPU-minutes in all,
-the lane bench 121.6 (three corners), offset 41.0, loop 26.6, model 8.2, ctle 3.4. After the second
-pass, on a clean clone of aa87ba7 (2026-12-21 evening, 8 cores, 31.7 minutes of wall-clock):
-**151.3 CPU-minutes** in all (1.3 over the 150), the benches 145.8: lane 90.6 (27.5 / 27.6 / 35.6
-at typ / slow / fast), offset 26.9, loop 19.0, model 4.9, ctle 4.3.
+uses, runs it and prints the CPU-minutes of each bench of the sign-off and of each fault's reruns
+(from each run's log) and of the whole run, against a budget of 150 CPU-minutes for what is built
+before layout and 180 in all (the architecture, Budgets; the training round's review, T9). On a
+clean clone of d20e0f9 (2026-12-21 night, the machine's 8 cores, 37.0 minutes of wall-clock):
+SIGNOFF OPEN (18 of 25 rows met; the 7 that fail are the parts not built yet, in `signoff/pending`;
+faults 5 of 5 caught), **144.4 CPU-minutes** in all: lane 90.5 (27.4 / 27.4 / 35.8 at typ / slow /
+fast), offset 22.4, loop 7.9, model 6.8, logic 1.0, ctle 0.4, the faults' reruns about 12.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet).
 

@@ -56,5 +56,5 @@ each stands in the project.
 | T6 | trims at bring-up for every CTLE code and both speeds; a live signal checked at the end of TAP_TRAIN | Built: OFFSET_CAL trims all eight CTLE codes at bring-up (one table for both speeds: the netlists have no half-speed input; `half_speed_mode` in `signoff/pending`), switched with the code or speed on one edge, MISSION kept on a live link; SIG_CHECK after TAP_TRAIN (tap dumped) with SIG_LOST; logic cases ctle_live, half_speed (speed change), partner_drop. |
 | T7 | data_out stable around word_clk's capturing edge | Built: data_out launched on word_clk's falling edge; Verilator case capture_word_clk and Icarus case icarus_capture (3.200 ns from every capturing edge). The flow's timing run that checks it comes with the logic's flow. |
 | T8 | gm_summer's cascode bias stiff against its base currents | Built (lean-lane issue): VCAS divider at 400 µA, pair at Nx=2, degeneration 108 Ω (design notes); VCAS 43.5 mV under its unloaded value at slow (hand run). Shown by the lane bench: gm_summer's smallest Vce over the trained front-end run, `min_vce_gm_summer_v`, 0.312 V at slow (aim ≥ 0.3 V). The lane's smallest Vce elsewhere (lim_amp's second cell, 0.263 V at slow; CTLE 0.270 V) stays open under L4. |
-| T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | Partly (lean-lane issue): device cuts (DACs and decoders, shared clock followers, the CMOS 1:4 and ÷4), a 3 ps step with looser absolute tolerances, KLU in the front-end runs, 268 bits sent, the gradient's runs at ±4 only; then (second pass) the loop bench as one operating point and one transient through the 64 codes (which also solves LAT 61 and 62 at typ), the lane bench's latency table on 9 codes, FF_D's aperture from one sliding-phase run, the offset bench's operating points continued along one DC sweep; the lane bench prints `cpu_s_per_bit` and `.ci/run` the CPU-minutes of each bench and in all. Still missed, in `signoff/pending` with the best figures: the deck's CPU a bit (2.03 / 1.92 / 2.49 at typ / slow / fast in the sign-off run of aa87ba7, 2.56–3.50 in `signoff sim` runs on a loaded machine), the offset bench's CPU (26.9 CPU-minutes in that run), and CI's total (151.3 CPU-minutes against 150; lane bench 27.5 / 27.6 / 35.6 a corner, within its 40). |
+| T9 | the whole-lane deck ≤ 2 CPU-s a bit at every corner; CI ≤ 150 CPU-minutes for what is built before layout, printed per bench | Partly. Lean-lane issue: device cuts (DACs and decoders, shared clock followers, the CMOS 1:4 and ÷4), a 3 ps step with looser absolute tolerances, KLU in the front-end runs, 268 bits sent, the gradient's runs at ±4 only; the loop bench as one operating point and one transient through the 64 codes, the lane bench's latency table on 9 codes, FF_D's aperture from one sliding-phase run, the offset bench's operating points continued along one DC sweep. Training issue: the loop bench's step paced only where an edge is measured (131–159 CPU-s a corner against 329–394), the ctle bench's operating points by `noopiter klu` (28 CPU-s at slow against 225). CI's total is met: 144.4 CPU-minutes on a clean clone of d20e0f9, printed per bench and per fault's reruns. Still missed, in `signoff/pending`: the deck's CPU a bit (2.12 / 2.00 / 2.86 at typ / slow / fast in that run) and the offset bench's CPU (22.4 CPU-minutes against 20). |
 | T10 | the check paragraph: Icarus reset test, runts, four faults, CI at 30 minutes with longer sweeps as make targets | The crossed corners are a make target outside `signoff/` (`make crossed`, `sweeps/crossed.toml`), its results in the datasheet. Built (training issue): the Icarus reset test (icarus_reset: no x or z on any output with reset held and no clock, with the clock, and for 3000 words after release) and runt case (icarus_runts: 40 runts of 2–150 ps at each of two idle exits, codes unchanged, no retraining), run and counted by the logic bench (`tb/tb_reset.sv`); the circuit faults ctle_cap_decade (margin_10g) and latency_taps_crossed (latency_step: 66.6 / 85.2 / 52.1 ps), beside the logic faults. The layout fault comes with the drawn loop (`dfe_loop_layout` in `signoff/pending`). |
