@@ -925,3 +925,14 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   the model builds the pulse of the code in force only. Fix (model/ctrl): while the TX is idle, an
   unbuilt code is presented as the code in force; the model's offset and noise do not depend on the
   code, so the quiet SUM is the same.
+
+### Sign-off run of this round
+- **.ci/run on a clean clone of d20e0f9** (2026-12-21 night, 8 cores, 37.0 minutes): SIGNOFF OPEN,
+  exit 0; 18 of 25 rows met, the 7 that fail are the parts not built yet; faults 5 of 5 caught;
+  144.4 CPU-minutes in all (lane 90.5, offset 22.4, loop 7.9, model 6.8, logic 1.0, ctle 0.4). The
+  lane figures equal the signoff sim runs of the same tree to the last digit.
+- **The CPU table named every fault as a run without a figure.** A fault's folder holds the sign-off
+  log of its copy (run.log) beside the runs of its benches; the report took that log for a run's and
+  stopped there. Fix: a folder with a `run` or `spec` folder below it is walked into; the faults'
+  reruns now read 5.9 (loop), 5.1 (model) and 1.4 (logic) CPU-minutes, and only the measurement
+  tests' fault (a command with no CPU line) stays without a figure.
