@@ -113,6 +113,9 @@ clean clone of d20e0f9 (2026-12-21 night, the machine's 8 cores, 37.0 minutes of
 SIGNOFF OPEN (18 of 25 rows met; the 7 that fail are the parts not built yet, in `signoff/pending`;
 faults 5 of 5 caught), **144.4 CPU-minutes** in all: lane 90.5 (27.4 / 27.4 / 35.8 at typ / slow /
 fast), offset 22.4, loop 7.9, model 6.8, logic 1.0, ctle 0.4, the faults' reruns about 12.
+On a clean clone of c78533b (the same tree with the CPU table's fault folders and docs; 35.3 minutes):
+the same verdict and figures, 135.0 CPU-minutes in all (lane 85.1, offset 19.0, the faults' reruns
+13.9): the CPU figures move with the machine's load.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet).
 
