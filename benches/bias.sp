@@ -4,7 +4,7 @@
 *   their children): npn13G2 tails at the lane's density, each with its emitter rppd and an npn13G2
 *   cascode whose base is at 0.6*VCC (bench aid: an ideal source that follows VCC)
 *     IBC: ctle, 2 stages x 6 units at 0.5 mA: 24 units (Nx=1, 400 ohm), 12 mA
-*     IBL: gm_summer 8, ch_cell 2 x 8, latency 7, err_preamp ~5 units at 0.5 mA: 36 units, 18 mA
+*     IBL: gm_summer 8, ch_cell 2 x 8, latency 8, err_preamp ~5 units at 0.5 mA: 37 units, 18.5 mA
 *     IBD: clk_buf, retimers, dividers, demux tree, error path, lvl_shift: 38 mA in 191 emitter
 *          units (most at low density): 190 units of 0.2 mA (Nx=1, 1.1 kohm)
 * - the four DAC references feed the lane's real DACs (idac tap unit=24, the 7-bit offset trim
@@ -35,9 +35,9 @@ XQCC NCC VCASL NTC 0 npn13G2 Nx=1 m=24
 XQTC NTC IBC NEC 0 npn13G2 Nx=1 m=24
 XRTC NEC 0 0 rppd w=2u l=2.81u m=24
 RCC VCCL NCC 1
-XQCL NCL VCASL NTL 0 npn13G2 Nx=1 m=36
-XQTL NTL IBL NEL 0 npn13G2 Nx=1 m=36
-XRTL NEL 0 0 rppd w=2u l=2.81u m=36
+XQCL NCL VCASL NTL 0 npn13G2 Nx=1 m=37
+XQTL NTL IBL NEL 0 npn13G2 Nx=1 m=37
+XRTL NEL 0 0 rppd w=2u l=2.81u m=37
 RCL VCCL NCL 1
 XQCD NCD VCASL NTD 0 npn13G2 Nx=1 m=190
 XQTD NTD IBD NED 0 npn13G2 Nx=1 m=190
@@ -62,7 +62,8 @@ VL4 LT4 DOUT 0
 VL5 LT5 DOUT 0
 VL6 LT6 DOUT 0
 VL7 LT7 DOUT 0
-XLAT 0 0 0 0 0 0 IRLAT LT0 LT1 LT2 LT3 LT4 LT5 LT6 LT7 IDLE VDDL 0 lat_dac
+VL8 LT8 DOUT 0
+XLAT 0 0 0 0 0 0 IRLAT LT0 LT1 LT2 LT3 LT4 LT5 LT6 LT7 LT8 IDLE VDDL 0 lat_dac
 
 .control
 set num_threads=1
@@ -77,7 +78,7 @@ let bias_power_mw = bias_vcc_ma*v(vcc) + bias_vdd_ma*v(vdd)
 let itap_ua = (i(vtp)+i(vtn))*1e6
 let iofs_ua = (i(vop)+i(von))*1e6
 let ierr_ua = (i(vep)+i(ven))*1e6
-let ilat_ua = (i(vl0)+i(vl1)+i(vl2)+i(vl3)+i(vl4)+i(vl5)+i(vl6)+i(vl7))*1e6
+let ilat_ua = (i(vl0)+i(vl1)+i(vl2)+i(vl3)+i(vl4)+i(vl5)+i(vl6)+i(vl7)+i(vl8))*1e6
 print ibc_v ibl_v ibd_v bias_power_mw bias_vcc_ma bias_vdd_ma
 print itap_ua iofs_ua ierr_ua ilat_ua
 set fc = "$&ibc_v"
@@ -109,7 +110,7 @@ print bias_settle_ns
 let it = (i(vtp)+i(vtn))*1e6
 let io = (i(vop)+i(von))*1e6
 let ie = (i(vep)+i(ven))*1e6
-let ia = (i(vl0)+i(vl1)+i(vl2)+i(vl3)+i(vl4)+i(vl5)+i(vl6)+i(vl7))*1e6
+let ia = (i(vl0)+i(vl1)+i(vl2)+i(vl3)+i(vl4)+i(vl5)+i(vl6)+i(vl7)+i(vl8))*1e6
 let dt = vecmax(time*(abs(it/$ft - 1) gt 0.01))
 let do = vecmax(time*(abs(io/$fo - 1) gt 0.01))
 let de = vecmax(time*(abs(ie/$fe - 1) gt 0.01))

@@ -86,8 +86,8 @@ BPS PS 0 V=(v(pg)+v(ph)+v(pk))*sin(6.283185307*time/{ppace})
 BPC PC 0 V=(v(pg)+v(ph)+v(pk))*cos(6.283185307*time/{ppace})
 CPS PS 0 1p
 CPC PC 0 1p
-XDAC L0 L1 L2 L3 L4 L5 IRLAT TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IDLE VDD 0 lat_dac
-XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 IB VCC 0 dfe_loop
+XDAC L0 L1 L2 L3 L4 L5 IRLAT TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 IDLE VDD 0 lat_dac
+XDUT INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN TS0 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 IB VCC 0 dfe_loop
 * loads outside the loop: err_preamp input on SUM, FF_D input on OUT (bench estimates)
 CSP SUMP 0 15f
 CSN SUMN 0 15f
@@ -118,13 +118,13 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 * (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step.
 * The rising half stays 300 ps, as before: SUM's settled level with the tap on, read 10 ps before
 * the falling step, still creeps after the feedback step (at hh it read up to 1.8 mV low at typ and
-* the feedback edge came out 1 ps slower). hh = 310 ps at every code: the slowest corner's largest
-* latency (slow: 180 ps from code 56 on) plus 130 ps, so that a leaf whose latency scale is out of
+* the feedback edge came out 1 ps slower). hh = 330 ps at every code: the slowest corner's largest
+* latency (slow: about 199 ps at code 63, the ninth tap) plus 130 ps, so that a leaf whose latency scale is out of
 * order (a fault that crosses taps) still gives both crossings at every code and prints its
 * figures (until then hh followed the clean scale per code, 160 ps at code 0; the coarse step
 * there makes the longer wait cheap).
 * Fine-step windows (the pacer's gates): from each input step to lb after it, lb = the slowest
-* corner's latency bound at the code (40 ps at code 0 to 190 ps from 56 on: slow 32 and 180 ps)
+* corner's latency bound at the code (40 ps at code 0 to 208 ps at 63: slow 32 and about 199 ps)
 * plus 10 ps, past the feedback step's end at SUM. A latency outside its window (a faulty leaf) is
 * still measured, on the coarse step.
 * The first code is set from the operating point on; its input steps at 800 ps, 60 ps after the
@@ -162,12 +162,8 @@ let n = 0
 let t = 700e-12
 foreach cc $codes
   let c = $cc
-  let cm = c
-  if c > 56
-    let cm = 56
-  end
-  let hh = 310e-12
-  let lb = floor(50 + 150*cm/56)*1e-12
+  let hh = 330e-12
+  let lb = floor(50 + 150*c/56)*1e-12
   if n = 0
     * the first code: set from the operating point on, its input step 60 ps after the tap's ramp
     let tr = 800e-12
@@ -284,7 +280,7 @@ end
 * npn13G2 at LAT 15 to 16, 18.7 ns).
 optran 0 1 1 0 10u 0
 let tend = t
-save v(pg) v(ph) v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7)
+save v(pg) v(ph) v(sump) v(sumn) v(outp) v(outn) v(vcc) i(vcc) v(ts0) v(ts1) v(ts2) v(ts3) v(ts4) v(ts5) v(ts6) v(ts7) v(ts8)
 tran 0.5p $&tend 0 15p
 * the time points, how many lie in the pacer's edge windows, and the largest step inside them; a
 * step over 2.5 ps there (1.86 ps the largest seen at typ, slow and fast) voids the figures
@@ -322,8 +318,14 @@ set alo = "$&alo"
 set lmin = 1e9
 set lmax = -1e9
 set smax = 0
+set smin = 1e9
 set nonmono = 0
 set lprev = -1
+* distinct codes (design review of the lean lane, U4): the first code, and each code whose latency is
+* more than 0.3 ps later than the code's before it (in the order run: 0 to 63 in this bench), so 64
+* means every code distinct and rising; 0.3 ps is about a tenth of the mean step and six times the
+* pacer's largest latency error against the unpaced deck (0.082 ps, fast)
+set ndist = 0
 set nfail = 0
 set dmax = 0
 let n = 0
@@ -338,11 +340,11 @@ foreach cc $codes
   let c2 = te - 10e-12
   let d1 = tf + 10e-12
   let d2 = te - 5e-12
-  * lat_dac's settling before the rising step: the largest move of a tap output (TS0..TS7) over the
+  * lat_dac's settling before the rising step: the largest move of a tap output (TS0..TS8) over the
   * last 50 ps, in uV (the slowest moves are a tap turned on from its bleed)
   let q1 = tr - 50e-12
   let drift = 0
-  foreach k 0 1 2 3 4 5 6 7
+  foreach k 0 1 2 3 4 5 6 7 8
     meas tran vq1 find v(ts$k) at=$&q1
     meas tran vq2 find v(ts$k) at=$&tr
     let dq = abs(vq2 - vq1)*1e6
@@ -406,10 +408,21 @@ foreach cc $codes
     if lat > $lmax
       set lmax = "$&lat"
     end
+    if $lprev < 0
+      let nd = $ndist + 1
+      set ndist = "$&nd"
+    end
     if $lprev > 0
       let st = abs(lat - $lprev)
       if st > $smax
         set smax = "$&st"
+      end
+      if st < $smin
+        set smin = "$&st"
+      end
+      if lat > $lprev + 0.3
+        let nd = $ndist + 1
+        set ndist = "$&nd"
       end
       if lat < $lprev - 0.2
         let nm = $nonmono + 1
@@ -427,6 +440,8 @@ if nbad = 0
   echo "latency_min_ps = $lmin"
   echo "latency_max_ps = $lmax"
   echo "latency_step_max_ps = $smax"
+  echo "latency_step_min_ps = $smin"
+  echo "latency_distinct_codes = $ndist"
 end
 echo "latency_nonmonotonic_steps = $nonmono"
 echo "latency_failed_codes = $nfail"

@@ -2,10 +2,10 @@
 * gm_summer -> SUM -> lim_amp -> OUT (to the retimer FF_D and the latency leaf) -> latency -> FB
 * -> gm_summer's tap pair. Non-inverting all round: a 1 at SUM raises FBP, which pulls ITAPP out
 * of SUMP (subtracts h1 of the previous bit). Loop latency is set by ITAPS0..7 from lat_dac.
-.subckt dfe_loop INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IB VCC VSS
+.subckt dfe_loop INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IB VCC VSS
 XSUM INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS gm_summer
 XLIM SUMP SUMN OUTP OUTN IB VCC VSS lim_amp
-XLAT OUTP OUTN FBP FBN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IB VCC VSS latency
+XLAT OUTP OUTN FBP FBN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IB VCC VSS latency
 CwSUMP SUMP VSS 15f ; EST-WIRE: summer to lim_amp and err_preamp, ~60 um
 CwSUMN SUMN VSS 15f ; EST-WIRE
 CwOUTP OUTP VSS 20f ; EST-WIRE: lim_amp to latency and to FF_D, ~80 um

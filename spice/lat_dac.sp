@@ -1,21 +1,4 @@
-* lat_dac: LAT_CODE (L0..L5, 1.2 V CMOS, bit 0 first) to the latency leaf's tap sink currents
-* ITAPS0..7. sg13_lv, VDD domain. IREF = 100 uA sourced into the pin (from bias).
-* Mapping (64 codes onto 8 taps, 7 segments x 8 fine steps + end saturation):
-*   k = L5..L3 (coarse), f = L2..L0 (fine), u = 250 uA, total 8u = 2 mA at every code;
-*   k = 0..6: ITAPS[k] = (8-f)*u, ITAPS[k+1] = f*u, every other tap 0;
-*   k = 7 (codes 56..63): ITAPS7 = 8u (the slowest tap, saturated).
-*   Code 8k+8 (tap k+1 alone) is the next step after 8k+7 (tap k : tap k+1 = 1 : 7), so the
-*   coarse segments join by one fine step; latency is monotonic in the code by construction.
-* Structure: a mirror of IREF makes four sources (fixed 1u, bit0 1u, bit1 2u, bit2 4u); each bit's
-* source is steered by Lb onto line A (next tap) or line B (this tap); the fixed unit is on B.
-* Two binary trees of switches (three levels: L5, L4, L3) take B to ITAPS[k] and A to ITAPS[k+1]
-* (A to ITAPS7 at k = 7); the tree is its own decoder. (The first cut decoded k in eight NAND3 +
-* inverter gates, 64 sg13_lv, each a full PSP103 evaluation at every Newton iteration of every lane
-* run, and closed one switch a path; design review of the training round, T9.)
-* The outputs sit at ~0.6 V (the latency leaf's cascode emitters); an open output floats to at
-* most VCAS-Vbe(leak) ~1.1 V, and a closed tree path takes its inner nodes with it: every device
-* stays within 1.32 V. IDLE high pulls the mirror gate low (bias also switches IREF off in idle).
-.subckt lat_dac L0 L1 L2 L3 L4 L5 IREF ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS
+.subckt lat_dac L0 L1 L2 L3 L4 L5 IREF ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IDLE VDD VSS
 * ---- reference mirror: unit nMOS W/L = 5u/0.5u at 50 uA (Vov ~0.2 V, Vdsat well under the
 * ~0.45 V left at the source drains); reference = 2 units (100 uA), each output unit u = 5 units
 XMR IREF IREF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=2
@@ -35,8 +18,8 @@ XMU3 S3 IREF VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1 m=20
 * and its cascode emitter were otherwise held only by leakage, and the closed loop's operating point
 * then failed for some codes. 2 uA (the first size) was not enough at fast (-40 C): with the loop
 * chattering on a quiet input, Newton stalled on the unselected taps' cascodes (20 bits of the
-* front-end run: over 900 CPU-s against 126 with 10 uA; design notes). 8 x 10 uA of off-tap current
-* is 4 % of the 2 mA and code-independent; each unselected pair steers its 10 uA by its own tap.
+* front-end run: over 900 CPU-s against 126 with 10 uA; design notes). 9 x 10 uA of off-tap current
+* is 4.5 % of the 2 mA and code-independent; each unselected pair steers its 10 uA by its own tap.
 XMK0 ITAPS0 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMK1 ITAPS1 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMK2 ITAPS2 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -45,6 +28,7 @@ XMK4 ITAPS4 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMK5 ITAPS5 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMK6 ITAPS6 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XMK7 ITAPS7 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XMK8 ITAPS8 IREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * ---- fine steering: Lb high puts the bit's current on A (tap k+1). Switch W scaled to current.
 XMA1 A L0 S1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 XMB1 B NL0 S1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
@@ -67,7 +51,7 @@ XIN4 NL4 L4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XIP4 NL4 L4 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XIN5 NL5 L5 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XIP5 NL5 L5 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* ---- selection trees: B -> ITAPS[k], A -> ITAPS[k+1] (A -> ITAPS7 at k = 7), k = L5..L3. Every
+* ---- selection trees: B -> ITAPS[k], A -> ITAPS[k+1], k = L5..L3 (k = 7: taps 7 and 8). Every
 * path is three series switches, one a level. The first cut's one switch a path was W = 20u (ng=2)
 * for up to 2 mA at ~50 mV drop with Vgs ~0.8 V (slow, VDD 1.14 V); here three in series, each at
 * 57u (ng=6). The switches and the steering pair above them work as cascodes of the sources (gates
@@ -90,8 +74,8 @@ XSB4 ITAPS4 NL3 BHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 4
 XSB5 ITAPS5 L3  BHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 5
 XSB6 ITAPS6 NL3 BHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 6
 XSB7 ITAPS7 L3  BHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 7
-* A tree: the same, each leaf one tap further (k = 7 stays on ITAPS7: both last leaves on ITAPS7,
-* so that path too has three switches and the same drop)
+* A tree: the same, each leaf one tap further (k = 7 on ITAPS8, the latency leaf's ninth tap: codes
+* 56-63 blend taps 7 and 8, every one of the 64 codes a distinct current split)
 XAH  AH   L5  A  VSS sg13_lv_nmos w=57u l=0.13u ng=6
 XAL  AL   NL5 A  VSS sg13_lv_nmos w=57u l=0.13u ng=6
 XAHH AHH  L4  AH VSS sg13_lv_nmos w=57u l=0.13u ng=6
@@ -105,5 +89,5 @@ XSA3 ITAPS4 L3  ALH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 3
 XSA4 ITAPS5 NL3 AHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 4
 XSA5 ITAPS6 L3  AHL VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 5
 XSA6 ITAPS7 NL3 AHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 6
-XSA7 ITAPS7 L3  AHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 7
+XSA7 ITAPS8 L3  AHH VSS sg13_lv_nmos w=57u l=0.13u ng=6   ; k = 7
 .ends lat_dac

@@ -1,21 +1,13 @@
-* latency: the loop's tunable delay (F3). A fast path (tap 0 = IN) plus a tapped slow path of seven
-* CML buffer cells (~12-15 ps each). Tap k (node Dk, D0 = IN) drives an output pair whose tail is the
-* sink current ITAPSk (through an npn cascode, so the DAC drain sits at VCAS-Vbe ~0.6 V); the eight
-* pairs' collectors share one output load. lat_dac powers two adjacent taps and splits a constant
-* 2 mA between them: the output is the current-weighted sum of two edges ~13 ps apart, so the
-* crossing moves smoothly from tap k to tap k+1. OUT: 2 mA * 150 ohm = 0.3 V single-ended, CML level.
-* Chain cells: 0.5 mA each on IB (Nx=1, 400 ohm), cascoded (IBL falls to VSS in idle).
-* Everything is non-inverting.
-.subckt latency INP INN OUTP OUTN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IB VCC VSS
+.subckt latency INP INN OUTP OUTN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IB VCC VSS
 * ---- local always-on divider VCAS ~0.6 VCC, 25 kohm
 XRD1 VCC VCAS VSS rppd w=1u l=38.6u
-* 10 kohm
+* 10 kohm (about 70 uA in 1 um: far under the kit's 1.2 mA/um)
 XRD2 VCAS VSS VSS rppd w=1u l=58.1u
 * 15 kohm
 XCD1 VCAS VSS cap_cmim w=20u l=20u
 * ~0.6 pF decoupling (F6)
 * ---- tap 0 is the input itself (fast path): D0 = IN
-* ---- slow path: seven CML buffers, D(k-1) -> Dk
+* ---- slow path: eight CML buffers, D(k-1) -> Dk
 * cell 1
 XQ1A D1N INP E1 VSS npn13G2 Nx=1
 XQ1B D1P INN E1 VSS npn13G2 Nx=1
@@ -29,8 +21,11 @@ XC1N D1N VSS cap_cmim w=3.4u l=3.4u
 * 0.5 mA: pair Nx=1, cascode Nx=1, tail Nx=1 on IB with 400 ohm (200 mV / 0.5 mA, as bias);
 * loads 600 ohm (0.3 V swing); MIM CW x CW per side: the cell is RC-limited on purpose, so its
 * delay is set by R*C (~0.69*600 ohm*~40 fF) and its edges are ~3x its delay, as interpolation needs.
-* MIM 4u x 4u (~24 fF) per side in cells 2-6; cell 1 3.4u (tap 0, the lim_amp's own sharper edge,
-* made segment 0 ~2 ps wider); cell 7 4.5u (no next cell to load it). Equal segments: ~17 ps typ.
+* MIM 4u x 4u (~24 fF) per side in cells 2-7; cell 1 3.4u (tap 0, the lim_amp's own sharper edge,
+* made segment 0 ~2 ps wider); cell 8 4.5u (no next cell to load it). Equal segments: ~17 ps typ.
+* Sizes legal for the kit (Rppd.a width >= 0.5 um, Rppd.e length >= 0.5 um; rppd at most 1.2 mA a um
+* of width, process specification): tail 1u x 1.284u carries 0.5 mA (0.5 mA/um), loads 1u x 2.06u
+* at most 0.5 mA (0.5 mA/um).
 * cell 2
 XQ2A D2N D1P E2 VSS npn13G2 Nx=1
 XQ2B D2P D1N E2 VSS npn13G2 Nx=1
@@ -88,14 +83,26 @@ XQ7C E7 VCAS T7 VSS npn13G2 Nx=1
 XQ7T T7 IB R7 VSS npn13G2 Nx=1
 XR7T R7 VSS VSS rppd w=1u l=1.284u
 XR7P VCC D7P VSS rppd w=1u l=2.06u
-XC7P D7P VSS cap_cmim w=4.5u l=4.5u
+XC7P D7P VSS cap_cmim w=4u l=4u
 XR7N VCC D7N VSS rppd w=1u l=2.06u
-XC7N D7N VSS cap_cmim w=4.5u l=4.5u
+XC7N D7N VSS cap_cmim w=4u l=4u
+* cell 8 (the top segment's end: k = 7 blends taps 7 and 8, so codes 56-63 are distinct)
+XQ8A D8N D7P E8 VSS npn13G2 Nx=1
+XQ8B D8P D7N E8 VSS npn13G2 Nx=1
+XQ8C E8 VCAS T8 VSS npn13G2 Nx=1
+XQ8T T8 IB R8 VSS npn13G2 Nx=1
+XR8T R8 VSS VSS rppd w=1u l=1.284u
+XR8P VCC D8P VSS rppd w=1u l=2.06u
+XC8P D8P VSS cap_cmim w=4.5u l=4.5u
+XR8N VCC D8N VSS rppd w=1u l=2.06u
+XC8N D8N VSS cap_cmim w=4.5u l=4.5u
+* cell 8 as cells 2-7; MIM 4.5u (no next cell to load it, as cell 7's was before cell 8); it adds
+* 0.5 mA on VCC (1.25 mW) and one CML cell and one tap pair to the lane deck
 * ---- tap output pairs: collectors summed on OUT; tail = ITAPSk through a cascode
 XP0A OUTN INP F0 VSS npn13G2 Nx=1
 XP0B OUTP INN F0 VSS npn13G2 Nx=1
 XP0C F0 VCAS ITAPS0 VSS npn13G2 Nx=1
-* Nx=1 pair and cascode: 0-2 mA (< 3 mA/unit); small, as eight hang on OUT
+* Nx=1 pair and cascode: 0-2 mA (< 3 mA/unit); small, as nine hang on OUT
 XP1A OUTN D1P F1 VSS npn13G2 Nx=1
 XP1B OUTP D1N F1 VSS npn13G2 Nx=1
 XP1C F1 VCAS ITAPS1 VSS npn13G2 Nx=1
@@ -117,7 +124,11 @@ XP6C F6 VCAS ITAPS6 VSS npn13G2 Nx=1
 XP7A OUTN D7P F7 VSS npn13G2 Nx=1
 XP7B OUTP D7N F7 VSS npn13G2 Nx=1
 XP7C F7 VCAS ITAPS7 VSS npn13G2 Nx=1
+XP8A OUTN D8P F8 VSS npn13G2 Nx=1
+XP8B OUTP D8N F8 VSS npn13G2 Nx=1
+XP8C F8 VCAS ITAPS8 VSS npn13G2 Nx=1
 XROP VCC OUTP VSS rppd w=2u l=0.895u
-* 150 ohm: 2 mA total tap current -> 0.3 V single-ended; OUT CM ~VCC-0.15 V
+* 150 ohm: 2 mA total tap current -> 0.3 V single-ended; OUT CM ~VCC-0.15 V; w = 2u: at most
+* 2 mA plus the nine 10 uA bleeds (2.09 mA) in 2 um, 1.05 mA/um of the kit's 1.2; l 0.895u >= 0.5u
 XRON VCC OUTN VSS rppd w=2u l=0.895u
 .ends latency

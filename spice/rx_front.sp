@@ -28,10 +28,10 @@ Xofsdac OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3 OFS_CODE4 OFS_CODE5 OFS_CODE6 IR
 * error threshold: 16 uA a step, 1.008 mA full scale, which is also err_preamp's first-stage current
 * (threshold = ITHP x RE / 2: ~4.9 mV a step, ~311 mV full scale at typ, L2; the err_preamp leaf gives the corners)
 Xerrdac ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 IRERR ITHP ITHN IDLE VDD VSS idac unit=16
-* loop latency: LAT_CODE to the latency leaf's eight tap currents
-Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IDLE VDD VSS lat_dac
+* loop latency: LAT_CODE to the latency leaf's nine tap currents
+Xlatdac LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 IRLAT ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IDLE VDD VSS lat_dac
 * ---- first-tap loop: gm_summer, lim_amp, latency (the block to be drawn)
-Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IBL VCC VSS dfe_loop
+Xloop CTP CTN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IBL VCC VSS dfe_loop
 * ---- error comparator preamp at SUM level
 Xerr SUMP SUMN EPP EPN ITHP ITHN IBL VCC VSS err_preamp
 Cw_sump_err SUMP VSS 10f ; EST-WIRE SUM to err_preamp
