@@ -588,12 +588,11 @@ def loop_half(codes_):
 
 # The model's latency table: the loop deck on the first code of each of lat_dac's eight coarse
 # segments and on code 63 (9 codes), the codes between them interpolated linearly. Within a coarse
-# segment the latency is nearly linear in the fine code, and its bends (segment ends, and the top
-# at typ where codes 56-63 all select the last tap) fall on the codes run: against the loop bench's
-# 64 codes (one-op deck, 2026-12-21 evening) the interpolation errs by at most 0.99 / 1.24 / 0.95 ps
-# at typ / slow / fast, less than with every third code (1.11 / 1.40 / 0.85 ps, 22 codes), whose
-# grid missed the top's bend at 56. Every code here is a coarse step, which lat_dac settles slowest
-# (the deck waits 2.5 ns), so 9 codes cost about two thirds of the 22.
+# segment the latency is nearly linear in the fine code, and its bends (the segment ends) fall on the
+# codes run; the top segment blends taps 7 and 8 of the latency leaf, so 56-63 is a segment like the
+# others: against the loop bench's 64 codes (2026-12-22) the interpolation errs by at most 1.02 /
+# 1.29 / 0.97 ps at typ / slow / fast. Every code here is a coarse step, which lat_dac settles
+# slowest (the deck waits 2.5 ns), so 9 codes cost about two thirds of every third code's 22.
 LOOP_CODES = list(range(0, 64, 8)) + [63]
 
 

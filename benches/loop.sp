@@ -110,21 +110,22 @@ set noinit
 * ---- the codes, in the order run
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
 * ---- schedule (s, whole ps): each code's segment: the bits step (20 ps edges, as a register's
-* output) at tc, the input rises at tr = tc + tset, falls at tf = tr + 300 ps, and the next code's
+* output) at tc, the input rises at tr = tc + tset, falls at tf = tr + 340 ps, and the next code's
 * bits step at tf + hh (after the falling edge's feedback). tset: lat_dac and the loop settle. A new
 * coarse code k re-routes both trees and is the slowest (tsetk: at 800 ps the latencies at codes 8,
 * 16, ..., 56 were still 0.3-0.9 ps off those of each code's own op, typ and slow); the A line taking
 * current (fine code from 0) next (tsetl); a share moved between two taps already on the quickest
 * (tsets). Each code prints its tap outputs' largest drift over the last 50 ps before its step.
-* The rising half stays 300 ps, as before: SUM's settled level with the tap on, read 10 ps before
-* the falling step, still creeps after the feedback step (at hh it read up to 1.8 mV low at typ and
-* the feedback edge came out 1 ps slower). hh = 330 ps at every code: the slowest corner's largest
-* latency (slow: about 199 ps at code 63, the ninth tap) plus 130 ps, so that a leaf whose latency scale is out of
+* The rising half is 340 ps (300 ps while the slowest latency was 180 ps): SUM's settled level with
+* the tap on, read 10 ps before the falling step, still creeps after the feedback step (at 310 ps
+* it read up to 1.8 mV low at typ and the feedback edge came out 1 ps slower). hh = 390 ps at every
+* code: the slowest corner's largest latency (slow: about 255 ps at code 63, since the latency leaf
+* has its lead of two cells and its ninth tap) plus 130 ps, so that a leaf whose latency scale is out of
 * order (a fault that crosses taps) still gives both crossings at every code and prints its
 * figures (until then hh followed the clean scale per code, 160 ps at code 0; the coarse step
 * there makes the longer wait cheap).
 * Fine-step windows (the pacer's gates): from each input step to lb after it, lb = the slowest
-* corner's latency bound at the code (40 ps at code 0 to 208 ps at 63: slow 32 and about 199 ps)
+* corner's latency bound at the code (100 ps at code 0 to 270 ps at 63: slow about 85 and 255 ps)
 * plus 10 ps, past the feedback step's end at SUM. A latency outside its window (a faulty leaf) is
 * still measured, on the coarse step.
 * The first code is set from the operating point on; its input steps at 800 ps, 60 ps after the
@@ -162,8 +163,8 @@ let n = 0
 let t = 700e-12
 foreach cc $codes
   let c = $cc
-  let hh = 330e-12
-  let lb = floor(50 + 150*c/56)*1e-12
+  let hh = 390e-12
+  let lb = floor(100 + 170*c/63)*1e-12
   if n = 0
     * the first code: set from the operating point on, its input step 60 ps after the tap's ramp
     let tr = 800e-12
@@ -219,7 +220,7 @@ foreach cc $codes
   let b = (floor(c/32) - 2*floor(c/64))*vddv
   let bp = (floor(cp/32) - 2*floor(cp/64))*vddv
   set s5 = ( $s5 $&t $&bp $&t2 $&b )
-  let tf = tr + 300e-12
+  let tf = tr + 340e-12
   let te = tf + hh
   let ttr[n] = tr
   let ttf[n] = tf

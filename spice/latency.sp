@@ -6,23 +6,49 @@ XRD2 VCAS VSS VSS rppd w=1u l=58.1u
 * 15 kohm
 XCD1 VCAS VSS cap_cmim w=20u l=20u
 * ~0.6 pF decoupling (F6)
-* ---- tap 0 is the input itself (fast path): D0 = IN
-* ---- slow path: eight CML buffers, D(k-1) -> Dk
+* ---- lead: two CML buffers, IN -> DA -> D0, no tap on IN or DA: tap 0 about 40 ps (typ) after IN,
+* so code 63 reaches past what the latency scan finds in time at fast (about 150 ps) and code 0
+* stays under 90 ps at slow (83 ps)
+* cell A (IN -> DA)
+XQAA DAN INP EA VSS npn13G2 Nx=1
+XQAB DAP INN EA VSS npn13G2 Nx=1
+XQAC EA VCAS TA VSS npn13G2 Nx=1
+XQAT TA IB RA VSS npn13G2 Nx=1
+XRAT RA VSS VSS rppd w=1u l=1.284u
+XRAP VCC DAP VSS rppd w=1u l=2.06u
+XCAP DAP VSS cap_cmim w=5u l=5u
+XRAN VCC DAN VSS rppd w=1u l=2.06u
+XCAN DAN VSS cap_cmim w=5u l=5u
+* as the chain cells below; MIM 5u (~38 fF): DA carries no tap pair, and cell A makes the lead's
+* share beyond one chain cell's delay (about 23 ps typ; 5.4u put code 0 at 88 ps at slow)
+* cell B (DA -> D0, tap 0)
+XQBA D0N DAP EB VSS npn13G2 Nx=1
+XQBB D0P DAN EB VSS npn13G2 Nx=1
+XQBC EB VCAS TB VSS npn13G2 Nx=1
+XQBT TB IB RB VSS npn13G2 Nx=1
+XRBT RB VSS VSS rppd w=1u l=1.284u
+XRBP VCC D0P VSS rppd w=1u l=2.06u
+XCBP D0P VSS cap_cmim w=4u l=4u
+XRBN VCC D0N VSS rppd w=1u l=2.06u
+XCBN D0N VSS cap_cmim w=4u l=4u
+* as cells 2-7 (D0 carries tap 0's pair and cell 1, as each tap node does), so tap 0's edge is a
+* chain cell's edge like every other tap's
+* ---- tapped slow path: eight CML buffers, D(k-1) -> Dk
 * cell 1
-XQ1A D1N INP E1 VSS npn13G2 Nx=1
-XQ1B D1P INN E1 VSS npn13G2 Nx=1
+XQ1A D1N D0P E1 VSS npn13G2 Nx=1
+XQ1B D1P D0N E1 VSS npn13G2 Nx=1
 XQ1C E1 VCAS T1 VSS npn13G2 Nx=1
 XQ1T T1 IB R1 VSS npn13G2 Nx=1
 XR1T R1 VSS VSS rppd w=1u l=1.284u
 XR1P VCC D1P VSS rppd w=1u l=2.06u
-XC1P D1P VSS cap_cmim w=3.4u l=3.4u
+XC1P D1P VSS cap_cmim w=4u l=4u
 XR1N VCC D1N VSS rppd w=1u l=2.06u
-XC1N D1N VSS cap_cmim w=3.4u l=3.4u
+XC1N D1N VSS cap_cmim w=4u l=4u
 * 0.5 mA: pair Nx=1, cascode Nx=1, tail Nx=1 on IB with 400 ohm (200 mV / 0.5 mA, as bias);
 * loads 600 ohm (0.3 V swing); MIM CW x CW per side: the cell is RC-limited on purpose, so its
 * delay is set by R*C (~0.69*600 ohm*~40 fF) and its edges are ~3x its delay, as interpolation needs.
-* MIM 4u x 4u (~24 fF) per side in cells 2-7; cell 1 3.4u (tap 0, the lim_amp's own sharper edge,
-* made segment 0 ~2 ps wider); cell 8 4.5u (no next cell to load it). Equal segments: ~17 ps typ.
+* MIM 4u x 4u (~24 fF) per side in cells B and 1-7; cell 8 4.5u (no next cell to load it). Equal
+* segments: ~17 ps typ. (Cell 1 was 3.4u while tap 0 was IN itself, lim_amp's sharper edge.)
 * Sizes legal for the kit (Rppd.a width >= 0.5 um, Rppd.e length >= 0.5 um; rppd at most 1.2 mA a um
 * of width, process specification): tail 1u x 1.284u carries 0.5 mA (0.5 mA/um), loads 1u x 2.06u
 * at most 0.5 mA (0.5 mA/um).
@@ -96,11 +122,11 @@ XR8P VCC D8P VSS rppd w=1u l=2.06u
 XC8P D8P VSS cap_cmim w=4.5u l=4.5u
 XR8N VCC D8N VSS rppd w=1u l=2.06u
 XC8N D8N VSS cap_cmim w=4.5u l=4.5u
-* cell 8 as cells 2-7; MIM 4.5u (no next cell to load it, as cell 7's was before cell 8); it adds
-* 0.5 mA on VCC (1.25 mW) and one CML cell and one tap pair to the lane deck
+* cell 8 as cells 2-7; MIM 4.5u (no next cell to load it, as cell 7's was before cell 8). Lead and
+* cell 8: three cells (1.5 mA, 3.75 mW) and one tap pair more than the eight-tap leaf
 * ---- tap output pairs: collectors summed on OUT; tail = ITAPSk through a cascode
-XP0A OUTN INP F0 VSS npn13G2 Nx=1
-XP0B OUTP INN F0 VSS npn13G2 Nx=1
+XP0A OUTN D0P F0 VSS npn13G2 Nx=1
+XP0B OUTP D0N F0 VSS npn13G2 Nx=1
 XP0C F0 VCAS ITAPS0 VSS npn13G2 Nx=1
 * Nx=1 pair and cascode: 0-2 mA (< 3 mA/unit); small, as nine hang on OUT
 XP1A OUTN D1P F1 VSS npn13G2 Nx=1

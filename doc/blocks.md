@@ -52,6 +52,49 @@ with emitter followers, and keeps its ports at the levels above.
   or steering pairs (base on its VCAS), so the DAC drains sit at ≈ 0.6–0.7 V; never a bare sink on a
   CML node (F6).
 
+## Loop latency: latency and lat_dac
+**latency** (leaf): the first-tap loop's tunable delay (F3), from lim_amp's output (IN) to the
+feedback pair of gm_summer (OUT). A lead of two CML buffers without taps (IN → DA → D0), then a
+tapped slow path of eight CML buffers (D0 → D1 → … → D8), about 17 ps a cell at typ. Tap k (node Dk)
+drives an output pair whose tail is the sink current ITAPSk (through an npn13G2 cascode, so the DAC
+drain sits at VCAS − Vbe ≈ 0.6 V); the nine pairs' collectors share one output load. lat_dac powers
+two adjacent taps and splits a constant 2 mA between them: the output is the current-weighted sum
+of two edges about 17 ps apart, so the crossing moves smoothly from tap k to tap k + 1.
+OUT: 2 mA · 150 Ω = 0.3 V single-ended, CML level. Every cell: 0.5 mA on IB (Nx = 1, 400 Ω),
+cascoded (IB falls to VSS in idle), 600 Ω loads, RC-limited on purpose by a MIM on each side (its
+delay about 0.69 · 600 Ω · 40 fF and its edges about three times that, as interpolation needs).
+Everything is non-inverting.
+- The lead: tap 0 is about 40 ps after IN at typ (52 ps at fast, 83 ps at slow: the loop bench's
+  code 0), so that code 63 reaches past the latencies that the training's latency scan finds in
+  time at the fast corner (about 150 ps), while code 0 stays under the 90 ps of latency_low at slow.
+  Until then tap 0 was IN itself (20–33 ps), and its lowest codes were never in time.
+- The ninth tap (design review of the lean lane, U4): lat_dac's top segment (codes 56–63) blends
+  taps 7 and 8. With eight taps it stayed on the last one, and codes 56–63 all repeated code 56.
+- Cell MIMs: 4 µm × 4 µm a side in cells B and 1–7 (each of their nodes carries one cell and one tap
+  pair); cell 8 4.5 µm (no next cell on D8); cell A 5 µm (no tap pair on DA, and its delay is the
+  lead's share beyond one cell).
+- Ranges (loop bench, 2026-12-22): typ 65.8–199.4 ps, slow 82.7–251.1 ps, fast 52.3–158.0 ps; the
+  largest step 2.78 / 3.39 / 2.43 ps.
+
+**lat_dac** (leaf): LAT_CODE (L0 … L5, 1.2 V CMOS, bit 0 first) to the latency leaf's tap sink
+currents ITAPS0 … ITAPS8. sg13_lv, VDD domain; IREF = 100 µA sourced into the pin (from bias).
+- Mapping, 64 codes onto 9 taps, 8 segments × 8 fine steps: k = L5 … L3 (coarse), f = L2 … L0
+  (fine), u = 250 µA, 8u = 2 mA at every code; ITAPS[k] = (8 − f) · u, ITAPS[k + 1] = f · u, every
+  other tap 0 (plus its bleed). Code 8k + 8 (tap k + 1 alone) is the next step after 8k + 7 (tap k
+  : tap k + 1 = 1 : 7), so the coarse segments join by one fine step, and the latency is monotonic
+  in the code by construction; code 63 is tap 7 : tap 8 = 1 : 7.
+- Structure: a mirror of IREF makes four sources (fixed 1u, bit 0 1u, bit 1 2u, bit 2 4u); each
+  bit's source is steered by its bit onto line A (next tap) or line B (this tap); the fixed unit is
+  on B. Two binary trees of switches (three levels: L5, L4, L3) take B to ITAPS[k] and A to
+  ITAPS[k + 1]; the tree is its own decoder. (The first cut decoded k in eight NAND3 and inverter
+  gates, 64 sg13_lv, each a full PSP103 evaluation at every Newton iteration of every lane run, and
+  closed one switch a path; design review of the training round, T9.)
+- A keep-alive bleed of about 10 µA on every output: 9 × 10 µA is 4.5 % of the 2 mA, code-independent.
+- The outputs sit at about 0.6 V (the latency leaf's cascode emitters); an open output floats to
+  at most VCAS − Vbe(leak) ≈ 1.1 V, and a closed tree path takes its inner nodes with it: every
+  device stays within 1.32 V. IDLE high pulls the mirror gate low (bias also switches IREF off in
+  idle).
+
 ## Ports (order as written; CML pins are P/N pairs, codes bit 0 first)
 | cell | ports | notes |
 |---|---|---|
@@ -61,9 +104,9 @@ with emitter followers, and keeps its ports at the levels above.
 | gm_summer | INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS | FBP high steers ITAPP out of SUMP (subtracts h1 of a previous 1); ITAPN is dumped to VCC; IOFSP/IOFSN are drawn out of SUMP/SUMN through cascodes |
 | ch_cell | INP INN OUTP OUTN IB VCC VSS | Cherry-Hooper, ≥ 16 dB, ≥ 15 GHz |
 | lim_amp (parent) | INP INN OUTP OUTN IB VCC VSS | two ch_cell |
-| latency | INP INN OUTP OUTN ITAPS0 … ITAPS7 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant |
-| lat_dac | L0 … L5 IREF ITAPS0 … ITAPS7 IDLE VDD VSS | LAT_CODE to two adjacent tap currents, split by the low bits; the pair of taps selected through two three-level trees of series switches (T9) |
-| dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS7 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
+| latency | INP INN OUTP OUTN ITAPS0 … ITAPS8 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant; two lead cells, then nine taps (section Loop latency) |
+| lat_dac | L0 … L5 IREF ITAPS0 … ITAPS8 IDLE VDD VSS | LAT_CODE to two adjacent tap currents, split by the low bits; the pair of taps selected through two three-level trees of series switches (T9); eight segments, every code distinct |
+| dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS8 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
 | err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold ITHP·RE/2; ITHP and ITHN are its first stage's emitter currents (the DAC's 1.008 mA at unit 16 µA); a linear threshold stage, then one cascoded gain stage of 1 mA into 300 Ω (CML logic level at OUT), so E decides alike after a 0 and after a 1 (T1) |
 | cml_latch | DP DN CSP CSN QP QN IB VCC VSS | the core only: transparent while CSP > CSN; CS is the clock one Vbe down, from the net's cml_ckfol; parameters it (tail A), nt (tail units), np (clock-pair units) |
 | cml_ckfol | CKP CKN CSP CSN IB VCC VSS | the clock emitter followers of one clock net, shared by every latch on it (T9), with cascoded tails from their own always-on divider; parameters ief (A a side), nt, nf |
