@@ -16,7 +16,8 @@ includes $SIGNOFF_HEADER (the corner) and $SIGNOFF_NETLIST (the leaf cells) in e
                         first-tap loop, err_preamp), V(SUM diff)/V(pad diff), tap code 0 (no tap
                         current), lim_amp and the retimers' inputs loading it; the same deck's
                         .noise gives the SUM noise per code;
-    latency.csv         the loop bench's deck (benches/loop.sp) at the corner, all 64 codes;
+    latency.csv         the loop bench's deck (benches/loop.sp) at the corner on 16 codes, the others
+                        interpolated along segment 1's curve (LOOP_HALVES);
     figures.txt         tap, threshold and offset lines and the SUM compression level from one DC
                         deck of the front end (the loop closed, the pads swept at five code sets);
                         SUM noise (.noise, mission CTLE code); lim_amp delay and the feedback edge
@@ -486,6 +487,7 @@ DC_SETS = [(0, 16, 64), (32, 8, 64), (63, 0, 64),   # the highest threshold wher
 # sets are read at +-0.15 V and where err_preamp crosses, so a coarser step does for them.
 DC_VMAX = [0.225, 0.15, 0.15, 0.15, 0.15]
 DC_DV = [0.003, 0.002, 0.002, 0.004, 0.004]       # 151, 151, 151, 76, 76 points
+DC_LAT = 0                                        # the DC deck's latency code (tap 0: see front_dc)
 
 
 def front_dc():
@@ -511,7 +513,11 @@ def front_dc():
     # 50 uV step as with 3 mV; itl2 400 or 1000, reltol 1e-3, KLU, noopiter and rshunt 1e9 or 1e10
     # keep them, and spice3 gmin stepping (gminsteps 10) finds no first point (hand runs at fast,
     # set 0; design notes)
-    body = [supplies(rshunt="1e8"), codes(DC_CTLE, 0, AC_LAT, 0, AC_OFS), front(),
+    # LAT 0 (DC_LAT): at DC the latency has no effect, and each coarse code puts one more CML cell of
+    # the latency leaf into the closed loop; with AC_LAT (32, five cells since the leaf's lead cell) set
+    # 2 lost its point at VD +70 mV at fast (bias's IREF clamp went NaN; no DC point by gmin, source
+    # stepping or the transient op, with or without a reset before each set: hand runs; design notes)
+    body = [supplies(rshunt="1e8"), codes(DC_CTLE, 0, DC_LAT, 0, AC_OFS), front(),
             "* the pads driven by one floating source: term keeps their common mode",
             "VD PADP PADN dc 0",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
@@ -587,17 +593,43 @@ def loop_half(codes_):
 
 
 # The model's latency table: the loop deck on the first code of each of lat_dac's eight coarse
-# segments and on code 63 (9 codes), the codes between them interpolated linearly. Within a coarse
-# segment the latency is nearly linear in the fine code, and its bends (the segment ends) fall on the
-# codes run; the top segment blends taps 7 and 8 of the latency leaf, so 56-63 is a segment like the
-# others: against the loop bench's 64 codes (2026-12-22) the interpolation errs by at most 1.02 /
-# 1.29 / 0.97 ps at typ / slow / fast. Every code here is a coarse step, which lat_dac settles
-# slowest (the deck waits 2.5 ns), so 9 codes cost about two thirds of every third code's 22.
-LOOP_CODES = list(range(0, 64, 8)) + [63]
+# segments, on code 63, and on every code of segment 1 (8 to 16): 16 codes. Within a segment the
+# latency follows the same curve of the fine code at every segment (the blend of two edges one
+# cell apart: its fine steps are larger at f = 1-3 than at 5-7), so the codes between are
+# interpolated along segment 1's measured curve, P(f) = (L(8 + f) - L(8)) / (L(16) - L(8)):
+# L(8k + f) = L(8k) + (L(8k + 8) - L(8k)) P(f), and in the top segment (56 to 63, taps 7 and 8)
+# L(56) + (L(63) - L(56)) P(f) / P(7). Against the loop bench's 64 codes (2026-12-22) this errs
+# by at most 0.64 / 0.55 / 0.64 ps at typ / slow / fast; straight lines between the first codes of
+# the segments and 63 (the 9 codes used until then) erred by up to 1.34 / 1.63 / 1.26 ps with the
+# latency leaf's slower cells. Two decks of about equal length: 0 and segment 1 (fine steps, which
+# lat_dac settles quickly), and the other coarse codes (each waits 2.5 ns).
+LOOP_HALVES = ([0] + list(range(8, 17)), [24, 32, 40, 48, 56, 63])
+LOOP_CODES = LOOP_HALVES[0] + LOOP_HALVES[1]
+
+
+def latency_table(per):
+    """The 64-code latency table from the loop deck's codes (LOOP_CODES), by segment 1's curve."""
+    m = {k: per[k][0] for k in LOOP_CODES}
+    seg = m[16] - m[8]
+    if not seg > 0:
+        fail(f"loop deck: segment 1 does not rise ({m[8]:.2f} to {m[16]:.2f} ps)")
+    prof = [(m[8 + f] - m[8]) / seg for f in range(9)]
+    if prof[7] <= 0:
+        fail("loop deck: segment 1's curve does not rise by code 15")
+    lat = {}
+    for c in range(64):
+        k, f = divmod(c, 8)
+        if c in m:
+            lat[c] = m[c]
+        elif k < 7:
+            lat[c] = m[8 * k] + (m[8 * k + 8] - m[8 * k]) * prof[f]
+        else:
+            lat[c] = m[56] + (m[63] - m[56]) * prof[f] / prof[7]
+    return lat
 
 
 def loop_figures(halves):
-    """latency.csv and the loop's figures from the two halves of the loop deck (LOOP_CODES)."""
+    """latency.csv and the loop's figures from the two halves of the loop deck (LOOP_HALVES)."""
     per, cur, cpu = {}, None, 0.0
     for p, c, u in halves:
         per.update(p)
@@ -606,11 +638,10 @@ def loop_figures(halves):
     bad = [k for k in LOOP_CODES if k not in per or not per[k][0] > 0]
     if bad:
         fail(f"loop deck: no latency for codes {bad}")
-    xs = sorted(LOOP_CODES)
-    lat = {k: (per[k][0] if k in per else interp(xs, [per[x][0] for x in xs], k)) for k in range(64)}
+    lat = latency_table(per)
     with open(os.path.join(BLOCKS, "latency.csv"), "w") as f:
         f.write(f"# latency per LAT code at {CORNER}: loop deck (benches/loop.sp) of benches/lane.py, schematic;\n"
-                f"# simulated at codes {' '.join(map(str, xs))}, the others interpolated linearly\n"
+                f"# simulated at codes {' '.join(map(str, LOOP_CODES))}, the others along segment 1's curve\n"
                 "code,latency_ps\n")
         for k in range(64):
             f.write(f"{k},{lat[k]:.4f}\n")
@@ -914,8 +945,8 @@ def block_runs():
     os.makedirs(BLOCKS, exist_ok=True)
     mcode = mission_code()
     (noise, cpu_ac), (dc, cpu_dc, n), h0, h1, eph = parallel([
-        lambda: front_ac(mcode), front_dc, lambda: loop_half(LOOP_CODES[:len(LOOP_CODES) // 2]),
-        lambda: loop_half(LOOP_CODES[len(LOOP_CODES) // 2:]), err_phase])
+        lambda: front_ac(mcode), front_dc, lambda: loop_half(LOOP_HALVES[0]),
+        lambda: loop_half(LOOP_HALVES[1]), err_phase])
     lfig, cpu_loop = loop_figures([h0, h1])
     figs = dc_figures(dc)
     # the error path's level run needs the threshold line of the DC deck and the clock phase of err_phase

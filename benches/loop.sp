@@ -119,14 +119,15 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 * The rising half is 340 ps (300 ps while the slowest latency was 180 ps): SUM's settled level with
 * the tap on, read 10 ps before the falling step, still creeps after the feedback step (at 310 ps
 * it read up to 1.8 mV low at typ and the feedback edge came out 1 ps slower). hh = 390 ps at every
-* code: the slowest corner's largest latency (slow: about 255 ps at code 63, since the latency leaf
-* has its lead of two cells and its ninth tap) plus 130 ps, so that a leaf whose latency scale is out of
+* code: the slowest corner's largest latency (slow: about 250 ps at code 63, since the latency leaf
+* has its lead cell and its ninth tap) plus 130 ps, so that a leaf whose latency scale is out of
 * order (a fault that crosses taps) still gives both crossings at every code and prints its
 * figures (until then hh followed the clean scale per code, 160 ps at code 0; the coarse step
 * there makes the longer wait cheap).
 * Fine-step windows (the pacer's gates): from each input step to lb after it, lb = the slowest
-* corner's latency bound at the code (100 ps at code 0 to 270 ps at 63: slow about 85 and 255 ps)
-* plus 10 ps, past the feedback step's end at SUM. A latency outside its window (a faulty leaf) is
+* corner's latency bound at the code plus 10 ps at least, past the feedback step's end at SUM (100 ps
+* at code 0 to 270 ps at 63: slow 56 and 247 ps; set when a lead of two cells put slow's code 0 at
+* 83 ps). A latency outside its window (a faulty leaf) is
 * still measured, on the coarse step.
 * The first code is set from the operating point on; its input steps at 800 ps, 60 ps after the
 * tap's ramp (as after each code's own op before).
@@ -324,8 +325,8 @@ set nonmono = 0
 set lprev = -1
 * distinct codes (design review of the lean lane, U4): the first code, and each code whose latency is
 * more than 0.3 ps later than the code's before it (in the order run: 0 to 63 in this bench), so 64
-* means every code distinct and rising; 0.3 ps is about a tenth of the mean step and six times the
-* pacer's largest latency error against the unpaced deck (0.082 ps, fast)
+* means every code distinct and rising; 0.3 ps is about a sixth of the fast corner's mean step and
+* three times the pacer's largest latency error against the unpaced deck (0.082 ps, fast)
 set ndist = 0
 set nfail = 0
 set dmax = 0
