@@ -46,8 +46,8 @@
                                       //   is 5-6 codes below the trained one, on 12 dB 1-4 above)
 `define LC_LAT_START            6'd27 // latency code of the start LMS: where the feedback lands in time at
                                       //   every corner (the loop table with the latency leaf's lead and
-                                      //   ninth tap: 109 / 138 / 87 ps at typ / slow / fast; 32 was
-                                      //   121 / 152 / 96 ps, near the late end at slow)
+                                      //   ninth tap: 112 / 142 / 89 ps at typ / slow / fast; 32 was
+                                      //   124 / 157 / 99 ps, near the late end at slow)
 `define LC_LMS_FIRST_WORDS      512   // LMS at LAT_START: the start tap and threshold of every scan code
 `define LC_LMS_STEP_WORDS       0     // tap LMS at each scan code before its score (0: the tap held at the
                                       //   start tap, so that the score sees the latency alone)

@@ -54,27 +54,29 @@ with emitter followers, and keeps its ports at the levels above.
 
 ## Loop latency: latency and lat_dac
 **latency** (leaf): the first-tap loop's tunable delay (F3), from lim_amp's output (IN) to the
-feedback pair of gm_summer (OUT). A lead of two CML buffers without taps (IN → DA → D0), then a
-tapped slow path of eight CML buffers (D0 → D1 → … → D8), about 17 ps a cell at typ. Tap k (node Dk)
-drives an output pair whose tail is the sink current ITAPSk (through an npn13G2 cascode, so the DAC
-drain sits at VCAS − Vbe ≈ 0.6 V); the nine pairs' collectors share one output load. lat_dac powers
-two adjacent taps and splits a constant 2 mA between them: the output is the current-weighted sum
-of two edges about 17 ps apart, so the crossing moves smoothly from tap k to tap k + 1.
-OUT: 2 mA · 150 Ω = 0.3 V single-ended, CML level. Every cell: 0.5 mA on IB (Nx = 1, 400 Ω),
-cascoded (IB falls to VSS in idle), 600 Ω loads, RC-limited on purpose by a MIM on each side (its
-delay about 0.69 · 600 Ω · 40 fF and its edges about three times that, as interpolation needs).
-Everything is non-inverting.
-- The lead: tap 0 is about 40 ps after IN at typ (52 ps at fast, 83 ps at slow: the loop bench's
-  code 0), so that code 63 reaches past the latencies that the training's latency scan finds in
-  time at the fast corner (about 150 ps), while code 0 stays under the 90 ps of latency_low at slow.
-  Until then tap 0 was IN itself (20–33 ps), and its lowest codes were never in time.
-- The ninth tap (design review of the lean lane, U4): lat_dac's top segment (codes 56–63) blends
-  taps 7 and 8. With eight taps it stayed on the last one, and codes 56–63 all repeated code 56.
-- Cell MIMs: 4 µm × 4 µm a side in cells B and 1–7 (each of their nodes carries one cell and one tap
-  pair); cell 8 4.5 µm (no next cell on D8); cell A 5 µm (no tap pair on DA, and its delay is the
-  lead's share beyond one cell).
-- Ranges (loop bench, 2026-12-22): typ 65.8–199.4 ps, slow 82.7–251.1 ps, fast 52.3–158.0 ps; the
-  largest step 2.78 / 3.39 / 2.43 ps.
+feedback pair of gm_summer (OUT). A lead CML buffer without a tap on its input (IN → D0), then a
+tapped slow path of eight CML buffers (D0 → D1 → … → D8), about 20 ps a cell at typ (16 fast, 25
+slow). Tap k (node Dk) drives an output pair whose tail is the sink current ITAPSk (through an
+npn13G2 cascode, so the DAC drain sits at VCAS − Vbe ≈ 0.6 V); the nine pairs' collectors share one
+output load. lat_dac powers two adjacent taps and splits a constant 2 mA between them: the output
+is the current-weighted sum of two edges one cell apart, so the crossing moves smoothly from tap k
+to tap k + 1. OUT: 2 mA · 150 Ω = 0.3 V single-ended, CML level. Every cell: 0.5 mA on IB (Nx = 1,
+400 Ω), cascoded (IB falls to VSS in idle), 600 Ω loads, RC-limited on purpose by a MIM on each
+side (its delay about 0.69 · 600 Ω · 45 fF and its edges about three times that, as interpolation
+needs). Everything is non-inverting.
+- Range (design review of the lean lane, U4): code 0 must lie under the latencies that the
+  training's latency scan finds in time (from about 61 ps at slow, 64 at typ, 73 at fast; link
+  model) and code 63 past them (to about 166 ps at slow, 152 at typ, 150 at fast), at every corner,
+  while the leaf's delays move by 1.6 from fast to slow. Hence the lead cell (tap 0 about 19 ps
+  after IN at typ; until then tap 0 was IN itself) and cells a little slower than the first cut's.
+- The ninth tap: lat_dac's top segment (codes 56–63) blends taps 7 and 8. With eight taps it stayed
+  on the last one, and codes 56–63 all repeated code 56.
+- Cell MIMs a side: 4 µm × 4 µm in the lead cell (a little faster, so that code 0 keeps its margin
+  at slow), 4.55 µm in cells 1–7 (each of their nodes carries one cell and one tap pair), 4.95 µm in
+  cell 8 (no next cell on D8).
+- Ranges (loop bench, `signoff sim`, 2026-12-22): typ 44.4–202.5 ps, slow 55.9–254.3 ps, fast
+  35.3–160.9 ps; every code more than 0.3 ps after the one before (64 distinct at each corner);
+  largest step 3.41 / 3.91 / 3.04 ps.
 
 **lat_dac** (leaf): LAT_CODE (L0 … L5, 1.2 V CMOS, bit 0 first) to the latency leaf's tap sink
 currents ITAPS0 … ITAPS8. sg13_lv, VDD domain; IREF = 100 µA sourced into the pin (from bias).
@@ -104,7 +106,7 @@ currents ITAPS0 … ITAPS8. sg13_lv, VDD domain; IREF = 100 µA sourced into the
 | gm_summer | INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS | FBP high steers ITAPP out of SUMP (subtracts h1 of a previous 1); ITAPN is dumped to VCC; IOFSP/IOFSN are drawn out of SUMP/SUMN through cascodes |
 | ch_cell | INP INN OUTP OUTN IB VCC VSS | Cherry-Hooper, ≥ 16 dB, ≥ 15 GHz |
 | lim_amp (parent) | INP INN OUTP OUTN IB VCC VSS | two ch_cell |
-| latency | INP INN OUTP OUTN ITAPS0 … ITAPS8 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant; two lead cells, then nine taps (section Loop latency) |
+| latency | INP INN OUTP OUTN ITAPS0 … ITAPS8 IB VCC VSS | adds IB for its chain cells; ITAPS are sink currents, total constant; a lead cell, then nine taps (section Loop latency) |
 | lat_dac | L0 … L5 IREF ITAPS0 … ITAPS8 IDLE VDD VSS | LAT_CODE to two adjacent tap currents, split by the low bits; the pair of taps selected through two three-level trees of series switches (T9); eight segments, every code distinct |
 | dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS8 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
 | err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold ITHP·RE/2; ITHP and ITHN are its first stage's emitter currents (the DAC's 1.008 mA at unit 16 µA); a linear threshold stage, then one cascoded gain stage of 1 mA into 300 Ω (CML logic level at OUT), so E decides alike after a 0 and after a 1 (T1) |

@@ -67,12 +67,13 @@ PRBS31 (T4).
 | bias | settling after a 200 ps supply ramp (1 %) | 5.28 ns typ, 6.04 ns slow, 4.57 ns fast | `bias` bench (ramp), hand run of the pMOS reference switches |
 | bias | power (VCC and VDD, base currents and DAC references included) | 5.37 mW typ, 5.14 slow, 5.78 fast | `bias` bench |
 | bias | DAC reference currents (tap, threshold, trim / latency) | 99.9 / 99.6 µA typ, 98.3 / 98.0 µA slow, 101.2 / 100.9 µA fast, 98.3 / 97.9 µA at the crossed corner slow_cold | hand run (`.op`), DACs at code 0, pins at 0.6 V |
-| lat_dac | keep-alive bleed on each tap output | about 10 µA (8 × 10 µA = 4 % of the 2 mA, code-independent) | design figure in `spice/lat_dac.sp`; fast front-end run at TAP 24, LAT 47: 66 CPU-s for 20 bits (hand run) |
+| lat_dac | keep-alive bleed on each tap output | about 10 µA (9 × 10 µA = 4.5 % of the 2 mA, code-independent) | design figure in `spice/lat_dac.sp`; fast front-end run at TAP 24, LAT 47: 66 CPU-s for 20 bits (hand run) |
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest step | typ 25.29–142.66 ps, 2.83 ps; slow 32.24–180.05 ps, 3.30 ps; fast 20.15–113.02 ps, 2.43 ps; no step back anywhere (within 0.045 / 0.035 / 0.082 ps of the unpaced deck) | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim` one corner each at 662f238 (2026-12-21 night): 131 / 134 / 159 CPU-s |
-| dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.80 / 19.11 / 11.67 ps; 416.5 / 398.9 / 425.3 mVppd (typ / slow / fast) | same runs |
+| dfe_loop | loop latency, codes 0–63, largest and smallest step, distinct codes | typ 44.39–202.47 ps, 3.41 / 1.71 ps; slow 55.93–254.25 ps, 3.91 / 2.49 ps; fast 35.35–160.87 ps, 3.04 / 1.27 ps; 64 distinct codes at each corner (each more than 0.3 ps after the code before), no step back | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim` one corner each, the latency leaf with its lead cell and ninth tap (2026-12-22 night, the leaf of 4333a59): 85 / 79 / 96 CPU-s |
+| dfe_loop | the eight-tap leaf before it (design review of the lean lane, U4) | typ 25.29–142.66 ps, slow 32.24–180.05 ps, fast 20.15–113.02 ps; codes 56–63 all equal to code 56 (57 distinct) | `loop` bench at 662f238 (2026-12-21 night) |
+| dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.36 / 18.59 / 11.34 ps; 416.5 / 399.0 / 425.3 mVppd (typ / slow / fast); lim_amp now drives the latency leaf's lead cell only (14.80 / 19.11 / 11.67 ps with the tap-0 pair and cell 1 on it) | same runs |
 | lat_dac | settling after a code step (the loop deck's waits) | a new coarse code: still 20–67 mV of drift on a tap output and 0.3–0.9 ps of latency error 800 ps after the step, so the deck waits 2.5 ns; 1.1–1.8 mV of drift at the input step with the waits | same runs and hand runs at typ and slow |
 | err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
 | err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |

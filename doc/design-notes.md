@@ -87,6 +87,9 @@ blocks last. Figures are from hand runs or benches at the corner named.
 - **DC point failed for a few latency codes.** An unselected tap's pin and cascode emitter were held
   only by leakage. Fix: a 2 µA bleed on each lat_dac output. The tap DAC at code 0 leaves the tap
   cascode the same way: a bleed in idac is still to come.
+- **LAT codes 56–63 repeated code 56, and the range sat low at fast** (design review of the lean
+  lane, U4). Fix: a ninth tap, a lead cell before tap 0 and slightly slower cells; section "Every
+  latency code distinct" below.
 - **Still open:** lim_amp's output swings 0.2–0.24 V single-ended, not 0.3 V (the feedback resistor
   loads it); above the 0.15 V that CML inputs need.
 
@@ -936,3 +939,60 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   stopped there. Fix: a folder with a `run` or `spec` folder below it is walked into; the faults'
   reruns now read 5.9 (loop), 5.1 (model) and 1.4 (logic) CPU-minutes, and only the measurement
   tests' fault (a command with no CPU line) stays without a figure.
+
+## Every latency code distinct (design review of the lean lane, U4; 2026-12-22)
+Runs: the loop bench and the model bench with `signoff sim`, one corner at a time, schematic
+netlists, 2026-12-22 (night). "Hand-made tables": build/bin/link_model run by hand on a model
+bench's block directory with latency.csv replaced (`--no-5g --no-reach`).
+- **LAT codes 56–63 repeated code 56.** lat_dac's top segment (k = 7) stayed on the last of eight
+  taps: 57 distinct settings of 64, and at typ and fast the latency scan's run of in-time codes
+  reached code 63 (LAT_END, flags 0x20, on the project's channel). Fix: a ninth tap (a cell 8 in the
+  latency leaf) that the top segment blends into (lat_dac's A tree sends k = 7 to ITAPS8; a ninth
+  10 µA bleed). Loop bench: 64 distinct codes at typ, slow and fast (typ 25.7–158.1 ps, slow
+  32.8–199.4, fast 20.5–125.3; largest step 2.82 / 3.31 / 2.44 ps).
+- **With nine taps from IN the scan's run still reached code 63 at fast.** Hand-made tables (linear,
+  3 ps a code, the start code at 100 ps, 16 dB) put the feedback in time from about 64 to 152 ps at
+  typ, 61 to 166 ps at slow and 73 to 150 ps at fast; the fast blocks with the nine-tap table kept
+  LAT 47 with flags 0x20 (code 63 at 125 ps, inside). Cause: the window is about the same in ps at
+  every corner while the leaf's delays move by 1.6 from fast to slow, and the range started at IN
+  itself (20–33 ps at code 0: never in time).
+- **A lead of two cells (tap 0 about 40 ps after IN) put code 0 inside the window at typ.** Loop
+  bench: typ 65.8–199.4 ps, slow 82.7–251.1, fast 52.3–158.0. Model bench: LAT_END still at typ
+  (the run from code 0: LAT 20, 108.0 ps, flags 0x20) and at slow (LAT 10, 109.5 ps, 0x20; on 12 dB
+  0x30, tap 0 and LAT 52 at 221 ps). A second cause: the training's start code LAT_START = 32 (the
+  middle of the old table) sat at 133 ps at typ and 168 ps at slow, so every scan code was scored
+  with a start tap and threshold trained on a late feedback.
+- **Fix:** one lead cell (MIM 4 µm) instead of two, the chain cells a little slower (MIM 4 µm →
+  4.55 µm in cells 1–7, 4.95 µm in cell 8), and LAT_START 32 → 27 (rtl/lane_ctrl_defaults.svh: 112 /
+  142 / 89 ps at typ / slow / fast; the logic bench 37 cases, 0 failures). Loop bench: typ
+  44.4–202.5 ps, slow 55.9–254.3, fast 35.3–160.9; 64 distinct codes at each (every code more than
+  0.3 ps after the one before); steps 1.71–3.41 / 2.49–3.91 / 1.27–3.04 ps. On the way, chain MIMs
+  of 4.4 µm with cell 8 at 5 µm gave code 63 at 156.0 ps at fast (the model's scan at fast then ends
+  its run at code 58 on scores within 10 % of its limit) and a 3.53 ps step at typ in the top
+  segment (tap 8's edge, slowed by 0.6 µm of MIM over the chain's); cell 8 at 4.7 µm left that
+  segment 2.5 ps short.
+- **The lane script's DC deck lost its point at fast with the new leaf.** Set 2 (tap 63) failed at
+  VD = +70 mV: bias's IREF clamp (xdir) went NaN and neither gmin nor source stepping nor the
+  transient op found a point; a `reset` before each set did not help; the op of set 3 alone
+  converged (hand runs of the deck). Cause: the deck holds LAT 32, and at DC the closed loop then
+  runs through five CML cells of the latency leaf (four before the lead cell), each with a gain of
+  about six. Fix: the DC deck at LAT 0 (tap 0, one cell; at DC the latency has no effect): every
+  set solved at fast (hand run, 5 of 5 sweeps).
+- **The model's latency table erred by up to 1.63 ps** with these larger segments (straight lines
+  between the 9 codes 0, 8, …, 56, 63; 1.34 / 1.63 / 1.26 ps at typ / slow / fast against the 64-code
+  loop bench): the fine steps are larger at f = 1–3 than at 5–7, the same curve in every segment
+  (within 0.019 of a segment). Fix: the loop deck also runs every code of segment 1 (16 codes), and
+  the other codes follow segment 1's measured curve: within 0.64 / 0.55 / 0.64 ps.
+- **Still open: the architecture's step budget at slow.** The largest step is 3.41 ps at typ (the
+  budget's 3.5, met) but 3.91 ps at slow (row latency_step, at most 5 ps at every corner, met); the
+  largest steps fall in fine codes 1–3 of each segment. Both ends of the range are tight against
+  the scan's window: code 0 at 55.9 ps at slow against about 61 ps, code 63 at 160.9 ps at fast
+  against about 150 ps; a smaller corner spread of the cells' delay would give both more room.
+- **Sizes changed** (latency leaf; every rppd at or above the kit's minimum width and length, Rppd.a
+  and Rppd.e 0.5 µm, and under its 1.2 mA/µm, process specification): two new cells (the lead and
+  cell 8) with the chain's sizes (tail rppd 1 × 1.284 µm at 0.5 mA, loads 1 × 2.06 µm at up to
+  0.5 mA: 0.5 mA/µm); MIMs a side 4 → 4.55 µm (cells 2–6), 3.4 → 4.55 µm (cell 1, whose input was
+  IN), 4.5 → 4.55 µm (cell 7, now loaded by cell 8), 4.95 µm (cell 8), 4 µm (lead); one more tap
+  pair (Nx = 1). The output loads (rppd 2 × 0.895 µm) carry at most 2 mA plus nine 10 µA bleeds:
+  1.05 mA/µm. lat_dac: a ninth bleed (W/L 2/1 µm) and the A tree's k = 7 leaf on ITAPS8; it has no
+  resistor. The leaf draws 1 mA more from VCC (2.5 mW) and adds 11 npn13G2 to the lane.
