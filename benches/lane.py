@@ -634,8 +634,8 @@ def loop_figures(halves):
 # training round, T1): err_preamp on the real idac and bias, FF_E and FF_D on the tree's clock net
 # (retimers_on: clk_buf, the CKB net's follower pair, FF_D, FF_E, the first divider, the lane's wire
 # estimates), lim_amp on the same SUM, driven at SUM by a bench source through gm_summer's load
-# resistance. SUM as the trained front-end runs show it (sign-off run of the training issue's CI at
-# typ / slow / fast, front_trained): common mode VCC - 0.19 V, the ones and zeros at about +-150 mV
+# resistance. SUM as the trained front-end runs show it (a sign-off run of .ci/run before commit
+# e10bad1 at typ / slow / fast, front_trained): common mode VCC - 0.19 V, the ones and zeros at about +-150 mV
 # (cursor 306 / 314 / 294 mVppd), 4.3 / 4.7 / 4.1 mV/ps at the zero crossings (median); here +-150 mV
 # with linear 60 ps edges (0-100 %, centred on the bit boundaries: 5 mV/ps), through 60 ohm a side
 # (gm_summer's R_SUM) with its collectors (20 fF, estimate) and the SUM wire of dfe_loop and rx_front.

@@ -74,7 +74,7 @@ PRBS31 (T4).
 | dfe_loop | loop latency, codes 0–63, largest step | typ 25.29–142.66 ps, 2.83 ps; slow 32.24–180.05 ps, 3.30 ps; fast 20.15–113.02 ps, 2.43 ps; no step back anywhere (within 0.045 / 0.035 / 0.082 ps of the unpaced deck) | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim` one corner each at 662f238 (2026-12-21 night): 131 / 134 / 159 CPU-s |
 | dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.80 / 19.11 / 11.67 ps; 416.5 / 398.9 / 425.3 mVppd (typ / slow / fast) | same runs |
 | lat_dac | settling after a code step (the loop deck's waits) | a new coarse code: still 20–67 mV of drift on a tap output and 0.3–0.9 ps of latency error 800 ps after the step, so the deck waits 2.5 ns; 1.1–1.8 mV of drift at the input step with the waits | same runs and hand runs at typ and slow |
-| err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's issue (DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
+| err_preamp (DAC unit 16 µA) | threshold full scale (code 63) | 311 mV typ, 335 mV slow, 292 mV fast | `benches/err.sp`, hand runs of the error slicer's design (T1; DC: SUM where the output crosses zero), ideal stand-in for bias; typ again after the cascode base line: 311.5 mV |
 | err_preamp | mV per code | 4.93 / 5.31 / 4.62 mV (typ / slow / fast); typ after the cascode base line 4.9336 mV, INL 0.09 mV; in the lane script's DC deck 5.23 mV at slow (every set read at ±0.15 V) | same; bench model at slow |
 | err_preamp | E's decision after a 0 and after a 1 | E's switching level over the DC threshold line after a 0 / after a 1: ERR 24 2.5 / 2.5, 3.5 / 2.5, 2.5 / 2.5 mV; ERR 32 1.5 / 3.5, 2.5 / 5.5, 1.5 / 2.5 mV (typ / slow / fast); E samples SUM 4.5 / 4.0 / 3.5 ps after FF_D | the lane script's error-path block run (err_lvl, err_phase: err_preamp, lim_amp, FF_D, FF_E, clk_buf on the real bias; 1 mV and 0.5 ps steps) in the lane benches of 2026-12-21 night |
 | err_preamp | VCC current in idle | 156 µA typ | `benches/err.sp`, typ, after the cascode base line |

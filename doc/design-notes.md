@@ -49,7 +49,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
   3 ns; the DAC reference nodes take more than 15 ns (idac's reference diode drives about 3 pF of unit
   gates); on the ramp the sink cascodes and reference diodes reach 1.65–1.70 V at fast and, entering
   idle, the IBL/IBD reference diodes 1.71 V for some ns (node C keeps its charge): a discharge path in
-  idle and a gentler start are for the stress bench (layout issue).
+  idle and a gentler start are for the stress bench (to come with the drawn first-tap loop).
 - **idac: cascodes held only by leakage at code 0 (L1).** Fix: a bleed nMOS (1/50 of the reference
   diode) on each output, about 1.87 µA, off in idle; both outputs gain the same constant, so the LSB
   and IOUTP − IOUTN are unchanged (unit 24: LSB 24.47 µA, DNL 0.003, INL 0.032 LSB, typ, nominal).
@@ -94,7 +94,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
 - **Latch stack:** a VCAS cascode under the clock pair does not fit at 2.375–2.625 V. The clock pair
   now acts as the tail's cascode, with an always-on bleed resistor for zero current; Vce ≤ 1.33 V in
   mission and idle at all corners (operating points). A deviation from the review's fix F6, recorded
-  in the review table.
+  in the review table (`doc/design_review.rst`).
 - **Transient stalls** ("timestep too small" on a master transistor): VBIC self-heating with sharp
   PWL corners or a 5–10 ps maximum step. Fix: 2 ps RC on ideal sources and a maximum step of 4 ps in
   the tree bench; the lane decks use 2 ps.
@@ -280,14 +280,14 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   ff_passives_wcs but finds no DC point at ss_passives_bcs, and its latch tails run at 0.200 V at
   slow_cold; the lean back end reads no word at slow_cold (CKW never crosses VDD/2: the sampled-flop
   back end is a regression there, the third round's static one ran), and after wake at fast_hot_low
-  reads only 20 bits in the window (right). Listed in signoff/pending; not mended in this issue.
+  reads only 20 bits in the window (right). Listed in signoff/pending; not mended in the lean lane (U1, U5).
 
-## Sign-off run of this issue (`.ci/run`, 2026-12-20)
+## Sign-off run of the first round (`.ci/run`, 2026-12-20 morning; figures recorded in 521b53c)
 - **The typ lane bench ended on its own report.** After the whole lane had carried 191 bits with no
   error, the script stopped because E had sampled only 13 ones (E samples one bit in eight, and 300
   bits leave about 25 error samples): a report figure was written as a requirement. Fix: the hit
   rate is printed however few ones there are, with a note on how few.
-- **The fast corner runs about four times slower than typ** since this issue's circuit changes:
+- **The fast corner runs about four times slower than typ** since the first round's circuit changes:
   the front-end transients took 32 minutes against 8 at typ, the block runs 20 against 7, and the
   whole-lane deck does not end within the lane bench's limit. Cause not found yet (the first
   landing's fast deck ran at the typ pace). The bench's limit is 100 minutes so that CI ends within
@@ -296,7 +296,7 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   cursor 432 mVppd at CTLE code 2): the main pair's emitters follow the input down; L4's 0.3 V is not
   met there (CTLE 0.271 V, lim_amp 0.260 V at slow). Open.
 
-## Second sign-off round of the control-logic issue (2026-12-20, afternoon)
+## Second sign-off round of the control logic (2026-12-20, afternoon)
 - **The fast corner ran four times slower: its trained offset code was the trim's end.** At fast the
   model trained OFS to 63 (the 6-bit end), where the trim DAC's IOUTN carries only its ~2 µA bleed;
   gm_summer's offset cascodes on that side then run starved, and at −40 °C the transient's Newton
@@ -381,7 +381,7 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
 - **gm_summer's tails at slow rose from 0.145 to 0.179 V Vce** with the half-gain CTLE (SUM cursor
   314 mVppd against 432 before); L4's 0.3 V is still not met at slow.
 
-## Third round of the control-logic issue (2026-12-20, night)
+## Third round of the control logic (2026-12-20, night)
 - **The fast corner's second slowness: lat_dac's unselected taps on a 2 µA bleed.** With the trained
   codes at fast (CTLE 1, TAP 23, LAT 54), the front-end run sits on a quiet input for the channel's
   flight and the closed loop chatters there; the latency leaf's unselected tap pairs and cascodes
@@ -501,7 +501,7 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   line as extra tap-0 points; the script logged a worst deviation of 37 mV and went on. Fix: every
   set read at ±0.15 V (interpolated on its own sweep), the tap line over the sets at the middle trim
   code only, and a fit off its line by more than 0.5 mV fails the run (`benches/dcfig.py`, with a
-  test on sweeps of unequal range and step). On the typ block run of the tree before this issue:
+  test on sweeps of unequal range and step). On the typ block run of the tree of a8974bc (before the lean lane):
   1.4405 mV a code, worst deviation 0.264 mV (was read as 1.7596). With the model and the transistors
   compared on the same bits at the same sampling phase, their tap-off h1 agree (27.32 against
   26.98 mV, typ; the model's pulse-peak h1 of 32.9 mV was another definition).
@@ -644,7 +644,7 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   bench at typ the trained run (tap 20) took 750 CPU-s for 182 bits against 246 for the tap-off run
   of the same length, and the retimed runs with the tap on (KLU) 1.5 CPU-s a bit. The same deck for
   4 ns: over 7 minutes on Sparse 1.3 (not finished), 45 CPU-s on KLU, op included (hand runs at
-  typ). Fix: the op-started front-end runs on KLU too (the toolnotes' KLU op failure was an HBT op's:
+  typ). Fix: the op-started front-end runs on KLU too (the KLU op failure in What is known of the tools here, section ngspice, was an HBT op's:
   watched at every corner in the lane bench's runs).
 - **The solver settings against the 2 ps deck over whole runs at slow and fast (T9).** The whole-lane
   deck (the typ-trained codes and clock phase of the third round's sign-off run, 300 bits, 33.8 ns,
