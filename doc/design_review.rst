@@ -291,7 +291,7 @@ The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/ru
      - the size check of every leaf before the loop is drawn.
      - open
    * - U7
-     - The project names its own issues; leaves and RTL files carry long headers.
+     - The project speaks of its own process; leaves and RTL files carry long headers.
      - low
      - Name the part or the commit; this table; headers moved to ``doc/blocks.md`` and ``doc/registers.md``.
      - read.

@@ -1,12 +1,5 @@
+// lane_ctrl: the receiver lane's control logic on CLKW (doc/registers.md, doc/blocks.md).
 `include "lane_ctrl_defaults.svh"
-// lane_ctrl: the receiver lane's control logic on the word clock CLKW (312.5 MHz; 156.25 MHz at
-// half speed). RTL 1:2 into the 64-bit word on word_clk = CLKW/2; register block; bring-up
-// sequencer with offset calibration, signal detect and SS-LMS tap training over the latency codes;
-// PRBS7/PRBS31 generator and checker. Register map, states and flags: doc/registers.md.
-// idle_req is a primary input (also wired straight to the analog IDLE, F7): it reaches the logic
-// only through a catcher and a synchroniser. Reset: asynchronous assert, synchronous release.
-// The PRBS checker takes D CHK_DELAY_WORDS words late and holds from the synchronised idle_req, so
-// the words that the level shifters force to zero at idle_req's assertion never reach it (T5).
 module lane_ctrl #(
   parameter int WAIT_BIAS_WORDS = `LC_WAIT_BIAS_WORDS,
   parameter int WAKE_WORDS      = `LC_WAKE_WORDS,

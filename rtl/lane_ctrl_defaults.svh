@@ -1,6 +1,4 @@
-// Default windows and counts of lane_ctrl and its parts: the one set used everywhere (every module
-// of rtl/ takes its parameters' defaults from here, and the link model uses them unchanged).
-// "Words" are CLKW cycles of 32 bits (312.5 MHz at 10 Gb/s). Every count must be below 65536.
+// Default windows and counts of lane_ctrl, the one set used everywhere.
 `ifndef LANE_CTRL_DEFAULTS_SVH
 `define LANE_CTRL_DEFAULTS_SVH
 // sequencer

@@ -1,17 +1,5 @@
+// Offset calibration (OFFSET_CAL) of lane_ctrl.
 `include "lane_ctrl_defaults.svh"
-// Offset calibration (OFFSET_CAL), the tap dumped by the sequencer.
-// 1. Quiet-input check: ERR code c = 0, 1, ... each for Q_WORDS words after SETTLE_WORDS; F = the
-//    first code without hits on every E sample, Z = the first code with no hit (64: none). A quiet
-//    input (SUM = offset + noise) gives Z - F of a few codes whatever the offset; a live input gives
-//    hits on about half the samples from code 0 up to its ones' level, so Z - F is large. Live when
-//    Z - F > QUIET_SPREAD_MAX: flag, restore the OFS code, wait LIVE_WAIT_WORDS, check again.
-// 2. Trim: each window of OFS_WORDS words counts the ones among the decisions D; more ones than
-//    half means SUM > 0, so the OFS code is raised (raising it lowers SUM), else lowered. It stops
-//    when the direction has reversed in two consecutive windows (dithered over two windows) and
-//    keeps, of the last two codes, the one whose window was nearer balance. Pinned at an end of the
-//    7-bit range (code 0 or 127) for OFS_RAIL_WINDOWS windows: flag OFS_END and stop there.
-// 3. Quiet-input check again (a live input in it: flag, restore, retry).
-// The whole calibration has a time-out of OFS_TIMEOUT_WORDS (flag, the sequencer goes on).
 module lane_ofscal #(
   parameter int         SETTLE_WORDS      = `LC_SETTLE_WORDS,
   parameter int         Q_WORDS           = `LC_Q_WORDS,

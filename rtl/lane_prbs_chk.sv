@@ -1,12 +1,5 @@
+// PRBS7 / PRBS31 checker, 32 received bits a CLKW word.
 `include "lane_ctrl_defaults.svh"
-// PRBS7 / PRBS31 checker, 32 received bits a CLKW word (bit 0 earliest).
-// Seeding: a word locks after CONFIRM_WORDS consecutive words in which every bit obeys the
-// recurrence on the received bits, the seed (last 7 or 31 bits) is not all zero, and no zero run is
-// longer than the pattern allows (6 for PRBS7, 30 for PRBS31). Locked: a local generator runs from
-// that seed and every bit is compared with it; the lock drops on a zero run longer than the
-// pattern allows (dead or stopped lane) or on DROP_ERRS errors over two words (a slip).
-// Timing: the compared word is registered, judged one word later (popcount, drop) and counted one
-// word after that, so a drop takes effect one word after the word that caused it.
 module lane_prbs_chk #(
   parameter int CONFIRM_WORDS = `LC_CONFIRM_WORDS,
   parameter int DROP_ERRS     = `LC_DROP_ERRS

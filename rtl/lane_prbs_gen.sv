@@ -1,5 +1,4 @@
-// PRBS7 / PRBS31 generator, 32 bits a CLKW word (bit 0 first). An all-zero state (for the pattern
-// in force) is refused and reloaded with ones. inject flips bit 0 of one output word.
+// PRBS7 / PRBS31 generator, 32 bits a CLKW word.
 module lane_prbs_gen (
   input  logic        clk,
   input  logic        rst_n,

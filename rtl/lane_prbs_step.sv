@@ -1,6 +1,4 @@
-// Next 32 bits of PRBS7 (x^7 + x^6 + 1: b[n] = b[n-7] ^ b[n-6]) or PRBS31 (x^31 + x^28 + 1:
-// b[n] = b[n-31] ^ b[n-28]) from the last 31 bits. hist[30] is the latest bit, hist[0] the oldest;
-// nxt[0] is the earliest new bit. The next history is nxt[31:1].
+// Next 32 bits of PRBS7 or PRBS31 from the last 31 bits.
 module lane_prbs_step (
   input  logic [30:0] hist,
   input  logic        mode31,

@@ -1,8 +1,5 @@
+// Register block of lane_ctrl on CLKW.
 `include "lane_ctrl_defaults.svh"
-// Register block on CLKW (map in doc/registers.md). Writes take effect at the CLKW rise with
-// reg_we high; reg_rdata is combinational from reg_addr. Code registers (TAP, LAT, ERR, OFS) read
-// the code in force and are written only in manual mode; entering manual mode copies the codes in
-// force into them. Flags are sticky and cleared by writing ones.
 module lane_regs (
   input  logic        clk,
   input  logic        rst_n,

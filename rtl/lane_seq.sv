@@ -1,30 +1,5 @@
+// Bring-up sequencer of lane_ctrl; owns the code outputs.
 `include "lane_ctrl_defaults.svh"
-// Bring-up sequencer: RESET -> WAIT_BIAS (a fixed count) -> OFFSET_CAL -> WAIT_SIGNAL -> TAP_TRAIN
-// -> SIG_CHECK -> MISSION, plus IDLE and WAKE. Owns the code outputs (registered, so the DACs see
-// clean codes).
-//  - OFFSET_CAL (bring-up, the partner quiet) trims the offset at every CTLE code in turn, the code
-//    in force first, each run starting from the trim of the one before, and keeps the eight trims
-//    (T6). Both speeds use the table: the analog path differs between them only by the CTLE code
-//    (CTLE10 or CTLE5), which indexes it, and by the tap, dumped while every trim is taken. A
-//    calibration that times out (live input) ends the sweep (OFS_TIMEOUT flagged).
-//  - Outside OFFSET_CAL, IDLE and WAKE, ctle_code follows the register of the speed in force and
-//    ofs_code is that code's stored trim: a change of CTLE code or speed switches both at once, and
-//    MISSION stays MISSION (no calibration on a live link; T6). In WAIT_SIGNAL, TAP_TRAIN and
-//    SIG_CHECK such a change trains again from WAIT_SIGNAL.
-//  - SIG_CHECK: after TAP_TRAIN the tap is dumped and the signal detect runs once more, bounded; a
-//    live input restores the trained tap and enters MISSION, none flags SIG_LOST and goes back to
-//    WAIT_SIGNAL, to train again when the partner returns (T6).
-//  - idle (synchronised idle_req) from any state -> IDLE: every engine and code holds.
-//  - IDLE -> WAKE when idle_req falls; WAKE waits WAKE_WORDS, re-arms the PRBS checker and returns
-//    to MISSION if the lane was trained (or in manual mode), else trains from WAIT_SIGNAL if the
-//    trims were taken, else from OFFSET_CAL. A word slip never retrains: MISSION has no exit on
-//    checker errors.
-//  - retrain (register): the whole bring-up again from OFFSET_CAL (the partner must be quiet);
-//    tap_train (register): WAIT_SIGNAL -> TAP_TRAIN with the stored trims, on a live link.
-//  - manual mode: the registers set every code; training is skipped or aborted (MISSION); leaving
-//    manual mode trains again (from WAIT_SIGNAL if the trims were taken, else OFFSET_CAL).
-//  - the tap is dumped (code 0) from reset until TAP_TRAIN starts, in WAIT_SIGNAL and SIG_CHECK,
-//    and always at half speed.
 module lane_seq #(
   parameter int         WAIT_BIAS_WORDS = `LC_WAIT_BIAS_WORDS,
   parameter int         WAKE_WORDS      = `LC_WAKE_WORDS,

@@ -1,11 +1,5 @@
+// Signal detect (WAIT_SIGNAL) and live-signal check (SIG_CHECK) of lane_ctrl.
 `include "lane_ctrl_defaults.svh"
-// Signal detect (WAIT_SIGNAL) and the live-signal check at the end of TAP_TRAIN (SIG_CHECK, T6).
-// The ERR code is set SD_MARGIN codes above the lowest code at which the quiet checks saw no hit (at
-// least SD_MIN). A window of SD_WORDS words is live when the error comparator hits at least SD_HITS
-// times; SD_COUNT live windows in a row end the state (done). Wait (check = 0 at start): no other
-// exit; after SIG_TIMEOUT_WORDS the time-out is flagged once and the wait goes on. Check (check = 1
-// at start, the tap dumped by the sequencer): `lost` once SC_WINDOWS windows have passed without
-// SD_COUNT live windows in a row.
 module lane_sigdet #(
   parameter int SETTLE_WORDS      = `LC_SETTLE_WORDS,
   parameter int SD_WORDS          = `LC_SD_WORDS,

@@ -1,48 +1,5 @@
+// Tap, threshold and latency training (TAP_TRAIN) of lane_ctrl.
 `include "lane_ctrl_defaults.svh"
-// Tap training (TAP_TRAIN): sign-sign LMS of the tap against an error threshold that tracks a low
-// quantile of the ones, a latency scan scored at that threshold with every code started from the
-// same tap and threshold, and the ones' level tracked at the end.
-// What sets the horizontal opening (the design review of the training round, T3): gm_summer
-// compresses SUM, so the ones' median hides the ISI that closes the eye's inner edge and its width;
-// the ones' low tail does not. So, at 10 Gb/s, the threshold tracks the 2^-Q_SHIFT quantile of the
-// ones (on d_k = 1: up one step on E = 1, down 2^Q_SHIFT - 1 steps on E = 0), and the tap moves
-// on its hits only (d_k = 1 and E = 0; E[k] is the error sample of D[8k], d_{k-1} is D[8k-1], or
-// D[31] of the previous word for k = 0): down 2^-TAP_HIT_SHIFT code on a hit after a 1 (the tap
-// takes too much off), up TAP_UP_RATIO times that on a hit after a 0 (too little). It settles
-// where the ones fall below the quantile TAP_UP_RATIO times as often after a 1 as after a 0: the
-// inner edge of the eye about as high whatever the previous bit, which is where that edge is
-// highest (a search for the fewest hits over the tap), leaning a little to the over-equalised side,
-// where the link model's widest opening lies (TAP_UP_RATIO in lane_ctrl_defaults.svh). Tap and
-// threshold are accumulators with LMS_SHIFT fraction bits (the threshold's step 2^-LMS_SHIFT code),
-// the code being the integer part (saturating at 0 and 63); each LMS run starts with
-// LMS_COARSE_WORDS words at the larger step 2^-LMS_COARSE_SHIFT (gear shift), then goes on at the
-// fine step, and ends with the tap and threshold at the means of their accumulators over its last
-// 2^LMS_MEAN_SHIFT words (rounded, with the fraction bits kept).
-// Start: LMS of tap and threshold at latency code LAT_START (LMS_FIRST_WORDS): the start tap TAP0
-// and start threshold THR0. Scan: latency codes 0 .. 63, each from TAP0 and THR0 (nothing carried
-// from one code to the next): with LMS_STEP_WORDS > 0 the tap alone is trained again (from TAP0,
-// the threshold held at THR0) for that many words, else it is held at TAP0; then, with the tap
-// frozen, the hits (d_k = 1 and E = 0) are counted over SCORE_WORDS words with the error threshold
-// at SCORE_QUARTERS / 4 of THR0's level (the mean ERR code in force over the last window: the
-// accumulator's mean less half a code). That level has LMS_SHIFT fraction bits and the ERR code has
-// none: ERR is its integer part for the first part of the window and one code above for the last
-// fraction-part of it (one code change a window), so that the count follows the level smoothly
-// rather than in steps of a whole ERR code. Pick: a code is in time when its score is at most
-// max(min + SCORE_TOL, min(ref + ref >> SCORE_REF_SHIFT, min + (max - min) / 2)) (min, max = the
-// fewest and the most hits of the scan, ref = the hits at LAT_START, where the start threshold is
-// the 1/8 quantile): the codes whose inner eye is about as high as at the start code, wherever the
-// scan's fewest lies (the score dips deeply where the feedback lands near the sample, inside or at
-// the end of the codes in time, and a limit taken from that dip would keep the dip alone), with
-// the midpoint between fewest and most as a cap for a start code that is itself mistimed and
-// SCORE_TOL as a floor for the counting noise of a flat score; a run of such codes goes on across
-// up to SCORE_GAP consecutive codes above that limit and ends at its last code within it. The
-// longest run is kept (the first on a tie); the latency code is its centre; a run that touches
-// code 0 or 63 is flagged (F8). Then LMS of tap and
-// threshold again at the chosen code from TAP0 and THR0 (LMS_FINAL_WORDS); the trained tap is the
-// mean of its last window. Last, with the tap held, the threshold tracks the ones' median (up on
-// E = 1, down on E = 0) for LMS_LEVEL_WORDS: the trained threshold (THR) is the ones' level, its
-// mean over the last window.
-// Half speed: no scan, the tap stays 0 (dumped), the threshold alone tracks the ones' median.
 module lane_train #(
   parameter int         SETTLE_WORDS    = `LC_SETTLE_WORDS,
   parameter int         LMS_SHIFT       = `LC_LMS_SHIFT,

@@ -1,8 +1,4 @@
 // RTL 1:2: two 32-bit CLKW words into one 64-bit word on word_clk = CLKW/2.
-// data_out[31:0] is the earlier CLKW word (bit 0 earliest). data_out is launched on the CLKW edge at
-// which word_clk FALLS, so the 64-bit word's consumer, capturing on word_clk's rise, sees it stable
-// for a whole CLKW period before and after its capturing edge (T7: launching on the rising edge
-// raced that capture with zero hold margin).
 module lane_word12 (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,42 +1,3 @@
-* bias: the lane's tail-reference lines IBC, IBL, IBD and the DAC reference currents, from IREF.
-* IREF: 100 uA drawn out of the pin by the bench; MP0 (diode-connected sg13_lv pMOS on VDD) sources
-*   it, and its gate line mirrors it: 4 x 100 uA into the DACs' IREF pins (IRTAP IRLAT IRERR IROFS)
-*   and 100 uA into an nMOS diode NG that sets the lines' 50 uA sinks.
-* DAC reference switches sit on the copies' sources, as sg13_lv pMOS with the gate on IDLE: in
-*   mission Vsg = VDD at every corner, so each drops 18-34 mV. MP0 and MP1 draw through an always-on
-*   pMOS of the same size per copy (gate on VSS), so every copy sees the same source drop and the
-*   mirror ratio is kept. (A switch in the drain path sees the pin's 0.43-0.48 V, where an nMOS with
-*   its gate at VDD has 0.66-0.69 V of drive at ss and 1.14 V, and a pMOS with its gate at 0 V less:
-*   at ss, -40 C the nMOS pass switches took 0.3 V and pushed the copies out of saturation, 89 uA
-*   into idac and 69 uA into lat_dac.)
-* Each IB line: an npn13G2 diode Qd (Nx=1) at 0.5 mA with a 400 ohm rppd emitter resistor (200 mV),
-*   its 0.5 mA from a VCC-domain sg13_lv pMOS mirror (n-well on VCC, every terminal within 1.32 V of
-*   VCC) fed by the sink through an npn13G2 cascode (base VCB = 0.6*VCC). A beta helper Qh
-*   (collector on VH, base on the loop node C, emitter = the line) supplies all the tails' base
-*   current. Qd's collector reaches C through 1.6 kohm (0.8 V at 0.5 mA, about Qh's Vbe), so Qd
-*   sits near Vcb = 0: Vce ~0.85 V instead of 1.7 V at fast (over the 1.6 V limit), and its
-*   self-heating (0.4 mW, ~5 K in ~5 ns) stays within the 1 % settling band.
-* DC point: the IREF pin carries a clamp to VSS, an npn13G2 base-emitter junction (base and
-*   collector on VSS: a pin's ESD diode does the same; the kit's dantenna diode stalled the ramp).
-*   Without it nothing bounds the pin from below while Newton, gmin or source stepping looks for the
-*   DC point under an ideal IREF sink: the pin ran to absurd negative voltages, the MOS model
-*   returned NaN, and the first HBT thermal node on the way reported it. The diode is reverse-biased
-*   at 0.3-0.6 V in operation (reverse Vbe < BVEBO 1.0 V, leakage << 1 nA).
-* Start-up path: nothing here is self-biased. IREF is forced from outside; every current in the
-*   block is a mirror of it (VDD pMOS, NG, the VCC pMOS masters) and each line loop (Qd, Qh) is fed by
-*   that mirrored current, so no loop has a zero-current state. The always-on divider is
-*   capacitively compensated (C across each resistor in inverse ratio), so VHB, VCB and VGK follow
-*   VCC on a supply ramp instead of charging through 250 kohm. Mirror gates are short (L = 0.5u)
-*   so that their gate lines settle in a fraction of a ns; their ratios are trimmed to the same
-*   reference currents as before (0.5 mA typ into Qd).
-* VH: helpers' collector supply, an npn follower from 0.92*VCC (1.5 V typ): low enough that a helper
-*   whose line is clamped to VSS in idle sees Vce = VH <= 1.6 V, high enough to leave it ~0.4 V in
-*   mission.
-* MPK (own n-well on its source, gate at VGK = 0.36*VCC) sits between each mirror copy and C: in
-*   idle C falls to ~0.5 V and MPK takes the difference (the copy keeps <= 1.32 V).
-* IDLE (1.2 V CMOS, high = idle): IBL and IBD sinks open and their lines are clamped to VSS by nMOS;
-*   IBC's sink drops from 55 to 5 uA (its master copies x10, the others x11), so IBC keeps about a
-*   tenth of its tails' current; the four DAC references are switched off.
 .subckt bias IREF IBC IBL IBD IRTAP IRLAT IRERR IROFS IDLE VCC VDD VSS
 * --- VDD domain: IREF diode, DAC references, sink reference
 XDIR VSS VSS IREF VSS npn13G2 Nx=1   ; emitter on IREF, base and collector on VSS: holds IREF above VSS - Vbe

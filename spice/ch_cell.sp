@@ -1,8 +1,3 @@
-* ch_cell: Cherry-Hooper limiting cell. Stage 1 (transconductor, 2 mA) drives the low-impedance
-* input of stage 2 (2 mA), whose collectors feed back to its bases through RF: gain ~ gm1*RF-ish,
-* node X held low by the feedback, OUT pole at RC||RF. Output at CML logic level: 2 mA * RC = 0.3 V
-* single-ended when limiting (high ~VCC, low ~VCC-0.3 V). Input CM: SUM/CML range (VCC-0.1...-0.35).
-* Non-inverting (two inverting stages).
 .subckt ch_cell INP INN OUTP OUTN IB VCC VSS
 * ---- local always-on divider VCAS ~0.6 VCC, 25 kohm
 XRD1 VCC VCAS VSS rppd w=1u l=38.6u

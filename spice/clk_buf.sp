@@ -1,12 +1,3 @@
-* clk_buf: 10 GHz clock receiver and CML clock driver.
-* Ports (doc/blocks.md): CKINP CKINN CKOUTP CKOUTN IB VCC VSS.
-* In: the bench's AC-coupled sine (600 mVppd into 100 ohm), terminated by 2 x 50 ohm rppd to the
-* block's own VCM = 0.84 VCC (~VCC-0.4 V, MIM-decoupled), so the first pair's emitters sit high
-* enough for a VCAS cascode under it. Out: CML logic level (0.3 V single-ended), square,
-* for FF_D, FF_E and the first divider (about six latch clock inputs plus wire, ~60 fF a side).
-* Two CML stages: stage 1 squares the sine (a pair switches in ~ +-60 mV, the sine crosses at
-* ~19 mV/ps differential), stage 2 drives the load. Every tail is on IB (200 mV emitter
-* resistor, 0.5 mA a unit) and cascoded from the leaf's own always-on VCAS ~ 0.62 VCC (F6).
 .subckt clk_buf CKINP CKINN CKOUTP CKOUTN IB VCC VSS
 * termination: 2 x 50 ohm rppd (w=10u: ~25.7 ohm/um + 7 ohm of heads) to VCM
 XRT1 CKINP VCM VSS rppd w=10u l=1.67u

@@ -1,43 +1,3 @@
-* ctle_stage: one emitter-degenerated CTLE stage, npn13G2 at VCC = 2.5 V, 8 boost codes.
-*
-* Levels: INP/INN at VCM = VCC - 0.65 V (F5); OUTP/OUTN at VCC - 0.61 / 0.60 / 0.58 V at slow / typ
-*   / fast with the lane's bias (0.02-0.05 V above VCM), so one leaf serves both stages. The loads
-*   drop 3 mA x 203 ohm = 0.61 V nominal. Emitters at the input CM - Vbe: stage 1 0.94 / 1.01 /
-*   1.08 V, stage 2 0.97 / 1.05 / 1.15 V at slow / typ / fast (ctle bench, real bias; with an ideal
-*   0.5 mA reference in its place stage 2 reaches about 1.2 V at fast). F5 window 0.8-1.2 V.
-* Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a ~300 uA cascode divider.
-* Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches and
-*   a MIM. The branches take a thermometer code T1..T7 (T_j high turns branch j off; the code K
-*   sets T_j = (K >= j)), decoded once in the parent (ctle) for both stages: the first cut decoded
-*   it in each stage (48 sg13_lv a stage), and the parent made stage 1's max(K, 4) with 12 more;
-*   every one a full PSP103 evaluation at every Newton iteration (design review of the training
-*   round, T9).
-* zs (default 1): impedance scale of the whole degeneration network: every rppd of it at w/zs (R x zs,
-*   same squares), every branch pMOS at w/zs (Ron x zs), the MIM at 1/zs of its area (C / zs), so
-*   the zero and the code table keep their frequencies and the stage's gain falls by about zs at
-*   every frequency (re is small beside R_E/2). The parent sets zs = 2 on stage 2 (see ctle). Values
-*   below are at zs = 1.
-*   Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the
-*   differential virtual ground: its junction and gate capacitance do not load the signal, and its
-*   source/drain stay at the emitter CM (0.94-1.15 V). A high gate (VDD, above the source) turns a
-*   branch off: a higher code turns more branches off, so more degeneration at DC, less DC gain and
-*   more peaking. Code 7 = all branches off = top boost. T1..T7 are static 0 / VDD levels.
-*   pMOS in an n-well on VDD, |Vgs| = emitter CM >= 0.94 V at slow when on, <= 1.15 V at fast (F5).
-* Tails: npn13G2 at the lane's reference density (0.5 mA per unit, 200 mV across the emitter
-*   resistor, the same 400 ohm unit as bias's reference), base on IB (IBC line), each side
-*   cascoded by an npn13G2 from this leaf's own divider VCASC ~ 0.57*VCC (F6): the tails never see
-*   more than VCASC - Vbe (~0.6 V) however high EP/EN float (power-up, idle).
-* Headroom (L4): the stack under EP/EN is 0.22 V (tail resistor at slow) + tail + cascode, and
-*   EP/EN follow the stage's input down by its single-ended swing. The pair at 0.5 mA a unit (six
-*   instances) and a load drop 3 % under VCM's lift EP/EN by ~0.08 V at slow over the first cut,
-*   which is about all the F5 window leaves (stage 2 at 1.15-1.2 V at fast); the rest comes from the
-*   parent (ctle), which keeps stage 1 at code 4 or above (DC gain <= 0 dB) so that stage 2's input swings about as
-*   much as the pads.
-* Idle (not built yet; second review, case 4): with IBC at its keep-alive tenth, stage 1 drops
-* almost nothing in its loads, so stage 2's emitters rise to ~1.70 V at fast while a held code keeps
-* switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
-* Rule for idle closure: in idle, switch gates to VDD and n-wells returned to VDD through ~10 kohm;
-* gates released on wake once stage 1's common mode has settled.
 .subckt ctle_stage INP INN OUTP OUTN T1 T2 T3 T4 T5 T6 T7 IB VCC VDD VSS zs=1
 
 * --- loads: 3 mA x 203 ohm = 0.61 V drop, output CM 0.02-0.05 V above VCM, so stage 2's emitters

@@ -1,7 +1,3 @@
-* dfe_loop: the unclocked first-tap DFE loop (parent; leaves only, plus estimated wire loads).
-* gm_summer -> SUM -> lim_amp -> OUT (to the retimer FF_D and the latency leaf) -> latency -> FB
-* -> gm_summer's tap pair. Non-inverting all round: a 1 at SUM raises FBP, which pulls ITAPP out
-* of SUMP (subtracts h1 of the previous bit). Loop latency is set by ITAPS0..7 from lat_dac.
 .subckt dfe_loop INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 IB VCC VSS
 XSUM INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS gm_summer
 XLIM SUMP SUMN OUTP OUTN IB VCC VSS lim_amp

@@ -1,23 +1,3 @@
-* gm_summer: the DFE summing node. Main npn13G2 pair (input at VCM = VCC-0.65 V from the CTLE)
-* into R_SUM = 60 ohm loads; the tap pair steers ITAPP out of SUMP while FBP is high (subtracts h1
-* of a previous 1); ITAPN is dumped to VCC (F6: tap off dumps, never stops); IOFSP/IOFSN drawn out
-* of SUMP/SUMN through stacked npn cascodes (offset trim).
-* Main path: 2 mA per side, split tails, 108 ohm emitter degeneration: IN->SUM 0.78 V/V at 2 GHz,
-* typ (0.75 at 1 MHz; gm_summer alone on the real bias), linear to about +-150 mV per side (CTLE
-* cursor 150-250 mVppd).
-* SUM CM = VCC - (60 ohm * side current + 13 ohm * total) ~ VCC-0.2 V (window -0.15 ... -0.35 V).
-* Tails per the block interfaces (section Bias): npn on IB at the 0.5 mA/unit density with a 200 mV
-* emitter resistor, cascoded by an npn on the local VCAS divider (IBL falls to VSS in idle).
-* Headroom of the main tails (design review of the training round, T8): the stack under the pair's
-*   emitters is the tail resistor (0.19-0.20 V) + tail + cascode, and the emitters follow the input
-*   down by ~60 mV under the lane's swing. At slow_cold (-40 C, Vbe ~0.11 V above slow) the first
-*   cut's emitters sat at 0.81 V at their lowest (front-end run, trained codes): 0.62 V for two
-*   Vce of >= 0.3 V, and a cascode base on a VCC divider cannot serve both that and slow (VCAS at
-*   most 1.41 V for the cascode at slow, at least 1.43 V for the tail at slow_cold). So the pair
-*   runs at half the current density (Nx=2 instances, same count: same mismatch), which lifts the
-*   emitters by 38 mV (slow) and 30 mV (slow_cold), and the degeneration takes back the halved
-*   extrinsic emitter resistance, so the gain at 2-5 GHz is unchanged. Cost: ~7 fF more at each
-*   input (18.9 against 11.6 fF at 5 GHz, typ).
 .subckt gm_summer INP INN FBP FBN SUMP SUMN ITAPP ITAPN IOFSP IOFSN IB VCC VSS
 * ---- local always-on divider: VCAS2 = 0.8 VCC (upper cascodes), VCAS = 0.615 VCC unloaded (tail
 * cascodes), 400 uA, MIM-decoupled (F6). Thevenin 1.48 kohm at VCAS: the cascodes on VCAS carry

@@ -1,28 +1,3 @@
-* idac: 6-bit binary current DAC, sg13_lv, on VDD = 1.2 V. Parameter unit = LSB current in uA.
-* IREF: 100 uA sourced into the pin (bias's IRxx line) feeds an nMOS diode; each bit i has 2^i unit
-*   nMOS sources (one instance each, m = 2^i, so the kit's per-instance mismatch averages like a real
-*   array) and an nMOS steering pair: B_i high sends its 2^i units to IOUTP, low to IOUTN, so IOUTP
-*   sinks code*unit and IOUTN (63 - code)*unit, total constant (63*unit), each plus a ~2 uA bleed
-*   (below). The pair's gates are the code pin B_i itself and its complement (one inverter a bit).
-* Idle: bias switches this DAC's reference off (a pMOS in its copy's source, gate on IDLE), and XMI
-*   pulls the gate line to VSS, so every unit source and both bleeds stop together: both outputs off.
-*   No idle gate a bit is needed: a steering switch left closed in idle leads to a source that
-*   carries nothing. (The first cut also opened both switches of every bit in idle, through two NOR
-*   gates a bit: 48 of its 81 sg13_lv devices, each a full PSP103 evaluation at every Newton
-*   iteration of every lane run; design review of the training round, T9.) Wake: the gate line
-*   recharges from VSS on the reference's 100 uA; after 100 ns of idle the outputs are within 1 %
-*   17.0 ns (unit 24) / 11.9 ns (unit 16) after IDLE falls, against 14.2 / 10.1 ns for the first cut,
-*   whose line had decayed only to 0.13-0.15 V (typ, hand run of idle entry and wake, real bias).
-* Sizes scale with unit: the reference diode is fixed (W=20u L=1u at 100 uA, Vov ~0.2 V); a unit
-*   source is the same device at W = 20u*unit/100, so it runs at the same current density and Vgs
-*   (ratio = unit/100 exactly). L = 1u for matching and output resistance. Switches: W = 1u*unit/24
-*   (>= 0.3u) at l=0.13u, Vgs ~0.8 V with its source near 0.35 V. The complement inverters at 4u / 2u:
-*   on entering idle the outputs float up within ~1 ns and kick the closed switches' gates through
-*   their overlap; a 1u pMOS let BB5 reach 1.31 V at fast (VDD 1.26 V, hand run of idle entry).
-* Compliance: IOUTP/IOUTN sit at 0.5-0.8 V on the emitters of npn13G2 cascodes in the CML leaf;
-*   the sources need ~0.25 V, the switches ~0.15 V more. In idle the outputs float up to at most
-*   VCAS - Vbe(0) ~ 1.0 V, and a closed switch takes its source's drain up with them (Vds ~1.0 V at
-*   Vgs ~0): every sg13_lv terminal stays within 1.32 V of every other (F6).
 .subckt idac B0 B1 B2 B3 B4 B5 IREF IOUTP IOUTN IDLE VDD VSS params: unit=24
 XMR  IREF IREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4   ; reference diode, 100 uA
 XMI  IREF IDLE VSS VSS sg13_lv_nmos w=8u l=0.13u      ; idle: gate line to VSS (~3 pF of unit gates)

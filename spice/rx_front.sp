@@ -1,10 +1,3 @@
-* rx_front: the lane's front end (parent only): termination, bias, the two-stage CTLE, the four
-* DACs (three 6-bit idac, the 7-bit offset trim idac7), the first-tap loop and the error
-* comparator's preamp. rx_lane and every front-end deck include this one subcircuit, so no deck
-* writes the front end again.
-* No device of its own but the estimated wire capacitance of the nets between its blocks (EST-WIRE).
-* Ports: pads INP/INN; CTLE out CTP/CTN; SUMP/SUMN; lim_amp out OUTP/OUTN (to FF_D); err_preamp out
-* EPP/EPN (to FF_E); codes bit 0 first; IDLE; the IBD line of bias for the back end.
 .subckt rx_front INP INN CTP CTN SUMP SUMN OUTP OUTN EPP EPN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2
 + TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3 TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3
 + LAT_CODE4 LAT_CODE5 ERR_CODE0 ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0

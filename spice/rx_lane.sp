@@ -1,7 +1,3 @@
-* rx_lane: the 10 Gb/s NRZ receiver lane, pad to 32-bit word at 312.5 MHz (top level).
-* Parent only: instantiates the leaves and parents of doc/blocks.md; no device of its own but the
-* estimated wire capacitance of the long nets between blocks (EST-WIRE, until the lane is drawn).
-* Codes are 1.2 V CMOS, bit 0 first. D[8j+k] is bit j of line k; E[j] is the error sample of D[8j].
 .subckt rx_lane INP INN CKP CKN IREF CTLE_CODE0 CTLE_CODE1 CTLE_CODE2 TAP_CODE0 TAP_CODE1 TAP_CODE2 TAP_CODE3
 + TAP_CODE4 TAP_CODE5 LAT_CODE0 LAT_CODE1 LAT_CODE2 LAT_CODE3 LAT_CODE4 LAT_CODE5 ERR_CODE0
 + ERR_CODE1 ERR_CODE2 ERR_CODE3 ERR_CODE4 ERR_CODE5 OFS_CODE0 OFS_CODE1 OFS_CODE2 OFS_CODE3

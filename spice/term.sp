@@ -1,9 +1,3 @@
-* term: 100 ohm differential termination (2 x 50 ohm rppd) to VCM, and VCM itself.
-* VCM = VCC - 0.65 V (+-0.05 V at every corner, tracking VCC) from a VCC divider of ratio 0.75.
-* The pads are AC-coupled by the bench (F2), so VCM's only DC load is the first ctle_stage's base
-* current (12 uA typ, ~25 uA at 105 C, ~8 uA at -40 C) flowing out through the 50 ohm legs: the
-* divider's 2 kohm Thevenin turns that into a 16-50 mV sag, which the 0.75 ratio (0.74 would be
-* exact unloaded) already includes:  slow 1.73 V (target 1.725), typ 1.85, fast 1.95 (1.975).
 .subckt term INP INN VCM VCC VSS
 XRTP INP VCM VSS rppd w=10u l=1.65u     ; 50 ohm (1.65 sq + two 3.5 ohm heads), w=10u for 8 mA peaks
 XRTN INN VCM VSS rppd w=10u l=1.65u     ; 50 ohm

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Runs tb/run.sh and exits 1 unless it ran at least 12 cases with no failure (for a [[fault]] or a
-# make target that must fail on a missed case; tb/run.sh itself reports a miss as a figure only).
+# Runs tb/run.sh and fails unless it ran at least 12 cases with no failure.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=$(bash tb/run.sh)

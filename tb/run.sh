@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
-# lane_ctrl: lint (verilator -Wall), synthesis without latches (yosys, read_slang), the Verilator
-# bench and the Icarus reset and runt cases (tb/tb_reset.sv). Builds into build/logic/. Prints every
-# `# case` line, then `cases = N` and `failures = N` over both simulators. Exits non-zero only if
-# the lint, the synthesis or the Verilator bench could not build or run; a missed case is a figure
-# (failures), not an exit status.
+# lane_ctrl's logic bench: lint, synthesis, the Verilator and Icarus cases (doc/registers.md).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 OUT=build/logic

@@ -1,22 +1,4 @@
-// Verilator bench of lane_ctrl: a simple, seeded model of the analog around the logic, and the cases.
-// Prints one `# case NAME: pass` or `# case NAME: MISS (why)` line per case, then `cases = N` and
-// `failures = N`. A miss is a figure; the program exits non-zero only if it could not run.
-//
-// Analog model, per bit n (mV at SUM, differential):
-//   SUM = a_n*h0 + a_{n-1}*h1 - TAP*tap_step*d_{n-1} + offset - (OFS - 63.5)*ofs_lsb + noise
-//         + pen(LAT) * (a_{n-2} if LAT > lat_opt, else a_{n-3})
-//   D = SUM > 0; E (bits 8k) = SUM > err0 + ERR*err_lsb.
-// OFS is the 7-bit trim code (0..127, balance between 63 and 64, ofs_lsb = the trim DAC's LSB at SUM,
-// about 1.76 mV: a range of about +-112 mV).
-// a_n = +-1 from the partner's PRBS, or 0 with the input quiet (electrical idle); d_{n-1} = +-1 from the
-// previous decision (the loop feeds back decisions); noise Gaussian, seeded. pen(LAT) = min(pen_max,
-// lat_slope * max(0, |LAT - lat_opt| - flat_half)): a mistimed feedback adds ISI that the first tap
-// cannot cancel, with a flat region of 2*flat_half+1 latency codes around lat_opt (the flat score of
-// F8); pen_max keeps the decisions right so that the score sees the eye, not a decision error run.
-// The codes reach the analog `pipe` words after lane_ctrl changes them (DAC, loop and tree delay).
-// Counting noise of the latency score (case latency_noisy): on each error-sampled bit (bits 8k) of a
-// live input, SUM moves toward zero by dip_mv with probability dip_p[LAT] (rare tail events: the hits
-// of a flat score are then random counts around a per-code mean, as the link model shows at typ).
+// Verilator bench of lane_ctrl: a seeded model of the analog around the logic, and the cases.
 #include "Vlane_ctrl.h"
 #include "verilated.h"
 

@@ -1,26 +1,4 @@
-// Icarus (event-driven) bench of lane_ctrl, the RTL as written (-g2012): the reset test and the
-// runt case (T10). Prints `# case NAME: pass` or `# case NAME: MISS (why)` per case; tb/run.sh adds
-// them to the Verilator bench's `cases` and `failures`.
-//
-// icarus_capture (T7): in MISSION, every change of data_out is at least half a CLKW period from
-// every rise of word_clk, the 64-bit word consumer's capturing edge (it is launched on the fall).
-// icarus_reset: every output is checked for unknown bits (x or z): with reset held from time 0 and
-// no clock edge at all (every register address read), with the clock running and reset held, and on
-// every CLKW edge for 3000 words after a release that is not aligned to the clock.
-// icarus_runts: the lane is brought to MISSION by the training (the seeded analog model below; at
-// 5 Gb/s, where TAP_TRAIN trains the threshold alone, about 4000 words; `vvp ... +full` trains at
-// 10 Gb/s instead, about 78000 words and a minute of CPU), enters
-// idle, CLKW stops, and at idle exit it restarts with runts (pulses of 2 to 150 ps, far below a flop's
-// minimum width) while D and E carry garbage; then the word slips. Pass: no code output changes from
-// idle_req's rise to the end, the sequencer never leaves IDLE, WAKE and MISSION (no retraining), it is
-// back in MISSION, and no output is ever unknown. An RTL simulation makes every runt a full edge for
-// every flop; what a runt does to one flop in silicon (kept or lost) is bounded because in IDLE and
-// WAKE every code register loads the value it holds, so whatever edges it sees it keeps its code.
-//
-// Analog model (as the Verilator bench's, mV at SUM): SUM = a_n*H0 + a_{n-1}*H1 - TAP*d_{n-1}
-//   + OFFSET - (OFS - 63.5)*OFS_LSB + noise + pen(LAT)*a_{n-2 or n-3}; D = SUM > 0; E (bits 8k) =
-//   SUM > ERR*ERR_LSB. The codes reach it PIPE words after lane_ctrl changes them. a_n from PRBS7,
-//   0 while the partner is quiet (until 64 words into the first WAIT_SIGNAL).
+// Icarus bench of lane_ctrl: the reset, runt and capture cases.
 `timescale 1ns / 1ps
 module tb_reset;
   localparam real TCK     = 3.2;     // CLKW period (ns): 312.5 MHz

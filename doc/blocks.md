@@ -82,3 +82,405 @@ with emitter followers, and keeps its ports at the levels above.
 | rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 6 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
 
 Word order: D[8j + k] is bit j of line k (cmos_deser4 k, Q[j]); E[j] is the error sample of D[8j].
+
+## Blocks
+What each leaf and parent is, and the reasons for its sizes and levels; each device's own reason
+sits beside it in its file (`spice/NAME.sp`).
+
+### term
+100 ohm differential termination (2 x 50 ohm rppd) to VCM, and VCM itself. VCM = VCC - 0.65 V
+(+-0.05 V at every corner, tracking VCC) from a VCC divider of ratio 0.75. The pads are AC-coupled
+by the bench (F2), so VCM's only DC load is the first ctle_stage's base current (12 uA typ, ~25 uA
+at 105 C, ~8 uA at -40 C) flowing out through the 50 ohm legs: the divider's 2 kohm Thevenin turns
+that into a 16-50 mV sag, which the 0.75 ratio (0.74 would be exact unloaded) already includes:
+slow 1.73 V (target 1.725), typ 1.85, fast 1.95 (1.975).
+
+### ctle_stage
+One emitter-degenerated CTLE stage, npn13G2 at VCC = 2.5 V, 8 boost codes.
+
+Levels: INP/INN at VCM = VCC - 0.65 V (F5); OUTP/OUTN at VCC - 0.61 / 0.60 / 0.58 V at slow / typ /
+fast with the lane's bias (0.02-0.05 V above VCM), so one leaf serves both stages. The loads drop 3
+mA x 203 ohm = 0.61 V nominal. Emitters at the input CM - Vbe: stage 1 0.94 / 1.01 / 1.08 V, stage 2
+0.97 / 1.05 / 1.15 V at slow / typ / fast (ctle bench, real bias; with an ideal 0.5 mA reference in
+its place stage 2 reaches about 1.2 V at fast). F5 window 0.8-1.2 V.
+
+Current: two split tails of 3 mA (one per emitter), 6 mA a stage, plus a ~300 uA cascode divider.
+
+Degeneration between the emitters EP/EN: a fixed rppd (top code), seven switched rppd branches and a
+MIM. The branches take a thermometer code T1..T7 (T_j high turns branch j off; the code K sets T_j =
+(K >= j)), decoded once in the parent (ctle) for both stages: the first cut decoded it in each stage
+(48 sg13_lv a stage), and the parent made stage 1's max(K, 4) with 12 more; every one a full PSP103
+evaluation at every Newton iteration (design review of the training round, T9).
+
+zs (default 1): impedance scale of the whole degeneration network: every rppd of it at w/zs (R x zs,
+same squares), every branch pMOS at w/zs (Ron x zs), the MIM at 1/zs of its area (C / zs), so the
+zero and the code table keep their frequencies and the stage's gain falls by about zs at every
+frequency (re is small beside R_E/2). The parent sets zs = 2 on stage 2 (see ctle). Values here and in
+the file are at zs = 1.
+
+Each branch is R/2 - pMOS - R/2, the switch in the middle, so the switch sits at the differential
+virtual ground: its junction and gate capacitance do not load the signal, and its source/drain stay
+at the emitter CM (0.94-1.15 V). A high gate (VDD, above the source) turns a branch off: a higher
+code turns more branches off, so more degeneration at DC, less DC gain and more peaking. Code 7 =
+all branches off = top boost. T1..T7 are static 0 / VDD levels. pMOS in an n-well on VDD, |Vgs| =
+emitter CM >= 0.94 V at slow when on, <= 1.15 V at fast (F5).
+
+Tails: npn13G2 at the lane's reference density (0.5 mA per unit, 200 mV across the emitter resistor,
+the same 400 ohm unit as bias's reference), base on IB (IBC line), each side cascoded by an npn13G2
+from this leaf's own divider VCASC ~ 0.57*VCC (F6): the tails never see more than VCASC - Vbe (~0.6
+V) however high EP/EN float (power-up, idle).
+
+Headroom (L4): the stack under EP/EN is 0.22 V (tail resistor at slow) + tail + cascode, and EP/EN
+follow the stage's input down by its single-ended swing. The pair at 0.5 mA a unit (six instances)
+and a load drop 3 % under VCM's lift EP/EN by ~0.08 V at slow over the first cut, which is about all
+the F5 window leaves (stage 2 at 1.15-1.2 V at fast); the rest comes from the parent (ctle), which
+keeps stage 1 at code 4 or above (DC gain <= 0 dB) so that stage 2's input swings about as much as
+the pads.
+
+Idle (not built yet; C4 of the design review table): with IBC at its keep-alive tenth, stage 1 drops
+almost nothing in its loads, so stage 2's emitters rise to ~1.70 V at fast while a held code keeps
+switch gates at 0 V (1.70 V across a 1.2 V device, source junction forward-biased to the n-well).
+
+Rule for idle closure: in idle, switch gates to VDD and n-wells returned to VDD through ~10 kohm;
+gates released on wake once stage 1's common mode has settled.
+
+### ctle
+Two ctle_stage leaves in cascade (F5: each stage's output CM equals its input CM to within a few
+tens of mV, VCM = VCC - 0.65 V, so one leaf serves both). Both take the tail reference IB (the IBC
+line of bias). Stage 1 is loaded by stage 2's input; stage 2 drives gm_summer's input.
+
+Codes: stage 2 takes the code B2..B0; stage 1 takes max(code, 4). Stage 1's DC gain is then at most
+about 0 dB (its code 4) instead of +8 dB (its code 0), so the pads' long runs reach stage 2 at about
+their own size, and stage 2's emitters, which follow its input down, leave its cascode and tail >=
+0.3 V of Vce at slow with 400 mVppd at the pads (L4; the F5 window keeps stage 2's emitters from
+sitting higher). Boost DC->5 GHz at slow is the sum of the two stages' codes (4+0, 4+1, 4+2, 4+3,
+4+4, 5+5, 6+6, 7+7); figures per code in the ctle bench.
+
+Stage 2 at zs = 2 (its degeneration network at twice the impedance, same zero): about half the gain
+at every frequency, so that SUM's ones stay below gm_summer's knee at slow. At full gain the mission
+code put SUM's ones at about 216 mV at slow, where gm_summer's incremental gain is down to about 0.5
+of its small-signal value (its 10 % compression is at 142 mV there): the first tap then sees only
+that fraction of h1 and trains to 0-1 codes (row dfe_in_use), and the h1 left by one code spread 47
+mV over the corners against a window of 46 mV (12 mV at slow for 8 tap codes .. 58 mV at fast, the
+tap range / 1.5). At half gain the ones sit near 140 mV at code 1 and the spread in mV halves (code
+1: h1 17.8 / 32.0 / 45.2 mV at slow / typ / fast).
+
+One thermometer decoder serves both stages: T_j = (code >= j), j = 1..7, high turns branch j off.
+Stage 1's code max(K, 4) has T1..T4 = 1 at every code and T5..T7 equal to stage 2's, so stage 1
+takes VDD on T1..T4 and stage 2's T5..T7. T4 = B2 is the pin itself. The other six lines are single
+static CMOS gates on the complemented code (NB = not B; every T_j rises with the code, so one
+inverting gate on NB makes it): T1 = NAND3(NB0, NB1, NB2), T2 = NAND2(NB1, NB2), T3 = OAI21(NB1 |
+NB0, NB2) = B2 | B1 B0, T5 = AOI21(NB1 NB0, NB2) = B2 (B1 | B0), T6 = NOR2(NB1, NB2), T7 = NOR3(NB0,
+NB1, NB2). 38 sg13_lv in all; the first cut had a decoder in each stage (48 each) and a max(K, 4)
+decoder here (12): 108, each a full PSP103 evaluation at every Newton iteration of every lane run
+(design review of the training round, T9). The gates drive the branch switches' gates only (static 0
+/ VDD): nMOS 0.5u, pMOS 1u, series stacks wider (two: 0.75u nMOS / 1u pMOS, three: 0.75u / 1.5u),
+l=0.13u; speed irrelevant. Inner nodes are named q.. so that none is a port (ngspice is
+case-insensitive: b1 is B1).
+
+### gm_summer
+The DFE summing node. Main npn13G2 pair (input at VCM = VCC-0.65 V from the CTLE) into R_SUM = 60
+ohm loads; the tap pair steers ITAPP out of SUMP while FBP is high (subtracts h1 of a previous 1);
+ITAPN is dumped to VCC (F6: tap off dumps, never stops); IOFSP/IOFSN drawn out of SUMP/SUMN through
+stacked npn cascodes (offset trim).
+
+Main path: 2 mA per side, split tails, 108 ohm emitter degeneration: IN->SUM 0.78 V/V at 2 GHz, typ
+(0.75 at 1 MHz; gm_summer alone on the real bias), linear to about +-150 mV per side (CTLE cursor
+150-250 mVppd).
+
+SUM CM = VCC - (60 ohm * side current + 13 ohm * total) ~ VCC-0.2 V (window -0.15 ... -0.35 V).
+
+Tails as in the section Bias above: npn on IB at the 0.5 mA/unit density with a 200 mV emitter
+resistor, cascoded by an npn on the local VCAS divider (IBL falls to VSS in idle).
+
+Headroom of the main tails (design review of the training round, T8): the stack under the pair's
+emitters is the tail resistor (0.19-0.20 V) + tail + cascode, and the emitters follow the input down
+by ~60 mV under the lane's swing. At slow_cold (-40 C, Vbe ~0.11 V above slow) the first cut's
+emitters sat at 0.81 V at their lowest (front-end run, trained codes): 0.62 V for two Vce of >= 0.3
+V, and a cascode base on a VCC divider cannot serve both that and slow (VCAS at most 1.41 V for the
+cascode at slow, at least 1.43 V for the tail at slow_cold). So the pair runs at half the current
+density (Nx=2 instances, same count: same mismatch), which lifts the emitters by 38 mV (slow) and 30
+mV (slow_cold), and the degeneration takes back the halved extrinsic emitter resistance, so the gain
+at 2-5 GHz is unchanged. Cost: ~7 fF more at each input (18.9 against 11.6 fF at 5 GHz, typ).
+
+### ch_cell
+Cherry-Hooper limiting cell. Stage 1 (transconductor, 2 mA) drives the low-impedance input of stage
+2 (2 mA), whose collectors feed back to its bases through RF: gain ~ gm1*RF-ish, node X held low by
+the feedback, OUT pole at RC||RF. Output at CML logic level: 2 mA * RC = 0.3 V single-ended when
+limiting (high ~VCC, low ~VCC-0.3 V). Input CM: SUM/CML range (VCC-0.1...-0.35). Non-inverting (two
+inverting stages).
+
+### lim_amp
+The loop's limiting amplifier, two Cherry-Hooper cells (parent, leaves only). Decides without a
+clock; OUT at CML logic level; non-inverting.
+
+### dfe_loop
+The unclocked first-tap DFE loop (parent; leaves only, plus estimated wire loads). gm_summer -> SUM
+-> lim_amp -> OUT (to the retimer FF_D and the latency leaf) -> latency -> FB -> gm_summer's tap
+pair. Non-inverting all round: a 1 at SUM raises FBP, which pulls ITAPP out of SUMP (subtracts h1 of
+the previous bit). Loop latency is set by ITAPS0..7 from lat_dac.
+
+### err_preamp
+Preamplifier of the error comparator, SUM level in, CML logic out (to FF_E).
+
+OUT is positive when (INP - INN) > VTH = ITHP x RE / 2. With the threshold DAC at 16 uA a step
+(idac, 63 x 16 uA = 1.008 mA) and RE = 650 ohm: 4.9 mV a code, full scale 311 mV (typ).
+
+What it must do (the design review of the training round, T1): FF_E, clocked with FF_D at the SUM
+eye centre plus lim_amp's delay, must decide at 10 mV of overdrive at SUM whatever the previous bit.
+The third round's preamp (a linear stage, then two CML stages of about 6 with 750 / 375 ohm loads)
+limited on every zero, about 300 mV below the threshold, and did not come back within the bit. What
+the design deck (benches/err.sp) showed on the way here (hand runs at typ on earlier sizings,
+scratch variants of the same deck), and what this preamp does:
+
+- A linear preamp of gain ~1 straight into FF_E is not enough: FF_E's master latch tracks only in
+  the half period before the edge and starts from its previous decision (+-0.3 V), so its input
+  needs tens of mV, not 10, to cross in time, and its kickback moved a 400 ohm output by +-6 mV
+  (stage 1 alone on 400 ohm loads: E fired 13 mV over the DC threshold after a 1 and not within +16
+  mV after a 0). So this preamp has a DC gain of 4.6 at the threshold (stage 1 1.0, stage 2 4.6; DC
+  sweep, typ, code 32), a 300 ohm output, and reaches its +-0.3 V swing about +-150 mV of SUM away
+  from the threshold.
+
+- Stage 1's output pole (400 ohm x some 30 fF) is too slow for a 10 mV decision after a zero:
+  without CE the boundary after a 0 lay beyond +12 mV. CE across RE puts a zero at RE x CE (~17 ps)
+  on it: the stage answers a large step with a small, short overshoot that hands stage 2 a fast
+  edge. The boundary after a 0 moved by about 1 mV a fF of CE (20 / 24 / 28 fF: +4.8 / +0.9 / -3.0
+  mV, the boundary after a 1 at +2.8 to +4.8 mV; stage 2 at 1.2 mA); 26 fF puts the two boundaries
+  within 2 mV of each other at every corner (table below).
+
+- Self-heating: an npn13G2 Nx=1 is 11 K/mW with a 5 ns time constant, so a stage after the threshold
+  that steers all of its current on every zero grows an offset over a few ns (2 mA through one Nx=1
+  pair device a side: 10 mV at its input after 0.7 ns of zeros). Stage 2 is therefore cascoded (its
+  pair at Vce ~0.5 V) and split into three Nx=1 instances a side (~0.15 mW an instance when
+  steered); with self-heating off in the whole preamp (a diagnostic) both boundaries moved by 2 mV,
+  one step of the grid (stage 2 at 1.2 mA, code 32).
+
+Figures (design deck benches/err.sp, schematic with estimated wire C, the design decks' ideal IB
+stand-in, the real idac; SUM +-155 mV at VCC - 0.2 V, 50 ps edges; FF_E a cml_dff clocked at the SUM
+bit centre + lim_amp's delay in the lane; boundaries on a 2 mV grid):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| threshold line; INL | 0.70 + 4.934 mV/code; 0.09 mV | 0.84 + 5.305; 0.21 mV | 0.66 + 4.617; 0.03 mV |
+| full scale (code 63) | 311.5 mV | 334.9 mV (2.1 h0) | 291.5 mV |
+| code 32: DC threshold; boundary after a 0 / a 1 | 158.6 mV; 159.6 / 161.6 mV | 170.7 mV; 171.7 / 173.7 mV | 148.4 mV; 149.4 / 151.4 mV |
+| code 24: DC threshold; boundary after a 0 / a 1 | 119.2 mV; 120.2 / 120.2 mV | 128.3 mV; 129.3 / 129.3 mV | 111.5 mV; 112.5 / 114.5 mV |
+| delay, SUM at VTH -> OUT 0 | 11.3 ps | 15.3 ps | 8.6 ps |
+| lim_amp on the same SUM | 15.0 ps | 19.5 ps | 11.7 ps |
+| current from VCC (DAC's 1.008 mA included) | 2.09 mA | 2.04 mA | 2.16 mA |
+| Vce, decision run | 0.29 ... 0.84 V | 0.24 ... 0.82 V | 0.27 ... 0.88 V |
+| Vce, codes 0 / 63 at SUM -+200 mV | 0.27 ... 0.89 V | 0.18 ... 0.87 V | 0.26 ... 0.92 V |
+| Vce, idle (IB, DAC off) | <= 1.10 V | <= 1.19 V | <= 1.04 V |
+
+(the third round's preamp in the same deck: boundary after a 0 / a 1 at its code 23 +27.5 / +7.5,
++37.5 / +12.5, +17.5 / +7.5 mV over its DC threshold at typ / slow / fast; delay 25.0 / 30.8 / 20.3
+ps.) The smallest Vce falls on stage 1's on-side device on a zero at slow (its collector down 0.15
+V, its emitter up with SUM) and on stage 2's on-side device at fast; the boundaries above include it
+(at slow with the zeros and ones at +-230 mV: 0.19 V, boundaries -1 / +1 mV at code 32 and +1 / +1
+mV at code 24).
+
+Stage 1 (the threshold): a pair with RE between its emitters, whose two emitter currents ARE the
+DAC's outputs: ITHP (code x unit) out of the INN side's emitter E2; ITHN ((63 - code) x unit) split
+in half onto E1 and E2 by two cascodes with 400 ohm emitter resistors. E2 then carries ITHP + ITHN/2
+and E1 ITHN/2, a difference of ITHP. The output crosses zero where both pair devices run at the same
+current (63 x unit / 2 at every code), so their Vbe are equal and the whole input sits across RE,
+which carries ITHP/2: VTH = ITHP x RE / 2, linear by construction over every code, and the pair's
+current, gain and common mode at the crossing do not move with the code. The pair is linear within a
+few % over about +-300 mV of SUM around the threshold, so a zero at -h0 leaves it in range. The
+split's emitter resistors (0.1 V at code 32) make the halves follow the resistors' match rather than
+two single HBTs' Vbe (a lesser finding of the design review of the training round: about 20 mV of
+threshold sigma at ERR 23 from the bare split). Each DAC output enters through an npn13G2 cascode on
+VCAS, so the DAC drains sit at VCAS - Vbe (ITHN: 0.2 V lower at code 0); the stage needs no tail of
+its own (F6).
+
+Stage 2 (gain, clip): a cascoded pair, 1.0 mA from IB, 300 ohm loads: 0.3 V single-ended at CML
+logic level (high VCC, low VCC - 0.3 V), the level FF_E's latch input takes. The cascode bases sit
+on VCC through 0.51 kohm (their Vbc is at most the 0.3 V swing, as in the CML latches); stage 1's
+loads hang from RCM, which carries the DAC's constant 1.008 mA, so stage 1's output sits 0.5 V below
+VCC and stage 2's pair gets ~0.5 V of Vce. Tail on IB (200 mV emitter resistor), cascoded from VCAS
+(F6: IB falls to VSS in idle).
+
+### clk_buf
+10 GHz clock receiver and CML clock driver.
+
+In: the bench's AC-coupled sine (600 mVppd into 100 ohm), terminated by 2 x 50 ohm rppd to the
+block's own VCM = 0.84 VCC (~VCC-0.4 V, MIM-decoupled), so the first pair's emitters sit high enough
+for a VCAS cascode under it. Out: CML logic level (0.3 V single-ended), square, for FF_D, FF_E and
+the first divider (about six latch clock inputs plus wire, ~60 fF a side).
+
+Two CML stages: stage 1 squares the sine (a pair switches in ~ +-60 mV, the sine crosses at ~19
+mV/ps differential), stage 2 drives the load. Every tail is on IB (200 mV emitter resistor, 0.5 mA a
+unit) and cascoded from the leaf's own always-on VCAS ~ 0.62 VCC (F6).
+
+### idac
+6-bit binary current DAC, sg13_lv, on VDD = 1.2 V. Parameter unit = LSB current in uA.
+
+IREF: 100 uA sourced into the pin (bias's IRxx line) feeds an nMOS diode; each bit i has 2^i unit
+nMOS sources (one instance each, m = 2^i, so the kit's per-instance mismatch averages like a real
+array) and an nMOS steering pair: B_i high sends its 2^i units to IOUTP, low to IOUTN, so IOUTP
+sinks code*unit and IOUTN (63 - code)*unit, total constant (63*unit), each plus a ~2 uA bleed
+(the bleeds: datasheet, idac). The pair's gates are the code pin B_i itself and its complement
+(one inverter a bit).
+
+Idle: bias switches this DAC's reference off (a pMOS in its copy's source, gate on IDLE), and XMI
+pulls the gate line to VSS, so every unit source and both bleeds stop together: both outputs off. No
+idle gate a bit is needed: a steering switch left closed in idle leads to a source that carries
+nothing. (The first cut also opened both switches of every bit in idle, through two NOR gates a bit:
+48 of its 81 sg13_lv devices, each a full PSP103 evaluation at every Newton iteration of every lane
+run; design review of the training round, T9.) Wake: the gate line recharges from VSS on the
+reference's 100 uA; after 100 ns of idle the outputs are within 1 % 17.0 ns (unit 24) / 11.9 ns
+(unit 16) after IDLE falls, against 14.2 / 10.1 ns for the first cut, whose line had decayed only to
+0.13-0.15 V (typ, hand run of idle entry and wake, real bias).
+
+Sizes scale with unit: the reference diode is fixed (W=20u L=1u at 100 uA, Vov ~0.2 V); a unit
+source is the same device at W = 20u*unit/100, so it runs at the same current density and Vgs (ratio
+= unit/100 exactly). L = 1u for matching and output resistance. Switches: W = 1u*unit/24 (>= 0.3u)
+at l=0.13u, Vgs ~0.8 V with its source near 0.35 V. The complement inverters at 4u / 2u: on entering
+idle the outputs float up within ~1 ns and kick the closed switches' gates through their overlap; a
+1u pMOS let BB5 reach 1.31 V at fast (VDD 1.26 V, hand run of idle entry).
+
+Compliance: IOUTP/IOUTN sit at 0.5-0.8 V on the emitters of npn13G2 cascodes in the CML leaf; the
+sources need ~0.25 V, the switches ~0.15 V more. In idle the outputs float up to at most VCAS -
+Vbe(0) ~ 1.0 V, and a closed switch takes its source's drain up with them (Vds ~1.0 V at Vgs ~0):
+every sg13_lv terminal stays within 1.32 V of every other (F6).
+
+### idac7
+7-bit offset-trim current DAC in sign-magnitude form, sg13_lv, on VDD = 1.2 V. Parameter unit = LSB
+current in uA. Code c = B6..B0 (binary, 0..127); the difference it makes is IOUTP - IOUTN = (2c -
+127) x unit, the same transfer as a 127-unit steering DAC (IOUTP c units, IOUTN 127 - c), balance
+between codes 63 and 64, one code = 2 units of difference.
+
+Why not a 127-unit steering array: a steering DAC draws its whole full scale out of SUMP + SUMN at
+every code, and the part min(c, 127 - c) x unit of it on both sides only adds common mode. At unit =
+16 uA that would be 2.03 mA (the 6-bit trim: 1.01 mA): SUM's common mode ~43 mV lower again (60 ohm
+x 0.5 mA a side + 13 ohm x 1 mA), inside a window of VCC-0.15 ... -0.35 V, and 2.5 mW more from VCC.
+Here only the difference is drawn: the side that the sign B6 picks sinks (2m + 1) x unit, m the
+magnitude (m = c - 64 for B6 = 1, 63 - c for B6 = 0), the other side only its bleed; the sources
+that the magnitude leaves out have no path (both of their paths open), so SUM's common mode current
+is |2c - 127| x unit plus the two bleeds (16 + 40 uA at balance, 2.03 mA + 40 uA at codes 0 and
+127).
+
+Array: a half-step source of 1 unit (always on, to the side of the sign) and magnitude bits i = 0..5
+of 2^(i+1) units, 127 unit sources in all (one instance each, m = weight, so the kit's per-instance
+mismatch averages like a real array). Magnitude bit i is B_i for B6 = 1 and not B_i for B6 = 0, so
+bit i's units go to IOUTP when B6 = B_i = 1, to IOUTN when B6 = B_i = 0, and nowhere when B_i
+differs from B6. Each bit has two paths of two series nMOS switches, so the AND is in the switches
+themselves: source -[B_i]-[B6]- IOUTP and source -[!B_i]-[!B6]- IOUTN. Codes 63 -> 64 move only the
+half-step unit from IOUTN to IOUTP: the middle carry cannot be non-monotonic; each half is a binary
+6-bit DAC of 2-unit steps (carries as the 6-bit idac's).
+
+Idle: bias switches this DAC's reference off (a pMOS in its copy's source, gate on IDLE), and XMI
+pulls the gate line to VSS, so every unit source and both bleeds stop together: both outputs off. No
+idle gate a bit is needed: a path left closed in idle leads to a source that carries nothing. (The
+first cut gated every path with IDLE in NOR gates: 80 of its 118 sg13_lv devices, each a full PSP103
+evaluation at every Newton iteration; design review of the training round, T9.) Wake: the gate line
+recharges from VSS on the reference's 100 uA; after 100 ns of idle the outputs are within 1 % 22.5
+ns after IDLE falls (first cut: 18.6 ns, its line had decayed only to 0.16 V; typ, hand run of idle
+entry and wake on the real bias).
+
+Sizes as the 6-bit idac: reference diode W=20u L=1u at 100 uA (Vov ~0.2 V); a unit source is the
+same device at W = 20u*unit/100 (same current density and Vgs, ratio = unit/100 exactly), L = 1u for
+matching and output resistance. Switches at l=0.13u: the one switch of the 6-bit idac (and of the
+half step here) has W = 1u*unit/24 (>= 0.3u); a magnitude path has two in series, each at 1.75 times
+that width. The closed switches work as cascodes of the unit sources (their gates at VDD set the
+sources' drains), and at 1.75 times the stack holds the drains where the single switch did: every
+output current at every code within 0.43 uA (0.02 %) of the first cut's at typ, 0.75 uA at slow
+(twice the width: +0.5 %, and the half step out of step by 0.005 LSB). A source with no path has its
+drain at VSS; it recharges in well under a calibration window when its bit is turned on again (the
+code changes only during offset calibration).
+
+Compliance: IOUTP/IOUTN sit at 0.5-0.8 V on the emitters of npn13G2 cascodes in gm_summer; the
+sources need ~0.25 V, the switches ~0.15 V more. An output carrying only its bleed (one side at
+every code) or nothing (both in idle) floats up to at most VCAS - Vbe(0) ~ 1.0 V, as the 6-bit
+idac's at code 0, and takes a closed path's inner nodes with it: every sg13_lv terminal stays within
+1.32 V of every other (F6).
+
+### bias
+The lane's tail-reference lines IBC, IBL, IBD and the DAC reference currents, from IREF.
+
+IREF: 100 uA drawn out of the pin by the bench; MP0 (diode-connected sg13_lv pMOS on VDD) sources
+it, and its gate line mirrors it: 4 x 100 uA into the DACs' IREF pins (IRTAP IRLAT IRERR IROFS) and
+100 uA into an nMOS diode NG that sets the lines' 50 uA sinks.
+
+DAC reference switches sit on the copies' sources, as sg13_lv pMOS with the gate on IDLE: in mission
+Vsg = VDD at every corner, so each drops 18-34 mV. MP0 and MP1 draw through an always-on pMOS of the
+same size per copy (gate on VSS), so every copy sees the same source drop and the mirror ratio is
+kept. (A switch in the drain path sees the pin's 0.43-0.48 V, where an nMOS with its gate at VDD has
+0.66-0.69 V of drive at ss and 1.14 V, and a pMOS with its gate at 0 V less: at ss, -40 C the nMOS
+pass switches took 0.3 V and pushed the copies out of saturation, 89 uA into idac and 69 uA into
+lat_dac.)
+
+Each IB line: an npn13G2 diode Qd (Nx=1) at 0.5 mA with a 400 ohm rppd emitter resistor (200 mV),
+its 0.5 mA from a VCC-domain sg13_lv pMOS mirror (n-well on VCC, every terminal within 1.32 V of
+VCC) fed by the sink through an npn13G2 cascode (base VCB = 0.6*VCC). A beta helper Qh (collector on
+VH, base on the loop node C, emitter = the line) supplies all the tails' base current. Qd's
+collector reaches C through 1.6 kohm (0.8 V at 0.5 mA, about Qh's Vbe), so Qd sits near Vcb = 0: Vce
+~0.85 V instead of 1.7 V at fast (over the 1.6 V limit), and its self-heating (0.4 mW, ~5 K in ~5
+ns) stays within the 1 % settling band.
+
+DC point: the IREF pin carries a clamp to VSS, an npn13G2 base-emitter junction (base and collector
+on VSS: a pin's ESD diode does the same; the kit's dantenna diode stalled the ramp). Without it
+nothing bounds the pin from below while Newton, gmin or source stepping looks for the DC point under
+an ideal IREF sink: the pin ran to absurd negative voltages, the MOS model returned NaN, and the
+first HBT thermal node on the way reported it. The diode is reverse-biased at 0.3-0.6 V in operation
+(reverse Vbe < BVEBO 1.0 V, leakage << 1 nA).
+
+Start-up path: nothing here is self-biased. IREF is forced from outside; every current in the block
+is a mirror of it (VDD pMOS, NG, the VCC pMOS masters) and each line loop (Qd, Qh) is fed by that
+mirrored current, so no loop has a zero-current state. The always-on divider is capacitively
+compensated (C across each resistor in inverse ratio), so VHB, VCB and VGK follow VCC on a supply
+ramp instead of charging through 250 kohm. Mirror gates are short (L = 0.5u) so that their gate
+lines settle in a fraction of a ns; their ratios are trimmed to the same reference currents as
+before (0.5 mA typ into Qd).
+
+VH: helpers' collector supply, an npn follower from 0.92*VCC (1.5 V typ): low enough that a helper
+whose line is clamped to VSS in idle sees Vce = VH <= 1.6 V, high enough to leave it ~0.4 V in
+mission.
+
+MPK (own n-well on its source, gate at VGK = 0.36*VCC) sits between each mirror copy and C: in idle
+C falls to ~0.5 V and MPK takes the difference (the copy keeps <= 1.32 V).
+
+IDLE (1.2 V CMOS, high = idle): IBL and IBD sinks open and their lines are clamped to VSS by nMOS;
+IBC's sink drops from 55 to 5 uA (its master copies x10, the others x11), so IBC keeps about a tenth
+of its tails' current; the four DAC references are switched off.
+
+### rx_front
+The lane's front end (parent only): termination, bias, the two-stage CTLE, the four DACs (three
+6-bit idac, the 7-bit offset trim idac7), the first-tap loop and the error comparator's preamp.
+rx_lane and every front-end deck include this one subcircuit, so no deck writes the front end again.
+No device of its own but the estimated wire capacitance of the nets between its blocks (EST-WIRE).
+
+Ports: pads INP/INN; CTLE out CTP/CTN; SUMP/SUMN; lim_amp out OUTP/OUTN (to FF_D); err_preamp out
+EPP/EPN (to FF_E); codes bit 0 first; IDLE; the IBD line of bias for the back end.
+
+### rx_lane
+The 10 Gb/s NRZ receiver lane, pad to 32-bit word at 312.5 MHz (top level).
+
+Parent only: instantiates the leaves and parents of this page; no device of its own but the
+estimated wire capacitance of the long nets between blocks (EST-WIRE, until the lane is drawn).
+Codes are 1.2 V CMOS, bit 0 first. D[8j+k] is bit j of line k; E[j] is the error sample of D[8j].
+
+## lane_ctrl (rtl/): one module a file
+The lane's control logic on the word clock CLKW (312.5 MHz; 156.25 MHz at half speed). Register map,
+states, flags and training: `doc/registers.md`. Every module takes its parameters' defaults from
+`rtl/lane_ctrl_defaults.svh` (the one set used everywhere, the link model included; "words" are
+CLKW cycles of 32 bits; every count below 65536); `rtl/lane_ctrl_mission.svh` is generated by
+`benches/choose_mission.py`.
+
+| module | what it is |
+|---|---|
+| lane_ctrl | the top: RTL 1:2 into the 64-bit word on word_clk = CLKW/2; register block; bring-up sequencer with offset calibration, signal detect and tap training over the latency codes; PRBS7/PRBS31 generator and checker. idle_req is a primary input (also wired straight to the analog IDLE, F7): it reaches the logic only through a catcher and a synchroniser. Reset: asynchronous assert, synchronous release. The PRBS checker takes D CHK_DELAY_WORDS words late and holds from the synchronised idle_req, so the words that the level shifters force to zero at idle_req's assertion never reach it (T5) |
+| lane_rst_sync | reset synchroniser: asynchronous assert (no clock needed), release two CLKW rises after arst_n rises |
+| lane_sync2 | two-flop synchroniser for an asynchronous level (idle_req) into CLKW |
+| lane_regs | register block on CLKW: writes take effect at the CLKW rise with reg_we high; reg_rdata is combinational from reg_addr; the code registers (TAP, LAT, ERR, OFS) read the code in force and are written only in manual mode, and entering manual mode copies the codes in force into them; flags are sticky and cleared by writing ones |
+| lane_seq | bring-up sequencer; owns the code outputs (registered, so the DACs see clean codes) |
+| lane_ofscal | offset calibration (OFFSET_CAL) |
+| lane_sigdet | signal detect (WAIT_SIGNAL) and the live-signal check after TAP_TRAIN (SIG_CHECK) |
+| lane_train | tap, threshold and latency training (TAP_TRAIN) |
+| lane_prbs_gen | PRBS7 / PRBS31 generator, 32 bits a CLKW word (bit 0 first) |
+| lane_prbs_chk | PRBS7 / PRBS31 checker, 32 received bits a CLKW word (bit 0 earliest); the compared word registered, judged one word later and counted one word after that |
+| lane_prbs_step | the next 32 bits of PRBS7 or PRBS31 from the last 31: hist[30] is the latest bit, hist[0] the oldest; nxt[0] is the earliest new bit; the next history is nxt[31:1] |
+| lane_word12 | RTL 1:2: two 32-bit CLKW words into one 64-bit word on word_clk = CLKW/2; data_out[31:0] is the earlier CLKW word (bit 0 earliest); data_out is launched on the CLKW edge at which word_clk falls, so the 64-bit word's consumer, capturing on word_clk's rise, sees it stable for a whole CLKW period before and after its capturing edge (T7: launching on the rising edge raced that capture with zero hold margin) |
+
+The engines' algorithms, in the names of their parameters, are in `doc/registers.md` (section The
+engines, by their parameters); the logic bench in the same page (section Logic bench).

@@ -172,3 +172,171 @@ drops during training, so clear its counters and flags once in MISSION.
 Every window and count is a module parameter whose default comes from rtl/lane_ctrl_defaults.svh,
 the one set used by the bench and the link model; compile with `-Irtl` (the defaults header and
 rtl/lane_ctrl_mission.svh are included). Counts must stay below 65 536.
+
+## The engines, by their parameters
+What each module of `rtl/` does, in the names of its parameters (defaults in
+rtl/lane_ctrl_defaults.svh; the module structure is in `doc/blocks.md`, section lane_ctrl).
+
+### Sequencer (lane_seq)
+RESET -> WAIT_BIAS (a fixed count) -> OFFSET_CAL -> WAIT_SIGNAL -> TAP_TRAIN -> SIG_CHECK ->
+MISSION, plus IDLE and WAKE. It owns the code outputs (registered, so the DACs see clean codes).
+- OFFSET_CAL (bring-up, the partner quiet) trims the offset at every CTLE code in turn, the code in
+  force first, each run starting from the trim of the one before, and keeps the eight trims (T6).
+  Both speeds use the table: the analog path differs between them only by the CTLE code (CTLE10 or
+  CTLE5), which indexes it, and by the tap, dumped while every trim is taken. A calibration that
+  times out (live input) ends the sweep (OFS_TIMEOUT flagged).
+- Outside OFFSET_CAL, IDLE and WAKE, ctle_code follows the register of the speed in force and
+  ofs_code is that code's stored trim: a change of CTLE code or speed switches both at once, and
+  MISSION stays MISSION (no calibration on a live link; T6). In WAIT_SIGNAL, TAP_TRAIN and SIG_CHECK
+  such a change trains again from WAIT_SIGNAL.
+- SIG_CHECK: after TAP_TRAIN the tap is dumped and the signal detect runs once more, bounded; a live
+  input restores the trained tap and enters MISSION, none flags SIG_LOST and goes back to
+  WAIT_SIGNAL, to train again when the partner returns (T6).
+- idle (synchronised idle_req) from any state -> IDLE: every engine and code holds.
+- IDLE -> WAKE when idle_req falls; WAKE waits WAKE_WORDS, re-arms the PRBS checker and returns to
+  MISSION if the lane was trained (or in manual mode), else trains from WAIT_SIGNAL if the trims
+  were taken, else from OFFSET_CAL. A word slip never retrains: MISSION has no exit on checker
+  errors.
+- retrain (register): the whole bring-up again from OFFSET_CAL (the partner must be quiet);
+  tap_train (register): WAIT_SIGNAL -> TAP_TRAIN with the stored trims, on a live link.
+- manual mode: the registers set every code; training is skipped or aborted (MISSION); leaving
+  manual mode trains again (from WAIT_SIGNAL if the trims were taken, else OFFSET_CAL).
+- The tap is dumped (code 0) from reset until TAP_TRAIN starts, in WAIT_SIGNAL and SIG_CHECK, and
+  always at half speed.
+
+### Offset calibration (lane_ofscal; OFFSET_CAL, the tap dumped by the sequencer)
+1. Quiet-input check: ERR code c = 0, 1, ... each for Q_WORDS words after SETTLE_WORDS; F = the
+   first code without hits on every E sample, Z = the first code with no hit (64: none). A quiet
+   input (SUM = offset + noise) gives Z − F of a few codes whatever the offset; a live input gives
+   hits on about half the samples from code 0 up to its ones' level, so Z − F is large. Live when
+   Z − F > QUIET_SPREAD_MAX: flag, restore the OFS code, wait LIVE_WAIT_WORDS, check again.
+2. Trim: each window of OFS_WORDS words counts the ones among the decisions D; more ones than half
+   means SUM > 0, so the OFS code is raised (raising it lowers SUM), else lowered. It stops when the
+   direction has reversed in two consecutive windows (dithered over two windows) and keeps, of the
+   last two codes, the one whose window was nearer balance. Pinned at an end of the 7-bit range
+   (code 0 or 127) for OFS_RAIL_WINDOWS windows: flag OFS_END and stop there.
+3. Quiet-input check again (a live input in it: flag, restore, retry).
+
+The whole calibration has a time-out of OFS_TIMEOUT_WORDS (flag, the sequencer goes on).
+
+### Signal detect and live-signal check (lane_sigdet; WAIT_SIGNAL, SIG_CHECK)
+The ERR code is set SD_MARGIN codes above the lowest code at which the quiet checks saw no hit (at
+least SD_MIN). A window of SD_WORDS words is live when the error comparator hits at least SD_HITS
+times; SD_COUNT live windows in a row end the state (done). Wait (check = 0 at start): no other
+exit; after SIG_TIMEOUT_WORDS the time-out is flagged once and the wait goes on. Check (check = 1
+at start, the tap dumped by the sequencer; T6): `lost` once SC_WINDOWS windows have passed without
+SD_COUNT live windows in a row.
+
+### Tap training (lane_train; TAP_TRAIN)
+Sign-sign LMS of the tap against an error threshold that tracks a low quantile of the ones, a
+latency scan scored at that threshold with every code started from the same tap and threshold, and
+the ones' level tracked at the end.
+- What sets the horizontal opening (the design review of the training round, T3): gm_summer
+  compresses SUM, so the ones' median hides the ISI that closes the eye's inner edge and its width;
+  the ones' low tail does not. So, at 10 Gb/s, the threshold tracks the 2^-Q_SHIFT quantile of the
+  ones (on d_k = 1: up one step on E = 1, down 2^Q_SHIFT − 1 steps on E = 0), and the tap moves on
+  its hits only (d_k = 1 and E = 0; E[k] is the error sample of D[8k], d_{k−1} is D[8k−1], or D[31]
+  of the previous word for k = 0): down 2^-TAP_HIT_SHIFT code on a hit after a 1 (the tap takes
+  too much off), up TAP_UP_RATIO times that on a hit after a 0 (too little). It settles where the
+  ones fall below the quantile TAP_UP_RATIO times as often after a 1 as after a 0: the inner edge
+  of the eye about as high whatever the previous bit, which is where that edge is highest (a search
+  for the fewest hits over the tap), leaning a little to the over-equalised side, where the link
+  model's widest opening lies (TAP_UP_RATIO in lane_ctrl_defaults.svh).
+- Tap and threshold are accumulators with LMS_SHIFT fraction bits (the threshold's step
+  2^-LMS_SHIFT code), the code being the integer part (saturating at 0 and 63); each LMS run
+  starts with LMS_COARSE_WORDS words at the larger step 2^-LMS_COARSE_SHIFT (gear shift), then goes
+  on at the fine step, and ends with the tap and threshold at the means of their accumulators over
+  its last 2^LMS_MEAN_SHIFT words (rounded, with the fraction bits kept).
+- Start: LMS of tap and threshold at latency code LAT_START (LMS_FIRST_WORDS): the start tap TAP0
+  and start threshold THR0.
+- Scan: latency codes 0 .. 63, each from TAP0 and THR0 (nothing carried from one code to the next):
+  with LMS_STEP_WORDS > 0 the tap alone is trained again (from TAP0, the threshold held at THR0)
+  for that many words, else it is held at TAP0; then, with the tap frozen, the hits (d_k = 1 and
+  E = 0) are counted over SCORE_WORDS words with the error threshold at SCORE_QUARTERS / 4 of
+  THR0's level (the mean ERR code in force over the last window: the accumulator's mean less half a
+  code). That level has LMS_SHIFT fraction bits and the ERR code has none: ERR is its integer part
+  for the first part of the window and one code above for the last fraction-part of it (one code
+  change a window), so that the count follows the level smoothly rather than in steps of a whole
+  ERR code.
+- Pick: a code is in time when its score is at most max(min + SCORE_TOL, min(ref + ref >>
+  SCORE_REF_SHIFT, min + (max − min) / 2)) (min, max = the fewest and the most hits of the scan,
+  ref = the hits at LAT_START, where the start threshold is the 1/8 quantile): the codes whose inner
+  eye is about as high as at the start code, wherever the scan's fewest lies (the score dips deeply
+  where the feedback lands near the sample, inside or at the end of the codes in time, and a limit
+  taken from that dip would keep the dip alone), with the midpoint between fewest and most as a cap
+  for a start code that is itself mistimed and SCORE_TOL as a floor for the counting noise of a
+  flat score; a run of such codes goes on across up to SCORE_GAP consecutive codes above that limit
+  and ends at its last code within it. The longest run is kept (the first on a tie); the latency
+  code is its centre; a run that touches code 0 or 63 is flagged (F8).
+- Then LMS of tap and threshold again at the chosen code from TAP0 and THR0 (LMS_FINAL_WORDS); the
+  trained tap is the mean of its last window. Last, with the tap held, the threshold tracks the
+  ones' median (up on E = 1, down on E = 0) for LMS_LEVEL_WORDS: the trained threshold (THR) is the
+  ones' level, its mean over the last window.
+- Half speed: no scan, the tap stays 0 (dumped), the threshold alone tracks the ones' median.
+
+### PRBS generator and checker (lane_prbs_gen, lane_prbs_chk, lane_prbs_step)
+- Patterns: PRBS7 (x^7 + x^6 + 1: b[n] = b[n−7] ^ b[n−6]) or PRBS31 (x^31 + x^28 + 1:
+  b[n] = b[n−31] ^ b[n−28]), 32 bits a CLKW word, bit 0 first.
+- Generator: an all-zero state (for the pattern in force) is refused and reloaded with ones. The
+  PRBS register's inject flips bit 0 of one output word.
+- Checker, seeding: a word locks after CONFIRM_WORDS consecutive words in which every bit obeys the
+  recurrence on the received bits, the seed (last 7 or 31 bits) is not all zero, and no zero run is
+  longer than the pattern allows (6 for PRBS7, 30 for PRBS31). Locked: a local generator runs from
+  that seed and every bit is compared with it; the lock drops on a zero run longer than the pattern
+  allows (dead or stopped lane) or on DROP_ERRS errors over two words (a slip).
+- Checker, timing: the compared word is registered, judged one word later (popcount, drop) and
+  counted one word after that, so a drop takes effect one word after the word that caused it.
+
+## Logic bench (tb/)
+`tb/run.sh` (the logic bench): lint (verilator -Wall), synthesis without latches (yosys,
+read_slang), the Verilator bench and the Icarus reset, runt and capture cases (tb/tb_reset.sv).
+It builds into build/logic/ and prints every `# case` line, then `cases = N` and `failures = N`
+over both simulators. It exits non-zero only if the lint, the synthesis or the Verilator bench
+could not build or run; a missed case is a figure (failures), not an exit status. `tb/check.sh`
+runs it and exits 1 unless it ran at least 12 cases with no failure (for a [[fault]] or a make
+target that must fail on a missed case).
+
+Verilator bench (`tb/tb_lane_ctrl.cpp`): a simple, seeded model of the analog around the logic,
+and the cases. It prints one `# case NAME: pass` or `# case NAME: MISS (why)` line per case, then
+`cases = N` and `failures = N`; the program exits non-zero only if it could not run. Its analog
+model, per bit n (mV at SUM, differential):
+
+    SUM = a_n*h0 + a_{n-1}*h1 - TAP*tap_step*d_{n-1} + offset - (OFS - 63.5)*ofs_lsb + noise
+          + pen(LAT) * (a_{n-2} if LAT > lat_opt, else a_{n-3})
+    D = SUM > 0; E (bits 8k) = SUM > err0 + ERR*err_lsb.
+
+- OFS is the 7-bit trim code (0..127, balance between 63 and 64, ofs_lsb = the trim DAC's LSB at
+  SUM, about 1.76 mV: a range of about ±112 mV).
+- a_n = ±1 from the partner's PRBS, or 0 with the input quiet (electrical idle); d_{n−1} = ±1 from
+  the previous decision (the loop feeds back decisions); noise Gaussian, seeded.
+- pen(LAT) = min(pen_max, lat_slope × max(0, |LAT − lat_opt| − flat_half)): a mistimed feedback
+  adds ISI that the first tap cannot cancel, with a flat region of 2·flat_half + 1 latency codes
+  around lat_opt (the flat score of F8); pen_max keeps the decisions right so that the score sees
+  the eye, not a decision error run.
+- The codes reach the analog `pipe` words after lane_ctrl changes them (DAC, loop and tree delay).
+- Counting noise of the latency score (case latency_noisy): on each error-sampled bit (bits 8k) of
+  a live input, SUM moves toward zero by dip_mv with probability dip_p[LAT] (rare tail events: the
+  hits of a flat score are then random counts around a per-code mean, as the link model shows at
+  typ).
+
+Icarus bench (`tb/tb_reset.sv`, event-driven, the RTL as written, -g2012): the reset test and the
+runt case (T10), and the capture case (T7). It prints `# case NAME: pass` or `# case NAME: MISS
+(why)` per case; tb/run.sh adds them to the Verilator bench's `cases` and `failures`.
+- icarus_capture (T7): in MISSION, every change of data_out is at least half a CLKW period from
+  every rise of word_clk, the 64-bit word consumer's capturing edge (it is launched on the fall).
+- icarus_reset: every output is checked for unknown bits (x or z): with reset held from time 0 and
+  no clock edge at all (every register address read), with the clock running and reset held, and on
+  every CLKW edge for 3000 words after a release that is not aligned to the clock.
+- icarus_runts: the lane is brought to MISSION by the training (the seeded analog model below; at
+  5 Gb/s, where TAP_TRAIN trains the threshold alone, about 4000 words; `vvp ... +full` trains at
+  10 Gb/s instead, about 78000 words and a minute of CPU), enters idle, CLKW stops, and at idle exit
+  it restarts with runts (pulses of 2 to 150 ps, far below a flop's minimum width) while D and E
+  carry garbage; then the word slips. Pass: no code output changes from idle_req's rise to the end,
+  the sequencer never leaves IDLE, WAKE and MISSION (no retraining), it is back in MISSION, and no
+  output is ever unknown. An RTL simulation makes every runt a full edge for every flop; what a runt
+  does to one flop in silicon (kept or lost) is bounded because in IDLE and WAKE every code register
+  loads the value it holds, so whatever edges it sees it keeps its code.
+- Its analog model is the Verilator bench's (mV at SUM): SUM = a_n·H0 + a_{n−1}·H1 − TAP·d_{n−1} +
+  OFFSET − (OFS − 63.5)·OFS_LSB + noise + pen(LAT)·a_{n−2 or n−3}; D = SUM > 0; E (bits 8k) =
+  SUM > ERR·ERR_LSB. The codes reach it PIPE words after lane_ctrl changes them. a_n from PRBS7, 0
+  while the partner is quiet (until 64 words into the first WAIT_SIGNAL).
