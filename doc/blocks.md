@@ -2,8 +2,8 @@
 
 The contract between the lane's blocks: supplies, signal levels, bias, and the ports of every
 subcircuit in `spice/`. It follows the Architecture (sections "Supplies, devices, common modes and
-stress" and "Blocks") and states where this implementation adds to it. Each block's datasheet
-figures are in `doc/datasheet.md`.
+stress" and "Blocks") and states where this implementation adds to it. Then each block's design
+(section Blocks) and lane_ctrl's modules. Each block's datasheet figures are in `doc/datasheet.md`.
 
 ## Supplies and kit devices
 - `VCC` 2.5 V ±5% (npn13G2 CML), `VDD` 1.2 V ±5% (sg13_lv), `VSS` 0 V. Decks set them from the
