@@ -61,9 +61,9 @@ the codes that lane_ctrl trained in the link model at each corner), unless the r
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
-Block figures and their runs are in `doc/datasheet.md`; the interfaces and each block's design in `doc/blocks.md`; design
-failures in `doc/design-notes.md`; the review table (every finding of the design reviews, its
-severity, its fix and the test or run that covers it) in `doc/design_review.rst`.
+Block figures and their runs are in `doc/datasheet.md`; the interfaces and each block's design in
+`doc/blocks.md`; design failures in `doc/design-notes.md`; the review table (every finding of the
+design reviews, its severity, its fix and the test or run that covers it) in `doc/design_review.rst`.
 
 ## Tools the project needs
 - `signoff` (the project's sign-off command, on the machine's PATH). Its last line is the verdict:
