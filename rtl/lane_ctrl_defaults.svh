@@ -42,10 +42,11 @@
                                       //   20 dB: the widest opening 0-15 codes above the balance of the two;
                                       //   2:1 sits 3-6 codes above it; on 20 dB the 2e5-bit sweep's best tap
                                       //   is 5-6 codes below the trained one, on 12 dB 1-4 above)
-`define LC_LAT_START            6'd27 // latency code of the start LMS: where the feedback lands in time at
-                                      //   every corner (the loop table with the latency leaf's lead and
-                                      //   ninth tap: 112 / 142 / 89 ps at typ / slow / fast; 32 was
-                                      //   124 / 157 / 99 ps, near the late end at slow)
+`define LC_LAT_START            6'd25 // latency code of the start LMS: where the feedback lands in time at
+                                      //   every corner, clear of the score's dip near 150 ps (the loop table
+                                      //   with the latency leaf's lead cell and ninth tap: 106 / 134 / 84 ps
+                                      //   at typ / slow / fast; 27, at 142 ps at slow, scored the dip and
+                                      //   kept LAT 28, 144 ps; 32 was 124 / 157 / 99 ps)
 `define LC_LMS_FIRST_WORDS      512   // LMS at LAT_START: the start tap and threshold of every scan code
 `define LC_LMS_STEP_WORDS       0     // tap LMS at each scan code before its score (0: the tap held at the
                                       //   start tap, so that the score sees the latency alone)

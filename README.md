@@ -48,7 +48,7 @@ the codes that lane_ctrl trained in the link model at each corner), unless the r
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
 | offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim (b5d6356) |
 | trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **25.3–142.7 ps**, step **2.83**; slow **32.2–180.1 ps**, **3.30**; fast **20.1–113.0 ps**, **2.43** | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM (662f238) |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **44.4–202.5 ps**, step **3.41**; slow **55.9–254.3 ps**, **3.91**; fast **35.3–160.9 ps**, **3.04**; 64 distinct codes at each corner | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM (latency leaf with its lead cell and ninth tap, 4333a59, 2026-12-22) |
 | CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (4e8d01c); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **37** cases (34 Verilator, 3 Icarus: reset, runts, capture) | logic bench |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |

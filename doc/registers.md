@@ -145,7 +145,7 @@ drops during training, so clear its counters and flags once in MISSION.
   bit, leaning to the over-equalised side where the link model's widest opening lies). Both are
   accumulators with 3 fraction bits (the threshold's step 1/8 code), 4 times the step in the first
   32 words of each LMS run (gear shift); each LMS run ends with both at their means over its last
-  64 words (LMS_MEAN_SHIFT). Start: 512 words of LMS at LAT code 27 (LAT_START): the start tap and
+  64 words (LMS_MEAN_SHIFT). Start: 512 words of LMS at LAT code 25 (LAT_START): the start tap and
   threshold. Then latency codes 0..63 in turn, each from that tap and threshold (nothing carried
   from one code to the next; LMS_STEP_WORDS = 0: the tap is held at the start tap): the hits
   counted over 1024 words (SCORE_WORDS) with the error threshold at the start threshold's level
