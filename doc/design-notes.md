@@ -963,14 +963,20 @@ bench's block directory with latency.csv replaced (`--no-5g --no-reach`).
   middle of the old table) sat at 133 ps at typ and 168 ps at slow, so every scan code was scored
   with a start tap and threshold trained on a late feedback.
 - **Fix:** one lead cell (MIM 4 µm) instead of two, the chain cells a little slower (MIM 4 µm →
-  4.55 µm in cells 1–7, 4.95 µm in cell 8), and LAT_START 32 → 27 (rtl/lane_ctrl_defaults.svh: 112 /
-  142 / 89 ps at typ / slow / fast; the logic bench 37 cases, 0 failures). Loop bench: typ
+  4.55 µm in cells 1–7, 4.95 µm in cell 8), and LAT_START 32 → 25 (rtl/lane_ctrl_defaults.svh: 106 /
+  134 / 84 ps at typ / slow / fast; the logic bench 37 cases, 0 failures). Loop bench: typ
   44.4–202.5 ps, slow 55.9–254.3, fast 35.3–160.9; 64 distinct codes at each (every code more than
   0.3 ps after the one before); steps 1.71–3.41 / 2.49–3.91 / 1.27–3.04 ps. On the way, chain MIMs
   of 4.4 µm with cell 8 at 5 µm gave code 63 at 156.0 ps at fast (the model's scan at fast then ends
   its run at code 58 on scores within 10 % of its limit) and a 3.53 ps step at typ in the top
   segment (tap 8's edge, slowed by 0.6 µm of MIM over the chain's); cell 8 at 4.7 µm left that
   segment 2.5 ps short.
+- **LAT_START 27 (chosen with the 4.4 µm cells) scored the dip at slow.** With the 4.55 µm cells it
+  sits at 142 ps at slow, next to the score's deep dip near 150 ps (where the feedback lands near
+  the next sample: 21–108 hits against 190–240 on the plateau); the limit, 1.25 × the start code's
+  170 hits, cut the plateau into short runs, and the scan kept LAT 28 (144.5 ps, margin_10g 0.589 UI,
+  model bench at slow). Fix: LAT_START 25, on the plateau at every corner (link model by hand on the
+  same blocks: LAT 18, 112.1 ps, 0.637 UI at slow; 23 gave 115.7 ps at slow and 111.7 at fast).
 - **The lane script's DC deck lost its point at fast with the new leaf.** Set 2 (tap 63) failed at
   VD = +70 mV: bias's IREF clamp (xdir) went NaN and neither gmin nor source stepping nor the
   transient op found a point; a `reset` before each set did not help; the op of set 3 alone
