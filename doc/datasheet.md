@@ -97,14 +97,14 @@ bench (whole transistor lane) was not run again with this leaf: the Lane table a
 eight-tap leaf's.
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| trained codes TAP / LAT (ps) / ERR / OFS; flags | 22 / 25 (105.6) / 31 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | FASTCODES | link model at the corner's block figures (Verilated lane_ctrl), project's channel (16 dB) |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g at slow); 5 Gb/s (margin_5g at slow); reach | 0.597 UI; 0.834 UI; 19.75 dB | **0.637 UI**; **0.836 UI**; 21 dB | FASTMARG | 2e5 bits PRBS31 a margin, 1e5 a reach step |
-| h1 with the tap off, residual after training | 34.2 mV, −2.9 mV | 21.1 mV, −4.2 mV | FASTH1 | same |
-| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.587 UI, 0.004, 105.6 ps | 0.640 / 0.677 UI, 0.036, 112.1 ps (best at 198.8 ps) | FAST16 | `--best-sweep` (2e5 bits for the trained point and the 3 best) |
-| trained / best margin, gap, trained latency (12 dB, T3); flags | 0.758 / 0.779 UI, 0.022, 129.3 ps; 0x20 | 0.778 / 0.801 UI, 0.023, 112.1 ps; 0x30 (tap 0) | FAST12 | same |
-| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.094, 103.6 ps | 0.352 / 0.412 UI, 0.060, 91.6 ps | FAST20 | same |
-| model's latency table: range, largest step | 44.4–202.5 ps, 3.47 ps | 55.9–254.2 ps, 4.30 ps (interpolated; the loop bench 3.91) | FASTTAB | the lane script's loop deck at the corner |
-| the bench's CPU | 154 CPU-s | 171 CPU-s | FASTCPU | same |
+| trained codes TAP / LAT (ps) / ERR / OFS; flags | 22 / 25 (105.6) / 31 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | 32 / 35 (105.3) / 32 / 64; 0 | link model at the corner's block figures (Verilated lane_ctrl), project's channel (16 dB) |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g at slow); 5 Gb/s (margin_5g at slow); reach | 0.597 UI; 0.834 UI; 19.75 dB | **0.637 UI**; **0.836 UI**; 21 dB | 0.533 UI; 0.824 UI; 18.75 dB | 2e5 bits PRBS31 a margin, 1e5 a reach step |
+| h1 with the tap off, residual after training | 34.2 mV, −2.9 mV | 21.1 mV, −4.2 mV | 46.9 mV, −6.6 mV | same |
+| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.587 UI, 0.004, 105.6 ps | 0.640 / 0.677 UI, 0.036, 112.1 ps (best at 198.8 ps) | 0.526 / 0.526 UI, 0.000, 105.3 ps | `--best-sweep` (2e5 bits for the trained point and the 3 best) |
+| trained / best margin, gap, trained latency (12 dB, T3); flags | 0.758 / 0.779 UI, 0.022, 129.3 ps; 0x20 | 0.778 / 0.801 UI, 0.023, 112.1 ps; 0x30 (tap 0) | 0.744 / 0.750 UI, 0.006, 105.3 ps; 0x00 | same |
+| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.094, 103.6 ps | 0.352 / 0.412 UI, 0.060, 91.6 ps | 0.000 / 0.160 UI, 0.160, 105.3 ps (best at 137.0 ps) | same |
+| model's latency table: range, largest step | 44.4–202.5 ps, 3.47 ps | 55.9–254.2 ps, 4.30 ps (interpolated; the loop bench 3.91) | 35.3–160.9 ps, 2.83 ps | the lane script's loop deck at the corner |
+| the bench's CPU | 154 CPU-s | 171 CPU-s | 249 CPU-s | same |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
 The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit cf2e2fc,
