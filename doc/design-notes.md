@@ -992,10 +992,15 @@ bench's block directory with latency.csv replaced (`--no-5g --no-reach`).
 - **Result** (model bench at f83b2b0, one corner each, 2026-12-22 night, project's channel): no
   LAT_END at typ, slow or fast: TAP / LAT / flags 22 / 25 (105.6 ps) / 0 at typ, 15 / 18 (112.1 ps)
   / 0 at slow, 32 / 35 (105.3 ps) / 0 at fast; margin_10g 0.637 UI at slow (0.597 typ, 0.533 fast),
-  margin_5g 0.836 UI at slow, reach 21 dB at slow. The T3 sweeps (signoff/pending,
+  margin_5g 0.836 UI at slow, reach 21 dB at slow. The T3 sweeps (the pending list,
   t3_trained_vs_best) still flag LAT_END on 12 dB at typ and slow, where a late feedback scores as
   few hits as an in-time one, and their best points at slow now lie at 199–204 ps (16 and 12 dB),
   a feedback one UI late, which the longer table reaches.
+- **The fault latency_taps_crossed no longer applied** (it crossed taps 0 and 7 of the eight-tap
+  leaf). Regenerated: the output pairs of taps 0 and 8 crossed (driven from D8 and D0). Loop bench
+  on a patched copy: largest step 88.5 ps at slow (49 distinct codes; 58.6–260.3 ps, so
+  latency_low and latency_high still met), and 76.6 ps at typ on the two-cell-lead leaf before it:
+  latency_step fails.
 - **Still open: the architecture's step budget at slow.** The largest step is 3.41 ps at typ (the
   budget's 3.5, met) but 3.91 ps at slow (row latency_step, at most 5 ps at every corner, met); the
   largest steps fall in fine codes 1–3 of each segment. Both ends of the range are tight against
