@@ -1,7 +1,7 @@
 .subckt latency INP INN OUTP OUTN ITAPS0 ITAPS1 ITAPS2 ITAPS3 ITAPS4 ITAPS5 ITAPS6 ITAPS7 ITAPS8 IB VCC VSS
 * ---- local always-on divider VCAS ~0.6 VCC, 25 kohm
 XRD1 VCC VCAS VSS rppd w=1u l=38.6u
-* 10 kohm (about 70 uA in 1 um: far under the kit's 1.2 mA/um)
+* 10 kohm (about 0.1 mA in 1 um: far under the kit's 1.2 mA/um)
 XRD2 VCAS VSS VSS rppd w=1u l=58.1u
 * 15 kohm
 XCD1 VCAS VSS cap_cmim w=20u l=20u
