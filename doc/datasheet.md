@@ -93,8 +93,12 @@ PRBS31 (T4).
 The model bench (`signoff sim signoff/lane.toml model --corner C`) at f83b2b0: the latency leaf
 with its lead cell and ninth tap, lat_dac's eight segments, LAT_START 25, the model's latency table
 from the loop deck on 16 codes (the others along segment 1's curve), the DC deck at LAT 0. The lane
-bench (whole transistor lane) was not run again with this leaf: the Lane table above is the
-eight-tap leaf's.
+bench (whole transistor lane) ran again at typ only (`signoff sim signoff/lane.toml lane --corner
+typ`, 2026-12-22 night, alone on the machine's two cores, at f83b2b0 with later comment edits):
+PRBS7 164 bits error-free (0 errors), SUM eye 201.8 mV / 0.810 UI, 18.71 pJ/bit (187.1 mW: 184.9
+from VCC, 2.3 from VDD), model_agreement 2.60 %, TAP 22, LAT 25, flags 0, E's hit rate after a 1 /
+after a 0 0.36 / 0.52, the whole-lane deck 1.31 CPU-s a bit (bench 890 CPU-s, a less loaded
+machine than the runs above). The Lane table above is the eight-tap leaf's.
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
 | trained codes TAP / LAT (ps) / ERR / OFS; flags | 22 / 25 (105.6) / 31 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | 32 / 35 (105.3) / 32 / 64; 0 | link model at the corner's block figures (Verilated lane_ctrl), project's channel (16 dB) |

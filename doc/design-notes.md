@@ -996,6 +996,9 @@ bench's block directory with latency.csv replaced (`--no-5g --no-reach`).
   t3_trained_vs_best) still flag LAT_END on 12 dB at typ and slow, where a late feedback scores as
   few hits as an in-time one, and their best points at slow now lie at 199–204 ps (16 and 12 dB),
   a feedback one UI late, which the longer table reaches.
+- **The whole lane at typ with this leaf** (lane bench, 2026-12-22 night): 164 PRBS7 bits
+  error-free, SUM eye 201.8 mV / 0.810 UI, 18.71 pJ/bit (the leaf's two new cells: about 2.5 mW of
+  the 187.1 mW), model_agreement 2.60 %, 1.31 CPU-s a simulated bit; slow and fast not run.
 - **The fault latency_taps_crossed no longer applied** (it crossed taps 0 and 7 of the eight-tap
   leaf). Regenerated: the output pairs of taps 0 and 8 crossed (driven from D8 and D0). Loop bench
   on a patched copy: largest step 88.5 ps at slow (49 distinct codes; 58.6–260.3 ps, so
