@@ -1,113 +1,91 @@
-* backend: the lane's back end: CML-to-CMOS level shifters, cmos_div4 and cmos_deser4 (the back
-* end's design deck, hand-run; not a sign-off bench).
-* Run it from a run folder that holds the corner header as header.spice (typ, slow, fast or a
-* crossed corner) and the kit's .spiceinit with the repository root added to its sourcepath
-* (setcs sourcepath = ( $sourcepath 'REPOSITORY ROOT' )), with PDK=ihp-sg13g2:
-*   ngspice -b REPOSITORY_ROOT/benches/backend.sp
-* One ngspice, one thread. It prints the figures below and writes backend.txt (waveforms).
-*
-* What it builds, as rx_lane does: the 1.25 GHz clock's shifter (CML pair swapped, wn = 1u) drives
-* cmos_div4; one data shifter (pair swapped, wn = 0.2u) drives the cmos_deser4 under test; the
-* other eight deserialisers' gates on the clock lines and phases are capacitors (CL*, from their
-* gate areas; .param realload=1 puts eight real deserialisers there instead, fed by an ideal copy
-* of the pattern, to check them), and each line carries rx_lane's 20 fF of wire.
-* Loads: Q 10 fF each (the logic's input), CKW 100 fF (the lane's CLKW pin, wire and the logic).
-* Stimulus (fixtures, ideal, as the lane's CML tree would drive them): K1 = 1.25 GHz CML clock, first
-* rising edge at 1.0 ns; DATA = PRBS7 (x^7+x^6+1: b[n] = b[n-6] xor b[n-7]), 170 bits, bit i from
-* K1's edge i + 15 ps + dly (the tree's lines change ~15 ps after K1 rises); both 0.3 V single-ended
-* at CM VCC - 0.15 V (params sw, cmo), 30 ps edges. Supplies ramp from zero in 200 ps, no DC point
-* (uic), as the lane deck starts. IDLE high from 112 to 116 ns (100 ps edges), with the bias
-* stand-in's IB collapsing over 0.3 ns; the CML inputs keep toggling (worst case for F7).
-* Bit pattern (bit 0 first): 00000010000011000010100011110010001011001110101001111101000011100010
-*                           01001101101011011110110001101001011101110011001010101111111000000100
-*                           0001100001010001111001000101100111
-*
-* Part 1 (the main run, dly = 0): power-up, D checked bit by bit over >= 127 bits before idle and
-* after wake (the PRBS7 recurrence on the words read at CKW's rising edges: alignment-free, so it
-* also checks the word order; the first words after wake are the logic's to re-lock), Q's delay
-* after CKW falls (every word), CKW's and CK1G25's duty, shifter delays, power of each block, levels
-* of D and CKW in idle, the largest and smallest voltage of every sg13_lv node, and for every
-* sg13_lv device the largest difference between any two of its terminals, bulk included, at any
-* time.
-* Part 2 (margin of the data's phase against CK1G25): DATA shifted late and early (dly) until a bit
-* read differs from the dly = 0 run's; bisection to 10 ps each side, 32 ns runs (4 ps step).
-.include header.spice
-.include spice/lvl_shift.sp
-.include spice/cmos_div4.sp
-.include spice/cmos_deser4.sp
-.param sw=0.3 cmo=0.15 dly=0 realload=0
+* backend bench: level shifters, cmos_div4 and cmos_deser4 as rx_lane builds them, on the real bias
+.param sw=0.3 cmo=0.15 dly=0
 
-* supplies from zero in 200 ps, one source per block to read its power
+* supplies from zero in 200 ps (uic, as the lane deck starts), one source per block to read its power
 VCC1 VCCK 0 PWL(0 0 0.2n {vcc})
 VCC2 VCCD 0 PWL(0 0 0.2n {vcc})
 VDD1 VDDK 0 PWL(0 0 0.2n {vdd})
 VDD2 VDDD 0 PWL(0 0 0.2n {vdd})
 VDD3 VDDV 0 PWL(0 0 0.2n {vdd})
 VDD4 VDDS 0 PWL(0 0 0.2n {vdd})
-
-* ideal stand-in for bias (fixture): 0.5 mA into an npn13G2 diode (Nx=1) with a 400 ohm emitter
-* resistor, buffered by a unity VCVS onto IB, which idle pulls to VSS (IBEN)
 VCCB VCCB 0 PWL(0 0 0.2n {vcc})
-IBS VCCB BD PWL(0 0 0.3n 0 0.5n 0.5m)
-XQB BD BD BE 0 npn13G2 Nx=1
-XRB BE 0 0 rppd w=1u l=1.4u
-CBD BD 0 1p
-VIBEN IBEN 0 PWL(0 1 112.00n 1 112.30n 0 116.00n 0 116.30n 1)
-EIB IB 0 VOL='V(BD)*V(IBEN)'
+VDDB VDDB 0 PWL(0 0 0.2n {vdd})
+VRMP RMP 0 PWL(0 0 0.2n 1)
 
-* IDLE (1.2 V CMOS, high = idle)
-VIDLE IDLE 0 PWL(0 0 112.00n 0 112.10n {vdd} 116.00n {vdd} 116.10n 0)
+* bias, real (the first landing's review, L10): IREF 100 uA drawn out of its pin as in the lane
+* (an ideal sink with a real sink's compliance, fading within 50 mV of VSS, ramped with the
+* supplies); IDLE clamps its IB lines to VSS, as in the lane. Its lines carry the lane's tails:
+* IBD 190 units of 0.2 mA (the two shifters here and 188 more), IBC 24 and IBL 36 units of 0.5 mA,
+* each an npn13G2 with its emitter rppd and a cascode at 0.6*VCC (fixture, as in the bias bench).
+BIREF IREF 0 I=100u*v(RMP)*(1-exp(-max(v(IREF),0)/0.05))
+Xbias IREF IBC IBL IB IRTAPX IRLATX IRERRX IROFSX IDLE VCCB VDDB 0 bias
+ECAS VCASL 0 VCCB 0 0.6
+XQCC NCC VCASL NTC 0 npn13G2 Nx=1 m=24
+XQTC NTC IBC NEC 0 npn13G2 Nx=1 m=24
+XRTC NEC 0 0 rppd w=2u l=2.81u m=24
+XQCL NCL VCASL NTL 0 npn13G2 Nx=1 m=36
+XQTL NTL IBL NEL 0 npn13G2 Nx=1 m=36
+XRTL NEL 0 0 rppd w=2u l=2.81u m=36
+XQCD NCD VCASL NTD 0 npn13G2 Nx=1 m=188
+XQTD NTD IB NED 0 npn13G2 Nx=1 m=188
+XRTD NED 0 0 rppd w=1u l=4.1u m=188
+RCC VCCB NCC 1
+RCL VCCB NCL 1
+RCD VCCB NCD 1
 
-* CML sources, referred to VCC as CML levels are
+* IDLE (1.2 V CMOS, high = idle) from 122 to 126 ns, 100 ps edges; the CML inputs keep toggling
+VIDLE IDLE 0 PWL(0 0 122.00n 0 122.10n {vdd} 126.00n {vdd} 126.10n 0)
+
+* CML sources (fixtures, as the lane's CML tree drives them), referred to VCC as CML levels are:
+* K1 = 1.25 GHz clock, first rising edge at 1.0 ns; DATA = PRBS7 (b[n] = b[n-6] xor b[n-7]), 190
+* bits, bit i from K1's edge i + 15 ps + dly; both 0.3 V single-ended at CM VCC - 0.15 V, 30 ps edges
 VKP KP VCCB PULSE({-cmo-sw/2} {-cmo+sw/2} 1000p 30p 30p 370p 800p)
 VKN KN VCCB PULSE({-cmo+sw/2} {-cmo-sw/2} 1000p 30p 30p 370p 800p)
-VDP DP VCCB PWL(0p {-cmo-sw/2}
-+ 5815p {-cmo-sw/2} 5845p {-cmo+sw/2} 6615p {-cmo+sw/2} 6645p {-cmo-sw/2}
-+ 10615p {-cmo-sw/2} 10645p {-cmo+sw/2} 12215p {-cmo+sw/2} 12245p {-cmo-sw/2}
-+ 15415p {-cmo-sw/2} 15445p {-cmo+sw/2} 16215p {-cmo+sw/2} 16245p {-cmo-sw/2}
-+ 17015p {-cmo-sw/2} 17045p {-cmo+sw/2} 17815p {-cmo+sw/2} 17845p {-cmo-sw/2}
-+ 20215p {-cmo-sw/2} 20245p {-cmo+sw/2} 23415p {-cmo+sw/2} 23445p {-cmo-sw/2}
-+ 25015p {-cmo-sw/2} 25045p {-cmo+sw/2} 25815p {-cmo+sw/2} 25845p {-cmo-sw/2}
-+ 28215p {-cmo-sw/2} 28245p {-cmo+sw/2} 29015p {-cmo+sw/2} 29045p {-cmo-sw/2}
-+ 29815p {-cmo-sw/2} 29845p {-cmo+sw/2} 31415p {-cmo+sw/2} 31445p {-cmo-sw/2}
-+ 33015p {-cmo-sw/2} 33045p {-cmo+sw/2} 35415p {-cmo+sw/2} 35445p {-cmo-sw/2}
-+ 36215p {-cmo-sw/2} 36245p {-cmo+sw/2} 37015p {-cmo+sw/2} 37045p {-cmo-sw/2}
-+ 37815p {-cmo-sw/2} 37845p {-cmo+sw/2} 38615p {-cmo+sw/2} 38645p {-cmo-sw/2}
-+ 40215p {-cmo-sw/2} 40245p {-cmo+sw/2} 44215p {-cmo+sw/2} 44245p {-cmo-sw/2}
-+ 45015p {-cmo-sw/2} 45045p {-cmo+sw/2} 45815p {-cmo+sw/2} 45845p {-cmo-sw/2}
-+ 49015p {-cmo-sw/2} 49045p {-cmo+sw/2} 51415p {-cmo+sw/2} 51445p {-cmo-sw/2}
-+ 53815p {-cmo-sw/2} 53845p {-cmo+sw/2} 54615p {-cmo+sw/2} 54645p {-cmo-sw/2}
-+ 56215p {-cmo-sw/2} 56245p {-cmo+sw/2} 57015p {-cmo+sw/2} 57045p {-cmo-sw/2}
-+ 58615p {-cmo-sw/2} 58645p {-cmo+sw/2} 60215p {-cmo+sw/2} 60245p {-cmo-sw/2}
-+ 61015p {-cmo-sw/2} 61045p {-cmo+sw/2} 62615p {-cmo+sw/2} 62645p {-cmo-sw/2}
-+ 63415p {-cmo-sw/2} 63445p {-cmo+sw/2} 64215p {-cmo+sw/2} 64245p {-cmo-sw/2}
-+ 65015p {-cmo-sw/2} 65045p {-cmo+sw/2} 66615p {-cmo+sw/2} 66645p {-cmo-sw/2}
-+ 67415p {-cmo-sw/2} 67445p {-cmo+sw/2} 70615p {-cmo+sw/2} 70645p {-cmo-sw/2}
-+ 71415p {-cmo-sw/2} 71445p {-cmo+sw/2} 73015p {-cmo+sw/2} 73045p {-cmo-sw/2}
-+ 75415p {-cmo-sw/2} 75445p {-cmo+sw/2} 77015p {-cmo+sw/2} 77045p {-cmo-sw/2}
-+ 77815p {-cmo-sw/2} 77845p {-cmo+sw/2} 78615p {-cmo+sw/2} 78645p {-cmo-sw/2}
-+ 80215p {-cmo-sw/2} 80245p {-cmo+sw/2} 81015p {-cmo+sw/2} 81045p {-cmo-sw/2}
-+ 81815p {-cmo-sw/2} 81845p {-cmo+sw/2} 84215p {-cmo+sw/2} 84245p {-cmo-sw/2}
-+ 85015p {-cmo-sw/2} 85045p {-cmo+sw/2} 87415p {-cmo+sw/2} 87445p {-cmo-sw/2}
-+ 89015p {-cmo-sw/2} 89045p {-cmo+sw/2} 90615p {-cmo+sw/2} 90645p {-cmo-sw/2}
-+ 92215p {-cmo-sw/2} 92245p {-cmo+sw/2} 93015p {-cmo+sw/2} 93045p {-cmo-sw/2}
-+ 93815p {-cmo-sw/2} 93845p {-cmo+sw/2} 94615p {-cmo+sw/2} 94645p {-cmo-sw/2}
-+ 95415p {-cmo-sw/2} 95445p {-cmo+sw/2} 96215p {-cmo+sw/2} 96245p {-cmo-sw/2}
-+ 97015p {-cmo-sw/2} 97045p {-cmo+sw/2} 102615p {-cmo+sw/2} 102645p {-cmo-sw/2}
-+ 107415p {-cmo-sw/2} 107445p {-cmo+sw/2} 108215p {-cmo+sw/2} 108245p {-cmo-sw/2}
-+ 112215p {-cmo-sw/2} 112245p {-cmo+sw/2} 113815p {-cmo+sw/2} 113845p {-cmo-sw/2}
-+ 117015p {-cmo-sw/2} 117045p {-cmo+sw/2} 117815p {-cmo+sw/2} 117845p {-cmo-sw/2}
-+ 118615p {-cmo-sw/2} 118645p {-cmo+sw/2} 119415p {-cmo+sw/2} 119445p {-cmo-sw/2}
-+ 121815p {-cmo-sw/2} 121845p {-cmo+sw/2} 125015p {-cmo+sw/2} 125045p {-cmo-sw/2}
-+ 126615p {-cmo-sw/2} 126645p {-cmo+sw/2} 127415p {-cmo+sw/2} 127445p {-cmo-sw/2}
-+ 129815p {-cmo-sw/2} 129845p {-cmo+sw/2} 130615p {-cmo+sw/2} 130645p {-cmo-sw/2}
-+ 131415p {-cmo-sw/2} 131445p {-cmo+sw/2} 133015p {-cmo+sw/2} 133045p {-cmo-sw/2}
-+ 134615p {-cmo-sw/2} 134645p {-cmo+sw/2}) TD={dly}
+VDP DP VCCB PWL(0p {-cmo-sw/2} 5815p {-cmo-sw/2} 5845p {-cmo+sw/2} 6615p {-cmo+sw/2}
++ 6645p {-cmo-sw/2} 10615p {-cmo-sw/2} 10645p {-cmo+sw/2} 12215p {-cmo+sw/2} 12245p {-cmo-sw/2}
++ 15415p {-cmo-sw/2} 15445p {-cmo+sw/2} 16215p {-cmo+sw/2} 16245p {-cmo-sw/2} 17015p {-cmo-sw/2}
++ 17045p {-cmo+sw/2} 17815p {-cmo+sw/2} 17845p {-cmo-sw/2} 20215p {-cmo-sw/2} 20245p {-cmo+sw/2}
++ 23415p {-cmo+sw/2} 23445p {-cmo-sw/2} 25015p {-cmo-sw/2} 25045p {-cmo+sw/2} 25815p {-cmo+sw/2}
++ 25845p {-cmo-sw/2} 28215p {-cmo-sw/2} 28245p {-cmo+sw/2} 29015p {-cmo+sw/2} 29045p {-cmo-sw/2}
++ 29815p {-cmo-sw/2} 29845p {-cmo+sw/2} 31415p {-cmo+sw/2} 31445p {-cmo-sw/2} 33015p {-cmo-sw/2}
++ 33045p {-cmo+sw/2} 35415p {-cmo+sw/2} 35445p {-cmo-sw/2} 36215p {-cmo-sw/2} 36245p {-cmo+sw/2}
++ 37015p {-cmo+sw/2} 37045p {-cmo-sw/2} 37815p {-cmo-sw/2} 37845p {-cmo+sw/2} 38615p {-cmo+sw/2}
++ 38645p {-cmo-sw/2} 40215p {-cmo-sw/2} 40245p {-cmo+sw/2} 44215p {-cmo+sw/2} 44245p {-cmo-sw/2}
++ 45015p {-cmo-sw/2} 45045p {-cmo+sw/2} 45815p {-cmo+sw/2} 45845p {-cmo-sw/2} 49015p {-cmo-sw/2}
++ 49045p {-cmo+sw/2} 51415p {-cmo+sw/2} 51445p {-cmo-sw/2} 53815p {-cmo-sw/2} 53845p {-cmo+sw/2}
++ 54615p {-cmo+sw/2} 54645p {-cmo-sw/2} 56215p {-cmo-sw/2} 56245p {-cmo+sw/2} 57015p {-cmo+sw/2}
++ 57045p {-cmo-sw/2} 58615p {-cmo-sw/2} 58645p {-cmo+sw/2} 60215p {-cmo+sw/2} 60245p {-cmo-sw/2}
++ 61015p {-cmo-sw/2} 61045p {-cmo+sw/2} 62615p {-cmo+sw/2} 62645p {-cmo-sw/2} 63415p {-cmo-sw/2}
++ 63445p {-cmo+sw/2} 64215p {-cmo+sw/2} 64245p {-cmo-sw/2} 65015p {-cmo-sw/2} 65045p {-cmo+sw/2}
++ 66615p {-cmo+sw/2} 66645p {-cmo-sw/2} 67415p {-cmo-sw/2} 67445p {-cmo+sw/2} 70615p {-cmo+sw/2}
++ 70645p {-cmo-sw/2} 71415p {-cmo-sw/2} 71445p {-cmo+sw/2} 73015p {-cmo+sw/2} 73045p {-cmo-sw/2}
++ 75415p {-cmo-sw/2} 75445p {-cmo+sw/2} 77015p {-cmo+sw/2} 77045p {-cmo-sw/2} 77815p {-cmo-sw/2}
++ 77845p {-cmo+sw/2} 78615p {-cmo+sw/2} 78645p {-cmo-sw/2} 80215p {-cmo-sw/2} 80245p {-cmo+sw/2}
++ 81015p {-cmo+sw/2} 81045p {-cmo-sw/2} 81815p {-cmo-sw/2} 81845p {-cmo+sw/2} 84215p {-cmo+sw/2}
++ 84245p {-cmo-sw/2} 85015p {-cmo-sw/2} 85045p {-cmo+sw/2} 87415p {-cmo+sw/2} 87445p {-cmo-sw/2}
++ 89015p {-cmo-sw/2} 89045p {-cmo+sw/2} 90615p {-cmo+sw/2} 90645p {-cmo-sw/2} 92215p {-cmo-sw/2}
++ 92245p {-cmo+sw/2} 93015p {-cmo+sw/2} 93045p {-cmo-sw/2} 93815p {-cmo-sw/2} 93845p {-cmo+sw/2}
++ 94615p {-cmo+sw/2} 94645p {-cmo-sw/2} 95415p {-cmo-sw/2} 95445p {-cmo+sw/2} 96215p {-cmo+sw/2}
++ 96245p {-cmo-sw/2} 97015p {-cmo-sw/2} 97045p {-cmo+sw/2} 102615p {-cmo+sw/2}
++ 102645p {-cmo-sw/2} 107415p {-cmo-sw/2} 107445p {-cmo+sw/2} 108215p {-cmo+sw/2}
++ 108245p {-cmo-sw/2} 112215p {-cmo-sw/2} 112245p {-cmo+sw/2} 113815p {-cmo+sw/2}
++ 113845p {-cmo-sw/2} 117015p {-cmo-sw/2} 117045p {-cmo+sw/2} 117815p {-cmo+sw/2}
++ 117845p {-cmo-sw/2} 118615p {-cmo-sw/2} 118645p {-cmo+sw/2} 119415p {-cmo+sw/2}
++ 119445p {-cmo-sw/2} 121815p {-cmo-sw/2} 121845p {-cmo+sw/2} 125015p {-cmo+sw/2}
++ 125045p {-cmo-sw/2} 126615p {-cmo-sw/2} 126645p {-cmo+sw/2} 127415p {-cmo+sw/2}
++ 127445p {-cmo-sw/2} 129815p {-cmo-sw/2} 129845p {-cmo+sw/2} 130615p {-cmo+sw/2}
++ 130645p {-cmo-sw/2} 131415p {-cmo-sw/2} 131445p {-cmo+sw/2} 133015p {-cmo+sw/2}
++ 133045p {-cmo-sw/2} 134615p {-cmo-sw/2} 134645p {-cmo+sw/2} 137015p {-cmo+sw/2}
++ 137045p {-cmo-sw/2} 137815p {-cmo-sw/2} 137845p {-cmo+sw/2} 138615p {-cmo+sw/2}
++ 138645p {-cmo-sw/2} 139415p {-cmo-sw/2} 139445p {-cmo+sw/2} 140215p {-cmo+sw/2}
++ 140245p {-cmo-sw/2} 141815p {-cmo-sw/2} 141845p {-cmo+sw/2} 145815p {-cmo+sw/2}
++ 145845p {-cmo-sw/2} 146615p {-cmo-sw/2} 146645p {-cmo+sw/2} 147415p {-cmo+sw/2}
++ 147445p {-cmo-sw/2} 150615p {-cmo-sw/2} 150645p {-cmo+sw/2}) TD={dly}
 EDN DN VCCB VOL='-2*cmo-(V(DP)-V(VCCB))'
 
 * the back end as rx_lane builds it (both shifters' CML pairs swapped)
 XLSK KN KP CK IB IDLE VCCK VDDK 0 lvl_shift wn=1u
-XLSD DN DP DINB IB IDLE VCCD VDDD 0 lvl_shift wn=0.2u
+XLSD DN DP DINB IB IDLE VCCD VDDD 0 lvl_shift wn=0.3u
 XDIV CK IDLE CKW SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B VDDV 0 cmos_div4
 XDES DINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B Q0 Q1 Q2 Q3 VDDS 0 cmos_deser4
 * wire of rx_lane (EST-WIRE there)
@@ -123,323 +101,329 @@ CWPH2 PH2 0 20f
 CWPH2B PH2B 0 20f
 CWPH3 PH3 0 20f
 CWPH3B PH3B 0 20f
-.if (realload == 1)
-* the other eight deserialisers, fed by an ideal CMOS copy of the pattern's complement (fixture)
-ECD CDINB 0 VOL='{vdd}*(V(DP)-V(DN) > 0 ? 0 : 1)'
-XD1 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R1Q0 R1Q1 R1Q2 R1Q3 VDDS 0 cmos_deser4
-XD2 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R2Q0 R2Q1 R2Q2 R2Q3 VDDS 0 cmos_deser4
-XD3 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R3Q0 R3Q1 R3Q2 R3Q3 VDDS 0 cmos_deser4
-XD4 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R4Q0 R4Q1 R4Q2 R4Q3 VDDS 0 cmos_deser4
-XD5 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R5Q0 R5Q1 R5Q2 R5Q3 VDDS 0 cmos_deser4
-XD6 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R6Q0 R6Q1 R6Q2 R6Q3 VDDS 0 cmos_deser4
-XD7 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R7Q0 R7Q1 R7Q2 R7Q3 VDDS 0 cmos_deser4
-XD8 CDINB SCKP SCKN IDLEB PH0 PH0B PH1 PH1B PH2 PH2B PH3 PH3B R8Q0 R8Q1 R8Q2 R8Q3 VDDS 0 cmos_deser4
-.else
 * the other eight deserialisers' gates on the lines (gate areas at ~1.5 fF/um)
 CLSCKP SCKP 0 5.4f
 CLSCKN SCKN 0 4.8f
 CLIDLEB IDLEB 0 2.4f
-CL0 PH0 0 1.8f
-CL0B PH0B 0 2.4f
-CL1 PH1 0 1.8f
-CL1B PH1B 0 2.4f
-CL2 PH2 0 1.8f
-CL2B PH2B 0 2.4f
-CL3 PH3 0 11f
-CL3B PH3B 0 11.4f
-.endif
+CL0 PH0 0 3.6f
+CL0B PH0B 0 4.8f
+CL1 PH1 0 3.6f
+CL1B PH1B 0 4.8f
+CL2 PH2 0 3.6f
+CL2B PH2B 0 4.8f
+CL3 PH3 0 18f
+CL3B PH3B 0 18.6f
+* loads: Q 10 fF each (the logic's input), CKW 100 fF (the lane's CLKW pin, wire and the logic)
 CQ0 Q0 0 10f
 CQ1 Q1 0 10f
 CQ2 Q2 0 10f
 CQ3 Q3 0 10f
 CKWL CKW 0 100f
-VSS0 VSS0 0 0 ; the ground as a vector for the stress check
+VSS0 VSS0 0 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 option numdgt=7
-save all
-tran 1p 138n 0 2p uic
+tran 1p 152n 0 2p uic
 let vh = 0.5*vecmax(v(vdds))
 let vddmax = vecmax(v(vdds))
-echo "vdd = $&vddmax"
-* ---------- words before idle: Q0..Q3 at each CKW rising edge from 6 to 111 ns
+* ---------- words (Q0..Q3 at each CKW rising edge), checked by the PRBS7 recurrence on the words
+* read (alignment-free, so it also checks the word order): before idle 6..121.5 ns; after wake
+* 131..151.5 ns (the first words after wake may hold copies taken in idle: the logic re-locks)
 let rx = vector(1000)*0
 let nb = 0
 let t = 6n
 let go = 1
 while go gt 0
-  let tw = -1
   meas tran tw when v(ckw)=vh rise=1 from=$&t
-  if tw lt t
+  if tw gt 121.5n
     let go = 0
   else
-    if tw gt 111n
+    foreach q q0 q1 q2 q3
+      meas tran qv find v($q) at=$&tw
+      let rx[nb] = qv gt vh
+      let nb = nb + 1
+    end
+    let t = tw + 1n
+    if t gt 118.5n
       let go = 0
-    else
-      foreach q q0 q1 q2 q3
-        meas tran qv find v($q) at=$&tw
-        let rx[nb] = qv gt vh
-        let nb = nb + 1
-      end
-      let t = tw + 1n
     end
   end
 end
 let k = 7
-let nerr = 0
-let nones = 0
+let nerr_before = 0
 while k lt nb
-  let nerr = nerr + abs(rx[k] - abs(rx[k-6] - rx[k-7]))
-  let nones = nones + rx[k]
+  let e = abs(rx[k] - abs(rx[k-6] - rx[k-7]))
+  if e gt 0
+    echo "  wrong bit before idle: index $&k of $&nb"
+  end
+  let nerr_before = nerr_before + e
   let k = k + 1
 end
-let ncmp = nb - 7
-echo "prbs_before_idle: bits read $&nb, compared $&ncmp, ones $&nones, errors $&nerr"
-* ---------- words after wake: from 121 ns (the first word after wake may hold copies taken in idle:
-* the logic re-locks)
+let bits_compared_before_idle = nb - 7
+let errors_before_idle = nerr_before
 let nb = 0
-let t = 121n
+let t = 131n
 let go = 1
 while go gt 0
-  let tw = -1
   meas tran tw when v(ckw)=vh rise=1 from=$&t
-  if tw lt t
+  if tw gt 151.5n
     let go = 0
   else
-    if tw gt 137.5n
+    foreach q q0 q1 q2 q3
+      meas tran qv find v($q) at=$&tw
+      let rx[nb] = qv gt vh
+      let nb = nb + 1
+    end
+    let t = tw + 1n
+    if t gt 148n
       let go = 0
-    else
-      foreach q q0 q1 q2 q3
-        meas tran qv find v($q) at=$&tw
-        let rx[nb] = qv gt vh
-        let nb = nb + 1
-      end
-      let t = tw + 1n
     end
   end
 end
 let k = 7
-let nerr = 0
-let nones = 0
+let nerr_after = 0
 while k lt nb
-  let nerr = nerr + abs(rx[k] - abs(rx[k-6] - rx[k-7]))
-  let nones = nones + rx[k]
+  let nerr_after = nerr_after + abs(rx[k] - abs(rx[k-6] - rx[k-7]))
   let k = k + 1
 end
-let ncmp = nb - 7
-echo "prbs_after_wake: bits read $&nb, compared $&ncmp, ones $&nones, errors $&nerr"
-meas tran ckw_first when v(ckw)=vh rise=1
-meas tran ckw_wake when v(ckw)=vh rise=1 from=116n
-* ---------- Q's delay after CKW falls (last crossing within the half word), every word 6..111 ns
+let bits_compared_after_wake = nb - 7
+let errors_after_wake = nerr_after
+* bits read right: the bits compared before idle and after wake, 0 if any is wrong or if fewer than
+* 8 are compared after wake
+let bits_read_right = bits_compared_before_idle + bits_compared_after_wake
+if nerr_before + nerr_after gt 0
+  let bits_read_right = 0
+end
+if bits_compared_after_wake lt 8
+  let bits_read_right = 0
+end
+print bits_compared_before_idle errors_before_idle bits_compared_after_wake errors_after_wake
+print bits_read_right
+* ---------- copy phases (the design review of the lean lane, U3): each copy phase's end (the later
+* of PHj falling and PHjB rising through VDD/2: its transmission gate is shut) against the next
+* data change, the next mid-bit (the earlier of SCKP rising and SCKN falling: the deserialisers'
+* second gate opens and NB2 takes the next bit). Six copies of each phase from 20 ns; smallest.
+let copy_margin_ps = 1e4
+let copy_end_ps = 0
+set pbs = ( ph0b ph1b ph2b ph3b )
+let j = 0
+foreach p ph0 ph1 ph2 ph3
+  let j = j + 1
+  set pb = $pbs[$&j]
+  let t = 20n
+  let k = 0
+  while k lt 6
+    meas tran tf when v($p)=vh fall=1 from=$&t
+    let tfa = tf - 0.3n
+    meas tran tb when v($pb)=vh rise=1 from=$&tfa
+    let te = (tf + tb + abs(tf - tb))/2
+    let ta = te - 0.79n
+    meas tran tbs when v(sckn)=vh rise=last from=$&ta to=$&te
+    meas tran tm1 when v(sckp)=vh rise=1 from=$&tbs
+    meas tran tm2 when v(sckn)=vh fall=1 from=$&tbs
+    let tm = (tm1 + tm2 - abs(tm1 - tm2))/2
+    let m = (tm - te)*1e12
+    if m lt copy_margin_ps
+      let copy_margin_ps = m
+    end
+    let e = (te - tbs)*1e12
+    if e gt copy_end_ps
+      let copy_end_ps = e
+    end
+    let t = te + 1n
+    let k = k + 1
+  end
+end
+* copy_end_ps: the latest copy end after its bit's start (SCKN rising)
+print copy_margin_ps copy_end_ps
+* cmos_div4's selects change in a bit's first half, while each phase line's two sources are equal:
+* each select's change (VDD/2, rising or falling) against the next mid-bit (SCKP rising); twelve of
+* each from 20 ns
+let select_margin_ps = 1e4
+foreach s xdiv.sel0 xdiv.sel1 xdiv.sel2 xdiv.sel3
+  let t = 20n
+  let k = 0
+  while k lt 12
+    meas tran ts when v($s)=vh cross=1 from=$&t
+    meas tran tsm when v(sckp)=vh rise=1 from=ts
+    let m = (tsm - ts)*1e12
+    if m lt select_margin_ps
+      let select_margin_ps = m
+    end
+    let t = ts + 1n
+    let k = k + 1
+  end
+end
+print select_margin_ps
+* ---------- Q's delay after CKW falls (last crossing within the half word), every word 6..110 ns
+let q_delay_min_ps = 1e4
+let q_delay_max_ps = 0
 foreach q q0 q1 q2 q3
-  let dmin = 1
-  let dmax = -1
-  let nch = 0
   let t = 6n
-  let go = 1
-  while go gt 0
-    let tf = -1
+  while t lt 108n
     meas tran tf when v(ckw)=vh fall=1 from=$&t
-    if tf lt t
-      let go = 0
-    else
-      if tf gt 109n
-        let go = 0
-      else
-        let tq = -1
-        let tto = tf + 1.6n
-        meas tran tq when v($q)=vh cross=last from=$&tf to=$&tto
-        if tq gt tf
-          let d = tq - tf
-          let nch = nch + 1
-          if d lt dmin
-            let dmin = d
-          end
-          if d gt dmax
-            let dmax = d
-          end
-        end
-        let t = tf + 1n
+    let tto = tf + 1.6n
+    let tq = 0
+    meas tran tq when v($q)=vh cross=last from=$&tf to=$&tto
+    if tq gt tf
+      let d = (tq - tf)*1e12
+      if d lt q_delay_min_ps
+        let q_delay_min_ps = d
+      end
+      if d gt q_delay_max_ps
+        let q_delay_max_ps = d
       end
     end
+    let t = tf + 1n
   end
-  let dminp = dmin*1e12
-  let dmaxp = dmax*1e12
-  echo "delay_after_ckw_fall $q: $&dminp .. $&dmaxp ps over $&nch changes"
 end
-* ---------- clocks: CKW and CK1G25 duty, edges; shifter delays
+print q_delay_min_ps q_delay_max_ps
+* ---------- clocks: CKW's and CK1G25's duty (high fraction), shifter delays
 meas tran w_r1 when v(ckw)=vh rise=10
 meas tran w_f1 when v(ckw)=vh fall=1 from=w_r1
 meas tran w_r2 when v(ckw)=vh rise=1 from=w_f1
 let ckw_duty = (w_f1-w_r1)/(w_r2-w_r1)
 let ckw_period_ns = (w_r2-w_r1)*1e9
-echo "ckw_duty = $&ckw_duty, period $&ckw_period_ns ns"
-meas tran k_r1 when v(ck)=vh rise=20
+meas tran k_r1 when v(ck)=vh rise=40
 meas tran k_f1 when v(ck)=vh fall=1 from=k_r1
 meas tran k_r2 when v(ck)=vh rise=1 from=k_f1
-let ck_duty = (k_f1-k_r1)/(k_r2-k_r1)
-echo "ck1g25 high fraction = $&ck_duty"
-let v20 = 0.2*vddmax
-let v80 = 0.8*vddmax
-meas tran ckw_tr trig v(ckw) val=$&v20 rise=10 targ v(ckw) val=$&v80 rise=10
-meas tran ckw_tf trig v(ckw) val=$&v80 fall=10 targ v(ckw) val=$&v20 fall=10
+let ck1g25_duty = (k_f1-k_r1)/(k_r2-k_r1)
+print ckw_duty ckw_period_ns ck1g25_duty
 let kd = v(kn)-v(kp)
 meas tran kx_r when kd=0 rise=20
 meas tran ko_r when v(ck)=vh rise=1 from=kx_r
 meas tran kx_f when kd=0 fall=20
 meas tran ko_f when v(ck)=vh fall=1 from=kx_f
-let ls_k_rise_ps = (ko_r-kx_r)*1e12
-let ls_k_fall_ps = (ko_f-kx_f)*1e12
-echo "clock shifter delay rise/fall: $&ls_k_rise_ps / $&ls_k_fall_ps ps"
+let ls_clock_rise_ps = (ko_r-kx_r)*1e12
+let ls_clock_fall_ps = (ko_f-kx_f)*1e12
 let dd = v(dn)-v(dp)
 meas tran dx_r when dd=0 rise=10
 meas tran do_r when v(dinb)=vh rise=1 from=dx_r
 meas tran dx_f when dd=0 fall=10
 meas tran do_f when v(dinb)=vh fall=1 from=dx_f
-let ls_d_rise_ps = (do_r-dx_r)*1e12
-let ls_d_fall_ps = (do_f-dx_f)*1e12
-echo "data shifter delay rise/fall: $&ls_d_rise_ps / $&ls_d_fall_ps ps"
-* sampling instant (the samplers' gates close) and the copy's end, against the data's bit
-meas tran tckr when v(ck)=vh rise=40
-meas tran tsn when v(sckn)=vh fall=1 from=tckr
-meas tran tsp when v(sckp)=vh rise=1 from=tckr
-let d_sn = (tsn-tckr)*1e12
-let d_sp = (tsp-tckr)*1e12
-echo "after CK1G25 rises (mid-bit): SCKN falls $&d_sn ps, SCKP rises $&d_sp ps"
-meas tran tp3 when v(ph3)=vh fall=8
-let tp3a = tp3 - 0.8n
-meas tran tbs when v(sckn)=vh rise=last from=$&tp3a to=tp3
-meas tran tp3b when v(ph3b)=vh rise=1 from=tbs
-meas tran tmid when v(sckp)=vh rise=1 from=tbs
-let d_p3 = (tp3-tbs)*1e12
-let d_p3b = (tp3b-tbs)*1e12
-let d_mid = (tmid-tbs)*1e12
-echo "after a bit starts (SCKN rises): PH3B rises $&d_p3b ps, PH3 falls $&d_p3 ps; the next mid-bit (SCKP rises) $&d_mid ps"
-* ---------- power at 8..108 ns (mission) and in idle (113..116 ns)
-meas tran icc_k avg i(VCC1) from=8n to=108n
-meas tran icc_d avg i(VCC2) from=8n to=108n
-meas tran idd_k avg i(VDD1) from=8n to=108n
-meas tran idd_d avg i(VDD2) from=8n to=108n
-meas tran idd_div avg i(VDD3) from=8n to=108n
-meas tran idd_des avg i(VDD4) from=8n to=108n
-let p_lsk_mw = -(icc_k*vecmax(v(vcck)) + idd_k*vddmax)*1e3
-let p_lsd_mw = -(icc_d*vecmax(v(vccd)) + idd_d*vddmax)*1e3
-let p_div_mw = -idd_div*vddmax*1e3
-let p_des_mw = -idd_des*vddmax*1e3
-echo "power: clock shifter $&p_lsk_mw mW, data shifter $&p_lsd_mw mW, cmos_div4 $&p_div_mw mW (its lines into nine deserialisers), cmos_deser4 $&p_des_mw mW"
-meas tran icc_k_idle avg i(VCC1) from=113n to=116n
-meas tran idd_k_idle avg i(VDD1) from=113n to=116n
-meas tran idd_div_idle avg i(VDD3) from=113n to=116n
-meas tran idd_des_idle avg i(VDD4) from=113n to=116n
-* levels in idle (from 1 ns after IDLE rises)
+let ls_data_rise_ps = (do_r-dx_r)*1e12
+let ls_data_fall_ps = (do_f-dx_f)*1e12
+print ls_clock_rise_ps ls_clock_fall_ps ls_data_rise_ps ls_data_fall_ps
+* the shifters' receiver input common mode in mission (AP, AN)
+meas tran ls_in_cm_v avg v(xlsk.ap) from=20n to=100n
+print ls_in_cm_v
+* ---------- power, mission (20..120 ns) and idle (123..126 ns)
+meas tran icc_k avg i(VCC1) from=20n to=120n
+meas tran icc_d avg i(VCC2) from=20n to=120n
+meas tran idd_k avg i(VDD1) from=20n to=120n
+meas tran idd_d avg i(VDD2) from=20n to=120n
+meas tran idd_div avg i(VDD3) from=20n to=120n
+meas tran idd_des avg i(VDD4) from=20n to=120n
+let p_ls_clock_mw = -(icc_k*vecmax(v(vcck)) + idd_k*vddmax)*1e3
+let p_ls_data_mw = -(icc_d*vecmax(v(vccd)) + idd_d*vddmax)*1e3
+let p_div4_mw = -idd_div*vddmax*1e3
+let p_deser4_mw = -idd_des*vddmax*1e3
+print p_ls_clock_mw p_ls_data_mw p_div4_mw p_deser4_mw
+meas tran icc_ki avg i(VCC1) from=123n to=126n
+meas tran idd_ki avg i(VDD1) from=123n to=126n
+let p_ls_idle_mw = -(icc_ki*vecmax(v(vcck)) + idd_ki*vddmax)*1e3
+print p_ls_idle_mw
+* levels in idle (from 1 ns after IDLE rises): D at VDD, CK1G25 and the data shifter's OUT low
 let dq = v(q0)+v(q1)+v(q2)+v(q3)
-meas tran idle_q_min min dq from=113n to=116n
-meas tran idle_q_max max dq from=113n to=116n
-meas tran idle_ckw_max max v(ckw) from=113n to=116n
-meas tran idle_ckw_min min v(ckw) from=113n to=116n
-meas tran idle_ck_max max v(ck) from=113n to=116n
-meas tran idle_dinb_max max v(dinb) from=113n to=116n
-* ---------- stress: every node of an sg13_lv device, its largest and smallest voltage
-let hi = v(vdds)*0
-let lo = v(vdds)*0
-foreach n ck ckw dinb idle idleb ph0 ph0b ph1 ph1b ph2 ph2b ph3 ph3b q0 q1 q2 q3 sckn sckp vddd vddk vdds vddv xdes.mid xdes.mid2 xdes.nb xdes.nb2 xdes.o0 xdes.o1 xdes.o2 xdes.s0 xdes.s1 xdes.s2 xdes.s3 xdiv.a0 xdiv.a1 xdiv.a2 xdiv.a3 xdiv.cw1 xdiv.f1 xdiv.f1b xdiv.f2 xdiv.f2b xdiv.idlep xdiv.m1 xdiv.m2 xdiv.mb1 xdiv.mb2 xdiv.sf1 xdiv.sf2 xdiv.ua xdiv.ub xdiv.y0 xdiv.y1 xdiv.y2 xdiv.y3 xdiv.z0 xdiv.z1 xdiv.z2 xdiv.z3 xlsd.an xlsd.ap xlsd.d1 xlsd.d2 xlsd.idleb xlsd.s xlsd.xn xlsd.xp xlsk.an xlsk.ap xlsk.d1 xlsk.d2 xlsk.idleb xlsk.s xlsk.xn xlsk.xp
-  let x = v($n)
-  let hi = hi + (x - hi)*(x gt hi)
-  let lo = lo + (x - lo)*(x lt lo)
-  let xm = vecmax(x)
-  let xn = vecmin(x)
-  if xm gt vddmax + 0.02
-    meas tran xmax max v($n)
-    echo "  above VDD + 20 mV: $n max $&xm"
-  end
-  if xn lt -0.02
-    meas tran xmin min v($n)
-    echo "  below VSS - 20 mV: $n min $&xn"
-  end
-end
-let vmax = vecmax(hi)
-let vmin = vecmin(lo)
-echo "stress: largest node voltage $&vmax V, smallest $&vmin V"
-* every sg13_lv device (devices with the same terminals once): the largest difference between any
-* two of its terminals, bulk included, at the same time (max - min of its terminals)
-let smax = 0
+meas tran idle_q_sum_min_v min dq from=123n to=126n
+meas tran idle_ck1g25_max_v max v(ck) from=123n to=126n
+meas tran idle_dinb_max_v max v(dinb) from=123n to=126n
+meas tran idle_ls_in_max_v max v(xlsk.ap) from=123n to=126n
+print idle_q_sum_min_v idle_ck1g25_max_v idle_dinb_max_v idle_ls_in_max_v
+* ---------- stress: for every sg13_lv device of the back end, the largest difference between any
+* two of its terminals, bulk included, at the same time (max - min of its four terminals): over
+* the whole run (lv_mos_max_v), and for the shifters' devices in idle, 123..126 ns
+* (shifter_idle_stress_v)
 set sa = ( )
-set sa = ( $sa vss0 ck vss0 sckn vss0 idle vss0 idleb vss0 sckn vss0 vddv vss0 sckp vss0 vddv vss0 )
-set sa = ( $sa vddv vss0 sckn vss0 sckn vss0 vddv vss0 sckp vss0 vddv vss0 vddv vss0 sckn vss0 sckn )
-set sa = ( $sa vddv vss0 sckn vddv vss0 vddv vddv vss0 vddv vddv vss0 vddv vddv vss0 vddv vddv vss0 )
-set sa = ( $sa vddv vss0 vddv idleb vss0 ph0b vss0 ph0 vss0 vddv vss0 vddv idleb vss0 ph1b vss0 ph1 )
-set sa = ( $sa vss0 vddv vss0 vddv idleb vss0 ph2b vss0 ph2 vss0 vddv vss0 vddv idleb vss0 ph3b vss0 )
-set sa = ( $sa ph3 vss0 vddv vss0 ckw vss0 dinb vss0 vdds vss0 sckn idleb vss0 vdds vss0 ph0b vss0 )
-set sa = ( $sa ph1b vss0 ph2b vss0 vdds vss0 ph3b vss0 vdds vss0 ph3b vss0 vdds vss0 ph3b vss0 ph3b )
-set sa = ( $sa vss0 q3 vss0 vss0 idle vss0 vss0 vss0 vss0 vddk vddk vddk ck vss0 vss0 vss0 idle vss0 )
-set sa = ( $sa vss0 vss0 vss0 vddd vddd vddd dinb vss0 )
+set sa = ( $sa xlsk.nb xlsk.nb xlsk.s xlsk.d1 xlsk.d2 xlsk.d1 xlsk.d2 xlsk.d2 xlsk.e xlsk.e ck ck )
+set sa = ( $sa xlsd.nb xlsd.nb xlsd.s xlsd.d1 xlsd.d2 xlsd.d1 xlsd.d2 xlsd.d2 xlsd.e xlsd.e dinb )
+set sa = ( $sa dinb xdiv.cki xdiv.cki xdiv.cki xdiv.ck2 xdiv.ck2 xdiv.ck3 xdiv.ck3 sckn sckn sckp )
+set sa = ( $sa sckp idleb idleb xdiv.idlep xdiv.idlep xdiv.f2b xdiv.f2b xdiv.mb1 xdiv.mb1 )
+set sa = ( $sa xdiv.mb1 xdiv.mb1 xdiv.f1 xdiv.f1 xdiv.f1b xdiv.f1b xdiv.f1b xdiv.f1b xdiv.f1 )
+set sa = ( $sa xdiv.f1 xdiv.mb2 xdiv.mb2 xdiv.mb2 xdiv.mb2 xdiv.f2 xdiv.f2 xdiv.f2b xdiv.f2b )
+set sa = ( $sa xdiv.f2b xdiv.f2b xdiv.f2b xdiv.f2b xdiv.g xdiv.f2 xdiv.f2 xdiv.h xdiv.g xdiv.g )
+set sa = ( $sa xdiv.x0 xdiv.h xdiv.h xdiv.x1 xdiv.h xdiv.h xdiv.x2 xdiv.g xdiv.g xdiv.x3 )
+set sa = ( $sa xdiv.selb0 xdiv.selb0 xdiv.sel0 xdiv.sel0 xdiv.selb1 xdiv.selb1 xdiv.sel1 )
+set sa = ( $sa xdiv.sel1 xdiv.selb2 xdiv.selb2 xdiv.sel2 xdiv.sel2 xdiv.selb3 xdiv.selb3 )
+set sa = ( $sa xdiv.sel3 xdiv.sel3 sckp sckp xdiv.idlep xdiv.idlep ph0b ph0b ph0 ph0 sckp sckp )
+set sa = ( $sa xdiv.idlep xdiv.idlep ph1b ph1b ph1 ph1 sckp sckp xdiv.idlep xdiv.idlep ph2b ph2b )
+set sa = ( $sa ph2 ph2 sckp sckp xdiv.idlep xdiv.idlep ph3b ph3b ph3 ph3 xdiv.cw1 xdiv.cw1 ckw )
+set sa = ( $sa ckw dinb dinb xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb2 xdes.nb2 xdes.nb2 )
+set sa = ( $sa xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.o0 xdes.o0 xdes.o0 xdes.o0 )
+set sa = ( $sa xdes.o1 xdes.o1 xdes.o1 xdes.o1 xdes.o2 xdes.o2 xdes.o2 xdes.o2 xdes.nb2 xdes.nb2 )
+set sa = ( $sa q3 q3 )
 set sb = ( )
-set sb = ( $sb ck sckn sckn sckp idle idleb idleb vddv sckp vddv xdiv.m1 xdiv.m1 sckn vddv xdiv.f1 )
-set sb = ( $sb xdiv.f1 xdiv.f1 xdiv.f1 sckp vddv sckp vddv xdiv.m2 xdiv.m2 sckn vddv xdiv.f2 xdiv.f2 )
-set sb = ( $sb xdiv.f2 xdiv.f2 sckp vddv sckn vddv xdiv.f1 sckn vddv xdiv.sf1 xdiv.f2b xdiv.f2 xdiv.sf2 )
-set sb = ( $sb xdiv.f2 xdiv.f2b xdiv.f2 xdiv.f2 xdiv.f2b xdiv.f2 xdiv.f2b xdiv.f2 xdiv.sf2 xdiv.a0 )
-set sb = ( $sb xdiv.a0 idleb xdiv.a0 vddv ph0b vddv ph0 ph0b xdiv.a1 xdiv.a1 idleb xdiv.a1 vddv ph1b )
-set sb = ( $sb vddv ph1 ph1b xdiv.a2 xdiv.a2 idleb xdiv.a2 vddv ph2b vddv ph2 ph2b xdiv.a3 xdiv.a3 )
-set sb = ( $sb idleb xdiv.a3 vddv ph3b vddv ph3 ph3b xdiv.cw1 xdiv.cw1 ckw vddv dinb sckp xdes.mid )
-set sb = ( $sb xdes.mid sckp vdds vdds xdes.mid2 xdes.mid2 ph0 vdds ph1 vdds ph2 vdds xdes.o0 xdes.o0 )
-set sb = ( $sb ph3 q0 xdes.o1 xdes.o1 ph3 q1 xdes.o2 xdes.o2 ph3 q2 ph3 vdds q3 vdds xlsk.idleb xlsk.idleb )
-set sb = ( $sb vddk idle xlsk.idleb xlsk.an xlsk.ap xlsk.d1 xlsk.d1 xlsk.d2 vddk ck xlsd.idleb xlsd.idleb )
-set sb = ( $sb vddd idle xlsd.idleb xlsd.an xlsd.ap xlsd.d1 xlsd.d1 xlsd.d2 vddd dinb )
+set sb = ( $sb xlsk.nb idle xlsk.nb xlsk.ap xlsk.an xlsk.d1 xlsk.d1 idle xlsk.d2 xlsk.d2 xlsk.e )
+set sb = ( $sb xlsk.e xlsd.nb idle xlsd.nb xlsd.ap xlsd.an xlsd.d1 xlsd.d1 idle xlsd.d2 xlsd.d2 )
+set sb = ( $sb xlsd.e xlsd.e ck ck xdiv.idlep xdiv.cki xdiv.cki xdiv.ck2 xdiv.ck2 xdiv.ck3 )
+set sb = ( $sb xdiv.ck3 sckn sckn idle idle idleb idleb xdiv.ck3 xdiv.ck2 xdiv.m1 xdiv.m1 )
+set sb = ( $sb xdiv.ck2 xdiv.ck3 xdiv.sf1 xdiv.sf1 xdiv.f1 xdiv.f1 xdiv.ck3 xdiv.ck2 xdiv.ck3 )
+set sb = ( $sb xdiv.ck2 xdiv.m2 xdiv.m2 xdiv.ck2 xdiv.ck3 xdiv.sf2 xdiv.sf2 xdiv.f2 xdiv.f2 )
+set sb = ( $sb xdiv.ck3 xdiv.ck2 idleb xdiv.idlep xdiv.idlep idleb xdiv.idlep xdiv.idlep xdiv.f1 )
+set sb = ( $sb xdiv.f1b xdiv.f1b xdiv.f1 xdiv.f1b xdiv.f1b xdiv.f1b xdiv.f1 xdiv.f1 xdiv.f1b )
+set sb = ( $sb xdiv.f1 xdiv.f1 xdiv.x0 xdiv.x0 xdiv.selb0 xdiv.selb0 xdiv.x1 xdiv.x1 xdiv.selb1 )
+set sb = ( $sb xdiv.selb1 xdiv.x2 xdiv.x2 xdiv.selb2 xdiv.selb2 xdiv.x3 xdiv.x3 xdiv.selb3 )
+set sb = ( $sb xdiv.selb3 xdiv.sel0 xdiv.selb0 xdiv.selb0 xdiv.sel0 xdiv.w0 xdiv.w0 ph0b ph0b )
+set sb = ( $sb xdiv.sel1 xdiv.selb1 xdiv.selb1 xdiv.sel1 xdiv.w1 xdiv.w1 ph1b ph1b xdiv.sel2 )
+set sb = ( $sb xdiv.selb2 xdiv.selb2 xdiv.sel2 xdiv.w2 xdiv.w2 ph2b ph2b xdiv.sel3 xdiv.selb3 )
+set sb = ( $sb xdiv.selb3 xdiv.sel3 xdiv.w3 xdiv.w3 ph3b ph3b xdiv.f2 xdiv.f2 xdiv.cw1 xdiv.cw1 )
+set sb = ( $sb sckn sckp xdes.mid xdes.mid sckp sckn idleb xdes.mid2 xdes.mid2 ph0 ph0b ph1 ph1b )
+set sb = ( $sb ph2 ph2b xdes.s0 xdes.s0 ph3 ph3b xdes.s1 xdes.s1 ph3 ph3b xdes.s2 xdes.s2 ph3 )
+set sb = ( $sb ph3b ph3 ph3b xdes.s3 xdes.s3 )
 set sc = ( )
-set sc = ( $sc sckn vddv sckp vddv idleb vddv xdiv.idlep xdiv.idlep xdiv.f2b xdiv.f2b xdiv.mb1 xdiv.mb1 )
-set sc = ( $sc xdiv.mb1 xdiv.mb1 xdiv.sf1 xdiv.sf1 xdiv.f1b xdiv.f1b xdiv.f1b xdiv.f1b xdiv.f1 xdiv.f1 )
-set sc = ( $sc xdiv.mb2 xdiv.mb2 xdiv.mb2 xdiv.mb2 xdiv.sf2 xdiv.sf2 xdiv.f2b xdiv.f2b xdiv.f2b xdiv.f2b )
-set sc = ( $sc xdiv.f1 xdiv.f1b xdiv.ua xdiv.f1b xdiv.f1 xdiv.ub xdiv.ua xdiv.ua xdiv.y0 xdiv.ua )
-set sc = ( $sc xdiv.ua xdiv.y1 xdiv.ub xdiv.ub xdiv.y2 xdiv.ub xdiv.ub xdiv.y3 xdiv.y0 xdiv.y0 xdiv.a0 )
-set sc = ( $sc xdiv.idlep xdiv.z0 xdiv.z0 xdiv.z0 ph0b vddv xdiv.y1 xdiv.y1 xdiv.a1 xdiv.idlep xdiv.z1 )
-set sc = ( $sc xdiv.z1 xdiv.z1 ph1b vddv xdiv.y2 xdiv.y2 xdiv.a2 xdiv.idlep xdiv.z2 xdiv.z2 xdiv.z2 )
-set sc = ( $sc ph2b vddv xdiv.y3 xdiv.y3 xdiv.a3 xdiv.idlep xdiv.z3 xdiv.z3 xdiv.z3 ph3b vddv xdiv.f2 )
-set sc = ( $sc xdiv.f2 xdiv.cw1 xdiv.cw1 sckn vdds xdes.nb xdes.nb xdes.mid2 xdes.mid2 xdes.mid2 )
-set sc = ( $sc xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.s0 xdes.s0 )
-set sc = ( $sc q0 vdds xdes.s1 xdes.s1 q1 vdds xdes.s2 xdes.s2 q2 vdds xdes.nb2 xdes.nb2 xdes.s3 )
-set sc = ( $sc xdes.s3 xlsk.xp xlsk.xn xlsk.idleb xlsk.idleb xlsk.s xlsk.d1 xlsk.d2 xlsk.d1 xlsk.d2 )
-set sc = ( $sc xlsk.idleb xlsk.d2 xlsk.d2 xlsd.xp xlsd.xn xlsd.idleb xlsd.idleb xlsd.s xlsd.d1 xlsd.d2 )
-set sc = ( $sc xlsd.d1 xlsd.d2 xlsd.idleb xlsd.d2 xlsd.d2 )
+set sc = ( $sc vss0 vss0 vss0 xlsk.s xlsk.s vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 )
+set sc = ( $sc xlsd.s xlsd.s vddd vddd vss0 vddd vss0 vddd vss0 vss0 idleb vss0 vss0 vddv vss0 )
+set sc = ( $sc vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv xdiv.m1 xdiv.m1 vss0 vddv xdiv.sf1 )
+set sc = ( $sc xdiv.sf1 vss0 vddv vss0 vddv xdiv.sf1 xdiv.sf1 xdiv.m2 xdiv.m2 vss0 vddv xdiv.sf2 )
+set sc = ( $sc xdiv.sf2 vss0 vddv vss0 vddv xdiv.sf2 xdiv.sf2 xdiv.g xdiv.g vss0 xdiv.h xdiv.h )
+set sc = ( $sc vss0 xdiv.x0 xdiv.x0 vss0 xdiv.x1 xdiv.x1 vss0 xdiv.x2 xdiv.x2 vss0 xdiv.x3 )
+set sc = ( $sc xdiv.x3 vss0 vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv )
+set sc = ( $sc vss0 vddv xdiv.w0 xdiv.w0 xdiv.w0 xdiv.w0 vss0 vddv vss0 vddv xdiv.w1 xdiv.w1 )
+set sc = ( $sc xdiv.w1 xdiv.w1 vss0 vddv vss0 vddv xdiv.w2 xdiv.w2 xdiv.w2 xdiv.w2 vss0 vddv vss0 )
+set sc = ( $sc vddv xdiv.w3 xdiv.w3 xdiv.w3 xdiv.w3 vss0 vddv vss0 vddv vss0 vddv vss0 vddv )
+set sc = ( $sc xdes.mid xdes.mid vss0 vdds xdes.mid2 xdes.mid2 xdes.mid2 vss0 vdds xdes.s0 )
+set sc = ( $sc xdes.s0 xdes.s1 xdes.s1 xdes.s2 xdes.s2 vss0 vdds q0 q0 vss0 vdds q1 q1 vss0 vdds )
+set sc = ( $sc q2 q2 xdes.s3 xdes.s3 vss0 vdds )
 set sd = ( )
-set sd = ( $sd sckn vddv sckp vddv idleb vddv xdiv.idlep xdiv.idlep xdiv.m1 xdiv.m1 xdiv.mb1 xdiv.mb1 )
-set sd = ( $sd xdiv.sf1 xdiv.sf1 xdiv.sf1 xdiv.sf1 xdiv.f1b xdiv.f1b xdiv.sf1 xdiv.sf1 xdiv.m2 xdiv.m2 )
-set sd = ( $sd xdiv.mb2 xdiv.mb2 xdiv.sf2 xdiv.sf2 xdiv.sf2 xdiv.sf2 xdiv.f2b xdiv.f2b xdiv.sf2 xdiv.sf2 )
-set sd = ( $sd xdiv.ua xdiv.ua xdiv.ua xdiv.ub xdiv.ub xdiv.ub xdiv.y0 xdiv.y0 xdiv.y0 xdiv.y1 xdiv.y1 )
-set sd = ( $sd xdiv.y1 xdiv.y2 xdiv.y2 xdiv.y2 xdiv.y3 xdiv.y3 xdiv.y3 xdiv.y0 xdiv.y0 xdiv.z0 xdiv.z0 )
-set sd = ( $sd xdiv.z0 xdiv.z0 xdiv.z0 ph0b vddv xdiv.y1 xdiv.y1 xdiv.z1 xdiv.z1 xdiv.z1 xdiv.z1 )
-set sd = ( $sd xdiv.z1 ph1b vddv xdiv.y2 xdiv.y2 xdiv.z2 xdiv.z2 xdiv.z2 xdiv.z2 xdiv.z2 ph2b vddv )
-set sd = ( $sd xdiv.y3 xdiv.y3 xdiv.z3 xdiv.z3 xdiv.z3 xdiv.z3 xdiv.z3 ph3b vddv xdiv.f2 xdiv.f2 )
-set sd = ( $sd xdiv.cw1 xdiv.cw1 xdes.mid xdes.mid xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb2 )
-set sd = ( $sd xdes.nb2 xdes.s0 xdes.s0 xdes.s1 xdes.s1 xdes.s2 xdes.s2 xdes.s0 xdes.s0 xdes.o0 xdes.o0 )
-set sd = ( $sd xdes.s1 xdes.s1 xdes.o1 xdes.o1 xdes.s2 xdes.s2 xdes.o2 xdes.o2 xdes.s3 xdes.s3 xdes.s3 )
-set sd = ( $sd xdes.s3 xlsk.xp xlsk.xn xlsk.idleb xlsk.idleb xlsk.s xlsk.s xlsk.s xlsk.d1 xlsk.d2 )
-set sd = ( $sd xlsk.idleb xlsk.d2 xlsk.d2 xlsd.xp xlsd.xn xlsd.idleb xlsd.idleb xlsd.s xlsd.s xlsd.s )
-set sd = ( $sd xlsd.d1 xlsd.d2 xlsd.idleb xlsd.d2 xlsd.d2 )
+set sd = ( $sd vss0 vss0 vss0 vss0 vss0 vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 vss0 )
+set sd = ( $sd vss0 vddd vddd vss0 vddd vss0 vddd vss0 vss0 vddv vss0 vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vss0 vddv vss0 vss0 vddv vss0 vss0 vddv vss0 vss0 vddv vss0 vss0 vddv )
+set sd = ( $sd vss0 vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 )
+set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vdds vss0 vdds vss0 vdds vdds vss0 vdds vss0 vdds )
+set sd = ( $sd vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds )
+set sd = ( $sd vss0 vdds vss0 vdds )
 set sl = ( )
-set sl = ( $sl xdiv.xmk1n xdiv.xmk1p xdiv.xmk2n xdiv.xmk2p xdiv.xmvn xdiv.xmvp xdiv.xmv2n xdiv.xmv2p )
-set sl = ( $sl xdiv.xma1n xdiv.xma1p xdiv.xmb1n xdiv.xmb1p xdiv.xmc1n xdiv.xmc1p xdiv.xmd1n xdiv.xmd1p )
-set sl = ( $sl xdiv.xme1n xdiv.xme1p xdiv.xmf1n xdiv.xmf1p xdiv.xma2n xdiv.xma2p xdiv.xmb2n xdiv.xmb2p )
-set sl = ( $sl xdiv.xmc2n xdiv.xmc2p xdiv.xmd2n xdiv.xmd2p xdiv.xme2n xdiv.xme2p xdiv.xmf2n xdiv.xmf2p )
-set sl = ( $sl xdiv.xmu1n xdiv.xmu1p xdiv.xmu1u xdiv.xmu0n xdiv.xmu0p xdiv.xmu0u xdiv.xmy0n xdiv.xmy0p )
-set sl = ( $sl xdiv.xmy0u xdiv.xmy1n xdiv.xmy1p xdiv.xmy1u xdiv.xmy2n xdiv.xmy2p xdiv.xmy2u xdiv.xmy3n )
-set sl = ( $sl xdiv.xmy3p xdiv.xmy3u xdiv.xmpa0n xdiv.xmpa0p xdiv.xmpg0n xdiv.xmpg0p xdiv.xmph0 xdiv.xmpb0n )
-set sl = ( $sl xdiv.xmpb0p xdiv.xmpc0n xdiv.xmpc0p xdiv.xmpa1n xdiv.xmpa1p xdiv.xmpg1n xdiv.xmpg1p )
-set sl = ( $sl xdiv.xmph1 xdiv.xmpb1n xdiv.xmpb1p xdiv.xmpc1n xdiv.xmpc1p xdiv.xmpa2n xdiv.xmpa2p )
-set sl = ( $sl xdiv.xmpg2n xdiv.xmpg2p xdiv.xmph2 xdiv.xmpb2n xdiv.xmpb2p xdiv.xmpc2n xdiv.xmpc2p )
-set sl = ( $sl xdiv.xmpa3n xdiv.xmpa3p xdiv.xmpg3n xdiv.xmpg3p xdiv.xmph3 xdiv.xmpb3n xdiv.xmpb3p )
-set sl = ( $sl xdiv.xmpc3n xdiv.xmpc3p xdiv.xmw1n xdiv.xmw1p xdiv.xmw3n xdiv.xmw3p xdes.xman xdes.xmap )
-set sl = ( $sl xdes.xmbn xdes.xmbp xdes.xmcn xdes.xmcp xdes.xmci xdes.xmdn xdes.xmdp xdes.xms0n xdes.xms0p )
-set sl = ( $sl xdes.xms1n xdes.xms1p xdes.xms2n xdes.xms2p xdes.xmi0n xdes.xmi0p xdes.xmt0n xdes.xmt0p )
-set sl = ( $sl xdes.xmi1n xdes.xmi1p xdes.xmt1n xdes.xmt1p xdes.xmi2n xdes.xmi2p xdes.xmt2n xdes.xmt2p )
-set sl = ( $sl xdes.xms3n xdes.xms3p xdes.xmi3n xdes.xmi3p xlsk.xmsp xlsk.xmsn xlsk.xmi1 xlsk.xmi2 )
-set sl = ( $sl xlsk.xmtl xlsk.xmn1 xlsk.xmn2 xlsk.xmp1 xlsk.xmp2 xlsk.xmpu xlsk.xmo1 xlsk.xmo3 xlsd.xmsp )
-set sl = ( $sl xlsd.xmsn xlsd.xmi1 xlsd.xmi2 xlsd.xmtl xlsd.xmn1 xlsd.xmn2 xlsd.xmp1 xlsd.xmp2 xlsd.xmpu )
-set sl = ( $sl xlsd.xmo1 xlsd.xmo3 )
+set sl = ( $sl xlsk.xmb xlsk.xmnb xlsk.xmtl xlsk.xmn1 xlsk.xmn2 xlsk.xmp1 xlsk.xmp2 xlsk.xmpd )
+set sl = ( $sl xlsk.xme1 xlsk.xme2 xlsk.xmo1 xlsk.xmo3 xlsd.xmb xlsd.xmnb xlsd.xmtl xlsd.xmn1 )
+set sl = ( $sl xlsd.xmn2 xlsd.xmp1 xlsd.xmp2 xlsd.xmpd xlsd.xme1 xlsd.xme2 xlsd.xmo1 xlsd.xmo3 )
+set sl = ( $sl xdiv.xmk0n xdiv.xmk0p xdiv.xmk0d xdiv.xmk3n xdiv.xmk3p xdiv.xmk4n xdiv.xmk4p )
+set sl = ( $sl xdiv.xmk1n xdiv.xmk1p xdiv.xmk2n xdiv.xmk2p xdiv.xmvn xdiv.xmvp xdiv.xmv2n )
+set sl = ( $sl xdiv.xmv2p xdiv.xma1n xdiv.xma1p xdiv.xmb1n xdiv.xmb1p xdiv.xmc1n xdiv.xmc1p )
+set sl = ( $sl xdiv.xmd1n xdiv.xmd1p xdiv.xme1n xdiv.xme1p xdiv.xmf1n xdiv.xmf1p xdiv.xma2n )
+set sl = ( $sl xdiv.xma2p xdiv.xmb2n xdiv.xmb2p xdiv.xmc2n xdiv.xmc2p xdiv.xmd2n xdiv.xmd2p )
+set sl = ( $sl xdiv.xme2n xdiv.xme2p xdiv.xmf2n xdiv.xmf2p xdiv.xmgn xdiv.xmgp xdiv.xmgd )
+set sl = ( $sl xdiv.xmhn xdiv.xmhp xdiv.xmhd xdiv.xms0n xdiv.xms0p xdiv.xms0d xdiv.xms1n )
+set sl = ( $sl xdiv.xms1p xdiv.xms1d xdiv.xms2n xdiv.xms2p xdiv.xms2d xdiv.xms3n xdiv.xms3p )
+set sl = ( $sl xdiv.xms3d xdiv.xmz0n xdiv.xmz0p xdiv.xmy0n xdiv.xmy0p xdiv.xmz1n xdiv.xmz1p )
+set sl = ( $sl xdiv.xmy1n xdiv.xmy1p xdiv.xmz2n xdiv.xmz2p xdiv.xmy2n xdiv.xmy2p xdiv.xmz3n )
+set sl = ( $sl xdiv.xmz3p xdiv.xmy3n xdiv.xmy3p xdiv.xmp0n xdiv.xmp0p xdiv.xmq0n xdiv.xmq0p )
+set sl = ( $sl xdiv.xmr0n xdiv.xmr0p xdiv.xmt0n xdiv.xmt0p xdiv.xmp1n xdiv.xmp1p xdiv.xmq1n )
+set sl = ( $sl xdiv.xmq1p xdiv.xmr1n xdiv.xmr1p xdiv.xmt1n xdiv.xmt1p xdiv.xmp2n xdiv.xmp2p )
+set sl = ( $sl xdiv.xmq2n xdiv.xmq2p xdiv.xmr2n xdiv.xmr2p xdiv.xmt2n xdiv.xmt2p xdiv.xmp3n )
+set sl = ( $sl xdiv.xmp3p xdiv.xmq3n xdiv.xmq3p xdiv.xmr3n xdiv.xmr3p xdiv.xmt3n xdiv.xmt3p )
+set sl = ( $sl xdiv.xmw1n xdiv.xmw1p xdiv.xmw3n xdiv.xmw3p xdes.xman xdes.xmap xdes.xmbn )
+set sl = ( $sl xdes.xmbp xdes.xmcn xdes.xmcp xdes.xmci xdes.xmdn xdes.xmdp xdes.xms0n xdes.xms0p )
+set sl = ( $sl xdes.xms1n xdes.xms1p xdes.xms2n xdes.xms2p xdes.xmi0n xdes.xmi0p xdes.xmt0n )
+set sl = ( $sl xdes.xmt0p xdes.xmi1n xdes.xmi1p xdes.xmt1n xdes.xmt1p xdes.xmi2n xdes.xmi2p )
+set sl = ( $sl xdes.xmt2n xdes.xmt2p xdes.xms3n xdes.xms3p xdes.xmi3n xdes.xmi3p )
+let lv_mos_max_v = 0
 let i = 1
-while i le 145
+while i le 164
   set na = $sa[$&i]
   set nb = $sb[$&i]
   set nc = $sc[$&i]
@@ -452,98 +436,60 @@ while i le 145
   let hcd = (c+d+abs(c-d))/2
   let lab = (a+b-abs(a-b))/2
   let lcd = (c+d-abs(c-d))/2
-  let s = vecmax((hab+hcd+abs(hab-hcd))/2 - (lab+lcd-abs(lab-lcd))/2)
-  let smax = smax + (s - smax)*(s gt smax)
-  if s gt vddmax + 0.04
+  let sdiff = (hab+hcd+abs(hab-hcd))/2 - (lab+lcd-abs(lab-lcd))/2
+  let s = vecmax(sdiff)
+  if s gt lv_mos_max_v
+    let lv_mos_max_v = s
+  end
+  if s gt 1.32
     set nl = $sl[$&i]
-    echo "  $nl ($na $nb $nc $nd): $&s V"
+    echo "  over 1.32 V: $nl ($na $nb $nc $nd) $&s V"
   end
   let i = i + 1
 end
-echo "stress: largest difference between two terminals of one sg13_lv device $&smax V"
-wrdata backend.txt v(kp) v(kn) v(dp) v(dn) v(ck) v(dinb) v(ckw) v(sckp) v(sckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph3b) v(q0) v(q1) v(q2) v(q3) v(idle)
-* ---------- part 2: margin of the data's phase (dly) against CK1G25, 32 ns runs at a 4 ps step; the loop's
-* variables live in the const plot, which every run's plot sees
-set mainplot = $curplot
-setplot const
-let rxref = vector(1000)*0
-let nbref = 0
-let lo_ok = 0
-let hi_bad = 0
-let res_late = 0
-let res_early = 0
-let dtest = 0
-let stage = 0
-setplot $mainplot
-while stage lt 3
-  alterparam dly = $&dtest
-  reset
-  tran 1p 32n 0 4p uic
-  let vh = 0.5*vecmax(v(vdds))
-  let rx = vector(1000)*0
-  let nb = 0
-  let t = 6n
-  let go = 1
-  while go gt 0
-    let tw = -1
-    meas tran tw when v(ckw)=vh rise=1 from=$&t
-    if tw lt t
-      let go = 0
-    else
-      if tw gt 31.5n
-        let go = 0
-      else
-        foreach q q0 q1 q2 q3
-          meas tran qv find v($q) at=$&tw
-          let rx[nb] = qv gt vh
-          let nb = nb + 1
-        end
-        let t = tw + 1n
-      end
-    end
+print lv_mos_max_v
+set ta = ( )
+set ta = ( $ta xlsk.nb xlsk.nb xlsk.s xlsk.d1 xlsk.d2 xlsk.d1 xlsk.d2 xlsk.d2 xlsk.e xlsk.e ck ck )
+set ta = ( $ta xlsd.nb xlsd.nb xlsd.s xlsd.d1 xlsd.d2 xlsd.d1 xlsd.d2 xlsd.d2 xlsd.e xlsd.e dinb )
+set ta = ( $ta dinb )
+set tb = ( )
+set tb = ( $tb xlsk.nb idle xlsk.nb xlsk.ap xlsk.an xlsk.d1 xlsk.d1 idle xlsk.d2 xlsk.d2 xlsk.e )
+set tb = ( $tb xlsk.e xlsd.nb idle xlsd.nb xlsd.ap xlsd.an xlsd.d1 xlsd.d1 idle xlsd.d2 xlsd.d2 )
+set tb = ( $tb xlsd.e xlsd.e )
+set tc = ( )
+set tc = ( $tc vss0 vss0 vss0 xlsk.s xlsk.s vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 )
+set tc = ( $tc xlsd.s xlsd.s vddd vddd vss0 vddd vss0 vddd vss0 )
+set td = ( )
+set td = ( $td vss0 vss0 vss0 vss0 vss0 vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 vss0 )
+set td = ( $td vss0 vddd vddd vss0 vddd vss0 vddd vss0 )
+set tl = ( )
+set tl = ( $tl xlsk.xmb xlsk.xmnb xlsk.xmtl xlsk.xmn1 xlsk.xmn2 xlsk.xmp1 xlsk.xmp2 xlsk.xmpd )
+set tl = ( $tl xlsk.xme1 xlsk.xme2 xlsk.xmo1 xlsk.xmo3 xlsd.xmb xlsd.xmnb xlsd.xmtl xlsd.xmn1 )
+set tl = ( $tl xlsd.xmn2 xlsd.xmp1 xlsd.xmp2 xlsd.xmpd xlsd.xme1 xlsd.xme2 xlsd.xmo1 xlsd.xmo3 )
+let shifter_idle_stress_v = 0
+let i = 1
+while i le 24
+  set na = $ta[$&i]
+  set nb = $tb[$&i]
+  set nc = $tc[$&i]
+  set nd = $td[$&i]
+  let a = v($na)
+  let b = v($nb)
+  let c = v($nc)
+  let d = v($nd)
+  let hab = (a+b+abs(a-b))/2
+  let hcd = (c+d+abs(c-d))/2
+  let lab = (a+b-abs(a-b))/2
+  let lcd = (c+d-abs(c-d))/2
+  let sdiff = (hab+hcd+abs(hab-hcd))/2 - (lab+lcd-abs(lab-lcd))/2
+  meas tran s max sdiff from=123n to=126n
+  if s gt shifter_idle_stress_v
+    let shifter_idle_stress_v = s
   end
-  if stage eq 0
-    let const.rxref = rx
-    let const.nbref = nb
-    let const.stage = 1
-    let const.lo_ok = 0
-    let const.hi_bad = 600e-12
-    let const.dtest = 300e-12
-  else
-    let k = 0
-    let nerr = 0
-    while k lt nbref
-      let nerr = nerr + abs(rx[k] - rxref[k])
-      let k = k + 1
-    end
-    if nb ne nbref
-      let nerr = nerr + 1
-    end
-    let dps = dtest*1e12
-    echo "  margin run: dly $&dps ps, bits $&nb, errors against dly 0: $&nerr"
-    if nerr eq 0
-      let const.lo_ok = dtest
-    else
-      let const.hi_bad = dtest
-    end
-    if abs(hi_bad - lo_ok) lt 11e-12
-      if stage eq 1
-        let const.res_late = lo_ok
-        let const.stage = 2
-        let const.lo_ok = 0
-        let const.hi_bad = -600e-12
-        let const.dtest = -300e-12
-      else
-        let const.res_early = lo_ok
-        let const.stage = 3
-      end
-    else
-      let const.dtest = (lo_ok + hi_bad)/2
-    end
-  end
+  let i = i + 1
 end
-let ml = res_late*1e12
-let me = res_early*1e12
-echo "margin of DATA against CK1G25 (bits $&nbref each run): late $&ml ps, early $&me ps (last shift with every bit right)"
+print shifter_idle_stress_v
+* this run's CPU (a report figure)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

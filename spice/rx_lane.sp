@@ -23,18 +23,19 @@ Cw_ckbn CKBN VSS 20f ; EST-WIRE
 Xtree OUTP OUTN EPP EPN CKBP CKBN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N LEP LEN K1P K1N IBD VCC VSS cml_tree
 * ---- level shifters: eight data lines, the error line and the 1.25 GHz clock. Every CML pair
 * enters swapped, so each shifter's output is its line's complement: DLkB and DLEB carry each bit
-* inverted (cmos_deser4 undoes it), CK1G25 is low in each bit's first half (cmos_div4). wn sizes
+* inverted (cmos_deser4 undoes it); CK1G25 rises as K1 falls and stays high for the longer part of
+* the period (the shifter's duty), which becomes each bit's first half in cmos_div4. wn sizes
 * each use's output inverter for its load (L5): a data shifter drives one deserialiser's sampler,
 * the clock shifter one gate of cmos_div4.
-Xls0 L0N L0P DL0B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls1 L1N L1P DL1B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls2 L2N L2P DL2B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls3 L3N L3P DL3B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls4 L4N L4P DL4B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls5 L5N L5P DL5B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls6 L6N L6P DL6B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xls7 L7N L7P DL7B IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
-Xlse LEN LEP DLEB IBD IDLE VCC VDD VSS lvl_shift wn=0.2u
+Xls0 L0N L0P DL0B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls1 L1N L1P DL1B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls2 L2N L2P DL2B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls3 L3N L3P DL3B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls4 L4N L4P DL4B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls5 L5N L5P DL5B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls6 L6N L6P DL6B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xls7 L7N L7P DL7B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
+Xlse LEN LEP DLEB IBD IDLE VCC VDD VSS lvl_shift wn=0.3u
 Xlsk K1N K1P CK1G25 IBD IDLE VCC VDD VSS lvl_shift wn=1u
 Cw_ck1g25 CK1G25 VSS 5f ; EST-WIRE 1.25 GHz CMOS clock, shifter to cmos_div4
 * ---- CMOS 1:4: cmos_div4 makes the word clock, the sampling clock lines (SCKP/SCKN), IDLEB and the

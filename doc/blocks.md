@@ -82,3 +82,85 @@ with emitter followers, and keeps its ports at the levels above.
 | rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 6 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
 
 Word order: D[8j + k] is bit j of line k (cmos_deser4 k, Q[j]); E[j] is the error sample of D[8j].
+
+## lvl_shift
+CML logic level (high ≈ VCC, low ≈ VCC − 0.3 V) to 1.2 V CMOS, OUT held low while IDLE is high (F7);
+1.25 Gb/s data or the 1.25 GHz clock. OUT is high while INP is above INN. Its receiver's common mode
+follows a ratio of like resistors, not VCC − 2 Vbe (the design review of the lean lane, U1 and U2).
+1. An npn13G2 pair on INP/INN, tail on IB (0.2 mA) cascoded from VCAS = 0.6 VCC (F6), rppd loads to
+   VCC: 0.35 V single-ended at CP/CN. It keeps the attenuator's DC current off the tree's lines.
+2. A compensated rhigh attenuator per side, AP = 0.4 CP (144 kΩ over 96 kΩ, ~10 fF across the upper
+   leg and ~15 fF under it, gate and wire included): the edge is divided, not filtered. AP/AN sit at
+   0.86–0.88 V at slow and slow_cold and at most ~1.03 V in idle at high VCC (tail off, CP at
+   ≈ VCC), under the 1.32 V sg13_lv limit with VDD up or down; 0.14 V swing a side.
+3. An sg13_lv nMOS pair on a current-source tail (a long nMOS mirrored ×12 from a diode fed by an
+   rhigh from VDD: ~120 µA, saturated down to S ≈ 0.14 V; an nMOS on IDLE pulls the diode's gate
+   low in idle), a pMOS mirror, then two inverters: E = not D2 (its nMOS twice its pMOS) and OUT =
+   not E, sized per use (parameter wn, pMOS 2 wn, L5): the clock's (wn = 1u) drives one gate of
+   cmos_div4, a data shifter's (wn = 0.3u) one deserialiser's sampler. In idle an nMOS on IDLE holds
+   D2 low, so OUT is low, static. No series stack (F6). 12 sg13_lv, as before.
+Duty: OUT is high for longer than low (0.58–0.59 of the period at slow and slow_cold, the backend
+bench): D2's rise goes through the mirror, whose diode node lags. rx_lane swaps the clock's pair, so
+CK1G25's longer high half becomes each bit's first half in cmos_div4 (SCKN high), in which the
+counter and the selects settle.
+Power: about 0.6–0.75 mW a shifter in mission (0.2 mA + ~16 µA a side from VCC, ~0.2 mA from VDD);
+in idle ~45 µA from VCC (VCAS divider and attenuators) and ~18 µA from VDD (XRb).
+
+## cmos_div4
+The back end's word clock, the clock lines and the four copy phases that the nine cmos_deser4 share.
+sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by a gate edge, L5).
+- CK1G25 is the clock shifter's OUT (the clock's complement: rx_lane swaps its pair), high in each
+  bit's first half; it drives one small inverter (CKI), whose pMOS is sourced from IDLEB and which
+  an nMOS holds low in idle. Two more inverters (CK2, CK3) delay every line by ~0.1–0.15 ns at slow,
+  so that the samplers close ~0.3 ns after the data line's edge (it had not settled on MID at 0.28
+  ns: design notes); CK2 (as SCKN) and CK3 (as SCKP) clock the counter, two stages ahead of the
+  lines.
+- Clock lines (each: nine deserialisers, ~20 fF of wire): SCKN = not CK3 (high in each bit's first
+  half), SCKP = not SCKN: the deserialisers' sampler (open in each bit's first half) and second
+  latch (open in each second half). IDLEB: low in idle.
+- Counter: a two-flop Johnson counter (F1 ← not F2, F2 ← F1) on CK2's rising edges (bit start),
+  transmission-gate master-slave flops (dynamic master, static slave whose feedback gate equals its
+  input gate on the opposite clock). Its four states form one cycle, so it needs no reset and cannot
+  lock up; it may start or resume after idle in any state: only the word boundary moves, which
+  lane_ctrl re-locks. States, a bit each: F1F2 = 10 → 11 → 01 → 00.
+- Selects: SELj high in state j in mission (SEL0 = F1·F2B, SEL1 = F1·F2, SEL2 = F1B·F2, SEL3 =
+  F1B·F2B), all low in idle: transmission gates with pull-downs (F2B and F2 passed while IDLEB is
+  high, then by F1 or F1B) into a node Xj, buffered by two inverters into SELBj and SELj. They
+  change within the bit's first half (at least 106 ps before the next mid-bit, backend bench).
+- Copy phases (the design review of the lean lane, U3): Wj = SCKP while SELj, else IDLEP (= IDLE),
+  through one transmission gate; PHjB = not Wj and PHj = not PHjB. So PHj is high in the second half
+  of bit j of the word and ends two inverters after SCKP falls at the next bit start; the
+  deserialisers' next data change is SCKP's next rise, a first half later (copy-phase margin at
+  least 222 ps at slow and slow_cold). In a first half SCKP and IDLEP are both low, so a select
+  changes under equal sources and makes no glitch. (The first cut passed SCKN through a two-level
+  demultiplexer, an idle gate and three buffers: PH3 ended 514 ps after the bit start at slow and
+  712 ps at slow_cold, against the next mid-bit at 463 ps: design notes.)
+- CKW = F2 through two inverters (fan-out ~8 into ~100 fF): high in states 11 and 01, ~50 % duty;
+  it falls on entering state 00, half a bit before PH3 rises: D changes after CKW falls and the
+  logic takes it on CKW's rising edge, 1.6 ns later (the second review, case 5).
+- Idle (IDLE high): CK1G25 is held low and CKI held low, so SCKN is high and SCKP low; every SELj is
+  low, so every Wj is high, PHj high and PHjB low: every deserialiser node is driven from the
+  shifters' held-low outputs. The counter stops with its static slaves holding the state, so CKW
+  stays at its last level.
+
+## cmos_deser4
+sg13_lv CMOS 1:4 of one 1.25 Gb/s line, 4 bits a word at 312.5 MHz, 31 MOSFETs: dynamic
+(keeper-less) storage in transmission gates and inverters only, no series stack. The clocking is
+made once in cmos_div4 and shared by the nine.
+- DINB is the line's complement (rx_lane swaps the data shifter's CML pair) and changes just after
+  each bit starts. SCKN high and SCKP low in each bit's first half, both switching mid-bit.
+- Sampler flop: a transmission gate open in the bit's first half takes DINB onto MID and closes
+  mid-bit; a second gate, open in the bit's second half, passes NB = not MID onto MID2, which holds
+  it until the next mid-bit. So NB2 = not MID2 carries each bit (inverted) from just after its
+  mid-bit to just after the next one.
+- Copies: PHj (PHjB its complement) is high in the second half of the word's bit j and ends a few
+  gate delays after the next bit starts, inside NB2's bit j: S0, S1, S2 take NB2 (0.3u / 0.4u gates:
+  settled within the ~0.27 ns copy at slow) and hold it on an inverter's gate until PHj comes again.
+- Outputs: during PH3 Q0..Q2 take not S0..S2 through 0.5u transmission gates, and S3 takes NB2, so
+  that Q3 = not S3 changes with them; Q0..Q2 (10 fF of logic input) then hold for a whole word, Q3
+  is driven. Q0 is bit 0, the earliest of the four, each the bit's true polarity. Q changes in PH3,
+  after CKW falls, and the logic takes it on CKW's rising edge.
+- Idle: SCKN is high and SCKP low (sampler open, second gate shut); a pMOS on IDLEB opens MID2 to NB,
+  and every PH is high (PHB low), so every node is driven from DINB, which lvl_shift holds low:
+  Q0..Q3 sit at VDD, driven and static. Power-up from zero needs nothing.
+- Stress (L5): no series stack; the gates that close on a held node are small next to it.
