@@ -128,11 +128,12 @@ tran 1p 152n 0 2p uic
 let vh = 0.5*vecmax(v(vdds))
 let vddmax = vecmax(v(vdds))
 * ---------- words (Q0..Q3 at each CKW rising edge), checked by the PRBS7 recurrence on the words
-* read (alignment-free, so it also checks the word order): before idle 6..121.5 ns; after wake
-* 131..151.5 ns (the first words after wake may hold copies taken in idle: the logic re-locks)
+* read (alignment-free, so it also checks the word order): before idle 10..121.5 ns (the words
+* before hold bits sent while bias settles, 5-6 ns, L10); after wake 131..151.5 ns (the first words
+* after wake may hold copies taken in idle: the logic re-locks)
 let rx = vector(1000)*0
 let nb = 0
-let t = 6n
+let t = 10n
 let go = 1
 while go gt 0
   meas tran tw when v(ckw)=vh rise=1 from=$&t
