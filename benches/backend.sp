@@ -257,6 +257,35 @@ foreach s xdiv.sel0 xdiv.sel1 xdiv.sel2 xdiv.sel3
   end
 end
 print select_margin_ps
+* ---------- the samplers' close (SCKN falling, VDD/2) against the data line's edges (DINB, VDD/2):
+* the smallest time from DINB's last edge to a close, and from a close to DINB's next edge, over
+* every bit from 20 to 110 ns (a bit with no edge within 0.8 ns on that side is skipped)
+let sample_after_edge_ps = 1e4
+let sample_before_edge_ps = 1e4
+let t = 20n
+while t lt 110n
+  meas tran tsf when v(sckn)=vh fall=1 from=$&t
+  let ta = tsf - 0.8n
+  let tb2 = tsf + 0.8n
+  let tdl = 0
+  let tdn = 0
+  meas tran tdl when v(dinb)=vh cross=last from=$&ta to=tsf
+  meas tran tdn when v(dinb)=vh cross=1 from=tsf to=$&tb2
+  if tdl gt ta
+    let d = (tsf - tdl)*1e12
+    if d lt sample_after_edge_ps
+      let sample_after_edge_ps = d
+    end
+  end
+  if tdn gt tsf
+    let d = (tdn - tsf)*1e12
+    if d lt sample_before_edge_ps
+      let sample_before_edge_ps = d
+    end
+  end
+  let t = tsf + 0.5n
+end
+print sample_after_edge_ps sample_before_edge_ps
 * ---------- Q's delay after CKW falls (last crossing within the half word), every word 6..110 ns
 let q_delay_min_ps = 1e4
 let q_delay_max_ps = 0

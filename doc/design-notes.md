@@ -120,8 +120,8 @@ blocks last. Figures are from hand runs or benches at the corner named.
 - **A node kicked to 1.50 V at fast** in a series pMOS stack of the output stage. Fix: no stacks.
 - **0.11 mA idle current from VDD** through the nMOS pair when the mirror output was clamped low. Fix:
   swapped the pair and hold the mirror output high.
-- **Still open:** CMOS flop internal nodes overshoot VDD by about 0.11 V on clock edges (1.38 V at
-  fast, 1.33 V typ), and the data shifter's OUT reaches 1.34 V at fast: over the 1.32 V rule. The
+- **Still open:** CMOS flop internal nodes overshoot VDD on clock edges (1.38 V at fast before the
+  2026-12-22 back end; see the back end at the crossed corners below for today's figures). The
   stress bench (not built yet) will judge it.
 
 ## Measurement code
@@ -936,3 +936,51 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   stopped there. Fix: a folder with a `run` or `spec` folder below it is walked into; the faults'
   reruns now read 5.9 (loop), 5.1 (model) and 1.4 (logic) CPU-minutes, and only the measurement
   tests' fault (a command with no CPU line) stays without a figure.
+
+## The back end at every corner (design review of the lean lane: U1, U2, U3; 2026-12-22)
+The back end's deck is now the bench `backend` of the crossed sweep (`signoff sim sweeps/crossed.toml
+backend --corner C`), on the real bias; figures in the datasheet (Crossed corners).
+- **The attenuator's first cut drew 40 µA a side** (36 kΩ over 24 kΩ): 0.23 mW a shifter in idle
+  (slow_cold), 2.3 mW for the ten, against the idle stretch row's 3 mW for the lane. Fix: 144 kΩ over
+  96 kΩ (same ratio, same compensating capacitors): ~16 µA a side.
+- **Copy phases through one gate from SCKP onto the lines rose to only 0.8–0.96 V at slow** within
+  SCKP's high half (the lines' ~25–45 fF through a 2u gate). Fix: the gate drives a small node Wj,
+  and two inverters per line drive PHjB and PHj.
+- **The counter skipped states at slow_cold** (CKW's duty 0.36, one word in three lost): its masters
+  (0.15u / 0.2u gates) did not settle in the bit's shorter half (0.24–0.30 ns). Fix: master gates
+  0.4u / 0.5u, slave and feedback gates 0.4u (the inner-node stress at fast: below).
+- **With the clock's pair unswapped the samplers closed 44 ps before the next data change at
+  slow_cold** (the shifter's longer high half and four inverters put the mid-bit 0.92 ns after K1).
+  Back to the swapped pair (as rx_lane had it): then they closed 0.28 ns after DINB's edge, where a
+  data shifter's single inverter (wn 0.2u) left OUT 0.2 V above VSS for ~0.2 ns at slow (D2 reached
+  only 0.97 V through the mirror), so MID was still at 0.34–0.48 V at the close: 45–79 of 137 bits
+  wrong at slow and slow_cold. Fix: two inverters after the mirror in lvl_shift (E, then OUT; D2 held
+  low in idle by an nMOS on IDLE, 12 sg13_lv as before), wn 0.3u for the data lines, and two
+  inverters (CK2, CK3) that delay every clock line by ~0.1–0.15 ns at slow.
+- **The selects changed at the next mid-bit at slow (5 ps before it).** The Johnson counter's state
+  (~0.29 ns after the bit start at slow_cold) and the decode took the whole first half. Fix: the
+  counter is clocked from CK2/CK3, two stages ahead of SCKN/SCKP, and the decode's pMOS are 1u:
+  selects at least 106 ps before the mid-bit at slow and slow_cold, 232 ps at typ.
+- **A copied one reached only 0.62 V (of 1.14 V) at slow** in the ~0.27 ns copy (0.15u / 0.2u copy
+  gates into ~5 fF): two wrong bits in 137. Fix: copy gates 0.3u / 0.4u, the word's output gates
+  0.5u (Q: 10 fF within PH3's ~0.25 ns).
+- **The first word after power-up held one wrong bit at typ and fast**: its bits were sent while
+  bias settles (5–6 ns, L10). Fix: the bench reads words from 10 ns on (137 bits compared before
+  idle, 17 after wake).
+- **The deck's second part went** (the data's phase shifted late and early by bisection, 14 runs of
+  32 ns): the bench prints, from its one run, the copy-phase and select margins and the samplers'
+  close against the data line's edges on every bit (sample_after_edge_ps, sample_before_edge_ps).
+- **Resistors against the kit's rules** (rppd: l and w at least 0.5 µm, at most 1.2 mA per µm of
+  width; rhigh: l at least 0.96 µm, w at least 0.5 µm, at most 0.6 mA per µm; the kit's DRC rules
+  Rppd.a, Rppd.e, Rhi.a, Rhi.f and its PCell technology table): cmos_div4 and cmos_deser4 have none;
+  lvl_shift's rppd keep their sizes (tail 1u × 4.1u at 0.2 mA, loads 1u × 6.6u at ≤ 0.2 mA: 0.2 mA
+  per µm). Changed: the two switched rppd pull-downs (0.5u × 14.6u, 75 µA) and the always-on rhigh
+  (0.5u × 34u) went with the two-Vbe shift; new rhigh: attenuator legs 0.5u × 52u and 0.5u × 34.8u
+  (~16 µA) and the tail reference 0.5u × 24u (~10 µA). Each moved the shifter's input common mode
+  off VCC − 2 Vbe (AP/AN 0.86–0.98 V in mission, at most ~1.2 V idle stress at every corner run).
+- **Still open: sg13_lv inner nodes above 1.32 V at fast** (−40 °C, VDD 1.26 V): the counter's master
+  node M1 kicked to 1.35–1.37 V by its 0.4u / 0.5u gates' edges, and CKI, CK2 at 1.325 V (largest
+  difference between two terminals of a back-end device 1.389 V at fast, 1.323 V at typ; the level
+  shifters' devices at most 1.26 V, in idle too). The lane's lv_mos_voltage row is pending (stress
+  bench); a smaller master gate with a slower clock edge there, or a keeper, is the next step.
+
