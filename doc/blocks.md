@@ -91,20 +91,22 @@ follows a ratio of like resistors, not VCC − 2 Vbe (the design review of the l
    VCC: 0.35 V single-ended at CP/CN. It keeps the attenuator's DC current off the tree's lines.
 2. A compensated rhigh attenuator per side, AP = 0.4 CP (144 kΩ over 96 kΩ, ~10 fF across the upper
    leg and ~15 fF under it, gate and wire included): the edge is divided, not filtered. AP/AN sit at
-   0.86–0.88 V at slow and slow_cold and at most ~1.03 V in idle at high VCC (tail off, CP at
-   ≈ VCC), under the 1.32 V sg13_lv limit with VDD up or down; 0.14 V swing a side.
+   0.87–0.98 V in mission over the corners run and at most 1.05 V in idle at high VCC (tail off,
+   CP at ≈ VCC), under the 1.32 V sg13_lv limit with VDD up or down; 0.14 V swing a side.
 3. An sg13_lv nMOS pair on a current-source tail (a long nMOS mirrored ×12 from a diode fed by an
    rhigh from VDD: ~120 µA, saturated down to S ≈ 0.14 V; an nMOS on IDLE pulls the diode's gate
    low in idle), a pMOS mirror, then two inverters: E = not D2 (its nMOS twice its pMOS) and OUT =
    not E, sized per use (parameter wn, pMOS 2 wn, L5): the clock's (wn = 1u) drives one gate of
    cmos_div4, a data shifter's (wn = 0.3u) one deserialiser's sampler. In idle an nMOS on IDLE holds
    D2 low, so OUT is low, static. No series stack (F6). 12 sg13_lv, as before.
-Duty: OUT is high for longer than low (0.58–0.59 of the period at slow and slow_cold, the backend
-bench): D2's rise goes through the mirror, whose diode node lags. rx_lane swaps the clock's pair, so
+Duty: OUT is high for longer than low (0.58–0.59 of the period at every corner run but
+ss_passives_bcs, 0.466 there: the backend bench): D2's rise goes through the mirror, whose diode node lags. rx_lane swaps the clock's pair, so
 CK1G25's longer high half becomes each bit's first half in cmos_div4 (SCKN high), in which the
 counter and the selects settle.
-Power: about 0.6–0.75 mW a shifter in mission (0.2 mA + ~16 µA a side from VCC, ~0.2 mA from VDD);
-in idle ~45 µA from VCC (VCAS divider and attenuators) and ~18 µA from VDD (XRb).
+Power: 0.6–0.9 mW a shifter in mission (0.2 mA + ~16 µA a side from VCC, the rest from VDD); in
+the first 3 ns of idle 0.30–0.35 mW at slow and typ (82 µA from VCC, 123 µA from VDD at typ): the
+mirror's diode node D1 creeps up only through its own subthreshold current, so the mirror output
+still sources into D2's idle pull-down (open: an rhigh of ~200 kΩ from VDD to D1 would end it).
 
 ## cmos_div4
 The back end's word clock, the clock lines and the four copy phases that the nine cmos_deser4 share.
@@ -126,12 +128,13 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
 - Selects: SELj high in state j in mission (SEL0 = F1·F2B, SEL1 = F1·F2, SEL2 = F1B·F2, SEL3 =
   F1B·F2B), all low in idle: transmission gates with pull-downs (F2B and F2 passed while IDLEB is
   high, then by F1 or F1B) into a node Xj, buffered by two inverters into SELBj and SELj. They
-  change within the bit's first half (at least 106 ps before the next mid-bit, backend bench).
+  change within the bit's first half (106–303 ps before the next mid-bit, backend bench; only
+  14 ps at ss_passives_bcs, where the clock's duty is 0.466: design notes).
 - Copy phases (the design review of the lean lane, U3): Wj = SCKP while SELj, else IDLEP (= IDLE),
   through one transmission gate; PHjB = not Wj and PHj = not PHjB. So PHj is high in the second half
   of bit j of the word and ends two inverters after SCKP falls at the next bit start; the
-  deserialisers' next data change is SCKP's next rise, a first half later (copy-phase margin at
-  least 222 ps at slow and slow_cold). In a first half SCKP and IDLEP are both low, so a select
+  deserialisers' next data change is SCKP's next rise, a first half later (copy-phase margin
+  222–339 ps at the corners run, 111 ps at ss_passives_bcs). In a first half SCKP and IDLEP are both low, so a select
   changes under equal sources and makes no glitch. (The first cut passed SCKN through a two-level
   demultiplexer, an idle gate and three buffers: PH3 ended 514 ps after the bit start at slow and
   712 ps at slow_cold, against the next mid-bit at 463 ps: design notes.)

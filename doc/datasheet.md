@@ -83,10 +83,7 @@ PRBS31 (T4).
 | cml_tree | lines after K1 rises, skew | 14.2 ps, 0.2 ps (typ) | `benches/tree.sp` |
 | cml_tree | power | 72.75 mW typ (85.9 before the clock followers were shared per net) | `benches/tree.sp` |
 | cml_tree | crossed corners slow_cold / fast_hot_low: bits, lines after K1, smallest Vce | 160 bits right at both; 21.3–21.5 / 23.0–23.3 ps; 0.200 V at slow_cold (latch tails) | `benches/tree.sp -D stress`, hand runs, 20 ns |
-| back end (lvl_shift, cmos_div4, cmos_deser4) | bits through, typ / slow / fast | 0 errors over 170 bits PRBS7 with idle and wake, at each | `benches/backend.sp`, hand runs of the lean back end (31 MOSFETs a cmos_deser4, 90 in cmos_div4, 12 a lvl_shift) |
-| cmos_deser4 | Q after CKW falls | 336–406 ps typ, 316–428 ps slow, 361–406 ps fast | same |
-| back end | margin of the data's phase against CK1G25 | about ±300–380 ps | same |
-| back end | largest difference between two terminals of an sg13_lv device | 1.268 / 1.208 / 1.315 V (typ / slow / fast) | same |
+| back end (lvl_shift, cmos_div4, cmos_deser4) | bits read right, copy-phase margin, duty, stress | at typ, slow, fast, the four crossings and ff_hot_high: section Crossed corners (the back end's table) | bench `backend` of the crossed sweep (31 MOSFETs a cmos_deser4, 109 in cmos_div4, 12 a lvl_shift) |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
 The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit cf2e2fc,
@@ -136,8 +133,8 @@ The crossings that the specification's ranges allow (`sweeps/crossed.toml` says 
 (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
 1.26/2.625 V, −40 °C). `make crossed` at commit 5ec3cdf (2026-12-21 afternoon; SIGNOFF FAIL, on the
-loop rows) and hand runs of `benches/tree.sp -D stress` (20 ns) and `benches/backend.sp` (170 bits,
-idle and wake) with the same corners' headers. The loop rows at slow_cold, ss_passives_bcs and
+loop rows) and hand runs of `benches/tree.sp -D stress` (20 ns) with the same corners' headers; the
+back end's figures are the bench `backend`'s (below). The loop rows at slow_cold, ss_passives_bcs and
 ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on the one-op loop deck
 (2026-12-21 evening; 415 / 5 / 407 CPU-s). Failures are listed in `signoff/pending`.
 | bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
@@ -147,7 +144,33 @@ ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on th
 | loop: latency range, largest step | 27.95–164.58 ps, 3.42 ps (one-op deck) | 23.1–124.7 ps, 2.27 ps | no DC point (the one op: bias's IREF clamp goes NaN) | 21.79–145.32 ps, 4.30 ps (one-op deck) |
 | bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
 | tree: 160 line bits; lines after K1 rises; smallest Vce | 0 wrong; 21.3–21.5 ps; 0.200 V | 0 wrong; 23.0–23.3 ps; 0.203 V (0.379 V while on) | no DC point | 0 wrong; 17.8–18.0 ps; 0.291 V |
-| back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors |
+| back end: bits read right, copy-phase margin | see the back end's table below (bench backend) | same | same | same |
+
+**Back end** (lvl_shift, cmos_div4, cmos_deser4; the bench `backend` of the crossed sweep,
+`signoff sim sweeps/crossed.toml backend --corner C`, one corner a run, schematic netlists with
+estimated wire C, real bias with IREF 100 µA, 2026-12-22 early morning, commit c5e11d3): the clock
+shifter into cmos_div4 and one data shifter into the cmos_deser4 under test, the other eight as their
+gate loads, 190 PRBS7 bits with idle (122–126 ns) and wake. The corners: typ, slow, fast (the locked
+ones), the four crossings above, and ff_hot_high (ff, bcs, 1.26/2.625 V, 105 °C: the design review of
+the lean lane, U2). Rows: backend_words ≥ 127 bits, backend_copy_margin ≥ 50 ps,
+backend_shifter_idle_stress ≤ 1.32 V.
+| figure | typ | slow | fast | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs | ff_hot_high |
+|---|---|---|---|---|---|---|---|---|
+| bits read right before idle + after wake (≥ 127) | 150 (133 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 0 (129 / 17 compared, 0 / 2 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) |
+| copy-phase margin, smallest (≥ 50 ps); latest copy end after the bit start | 291 ps; 197 ps | 223 ps; 270 ps | 339 ps; 144 ps | 222 ps; 264 ps | 296 ps; 183 ps | 111 ps; 278 ps | 369 ps; 144 ps | 339 ps; 155 ps |
+| selects before the next mid-bit, smallest | 232 ps | 131 ps | 303 ps | 106 ps | 261 ps | 14 ps | 333 ps | 314 ps |
+| samplers close after the data line's last edge; before its next, smallest | 206 ps; 521 ps | 297 ps; 439 ps | 133 ps; 579 ps | 274 ps; 456 ps | 175 ps; 548 ps | 145 ps; 455 ps | 151 ps; 557 ps | 143 ps; 562 ps |
+| CKW duty; CK1G25 duty (high fraction) | 0.520; 0.590 | 0.525; 0.589 | 0.514; 0.589 | 0.529; 0.578 | 0.514; 0.582 | 0.525; 0.466 | 0.514; 0.625 | 0.512; 0.602 |
+| shifters' sg13_lv devices in idle, largest two-terminal voltage (≤ 1.32 V); AP in idle | 1.201 V; 0.998 V | 1.141 V; 0.949 V | 1.261 V; 1.048 V | 1.141 V; 0.952 V | 1.140 V; 0.946 V | 1.141 V; 0.947 V | 1.261 V; 1.047 V | 1.260 V; 1.045 V |
+| any back-end sg13_lv device, whole run (report) | 1.323 V | 1.256 V | 1.389 V | 1.284 V | 1.242 V | 1.305 V | 1.390 V | 1.367 V |
+| shifter input common mode (AP) in mission | 0.925 V | 0.871 V | 0.980 V | 0.881 V | 0.875 V | 0.880 V | 0.969 V | 0.971 V |
+| Q after CKW falls | 307–513 ps | 400–564 ps | 462–500 ps | 375–539 ps | 453–500 ps | 310–442 ps | 491–529 ps | 472–512 ps |
+| power: clock shifter, data shifter, cmos_div4 (mission); a shifter in idle | 0.76, 0.73, 0.68; 0.35 mW | 0.66, 0.62, 0.60; 0.30 mW | 0.88, 0.84, 0.76; 0.43 mW | 0.59, 0.56, 0.60; 0.24 mW | 0.82, 0.78, 0.63; 0.40 mW | 0.74, 0.71, 0.60; 0.35 mW | 0.77, 0.73, 0.77; 0.39 mW | 1.00, 0.95, 0.78; 0.50 mW |
+| deck CPU | 264 s | 261 s | 286 s | 285 s | 260 s | 260 s | 249 s | 244 s |
+
+The whole transistor lane with these leaves (`signoff sim signoff/lane.toml lane --corner slow`,
+2026-12-22, commit c5e11d3): PRBS7 173 bits compared, 0 errors, eye height 225.1 mV, eye width 0.846 UI, energy 16.07 pJ/bit (160.7 mW) at slow,
+model agreement 4.77 %; the whole-lane deck 1.12 CPU-s a simulated bit (342 CPU-s for 306 bits).
 
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |

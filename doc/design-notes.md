@@ -281,6 +281,9 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   slow_cold; the lean back end reads no word at slow_cold (CKW never crosses VDD/2: the sampled-flop
   back end is a regression there, the third round's static one ran), and after wake at fast_hot_low
   reads only 20 bits in the window (right). Listed in signoff/pending; not mended in this issue.
+- **The back end at slow_cold: mended (2026-12-22)** by the attenuator-fed shifters and the copy
+  phases gated from SCKP; the back end is now a bench of the crossed sweep (section: the back end at
+  every corner, below).
 
 ## Sign-off run of this issue (`.ci/run`, 2026-12-20)
 - **The typ lane bench ended on its own report.** After the whole lane had carried 191 bits with no
@@ -978,9 +981,22 @@ backend --corner C`), on the real bias; figures in the datasheet (Crossed corner
   (0.5u × 34u) went with the two-Vbe shift; new rhigh: attenuator legs 0.5u × 52u and 0.5u × 34.8u
   (~16 µA) and the tail reference 0.5u × 24u (~10 µA). Each moved the shifter's input common mode
   off VCC − 2 Vbe (AP/AN 0.86–0.98 V in mission, at most ~1.2 V idle stress at every corner run).
+- **Still open: 2 of 17 bits after wake wrong at ss_passives_bcs** (ss MOS, wcs HBT, bcs R and C,
+  1.14/2.375 V, 105 °C; 129 of 129 right before idle). The clock shifter's duty falls to 0.466 there
+  (its rise 331 ps, fall 305 ps after the input crossing; 0.58–0.59 at every other corner run), so the
+  bit's first half, in which the counter and the selects settle, is ~0.37 ns, and the selects change
+  only 14 ps before the next mid-bit (106–303 ps elsewhere). Fix proposed: the counter clocked from
+  CKI, one more stage ahead of the lines, and a clock shifter whose duty does not follow its CML swing
+  (a self-biased inverter after AC coupling, as the review suggests for the clock); not run here.
+- **Still open: a shifter draws 0.30–0.35 mW in the first 3 ns of idle** (typ: 82 µA from VCC, 123 µA
+  from VDD; the bench's idle window is 4 ns): when the tail turns off, the mirror's diode node D1 rises
+  only through its own subthreshold current, so the mirror output still sources into D2's idle
+  pull-down. OUT stays low (F7). Fix proposed: an rhigh of ~200 kΩ from VDD to D1 (about 3 µA in
+  mission); not run here.
 - **Still open: sg13_lv inner nodes above 1.32 V at fast** (−40 °C, VDD 1.26 V): the counter's master
   node M1 kicked to 1.35–1.37 V by its 0.4u / 0.5u gates' edges, and CKI, CK2 at 1.325 V (largest
-  difference between two terminals of a back-end device 1.389 V at fast, 1.323 V at typ; the level
+  difference between two terminals of a back-end device 1.389 V at fast, 1.390 V at ff_passives_wcs,
+  1.367 V at ff_hot_high, 1.323 V at typ; the level
   shifters' devices at most 1.26 V, in idle too). The lane's lv_mos_voltage row is pending (stress
   bench); a smaller master gate with a slower clock edge there, or a keeper, is the next step.
 
