@@ -1,4 +1,11 @@
 * backend bench: level shifters, cmos_div4 and cmos_deser4 as rx_lane builds them, on the real bias
+* (a bench of the crossed sweep: signoff supplies models, corner, temperature, {vdd}, {vcc} and the
+* cells). The clock's shifter (wn = 1u) drives cmos_div4, one data shifter (wn = 0.3u) the cmos_deser4
+* under test; the other eight deserialisers are their gate loads on the lines. It prints, as figures:
+* bits_read_right (rows: >= 127), copy_margin_ps (>= 50), shifter_idle_stress_v (<= 1.32), and for
+* the datasheet select_margin_ps, sample_after_edge_ps, sample_before_edge_ps, ckw_duty,
+* ck1g25_duty, Q's delay after CKW falls, shifter delays, power in mission and idle, idle levels,
+* lv_mos_max_v (every back-end sg13_lv device, whole run) and deck_cpu_s.
 .param sw=0.3 cmo=0.15 dly=0
 
 * supplies from zero in 200 ps (uic, as the lane deck starts), one source per block to read its power
