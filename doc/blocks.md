@@ -40,7 +40,8 @@ with emitter followers, and keeps its ports at the levels above.
   base on `IB` and an emitter resistor of 200 mV / I. `IB` sits at 1.04 V at typ (0.99 V slow,
   1.07 V fast; bias by hand), and falls to VSS in idle for gated lines.
 - Lines out of `bias`: `IBC` (CTLE; keeps about a tenth of its current in idle), `IBL` (loop:
-  gm_summer, ch_cell, latency, err_preamp), `IBD` (clk_buf, latches, dividers, tree, lvl_shift).
+  gm_summer, ch_cell, latency, err_preamp), `IBD` (clk_buf, the tree's clock followers, lvl_shift; the tree's latches through each clock
+  net's IBT line, 0.1 V under IBD, with 100 mV tail emitter drops: the design review of the lean lane, U5).
 - Every tail that can carry zero current (any gated by idle, any DAC branch) is cascoded by an
   npn13G2 whose base sits on the leaf's own always-on divider from VCC, `VCAS` ≈ 0.6·VCC (1.5 V typ),
   MIM-decoupled (F6). gm_summer uses 0.58·VCC and a second level, 0.8·VCC, for its stacked
@@ -65,8 +66,8 @@ with emitter followers, and keeps its ports at the levels above.
 | lat_dac | L0 … L5 IREF ITAPS0 … ITAPS7 IDLE VDD VSS | LAT_CODE to two adjacent tap currents, split by the low bits; the pair of taps selected through two three-level trees of series switches (T9) |
 | dfe_loop (parent) | INP INN SUMP SUMN OUTP OUTN ITAPP ITAPN IOFSP IOFSN ITAPS0 … ITAPS7 IB VCC VSS | gm_summer + lim_amp + latency; OUT is lim_amp's output |
 | err_preamp | INP INN OUTP OUTN ITHP ITHN IB VCC VSS | OUT positive when SUM exceeds the threshold ITHP·RE/2; ITHP and ITHN are its first stage's emitter currents (the DAC's 1.008 mA at unit 16 µA); a linear threshold stage, then one cascoded gain stage of 1 mA into 300 Ω (CML logic level at OUT), so E decides alike after a 0 and after a 1 (T1) |
-| cml_latch | DP DN CSP CSN QP QN IB VCC VSS | the core only: transparent while CSP > CSN; CS is the clock one Vbe down, from the net's cml_ckfol; parameters it (tail A), nt (tail units), np (clock-pair units) |
-| cml_ckfol | CKP CKN CSP CSN IB VCC VSS | the clock emitter followers of one clock net, shared by every latch on it (T9), with cascoded tails from their own always-on divider; parameters ief (A a side), nt, nf |
+| cml_latch | DP DN CSP CSN QP QN IB VCC VSS | the core only: transparent while CSP > CSN; CS is the clock one Vbe down and IB the net's tail line IBT (0.1 V under IBD), both from the net's cml_ckfol; parameters it (tail A), nt (tail units), np (clock-pair units), vre (tail emitter drop, 0.1 V) |
+| cml_ckfol | CKP CKN CSP CSN IB IBT VCC VSS | the clock emitter followers of one clock net, shared by every latch on it (T9), with cascoded tails from their own always-on divider; IBT the net's tail line for its latches, 0.1 V under IB (U5); parameters ief (A a side), nt, nf |
 | cml_dff (parent) | DP DN CSP CSN QP QN IB VCC VSS | two cml_latch on one follower output CS; takes D on the rising edge of CS |
 | div2 (parent) | CSP CSN QP QN IB VCC VSS | toggles on the rising edge of CS; no reset |
 | demux12 (parent) | DP DN CSP CSN Q0P Q0N Q1P Q1N IB VCC VSS | Q0 is the earlier bit of each pair |
@@ -82,3 +83,102 @@ with emitter followers, and keeps its ports at the levels above.
 | rx_lane (top) | INP INN CKP CKN IREF CTLE_CODE0 … 2 TAP_CODE0 … 5 LAT_CODE0 … 5 ERR_CODE0 … 5 OFS_CODE0 … 6 IDLE D0 … D31 E0 … E3 CLKW VCC VDD VSS | |
 
 Word order: D[8j + k] is bit j of line k (cmos_deser4 k, Q[j]); E[j] is the error sample of D[8j].
+
+## CML retimers, dividers and tree
+The leaves cml_latch and cml_ckfol and the parents cml_dff, div2, demux12 and cml_tree (`spice/`).
+Every latch of the tree hangs on the tail line of its clock net (IBT of that net's cml_ckfol,
+0.1 V under bias's IBD line), so its tail takes a 100 mV emitter drop and keeps 0.1 V more Vce
+than a tail on IBD would (the design review of the lean lane, U5).
+
+### cml_latch
+npn13G2 CML D-latch core, transparent while CSP > CSN. D and Q are at CML logic level (high ≈ VCC,
+low ≈ VCC − 0.3 V). CS is the clock at the clock followers' level (CML logic level one Vbe down),
+from the cml_ckfol of its clock net: the followers, their cascoded tails, their always-on divider
+and the net's tail line are shared by every latch of a net (the design review of the training
+round, T9), not repeated here.
+- Parameters: `it` the tail current (A), so the load is 0.3 V / it and the swing 0.3 V single-ended;
+  `nt` the tail's emitter units (it / 0.5 mA, at least 1); `np` the emitter units of each data,
+  latch and clock transistor (1; 2 above about 1.5 mA, where one unit's internal rb and rc drops
+  would forward its base-collector junction at slow); `vre` the tail's emitter drop (0.1 V on a
+  net's IBT line).
+- Structure: data pair Q1/Q2 and cross-coupled latch pair Q3/Q4 on the loads; clock pair Q5/Q6
+  below them on the shifted clock; tail Q9 on IB with an emitter resistor of (vre + Vt ln(nt ·
+  0.5 mA / it)) / it. There is no room for a VCAS cascode under the clock pair (data emitters
+  ≈ VCC − 0.9 V, clock emitters ≈ VCC − 1.75 V, tail collector ≈ 0.75 V at typ), so the clock pair
+  is the tail's cascode in mission; for zero current (IB at VSS in idle, power-up) the bleed RB
+  keeps the tail's collector below the clock bases (F6).
+- Sizes by formula, legal for any tail: loads in rppd w = max(1 µm, it / 1 mA) (at most 1 mA/µm
+  against the kit's 1.2 mA/µm, l ≥ 0.895 µm against 0.50 µm); emitter resistor in w = max(2 µm,
+  200 Ω·µm / R) (at most 0.5 mA/µm at vre = 0.1 V, l ≥ 0.506 µm).
+
+### cml_ckfol
+The clock emitter followers of one clock net of the tree, shared by every latch clocked by that net
+(T9), and the net's tail line. In: CK at CML logic level, from clk_buf or a divider's output. Out:
+CS = CK one Vbe down (high ≈ VCC − 0.9 V at typ, 0.3 V single-ended), the level that the latches'
+clock pairs need under their data and latch pairs; IBT = IB − 0.1 V, the tail line of the net's
+latches.
+- Parameters: `ief` the current of each follower (A), sized for the net's load (the clock-pair
+  bases of every latch on the net and the trunk's wire; the falling edge is the follower's: it
+  slews at ief / C_net, and must keep up with the driver's own edge); `nt` the emitter units of
+  each follower tail (ief / 0.5 mA, at least 1); `nf` the emitter units of each follower: its Vbe
+  sets the clock pairs' base level, and so the latches' tail headroom; a low density (0.05–0.3 mA
+  a unit) keeps the bases high.
+- Structure: followers Q1/Q2 from VCC; tails Q5/Q6 on IB at bias's density (0.5 mA a unit,
+  emitter R = (200 mV + Vt ln(nt · 0.5 mA / ief)) / ief), each cascoded (Q3/Q4) from the leaf's own
+  always-on divider VCAS ≈ 0.62 VCC (F6): in idle IB falls to VSS, the tails carry nothing and the
+  cascodes keep the tails' Vce at VCAS − Vbe while the followers' emitters float up.
+- Tail line IBT: a 0.1 mA sink (Nx = 1 on IB over 2.41 kΩ, tracking bias's diode and its rppd)
+  draws through 900 Ω from IB, so IBT sits 90 mV under IB, about 100 mV with the latches' base
+  currents; MIM-decoupled. It follows IB to VSS in idle. The sink is kept small: it loads bias's
+  IBD line, whose beta helper has about 0.1 V of Vce at slow_cold.
+
+### cml_dff
+Master-slave CML flip-flop from two cml_latch; takes D on the rising edge of CS. The master is
+transparent while CS is low (its clock pins swapped), the slave while CS is high, so Q changes just
+after CS rises. Parameters pass the latch size through.
+
+### div2
+CML divide-by-two: a master-slave flip-flop of two cml_latch with inverted feedback (the master
+takes QN on D+). CS is the input clock at the followers' level; Q is at CML logic level and drives
+the next net's cml_ckfol (and its own master). Q toggles just after each rising edge of CS; no
+reset (the start phase is arbitrary; the tree's alignment does not depend on it).
+
+### demux12
+CML 1:2 demultiplexer at half rate (D at 2f, CS at f), five latches. Q0, the earlier bit of each
+pair: a flip-flop on the falling edge of CS (cml_dff with CS swapped) followed by a latch
+transparent while CS is high (it retimes the bit to the rising edge). Q1, the later bit: a
+flip-flop on the rising edge of CS. Both outputs change together just after CS rises (one latch
+clock-to-Q after the edge). D is sampled by both CS edges, so CS's edges should sit mid-bit of D:
+the tree clocks each divider on the inverted edge of its input for that.
+
+### cml_tree
+FF_D and FF_E, the three dividers, the 1:8 tree and the pruned error path. D (lim_amp's output) and
+E (err_preamp's output) at 10 Gb/s, CK (clk_buf's output) at 10 GHz, all at CML logic level.
+- FF_D and FF_E take D and E on the rising edge of CK (CBS: CK through its followers).
+- Dividers: each div2 is clocked on the inverted edge of its input (CK pins swapped), so its
+  output's edges fall mid-bit of the data that the next stage samples: C5 = CK/2 toggles after CK
+  falls, C2 = C5/2 after C5 falls, C1 = C2/2 after C2 falls.
+- Tree (demux12: Q0 the earlier bit, Q1 the later, both change after its CS rises): stage 1 (C5)
+  DR → A0, A1; stage 2 (C2) A0 → B0, B2 and A1 → B1, B3; stage 3 (C1) Bj → Lj (Q0), Lj+4 (Q1). Line
+  k carries bit k of each group of 8 in time order (bit 0 of k from stage 1, bit 1 from stage 2,
+  bit 2 from stage 3); the group boundary follows the dividers' start phase, the order does not.
+- Error path: line 0 pruned. At each stage only the Q0 half of a demux12 (falling-edge cml_dff and a
+  latch transparent while CS is high), with L0's sizes and clocks, so LE is the error sample of
+  L0's bit with L0's timing whatever the dividers' start phase.
+- K1 = C1 through a big latch (2 mA into 150 Ω, rppd w = 2.5 µm, l = 1.187 µm) kept transparent while
+  C2 is low (C1 only moves then): it drives the ten level shifters (about 250 fF a side with its
+  wire); the lines change just after K1 rises (the stage-3 latches: 1.5 kΩ × about 30 fF), so the
+  CMOS side samples on K1's falling edge.
+- Clock nets: each net (CKB, the tree's CK input from clk_buf; C5, C2, C1 from the dividers) has one
+  cml_ckfol, whose outputs (CBS, C5S, C2S, C1S) clock every latch of that net and whose IBT line
+  (IBB, IB5, IB2, IB1) feeds their tails; K1's latch is on the C2 net. Follower currents (ief a
+  side) keep each follower's falling edge, ief / C_net, within about 0.3 of the net's half period
+  at typ and 0.4 at slow: CBS drives 6 clock pairs (FF_D, FF_E at 1 mA, ÷2 at 0.8 mA) and its
+  trunk, about 110 fF a side; C5S 10 (0.5 / 0.4 mA), about 110 fF; C2S 16 (0.4 / 0.3 mA and K1's
+  2 mA pair), about 250 fF; C1S 23 (0.2 mA), about 220 fF. The followers' densities (0.3 mA a unit
+  on CBS, 0.16 on C5S, 0.09 on C2S, 0.05 on C1S) keep the clock pairs' bases high, so the tails
+  keep their Vce: at slow_cold a tail's headroom is VCC − 2 Vbe − the emitter drop, less the dip
+  where the clock sides cross.
+- Sizes (latch tail it): the rate halves at each stage, so the currents fall: retimers 1 mA (0.3 V
+  on 300 Ω, τ ≈ 300 Ω × 25 fF ≈ 8 ps), dividers 0.8 / 0.5 / 0.4 mA, stages 0.4 / 0.3 / 0.2 mA,
+  error path as L0's path.
