@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
-"""Checks of the CML tree's design deck (benches/tree.sp); Python standard library only.
+"""Post script of the tree bench (benches/tree.sp); Python standard library only.
 
-  python3 benches/tree_check.py DECK OUT [T0_NS] [--raw RAW --spice DIR [--vce-from NS]]
+  python3 benches/tree_check.py [DECK OUT RAW [T0_NS]]
 
+Without arguments (as the bench's post script): DECK = benches/tree.sp, OUT = $SIGNOFF_DIR/tree_out.txt,
+RAW = $SIGNOFF_DIR/tree.raw, T0 = 2.4 ns, cells from spice/.
 DECK  the deck that was run (its comment lines "D bits:" and "E bits:" give the patterns);
 OUT   its wrdata file (time/value pairs of K1, L0..L7, LE, differential);
-T0_NS the first K1 edge judged (ns, default 4).
+RAW   its `write` of every node (ngspice binary raw);
+T0_NS the first K1 falling edge judged (ns).
 Order: at each K1 falling crossing after T0 the lines and LE are sampled; line k of group m must
-equal D[o + 8m + k] for one offset o, and LE must equal E[o + 8m] (the deck's comments). Timing:
-the delay from each K1 rising crossing to every line's and LE's next crossing, and their spread
-(skew); K1's 20-80 % edge times.
-With --raw (the deck's `write` of every node, ngspice binary raw) and --spice (the folder of the
-tree's cells): the swing of every cml_latch output (max - min after T0) and the smallest and
-largest Vce of every npn13G2 of the tree (the tree instance XT of the deck) over the whole run, or
-from --vce-from on (the idle run: IB falls from 1 ns). OUT "-" skips the order and timing checks.
-Exits non-zero on any wrong bit."""
+equal D[o + 8m + k] for one offset o, and LE must equal E[o + 8m]. Timing: the delay from each K1
+rising crossing to every line's and LE's next crossing. From RAW: the swing of every cml_latch
+output after T0, the smallest Vce of every latch tail (cml_latch XQ9) over the whole transient,
+and the smallest and largest Vce of every npn13G2 of the tree (instance XT of the deck).
+Prints figures as "name = number": tree_bits_compared, tree_bits_right (the line bits compared, or
+0 if any line bit or error sample is wrong), tree_le_compared, vce_tail_min, vce_npn_min,
+vce_npn_max, k1_to_lines_min_ps, k1_to_lines_max_ps, latch_swing_min_mv. Exits non-zero only when
+it cannot read the run (a missing file, no K1 edge): a wrong bit is a figure, judged by its row."""
+import os
 import re
 import struct
 import sys
@@ -123,7 +127,7 @@ def read_subckts(folder):
 
 
 def flatten(subs, cell, path, portmap, out):
-    """Collects (instance path, kind, nodes) of kit devices; nodes in ngspice's flat names."""
+    """Collects (instance path, kind, nodes, cell) of kit devices; nodes in ngspice's flat names."""
     sub = subs[cell]
     def node(n):
         if n in portmap:
@@ -137,11 +141,11 @@ def flatten(subs, cell, path, portmap, out):
         nodes = tok[1:tok.index(kind)]
         here = f"{path}.{name}"
         if kind in KIT:
-            out.append((here, kind, [node(n) for n in nodes]))
+            out.append((here, kind, [node(n) for n in nodes], cell))
         else:
             flatten(subs, kind, here, {p: node(n) for p, n in zip(subs[kind]["ports"], nodes)}, out)
             if kind == "cml_latch":
-                out.append((here, "latch_out", [node(n) for n in nodes[4:6]]))
+                out.append((here, "latch_out", [node(n) for n in nodes[4:6]], kind))
 
 
 def read_raw(path):
@@ -166,124 +170,121 @@ def volt(raw, n):
     raise KeyError(n)
 
 
+def fig(name, value):
+    print(f"{name} = {value:.6g}")
+
+
 def main():
-    args = [a for a in sys.argv[1:]]
-    raw_path = spice_dir = None
-    if "--raw" in args:
-        k = args.index("--raw"); raw_path = args[k + 1]; del args[k:k + 2]
-    if "--spice" in args:
-        k = args.index("--spice"); spice_dir = args[k + 1]; del args[k:k + 2]
-    vce_from = 0.0
-    if "--vce-from" in args:
-        k = args.index("--vce-from"); vce_from = float(args[k + 1]) * 1e-9; del args[k:k + 2]
-    deck, out = args[0], args[1]
-    t0 = float(args[2]) * 1e-9 if len(args) > 2 else 4e-9
-    bad = 0
-    if out != "-":
-        d_bits, e_bits = read_bits(deck)
-        names = ["k1"] + [f"l{k}" for k in range(8)] + ["le"]
-        t, c = read_wrdata(out, names)
-        falls = crossings(t, c["k1"], False, t0)
-        groups = []
-        for tf in falls:
-            groups.append(([int(value_at(t, c[f"l{k}"], tf) > 0) for k in range(8)],
-                           int(value_at(t, c["le"], tf) > 0)))
-        best = None
-        for o in range(-8 * len(groups), len(d_bits)):
-            ok = n = ne = 0
-            wrong = []
-            for m, (ls, le) in enumerate(groups):
-                for k in range(8):
-                    i = o + 8 * m + k
-                    if 0 <= i < len(d_bits):
-                        n += 1
-                        if ls[k] == int(d_bits[i]):
-                            ok += 1
-                        else:
-                            wrong.append(f"L{k}@{m}")
-                i = o + 8 * m
-                if 0 <= i < len(e_bits):
-                    ne += 1
-                    if le == int(e_bits[i]):
+    args = sys.argv[1:]
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    deck = args[0] if len(args) > 0 else "benches/tree.sp"
+    out = args[1] if len(args) > 1 else os.path.join(run, "tree_out.txt")
+    raw_path = args[2] if len(args) > 2 else os.path.join(run, "tree.raw")
+    t0 = float(args[3]) * 1e-9 if len(args) > 3 else 2.4e-9
+    d_bits, e_bits = read_bits(deck)
+    names = ["k1"] + [f"l{k}" for k in range(8)] + ["le"]
+    t, c = read_wrdata(out, names)
+    if not t:
+        print(f"tree_check: no data in {out}"); sys.exit(1)
+    falls = crossings(t, c["k1"], False, t0)
+    if len(falls) < 3:
+        print(f"tree_check: K1 falls {len(falls)} times after {t0 * 1e9:g} ns"); sys.exit(1)
+    groups = [([int(value_at(t, c[f"l{k}"], tf) > 0) for k in range(8)],
+               int(value_at(t, c["le"], tf) > 0)) for tf in falls]
+    best = None
+    for o in range(-8 * len(groups), len(d_bits)):
+        ok = n = ne = 0
+        wrong = []
+        for m, (ls, le) in enumerate(groups):
+            for k in range(8):
+                i = o + 8 * m + k
+                if 0 <= i < len(d_bits):
+                    n += 1
+                    if ls[k] == int(d_bits[i]):
                         ok += 1
                     else:
-                        wrong.append(f"LE@{m}")
-            if n >= 8 * (len(groups) - 2) and (best is None or ok - (n + ne) > best[0]):
-                best = (ok - (n + ne), o, n, ne, wrong)
-        if best is None:
-            print("order: no offset compares enough groups"); sys.exit(1)
+                        wrong.append(f"L{k}@{m}")
+            i = o + 8 * m
+            if 0 <= i < len(e_bits):
+                ne += 1
+                if le == int(e_bits[i]):
+                    ok += 1
+                else:
+                    wrong.append(f"LE@{m}")
+        if n >= 8 * (len(groups) - 2) and (best is None or ok - (n + ne) > best[0]):
+            best = (ok - (n + ne), o, n, ne, wrong)
+    if best is None:
+        n = ne = 0
+        wrong = ["no offset compares enough groups"]
+        o = 0
+    else:
         _, o, n, ne, wrong = best
-        print(f"order: {len(groups)} K1 falling edges from {t0 * 1e9:g} ns; offset o = {o}; "
-              f"{n} line bits and {ne} error samples compared, {len(wrong)} wrong"
-              + (f": {' '.join(wrong[:20])}" if wrong else ""))
-        bad += len(wrong)
-        # timing after K1 rises
-        rises = crossings(t, c["k1"], True, t0)
-        delays = {x: [] for x in names[1:]}
-        for tr in rises[:-1]:
-            for x in names[1:]:
-                cr = crossings(t, c[x], True, tr) + crossings(t, c[x], False, tr)
-                cr = [v for v in cr if v < tr + 400e-12]
-                if cr:
-                    delays[x].append(min(cr) - tr)
-        alld = [v for x in names[1:] for v in delays[x]]
+    print(f"order: {len(groups)} K1 falling edges from {t0 * 1e9:g} ns; offset o = {o}; "
+          f"{n} line bits and {ne} error samples compared, {len(wrong)} wrong"
+          + (f": {' '.join(wrong[:20])}" if wrong else ""))
+    fig("tree_bits_compared", n)
+    fig("tree_le_compared", ne)
+    fig("tree_bits_right", 0 if wrong else n)
+    rises = crossings(t, c["k1"], True, t0)
+    delays = {x: [] for x in names[1:]}
+    for tr in rises[:-1]:
         for x in names[1:]:
-            if delays[x]:
-                print(f"  {x.upper():3s} after K1 rises: {1e12 * min(delays[x]):6.1f} .. "
-                      f"{1e12 * max(delays[x]):6.1f} ps ({len(delays[x])} edges)")
-        if alld:
-            print(f"lines after K1 rises: {1e12 * min(alld):.1f} .. {1e12 * max(alld):.1f} ps, "
-                  f"skew (spread over lines and edges) {1e12 * (max(alld) - min(alld)):.1f} ps")
-        vmin, vmax, kr, kf = edge_times(t, c["k1"], t0)
-        if kr and kf:
-            print(f"K1 (diff) {vmin:.3f} .. {vmax:.3f} V; 20-80 % rise {1e12 * min(kr):.1f}-"
-                  f"{1e12 * max(kr):.1f} ps, fall {1e12 * min(kf):.1f}-{1e12 * max(kf):.1f} ps")
-    if raw_path and spice_dir:
-        subs = read_subckts(spice_dir)
-        top = subs["cml_tree"]["ports"]
-        dev = []
-        flatten(subs, "cml_tree", "xt", {p: p if p not in ("vss",) else "0" for p in top}, dev)
-        raw = read_raw(raw_path)
-        time = raw["time"]
-        k0 = next((i for i, v in enumerate(time) if v >= t0), 0)
-        sw = []
-        for path, kind, nodes in dev:
-            if kind != "latch_out":
-                continue
-            for nd in nodes:
-                v = volt(raw, nd)[k0:]
-                sw.append((max(v) - min(v), path, nd))
-        sw.sort()
-        print(f"latch outputs: {len(sw)}; smallest swing {1000 * sw[0][0]:.1f} mV ({sw[0][2]}), "
-              f"next {1000 * sw[1][0]:.1f} mV ({sw[1][2]}), largest {1000 * sw[-1][0]:.1f} mV")
-        vce = []
-        kv = next((i for i, v in enumerate(time) if v >= vce_from), 0)
-        for path, kind, nodes in dev:
-            if kind != "npn13g2":
-                continue
-            vc, vb, ve = (volt(raw, n) for n in nodes[:3])
-            vc, vb, ve = vc[kv:], vb[kv:], (ve[kv:] if ve is not None else None)
-            z = [0.0] * len(vc)
-            d = [a - b for a, b in zip(vc, ve or z)]
-            be = [a - b for a, b in zip(vb, ve or z)]
-            # "on": Vbe within 60 mV of its largest over the run (within a decade of its peak current)
-            be_on = max(be) - 0.06
-            on = [x for x, y in zip(d, be) if y >= be_on]
-            vce.append((min(d), max(d), path, min(on)))
-        lo = min(vce)
-        hi = max(vce, key=lambda x: x[1])
-        print(f"npn13G2 of the tree: {len(vce)}; smallest Vce {lo[0]:.3f} V ({lo[2]}), "
-              f"largest Vce {hi[1]:.3f} V ({hi[2]}) from {1e9 * time[kv]:.2f} to {1e9 * time[-1]:.2f} ns")
-        worst = sorted(vce, key=lambda x: -x[1])[:5]
-        print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p, _ in worst))
-        least = sorted(vce)[:5]
-        print("  smallest five: " + ", ".join(f"{p} {v:.3f}" for v, _, p, _ in least))
-        least_on = sorted(vce, key=lambda x: x[3])[:5]
-        print("  smallest Vce while on (Vbe within 60 mV of its largest): " +
-              ", ".join(f"{p} {v:.3f}" for _, _, p, v in least_on))
-        if hi[1] > 1.6:
-            bad += 1
-    sys.exit(1 if bad else 0)
+            cr = crossings(t, c[x], True, tr) + crossings(t, c[x], False, tr)
+            cr = [v for v in cr if v < tr + 400e-12]
+            if cr:
+                delays[x].append(min(cr) - tr)
+    alld = [v for x in names[1:] for v in delays[x]]
+    for x in names[1:]:
+        if delays[x]:
+            print(f"  {x.upper():3s} after K1 rises: {1e12 * min(delays[x]):6.1f} .. "
+                  f"{1e12 * max(delays[x]):6.1f} ps ({len(delays[x])} edges)")
+    if not alld:
+        print("tree_check: no line changes after K1 rises"); sys.exit(1)
+    fig("k1_to_lines_min_ps", 1e12 * min(alld))
+    fig("k1_to_lines_max_ps", 1e12 * max(alld))
+    vmin, vmax, kr, kf = edge_times(t, c["k1"], t0)
+    if kr and kf:
+        print(f"K1 (diff) {vmin:.3f} .. {vmax:.3f} V; 20-80 % rise {1e12 * min(kr):.1f}-"
+              f"{1e12 * max(kr):.1f} ps, fall {1e12 * min(kf):.1f}-{1e12 * max(kf):.1f} ps")
+    subs = read_subckts("spice")
+    top = subs["cml_tree"]["ports"]
+    dev = []
+    flatten(subs, "cml_tree", "xt", {p: p if p not in ("vss",) else "0" for p in top}, dev)
+    raw = read_raw(raw_path)
+    time = raw["time"]
+    k0 = next((i for i, v in enumerate(time) if v >= t0), 0)
+    sw = []
+    for path, kind, nodes, cell in dev:
+        if kind != "latch_out":
+            continue
+        for nd in nodes:
+            v = volt(raw, nd)[k0:]
+            sw.append((max(v) - min(v), path, nd))
+    sw.sort()
+    print(f"latch outputs: {len(sw)}; smallest swing {1000 * sw[0][0]:.1f} mV ({sw[0][2]}), "
+          f"next {1000 * sw[1][0]:.1f} mV ({sw[1][2]}), largest {1000 * sw[-1][0]:.1f} mV")
+    fig("latch_swing_min_mv", 1000 * sw[0][0])
+    vce, tails = [], []
+    for path, kind, nodes, cell in dev:
+        if kind != "npn13g2":
+            continue
+        vc, vb, ve = (volt(raw, nd) for nd in nodes[:3])
+        d = [a - b for a, b in zip(vc, ve)] if ve is not None else list(vc)
+        k = min(range(len(d)), key=d.__getitem__)
+        vce.append((min(d), max(d), path))
+        if cell == "cml_latch" and path.endswith(".xq9"):
+            tails.append((d[k], path, time[k]))
+    lo = min(vce)
+    hi = max(vce, key=lambda x: x[1])
+    tails.sort()
+    print(f"npn13G2 of the tree: {len(vce)}; smallest Vce {lo[0]:.3f} V ({lo[2]}), "
+          f"largest Vce {hi[1]:.3f} V ({hi[2]}) over 0 .. {1e9 * time[-1]:.2f} ns")
+    print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p in sorted(vce, key=lambda x: -x[1])[:5]))
+    print(f"latch tails: {len(tails)}; smallest five: " +
+          ", ".join(f"{p} {v:.3f} V at {1e9 * tt:.3f} ns" for v, p, tt in tails[:5]))
+    fig("vce_tail_min", tails[0][0])
+    fig("vce_npn_min", lo[0])
+    fig("vce_npn_max", hi[1])
 
 
 if __name__ == "__main__":
