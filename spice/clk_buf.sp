@@ -16,9 +16,10 @@ XRM1 VCC VCM VSS rppd w=0.5u l=15.6u
 XRM2 VCM VSS VSS rppd w=0.5u l=82.4u
 XCM1 VCM VSS cap_cmim w=26u l=26u
 XCM2 VCM VSS cap_cmim w=26u l=26u
-* stage 1: 1.5 mA, 200 ohm loads (0.3 V), pair of 1 unit each (0.75 mA/unit at balance)
-XRL1P VCC O1P VSS rppd w=1u l=0.5u
-XRL1N VCC O1N VSS rppd w=1u l=0.5u
+* stage 1: 1.5 mA, 200 ohm loads (0.3 V), pair of 1 unit each (0.75 mA/unit at balance); loads
+* w=2u (1.5 mA switched into one: 0.77 mA/um against the kit's 1.2 mA/um; it was 1.54 in w=1u)
+XRL1P VCC O1P VSS rppd w=2u l=1.27u
+XRL1N VCC O1N VSS rppd w=2u l=1.27u
 XQ1 O1N CKINP E1 VSS npn13G2 Nx=1
 XQ2 O1P CKINN E1 VSS npn13G2 Nx=1
 XQ1C E1 VCAS T1 VSS npn13G2 Nx=3
