@@ -19,6 +19,9 @@ XRE6 E6 VSS VSS rppd w={we} l={(re*we*1e6-70)/257*1e-6}
 XRV1 VCC VCAS VSS rppd w=0.5u l={(0.36*min(25/ief,250k)-78)/509*1u}
 XRV2 VCAS VSS VSS rppd w=0.5u l={(0.64*min(25/ief,250k)-78)/509*1u}
 XCV VCAS VSS cap_cmim w=6u l=6u
+* and compensated (C from VCC in the divider's inverse ratio: 64 / 36 um2 = 0.64 / 0.36), so that VCAS
+* follows VCC on a power-up ramp: uncompensated it lagged by ~1 ns and the cascodes saw 1.60 V at fast
+XCV1 VCC VCAS cap_cmim w=8u l=8u
 * the net's tail line IBT = IB - 0.1 V, so the latches' tails take 100 mV emitter drops (cml_latch
 * vre = 0.1) and gain 0.1 V of Vce (the design review of the lean lane, U5): a 0.1 mA sink (Nx=1 on
 * IB, (200 mV + Vt ln 5) over 2.41 kohm, tracking bias's diode and its rppd) through 900 ohm from IB
