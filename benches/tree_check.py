@@ -4,16 +4,18 @@
   python3 benches/tree_check.py [DECK OUT RAW [T0_NS]]
 
 Without arguments (as the bench's post script): DECK = benches/tree.sp, OUT = $SIGNOFF_DIR/tree_out.txt,
-RAW = $SIGNOFF_DIR/tree.raw, T0 = 2.4 ns, cells from spice/.
+RAW = $SIGNOFF_DIR/tree.raw, T0 = 6 ns (the deck starts from zero; bias has settled by then),
+cells from spice/.
 DECK  the deck that was run (its comment lines "D bits:" and "E bits:" give the patterns);
 OUT   its wrdata file (time/value pairs of K1, L0..L7, LE, differential);
 RAW   its `write` of every node (ngspice binary raw);
 T0_NS the first K1 falling edge judged (ns).
 Order: at each K1 falling crossing after T0 the lines and LE are sampled; line k of group m must
 equal D[o + 8m + k] for one offset o, and LE must equal E[o + 8m]. Timing: the delay from each K1
-rising crossing to every line's and LE's next crossing. From RAW: the swing of every cml_latch
-output after T0, the smallest Vce of every latch tail (cml_latch XQ9) over the whole transient,
-and the smallest and largest Vce of every npn13G2 of the tree (instance XT of the deck).
+rising crossing to every line's and LE's next crossing. From RAW, from T0 on (the power-up ramp
+before it is not mission): the swing of every cml_latch output, the smallest Vce of every latch
+tail (cml_latch XQ9) and of every npn13G2 of the tree (instance XT of the deck); over the whole
+run, the power-up ramp included, the largest Vce of every npn13G2 of the tree.
 Prints figures as "name = number": tree_bits_compared, tree_bits_right (the line bits compared, or
 0 if any line bit or error sample is wrong), tree_le_compared, vce_tail_min, vce_npn_min,
 vce_npn_max, k1_to_lines_min_ps, k1_to_lines_max_ps, latch_swing_min_mv. Exits non-zero only when
@@ -180,7 +182,7 @@ def main():
     deck = args[0] if len(args) > 0 else "benches/tree.sp"
     out = args[1] if len(args) > 1 else os.path.join(run, "tree_out.txt")
     raw_path = args[2] if len(args) > 2 else os.path.join(run, "tree.raw")
-    t0 = float(args[3]) * 1e-9 if len(args) > 3 else 2.4e-9
+    t0 = float(args[3]) * 1e-9 if len(args) > 3 else 6e-9
     d_bits, e_bits = read_bits(deck)
     names = ["k1"] + [f"l{k}" for k in range(8)] + ["le"]
     t, c = read_wrdata(out, names)
@@ -268,17 +270,20 @@ def main():
     for path, kind, nodes, cell in dev:
         if kind != "npn13g2":
             continue
-        vc, vb, ve = (volt(raw, nd) for nd in nodes[:3])
-        d = [a - b for a, b in zip(vc, ve)] if ve is not None else list(vc)
+        vc, ve = (volt(raw, nd) for nd in (nodes[0], nodes[2]))
+        vc = vc if vc is not None else [0.0] * len(time)
+        dall = [a - b for a, b in zip(vc, ve)] if ve is not None else list(vc)
+        d = dall[k0:]
         k = min(range(len(d)), key=d.__getitem__)
-        vce.append((min(d), max(d), path))
+        vce.append((min(d), max(dall), path))
         if cell == "cml_latch" and path.endswith(".xq9"):
-            tails.append((d[k], path, time[k]))
+            tails.append((d[k], path, time[k0 + k]))
     lo = min(vce)
     hi = max(vce, key=lambda x: x[1])
     tails.sort()
     print(f"npn13G2 of the tree: {len(vce)}; smallest Vce {lo[0]:.3f} V ({lo[2]}), "
-          f"largest Vce {hi[1]:.3f} V ({hi[2]}) over 0 .. {1e9 * time[-1]:.2f} ns")
+          f"from {1e9 * time[k0]:.2f} ns on; largest Vce {hi[1]:.3f} V ({hi[2]}) over the whole run, "
+          f"power-up ramp included")
     print("  largest five: " + ", ".join(f"{p} {v:.3f}" for _, v, p in sorted(vce, key=lambda x: -x[1])[:5]))
     print(f"latch tails: {len(tails)}; smallest five: " +
           ", ".join(f"{p} {v:.3f} V at {1e9 * tt:.3f} ns" for v, p, tt in tails[:5]))
