@@ -79,10 +79,12 @@ PRBS31 (T4).
 | err_preamp | E's decision after a 0 and after a 1 | E's switching level over the DC threshold line after a 0 / after a 1: ERR 24 2.5 / 2.5, 3.5 / 2.5, 2.5 / 2.5 mV; ERR 32 1.5 / 3.5, 2.5 / 5.5, 1.5 / 2.5 mV (typ / slow / fast); E samples SUM 4.5 / 4.0 / 3.5 ps after FF_D | the lane script's error-path block run (err_lvl, err_phase: err_preamp, lim_amp, FF_D, FF_E, clk_buf on the real bias; 1 mV and 0.5 ps steps) in the lane benches of 2026-12-21 night |
 | err_preamp | VCC current in idle | 156 µA typ | `benches/err.sp`, typ, after the cascode base line |
 | clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
-| cml_tree | PRBS7 bits through L0…L7 | 160 bits, 0 errors at typ, slow, fast | `benches/tree.sp`, hand run |
-| cml_tree | lines after K1 rises, skew | 14.2 ps, 0.2 ps (typ) | `benches/tree.sp` |
-| cml_tree | power | 72.75 mW typ (85.9 before the clock followers were shared per net) | `benches/tree.sp` |
-| cml_tree | crossed corners slow_cold / fast_hot_low: bits, lines after K1, smallest Vce | 160 bits right at both; 21.3–21.5 / 23.0–23.3 ps; 0.200 V at slow_cold (latch tails) | `benches/tree.sp -D stress`, hand runs, 20 ns |
+| cml_tree | line bits right (0 if any line bit or error sample is wrong) | 136 / 144 / 136 bits at typ / slow / fast, 0 wrong (and 136 at ff, bcs, 2.625 V, 105 °C) | tree bench (`benches/tree.sp`, post script `benches/tree_check.py`), signoff sim of a copy of the sweep with the locked corners, 2026-12-22, schematic, lane's bias, 20 ns from a power-up ramp, judged from 6 ns |
+| cml_tree | smallest latch-tail Vce (from 6 ns) | 0.592 / 0.598 / 0.619 V (typ / slow / fast; before the tails' line 0.479 typ, 0.466 slow) | same runs |
+| cml_tree | largest npn13G2 Vce (power-up ramp included) | 1.204 / 1.282 / 1.225 V; 1.544 V at ff, bcs, 2.625 V, 105 °C (K1's tail on the ramp) | same runs |
+| cml_tree | lines after K1 rises | 24.7–25.0 / 34.3–35.1 / 17.5–17.7 ps (before the tails' line, same deck: 22.5–22.8 ps typ, 33.4–34.3 ps slow) | same runs |
+| cml_tree | smallest latch-output swing (K1) | 299.7 / 276.3 / 300.5 mV (before: 308.4 typ, 305.3 slow) | same runs |
+| cml_tree | power (VCC, from 6 ns) | 71.8 / 60.5 / 81.2 mW (before: 72.3 typ, 64.5 slow) | same runs |
 | back end (lvl_shift, cmos_div4, cmos_deser4) | bits through, typ / slow / fast | 0 errors over 170 bits PRBS7 with idle and wake, at each | `benches/backend.sp`, hand runs of the lean back end (31 MOSFETs a cmos_deser4, 90 in cmos_div4, 12 a lvl_shift) |
 | cmos_deser4 | Q after CKW falls | 336–406 ps typ, 316–428 ps slow, 361–406 ps fast | same |
 | back end | margin of the data's phase against CK1G25 | about ±300–380 ps | same |
@@ -136,7 +138,7 @@ The crossings that the specification's ranges allow (`sweeps/crossed.toml` says 
 (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
 1.26/2.625 V, −40 °C). `make crossed` at commit 5ec3cdf (2026-12-21 afternoon; SIGNOFF FAIL, on the
-loop rows) and hand runs of `benches/tree.sp -D stress` (20 ns) and `benches/backend.sp` (170 bits,
+loop rows) and hand runs of `benches/backend.sp` (170 bits,
 idle and wake) with the same corners' headers. The loop rows at slow_cold, ss_passives_bcs and
 ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on the one-op loop deck
 (2026-12-21 evening; 415 / 5 / 407 CPU-s). Failures are listed in `signoff/pending`.
@@ -146,7 +148,7 @@ ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on th
 | ctle: tail / cascode Vce at rest, code 7 | 0.266 / 0.369 V (below 0.3 V) | 0.393 / 0.409 V | 0.402 / 0.371 V | 0.373 / 0.399 V |
 | loop: latency range, largest step | 27.95–164.58 ps, 3.42 ps (one-op deck) | 23.1–124.7 ps, 2.27 ps | no DC point (the one op: bias's IREF clamp goes NaN) | 21.79–145.32 ps, 4.30 ps (one-op deck) |
 | bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
-| tree: 160 line bits; lines after K1 rises; smallest Vce | 0 wrong; 21.3–21.5 ps; 0.200 V | 0 wrong; 23.0–23.3 ps; 0.203 V (0.379 V while on) | no DC point | 0 wrong; 17.8–18.0 ps; 0.291 V |
+| tree: line bits right; smallest latch-tail Vce (≥ 0.3 V); lines after K1 rises; largest Vce (bench tree of the sweep, `signoff sim sweeps/crossed.toml tree --corner C`, 2026-12-22, schematic, lane's bias) | 136, 0 wrong; **0.352 V** (0.243 V before the tails' line); 26.1–26.4 ps; 1.263 V | 136, 0 wrong; 0.634 V; 24.8–25.2 ps; 1.307 V | 136, 0 wrong; 0.617 V; 31.4–32.0 ps; 1.272 V (latch swing 224 mV, K1) | 136, 0 wrong; 0.594 V; 19.9–20.1 ps; 1.242 V |
 | back end: bits before idle / after wake | no word read (CKW never crosses VDD/2) | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors | 125 / 13 compared, 0 errors |
 
 ## Control logic (lane_ctrl, `rtl/`)

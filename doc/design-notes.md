@@ -110,6 +110,161 @@ blocks last. Figures are from hand runs or benches at the corner named.
   ITHP·RE/2 with the pair balanced at every code; unit 16 µA. Full scale 426 / 458 / 398 mV
   (typ / slow / fast), INL ≤ 1.8 mV, delay 5–8 ps behind lim_amp (hand runs, ideal stand-in for bias).
 - **`wrdata` failed on a vector named `le`** (a nutmeg operator): renamed.
+- **Latch tails short of Vce cold (the design review of the lean lane, U5).** Two stacked Vbe under a
+  clock referenced to VCC, each larger cold, with VCC 5 % low: on the lane's bias the tree's smallest
+  latch-tail Vce at slow_cold was 0.243 V (FF_D, FF_E and the first divider, on the CK net, where the
+  clock sides cross; the tree bench's deck on the old netlist, 2026-12-22), 0.466 V at slow, 0.479 V
+  at typ (the hand run with the ideal bias stand-in had 0.200 V, on the C1 net). Fix: each clock net's cml_ckfol makes that net's tail line IBT, 0.1 V under IBD (a 0.1 mA sink
+  on IB over 2.41 kΩ, through 900 Ω from IB, MIM-decoupled), and the net's latches take 100 mV tail
+  emitter drops on it (cml_latch `vre` = 0.1 V), so their tails gain 0.1 V: one sink, two resistors
+  and a MIM per net, nothing per latch. Tree bench (signoff sim, 2026-12-22): smallest latch-tail Vce
+  **0.352 V** at slow_cold, 0.598 V slow, 0.592 V typ, 0.619 V fast; largest npn13G2 Vce 1.263 V at
+  slow_cold, 1.204 V typ, 1.225 V fast, 1.544 V at ff, bcs, 2.625 V, 105 °C (K1's tail on the power-up
+  ramp), all ≤ 1.6 V.
+  Attempt 1 (not kept): a 0.5 mA sink through 200 Ω (a copy of bias's reference) gave 0.370 V at
+  slow_cold (the deck from its DC point, 16 ns), but it loaded bias's IBD line with 2 mA: IBD fell by 21 mV at slow_cold (1.093 to
+  1.072 V), every tail on IBD with it, as bias's IBD helper has only 0.1 V of Vce there (VH 1.20 V,
+  IBD 1.09 V; bias's own, noted for its designer). With a 0.1 mA sink IBD falls by 5 mV (1.093 to
+  1.088 V). With 1 kΩ the line sat 110 mV under IB (the base currents and the sink's own add about
+  10 mV) and the latches' tail currents were about 10 % low (K1's swing 276 mV at typ): 900 Ω now.
+  What it moved (same deck, old / new netlist, 2026-12-22): slow_cold tree power 59.6 / 59.0 mW,
+  smallest latch swing 291.6 / 284.6 mV (K1), lines after K1 rises 23.2–23.7 / 26.1–26.4 ps; slow
+  64.5 / 60.5 mW, 305.3 / 276.3 mV (K1), 33.4–34.3 / 34.3–35.1 ps. K1's swing is smallest at slow
+  (276 mV against the 150 mV that a CML input and lvl_shift need); the lines still change long
+  before K1 falls (the CMOS side samples there, 400 ps later).
+- **cml_ckfol's cascodes at 1.60 V on the power-up ramp (fast).** The tree bench now starts from zero
+  (below), and the C1 net's follower-tail cascode reached 1.602 V at 0.27 ns: the VCAS divider's
+  6 × 6 µm MIM to VSS made VCAS lag VCC by about 1 ns, so the cascodes' bases were low while the
+  followers' emitters rose with VCC. Fix: a MIM from VCC to VCAS in the divider's inverse ratio
+  (8 × 8 µm against 6 × 6 µm, as bias compensates its divider): largest Vce 1.225 V at fast.
+- **The tree deck had no DC point at slow (ss, wcs, 105 °C)**, on the lane's bias and also with the old
+  netlist and with the options and node sets of the loop and ctle decks (gmin and source stepping
+  and the transient op failed; a thermal node of bias's IREF clamp went NaN first); at slow_cold,
+  typ and fast the op was found. Fix: the deck starts from zero as the lane deck does (supplies,
+  IREF and the sources' DC level ramp up in 200 ps, `uic`, KLU and the lane's tolerances) and judges
+  from 6 ns, after bias has settled; the tail Vce and swing are read from 6 ns on (the power-up ramp
+  belongs to the stress bench), the largest Vce over the whole run. 20 ns, about 55–70 s a corner
+  (the DC-point deck took 134 s for 16 ns at slow_cold). The ideal bias stand-in is gone: the tree
+  bench runs on the real bias at every corner.
+- **Sizes outside the kit's rules (the first landing's review, L8; the lean lane's review, U6).**
+  cml_tree's K1 latch (it = 2 mA) had loads of rppd w = 1 µm, l = 0.311 µm (under Rppd.e's 0.50 µm)
+  carrying 2 mA (over 1.2 mA/µm); the load formula was illegal for any tail above 1.51 mA (length)
+  or 1.2 mA (current). Fix: cml_latch's loads are rppd w = max(1 µm, it / 0.8 mA), l from the same
+  0.3 V / it, so no tail gives l under 0.895 µm (1.187 µm above 0.8 mA) or more than 0.8 mA/µm at
+  typ; its emitter resistor (and cml_ckfol's) w = max(2 µm, 200 Ω·µm / R), l ≥ 0.506 µm. K1's loads
+  are now 2.5 × 1.187 µm (150 Ω); FF_D's and FF_E's 1.25 × 1.187 µm (300 Ω, 1.222 mA at most at
+  fast with its edges, 0.98 mA/µm; 1.22 mA/µm in w = 1 µm before). clk_buf's stage-1 loads were
+  1.54 mA in w = 1 µm (l = 0.5 µm): now w = 2 µm, l = 1.27 µm (199 Ω as before): clk_buf's insertion
+  delay 10.41 → 10.44 ps, swing 604.6 mVppd both, stage-1 swing 295.2 → 296.1 mV (clk_buf with the CK
+  net's followers on the lane's bias, typ, signoff sim of a copy deck, 2026-12-22).
+- **The size check of every rppd and rhigh** in term, ctle_stage, gm_summer, ch_cell, err_preamp,
+  cml_latch, cml_ckfol, clk_buf, idac, idac7, bias and the tree's parents (lvl_shift, cmos_div4,
+  cmos_deser4, latency and lat_dac are checked by their designers). The kit's rules (IHP SG13G2 layout
+  rules, Rppd.a, Rppd.e, Rhi.a, Rhi.f; the process specification, sections 2.8 and 2.9): rppd w ≥
+  0.50 µm, l ≥ 0.50 µm (SalBlock length), current ≤ 1.2 mA per µm of width (IMRPPD, 11 years at
+  105 °C); rhigh w ≥ 0.50 µm, l ≥ 0.50 µm, ≤ 0.6 mA/µm (IMRHIGH). No leaf of the list uses rhigh;
+  idac and idac7 have no resistor. Current: the largest through each resistor at fast (ff, bcs,
+  1.26 / 2.625 V, −40 °C: bcs rppd 234 Ω/sq, the largest tail currents), from operating points of
+  rx_front with clk_buf (inputs at rest, and 0.4 V differential DC at the pads and at clk_buf's
+  input, which switches every stage fully to one side, at CTLE codes 0 and 7) and, for the tree's
+  leaves, over the tree bench's transient from 6 ns (signoff sim of copy decks, 2026-12-22; clk_buf's
+  stage-1 currents from the netlist before its change, same resistance). R at typ (260 Ω/sq).
+  Illegal before this round: cml_latch's loads at it = 2 mA (K1) and at 1 mA (1.22 mA/µm with
+  the edges at fast), and clk_buf's stage-1 loads; everything else was legal and is unchanged. Every
+  row below is legal.
+
+  | leaf | resistors | w (µm) | l (µm) | R typ (Ω) | largest I (mA) | I / w (mA/µm) | legal |
+  |---|---|---|---|---|---|---|---|
+  | term | XRTN, XRTP | 10 | 1.65 | 50 | 4.39 | 0.44 | yes |
+  | term | XRV1 | 1 | 10.06 | 2670 | 0.27 | 0.27 | yes |
+  | term | XRV2 | 1 | 30.7 | 8004 | 0.27 | 0.27 | yes |
+  | ctle_stage | XR1A, XR1B | 1 | 0.98 | 323 | 0.56 | 0.56 | yes |
+  | ctle_stage | XR1A, XR1B | 2 | 0.98 | 162 | 0.00 | 0.00 | yes |
+  | ctle_stage | XR2A, XR2B | 0.5 | 1.01 | 659 | 0.27 | 0.55 | yes |
+  | ctle_stage | XR2A, XR2B | 1 | 1.01 | 331 | 0.00 | 0.00 | yes |
+  | ctle_stage | XR3A, XR3B | 0.5 | 1.87 | 1101 | 0.17 | 0.33 | yes |
+  | ctle_stage | XR3A, XR3B | 1 | 1.87 | 553 | 0.00 | 0.00 | yes |
+  | ctle_stage | XRF | 0.5 | 2.02 | 1178 | 0.34 | 0.69 | yes |
+  | ctle_stage | XRF | 1 | 2.02 | 592 | 0.71 | 0.71 | yes |
+  | ctle_stage | XR4A, XR4B | 0.5 | 2.74 | 1548 | 0.12 | 0.24 | yes |
+  | ctle_stage | XR4A, XR4B | 1 | 2.74 | 778 | 0.00 | 0.00 | yes |
+  | ctle_stage | XRTNA … XRTPF (12) | 2 | 2.81 | 399 | 0.53 | 0.27 | yes |
+  | ctle_stage | XR5A, XR5B | 0.5 | 3.7 | 2041 | 0.09 | 0.18 | yes |
+  | ctle_stage | XR5A, XR5B | 1 | 3.7 | 1026 | 0.18 | 0.18 | yes |
+  | ctle_stage | XR6A, XR6B | 0.5 | 4.71 | 2560 | 0.07 | 0.14 | yes |
+  | ctle_stage | XR6A, XR6B | 1 | 4.71 | 1287 | 0.14 | 0.14 | yes |
+  | ctle_stage | XR7A, XR7B | 0.5 | 5.94 | 3192 | 0.06 | 0.12 | yes |
+  | ctle_stage | XR7A, XR7B | 1 | 5.94 | 1605 | 0.11 | 0.11 | yes |
+  | ctle_stage | XRC1 | 0.5 | 6.34 | 3398 | 0.36 | 0.71 | yes |
+  | ctle_stage | XRLN, XRLP | 8.5 | 6.35 | 202 | 4.85 | 0.57 | yes |
+  | ctle_stage | XRC2 | 0.5 | 9.07 | 4800 | 0.35 | 0.71 | yes |
+  | gm_summer | XRCM | 15 | 0.5 | 13 | 4.20 | 0.28 | yes |
+  | gm_summer | XRTN, XRTP | 4 | 1.284 | 101 | 2.04 | 0.51 | yes |
+  | gm_summer | XRDG | 4 | 1.409 | 109 | 2.04 | 0.51 | yes |
+  | gm_summer | XRLN, XRLP | 8 | 1.595 | 61 | 4.09 | 0.51 | yes |
+  | gm_summer | XRD2 | 2 | 8.725 | 1166 | 0.46 | 0.23 | yes |
+  | gm_summer | XRD1 | 2 | 9.455 | 1260 | 0.46 | 0.23 | yes |
+  | gm_summer | XRD3 | 2 | 29.64 | 3877 | 0.46 | 0.23 | yes |
+  | ch_cell | XRC1, XRC2 | 2 | 0.895 | 151 | 1.90 | 0.95 | yes |
+  | ch_cell | XRT1, XRT2 | 4 | 1.284 | 101 | 2.04 | 0.51 | yes |
+  | ch_cell | XRX1, XRX2 | 2 | 2.84 | 403 | 1.56 | 0.78 | yes |
+  | ch_cell | XRF1, XRF2 | 1 | 4.397 | 1206 | 0.46 | 0.46 | yes |
+  | ch_cell | XRD1 | 1 | 38.6 | 10046 | 0.12 | 0.12 | yes |
+  | ch_cell | XRD2 | 1 | 58.1 | 15086 | 0.12 | 0.12 | yes |
+  | err_preamp | XRKB | 1 | 1.7 | 509 | 0.00 | 0.00 | yes |
+  | err_preamp | XRL2N, XRL2P | 2 | 2.062 | 302 | 1.03 | 0.51 | yes |
+  | err_preamp | XRL1N, XRL1P, XRN1, XRN2 | 2 | 2.84 | 403 | 0.80 | 0.40 | yes |
+  | err_preamp | XRT3 | 4 | 2.84 | 202 | 1.03 | 0.26 | yes |
+  | err_preamp | XRCM | 4 | 4.366 | 301 | 0.97 | 0.24 | yes |
+  | err_preamp | XRE | 2 | 4.786 | 655 | 0.31 | 0.16 | yes |
+  | err_preamp | XRV1 | 0.5 | 11.67 | 6136 | 0.18 | 0.36 | yes |
+  | err_preamp | XRV2 | 0.5 | 19.3 | 10057 | 0.18 | 0.36 | yes |
+  | cml_latch | XRE | 2 | 0.506 | 101 | 1.09 | 0.54 | yes |
+  | cml_latch | XRE | 4 | 0.506 | 50 | 2.18 | 0.55 | yes |
+  | cml_latch | XRE | 2 | 0.756 | 133 | 0.88 | 0.44 | yes |
+  | cml_latch | XRLN, XRLP | 1 | 1.187 | 377 | 0.99 | 0.99 | yes |
+  | cml_latch | XRLN, XRLP | 1.25 | 1.187 | 302 | 1.22 | 0.98 | yes |
+  | cml_latch | XRLN, XRLP | 2.5 | 1.187 | 151 | 2.14 | 0.86 | yes |
+  | cml_latch | XRE | 2 | 1.284 | 201 | 0.55 | 0.27 | yes |
+  | cml_latch | XRE | 2 | 1.785 | 266 | 0.44 | 0.22 | yes |
+  | cml_latch | XRLN, XRLP | 1 | 2.062 | 603 | 0.60 | 0.60 | yes |
+  | cml_latch | XRLN, XRLP | 1 | 2.646 | 754 | 0.51 | 0.51 | yes |
+  | cml_latch | XRE | 2 | 2.662 | 380 | 0.34 | 0.17 | yes |
+  | cml_latch | XRLN, XRLP | 1 | 3.619 | 1005 | 0.38 | 0.38 | yes |
+  | cml_latch | XRE | 2 | 4.535 | 623 | 0.23 | 0.11 | yes |
+  | cml_latch | XRLN, XRLP | 1 | 5.564 | 1508 | 0.25 | 0.25 | yes |
+  | cml_latch | XRB | 0.5 | 140 | 72077 | 0.01 | 0.03 | yes |
+  | cml_ckfol | XRE5, XRE6 | 2 | 0.765 | 134 | 1.53 | 0.76 | yes |
+  | cml_ckfol | XRE5, XRE6 | 2 | 1.729 | 259 | 0.83 | 0.41 | yes |
+  | cml_ckfol | XRE5, XRE6 | 2 | 1.855 | 275 | 0.70 | 0.35 | yes |
+  | cml_ckfol | XRE5, XRE6 | 2 | 2.84 | 403 | 0.51 | 0.26 | yes |
+  | cml_ckfol | XRT | 1 | 3.23 | 905 | 0.13 | 0.13 | yes |
+  | cml_ckfol | XRS | 1 | 9.12 | 2427 | 0.11 | 0.11 | yes |
+  | cml_ckfol | XRV1 | 0.5 | 11.635 | 6118 | 0.17 | 0.35 | yes |
+  | cml_ckfol | XRV2 | 0.5 | 20.803 | 10829 | 0.17 | 0.34 | yes |
+  | cml_ckfol | XRV1 | 0.5 | 21.949 | 11418 | 0.09 | 0.19 | yes |
+  | cml_ckfol | XRV1 | 0.5 | 25.106 | 13041 | 0.08 | 0.16 | yes |
+  | cml_ckfol | XRV1 | 0.5 | 35.21 | 18232 | 0.06 | 0.12 | yes |
+  | cml_ckfol | XRV2 | 0.5 | 39.139 | 20251 | 0.09 | 0.18 | yes |
+  | cml_ckfol | XRV2 | 0.5 | 44.753 | 23135 | 0.08 | 0.16 | yes |
+  | cml_ckfol | XRV2 | 0.5 | 62.715 | 32365 | 0.06 | 0.11 | yes |
+  | clk_buf | XRE2 | 2 | 0.5 | 100 | 2.03 | 1.02 | yes |
+  | clk_buf | XRE1 | 2 | 0.76 | 134 | 1.53 | 0.77 | yes |
+  | clk_buf | XRL2N, XRL2P | 2 | 0.88 | 149 | 2.01 | 1.01 | yes |
+  | clk_buf | XRL1N, XRL1P | 2 | 1.27 | 200 | 1.56 | 0.78 | yes |
+  | clk_buf | XRT1, XRT2 | 10 | 1.67 | 50 | 4.34 | 0.43 | yes |
+  | clk_buf | XRV1 | 0.5 | 10.45 | 5510 | 0.19 | 0.38 | yes |
+  | clk_buf | XRM1 | 0.5 | 15.6 | 8156 | 0.06 | 0.11 | yes |
+  | clk_buf | XRV2 | 0.5 | 18.7 | 9749 | 0.19 | 0.38 | yes |
+  | clk_buf | XRM2 | 0.5 | 82.4 | 42480 | 0.06 | 0.12 | yes |
+  | bias | XRDIBC, XRDIBD, XRDIBL | 2 | 2.81 | 399 | 0.54 | 0.27 | yes |
+  | bias | XRQIBC, XRQIBD, XRQIBL | 1 | 5.95 | 1608 | 0.53 | 0.53 | yes |
+  | bias | XRD1 | 0.5 | 39.1 | 20231 | 0.01 | 0.02 | yes |
+  | bias | XRPIBC, XRPIBD, XRPIBL | 0.5 | 78.4 | 40425 | 0.03 | 0.06 | yes |
+  | bias | XRD3, XRVH | 0.5 | 117.7 | 60618 | 0.03 | 0.06 | yes |
+  | bias | XRD2 | 0.5 | 157 | 80812 | 0.01 | 0.02 | yes |
+  | bias | XRD4 | 0.5 | 176.7 | 90934 | 0.01 | 0.02 | yes |
+
 
 ## Level shifter and CMOS 1:4
 - **The K1 shifter started switching only after about 6 ns.** A 0.3 pF cap on a 24 kΩ VCAS divider
@@ -281,6 +436,22 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   slow_cold; the lean back end reads no word at slow_cold (CKW never crosses VDD/2: the sampled-flop
   back end is a regression there, the third round's static one ran), and after wake at fast_hot_low
   reads only 20 bits in the window (right). Listed in signoff/pending; not mended in this issue.
+- **The tree as a bench of the sweep (2026-12-22).** `benches/tree.sp` is now a sign-off deck (bench
+  `tree` of `sweeps/crossed.toml`, post script `benches/tree_check.py`; rows tree_bits ≥ 127 and
+  tree_tail_vce ≥ 0.3 V), on the lane's bias from a power-up ramp (no DC point at slow: CML
+  retimers, dividers and tree). `signoff sim sweeps/crossed.toml tree --corner C`, schematic, with
+  the tails' line (the design review of the lean lane, U5): line bits right 136 / 136 / 136 / 136 at
+  slow_cold / fast_hot_low / ss_passives_bcs / ff_passives_wcs, 0 wrong; smallest latch-tail Vce
+  **0.352** / 0.634 / 0.617 / 0.594 V; lines after K1 rises 26.1–26.4 / 24.8–25.2 / 31.4–32.0 /
+  19.9–20.1 ps; largest npn13G2 Vce 1.263 / 1.307 / 1.272 / 1.242 V; smallest latch swing (K1)
+  284.6 / 277.7 / 224.4 / 374.2 mV; tree power 59.0 / 70.1 / 60.5 / 82.3 mW. ss_passives_bcs, where
+  the hand run of the old deck found no DC point, runs from the ramp (the old netlist too: 136 bits,
+  0.501 V, K1's swing 263.5 mV). K1's swing falls most there (224 mV against 264 before): bias's IBD
+  line sits at 0.955 V with its diode at 0.168 V instead of 0.2 V, and the big tails' 100 mV drops
+  feel that twice as much as 200 mV drops did; still above the 150 mV that a CML input needs. The
+  same deck at the locked corners (a copy of the configuration with typ, slow, fast and ff, bcs,
+  2.625 V, 105 °C): 136 / 144 / 136 / 136 bits right, tails 0.592 / 0.598 / 0.619 / 0.870 V, largest
+  Vce 1.204 / 1.282 / 1.225 / 1.544 V.
 
 ## Sign-off run of this issue (`.ci/run`, 2026-12-20)
 - **The typ lane bench ended on its own report.** After the whole lane had carried 191 bits with no
