@@ -131,7 +131,11 @@ blocks last. Figures are from hand runs or benches at the corner named.
   smallest latch swing 291.6 / 284.6 mV (K1), lines after K1 rises 23.2–23.7 / 26.1–26.4 ps; slow
   64.5 / 60.5 mW, 305.3 / 276.3 mV (K1), 33.4–34.3 / 34.3–35.1 ps. K1's swing is smallest at slow
   (276 mV against the 150 mV that a CML input and lvl_shift need); the lines still change long
-  before K1 falls (the CMOS side samples there, 400 ps later).
+  before K1 falls (the CMOS side samples there, 400 ps later). Every latch now needs its net's IBT:
+  the lane script's block runs (FF_D, FF_E and the first divider on the CK net) take it from their
+  cml_ckfol; the error slicer's design deck (benches/err.sp, whose decision runs already stop on the
+  lean tree) still hangs FF_E on IBD, where its tails would carry twice their current: to be wired
+  to a cml_ckfol when that deck is run again.
 - **cml_ckfol's cascodes at 1.60 V on the power-up ramp (fast).** The tree bench now starts from zero
   (below), and the C1 net's follower-tail cascode reached 1.602 V at 0.27 ns: the VCAS divider's
   6 × 6 µm MIM to VSS made VCAS lag VCC by about 1 ns, so the cascodes' bases were low while the
@@ -173,7 +177,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
   the edges at fast), and clk_buf's stage-1 loads; everything else was legal and is unchanged. Every
   row below is legal.
 
-  | leaf | resistors | w (µm) | l (µm) | R typ (Ω) | largest I (mA) | I / w (mA/µm) | legal |
+  | leaf (rppd) | resistors | w (µm) | l (µm) | R typ (Ω) | largest I (mA) | I / w (mA/µm) | legal: w ≥ 0.50, l ≥ 0.50 µm, I / w ≤ 1.2 mA/µm |
   |---|---|---|---|---|---|---|---|
   | term | XRTN, XRTP | 10 | 1.65 | 50 | 4.39 | 0.44 | yes |
   | term | XRV1 | 1 | 10.06 | 2670 | 0.27 | 0.27 | yes |
