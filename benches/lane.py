@@ -1325,7 +1325,10 @@ def aperture_offset():
         fail("cml_dff retimed no phase correctly")
     win = max(runs, key=lambda r: r[-1] - r[0])
     a, b = win[0], win[-1]
-    if a < 100 <= b:
+    # across means past the crossing by more than the fine scan's step on both sides: a flop whose
+    # decision point lies within one step of the crossing may retime the phase nearest it either way
+    # (typ with the tree's tail lines: right at 0.0 and 1.0 ps, wrong at 0.5 ps only)
+    if a < 100 - fine and b > 100 + fine:
         fail(f"cml_dff's window of right phases reaches across the data crossing ({a:.1f} to {b - 100:.1f} ps): "
              "wrong at " + ", ".join(f"{p:.1f}" for p in bad) + " ps")
     if a >= 100:

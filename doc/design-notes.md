@@ -136,6 +136,19 @@ blocks last. Figures are from hand runs or benches at the corner named.
   cml_ckfol; the error slicer's design deck (benches/err.sp, whose decision runs already stop on the
   lean tree) still hangs FF_E on IBD, where its tails would carry twice their current: to be wired
   to a cml_ckfol when that deck is run again.
+- **The lane bench stopped at its aperture run with the tails' line** ("cml_dff's window of right
+  phases reaches across the data crossing (1.0 to 0.0 ps): wrong at 0.5 ps", lane bench, typ,
+  2026-12-22). Cause: FF_D's decision point moved by about 1 ps (window 0.0–99.5 ps before), and the
+  run then retimed right at 0.0 and 1.0 ps and wrong only at 0.5 ps, so the widest window of right
+  phases, taken round the circle from the first failure, ended at 0.0 ps and the script's test
+  (window's ends on both sides of the crossing) read it as a flop that samples the crossing. Fix:
+  the window counts as across only if it reaches past the crossing by more than the fine scan's step
+  (0.5 ps) on both sides; a flop that samples the crossing gives a window that runs several ps past
+  it. The window is then 1.0–100.0 ps, the answer 50.5 ps (was 49.75 ps). The lane bench at typ then
+  ran through (signoff sim, 2026-12-22, schematic, the tails' line and the legal sizes): PRBS7
+  165 bits error-free, SUM eye 199.3 mV / 0.810 UI, 18.51 pJ/bit, tap 23 codes, agreement 2.35 %
+  (the README's run: 165, 202.2 mV / 0.810 UI, 18.5 pJ/bit, 22, 2.4 %); the whole-lane deck 404 CPU-s
+  for 306 bits, 1.32 CPU-s a bit on a lightly loaded machine.
 - **cml_ckfol's cascodes at 1.60 V on the power-up ramp (fast).** The tree bench now starts from zero
   (below), and the C1 net's follower-tail cascode reached 1.602 V at 0.27 ns: the VCAS divider's
   6 × 6 µm MIM to VSS made VCAS lag VCC by about 1 ns, so the cascodes' bases were low while the
