@@ -184,8 +184,8 @@ blocks last. Figures are from hand runs or benches at the corner named.
   1.26 / 2.625 V, −40 °C: bcs rppd 234 Ω/sq, the largest tail currents), from operating points of
   rx_front with clk_buf (inputs at rest, and 0.4 V differential DC at the pads and at clk_buf's
   input, which switches every stage fully to one side, at CTLE codes 0 and 7) and, for the tree's
-  leaves, over the tree bench's transient from 6 ns (signoff sim of copy decks, 2026-12-22; clk_buf's
-  stage-1 currents from the netlist before its change, same resistance). R at typ (260 Ω/sq).
+  leaves, over the tree bench's transient from 6 ns (signoff sim of copy decks on this round's
+  netlists, 2026-12-22). R at typ (260 Ω/sq).
   Illegal before this round: cml_latch's loads at it = 2 mA (K1) and at 1 mA (1.22 mA/µm with
   the edges at fast), and clk_buf's stage-1 loads; everything else was legal and is unchanged. Every
   row below is legal.
@@ -268,7 +268,7 @@ blocks last. Figures are from hand runs or benches at the corner named.
   | clk_buf | XRE2 | 2 | 0.5 | 100 | 2.03 | 1.02 | yes |
   | clk_buf | XRE1 | 2 | 0.76 | 134 | 1.53 | 0.77 | yes |
   | clk_buf | XRL2N, XRL2P | 2 | 0.88 | 149 | 2.01 | 1.01 | yes |
-  | clk_buf | XRL1N, XRL1P | 2 | 1.27 | 200 | 1.56 | 0.78 | yes |
+  | clk_buf | XRL1N, XRL1P | 2 | 1.27 | 200 | 1.52 | 0.76 | yes |
   | clk_buf | XRT1, XRT2 | 10 | 1.67 | 50 | 4.34 | 0.43 | yes |
   | clk_buf | XRV1 | 0.5 | 10.45 | 5510 | 0.19 | 0.38 | yes |
   | clk_buf | XRM1 | 0.5 | 15.6 | 8156 | 0.06 | 0.11 | yes |
