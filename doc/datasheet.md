@@ -79,7 +79,7 @@ PRBS31 (T4).
 | err_preamp | E's decision after a 0 and after a 1 | E's switching level over the DC threshold line after a 0 / after a 1: ERR 24 2.5 / 2.5, 3.5 / 2.5, 2.5 / 2.5 mV; ERR 32 1.5 / 3.5, 2.5 / 5.5, 1.5 / 2.5 mV (typ / slow / fast); E samples SUM 4.5 / 4.0 / 3.5 ps after FF_D | the lane script's error-path block run (err_lvl, err_phase: err_preamp, lim_amp, FF_D, FF_E, clk_buf on the real bias; 1 mV and 0.5 ps steps) in the lane benches of 2026-12-21 night |
 | err_preamp | VCC current in idle | 156 µA typ | `benches/err.sp`, typ, after the cascode base line |
 | clk_buf | insertion delay | 9.1 ps typ (hand run, 60 fF); 11.8 ps (lane bench's clk_buf run, typ) | hand run; lane bench |
-| cml_tree | line bits right (0 if any line bit or error sample is wrong) | 136 / 144 / 136 bits at typ / slow / fast, 0 wrong (and 136 at ff, bcs, 2.625 V, 105 °C) | tree bench (`benches/tree.sp`, post script `benches/tree_check.py`), signoff sim of a copy of the sweep with the locked corners, 2026-12-22, schematic, lane's bias, 20 ns from a power-up ramp, judged from 6 ns |
+| cml_tree | line bits right (0 if any line bit or error sample is wrong) | 136 / 144 / 144 bits at typ / slow / fast, 0 wrong (and 136 at ff, bcs, 2.625 V, 105 °C) | tree bench (`benches/tree.sp`, post script `benches/tree_check.py`), signoff sim of a copy of the sweep with the locked corners, 2026-12-22, schematic, lane's bias, 20 ns from a power-up ramp, judged from 6 ns |
 | cml_tree | smallest latch-tail Vce (from 6 ns) | 0.592 / 0.598 / 0.619 V (typ / slow / fast; before the tails' line 0.479 typ, 0.466 slow) | same runs |
 | cml_tree | largest npn13G2 Vce (power-up ramp included) | 1.204 / 1.282 / 1.225 V; 1.544 V at ff, bcs, 2.625 V, 105 °C (K1's tail on the ramp) | same runs |
 | cml_tree | lines after K1 rises | 24.7–25.0 / 34.3–35.1 / 17.5–17.7 ps (before the tails' line, same deck: 22.5–22.8 ps typ, 33.4–34.3 ps slow) | same runs |

@@ -467,7 +467,7 @@ ss_passives_bcs, ff_passives_wcs (the configuration says why each).
   line sits at 0.955 V with its diode at 0.168 V instead of 0.2 V, and the big tails' 100 mV drops
   feel that twice as much as 200 mV drops did; still above the 150 mV that a CML input needs. The
   same deck at the locked corners (a copy of the configuration with typ, slow, fast and ff, bcs,
-  2.625 V, 105 °C): 136 / 144 / 136 / 136 bits right, tails 0.592 / 0.598 / 0.619 / 0.870 V, largest
+  2.625 V, 105 °C): 136 / 144 / 144 / 136 bits right, tails 0.592 / 0.598 / 0.619 / 0.870 V, largest
   Vce 1.204 / 1.282 / 1.225 / 1.544 V.
 
 ## Sign-off run of this issue (`.ci/run`, 2026-12-20)
