@@ -1325,13 +1325,14 @@ def aperture_offset():
         fail("cml_dff retimed no phase correctly")
     win = max(runs, key=lambda r: r[-1] - r[0])
     a, b = win[0], win[-1]
-    # across means past the crossing by more than the fine scan's step on both sides: a flop whose
-    # decision point lies within one step of the crossing may retime the phase nearest it either way
-    # (typ with the tree's tail lines: right at 0.0 and 1.0 ps, wrong at 0.5 ps only)
-    if a < 100 - fine and b > 100 + fine:
+    # across means past the crossing by more than two fine steps on both sides: a flop whose decision
+    # point lies within a step of the crossing may retime the phases next to it either way and fail at
+    # one phase only (with the tree's tail lines: typ wrong at 0.5 ps only, slow at 99.0 ps only), and
+    # the widest run then ends or starts at the crossing
+    if a < 100 - 2 * fine and b > 100 + 2 * fine:
         fail(f"cml_dff's window of right phases reaches across the data crossing ({a:.1f} to {b - 100:.1f} ps): "
              "wrong at " + ", ".join(f"{p:.1f}" for p in bad) + " ps")
-    if a >= 100:
+    if (a + b) / 2 >= 100:
         a, b = a - 100, b - 100
     note(f"aperture run: {len(res)} clock edges at {res[0][0]:.1f} to {res[-1][0]:.1f} ps, by {coarse:g} ps "
          f"in the eye and {fine:g} ps within {fine_ps:g} ps of the crossing; {len(bad)} retimed wrong"

@@ -142,9 +142,12 @@ blocks last. Figures are from hand runs or benches at the corner named.
   run then retimed right at 0.0 and 1.0 ps and wrong only at 0.5 ps, so the widest window of right
   phases, taken round the circle from the first failure, ended at 0.0 ps and the script's test
   (window's ends on both sides of the crossing) read it as a flop that samples the crossing. Fix:
-  the window counts as across only if it reaches past the crossing by more than the fine scan's step
-  (0.5 ps) on both sides; a flop that samples the crossing gives a window that runs several ps past
-  it. The window is then 1.0–100.0 ps, the answer 50.5 ps (was 49.75 ps). The lane bench at typ then
+  the window counts as across only if it reaches past the crossing by more than two fine steps
+  (1 ps) on both sides, and the window's centre is taken within the eye (a window starting just
+  before the crossing is read in the next eye); a flop that samples the crossing gives a window that
+  runs tens of ps past it. At slow the same run failed at 99.0 ps only (right at 98.5 and 99.5 ps).
+  The window is then 1.0–100.0 ps at typ, −0.5–98.5 ps at slow, the answer 50.5 / 49.0 ps (was
+  49.75 / 49.50 ps). The lane bench at typ then
   ran through (signoff sim, 2026-12-22, schematic, the tails' line and the legal sizes): PRBS7
   165 bits error-free, SUM eye 199.3 mV / 0.810 UI, 18.51 pJ/bit, tap 23 codes, agreement 2.35 %
   (the README's run: 165, 202.2 mV / 0.810 UI, 18.5 pJ/bit, 22, 2.4 %); the whole-lane deck 404 CPU-s
