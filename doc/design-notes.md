@@ -151,7 +151,11 @@ blocks last. Figures are from hand runs or benches at the corner named.
   ran through (signoff sim, 2026-12-22, schematic, the tails' line and the legal sizes): PRBS7
   165 bits error-free, SUM eye 199.3 mV / 0.810 UI, 18.51 pJ/bit, tap 23 codes, agreement 2.35 %
   (the README's run: 165, 202.2 mV / 0.810 UI, 18.5 pJ/bit, 22, 2.4 %); the whole-lane deck 404 CPU-s
-  for 306 bits, 1.32 CPU-s a bit on a lightly loaded machine.
+  for 306 bits, 1.32 CPU-s a bit on a lightly loaded machine. At slow (signoff sim, 2026-12-22, after
+  the second change of the test): PRBS7 176 bits error-free, SUM eye 225.0 mV / 0.846 UI,
+  16.07 pJ/bit, tap 15 codes, agreement 4.72 % (the README's run: 165, 225.1 mV / 0.846 UI, 15,
+  4.8 %), FF_D's aperture answer 49.0 ps; the whole-lane deck 373 CPU-s, 1.22 CPU-s a bit. fast was
+  not rerun.
 - **cml_ckfol's cascodes at 1.60 V on the power-up ramp (fast).** The tree bench now starts from zero
   (below), and the C1 net's follower-tail cascode reached 1.602 V at 0.27 ns: the VCAS divider's
   6 × 6 µm MIM to VSS made VCAS lag VCC by about 1 ns, so the cascodes' bases were low while the
