@@ -62,10 +62,11 @@ CORNER ?= typ
 lane: model
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-# The crossed corners (a sweep that CI does not run; sweeps/crossed.toml): every bench of that
-# configuration at slow_cold, fast_hot_low, ss_passives_bcs and ff_passives_wcs. Its results, failures
-# too, are recorded in the datasheet (section Crossed corners); it ends SIGNOFF FAIL while a crossed
-# case fails.
+# The crossed corners (a sweep that CI does not run; sweeps/crossed.toml): the ctle, loop and bias
+# benches at slow_cold, fast_hot_low, ss_passives_bcs and ff_passives_wcs; the back end's and the CML
+# tree's decks (benches backend and tree) there and at typ, slow, fast and ff_hot_high. Its results,
+# failures too, are recorded in the datasheet (section Crossed corners); it ends SIGNOFF FAIL while a
+# crossed case fails.
 crossed: model
 	signoff run sweeps/crossed.toml
 
