@@ -136,8 +136,11 @@ let vh = 0.5*vecmax(v(vdds))
 let vddmax = vecmax(v(vdds))
 * ---------- words (Q0..Q3 at each CKW rising edge), checked by the PRBS7 recurrence on the words
 * read (alignment-free, so it also checks the word order): before idle 10..121.5 ns (the words
-* before hold bits sent while bias settles, 5-6 ns, L10); after wake 131..151.5 ns (the first words
-* after wake may hold copies taken in idle: the logic re-locks)
+* before hold bits sent while bias settles, 5-6 ns, L10); after wake from the first word whose four
+* copies all follow the clock's restart (CK1G25's first rise after IDLE falls + 4 ns, at least 131 ns)
+* to 151.5 ns: the words before hold copies taken in idle, which lane_ctrl's WAKE (256 words) skips.
+* ck_restart_ns: CK1G25's first rise after IDLE falls, from IDLE's fall (2.9 ns at ss_passives_bcs,
+* where the clock shifter's tail takes longest to come back; hand run with the waveforms)
 let rx = vector(1000)*0
 let nb = 0
 let t = 10n
@@ -170,8 +173,14 @@ while k lt nb
 end
 let bits_compared_before_idle = nb - 7
 let errors_before_idle = nerr_before
+meas tran tck when v(ck)=vh rise=1 from=126.1n
+let ck_restart_ns = (tck - 126.1n)*1e9
+let t = tck + 4n
+if t lt 131n
+  let t = 131n
+end
+print ck_restart_ns
 let nb = 0
-let t = 131n
 let go = 1
 while go gt 0
   meas tran tw when v(ckw)=vh rise=1 from=$&t

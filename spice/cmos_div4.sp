@@ -4,8 +4,10 @@ XMk0p CKI CK1G25 IDLEB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; sourced from IDLEB: 
 XMk0d CKI IDLEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; idle: CKI low, so SCKN high and SCKP low (CK3 low)
 XMk3n CK2 CKI VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; two inverters that delay the lines (~0.1-0.15 ns at slow):
 XMk3p CK2 CKI VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ; the samplers close ~0.45 ns after the data line changes;
-XMk4n CK3 CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; CK2 (as SCKN) and CK3 (as SCKP) clock the counter, so its
-XMk4p CK3 CK2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ; state and the selects change that much earlier in the half
+XMk4n CK3 CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; CKI (in CK3's place, as SCKP) and CK2 (as SCKN) clock the
+XMk4p CK3 CK2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ; counter, so its state and the selects change that much
+*                                          earlier in the half (from CK2/CK3 the selects came 14 ps before the mid-bit
+*                                          at ss_passives_bcs, 77 ps from CKI/CK2); CKI low and CK2 high in idle, as CK3/CK2
 XMk1n SCKN CK3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; ~50 fF: samplers, second latches, flops, the
 XMk1p SCKN CK3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ; wire and SCKP's driver
 XMk2n SCKP SCKN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; ~40 fF: samplers, second latches, flops, the
@@ -17,30 +19,30 @@ XMvp IDLEB IDLE VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XMv2n IDLEP IDLEB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMv2p IDLEP IDLEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 * flop 1 (D = F2B): dynamic master, static slave
-XMa1n F2B CK3 M1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M1 within the bit's second
+XMa1n F2B CKI M1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M1 within the bit's second
 XMa1p F2B CK2 M1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (~0.3 ns at slow_cold: CK1G25's shorter half)
 XMb1n MB1 M1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMb1p MB1 M1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 XMc1n MB1 CK2 SF1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; slave gate, open while SCKN is high
-XMc1p MB1 CK3 SF1 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMc1p MB1 CKI SF1 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMd1n F1 SF1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; F1: demux gates and the other flop or
 XMd1p F1 SF1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ; CKW, driven hard against the clock's
 XMe1n F1B F1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; coupling through the demux's gates
 XMe1p F1B F1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMf1n F1B CK3 SF1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; feedback gate, open while SCKN is low
+XMf1n F1B CKI SF1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; feedback gate, open while SCKN is low
 XMf1p F1B CK2 SF1 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 * flop 2 (D = F1): dynamic master, static slave
-XMa2n F1 CK3 M2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M2 within the bit's second
+XMa2n F1 CKI M2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M2 within the bit's second
 XMa2p F1 CK2 M2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (~0.3 ns at slow_cold: CK1G25's shorter half)
 XMb2n MB2 M2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMb2p MB2 M2 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 XMc2n MB2 CK2 SF2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; slave gate, open while SCKN is high
-XMc2p MB2 CK3 SF2 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMc2p MB2 CKI SF2 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMd2n F2 SF2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; F2: demux gates and the other flop or
 XMd2p F2 SF2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ; CKW, driven hard against the clock's
 XMe2n F2B F2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; coupling through the demux's gates
 XMe2p F2B F2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMf2n F2B CK3 SF2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; feedback gate, open while SCKN is low
+XMf2n F2B CKI SF2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; feedback gate, open while SCKN is low
 XMf2p F2B CK2 SF2 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 *
 *

@@ -115,8 +115,8 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
   bit's first half; it drives one small inverter (CKI), whose pMOS is sourced from IDLEB and which
   an nMOS holds low in idle. Two more inverters (CK2, CK3) delay every line by ~0.1–0.15 ns at slow,
   so that the samplers close ~0.3 ns after the data line's edge (it had not settled on MID at 0.28
-  ns: design notes); CK2 (as SCKN) and CK3 (as SCKP) clock the counter, two stages ahead of the
-  lines.
+  ns: design notes); CKI (as SCKP) and CK2 (as SCKN) clock the counter, three and two stages ahead
+  of the lines (CKI low, CK2 high in idle).
 - Clock lines (each: nine deserialisers, ~20 fF of wire): SCKN = not CK3 (high in each bit's first
   half), SCKP = not SCKN: the deserialisers' sampler (open in each bit's first half) and second
   latch (open in each second half). IDLEB: low in idle.
