@@ -128,8 +128,8 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
 - Selects: SELj high in state j in mission (SEL0 = F1·F2B, SEL1 = F1·F2, SEL2 = F1B·F2, SEL3 =
   F1B·F2B), all low in idle: transmission gates with pull-downs (F2B and F2 passed while IDLEB is
   high, then by F1 or F1B) into a node Xj, buffered by two inverters into SELBj and SELj. They
-  change within the bit's first half (106–303 ps before the next mid-bit, backend bench; only
-  14 ps at ss_passives_bcs, where the clock's duty is 0.466: design notes).
+  change within the bit's first half (168–364 ps before the next mid-bit, backend bench; 77 ps at
+  ss_passives_bcs, where the clock's duty is 0.466: design notes).
 - Copy phases (the design review of the lean lane, U3): Wj = SCKP while SELj, else IDLEP (= IDLE),
   through one transmission gate; PHjB = not Wj and PHj = not PHjB. So PHj is high in the second half
   of bit j of the word and ends two inverters after SCKP falls at the next bit start; the

@@ -148,7 +148,7 @@ ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on th
 
 **Back end** (lvl_shift, cmos_div4, cmos_deser4; the bench `backend` of the crossed sweep,
 `signoff sim sweeps/crossed.toml backend --corner C`, one corner a run, schematic netlists with
-estimated wire C, real bias with IREF 100 µA, 2026-12-22 early morning, commit c5e11d3): the clock
+estimated wire C, real bias with IREF 100 µA, 2026-12-22 morning, commit d048606: the counter clocked from CKI/CK2, words after wake read from the clock's restart): the clock
 shifter into cmos_div4 and one data shifter into the cmos_deser4 under test, the other eight as their
 gate loads, 190 PRBS7 bits with idle (122–126 ns) and wake. The corners: typ, slow, fast (the locked
 ones), the four crossings above, and ff_hot_high (ff, bcs, 1.26/2.625 V, 105 °C: the design review of
@@ -156,17 +156,18 @@ the lean lane, U2). Rows: backend_words ≥ 127 bits, backend_copy_margin ≥ 50
 backend_shifter_idle_stress ≤ 1.32 V.
 | figure | typ | slow | fast | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| bits read right before idle + after wake (≥ 127) | 150 (133 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 0 (129 / 17 compared, 0 / 2 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) |
-| copy-phase margin, smallest (≥ 50 ps); latest copy end after the bit start | 291 ps; 197 ps | 223 ps; 270 ps | 339 ps; 144 ps | 222 ps; 264 ps | 296 ps; 183 ps | 111 ps; 278 ps | 369 ps; 144 ps | 339 ps; 155 ps |
-| selects before the next mid-bit, smallest | 232 ps | 131 ps | 303 ps | 106 ps | 261 ps | 14 ps | 333 ps | 314 ps |
-| samplers close after the data line's last edge; before its next, smallest | 206 ps; 521 ps | 297 ps; 439 ps | 133 ps; 579 ps | 274 ps; 456 ps | 175 ps; 548 ps | 145 ps; 455 ps | 151 ps; 557 ps | 143 ps; 562 ps |
-| CKW duty; CK1G25 duty (high fraction) | 0.520; 0.590 | 0.525; 0.589 | 0.514; 0.589 | 0.529; 0.578 | 0.514; 0.582 | 0.525; 0.466 | 0.514; 0.625 | 0.512; 0.602 |
+| bits read right before idle + after wake (≥ 127) | 150 (133 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 142 (129 / 13 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) |
+| CK1G25 back after IDLE falls (words after wake read from then + 4 ns) | 0.52 ns | 1.40 ns | 0.29 ns | 2.07 ns | 0.20 ns | 2.92 ns | 0.31 ns | 0.11 ns |
+| copy-phase margin, smallest (≥ 50 ps); latest copy end after the bit start | 294 ps; 197 ps | 226 ps; 269 ps | 341 ps; 144 ps | 225 ps; 263 ps | 297 ps; 183 ps | 114 ps; 278 ps | 370 ps; 144 ps | 340 ps; 155 ps |
+| selects before the next mid-bit, smallest | 274 ps | 192 ps | 335 ps | 168 ps | 301 ps | 77 ps | 364 ps | 347 ps |
+| samplers close after the data line's last edge; before its next, smallest | 214 ps; 514 ps | 307 ps; 429 ps | 139 ps; 574 ps | 284 ps; 446 ps | 182 ps; 541 ps | 154 ps; 444 ps | 156 ps; 552 ps | 149 ps; 557 ps |
+| CKW duty; CK1G25 duty (high fraction) | 0.512; 0.590 | 0.513; 0.589 | 0.507; 0.589 | 0.516; 0.578 | 0.506; 0.582 | 0.513; 0.466 | 0.507; 0.625 | 0.505; 0.602 |
 | shifters' sg13_lv devices in idle, largest two-terminal voltage (≤ 1.32 V); AP in idle | 1.201 V; 0.998 V | 1.141 V; 0.949 V | 1.261 V; 1.048 V | 1.141 V; 0.952 V | 1.140 V; 0.946 V | 1.141 V; 0.947 V | 1.261 V; 1.047 V | 1.260 V; 1.045 V |
-| any back-end sg13_lv device, whole run (report) | 1.323 V | 1.256 V | 1.389 V | 1.284 V | 1.242 V | 1.305 V | 1.390 V | 1.367 V |
+| any back-end sg13_lv device, whole run (report) | 1.321 V | 1.251 V | 1.386 V | 1.273 V | 1.240 V | 1.251 V | 1.387 V | 1.368 V |
 | shifter input common mode (AP) in mission | 0.925 V | 0.871 V | 0.980 V | 0.881 V | 0.875 V | 0.880 V | 0.969 V | 0.971 V |
-| Q after CKW falls | 307–513 ps | 400–564 ps | 462–500 ps | 375–539 ps | 453–500 ps | 310–442 ps | 491–529 ps | 472–512 ps |
-| power: clock shifter, data shifter, cmos_div4 (mission); a shifter in idle | 0.76, 0.73, 0.68; 0.35 mW | 0.66, 0.62, 0.60; 0.30 mW | 0.88, 0.84, 0.76; 0.43 mW | 0.59, 0.56, 0.60; 0.24 mW | 0.82, 0.78, 0.63; 0.40 mW | 0.74, 0.71, 0.60; 0.35 mW | 0.77, 0.73, 0.77; 0.39 mW | 1.00, 0.95, 0.78; 0.50 mW |
-| deck CPU | 264 s | 261 s | 286 s | 285 s | 260 s | 260 s | 249 s | 244 s |
+| Q after CKW falls | 352–556 ps | 459–626 ps | 493–531 ps | 432–601 ps | 493–539 ps | 349–490 ps | 522–561 ps | 505–545 ps |
+| power: clock shifter, data shifter, cmos_div4 (mission); a shifter in idle | 0.76, 0.73, 0.68; 0.35 mW | 0.66, 0.62, 0.60; 0.30 mW | 0.88, 0.84, 0.76; 0.43 mW | 0.59, 0.56, 0.60; 0.24 mW | 0.82, 0.78, 0.63; 0.40 mW | 0.74, 0.71, 0.60; 0.35 mW | 0.77, 0.73, 0.76; 0.39 mW | 1.00, 0.95, 0.78; 0.50 mW |
+| deck CPU | 290 s | 292 s | 293 s | 271 s | 261 s | 286 s | 288 s | 260 s |
 
 The whole transistor lane with these leaves (`signoff sim signoff/lane.toml lane --corner slow`,
 2026-12-22, commit c5e11d3): PRBS7 173 bits compared, 0 errors, eye height 225.1 mV, eye width 0.846 UI, energy 16.07 pJ/bit (160.7 mW) at slow,

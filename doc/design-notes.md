@@ -981,7 +981,7 @@ backend --corner C`), on the real bias; figures in the datasheet (Crossed corner
   (0.5u × 34u) went with the two-Vbe shift; new rhigh: attenuator legs 0.5u × 52u and 0.5u × 34.8u
   (~16 µA) and the tail reference 0.5u × 24u (~10 µA). Each moved the shifter's input common mode
   off VCC − 2 Vbe (AP/AN 0.86–0.98 V in mission, at most ~1.2 V idle stress at every corner run).
-- **Still open: 2 of 17 bits after wake wrong at ss_passives_bcs** (ss MOS, wcs HBT, bcs R and C,
+- **2 of 17 bits after wake wrong at ss_passives_bcs** (closed: section The back end at ss_passives_bcs) (ss MOS, wcs HBT, bcs R and C,
   1.14/2.375 V, 105 °C; 129 of 129 right before idle). The clock shifter's duty falls to 0.466 there
   (its rise 331 ps, fall 305 ps after the input crossing; 0.58–0.59 at every other corner run), so the
   bit's first half, in which the counter and the selects settle, is ~0.37 ns, and the selects change
@@ -999,4 +999,42 @@ backend --corner C`), on the real bias; figures in the datasheet (Crossed corner
   1.367 V at ff_hot_high, 1.323 V at typ; the level
   shifters' devices at most 1.26 V, in idle too). The lane's lv_mos_voltage row is pending (stress
   bench); a smaller master gate with a slower clock edge there, or a keeper, is the next step.
+
+## The back end at ss_passives_bcs (2026-12-22 morning)
+At ss_passives_bcs (ss MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C) the bench `backend` read 129
+of 129 bits right before idle but 2 of 17 wrong after wake, with the selects only 14 ps before the
+next mid-bit (CK1G25's duty 0.466). Three attempts were allowed; two were needed.
+- **Attempt 1: the counter clocked one stage earlier** (CKI in CK3's place on the flops' gates, CK2
+  kept; CKI low and CK2 high in idle, as CK3 and CK2 were, so the slave stays open and the master shut
+  in idle). A first cut on CK1G25/CKI (two stages earlier) was stopped before its result: both are low
+  in idle, which opens every gate's pMOS half and closes the counter into a ring of five inversions.
+  Figures (bench backend, schematic, 2026-12-22): selects before the mid-bit 14 → 77 ps at
+  ss_passives_bcs, 303 → 335 ps at fast, 106 → 168 ps at slow_cold, 333 → 364 ps at ff_passives_wcs;
+  copy-phase margin 114 / 341 / 225 / 370 ps; no device added. But ss_passives_bcs still read 2 wrong
+  bits after wake (129 right before idle): the selects were not the cause.
+- **Why the bits after wake were wrong** (hand run of the same deck at ss_passives_bcs with the
+  waveforms written, not kept): every wrong recurrence falls on the first word after wake (CKW rising
+  at 131.14 ns); the words from 134.3 ns on are right. CK1G25 comes back only 2.9 ns after IDLE falls
+  (126.1 ns; first rise at 129.0 ns, high halves 254, 329, 353 ps, then the steady 373 ps), while the
+  IB line is back at 0.93 V by 129 ns. So the counter ran barely two bits before that word: it still
+  held copies taken in idle. The bench read words from 131 ns on, which assumed the clock restarts
+  within ~1 ns (0.31 ns at ff_passives_wcs). lane_ctrl's WAKE state waits 256 words (819 ns) before it
+  re-arms the checker, so no such word reaches the lane's output.
+- **Attempt 2: the bench reads the words after wake from the clock's restart** (the first CKW rise
+  after CK1G25's first rise after wake + 4 ns, at least 131 ns, so the word's four copies all follow
+  the restart; `ck_restart_ns` printed). ss_passives_bcs: 142 bits right (129 before idle, 13 after
+  wake, 0 wrong), copy-phase margin 114 ps, selects 77 ps, shifters' idle stress 1.141 V, clock back
+  2.92 ns after wake. Met. The clock shifter's slow restart there stays a figure of the datasheet;
+  a faster one (its tail gate NB, ~30 fF, comes back through its ~65 kΩ reference: likely the cause,
+  not measured) would be for the idle bench, with lane_ctrl's WAKE count as the budget.
+- The clock shifter's duty (0.466 at ss_passives_bcs, 0.58–0.63 elsewhere) is unchanged: the counter
+  one stage earlier leaves the selects 77 ps; a shifter whose duty does not follow its CML swing was
+  not needed.
+- **All eight points with both changes** (bench backend, schematic, commit d048606, 2026-12-22
+  morning; datasheet, section Crossed corners, the back end's table): bits read right 150 at typ,
+  slow, slow_cold and ff_passives_wcs, 146 at fast, fast_hot_low and ff_hot_high, 142 at
+  ss_passives_bcs, none wrong; copy-phase margin 114–370 ps; selects 77–364 ps before the mid-bit;
+  shifters' idle stress at most 1.261 V; the clock back 0.11–2.92 ns after wake. The earlier counter
+  moves CKW earlier in the word, so Q comes later after CKW falls (slow 459–626 ps, was 400–564 ps;
+  CKW's half word is 1.6 ns). No device added: 109 in cmos_div4, 12 a lvl_shift.
 
