@@ -539,8 +539,8 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
   bit's first half; it drives one small inverter (CKI), whose pMOS is sourced from IDLEB and which
   an nMOS holds low in idle. Two more inverters (CK2, CK3) delay every line by ~0.1–0.15 ns at slow,
   so that the samplers close ~0.3 ns after the data line's edge (it had not settled on MID at 0.28
-  ns: design notes); CK2 (as SCKN) and CK3 (as SCKP) clock the counter, two stages ahead of the
-  lines.
+  ns: design notes); CKI (as SCKP) and CK2 (as SCKN) clock the counter, three and two stages ahead
+  of the lines (CKI low, CK2 high in idle).
 - Clock lines (each: nine deserialisers, ~20 fF of wire): SCKN = not CK3 (high in each bit's first
   half), SCKP = not SCKN: the deserialisers' sampler (open in each bit's first half) and second
   latch (open in each second half). IDLEB: low in idle.
@@ -552,8 +552,8 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
 - Selects: SELj high in state j in mission (SEL0 = F1·F2B, SEL1 = F1·F2, SEL2 = F1B·F2, SEL3 =
   F1B·F2B), all low in idle: transmission gates with pull-downs (F2B and F2 passed while IDLEB is
   high, then by F1 or F1B) into a node Xj, buffered by two inverters into SELBj and SELj. They
-  change within the bit's first half (106–303 ps before the next mid-bit, backend bench; only
-  14 ps at ss_passives_bcs, where the clock's duty is 0.466: design notes).
+  change within the bit's first half (168–364 ps before the next mid-bit, backend bench; 77 ps at
+  ss_passives_bcs, where the clock's duty is 0.466: design notes).
 - Copy phases (the design review of the lean lane, U3): Wj = SCKP while SELj, else IDLEP (= IDLE),
   through one transmission gate; PHjB = not Wj and PHj = not PHjB. So PHj is high in the second half
   of bit j of the word and ends two inverters after SCKP falls at the next bit start; the
