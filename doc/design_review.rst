@@ -174,8 +174,9 @@ The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/ru
      - cml_tree's K1 latch load rppd has l ≈ 0.31 µm, under the kit's 0.50 µm.
      - medium
      - Legal sizes in every leaf before anything is drawn (U6).
-     - size check of every leaf and the drawn loop's DRC (to come, ``dfe_loop_layout``).
-     - open
+     - the size table of every rppd and rhigh (design notes); the drawn loop's DRC to come
+       (``dfe_loop_layout``).
+     - partly (sizes legal; DRC to come)
    * - L9
      - The whole-lane deck cost ≈ 5 CPU-s a bit; CI 110 CPU-minutes with benches still to come.
      - medium
@@ -257,42 +258,53 @@ The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/ru
    * - U1
      - The back end reads no word at slow_cold: lvl_shift's pair sits at VCC − 2 Vbe, 0.48 V.
      - high
-     - A level-shifter receiver whose common mode does not follow VCC − 2 Vbe.
-     - the back end's deck in ``make crossed``: every word right at slow_cold, the clock's duty printed.
-     - open
+     - Receivers fed by a compensated rhigh attenuator (0.4) from the CML pair into a CMOS pair with a
+       current-source tail, then two inverters: no Vbe term in the receiver's level.
+     - bench ``backend`` of the crossed sweep, row backend_words (≥ 127 bits) at typ, slow, fast, the four
+       crossings and ff_hot_high; CK1G25's and CKW's duty printed.
+     - met
    * - U2
      - In idle at ff, 105 °C, lvl_shift's nodes put 1.37 V across sg13_lv devices.
      - medium
-     - The level shifter of U1 (no VCC − 2 Vbe level); stress rows at −40 and 105 °C.
-     - stress bench at three corners and two temperatures, idle among its states.
-     - open
+     - The receiver of U1: its inputs sit at 0.87–0.98 V in mission and at most 1.05 V in idle; stress
+       rows at −40 and 105 °C (locked).
+     - bench ``backend``, row backend_shifter_idle_stress (≤ 1.32 V) at ff_hot_high and the other seven
+       points; the lane's stress bench (rows hbt_vce, lv_mos_voltage) is still to come.
+     - partly (``lane:spec:lv_mos_voltage``)
    * - U3
      - The back end's copy phases race at slow: PH3 ends after the next mid-bit.
      - medium
-     - Copy phases with ≥ 50 ps margin at every corner, crossed ones included.
-     - the back end's deck prints each copy phase's margin at every corner it runs.
-     - open
+     - Copy phases gated from SCKP through pre-decoded selects, the counter clocked one stage ahead of
+       the lines.
+     - bench ``backend``, row backend_copy_margin (≥ 50 ps) at all eight points.
+     - met
    * - U4
      - LAT codes 56–63 repeat code 56: training ends flagged LAT_END at typ and fast.
      - medium
-     - Every LAT code distinct and monotonic, steps ≤ 5 ps, 90–110 ps inside the range.
-     - loop bench prints 64 distinct codes and the smallest step; no LAT_END in the lane bench.
-     - open
+     - A lead cell before tap 0 and a ninth tap that lat_dac's top segment blends into; training starts at
+       LAT 25.
+     - loop bench prints 64 distinct codes and the smallest step at every corner; the lane bench's
+       training ends with flags 0 at typ, slow and fast.
+     - met
    * - U5
      - The CML tree's latch tails run at Vce 0.200 V at slow_cold.
      - medium
-     - A smaller clock shift or tail emitter drop: tail Vce ≥ 0.3 V at slow_cold.
-     - the tree's deck in ``make crossed``: smallest tail Vce over the transient.
-     - open
+     - Each clock net's cml_ckfol makes a tail line 0.1 V under IBD; the latch tails drop 100 mV in
+       their emitter resistors.
+     - bench ``tree`` of the crossed sweep, row tree_tail_vce (≥ 0.3 V) at every point it runs.
+     - met
    * - U6
      - cml_tree's XK1 load rppd is 0.311 µm long, under the kit's 0.50 µm (L8).
      - medium
-     - Legal rppd sizes (w = 2 µm, l = 0.895 µm), the load formula guarded.
-     - the size check of every leaf before the loop is drawn.
-     - open
+     - cml_latch loads w = max(1 µm, it / 0.8 mA) (K1: 2.5 × 1.187 µm), emitter resistors
+       w = max(2 µm, 200 Ω·µm / R), clk_buf's first loads 2 × 1.27 µm.
+     - the size table of every rppd and rhigh against the kit's rules (design notes, CML retimers,
+       dividers and tree; latency; back end); DRC of the drawn loop to come.
+     - met
    * - U7
      - The project speaks of its own process; leaves and RTL files carry long headers.
      - low
-     - Name the part or the commit; this table; headers moved to ``doc/blocks.md`` and ``doc/registers.md``.
+     - Parts and commits named in place of issues; this table; headers moved to ``doc/blocks.md`` and
+       ``doc/registers.md``.
      - read.
-     - open
+     - met
