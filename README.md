@@ -28,36 +28,37 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
-Every figure below is from the benches of the sign-off configuration run with `signoff sim` one
-bench and one corner at a time (2026-12-21 night: the lane benches at typ,
-slow and fast and the model bench at slow at cf2e2fc or its parent 3f6bbf4, whose netlists, decks
-and programs are the same; schematic netlists with estimated wire C; the mission CTLE code 1 and
-the codes that lane_ctrl trained in the link model at each corner), unless the row says otherwise.
-`.ci/run` runs them all again.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit aedc5ff
+(2026-12-22, 05:50–06:20, `signoff run signoff/lane.toml`: every bench at its corners), schematic
+netlists with estimated wire C (no block is drawn yet), the mission CTLE code 1 and the codes that
+lane_ctrl trained in the link model at each corner, unless the row says otherwise. The crossed
+corners are from `make crossed` at the same commit.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **165** bits typ, **165** slow, **190** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
-| SUM eye height (eye_height) | ≥ 25 mV, slow | **225.1 mV** slow (202.2 mV typ, 170.1 mV fast) | lane bench, same runs, from bit 100 on |
-| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.768 UI fast) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.5 pJ/bit** typ (184.7 mW: 182.4 from VCC, 2.3 from VDD) | lane bench, typ, from 13.6 ns on |
-| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **22** typ, **15** slow, **32** fast | link model's training at each corner (lane bench) |
-| model agreement (model_agreement) | ≤ 20 % | **2.4 %** typ, **4.8 %** slow, **11.2 %** fast: the worst of the PRBS7 lane eye height (0.6 / 4.8 / 8.1 %) and, on a PRBS31 stretch with runs of 24 ones and 21 zeros, eye height (2.4 / 3.5 / 11.2 %), width (1.2 / 1.4 / 0.7 %) and h1 over the cursor (0.16 / 0.11 / 0.47 %) | lane bench: the model on the lane deck's bits and on the trained front-end run's PRBS31 tail, against the transistors |
-| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.637 UI** | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + block noise, 1 ps RJ |
-| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.836 UI** (CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **197** bits typ, **176** slow, **190** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
+| SUM eye height (eye_height) | ≥ 25 mV, slow | **225.6 mV** slow (199.1 mV typ, 170.6 mV fast) | lane bench, same runs, from bit 100 on |
+| SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.767 UI fast) | lane bench, same runs |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.4 pJ/bit** typ (183.8 mW: 180.7 from VCC, 3.1 from VDD) | lane bench, typ, from 13.6 ns on |
+| first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **23** typ, **15** slow, **32** fast; training flags 0 at each (no LAT_END) | link model's training at each corner (lane bench) |
+| model agreement (model_agreement) | ≤ 20 % | **2.6 %** typ, **4.7 %** slow, **11.1 %** fast: the worst of the PRBS7 lane eye height (0.9 / 4.7 / 7.9 %) and, on a PRBS31 stretch with runs of 24 ones and 21 zeros, eye height (2.6 / 3.2 / 11.1 %), width (1.5 / 1.4 / 2.1 %) and h1 over the cursor (0.20 / 0.01 / 0.39 %) | lane bench: the model on the lane deck's bits and on the trained front-end run's PRBS31 tail, against the transistors |
+| margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.637 UI** (an estimate) | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + block noise, 1 ps RJ |
+| margin at 5 Gb/s, tap off (margin_5g) | ≥ 0.35 UI at 1e-12, slow | **0.836 UI** (an estimate; CTLE code 6 from its register) | model bench, slow, 2e5 bits, 2 ps RJ |
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
-| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.81 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim (b5d6356) |
-| trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.3** (±111.1 mV against σ 10.8 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **44.4–202.5 ps**, step **3.41**; slow **55.9–254.3 ps**, **3.91**; fast **35.3–160.9 ps**, **3.04**; 64 distinct codes at each corner | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM (latency leaf with its lead cell and ninth tap, 4333a59, 2026-12-22) |
-| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias (4e8d01c); 17.1–21.6 dB at the four crossed corners (`make crossed`) |
+| offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.83 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
+| trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.9** (±110.8 mV against σ 10.19 mV) | offset bench, typ |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **44.4–202.5 ps**, step **3.41**; slow **55.9–254.3 ps**, **3.91**; fast **35.3–160.9 ps**, **3.04**; 64 distinct codes at each corner | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM; at the crossed corners (`make crossed`) 64 distinct codes, but a step of **5.32 ps at ff_passives_wcs (missed)** and no operating point at ss_passives_bcs |
+| CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias; 17.07–21.64 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **37** cases (34 Verilator, 3 Icarus: reset, runts, capture) | logic bench |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |
-| training against the best of a tap × latency sweep (T3): gap, trained latency | ≤ 0.02 UI; 90–110 ps | 16 dB: gap 0.005 / 0.000 / 0.000 UI, 110.7 / 112.6 / 97.7 ps; 12 dB: 0.014 / 0.005 / 0.012 UI, 106.4 / 78.4 / 91.0 ps; 20 dB: **0.094 / 0.059 / 0.059 UI (missed)**, 106.4 / 107.4 / 102.7 ps (typ / slow / fast; latencies outside 90–110 ps missed) | link model `--best-sweep` in the lane bench at each corner |
-| error slicer (T1): E's hit rate among the ones after a 1 / a 0 | 0.5 ± 0.1 each (the SS-LMS balance) | typ 0.36 / 0.55, slow 0.57 / 0.66, fast 0.30 / 0.55 (**missed**: the tap is now trained by T3's law, over-equalised on purpose; the model's E carries the error path's block run) | lane bench (whole lane's FF_D and FF_E) |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.00** typ, **2.06** slow, **2.96** fast (missed) | lane bench, 3 ps step, `signoff sim` one corner at a time on a machine shared with other runs |
+| back end over the whole range: words read, copy-phase margin, shifters' idle stress | ≥ 127 bits, ≥ 50 ps, ≤ 1.32 V | 142–150 bits right, 114–370 ps, at most 1.261 V at typ, slow, fast, the four crossed corners and ff / 105 °C / high supplies | bench backend of the crossed sweep (`make crossed`) |
+| CML tree over the whole range: line bits, latch-tail Vce | ≥ 127 bits, ≥ 0.3 V | 136–144 bits right, smallest tail Vce **0.352 V** (slow_cold) | bench tree of the crossed sweep (`make crossed`) |
+| training against the best of a tap × latency sweep (T3): gap, trained latency | ≤ 0.02 UI; 90–110 ps | 16 dB: gap 0.004 / **0.036** / 0.000 UI, 108.6 / **112.1** / 105.3 ps; 12 dB: **0.022 / 0.023** / 0.006 UI, **129.3 / 112.1** / 107.9 ps (LAT_END at typ and slow); 20 dB: **0.093 / 0.060 / 0.160 UI**, 103.6 / 91.6 / 105.3 ps (typ / slow / fast; bold: missed) | link model `--best-sweep` in the lane bench at each corner |
+| error slicer (T1): E's hit rate among the ones after a 1 / a 0 | 0.5 ± 0.1 each (the SS-LMS balance) | typ 0.45 / 0.66, slow 0.52 / 0.66, fast 0.30 / 0.55 (**missed**: the tap is trained by T3's law, over-equalised on purpose; the model's E carries the error path's block run) | lane bench (whole lane's FF_D and FF_E) |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **1.22** typ, **1.17** slow, **1.63** fast | lane bench, 3 ps step, 306 bits simulated |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
-![SUM eye at slow: lane bench at slow (signoff sim, 2026-12-21 night), CTLE code 1, tap 15, bits 100-268 of 268](doc/eye_sum_slow.png)
+![SUM eye at slow: lane bench at slow (sign-off run of .ci/run on a clean clone of aedc5ff, 2026-12-22), schematic, CTLE code 1, tap 15, LAT 18, bits 100-268 of 268](doc/eye_sum_slow.png)
 
 Every row of the specification and its state is printed by `signoff run signoff/lane.toml`; the rows
 not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -88,17 +89,16 @@ block runs of the front end and the loop at that corner (ac per CTLE code, DC li
 threshold and trim, SUM noise, loop latency), the link model, in which the Verilated lane_ctrl
 trains the codes, then front-end runs at the trained codes (among them the error slicer's runs at
 the trained tap ±4) and the whole transistor lane for 268 bits of PRBS7 through the channel with
-those codes. At typ the bench takes 30 CPU-minutes, the whole-lane deck 14 of them (306 bits
-simulated with the lead-in, 2.68 CPU-s a bit; `signoff sim` at b349816, three lane benches at once). Its decks and logs are in
+those codes. At typ the bench takes 14.6 CPU-minutes, the whole-lane deck 6.2 of them (306 bits
+simulated with the lead-in, 1.22 CPU-s a bit; the sign-off run of aedc5ff). Its decks and logs are in
 `build/signoff/lane.sim.lane/`. `signoff sim signoff/lane.toml model --corner slow` runs the block runs
 and the model alone (margins at 10 and 5 Gb/s, reach).
 
 The link model on its own: `build/bin/link_model --blocks DIR` on a block-figure directory
 (`tests/cases/blocks_typ/` holds one at typ), with `--choose SLOW TYP FAST` for the CTLE codes at
 reset, which `python3 benches/choose_mission.py` runs over the three corners' block runs and writes
-into `rtl/lane_ctrl_mission.svh`. Its speed: 0.44 million bits per CPU-second (the margin run on
-`tests/cases/blocks_typ`, 1e6 bits, on a machine loaded by other runs: a benchmark figure, not a
-test). The logic alone: `make logic` (lint, synthesis without latches, the Verilator bench).
+into `rtl/lane_ctrl_mission.svh`. Its speed: 0.81 million bits per CPU-second (the model bench's margin run at slow, 2e5 bits, in the
+sign-off run of aedc5ff: a benchmark figure, not a test). The logic alone: `make logic` (lint, synthesis without latches, the Verilator bench).
 
 ## Tests
 ```
@@ -109,15 +109,15 @@ runs the C++ programs' own tests (channel, measurement code, link model) and the
 uses, runs it and prints the CPU-minutes of each bench of the sign-off and of each fault's reruns
 (from each run's log) and of the whole run, against a budget of 150 CPU-minutes for what is built
 before layout and 180 in all (the architecture, Budgets; the training round's review, T9). On a
-clean clone of d20e0f9 (2026-12-21 night, the machine's 8 cores, 37.0 minutes of wall-clock):
-SIGNOFF OPEN (18 of 25 rows met; the 7 that fail are the parts not built yet, in `signoff/pending`;
-faults 5 of 5 caught), **144.4 CPU-minutes** in all: lane 90.5 (27.4 / 27.4 / 35.8 at typ / slow /
-fast), offset 22.4, loop 7.9, model 6.8, logic 1.0, ctle 0.4, the faults' reruns about 12.
-On a clean clone of c78533b (the same tree with the CPU table's fault folders and docs; 35.3 minutes):
-the same verdict and figures, 135.0 CPU-minutes in all (lane 85.1, offset 19.0, the faults' reruns
-13.9): the CPU figures move with the machine's load.
+clean clone of aedc5ff (2026-12-22, the machine's 8 cores, two of them also running `make crossed`;
+22.4 minutes of wall-clock, with an empty HOME): SIGNOFF OPEN (18 of 25 rows met; the 7 that
+fail are the parts not built yet, in `signoff/pending`; faults 5 of 5 caught), **82.1 CPU-minutes**
+in all: lane 48.5 (14.6 / 14.3 / 19.6 at typ / slow / fast), offset 15.4, loop 4.3, model 3.0,
+logic 0.6, ctle 0.2, the faults' reruns 8.1. The runs before it, on a machine loaded by other runs,
+took 135.0–156.1 CPU-minutes (lane 85.1–93.8): the CPU figures move with the machine's load.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
-failures in the datasheet).
+failures in the datasheet): at aedc5ff it ends SIGNOFF FAIL on the loop rows (no operating point at
+ss_passives_bcs; a 5.32 ps step at ff_passives_wcs), every other row met.
 
 ## Layout of the project
 | folder | what |

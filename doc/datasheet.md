@@ -6,42 +6,44 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, `signoff sim signoff/lane.toml lane` one corner each, 2026-12-21 night; schematic, estimated wire C)
-Runs: slow and fast at 3f6bbf4, typ at cf2e2fc (the same netlists, decks and programs: the commits
-between them are faults, docs and the logic bench's cases), each alone on two cores of the shared
-machine. Codes: the mission CTLE code 1, the others as lane_ctrl trained them in the link model at
-the corner (training by the horizontal opening, T3; the model's E from the error path's block run,
-T1). The whole-lane deck runs 268 PRBS7 bits through the channel (the first at 3.6 ns), 3 ps
+## Lane (bench `lane`, the sign-off run of `.ci/run` on a clean clone of aedc5ff, 2026-12-22; schematic, estimated wire C)
+The run: `.ci/run` on a clean clone of commit aedc5ff (2026-12-22, 05:50–06:20, the machine's 8 cores,
+two of them also running `make crossed`); every bench of `signoff/lane.toml` at its corners. Codes:
+the mission CTLE code 1, the others as lane_ctrl trained them in the link model at the corner
+(training by the horizontal opening, T3; the model's E from the error path's block run, T1), with
+the nine-tap latency leaf (lead cell, ninth tap; LAT_START 25), the attenuator-fed level shifters,
+cmos_div4's copy phases gated from SCKP and the CML tree's tails' line. The whole-lane deck runs 268
+PRBS7 bits through the channel (the first at 3.6 ns; 306 bits simulated with the lead-in), 3 ps
 maximum step; the front-end runs 182 bits (139 in the fit), the trained one followed by 110 bits of
 PRBS31 (T4).
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| trained codes TAP / LAT (ps) / ERR / OFS | 22 / 41 (110.7) / 31 / 64; flags 32 | 15 / 31 (112.6) / 28 / 64; flags 0 | 32 / 47 (97.7) / 32 / 64; flags 32 | link model at the corner's block figures (Verilated lane_ctrl) |
-| PRBS7 bits compared, errors | 165, 0 | 165, 0 | 190, 0 | whole-lane deck, 268 bits |
-| SUM eye height / width | 202.2 mV / 0.810 UI | 225.1 mV / 0.846 UI | 170.1 mV / 0.768 UI | whole-lane deck, from bit 100 |
-| model's SUM eye height on the same bits, error | 203.5 mV, 0.6 % | 214.4 mV, 4.8 % | 183.9 mV, 8.1 % | link model on the lane deck's bits |
-| PRBS31 stretch (runs of 24 and 21): eye height, transistors / model, error | 186.8 / 191.3 mV, 2.4 % | 205.7 / 198.4 mV, 3.5 % | 157.0 / 174.5 mV, 11.2 % | trained front-end run's PRBS31 tail (bits 214-323 of tx_pwl's PRBS31), 82-84 bits judged; the model on the same bits |
-| PRBS31 stretch: eye width, error; h1, error (share of the cursor) | 0.786 / 0.795 UI, 1.2 %; -6.8 / -6.4 mV, 0.16 % | 0.821 / 0.832 UI, 1.4 %; -7.5 / -7.9 mV, 0.11 % | 0.745 / 0.740 UI, 0.7 %; -12.5 / -11.2 mV, 0.47 % | same |
-| model_agreement (the worst of the four) | **2.4 %** | **4.8 %** | **11.2 %** | lane bench |
-| power, energy per bit | 184.7 mW (182.4 VCC, 2.3 VDD), 18.5 pJ/bit | 164.0 mW (162.1 VCC, 1.9 VDD), 16.4 pJ/bit | 204.8 mW (201.9 VCC, 2.9 VDD), 20.5 pJ/bit | whole-lane deck, from 13.6 ns |
-| FF_D edge from the crossing before / after | 41.1 / 38.1 ps | 42.5 / 40.4 ps | 38.9 / 35.5 ps | whole-lane deck |
-| E's hit rate among the ones after a 1 / after a 0 (T1's SS-LMS aim 0.5 ± 0.1); the model's | 0.36 / 0.55; model 0.38 / 0.52 | 0.57 / 0.66; model 0.39 / 0.63 | 0.30 / 0.55; model 0.41 / 0.58 | whole-lane deck, FF_D and FF_E at full rate (44 ones each); the model on 40,000 PRBS31 bits |
-| SS-LMS gradient at the trained tap −4 / 0 / +4: transistors; model | +0.014 / -0.182 / -0.304; +0.032 / -0.136 / -0.325 | -0.043 / -0.091 / -0.333; -0.005 / -0.240 / -0.456 | -0.101 / -0.250 / -0.362; -0.026 / -0.170 / -0.337 | front-end runs with the retimers at tap ±4 (237 bits from zero), the whole lane at the tap; the model |
-| error path (block run): E's sampling instant after FF_D's; E's level over the DC line after a 0 / after a 1, ERR 24; ERR 32 | 4.52 ps; 2.5 / 2.5 mV; 1.5 / 3.5 mV | 4.02 ps; 3.5 / 2.5 mV; 2.5 / 5.5 mV | 3.52 ps; 2.5 / 2.5 mV; 1.5 / 2.5 mV | lane script's err_phase and err_lvl runs (err_preamp, FF_D, FF_E, clk_buf, real bias; 0.5 ps and 1 mV steps) |
-| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.588 UI, 0.005, 110.7 ps | 0.640 / 0.640 UI, 0.000, 112.6 ps | 0.527 / 0.527 UI, 0.000, 97.7 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
-| trained / best margin, gap, trained latency (12 dB, T3) | 0.757 / 0.771 UI, 0.014, 106.4 ps | 0.778 / 0.782 UI, 0.005, 78.4 ps | 0.738 / 0.750 UI, 0.012, 91.0 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
-| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.094, 106.4 ps | 0.353 / 0.412 UI, 0.059, 107.4 ps | 0.000 / 0.059 UI, 0.059, 102.7 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
-| SUM cursor, h1 (front-end run, tap off) | 306.1 mVppd, 27.4 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
-| h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.34 / 28.46 mV | 17.94 / 16.68 mV | 36.72 / 37.99 mV | same run and the model on its bits |
-| h1 residual, SUM eye (front-end run, trained, PRBS7 window) | -2.4 mV; 195.3 mV / 0.788 UI | -1.4 mV; 219.6 mV / 0.827 UI | -7.8 mV; 162.2 mV / 0.742 UI | same |
-| smallest Vce, PRBS7 window (L4, T8); over the PRBS31 stretch | 0.289 V; gm_summer 0.337 V; stretch 0.273 V | 0.263 V; gm_summer 0.311 V; stretch 0.254 V | 0.310 V; gm_summer 0.393 V; stretch 0.294 V | trained front-end run, 89 HBTs of ctle_stage, gm_summer, ch_cell |
-| lim_amp delay; clk_buf delay | 17.9 ps; 10.4 ps | 22.5 ps; 12.7 ps | 14.4 ps; 8.6 ps | front-end run; clk_buf run |
-| whole-lane deck's cost (T9, target 2) | 2.00 CPU-s a bit | 2.06 CPU-s a bit | 2.96 CPU-s a bit | lane deck, 306 bits simulated with the lead-in |
-| the lane bench's CPU (target 40 CPU-minutes) | 1410 CPU-s (23.5 min) | 1556 CPU-s (25.9 min) | 2080 CPU-s (34.7 min) | the bench's own CPU |
+| trained codes TAP / LAT (ps) / ERR / OFS; flags | 23 / 26 (108.6) / 30 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | 32 / 35 (105.3) / 32 / 64; 0 | link model at the corner's block figures (Verilated lane_ctrl) |
+| PRBS7 bits compared, errors | 197, 0 | 176, 0 | 190, 0 | whole-lane deck, 268 bits sent |
+| SUM eye height / width | 199.1 mV / 0.810 UI | 225.6 mV / 0.846 UI | 170.6 mV / 0.767 UI | whole-lane deck, from bit 100 |
+| model's SUM eye height on the same bits, error | 200.8 mV, 0.9 % | 214.9 mV, 4.7 % | 184.0 mV, 7.9 % | link model on the lane deck's bits |
+| PRBS31 stretch (runs of 24 and 21): eye height, transistors / model, error | 184.0 / 188.7 mV, 2.6 % | 205.5 / 199.0 mV, 3.2 % | 157.3 / 174.9 mV, 11.1 % | trained front-end run's PRBS31 tail (bits 214-323 of tx_pwl's PRBS31), 82 bits judged; the model on the same bits (84) |
+| PRBS31 stretch: eye width, error; h1, error (share of the cursor) | 0.787 / 0.799 UI, 1.5 %; -8.4 / -7.8 mV, 0.20 % | 0.821 / 0.832 UI, 1.4 %; -7.6 / -7.6 mV, 0.01 % | 0.745 / 0.761 UI, 2.1 %; -12.5 / -11.4 mV, 0.39 % | same |
+| model_agreement (the worst of the four) | **2.6 %** | **4.7 %** | **11.1 %** | lane bench |
+| power, energy per bit | 183.8 mW (180.7 VCC, 3.1 VDD), **18.4 pJ/bit** | 159.7 mW (157.1 VCC, 2.6 VDD), 16.0 pJ/bit | 205.8 mW (202.0 VCC, 3.8 VDD), 20.6 pJ/bit | whole-lane deck, from 13.6 ns |
+| FF_D edge from the crossing before / after | 41.8 / 37.3 ps | 41.9 / 40.9 ps | 38.9 / 35.6 ps | whole-lane deck |
+| E's hit rate among the ones after a 1 / after a 0 (T1's SS-LMS aim 0.5 ± 0.1); the model's | 0.45 / 0.66; model 0.44 / 0.61 | 0.52 / 0.66; model 0.39 / 0.62 | 0.30 / 0.55; model 0.41 / 0.59 | whole-lane deck, FF_D and FF_E at full rate (44 ones each); the model on 40,000 PRBS31 bits |
+| SS-LMS gradient at the trained tap −4 / 0 / +4: transistors; model | +0.014 / -0.205 / -0.304; +0.002 / -0.166 / -0.350 | -0.043 / -0.136 / -0.333; +0.006 / -0.229 / -0.450 | -0.101 / -0.250 / -0.362; -0.038 / -0.181 / -0.348 | front-end runs with the retimers at tap ±4 (237 bits from zero), the whole lane at the tap; the model |
+| error path (block run): E's sampling instant after FF_D's; E's level over the DC line after a 0 / after a 1, ERR 24; ERR 32 | 5.03 ps; 2.5 / 2.5 mV; 1.5 / 3.5 mV | 4.02 ps; 3.5 / 2.5 mV; 2.5 / 5.5 mV | 4.52 ps; 2.5 / 2.5 mV; 1.5 / 2.5 mV | lane script's err_phase and err_lvl runs (err_preamp, FF_D, FF_E, clk_buf, real bias; 0.5 ps and 1 mV steps) |
+| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.587 UI, 0.004, 108.6 ps | 0.640 / 0.677 UI, 0.036, 112.1 ps (best at 198.8 ps) | 0.526 / 0.526 UI, 0.000, 105.3 ps | link model --best-sweep (2e5 bits for the trained point and the 3 best) |
+| trained / best margin, gap, trained latency (12 dB, T3); flags | 0.758 / 0.779 UI, 0.022, 129.3 ps; 0x20 | 0.778 / 0.801 UI, 0.023, 112.1 ps; 0x30 (tap 0) | 0.744 / 0.750 UI, 0.006, 107.9 ps; 0 | same |
+| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.093, 103.6 ps | 0.352 / 0.412 UI, 0.060, 91.6 ps | 0.000 / 0.160 UI, 0.160, 105.3 ps (best at 137.0 ps) | same |
+| SUM cursor, h1 (front-end run, tap off) | 306.0 mVppd, 27.4 mV | 313.9 mVppd, 17.0 mV | 293.8 mVppd, 35.7 mV | front-end transient, 182 bits |
+| h1 with the tap off at the model's sampling phase: transistors / model (T2) | 28.31 / 28.50 mV | 17.94 / 16.98 mV | 36.74 / 37.86 mV | same run and the model on its bits |
+| h1 residual, SUM eye (front-end run, trained, PRBS7 window) | -2.6 mV; 192.4 mV / 0.789 UI | -1.9 mV; 220.2 mV / 0.827 UI | -7.7 mV; 162.7 mV / 0.742 UI | same |
+| smallest Vce, PRBS7 window (L4, T8); over the PRBS31 stretch | 0.289 V; gm_summer 0.337 V; stretch 0.273 V | 0.264 V; gm_summer 0.311 V; stretch 0.254 V | 0.310 V; gm_summer 0.393 V; stretch 0.294 V | trained front-end run, 89 HBTs of ctle_stage, gm_summer, ch_cell |
+| lim_amp delay; clk_buf delay | 17.6 ps; 10.4 ps | 22.1 ps; 12.8 ps | 14.0 ps; 8.6 ps | front-end run; clk_buf run |
+| whole-lane deck's cost (T9, target 2) | 1.22 CPU-s a bit | 1.17 CPU-s a bit | 1.63 CPU-s a bit | lane deck, 306 bits simulated with the lead-in |
+| the lane bench's CPU (target 40 CPU-minutes) | 877 CPU-s (14.6 min) | 861 CPU-s (14.3 min) | 1175 CPU-s (19.6 min) | the bench's own CPU |
 
 
-![SUM eye at typ (lane bench at typ, 2026-12-21 night: CTLE code 1, tap 22, bits 100-268 of 268)](eye_sum_typ.png)
-![SUM eye at slow (lane bench at slow, same night: CTLE code 1, tap 15)](eye_sum_slow.png)
+![SUM eye at typ (lane bench at typ, sign-off run of .ci/run on a clean clone of aedc5ff, 2026-12-22: CTLE code 1, tap 23, LAT 26, bits 100-268 of 268)](eye_sum_typ.png)
+![SUM eye at slow (lane bench at slow, the same run: CTLE code 1, tap 15, LAT 18)](eye_sum_slow.png)
 
 ## Channel and fixture (bench `channel`, typ)
 | figure | value | run |
@@ -88,91 +90,78 @@ PRBS31 (T4).
 | cml_tree | power (VCC, from 6 ns) | 71.8 / 60.5 / 81.2 mW (before: 72.3 typ, 64.5 slow) | same runs |
 | back end (lvl_shift, cmos_div4, cmos_deser4) | bits read right, copy-phase margin, duty, stress | at typ, slow, fast, the four crossings and ff_hot_high: section Crossed corners (the back end's table) | bench `backend` of the crossed sweep (31 MOSFETs a cmos_deser4, 109 in cmos_div4, 12 a lvl_shift) |
 
-## Training with the nine-tap latency leaf (bench `model`, one corner each, 2026-12-22 night; schematic)
-The model bench (`signoff sim signoff/lane.toml model --corner C`) at f83b2b0: the latency leaf
-with its lead cell and ninth tap, lat_dac's eight segments, LAT_START 25, the model's latency table
-from the loop deck on 16 codes (the others along segment 1's curve), the DC deck at LAT 0. The lane
-bench (whole transistor lane) ran again at typ only (`signoff sim signoff/lane.toml lane --corner
-typ`, 2026-12-22 night, alone on the machine's two cores, at f83b2b0 with later comment edits):
-PRBS7 164 bits error-free (0 errors), SUM eye 201.8 mV / 0.810 UI, 18.71 pJ/bit (187.1 mW: 184.9
-from VCC, 2.3 from VDD), model_agreement 2.60 %, TAP 22, LAT 25, flags 0, E's hit rate after a 1 /
-after a 0 0.36 / 0.52, the whole-lane deck 1.31 CPU-s a bit (bench 890 CPU-s, a less loaded
-machine than the runs above). The Lane table above is the eight-tap leaf's.
-| figure | typ | slow | fast | run |
-|---|---|---|---|---|
-| trained codes TAP / LAT (ps) / ERR / OFS; flags | 22 / 25 (105.6) / 31 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | 32 / 35 (105.3) / 32 / 64; 0 | link model at the corner's block figures (Verilated lane_ctrl), project's channel (16 dB) |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g at slow); 5 Gb/s (margin_5g at slow); reach | 0.597 UI; 0.834 UI; 19.75 dB | **0.637 UI**; **0.836 UI**; 21 dB | 0.533 UI; 0.824 UI; 18.75 dB | 2e5 bits PRBS31 a margin, 1e5 a reach step |
-| h1 with the tap off, residual after training | 34.2 mV, −2.9 mV | 21.1 mV, −4.2 mV | 46.9 mV, −6.6 mV | same |
-| trained / best margin, gap, trained latency (16 dB, T3) | 0.583 / 0.587 UI, 0.004, 105.6 ps | 0.640 / 0.677 UI, 0.036, 112.1 ps (best at 198.8 ps) | 0.526 / 0.526 UI, 0.000, 105.3 ps | `--best-sweep` (2e5 bits for the trained point and the 3 best) |
-| trained / best margin, gap, trained latency (12 dB, T3); flags | 0.758 / 0.779 UI, 0.022, 129.3 ps; 0x20 | 0.778 / 0.801 UI, 0.023, 112.1 ps; 0x30 (tap 0) | 0.744 / 0.750 UI, 0.006, 105.3 ps; 0x00 | same |
-| trained / best margin, gap, trained latency (20 dB, T3) | 0.203 / 0.297 UI, 0.094, 103.6 ps | 0.352 / 0.412 UI, 0.060, 91.6 ps | 0.000 / 0.160 UI, 0.160, 105.3 ps (best at 137.0 ps) | same |
-| model's latency table: range, largest step | 44.4–202.5 ps, 3.47 ps | 55.9–254.2 ps, 4.30 ps (interpolated; the loop bench 3.91) | 35.3–160.9 ps, 2.83 ps | the lane script's loop deck at the corner |
-| the bench's CPU | 154 CPU-s | 171 CPU-s | 249 CPU-s | same |
-
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
-The model bench at slow (`signoff sim signoff/lane.toml model --corner slow` at commit cf2e2fc,
-2026-12-21 night), block figures from its own transistor runs at slow (schematic), gm_summer's
-compression from its DC transfer (sum_compress.csv), E's law from the error path's block run
-(err_path.csv): mission CTLE code 1 (lane_ctrl's reset value), the other codes trained by lane_ctrl
-in the model (training by the horizontal opening, T3).
+The model bench at slow in the sign-off run of `.ci/run` on a clean clone of aedc5ff (2026-12-22),
+block figures from its own transistor runs at slow (schematic): the loop deck on 16 LAT codes (the
+others along segment 1's curve), gm_summer's compression from its DC transfer (sum_compress.csv), E's
+law from the error path's block run (err_path.csv); mission CTLE code 1 (lane_ctrl's reset value),
+the other codes trained by lane_ctrl in the model (training by the horizontal opening, T3; LAT_START
+25). The model benches at typ and fast are the lane benches' model parts (section Lane).
 | figure | value | run |
 |---|---|---|
-| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 15 / 31 / 28 / 64 (LAT 31 = 112.6 ps), flags 0, 69,966 word clocks reset to MISSION | bench model, slow |
-| tap step, threshold step, trim step (DC reader, every set at ±0.15 V at the pads) | 1.5045 mV, 5.2326 mV, −1.8782 mV a code | same, the front end's DC deck |
+| trained codes (CTLE / TAP / LAT / ERR / OFS) | 1 / 15 / 18 / 28 / 64 (LAT 18 = 112.1 ps), flags 0, 69,966 word clocks reset to MISSION | bench model, slow |
+| tap step, threshold step, trim step (DC reader, every set at ±0.15 V at the pads) | 1.5042 mV, 5.2326 mV, −1.8782 mV a code | same, the front end's DC deck (LAT 0) |
 | error path: E's sampling instant after D's; E's level over the DC threshold line after a 0 / after a 1 at ERR 24 and 32 | 4.02 ps; 3.5 / 2.5 mV and 2.5 / 5.5 mV | same, the error path's block run |
-| h1 with the tap off, residual after training | 20.8 mV, −4.5 mV (over-equalised by the training's law, T3) | same |
-| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | 0.637 UI | bench model, slow, 2e5 bits PRBS31, noise and 1 ps RJ |
-| deterministic eye width, 10 Gb/s | 0.734 UI | same |
-| trained against the best of a tap × latency sweep (T3): 16 / 12 / 20 dB | 0.640 / 0.640 UI (gap 0, 112.6 ps); 0.778 / 0.782 (0.005, 78.4 ps); 0.353 / 0.412 (0.059, 107.4 ps) | same, `--best-sweep` (2e5 bits for the trained point and the 3 best) |
-| E's split hit rates among the ones after a 1 / after a 0; the model's SS-LMS gradient at tap −4 / 0 / +4 | 0.39 / 0.63; −0.005 / −0.240 / −0.456 | same, 40,000 PRBS31 bits a point |
-| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | 0.836 UI | bench model, slow, 2e5 bits, 2 ps RJ |
+| h1 with the tap off, residual after training | 21.1 mV, −4.2 mV (over-equalised by the training's law, T3) | same |
+| horizontal margin at 1e-12, 10 Gb/s (row margin_10g) | **0.637 UI** | bench model, slow, 2e5 bits PRBS31, 0.5 mV input noise + block noise, 1 ps RJ |
+| deterministic eye width and height, 10 Gb/s; SUM slope; SUM noise | 0.733 UI, 175.3 mV; 5.0 mV/ps; 1.42 mV rms | same |
+| trained against the best of a tap × latency sweep (T3): 16 / 12 / 20 dB | 0.640 / 0.677 UI (gap 0.036, 112.1 ps; the best at 198.8 ps); 0.778 / 0.801 (0.023, 112.1 ps, flags 0x30); 0.352 / 0.412 (0.060, 91.6 ps) | same, `--best-sweep` (2e5 bits for the trained point and the 3 best) |
+| E's split hit rates among the ones after a 1 / after a 0; the model's SS-LMS gradient at tap −4 / 0 / +4 | 0.39 / 0.62; +0.006 / −0.229 / −0.450 | same, 40,000 PRBS31 bits a point |
+| horizontal margin at 1e-12, 5 Gb/s, tap off, CTLE code 6 from its register (row margin_5g) | **0.836 UI** | bench model, slow, 2e5 bits, 2 ps RJ |
 | reach (10 Gb/s margin 0.25 UI, stretch row) | 21 dB at 5 GHz | bench model, slow, 1e5 bits a step |
-| the bench's CPU | 353 CPU-s | same |
-| choice of the CTLE codes at reset | 10 Gb/s code 1 (keeps the tap in use at every corner: h1 19.1 / 33.1 / 45.2 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 15 at slow; margin 0.637 UI at slow); 5 Gb/s code 6 (0.837 UI): unchanged under the new training and E's law | `build/bin/link_model --choose` on the block directories of the lane benches at slow and fast and the error path's hand run at typ (2026-12-21 night); `rtl/lane_ctrl_mission.svh` keeps the afternoon's run of `benches/choose_mission.py`, which chose the same codes |
+| the model's speed; the bench's CPU | 0.81 million bits a CPU-second; 182 CPU-s | same |
+| choice of the CTLE codes at reset | 10 Gb/s code 1 (h1 19.5 / 32.9 / 45.1 mV at slow / typ / fast, tap range 94.8 mV at slow, trained tap 15 at slow, margin 0.637 UI), 5 Gb/s code 6 (0.837 UI): unchanged, so `rtl/lane_ctrl_mission.svh` stays as generated | `build/bin/link_model --choose` on the three lane benches' block directories of the sign-off run of aedc5ff (2026-12-22), as `benches/choose_mission.py` runs it |
 
 ![Link model bathtub at slow](bathtub.png)
 ![lane_ctrl training in the link model at slow](training.png)
 
-The plots: `bash benches/plots.sh DIR CAPTION` on the block directory of the lane bench at slow of
-this round (1e6 bits PRBS31: margin 0.638 UI at 10 Gb/s, 0.836 UI at 5 Gb/s; the training's trace
-shows the start LMS at LAT 32, the scan of the 64 codes from the same tap and threshold, the final
+The plots: `bash benches/plots.sh DIR CAPTION` on the block directory of the lane bench at slow in
+the sign-off run of aedc5ff (1e6 bits PRBS31: margin 0.639 UI at 10 Gb/s, 0.836 UI at 5 Gb/s; the
+training's trace shows the start LMS at LAT 25, the scan of the 64 codes from the same tap and threshold, the final
 LMS and the threshold's level; gnuplot-nox installed for them, not used by the tests).
 
 ## Offset (bench `offset`, typ, 30 mismatch samples, CTLE codes 0, 3 and 7, 7-bit trim)
-`signoff sim signoff/lane.toml offset --corner typ --samples 30 -j 3` at commit b5d6356 (2026-12-21
-evening: each op continued from the last along one paused DC sweep); every figure of the 30 samples
-within 0.0001 mV of the sign-off run of 6f8d58b.
+The offset bench in the sign-off run of `.ci/run` on a clean clone of aedc5ff (2026-12-22): 30
+mismatch samples at typ (the kit's fixed seeds), each op continued from the last along one paused DC
+sweep (schematic).
 | figure | value | run |
 |---|---|---|
 | samples that ran | 30 of 30 | bench offset |
-| offset at SUM after trim, against the decision (row offset_trimmed) | at most 1.81 mV | same |
-| absolute SUM after trim (sits at lim_amp's own threshold) | up to 10.3 mV | same |
-| σ of the untrimmed offset at SUM | 10.8 mV (30 samples, worst code) | same |
-| trim range, smaller side | 111.1 mV (idac7, 16 µA a unit, 1.81 mV a step at code 64) | same |
-| trim range / σ (goal ≥ 5) | 10.3 | same |
-| the bench's CPU (target 20 CPU-minutes) | 28.9 CPU-minutes (9–20 operating points a sample; three samples at once on a shared machine; the former deck run the same way: 37.7, and 41.0 in the sign-off run of 6f8d58b) | same |
+| offset at SUM after trim, against the decision (row offset_trimmed) | at most **1.83 mV** (0.995–1.826 mV) | same |
+| σ of the untrimmed offset at SUM | 10.19 mV (30 samples, worst code) | same |
+| trim range, smaller side | 110.8 mV (idac7, 16 µA a unit) | same |
+| trim range / σ (goal ≥ 5) | 10.9 | same |
+| the bench's CPU (target 20 CPU-minutes) | 15.4 CPU-minutes (9–20 operating points a sample; 22.4, 19.0 and 26.0 in the sign-off runs of d20e0f9, c78533b and aee980d on a machine loaded by other runs) | same |
 
-## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI; and the design decks by hand)
+## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI)
 The crossings that the specification's ranges allow (`sweeps/crossed.toml` says why each): slow_cold
 (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
-1.26/2.625 V, −40 °C). `make crossed` at commit 5ec3cdf (2026-12-21 afternoon; SIGNOFF FAIL, on the
-loop rows); the tree's and the back end's figures are the benches `tree` and `backend` of the
-sweep (below). The loop rows at slow_cold, ss_passives_bcs and
-ff_passives_wcs are from `signoff sim sweeps/crossed.toml loop --corner C` on the one-op loop deck
-(2026-12-21 evening; 415 / 5 / 407 CPU-s). Failures are listed in `signoff/pending`.
+1.26/2.625 V, −40 °C); the back end's and the tree's benches also at typ, slow, fast and ff_hot_high
+(ff, bcs, 1.26/2.625 V, 105 °C). Every figure below is from `make crossed` at commit aedc5ff
+(2026-12-22, 05:50–06:20, on two cores; schematic netlists with estimated wire C, the lane's bias):
+**SIGNOFF FAIL**, on the loop rows: the loop bench finds no operating point at ss_passives_bcs, so
+latency_low, latency_high and latency_step are not measured, and at ff_passives_wcs the largest step
+is 5.32 ps against 5. Every other row of the sweep is met (ctle_boost, backend_words,
+backend_copy_margin, backend_shifter_idle_stress, tree_bits, tree_tail_vce). Failures are listed in
+`signoff/pending` (crossed_loop_op, crossed_loop_step_ff_passives_wcs, crossed_ctle_vce_slow_cold).
 | bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|
 | ctle: boost at code 7 (≥ 12 dB) | 21.45 dB | 17.12 dB | 17.07 dB | 21.64 dB |
-| ctle: tail / cascode Vce at rest, code 7 | 0.266 / 0.369 V (below 0.3 V) | 0.393 / 0.409 V | 0.402 / 0.371 V | 0.373 / 0.399 V |
-| loop: latency range, largest step | 27.95–164.58 ps, 3.42 ps (one-op deck) | 23.1–124.7 ps, 2.27 ps | no DC point (the one op: bias's IREF clamp goes NaN) | 21.79–145.32 ps, 4.30 ps (one-op deck) |
+| ctle: tail / cascode Vce at rest, stage 1, code 7 | 0.266 / 0.369 V (below 0.3 V) | 0.401 / 0.371 V | 0.373 / 0.399 V | 0.393 / 0.460 V |
+| loop: latency range; largest / smallest step; distinct codes (latency_low ≤ 90, latency_high ≥ 110, latency_step ≤ 5 ps) | 50.42–234.55 ps; 4.13 / 1.94 ps; 64 | 39.59–175.93 ps; 2.70 / 1.68 ps; 64 | no operating point (bias's IREF clamp goes NaN): not measured | 42.00–211.47 ps; **5.32** / 1.47 ps (missed); 64 |
 | bias: settling after the supply ramp (1 %) | 5.27 ns | 5.52 ns | 5.81 ns | 4.82 ns |
-| tree: line bits right; smallest latch-tail Vce (≥ 0.3 V); lines after K1 rises; largest Vce (bench tree of the sweep, `signoff sim sweeps/crossed.toml tree --corner C`, 2026-12-22, schematic, lane's bias) | 136, 0 wrong; **0.352 V** (0.243 V before the tails' line); 26.1–26.4 ps; 1.263 V | 136, 0 wrong; 0.634 V; 24.8–25.2 ps; 1.307 V | 136, 0 wrong; 0.617 V; 31.4–32.0 ps; 1.272 V (latch swing 224 mV, K1) | 136, 0 wrong; 0.594 V; 19.9–20.1 ps; 1.242 V |
-| back end: bits read right, copy-phase margin | see the back end's table below (bench backend) | same | same | same |
+| tree: line bits right (≥ 127); smallest latch-tail Vce (≥ 0.3 V); lines after K1 rises; largest Vce (ramp included); smallest latch swing | 136, 0 wrong; **0.352 V** (0.243 V before the tails' line); 26.1–26.4 ps; 1.263 V; 285 mV | 136, 0 wrong; 0.634 V; 24.8–25.2 ps; 1.307 V; 278 mV | 136, 0 wrong; 0.617 V; 31.4–32.0 ps; 1.272 V; 224 mV | 136, 0 wrong; 0.594 V; 19.9–20.1 ps; 1.242 V; 374 mV |
+| back end: bits read right, copy-phase margin, idle stress | 150; 225 ps; 1.141 V | 146; 297 ps; 1.140 V | 142; 114 ps; 1.141 V | 150; 370 ps; 1.261 V |
+
+The tree bench at the other four points of the same run: line bits right 136 / 144 / 144 / 136 at
+typ / slow / fast / ff_hot_high (0 wrong), smallest latch-tail Vce 0.592 / 0.598 / 0.619 / 0.870 V,
+lines after K1 rises 24.7–25.0 / 34.3–35.1 / 17.5–17.7 / 23.9–24.3 ps, largest npn13G2 Vce 1.204 /
+1.282 / 1.225 / 1.544 V (K1's tail on the power-up ramp at ff_hot_high).
 
 **Back end** (lvl_shift, cmos_div4, cmos_deser4; the bench `backend` of the crossed sweep,
 `signoff sim sweeps/crossed.toml backend --corner C`, one corner a run, schematic netlists with
-estimated wire C, real bias with IREF 100 µA, 2026-12-22 morning, commit d048606: the counter clocked from CKI/CK2, words after wake read from the clock's restart): the clock
+estimated wire C, real bias with IREF 100 µA, 2026-12-22 morning, commit d048606: the counter clocked from CKI/CK2, words after wake read from the clock's restart; `make crossed` at aedc5ff gave the same rows' figures to within 1 ps): the clock
 shifter into cmos_div4 and one data shifter into the cmos_deser4 under test, the other eight as their
 gate loads, 190 PRBS7 bits with idle (122–126 ns) and wake. The corners: typ, slow, fast (the locked
 ones), the four crossings above, and ff_hot_high (ff, bcs, 1.26/2.625 V, 105 °C: the design review of
@@ -200,10 +189,10 @@ model agreement 4.77 %; the whole-lane deck 1.12 CPU-s a simulated bit (342 CPU-
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |
 |---|---|---|
-| logic bench cases, failures | 28, 0 | `bash tb/run.sh` (Verilator 5.046), and the logic bench in the sign-off run |
-| lint, synthesis | `verilator --lint-only -Wall` clean; Yosys (read_slang) 9 228 generic cells, 1 652 flip-flops, no latch | same |
-| training from reset to MISSION at the defaults | 75 807 word clocks (2 425 824 bits) | logic bench, case sequencer |
+| logic bench cases, failures | 37, 0 (34 Verilator, 3 Icarus) | the logic bench in the sign-off run of `.ci/run` on a clean clone of aedc5ff (2026-12-22) |
+| synthesis | Yosys (read_slang) 10 088 generic cells, 1 819 flip-flops, no latch | same |
+| training from reset to MISSION at the defaults | 70 847 CLKW words (2 267 104 bits) | same, case sequencer |
 
 ## Not measured yet
 The stress bench, half-speed and idle at transistor level, the logic's flow, and the drawn
-first-tap loop: all listed in `signoff/pending`.
+first-tap loop: all listed in `signoff/pending`. No figure here is from an extracted layout.
