@@ -16,13 +16,12 @@ XQBC EB VCAS TB VSS npn13G2 Nx=1
 XQBT TB IB RB VSS npn13G2 Nx=1
 XRBT RB VSS VSS rppd w=1u l=1.284u
 XRBP VCC D0P VSS rppd w=1u l=2.06u
-XCBP D0P VSS cap_cmim w=2u l=2u
+XCBP D0P VSS cap_cmim w=4u l=4u
 XRBN VCC D0N VSS rppd w=1u l=2.06u
-XCBN D0N VSS cap_cmim w=2u l=2u
-* as the chain cells below (D0 carries tap 0's pair and cell 1, as each tap node does), MIM 2u
-* (~6 fF): faster than theirs, so that the output MIMs' delay (below) does not push code 0 toward
-* the in-time window at slow (4u before them; 3u with them: code 0 at 57.9 ps at slow, 2u: 53.3 ps,
-* code 63 at fast 158.7); tap 0's edge is a chain cell's edge, not lim_amp's sharper one
+XCBN D0N VSS cap_cmim w=4u l=4u
+* as the chain cells below (D0 carries tap 0's pair and cell 1, as each tap node does), MIM 4u: a
+* little faster than theirs, so code 0 keeps its margin at slow; tap 0's edge is a chain cell's
+* edge, not lim_amp's sharper one
 * ---- tapped slow path: eight CML buffers, D(k-1) -> Dk
 * cell 1
 XQ1A D1N D0P E1 VSS npn13G2 Nx=1
@@ -152,12 +151,4 @@ XROP VCC OUTP VSS rppd w=2u l=0.895u
 * 150 ohm: 2 mA total tap current -> 0.3 V single-ended; OUT CM ~VCC-0.15 V; w = 2u: at most
 * 2 mA plus the nine 10 uA bleeds (2.09 mA) in 2 um, 1.05 mA/um of the kit's 1.2; l 0.895u >= 0.5u
 XRON VCC OUTN VSS rppd w=2u l=0.895u
-XCOP OUTP VSS cap_cmim w=6u l=6u
-XCON OUTN VSS cap_cmim w=6u l=6u
-* ~55 fF a side on OUT: 150 ohm x (MIM + ~30 fF of wire and pairs) ~ 13 ps, an edge of the order
-* of the taps' spacing (about 21 ps), so the blend of two taps' edges crosses linearly in the fine
-* code. Without it the edges were short against the spacing at ff MOS, bcs HBT, wcs R and C, -40 C
-* (feedback edge at SUM 5.6-8.9 ps), and the blend jumped in a segment's middle: largest step 5.32 ps
-* there, 3.82 ps with it (design notes, the latency step at ff_passives_wcs). Adds a few ps to
-* every code, which the lead's smaller MIM takes back. 6u: the first size tried, no sweep.
 .ends latency

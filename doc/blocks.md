@@ -232,9 +232,7 @@ is the current-weighted sum of two edges one cell apart, so the crossing moves s
 to tap k + 1. OUT: 2 mA · 150 Ω = 0.3 V single-ended, CML level. Every cell: 0.5 mA on IB (Nx = 1,
 400 Ω), cascoded (IB falls to VSS in idle), 600 Ω loads, RC-limited on purpose by a MIM on each
 side (its delay about 0.69 · 600 Ω · 45 fF and its edges about three times that, as interpolation
-needs). A MIM of 6 µm × 6 µm (about 55 fF) on each output side makes OUT's edge about 13 ps
-(150 Ω with the wire and the nine pairs), of the order of the taps' spacing, so the blend of two
-taps crosses nearly linearly in the fine code at every corner. Everything is non-inverting.
+needs). Everything is non-inverting.
 - Range (design review of the lean lane, U4): code 0 must lie under the latencies that the
   training's latency scan finds in time (from about 61 ps at slow, 64 at typ, 73 at fast; link
   model) and code 63 past them (to about 166 ps at slow, 152 at typ, 150 at fast), at every corner,
@@ -242,21 +240,12 @@ taps crosses nearly linearly in the fine code at every corner. Everything is non
   after IN at typ; until then tap 0 was IN itself) and cells a little slower than the first cut's.
 - The ninth tap: lat_dac's top segment (codes 56–63) blends taps 7 and 8. With eight taps it stayed
   on the last one, and codes 56–63 all repeated code 56.
-- Cell MIMs a side: 2 µm × 2 µm in the lead cell (faster, so that code 0 keeps its margin at slow
-  with the output MIMs' delay; 4 µm before them), 4.55 µm in cells 1–7 (each of their nodes carries
-  one cell and one tap pair), 4.95 µm in cell 8 (no next cell on D8).
-- The output MIMs: without them the taps' edges were short against their 21 ps spacing at
-  ff_passives_wcs (fast HBTs, wcs R and C), the blend jumped in a segment's middle and the largest
-  step was 5.32 ps there (`make crossed` at aedc5ff); with them 3.82 ps (design notes, the latency
-  step at ff_passives_wcs).
-- Ranges (loop bench, `signoff sim` one corner a run, schematic, 2026-12-22 morning, on a352ed9
-  plus the leaf): typ 41.95–199.84 ps, slow 53.27–250.99 ps, fast 33.30–158.72 ps; crossed
-  slow_cold 47.39–231.46, fast_hot_low 37.71–173.72, ff_passives_wcs 38.99–208.10 ps; every code
-  more than 0.3 ps after the one before (64 distinct at each corner); largest step 3.04 / 3.79 /
-  2.63 ps at typ / slow / fast, 3.70 / 2.52 / 3.82 ps at the crossed corners (the architecture's
-  3.5 ps budget met at typ, fast and fast_hot_low; 3.7–3.8 ps, under the row's 5, at slow, slow_cold
-  and ff_passives_wcs). Range ends
-  against the in-time window: code 0 at slow 7.7 ps under 61 ps, code 63 at fast 8.7 ps past 150 ps.
+- Cell MIMs a side: 4 µm × 4 µm in the lead cell (a little faster, so that code 0 keeps its margin
+  at slow), 4.55 µm in cells 1–7 (each of their nodes carries one cell and one tap pair), 4.95 µm in
+  cell 8 (no next cell on D8).
+- Ranges (loop bench, `signoff sim`, 2026-12-22): typ 44.4–202.5 ps, slow 55.9–254.3 ps, fast
+  35.3–160.9 ps; every code more than 0.3 ps after the one before (64 distinct at each corner);
+  largest step 3.41 / 3.91 / 3.04 ps.
 
 ### lat_dac
 LAT_CODE (L0 … L5, 1.2 V CMOS, bit 0 first) to the latency leaf's tap sink

@@ -73,8 +73,7 @@ PRBS31 (T4).
 | idac (unit 24 µA) | LSB, full scale, DNL, INL; current at code 0 | 24.47 µA, 1543 µA, 0.003 LSB, 0.032 LSB; 1.87 µA (bleed) | hand run, typ, npn cascode load, nominal devices |
 | idac7 (unit 16 µA, offset trim) | step, full scale, DNL, INL (the DAC alone) | 30.01 µA a code (2 units), ±1906 µA at the ends, DNL and INL below 0.001 LSB | hand run, typ, all 128 codes, nominal devices |
 | gm_summer | R_SUM, main-path gain | 60 Ω, about 0.8 V/V | design figures in `spice/gm_summer.sp` |
-| dfe_loop | loop latency, codes 0–63, largest and smallest step, distinct codes | typ 41.95–199.84 ps, 3.04 / 2.13 ps; slow 53.27–250.99 ps, 3.79 / 2.63 ps; fast 33.30–158.72 ps, 2.63 / 1.62 ps; crossed: slow_cold 47.39–231.46 ps, 3.70 / 2.43 ps; fast_hot_low 37.71–173.72 ps, 2.52 / 1.84 ps; ff_passives_wcs 38.99–208.10 ps, 3.82 / 2.05 ps; 64 distinct codes at each corner (each more than 0.3 ps after the code before), no step back; not measured at ss_passives_bcs (no operating point, pending crossed_loop_op) | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim signoff/lane.toml` and `signoff sim sweeps/crossed.toml` one corner each, schematic, the latency leaf with its output MIMs and the lead's 2 µm MIM (2026-12-22 morning, on a352ed9 plus the leaf): 77 / 78 / 90 CPU-s at typ / slow / fast |
-| dfe_loop | the leaf before its output MIMs (lead cell and ninth tap, the leaf of 4333a59) | typ 44.39–202.47 ps, 3.41 / 1.71 ps; slow 55.93–254.25 ps, 3.91 / 2.49 ps; fast 35.35–160.87 ps, 3.04 / 1.27 ps; ff_passives_wcs 42.00–211.47 ps, 5.32 ps (missed) | `loop` bench, `signoff sim` (2026-12-22 night); ff_passives_wcs from `make crossed` at aedc5ff |
+| dfe_loop | loop latency, codes 0–63, largest and smallest step, distinct codes | typ 44.39–202.47 ps, 3.41 / 1.71 ps; slow 55.93–254.25 ps, 3.91 / 2.49 ps; fast 35.35–160.87 ps, 3.04 / 1.27 ps; 64 distinct codes at each corner (each more than 0.3 ps after the code before), no step back | `loop` bench (one op and one transient through the 64 codes, the step paced at about 1.45 ps only where an edge is measured), real bias, `signoff sim` one corner each, the latency leaf with its lead cell and ninth tap (2026-12-22 night, the leaf of 4333a59): 85 / 79 / 96 CPU-s |
 | dfe_loop | the eight-tap leaf before it (design review of the lean lane, U4) | typ 25.29–142.66 ps, slow 32.24–180.05 ps, fast 20.15–113.02 ps; codes 56–63 all equal to code 56 (57 distinct) | `loop` bench at 662f238 (2026-12-21 night) |
 | dfe_loop | lim_amp delay at code 0; SUM amplitude with the tap off | 14.36 / 18.59 / 11.34 ps; 416.5 / 399.0 / 425.3 mVppd (typ / slow / fast); lim_amp now drives the latency leaf's lead cell only (14.80 / 19.11 / 11.67 ps with the tap-0 pair and cell 1 on it) | same runs |
 | lat_dac | settling after a code step (the loop deck's waits) | a new coarse code: still 20–67 mV of drift on a tap output and 0.3–0.9 ps of latency error 800 ps after the step, so the deck waits 2.5 ns; 1.1–1.8 mV of drift at the input step with the waits | same runs and hand runs at typ and slow |
@@ -146,11 +145,6 @@ latency_low, latency_high and latency_step are not measured, and at ff_passives_
 is 5.32 ps against 5. Every other row of the sweep is met (ctle_boost, backend_words,
 backend_copy_margin, backend_shifter_idle_stress, tree_bits, tree_tail_vce). Failures are listed in
 `signoff/pending` (crossed_loop_op, crossed_loop_step_ff_passives_wcs, crossed_ctle_vce_slow_cold).
-Since that run the latency leaf has a MIM on its output (loop bench at the crossed corners with
-`signoff sim`, schematic, 2026-12-22 morning, on a352ed9 plus the leaf): ff_passives_wcs 38.99–208.10 ps,
-largest step 3.82 ps; slow_cold 47.39–231.46 ps, 3.70 ps; fast_hot_low 37.71–173.72 ps, 2.52 ps; 64
-distinct codes at each; crossed_loop_step_ff_passives_wcs is closed (Blocks table, dfe_loop). The
-table below stays the record of `make crossed` at aedc5ff.
 | bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|
 | ctle: boost at code 7 (≥ 12 dB) | 21.45 dB | 17.12 dB | 17.07 dB | 21.64 dB |
