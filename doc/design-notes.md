@@ -1353,3 +1353,44 @@ next mid-bit (CK1G25's duty 0.466). Three attempts were allowed; two were needed
   restart itself stays open (pending backend_wake_clock_restart) for the idle bench.
 - **Mission code.** `link_model --choose` on the three lane benches' block directories of this run
   still picks CTLE code 1 at 10 Gb/s and code 6 at 5 Gb/s; `rtl/lane_ctrl_mission.svh` is unchanged.
+
+## The latency step at ff_passives_wcs (2026-12-22 morning)
+Runs: the loop bench with `signoff sim` on the leaf as edited in the worktree (schematic netlists,
+one corner a run, two at a time), 2026-12-22 morning, on a352ed9 plus the leaf's change. `make
+crossed` at aedc5ff had the largest step between neighbouring LAT codes at 5.32 ps at
+ff_passives_wcs (limit 5): the taps' edges short against their 21 ps spacing, the blend of two taps
+jumping in a segment's middle (f = 2–4).
+- **Attempt 1: a MIM on the shared output load, the lead cell's MIM smaller.** 6 µm × 6 µm
+  (about 55 fF) on each of OUTP and OUTN: with the 150 Ω load and the ~30 fF of wire and pairs
+  already there an output edge of about 13 ps, of the order of the tap spacing, so the sum of the
+  two tap currents crosses zero nearly linearly in the fine code. The lead's MIM 4 µm → 3 µm to take
+  back part of the delay the output MIM adds. Loop bench: ff_passives_wcs 43.32–212.10 ps, largest /
+  smallest step 3.73 / 2.05 ps; typ 45.80–203.34, 2.99 / 2.13; slow 57.89–255.29, 3.79 / 2.64;
+  fast 36.41–161.51, 2.55 / 1.62; slow_cold 52.03–235.59, 3.57 / 2.43; fast_hot_low 40.91–176.71,
+  2.52 / 1.85; 64 distinct codes at each. It worked on the step, but code 0 at slow moved 2 ps
+  toward the training's in-time window (55.9 → 57.9 ps, about 61 the edge).
+- **Attempt 2 (kept): the lead's MIM 2 µm.** Every code about 3–4 ps earlier, the steps unchanged:
+  ff_passives_wcs 38.99–208.10 ps, 3.82 / 2.05 ps (largest at code 2, segment 0; 3.3–3.6 ps at f = 2
+  in the others); typ 41.95–199.84, 3.04 / 2.13; slow 53.27–250.99, 3.79 / 2.63; fast 33.30–158.72,
+  2.63 / 1.62; slow_cold 47.39–231.46, 3.70 / 2.43; fast_hot_low 37.71–173.72, 2.52 / 1.84; 64
+  distinct codes at each, none back. The range ends against the in-time window: code 0 at slow
+  53.3 ps (7.7 ps under 61; 5.1 before), code 63 at fast 158.7 ps (8.7 ps past 150; 10.9 before):
+  the output MIM leaves the range's width as it was (within 1 ps), so a shift that moves one end
+  inward moves the other outward; this one shares the margin more evenly. LAT_START's code 25 now
+  at 105.0 / 132.3 / 83.4 ps at typ / slow / fast (106 / 134 / 84 before). The feedback edge at SUM
+  stays short (6.8–9.0 ps at ff_passives_wcs: gm_summer's tap pair sharpens it again); what the MIM
+  makes linear is the crossing of OUT, which that pair follows. Deck CPU unchanged (77 / 78 / 90 s
+  at typ / slow / fast).
+- The fault latency_taps_crossed: its patch regenerated for the new line numbers (hunks one line
+  on); on a patched copy the loop bench at slow still fails latency_step (figures in
+  signoff/lane.toml: largest step 89.1 ps, 49 distinct codes).
+- **Attempt 2 taken back.** The sign-off run of `.ci/run` on a clean clone of 0cf8afe (2026-12-22,
+  06:41–07:02) ended SIGNOFF FAIL: at fast the link model trained TAP 32, LAT 39 with the new
+  latency table, and the lane script's trained front-end run found no operating point ("timestep
+  too small" at the initial time point in bias's IREF clamp npn, xfront.xbias.xdir; the same device
+  whose NaN stops the loop bench at ss_passives_bcs, crossed_loop_op, and that stopped the DC deck at
+  fast with LAT 32 in the nine-tap round). The leaf went back to the state of aedc5ff (revert of
+  0cf8afe), so crossed_loop_step_ff_passives_wcs stays listed with both attempts' figures. The
+  output-MIM leaf meets the step everywhere it ran; what blocks it is the bias's operating point at
+  some code sets, which belongs to bias's start-up and clamp (L10) and is the next step before the
+  leaf is changed again.
