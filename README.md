@@ -47,7 +47,7 @@ corners are from `make crossed` at the same commit.
 | reach (stretch) | ≥ 20 dB | **21 dB** | model bench, slow, 1e5 bits a step |
 | offset after trim (offset_trimmed) | ≤ 3 mV | at most **1.83 mV** against the decision, 30 of 30 samples | offset bench, typ, CTLE codes 0, 3, 7, 7-bit trim |
 | trim / σ (goal trim_cover_sigma) | ≥ 5 | **10.9** (±110.8 mV against σ 10.19 mV) | offset bench, typ |
-| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **44.4–202.5 ps**, step **3.41**; slow **55.9–254.3 ps**, **3.91**; fast **35.3–160.9 ps**, **3.04**; 64 distinct codes at each corner | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM; at the crossed corners (`make crossed`) 64 distinct codes, but a step of **5.32 ps at ff_passives_wcs (missed)** and no operating point at ss_passives_bcs |
+| loop latency (latency_low, _high, _step) | ≤ 90, ≥ 110, ≤ 5 ps | typ **44.4–202.5 ps**, step **3.41**; slow **55.9–254.3 ps**, **3.91**; fast **35.3–160.9 ps**, **3.04**; 64 distinct codes at each corner | loop bench, all 64 codes in one paced transient, real bias, about 400 mVppd at SUM; at the crossed corners (`make crossed`) 64 distinct codes, but a step of **5.32 ps at ff_passives_wcs (missed; two attempts in the design notes)** and no operating point at ss_passives_bcs |
 | CTLE boost (ctle_boost) | ≥ 12 dB, slow | **21.56 dB** slow | ctle bench, code 7, ac, on the real bias; 17.07–21.64 dB at the four crossed corners (`make crossed`) |
 | logic (logic_failures, logic_cases) | 0, ≥ 12 | **0** failures, **37** cases (34 Verilator, 3 Icarus: reset, runts, capture) | logic bench |
 | channel loss, pulse (channel_loss, channel_pulse) | 15.5–16.5 dB; ≤ 5 % | **15.98 dB**; **0.13 %** | channel bench |

@@ -145,6 +145,9 @@ latency_low, latency_high and latency_step are not measured, and at ff_passives_
 is 5.32 ps against 5. Every other row of the sweep is met (ctle_boost, backend_words,
 backend_copy_margin, backend_shifter_idle_stress, tree_bits, tree_tail_vce). Failures are listed in
 `signoff/pending` (crossed_loop_op, crossed_loop_step_ff_passives_wcs, crossed_ctle_vce_slow_cold).
+A MIM on the latency leaf's output load brought the step at ff_passives_wcs to 3.73–3.82 ps in
+loop-bench runs, but the lane bench at fast then lost an operating point in bias's IREF clamp, and
+the change was taken back (design notes, the latency step at ff_passives_wcs).
 | bench | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|
 | ctle: boost at code 7 (≥ 12 dB) | 21.45 dB | 17.12 dB | 17.07 dB | 21.64 dB |
