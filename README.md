@@ -115,6 +115,9 @@ fail are the parts not built yet, in `signoff/pending`; faults 5 of 5 caught), *
 in all: lane 48.5 (14.6 / 14.3 / 19.6 at typ / slow / fast), offset 15.4, loop 4.3, model 3.0,
 logic 0.6, ctle 0.2, the faults' reruns 8.1. The runs before it, on a machine loaded by other runs,
 took 135.0–156.1 CPU-minutes (lane 85.1–93.8): the CPU figures move with the machine's load.
+On a clean clone of cc87335 (the same netlists, decks and programs, after the latency leaf's
+output-MIM attempt was taken back; 21.1 minutes): the same verdict and lane figures, 77.5
+CPU-minutes in all (lane 46.0, offset 13.8).
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet): at aedc5ff it ends SIGNOFF FAIL on the loop rows (no operating point at
 ss_passives_bcs; a 5.32 ps step at ff_passives_wcs), every other row met.

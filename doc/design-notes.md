@@ -1394,3 +1394,7 @@ jumping in a segment's middle (f = 2–4).
   output-MIM leaf meets the step everywhere it ran; what blocks it is the bias's operating point at
   some code sets, which belongs to bias's start-up and clamp (L10) and is the next step before the
   leaf is changed again.
+- **Final sign-off run.** `.ci/run` on a clean clone of cc87335 with an empty HOME (2026-12-22,
+  07:03–07:24, 8 cores, alone on the machine): SIGNOFF OPEN, 18 of 25 rows met, faults 5 of 5, 77.5
+  CPU-minutes in all (lane 46.0, offset 13.8, loop 4.5, model 2.7); every lane figure equal to the
+  run of aedc5ff (the netlists are the same), the whole-lane deck 1.17 / 1.14 / 1.60 CPU-s a bit.
