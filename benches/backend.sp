@@ -146,7 +146,11 @@ let nb = 0
 let t = 10n
 let go = 1
 while go gt 0
+  let tw = -1
   meas tran tw when v(ckw)=vh rise=1 from=$&t
+  if tw lt t
+    let go = 0
+  else
   if tw gt 121.5n
     let go = 0
   else
@@ -159,6 +163,7 @@ while go gt 0
     if t gt 118.5n
       let go = 0
     end
+  end
   end
 end
 let k = 7
@@ -173,17 +178,26 @@ while k lt nb
 end
 let bits_compared_before_idle = nb - 7
 let errors_before_idle = nerr_before
+* a clock that never restarts leaves tck at -1: no word after wake is read, and the figure below is 0
+let tck = -1
 meas tran tck when v(ck)=vh rise=1 from=126.1n
 let ck_restart_ns = (tck - 126.1n)*1e9
 let t = tck + 4n
 if t lt 131n
   let t = 131n
 end
+if tck lt 0
+  let t = 152n
+end
 print ck_restart_ns
 let nb = 0
 let go = 1
 while go gt 0
+  let tw = -1
   meas tran tw when v(ckw)=vh rise=1 from=$&t
+  if tw lt t
+    let go = 0
+  else
   if tw gt 151.5n
     let go = 0
   else
@@ -196,6 +210,7 @@ while go gt 0
     if t gt 148n
       let go = 0
     end
+  end
   end
 end
 let k = 7
