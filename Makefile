@@ -22,7 +22,7 @@ VL_PROGS  := build/bin/link_model build/bin/link_test
 CTRL_SRCS := $(wildcard model/ctrl/*.cpp)
 CTRL_OBJS := $(patsubst model/ctrl/%.cpp,build/obj/ctrl/%.o,$(CTRL_SRCS))
 
-.PHONY: all model test lane logic crossed clean
+.PHONY: all model test lane logic crossed mismatch clean
 all: model
 model: $(PROGS)
 
@@ -69,6 +69,13 @@ lane: model
 # crossed case fails.
 crossed: model
 	signoff run sweeps/crossed.toml
+
+# The back end over the kit's mismatch (a sweep that CI does not run; sweeps/mismatch.toml): the bench
+# backend with one fixed seed a sample, 20 samples at slow, 10 at typ and fast, 5 at each crossing and
+# ff_hot_high (65 runs of about 4 CPU-minutes). Its results, failures too, are recorded in the
+# datasheet (section Mismatch in the back end); it ends SIGNOFF FAIL while a sample fails.
+mismatch:
+	signoff run sweeps/mismatch.toml
 
 clean:
 	rm -rf build

@@ -131,7 +131,9 @@ VSS0 VSS0 0 0
 .control
 set num_threads=1
 option numdgt=7
-tran 1p 152n 0 2p uic
+* largest step 5 ps: every figure within 0.1 ps and 0.3 mV of the 2 ps step's at slow, in 239 CPU-s
+* against 503 (hand run of the bench's deck at slow, 2026-12-22)
+tran 1p 152n 0 5p uic
 let vh = 0.5*vecmax(v(vdds))
 let vddmax = vecmax(v(vdds))
 * ---------- words (Q0..Q3 at each CKW rising edge), checked by the PRBS7 recurrence on the words
