@@ -238,6 +238,9 @@ print bits_read_right
 * of PHj falling and PHjB rising through VDD/2: its transmission gate is shut) against the next
 * data change, the next mid-bit (the earlier of SCKP rising and SCKN falling: the deserialisers'
 * second gate opens and NB2 takes the next bit). Six copies of each phase from 20 ns; smallest.
+* A phase that does not fall within a word (3.2 ns) of the last, or whose complement or bit start is
+* not found next to it, has no copy: copy_margin_ps is then -1000 (a lost copy phase, as device
+* mismatch made them in the clock shifter's first design; design notes, Mismatch in the back end).
 let copy_margin_ps = 1e4
 let copy_end_ps = 0
 set pbs = ( ph0b ph1b ph2b ph3b )
@@ -248,25 +251,44 @@ foreach p ph0 ph1 ph2 ph3
   let t = 20n
   let k = 0
   while k lt 6
+    let tf = -1
     meas tran tf when v($p)=vh fall=1 from=$&t
     let tfa = tf - 0.3n
-    meas tran tb when v($pb)=vh rise=1 from=$&tfa
+    let tb = -1
+    if tf gt t
+      meas tran tb when v($pb)=vh rise=1 from=$&tfa
+    end
+    let tbs = -1
     let te = (tf + tb + abs(tf - tb))/2
     let ta = te - 0.79n
-    meas tran tbs when v(sckn)=vh rise=last from=$&ta to=$&te
-    meas tran tm1 when v(sckp)=vh rise=1 from=$&tbs
-    meas tran tm2 when v(sckn)=vh fall=1 from=$&tbs
-    let tm = (tm1 + tm2 - abs(tm1 - tm2))/2
-    let m = (tm - te)*1e12
-    if m lt copy_margin_ps
-      let copy_margin_ps = m
+    if tb gt tfa
+      meas tran tbs when v(sckn)=vh rise=last from=$&ta to=$&te
     end
-    let e = (te - tbs)*1e12
-    if e gt copy_end_ps
-      let copy_end_ps = e
+    let ok = (tf gt t) * (tf lt (t + 3.2n)) * (tb gt tfa) * (tb lt (tf + 0.8n)) * (tbs gt ta)
+    if ok gt 0
+      let tm1 = -1
+      let tm2 = -1
+      meas tran tm1 when v(sckp)=vh rise=1 from=$&tbs
+      meas tran tm2 when v(sckn)=vh fall=1 from=$&tbs
+      let ok = (tm1 gt tbs) * (tm2 gt tbs)
     end
-    let t = te + 1n
-    let k = k + 1
+    if ok gt 0
+      let tm = (tm1 + tm2 - abs(tm1 - tm2))/2
+      let m = (tm - te)*1e12
+      if m lt copy_margin_ps
+        let copy_margin_ps = m
+      end
+      let e = (te - tbs)*1e12
+      if e gt copy_end_ps
+        let copy_end_ps = e
+      end
+      let t = te + 1n
+      let k = k + 1
+    else
+      echo "  no copy of phase $p after $&t s"
+      let copy_margin_ps = -1000
+      let k = 6
+    end
   end
 end
 * copy_end_ps: the latest copy end after its bit's start (SCKN rising)
@@ -416,6 +438,7 @@ set sa = ( $sa ckw dinb dinb xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb xdes.nb2 xd
 set sa = ( $sa xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.nb2 xdes.o0 xdes.o0 xdes.o0 xdes.o0 )
 set sa = ( $sa xdes.o1 xdes.o1 xdes.o1 xdes.o1 xdes.o2 xdes.o2 xdes.o2 xdes.o2 xdes.nb2 xdes.nb2 )
 set sa = ( $sa q3 q3 )
+set sa = ( $sa xlsk.ap xlsk.an xlsd.ap xlsd.an )
 set sb = ( )
 set sb = ( $sb xlsk.nb idle xlsk.nb xlsk.ap xlsk.an xlsk.d1 xlsk.d1 idle xlsk.d2 xlsk.d2 xlsk.e )
 set sb = ( $sb xlsk.e xlsd.nb idle xlsd.nb xlsd.ap xlsd.an xlsd.d1 xlsd.d1 idle xlsd.d2 xlsd.d2 )
@@ -434,6 +457,7 @@ set sb = ( $sb xdiv.selb3 xdiv.sel3 xdiv.w3 xdiv.w3 ph3b ph3b xdiv.f2 xdiv.f2 xd
 set sb = ( $sb sckn sckp xdes.mid xdes.mid sckp sckn idleb xdes.mid2 xdes.mid2 ph0 ph0b ph1 ph1b )
 set sb = ( $sb ph2 ph2b xdes.s0 xdes.s0 ph3 ph3b xdes.s1 xdes.s1 ph3 ph3b xdes.s2 xdes.s2 ph3 )
 set sb = ( $sb ph3b ph3 ph3b xdes.s3 xdes.s3 )
+set sb = ( $sb xlsk.pub xlsk.pub xlsd.pub xlsd.pub )
 set sc = ( )
 set sc = ( $sc vss0 vss0 vss0 xlsk.s xlsk.s vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 )
 set sc = ( $sc xlsd.s xlsd.s vddd vddd vss0 vddd vss0 vddd vss0 vss0 idleb vss0 vss0 vddv vss0 )
@@ -448,6 +472,7 @@ set sc = ( $sc vddv xdiv.w3 xdiv.w3 xdiv.w3 xdiv.w3 vss0 vddv vss0 vddv vss0 vdd
 set sc = ( $sc xdes.mid xdes.mid vss0 vdds xdes.mid2 xdes.mid2 xdes.mid2 vss0 vdds xdes.s0 )
 set sc = ( $sc xdes.s0 xdes.s1 xdes.s1 xdes.s2 xdes.s2 vss0 vdds q0 q0 vss0 vdds q1 q1 vss0 vdds )
 set sc = ( $sc q2 q2 xdes.s3 xdes.s3 vss0 vdds )
+set sc = ( $sc xlsk.ba xlsk.bn xlsd.ba xlsd.bn )
 set sd = ( )
 set sd = ( $sd vss0 vss0 vss0 vss0 vss0 vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 vss0 )
 set sd = ( $sd vss0 vddd vddd vss0 vddd vss0 vddd vss0 vss0 vddv vss0 vss0 vddv vss0 vddv vss0 )
@@ -460,6 +485,7 @@ set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv vss0 vddv 
 set sd = ( $sd vddv vss0 vddv vss0 vddv vss0 vdds vss0 vdds vss0 vdds vdds vss0 vdds vss0 vdds )
 set sd = ( $sd vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds vss0 vdds )
 set sd = ( $sd vss0 vdds vss0 vdds )
+set sd = ( $sd vddk vddk vddd vddd )
 set sl = ( )
 set sl = ( $sl xlsk.xmb xlsk.xmnb xlsk.xmtl xlsk.xmn1 xlsk.xmn2 xlsk.xmp1 xlsk.xmp2 xlsk.xmpd )
 set sl = ( $sl xlsk.xme1 xlsk.xme2 xlsk.xmo1 xlsk.xmo3 xlsd.xmb xlsd.xmnb xlsd.xmtl xlsd.xmn1 )
@@ -484,9 +510,10 @@ set sl = ( $sl xdes.xmbp xdes.xmcn xdes.xmcp xdes.xmci xdes.xmdn xdes.xmdp xdes.
 set sl = ( $sl xdes.xms1n xdes.xms1p xdes.xms2n xdes.xms2p xdes.xmi0n xdes.xmi0p xdes.xmt0n )
 set sl = ( $sl xdes.xmt0p xdes.xmi1n xdes.xmi1p xdes.xmt1n xdes.xmt1p xdes.xmi2n xdes.xmi2p )
 set sl = ( $sl xdes.xmt2n xdes.xmt2p xdes.xms3n xdes.xms3p xdes.xmi3n xdes.xmi3p )
+set sl = ( $sl xlsk.xmsa xlsk.xmsn xlsd.xmsa xlsd.xmsn )
 let lv_mos_max_v = 0
 let i = 1
-while i le 164
+while i le 168
   set na = $sa[$&i]
   set nb = $sb[$&i]
   set nc = $sc[$&i]
@@ -515,23 +542,28 @@ set ta = ( )
 set ta = ( $ta xlsk.nb xlsk.nb xlsk.s xlsk.d1 xlsk.d2 xlsk.d1 xlsk.d2 xlsk.d2 xlsk.e xlsk.e ck ck )
 set ta = ( $ta xlsd.nb xlsd.nb xlsd.s xlsd.d1 xlsd.d2 xlsd.d1 xlsd.d2 xlsd.d2 xlsd.e xlsd.e dinb )
 set ta = ( $ta dinb )
+set ta = ( $ta xlsk.ap xlsk.an xlsd.ap xlsd.an )
 set tb = ( )
 set tb = ( $tb xlsk.nb idle xlsk.nb xlsk.ap xlsk.an xlsk.d1 xlsk.d1 idle xlsk.d2 xlsk.d2 xlsk.e )
 set tb = ( $tb xlsk.e xlsd.nb idle xlsd.nb xlsd.ap xlsd.an xlsd.d1 xlsd.d1 idle xlsd.d2 xlsd.d2 )
 set tb = ( $tb xlsd.e xlsd.e )
+set tb = ( $tb xlsk.pub xlsk.pub xlsd.pub xlsd.pub )
 set tc = ( )
 set tc = ( $tc vss0 vss0 vss0 xlsk.s xlsk.s vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 )
 set tc = ( $tc xlsd.s xlsd.s vddd vddd vss0 vddd vss0 vddd vss0 )
+set tc = ( $tc xlsk.ba xlsk.bn xlsd.ba xlsd.bn )
 set td = ( )
 set td = ( $td vss0 vss0 vss0 vss0 vss0 vddk vddk vss0 vddk vss0 vddk vss0 vss0 vss0 vss0 vss0 )
 set td = ( $td vss0 vddd vddd vss0 vddd vss0 vddd vss0 )
+set td = ( $td vddk vddk vddd vddd )
 set tl = ( )
 set tl = ( $tl xlsk.xmb xlsk.xmnb xlsk.xmtl xlsk.xmn1 xlsk.xmn2 xlsk.xmp1 xlsk.xmp2 xlsk.xmpd )
 set tl = ( $tl xlsk.xme1 xlsk.xme2 xlsk.xmo1 xlsk.xmo3 xlsd.xmb xlsd.xmnb xlsd.xmtl xlsd.xmn1 )
 set tl = ( $tl xlsd.xmn2 xlsd.xmp1 xlsd.xmp2 xlsd.xmpd xlsd.xme1 xlsd.xme2 xlsd.xmo1 xlsd.xmo3 )
+set tl = ( $tl xlsk.xmsa xlsk.xmsn xlsd.xmsa xlsd.xmsn )
 let shifter_idle_stress_v = 0
 let i = 1
-while i le 24
+while i le 28
   set na = $ta[$&i]
   set nb = $tb[$&i]
   set nc = $tc[$&i]
