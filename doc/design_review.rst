@@ -2,14 +2,15 @@ Design review table
 ===================
 
 Every finding of the lane's design reviews: the design review of the lane's plan (F1–F11), its
-second reading (C1–C5: its cases 1 to 5, which the pending list, the register page and some
-comments call "second review, case N"), the review of the first landing (L1–L10), the review of
-the training round (T1–T10) and the review of the lean lane and the training round (U1–U7). The
-failing case is cut to one line; the reviews hold it in full. Severity: high when the lane fails
-or a device is overstressed in the specified range, medium when a figure or a check falls short,
-low for the project's own form. Status: met (the test or run shows the fix), partly (part of it
-shown, the rest in ``signoff/pending`` under the key named), open (not built or not shown yet).
-The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/run.sh``.
+second reading (C1–C5: its cases 1 to 5, which the pending list, the register page and some comments
+call "second review, case N"), the review of the first landing (L1–L10), the review of the training
+round (T1–T10), the review of the lean lane and the training round (U1–U7), and a later finding on
+mismatch (M1). The failing case is cut to one line; the reviews hold it in full. Severity: high when
+the lane fails or a device is overstressed in the specified range, medium when a figure or a check
+falls short, low for the project's own form. Status: met (the test or run shows the fix), partly
+(part of it shown, the rest in ``signoff/pending`` under the key named), open (not built or not
+shown yet). The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/run.sh``,
+and for M1 of ``sweeps/mismatch.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +309,10 @@ The rows, benches and cases named are those of ``signoff/lane.toml`` and ``tb/ru
        ``doc/registers.md``.
      - read.
      - met
+   * - M1
+     - Device mismatch cut the word clock's low half at slow; copy phases and data lost.
+     - high
+     - lvl_shift passes the edge by a capacitor (~0.3 V a side); receiver sized to switch.
+     - ``make mismatch``: backend_words_mismatch*, backend_copy_margin_mismatch*; pending
+       mismatch_backend_wake.
+     - partly

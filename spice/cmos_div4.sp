@@ -20,7 +20,7 @@ XMv2n IDLEP IDLEB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMv2p IDLEP IDLEB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 * flop 1 (D = F2B): dynamic master, static slave
 XMa1n F2B CKI M1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M1 within the bit's second
-XMa1p F2B CK2 M1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (~0.3 ns at slow_cold: CK1G25's shorter half)
+XMa1p F2B CK2 M1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (CK1G25's low half: 0.35-0.42 ns over mismatch, make mismatch)
 XMb1n MB1 M1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMb1p MB1 M1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 XMc1n MB1 CK2 SF1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; slave gate, open while SCKN is high
@@ -33,7 +33,7 @@ XMf1n F1B CKI SF1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; feedback gate, open whi
 XMf1p F1B CK2 SF1 VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 * flop 2 (D = F1): dynamic master, static slave
 XMa2n F1 CKI M2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; master gate: settles M2 within the bit's second
-XMa2p F1 CK2 M2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (~0.3 ns at slow_cold: CK1G25's shorter half)
+XMa2p F1 CK2 M2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half (CK1G25's low half: 0.35-0.42 ns over mismatch, make mismatch)
 XMb2n MB2 M2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 XMb2p MB2 M2 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1
 XMc2n MB2 CK2 SF2 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; slave gate, open while SCKN is high

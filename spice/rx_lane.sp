@@ -19,8 +19,8 @@ Cw_ckbn CKBN VSS 20f ; EST-WIRE
 Xtree OUTP OUTN EPP EPN CKBP CKBN L0P L0N L1P L1N L2P L2N L3P L3N L4P L4N L5P L5N L6P L6N L7P L7N LEP LEN K1P K1N IBD VCC VSS cml_tree
 * ---- level shifters: eight data lines, the error line and the 1.25 GHz clock. Every CML pair
 * enters swapped, so each shifter's output is its line's complement: DLkB and DLEB carry each bit
-* inverted (cmos_deser4 undoes it); CK1G25 rises as K1 falls and stays high for the longer part of
-* the period (the shifter's duty), which becomes each bit's first half in cmos_div4. wn sizes
+* inverted (cmos_deser4 undoes it); CK1G25 rises as K1 falls and stays high for about half the
+* period (0.49-0.55), which becomes each bit's first half in cmos_div4. wn sizes
 * each use's output inverter for its load (L5): a data shifter drives one deserialiser's sampler,
 * the clock shifter one gate of cmos_div4.
 Xls0 L0N L0P DL0B IBD IDLE VCC VDD VSS lvl_shift wn=0.3u

@@ -73,7 +73,7 @@ with emitter followers, and keeps its ports at the levels above.
 | demux12 (parent) | DP DN CSP CSN Q0P Q0N Q1P Q1N IB VCC VSS | Q0 is the earlier bit of each pair |
 | clk_buf | CKINP CKINN CKOUTP CKOUTN IB VCC VSS | 100 Ω rppd to its own VCM; drives the retimers and the first divider |
 | cml_tree (parent) | DP DN EP EN CKP CKN L0P L0N … L7P L7N LEP LEN K1P K1N IB VCC VSS | FF_D, FF_E, ÷2 ÷2 ÷2, the 1:8 tree and the pruned error path; L0 … L7 in time order, LE the error sample of L0's bit, K1 the 1.25 GHz clock; lines change just after K1 rises |
-| lvl_shift | INP INN OUT IB IDLE VCC VDD VSS | CML to CMOS through a 0.4 resistive attenuator (no Vbe term); OUT held low while IDLE is high (F7); parameter wn sizes its output inverter per use (data lines 0.3u, clock 1u) |
+| lvl_shift | INP INN OUT IB IDLE VCC VDD VSS | CML to CMOS: the level by a 0.4 resistive divider (no Vbe term), the edge by a capacitor at ~0.77, a compensating capacitor switched in on a fast supply ramp; OUT held low while IDLE is high (F7); parameter wn sizes its output inverter per use (data lines 0.3u, clock 1u) |
 | cmos_deser4 | DINB SCKP SCKN IDLEB PH0 PH0B … PH3 PH3B Q0 Q1 Q2 Q3 VDD VSS | 31 sg13_lv, dynamic storage (no keepers: the codes live in lane_ctrl): samples DINB (the line's complement) in each bit's first half, copies it on PHj, and hands the word to Q in PH3, after CKW falls; Q0 is the earliest bit; in idle every node is driven and Q sits at VDD |
 | cmos_div4 | CK1G25 IDLE CKW SCKP SCKN IDLEB PH0 PH0B … PH3 PH3B VDD VSS | the word clock CKW (÷4, a Johnson counter that needs no reset), the clock lines and the four copy phases, made once for the nine cmos_deser4 (CK1G25 here is the 1.25 GHz clock's complement) |
 | idac | B0 … B5 IREF IOUTP IOUTN IDLE VDD VSS | binary sg13_lv DAC; `unit` parameter = LSB in µA; a 1.9 µA bleed on each output (off in idle), so no cascode it feeds is held by leakage alone |
@@ -513,24 +513,37 @@ CML logic level (high ≈ VCC, low ≈ VCC − 0.3 V) to 1.2 V CMOS, OUT held lo
 follows a ratio of like resistors, not VCC − 2 Vbe (the design review of the lean lane, U1 and U2).
 1. An npn13G2 pair on INP/INN, tail on IB (0.2 mA) cascoded from VCAS = 0.6 VCC (F6), rppd loads to
    VCC: 0.35 V single-ended at CP/CN. It keeps the attenuator's DC current off the tree's lines.
-2. A compensated rhigh attenuator per side, AP = 0.4 CP (144 kΩ over 96 kΩ, ~10 fF across the upper
-   leg and ~15 fF under it, gate and wire included): the edge is divided, not filtered. AP/AN sit at
-   0.87–0.98 V in mission over the corners run and at most 1.05 V in idle at high VCC (tail off,
-   CP at ≈ VCC), under the 1.32 V sg13_lv limit with VDD up or down; 0.14 V swing a side.
-3. An sg13_lv nMOS pair on a current-source tail (a long nMOS mirrored ×12 from a diode fed by an
-   rhigh from VDD: ~120 µA, saturated down to S ≈ 0.14 V; an nMOS on IDLE pulls the diode's gate
-   low in idle), a pMOS mirror, then two inverters: E = not D2 (its nMOS twice its pMOS) and OUT =
-   not E, sized per use (parameter wn, pMOS 2 wn, L5): the clock's (wn = 1u) drives one gate of
-   cmos_div4, a data shifter's (wn = 0.3u) one deserialiser's sampler. In idle an nMOS on IDLE holds
-   D2 low, so OUT is low, static. No series stack (F6). 12 sg13_lv, as before.
-Duty: OUT is high for longer than low (0.58–0.59 of the period at every corner run but
-ss_passives_bcs, 0.466 there: the backend bench): D2's rise goes through the mirror, whose diode node lags. rx_lane swaps the clock's pair, so
-CK1G25's longer high half becomes each bit's first half in cmos_div4 (SCKN high), in which the
-counter and the selects settle.
-Power: 0.6–0.9 mW a shifter in mission (0.2 mA + ~16 µA a side from VCC, the rest from VDD); in
-the first 3 ns of idle 0.30–0.35 mW at slow and typ (82 µA from VCC, 123 µA from VDD at typ): the
-mirror's diode node D1 creeps up only through its own subthreshold current, so the mirror output
-still sources into D2's idle pull-down (open: an rhigh of ~200 kΩ from VDD to D1 would end it).
+2. An rhigh divider per side sets the level, AP = 0.4 CP (144 kΩ over 96 kΩ): AP/AN's common mode
+   is 0.87–0.98 V in mission over the eight corners run and at most 1.12 V in the first 3 ns of idle
+   (tail off, CP rising to ≈ VCC), under the 1.32 V sg13_lv limit. A ~30 fF MIM across the upper
+   leg, with nothing but AP's own ~9 fF under it, passes the edge at ~0.77 of CP's swing: AP/AN swing
+   ~0.3 V a side (0.74–1.03 V at slow), where the resistive ratio alone gives 0.14 V, which leaves a
+   quarter of the receiver's tail on the off side. The level returns from the one ratio to the
+   other over ~2 ns, so a run of like bits on a data line ends at no less than the resistive swing.
+3. Power-up: while PUB (VDD through ~50 kΩ onto ~30 fF, ~1.5 ns behind VDD) is low, a pMOS switch
+   hangs a ~37 fF MIM under AP and under AN. The divider is then compensated, and a supply ramp of a
+   few hundred ps (the benches' 0.2 ns) leaves AP at 0.4 CP, at most 1.11 V, where the edge's
+   capacitor alone would carry it to 1.93 V at fast. In mission the switch is off and its MIM holds
+   AP's level.
+4. An sg13_lv nMOS pair (2u) on a current-source tail (a long nMOS mirrored ×18 from a diode fed by
+   an rhigh from VDD: ~140 µA at slow; an nMOS on IDLE pulls the diode's gate low in idle), a pMOS
+   mirror (2u), then two inverters: E = not D2 (1.5u pMOS, 2u nMOS) and OUT = not E, sized per use
+   (parameter wn, pMOS 2 wn, L5): the clock's (wn = 1u) drives one gate of cmos_div4, a data
+   shifter's (wn = 0.3u) one deserialiser's sampler. In idle an nMOS on IDLE holds D2 low, so OUT is
+   low, static. No series stack (F6). 14 sg13_lv.
+Timing: D2 swings from ~0.1 V to within ~0.1 V of VDD each half; OUT follows the input's crossing
+203 / 220 ps later (rise / fall) at slow, 156 / 174 ps at typ, 123 / 144 ps at fast (the clock
+shifter, bench backend). Duty: CK1G25 is high for 0.49–0.55 of the period at the eight corners run
+(rx_lane swaps the clock's pair, so its high half is each bit's first half in cmos_div4). An offset
+between AP and AN moves an edge by the offset over the input's slope, a few ps for the ±30 mV that
+the legs' mismatch gives. Over the kit's mismatch (`make mismatch`: 20 samples at slow, 10 at typ
+and fast, 5 at each crossing and ff_hot_high) CK1G25's high fraction stays within 0.47–0.56 and its
+low half, the copy phases' width, within 351–421 ps (σ 8–16 ps at a corner); the first design
+spread 0.43–0.72 at slow and lost the words in 15 of 65 samples (design notes).
+Power: 0.59–1.10 mW a shifter in mission (0.2 mA + ~16 µA a side from VCC, ~0.15 mA and the
+inverters from VDD); in the first 3 ns of idle 0.25–0.52 mW (0.36 mW at typ): the mirror's diode
+node D1 creeps up only through its own subthreshold current, so the mirror output still sources
+into D2's idle pull-down (open: an rhigh of ~200 kΩ from VDD to D1 would end it).
 
 ### cmos_div4
 The back end's word clock, the clock lines and the four copy phases that the nine cmos_deser4 share.
@@ -552,13 +565,13 @@ sg13_lv CMOS, 109 MOSFETs, no series stack (no inner node floats to be kicked by
 - Selects: SELj high in state j in mission (SEL0 = F1·F2B, SEL1 = F1·F2, SEL2 = F1B·F2, SEL3 =
   F1B·F2B), all low in idle: transmission gates with pull-downs (F2B and F2 passed while IDLEB is
   high, then by F1 or F1B) into a node Xj, buffered by two inverters into SELBj and SELj. They
-  change within the bit's first half (168–364 ps before the next mid-bit, backend bench; 77 ps at
-  ss_passives_bcs, where the clock's duty is 0.466: design notes).
+  change within the bit's first half (100–296 ps before the next mid-bit at the eight corners,
+  bench backend; 84 ps at the least over mismatch, at ss_passives_bcs: `make mismatch`).
 - Copy phases (the design review of the lean lane, U3): Wj = SCKP while SELj, else IDLEP (= IDLE),
   through one transmission gate; PHjB = not Wj and PHj = not PHjB. So PHj is high in the second half
   of bit j of the word and ends two inverters after SCKP falls at the next bit start; the
   deserialisers' next data change is SCKP's next rise, a first half later (copy-phase margin
-  222–339 ps at the corners run, 111 ps at ss_passives_bcs). In a first half SCKP and IDLEP are both low, so a select
+  132–302 ps at the eight corners, 112 ps at the least over mismatch, at ss_passives_bcs). In a first half SCKP and IDLEP are both low, so a select
   changes under equal sources and makes no glitch. (The first cut passed SCKN through a two-level
   demultiplexer, an idle gate and three buffers: PH3 ended 514 ps after the bit start at slow and
   712 ps at slow_cold, against the next mid-bit at 463 ps: design notes.)

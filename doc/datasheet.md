@@ -88,7 +88,7 @@ PRBS31 (T4).
 | cml_tree | lines after K1 rises | 24.7–25.0 / 34.3–35.1 / 17.5–17.7 ps (before the tails' line, same deck: 22.5–22.8 ps typ, 33.4–34.3 ps slow) | same runs |
 | cml_tree | smallest latch-output swing (K1) | 299.7 / 276.3 / 300.5 mV (before: 308.4 typ, 305.3 slow) | same runs |
 | cml_tree | power (VCC, from 6 ns) | 71.8 / 60.5 / 81.2 mW (before: 72.3 typ, 64.5 slow) | same runs |
-| back end (lvl_shift, cmos_div4, cmos_deser4) | bits read right, copy-phase margin, duty, stress | at typ, slow, fast, the four crossings and ff_hot_high: section Crossed corners (the back end's table) | bench `backend` of the crossed sweep (31 MOSFETs a cmos_deser4, 109 in cmos_div4, 12 a lvl_shift) |
+| back end (lvl_shift, cmos_div4, cmos_deser4) | bits read right, copy-phase margin, duty, stress | at typ, slow, fast, the four crossings and ff_hot_high: section Crossed corners (the back end's table) | bench `backend` of the crossed sweep (31 MOSFETs a cmos_deser4, 109 in cmos_div4, 14 a lvl_shift); over mismatch: section Mismatch in the back end |
 
 ## Link model (bench `model`, slow; C++ link model with the Verilated lane_ctrl)
 The model bench at slow in the sign-off run of `.ci/run` on a clean clone of aedc5ff (2026-12-22),
@@ -134,12 +134,14 @@ sweep (schematic).
 | the bench's CPU (target 20 CPU-minutes) | 15.4 CPU-minutes (9–20 operating points a sample; 22.4, 19.0 and 26.0 in the sign-off runs of d20e0f9, c78533b and aee980d on a machine loaded by other runs) | same |
 
 ## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI)
-The crossings that the specification's ranges allow (`sweeps/crossed.toml` says why each): slow_cold
+The crossings that the specification's ranges allow (`sweeps/corners.toml` says why each): slow_cold
 (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
 1.26/2.625 V, −40 °C); the back end's and the tree's benches also at typ, slow, fast and ff_hot_high
-(ff, bcs, 1.26/2.625 V, 105 °C). Every figure below is from `make crossed` at commit aedc5ff
-(2026-12-22, 05:50–06:20, on two cores; schematic netlists with estimated wire C, the lane's bias):
+(ff, bcs, 1.26/2.625 V, 105 °C). Every figure below is from `signoff run sweeps/crossed.toml` (the
+command of `make crossed`) on the working tree of commit 63d42bd with only comments and documents
+changed (2026-12-22, 21:35–21:47, 8 cores; schematic netlists with estimated wire C, the lane's bias);
+the ctle, loop, bias and tree figures are equal to those of `make crossed` at aedc5ff:
 **SIGNOFF FAIL**, on the loop rows: the loop bench finds no operating point at ss_passives_bcs, so
 latency_low, latency_high and latency_step are not measured, and at ff_passives_wcs the largest step
 is 5.32 ps against 5. Every other row of the sweep is met (ctle_boost, backend_words,
@@ -162,32 +164,61 @@ typ / slow / fast / ff_hot_high (0 wrong), smallest latch-tail Vce 0.592 / 0.598
 lines after K1 rises 24.7–25.0 / 34.3–35.1 / 17.5–17.7 / 23.9–24.3 ps, largest npn13G2 Vce 1.204 /
 1.282 / 1.225 / 1.544 V (K1's tail on the power-up ramp at ff_hot_high).
 
-**Back end** (lvl_shift, cmos_div4, cmos_deser4; the bench `backend` of the crossed sweep,
-`signoff sim sweeps/crossed.toml backend --corner C`, one corner a run, schematic netlists with
-estimated wire C, real bias with IREF 100 µA, 2026-12-22 morning, commit d048606: the counter clocked from CKI/CK2, words after wake read from the clock's restart; `make crossed` at aedc5ff gave the same rows' figures to within 1 ps): the clock
+**Back end** (lvl_shift, cmos_div4, cmos_deser4; the bench `backend` of the crossed sweep, the same
+run; `signoff sim sweeps/crossed.toml backend` at commit 63d42bd gave the same figures): the clock
 shifter into cmos_div4 and one data shifter into the cmos_deser4 under test, the other eight as their
-gate loads, 190 PRBS7 bits with idle (122–126 ns) and wake. The corners: typ, slow, fast (the locked
-ones), the four crossings above, and ff_hot_high (ff, bcs, 1.26/2.625 V, 105 °C: the design review of
-the lean lane, U2). Rows: backend_words ≥ 127 bits, backend_copy_margin ≥ 50 ps,
-backend_shifter_idle_stress ≤ 1.32 V.
+gate loads, 190 PRBS7 bits with idle (122–126 ns) and wake, largest step 5 ps. The corners: typ,
+slow, fast (the locked ones), the four crossings above, and ff_hot_high (ff, bcs, 1.26/2.625 V,
+105 °C: the design review of the lean lane, U2). Rows: backend_words ≥ 127 bits,
+backend_copy_margin ≥ 50 ps, backend_shifter_idle_stress ≤ 1.32 V. Over mismatch: section Mismatch
+in the back end.
 | figure | typ | slow | fast | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| bits read right before idle + after wake (≥ 127) | 150 (133 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) | 142 (129 / 13 compared, 0 / 0 wrong) | 150 (133 / 17 compared, 0 / 0 wrong) | 146 (129 / 17 compared, 0 / 0 wrong) |
-| CK1G25 back after IDLE falls (words after wake read from then + 4 ns) | 0.52 ns | 1.40 ns | 0.29 ns | 2.07 ns | 0.20 ns | 2.92 ns | 0.31 ns | 0.11 ns |
-| copy-phase margin, smallest (≥ 50 ps); latest copy end after the bit start | 294 ps; 197 ps | 226 ps; 269 ps | 341 ps; 144 ps | 225 ps; 263 ps | 297 ps; 183 ps | 114 ps; 278 ps | 370 ps; 144 ps | 340 ps; 155 ps |
-| selects before the next mid-bit, smallest | 274 ps | 192 ps | 335 ps | 168 ps | 301 ps | 77 ps | 364 ps | 347 ps |
-| samplers close after the data line's last edge; before its next, smallest | 214 ps; 514 ps | 307 ps; 429 ps | 139 ps; 574 ps | 284 ps; 446 ps | 182 ps; 541 ps | 154 ps; 444 ps | 156 ps; 552 ps | 149 ps; 557 ps |
-| CKW duty; CK1G25 duty (high fraction) | 0.512; 0.590 | 0.513; 0.589 | 0.507; 0.589 | 0.516; 0.578 | 0.506; 0.582 | 0.513; 0.466 | 0.507; 0.625 | 0.505; 0.602 |
-| shifters' sg13_lv devices in idle, largest two-terminal voltage (≤ 1.32 V); AP in idle | 1.201 V; 0.998 V | 1.141 V; 0.949 V | 1.261 V; 1.048 V | 1.141 V; 0.952 V | 1.140 V; 0.946 V | 1.141 V; 0.947 V | 1.261 V; 1.047 V | 1.260 V; 1.045 V |
-| any back-end sg13_lv device, whole run (report) | 1.321 V | 1.251 V | 1.386 V | 1.273 V | 1.240 V | 1.251 V | 1.387 V | 1.368 V |
+| bits read right before idle + after wake (≥ 127), none wrong | 150 (133 / 17 compared) | 150 (133 / 17) | 146 (129 / 17) | 150 (133 / 17) | 150 (133 / 17) | 150 (133 / 17) | 146 (129 / 17) | 150 (133 / 17) |
+| CK1G25 back after IDLE falls (words after wake read from then + 4 ns) | 1.14 ns | 1.24 ns | 0.48 ns | 1.34 ns | 0.31 ns | 1.26 ns | 0.57 ns | 0.18 ns |
+| copy-phase margin, smallest (≥ 50 ps); latest copy end after the bit start | 232 ps; 198 ps | 156 ps; 276 ps | 285 ps; 144 ps | 162 ps; 268 ps | 243 ps; 183 ps | 132 ps; 278 ps | 302 ps; 144 ps | 274 ps; 155 ps |
+| selects before the next mid-bit, smallest | 213 ps | 126 ps | 279 ps | 104 ps | 247 ps | 100 ps | 296 ps | 281 ps |
+| samplers close after the data line's last edge; before its next, smallest | 178 ps; 586 ps | 255 ps; 506 ps | 125 ps; 639 ps | 245 ps; 522 ps | 162 ps; 604 ps | 236 ps; 516 ps | 123 ps; 623 ps | 135 ps; 627 ps |
+| CKW duty; CK1G25 duty (high fraction) | 0.512; 0.522 | 0.513; 0.521 | 0.507; 0.525 | 0.516; 0.516 | 0.506; 0.521 | 0.513; 0.494 | 0.507; 0.547 | 0.505; 0.527 |
+| clock shifter's delay after the input's crossing, OUT rising / falling | 156 / 174 ps | 203 / 220 ps | 123 / 144 ps | 204 / 216 ps | 141 / 158 ps | 210 / 205 ps | 128 / 166 ps | 123 / 145 ps |
+| shifters' sg13_lv devices in idle, largest two-terminal voltage (≤ 1.32 V); AP in idle, highest | 1.202 V; 1.058 V | 1.143 V; 1.016 V | 1.261 V; 1.098 V | 1.142 V; 1.014 V | 1.140 V; 0.996 V | 1.142 V; 0.995 V | 1.262 V; 1.118 V | 1.260 V; 1.098 V |
+| any back-end sg13_lv device, whole run, power-up included (report; every device over 1.32 V is in cmos_div4) | 1.321 V | 1.252 V | 1.386 V | 1.273 V | 1.241 V | 1.252 V | 1.386 V | 1.369 V |
 | shifter input common mode (AP) in mission | 0.925 V | 0.871 V | 0.980 V | 0.881 V | 0.875 V | 0.880 V | 0.969 V | 0.971 V |
-| Q after CKW falls | 352–556 ps | 459–626 ps | 493–531 ps | 432–601 ps | 493–539 ps | 349–490 ps | 522–561 ps | 505–545 ps |
-| power: clock shifter, data shifter, cmos_div4 (mission); a shifter in idle | 0.76, 0.73, 0.68; 0.35 mW | 0.66, 0.62, 0.60; 0.30 mW | 0.88, 0.84, 0.76; 0.43 mW | 0.59, 0.56, 0.60; 0.24 mW | 0.82, 0.78, 0.63; 0.40 mW | 0.74, 0.71, 0.60; 0.35 mW | 0.77, 0.73, 0.76; 0.39 mW | 1.00, 0.95, 0.78; 0.50 mW |
-| deck CPU | 290 s | 292 s | 293 s | 271 s | 261 s | 286 s | 288 s | 260 s |
+| Q after CKW falls | 368–495 ps | 353–528 ps | 437–475 ps | 257–519 ps | 440–486 ps | 329–505 ps | 454–493 ps | 440–480 ps |
+| power: clock shifter, data shifter, cmos_div4 (mission); a shifter in idle | 0.83, 0.79, 0.68; 0.36 mW | 0.70, 0.66, 0.60; 0.31 mW | 0.98, 0.94, 0.76; 0.44 mW | 0.63, 0.59, 0.60; 0.25 mW | 0.88, 0.84, 0.63; 0.41 mW | 0.78, 0.75, 0.60; 0.35 mW | 0.84, 0.80, 0.76; 0.40 mW | 1.10, 1.05, 0.78; 0.52 mW |
+| deck CPU | 282 s | 273 s | 292 s | 286 s | 280 s | 273 s | 297 s | 275 s |
 
-The whole transistor lane with these leaves (`signoff sim signoff/lane.toml lane --corner slow`,
-2026-12-22, commit c5e11d3): PRBS7 173 bits compared, 0 errors, eye height 225.1 mV, eye width 0.846 UI, energy 16.07 pJ/bit (160.7 mW) at slow,
-model agreement 4.77 %; the whole-lane deck 1.12 CPU-s a simulated bit (342 CPU-s for 306 bits).
+With the first shifter design (commit d048606, 2 ps step; the rows were met at every point):
+copy-phase margin 114–370 ps, selects 77–364 ps, CK1G25 high for 0.466–0.625 of the period, the
+clock back 0.11–2.92 ns after wake; the clock shifter's delays 264 / 334 ps at slow (a short deck of
+the same back end, hand run), against 203 / 220 ps now.
+
+## Mismatch in the back end (`make mismatch`, `sweeps/mismatch.toml`, outside CI)
+The bench `backend` (as in Crossed corners) on the kit's mismatch sections (MOS, resistor, capacitor,
+HBT), one fixed seed a sample: 20 samples at slow, 10 at typ and at fast, 5 at each crossing and
+ff_hot_high (65 runs); schematic netlists with estimated wire C, the lane's bias. Rows: every sample
+reads ≥ 127 bits right before idle and after wake, and keeps a copy-phase margin ≥ 50 ps. Run:
+`signoff run sweeps/mismatch.toml` at commit 63d42bd (2026-12-22 evening, 7 cores, 46 minutes,
+3.8–5.3 CPU-minutes a run): **SIGNOFF FAIL** on one sample (backend_words_mismatch_crossed): at
+slow_cold sample 3 the first word read after wake holds one wrong bit (a runt first clock pulse
+after wake; `signoff/pending`, backend_wake_clock_restart); every bit before idle is right in all
+65 samples, and every copy-phase margin is met.
+| corner (samples) | bits read right | CK1G25 high fraction; low half (σ) | copy-phase margin | selects before the mid-bit | samplers close after the data edge; before the next | CK1G25 back after wake |
+|---|---|---|---|---|---|---|
+| typ (10) | 150 in all | 0.494–0.541; 367–405 ps (13.8 ps) | 212–251 ps | 192–238 ps | 158–186; 577–603 ps | 0.55–1.19 ns |
+| slow (20) | 146–150, none wrong | 0.492–0.555; 356–406 ps (13.4 ps) | 133–182 ps | 96–160 ps | 221–275; 486–526 ps | 1.17–1.31 ns |
+| fast (10) | 146–150, none wrong | 0.497–0.545; 364–402 ps (13.6 ps) | 264–303 ps | 256–301 ps | 106–135; 630–657 ps | 0.40–1.11 ns |
+| slow_cold (5) | 150 in 4; **0** in sample 3 (133 right before idle, 1 of 17 wrong after wake) | 0.499–0.536; 372–400 ps | 146–189 ps | 93–130 ps | 221–254; 511–530 ps | 1.30–1.38 ns |
+| fast_hot_low (5) | 150 in all | 0.512–0.539; 369–390 ps | 231–261 ps | 243–268 ps | 146–170; 596–606 ps | 0.25–0.32 ns |
+| ss_passives_bcs (5) | 150 in all | 0.474–0.516; 388–421 ps | 112–157 ps | 84–131 ps | 227–254; 507–520 ps | 0.58–1.30 ns |
+| ff_passives_wcs (5) | 146–150, none wrong | 0.538–0.561; 351–369 ps | 294–319 ps | 293–313 ps | 99–129; 615–628 ps | 0.41–0.60 ns |
+| ff_hot_high (5) | 150 in all | 0.520–0.544; 365–384 ps | 264–290 ps | 277–300 ps | 119–142; 620–629 ps | 0.12–0.21 ns |
+
+The shifters' idle stress over these samples: 1.140–1.262 V (≤ 1.32 V). The same sweep on the
+first shifter design (commit ef4d656, the same deck and seeds; 2026-12-22): SIGNOFF FAIL, words
+lost in 11 of 20 samples at slow, 3 of 5 at ss_passives_bcs (two with no word clock at all: CKW never rose) and 1
+of 5 at slow_cold; CK1G25's high fraction 0.43–0.72 at slow (low half 228–455 ps), 0.48–0.70 at typ
+and 0.49–0.70 at fast (design notes, Mismatch in the back end).
 
 ## Control logic (lane_ctrl, `rtl/`)
 | figure | value | run |

@@ -1398,3 +1398,80 @@ jumping in a segment's middle (f = 2–4).
   07:03–07:24, 8 cores, alone on the machine): SIGNOFF OPEN, 18 of 25 rows met, faults 5 of 5, 77.5
   CPU-minutes in all (lane 46.0, offset 13.8, loop 4.5, model 2.7); every lane figure equal to the
   run of aedc5ff (the netlists are the same), the whole-lane deck 1.17 / 1.14 / 1.60 CPU-s a bit.
+
+## Mismatch in the back end (2026-12-22 evening)
+Every chip carries mismatch, and the lane's PRBS7 row must hold on it. A whole-lane run at slow with
+the kit's mismatch sections (schematic, trained codes, each sample's own trim) lost the data in two
+of three samples (80 and 44 of 192 bits wrong) while the SUM eye stayed open: D[23:0] near 0.6 V and
+D[31:24] at 0 V in every word, CLKW running. No bench ran the back end with mismatch.
+- **The project's bench.** `make mismatch` (sweeps/mismatch.toml) runs the bench backend on the
+  kit's mismatch sections, one fixed seed a sample: 20 samples at slow, 10 at typ and fast, 5 at
+  each crossing and ff_hot_high; every sample must read its words right and keep the copy-phase
+  margin. The corners moved to sweeps/corners.toml, shared with the crossed sweep. The bench's
+  largest step went from 2 to 5 ps first (every figure within 0.1 ps and 0.3 mV at slow, 239 against
+  503 CPU-s), and a copy phase that is not found now prints copy_margin_ps = -1000 (the lost copy)
+  where the deck used a failed measure before.
+- **The sweep on the first design** (`signoff run sweeps/mismatch.toml` on ef4d656, schematic,
+  2026-12-22): SIGNOFF FAIL. Words lost (bits_read_right 0) in 11 of 20 samples at slow, 3 of 5 at
+  ss_passives_bcs (two with no word clock at all: CKW never rose) and 1 of 5 at slow_cold; typ 10 of 10, fast 10 of
+  10 and the other crossings met. CK1G25's high fraction spread over 0.43–0.72 at slow (the low
+  half, the copy phases' width, 228–455 ps) and 0.48–0.70 at typ; every failing sample at slow had a
+  high fraction of 0.59 or more, so the nominal 0.589 sat at the edge.
+- **Cause, measured** (a short deck of the same back end, 25 ns, one clock and one data shifter on
+  the real bias, 20 samples at slow, hand runs): the receiver was a slow linear amplifier. AP/AN
+  swung 0.115 V a side; a DC sweep of the 2u pair at slow leaves 27 % of the tail on the off side at
+  that input (16 % at 8u), so "fully steered by 0.28 Vppd" was not true. D2 rose through the mirror
+  in ~250 ps to 0.93 V only, E's pMOS (0.5u) took up to 150 ps, and OUT's edges came 264 / 334 ps
+  after the input's crossing. An offset between AP and AN therefore shifted a slow ramp against E's
+  trip point: CK1G25's low half moved by 5–6 ps a mV. Both sources mattered: with the attenuator's
+  legs made mismatch-free (mm_ok = 0, a diagnosis) the low half still spread over 241–385 ps (the
+  MOS pair and mirror: the kit's σVt is 3.9 mV·µm for sg13_lv nMOS); with both, 229–455 ps.
+- **Attempt: a wider pair and more tail current** (pair 8u, tail 240 µA): worse (D2 0.26–0.63 V). At
+  1.25 GHz AP's swing is set by the capacitive divider (the legs restore it only over ~2 ns), and
+  the larger gate took swing away.
+- **Attempt: a two-stage receiver** (an nMOS pair with rppd loads ahead of the mirror stage): the
+  preamp's gain was ~1.5 (BP/BN ±0.18 V), delays 275–295 ps; σ of the low half 44 ps over 20 samples
+  at slow, worse than before the change of the inverters.
+- **Attempt: the edge passed over-compensated, moderately** (XCa1 alone, ~0.5 of CP's swing, so that
+  a supply ramp cannot lift AP past ~0.5 VCC): σ 29 ps, and AP reached 1.19 V on the ramp at slow
+  (1.31 V expected at fast).
+- **Fix (kept): the edge at ~0.77 of CP's swing, the receiver sized for it.** XCa1 ~30 fF across the
+  upper leg and no capacitor under AP: AP/AN swing ~0.3 V a side (0.74–1.03 V at slow), the DC level
+  still 0.4 CP by the legs. Tail 18 × XMb (~140 µA at slow), mirror 2u, E 1.5u / 2u. D2 swings
+  0.12–1.06 V at slow, OUT's delays 203 / 220 ps at slow, 123 / 144 ps at fast, and CK1G25's high
+  fraction is 0.49–0.55 at all eight corners (was 0.47–0.62). Short deck, 20 samples at slow: low
+  half 357–406 ps (σ 13 ps), with AP−AN offsets of −29 to +22 mV.
+- **That fix's power-up: AP at 1.93 V.** The benches ramp the supplies in 0.2 ns; CP's ramp passed
+  XCa1 at 0.77 before the legs could restore 0.4 (1.93 V at fast, 1.83 V at slow; the shifters' pair
+  gates over the sg13_lv limit for ~3 ns). First cure: an nMOS clamp to VSS on a VDD-triggered RC
+  pulse. It held AP to 1.10 V but left AP/AN at 0 V, and their common mode came back only through
+  the legs (0.71 V of 0.88 V at 10 ns at slow_cold): the backend bench read one wrong bit at
+  slow_cold, the first one compared at 10 ns. Kept instead: a pMOS switch that hangs a ~37 fF MIM
+  under AP (and AN) while PUB, VDD's ramp delayed ~1.5 ns by an rhigh and a MIM, is low. The divider
+  is then compensated (0.4 by R and by C) and AP follows 0.4 CP through the ramp: at most 1.11 V
+  over the whole run at fast, slow, slow_cold and ss_passives_bcs (hand runs), and no device of
+  either shifter over 1.32 V at any of the eight corners (the backend bench's list); AP's common
+  mode is within 30 mV of its final value by 6 ns (hand runs at fast and slow_cold). In mission the
+  switch is off (gate at VDD) and the MIM holds AP's level, so nothing steps.
+- **The back end with the fix, nominal** (bench backend of the crossed sweep, schematic, commit
+  63d42bd): every row met at all eight corners (copy-phase margin 132–302 ps, selects 100–296 ps,
+  shifters' idle stress at most 1.262 V, no shifter device over 1.32 V in the whole run); details in
+  the datasheet (Crossed corners).
+- **The sweep with the fix** (`signoff run sweeps/mismatch.toml` at 63d42bd, 65 runs): every bit
+  before idle right in all 65 samples; copy-phase margin 112–319 ps; CK1G25's high fraction
+  0.47–0.56 and its low half 351–421 ps (σ 8–16 ps at a corner), against 0.43–0.72 at slow before.
+  SIGNOFF FAIL on one sample: slow_cold sample 3 read 1 of 17 bits wrong after wake. Its waveforms
+  (hand run of that sample's deck): the clock shifter's first pulse after wake was 205 ps wide (the
+  receiver's tail returns through NB, ~65 kΩ into ~40 fF of mirror gates, while the clock runs), so
+  the sampler closed 0.2 ns after DINB's first edge with MID at 0.73 V, NB2 moved during the next
+  PH0, S0 caught 0.57 V and Q0 read 0.88 V in the first word read (4.3 ns after the restart). The
+  same sample with a faster reference (XRb 12u, XMb 1u: twice the reference current) gave a 315 ps
+  first pulse and no wrong bit. Not taken: it doubles the reference's idle current, and a runt stays
+  possible while the tail returns; lane_ctrl's WAKE skips 256 words, so the lane's checked output
+  never sees such a word. Listed in `signoff/pending` (backend_wake_clock_restart,
+  mismatch_backend_wake) for the idle bench.
+- **The lane at slow with the fix** (`signoff sim signoff/lane.toml lane --corner slow` at 63d42bd,
+  nominal devices): PRBS7 168 bits compared, 0 errors; SUM eye 225.6 mV / 0.846 UI; 16.00 pJ/bit
+  (160.0 mW, 159.7 before); agreement 4.7 %. A whole-lane run over mismatch was not made here: its
+  cost (about 15 CPU-minutes a sample) keeps it out of this round; the back end's sweep covers the
+  blocks that failed.
