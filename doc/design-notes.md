@@ -1472,6 +1472,9 @@ D[31:24] at 0 V in every word, CLKW running. No bench ran the back end with mism
   mismatch_backend_wake) for the idle bench.
 - **The lane at slow with the fix** (`signoff sim signoff/lane.toml lane --corner slow` at 63d42bd,
   nominal devices): PRBS7 168 bits compared, 0 errors; SUM eye 225.6 mV / 0.846 UI; 16.00 pJ/bit
-  (160.0 mW, 159.7 before); agreement 4.7 %. A whole-lane run over mismatch was not made here: its
-  cost (about 15 CPU-minutes a sample) keeps it out of this round; the back end's sweep covers the
-  blocks that failed.
+  (160.0 mW, 159.7 before); agreement 4.7 %. A whole-lane run over mismatch was tried (`signoff sim`
+  of a scratch configuration that adds a row with 3 samples at slow to the lane bench) and did not
+  run: the lane script stopped in its block runs in each sample, before the whole lane (sample 1:
+  the error-path run found E's switching level outside its −1 … +7 mV search; sample 2: a DC
+  threshold point 0.574 mV off its fitted line, against 0.5; sample 3: no operating point in the
+  loop deck). The back end's sweep covers the blocks that failed.
