@@ -247,8 +247,10 @@ and for M1 of ``sweeps/mismatch.toml``.
      - medium
      - Device cuts, 3 ps step, KLU, 268 bits; paced loop bench; offset ops along one DC sweep.
      - lane bench CPU-s a bit (≤ 2: 1.22 / 1.17 / 1.63 in the sign-off run of aedc5ff); ``.ci/run``
-       CPU-minutes (82.1 there; the offset bench 15.4 against 20).
-     - met in that run (earlier runs on a loaded machine missed)
+       CPU-minutes (82.1 there; the offset bench 15.4 against 20); c13254f's run on a machine ~1.9
+       times slower: 2.24 / 2.06 / 2.91, 161.1, offset 29.7.
+     - partly: met at aedc5ff, missed at c13254f (review_t9_lane_deck_cost, offset_bench_cost,
+       ci_cpu_before_layout)
    * - T10
      - No Icarus reset test, no runts, no circuit fault; crossed corners inside signoff/.
      - medium

@@ -28,18 +28,19 @@ The front end (term, bias, CTLE, the four DACs, the first-tap loop, err_preamp) 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit aedc5ff
-(2026-12-22, 05:50–06:20, `signoff run signoff/lane.toml`: every bench at its corners), schematic
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit c13254f
+(2026-12-22, 22:27–23:14, `signoff run signoff/lane.toml`: every bench at its corners), schematic
 netlists with estimated wire C (no block is drawn yet), the mission CTLE code 1 and the codes that
 lane_ctrl trained in the link model at each corner, unless the row says otherwise. The crossed
-corners are from `make crossed` at the same commit.
+corners are from `make crossed` at aedc5ff, the back end's from the crossed sweep at 63d42bd (the
+netlists of c13254f); the back end over mismatch from `make mismatch` at 63d42bd.
 
 | requirement (row) | limit | result | run that made it |
 |---|---|---|---|
-| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **197** bits typ, **176** slow, **190** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
+| PRBS7 error-free (prbs7, prbs7_typ) | ≥ 127 bits | **197** bits typ, **168** slow, **190** fast, 0 errors | lane bench, whole transistor lane, 268 PRBS7 bits through the channel |
 | SUM eye height (eye_height) | ≥ 25 mV, slow | **225.6 mV** slow (199.1 mV typ, 170.6 mV fast) | lane bench, same runs, from bit 100 on |
 | SUM eye width (eye_width) | ≥ 0.40 UI, slow | **0.846 UI** slow (0.810 UI typ, 0.767 UI fast) | lane bench, same runs |
-| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.4 pJ/bit** typ (183.8 mW: 180.7 from VCC, 3.1 from VDD) | lane bench, typ, from 13.6 ns on |
+| energy per bit (energy) | ≤ 40 pJ/bit, typ | **18.4 pJ/bit** typ (184.4 mW: 180.7 from VCC, 3.7 from VDD) | lane bench, typ, from 13.6 ns on |
 | first-tap DFE in use (dfe_in_use) | tap ≥ 8 codes, every corner | tap **23** typ, **15** slow, **32** fast; training flags 0 at each (no LAT_END) | link model's training at each corner (lane bench) |
 | model agreement (model_agreement) | ≤ 20 % | **2.6 %** typ, **4.7 %** slow, **11.1 %** fast: the worst of the PRBS7 lane eye height (0.9 / 4.7 / 7.9 %) and, on a PRBS31 stretch with runs of 24 ones and 21 zeros, eye height (2.6 / 3.2 / 11.1 %), width (1.5 / 1.4 / 2.1 %) and h1 over the cursor (0.20 / 0.01 / 0.39 %) | lane bench: the model on the lane deck's bits and on the trained front-end run's PRBS31 tail, against the transistors |
 | margin at 10 Gb/s (margin_10g) | ≥ 0.25 UI at 1e-12, slow | **0.637 UI** (an estimate) | model bench, slow, 2e5 bits PRBS31, 0.5 mV input noise + block noise, 1 ps RJ |
@@ -56,7 +57,7 @@ corners are from `make crossed` at the same commit.
 | CML tree over the whole range: line bits, latch-tail Vce | ≥ 127 bits, ≥ 0.3 V | 136–144 bits right, smallest tail Vce **0.352 V** (slow_cold) | bench tree of the crossed sweep (`make crossed`) |
 | training against the best of a tap × latency sweep (T3): gap, trained latency | ≤ 0.02 UI; 90–110 ps | 16 dB: gap 0.004 / **0.036** / 0.000 UI, 108.6 / **112.1** / 105.3 ps; 12 dB: **0.022 / 0.023** / 0.006 UI, **129.3 / 112.1** / 107.9 ps (LAT_END at typ and slow); 20 dB: **0.093 / 0.060 / 0.160 UI**, 103.6 / 91.6 / 105.3 ps (typ / slow / fast; bold: missed) | link model `--best-sweep` in the lane bench at each corner |
 | error slicer (T1): E's hit rate among the ones after a 1 / a 0 | 0.5 ± 0.1 each (the SS-LMS balance) | typ 0.45 / 0.66, slow 0.52 / 0.66, fast 0.30 / 0.55 (**missed**: the tap is trained by T3's law, over-equalised on purpose; the model's E carries the error path's block run) | lane bench (whole lane's FF_D and FF_E) |
-| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **1.22** typ, **1.17** slow, **1.63** fast | lane bench, 3 ps step, 306 bits simulated |
+| whole-lane deck's cost (T9) | ≤ 2 CPU-s a bit | **2.24** typ, **2.06** slow, **2.91** fast (**missed** on this machine, about 1.9 times slower than the one that gave 1.17–1.63 for the same deck at aedc5ff: `signoff/pending`, review_t9_lane_deck_cost) | lane bench, 3 ps step, 306 bits simulated |
 | half-speed, wake, stress, flow | | not built yet | listed in `signoff/pending` |
 
 ![SUM eye at slow: lane bench at slow (sign-off run of .ci/run on a clean clone of aedc5ff, 2026-12-22), schematic, CTLE code 1, tap 15, LAT 18, bits 100-268 of 268](doc/eye_sum_slow.png)
@@ -119,6 +120,13 @@ took 135.0–156.1 CPU-minutes (lane 85.1–93.8): the CPU figures move with the
 On a clean clone of cc87335 (the same netlists, decks and programs, after the latency leaf's
 output-MIM attempt was taken back; 21.1 minutes): the same verdict and lane figures, 77.5
 CPU-minutes in all (lane 46.0, offset 13.8).
+On a clean clone of c13254f (the level shifters of 63d42bd; 2026-12-22, 22:27–23:14, 8 cores, no
+other run on the machine, an empty HOME): SIGNOFF OPEN, the same 18 of 25 rows met and faults 5 of
+5, **161.1 CPU-minutes** in all: lane 94.1, offset 29.7, loop 10.8, model 6.0, logic 0.9, ctle 0.5,
+the faults' reruns 16.4. That is over the 150 before layout (`signoff/pending`,
+ci_cpu_before_layout) on this machine, which runs about 1.9 times slower than the one of the runs
+above: the offset and loop benches, unchanged, took 1.9 and 2.5 times as long, and the link model
+(no SPICE) ran 0.34–0.46 million bits a CPU-second against 0.81.
 `make crossed` runs the crossed corners' sweep (`sweeps/crossed.toml`, outside CI; results and
 failures in the datasheet): at aedc5ff it ends SIGNOFF FAIL on the loop rows (no operating point at
 ss_passives_bcs; a 5.32 ps step at ff_passives_wcs), every other row met.

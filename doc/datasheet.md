@@ -6,7 +6,7 @@ Each figure names the run that made it: the bench or deck, the corner, whether i
 sign-off bench. Corners: typ (tt, 1.2/2.5 V, 27 °C), slow (ss, 1.14/2.375 V, 105 °C, wcs), fast
 (ff, 1.26/2.625 V, −40 °C, bcs).
 
-## Lane (bench `lane`, the sign-off run of `.ci/run` on a clean clone of aedc5ff, 2026-12-22; schematic, estimated wire C)
+## Lane (bench `lane`, the sign-off runs of `.ci/run` on clean clones of aedc5ff and c13254f, 2026-12-22; schematic, estimated wire C)
 The run: `.ci/run` on a clean clone of commit aedc5ff (2026-12-22, 05:50–06:20, the machine's 8 cores,
 two of them also running `make crossed`); every bench of `signoff/lane.toml` at its corners. Codes:
 the mission CTLE code 1, the others as lane_ctrl trained them in the link model at the corner
@@ -15,17 +15,19 @@ the nine-tap latency leaf (lead cell, ninth tap; LAT_START 25), the attenuator-f
 cmos_div4's copy phases gated from SCKP and the CML tree's tails' line. The whole-lane deck runs 268
 PRBS7 bits through the channel (the first at 3.6 ns; 306 bits simulated with the lead-in), 3 ps
 maximum step; the front-end runs 182 bits (139 in the fit), the trained one followed by 110 bits of
-PRBS31 (T4).
+PRBS31 (T4). The rows marked c13254f are from `.ci/run` on a clean clone of c13254f (2026-12-22,
+22:27–23:14, 8 cores, alone), with the level shifters of 63d42bd; in that run the trained codes,
+the SUM eye, the model's eye and the agreement came out equal to aedc5ff's to the digits shown.
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
 | trained codes TAP / LAT (ps) / ERR / OFS; flags | 23 / 26 (108.6) / 30 / 64; 0 | 15 / 18 (112.1) / 28 / 64; 0 | 32 / 35 (105.3) / 32 / 64; 0 | link model at the corner's block figures (Verilated lane_ctrl) |
-| PRBS7 bits compared, errors | 197, 0 | 176, 0 | 190, 0 | whole-lane deck, 268 bits sent |
+| PRBS7 bits compared, errors (c13254f) | 197, 0 | 168, 0 | 190, 0 | whole-lane deck, 268 bits sent (aedc5ff: 197 / 176 / 190, 0 errors) |
 | SUM eye height / width | 199.1 mV / 0.810 UI | 225.6 mV / 0.846 UI | 170.6 mV / 0.767 UI | whole-lane deck, from bit 100 |
 | model's SUM eye height on the same bits, error | 200.8 mV, 0.9 % | 214.9 mV, 4.7 % | 184.0 mV, 7.9 % | link model on the lane deck's bits |
 | PRBS31 stretch (runs of 24 and 21): eye height, transistors / model, error | 184.0 / 188.7 mV, 2.6 % | 205.5 / 199.0 mV, 3.2 % | 157.3 / 174.9 mV, 11.1 % | trained front-end run's PRBS31 tail (bits 214-323 of tx_pwl's PRBS31), 82 bits judged; the model on the same bits (84) |
 | PRBS31 stretch: eye width, error; h1, error (share of the cursor) | 0.787 / 0.799 UI, 1.5 %; -8.4 / -7.8 mV, 0.20 % | 0.821 / 0.832 UI, 1.4 %; -7.6 / -7.6 mV, 0.01 % | 0.745 / 0.761 UI, 2.1 %; -12.5 / -11.4 mV, 0.39 % | same |
 | model_agreement (the worst of the four) | **2.6 %** | **4.7 %** | **11.1 %** | lane bench |
-| power, energy per bit | 183.8 mW (180.7 VCC, 3.1 VDD), **18.4 pJ/bit** | 159.7 mW (157.1 VCC, 2.6 VDD), 16.0 pJ/bit | 205.8 mW (202.0 VCC, 3.8 VDD), 20.6 pJ/bit | whole-lane deck, from 13.6 ns |
+| power, energy per bit (c13254f) | 184.4 mW (180.7 VCC, 3.7 VDD), **18.4 pJ/bit** | 160.0 mW (157.1 VCC, 2.9 VDD), 16.0 pJ/bit | 206.8 mW (202.0 VCC, 4.8 VDD), 20.7 pJ/bit | whole-lane deck, from 13.6 ns |
 | FF_D edge from the crossing before / after | 41.8 / 37.3 ps | 41.9 / 40.9 ps | 38.9 / 35.6 ps | whole-lane deck |
 | E's hit rate among the ones after a 1 / after a 0 (T1's SS-LMS aim 0.5 ± 0.1); the model's | 0.45 / 0.66; model 0.44 / 0.61 | 0.52 / 0.66; model 0.39 / 0.62 | 0.30 / 0.55; model 0.41 / 0.59 | whole-lane deck, FF_D and FF_E at full rate (44 ones each); the model on 40,000 PRBS31 bits |
 | SS-LMS gradient at the trained tap −4 / 0 / +4: transistors; model | +0.014 / -0.205 / -0.304; +0.002 / -0.166 / -0.350 | -0.043 / -0.136 / -0.333; +0.006 / -0.229 / -0.450 | -0.101 / -0.250 / -0.362; -0.038 / -0.181 / -0.348 | front-end runs with the retimers at tap ±4 (237 bits from zero), the whole lane at the tap; the model |
@@ -38,7 +40,7 @@ PRBS31 (T4).
 | h1 residual, SUM eye (front-end run, trained, PRBS7 window) | -2.6 mV; 192.4 mV / 0.789 UI | -1.9 mV; 220.2 mV / 0.827 UI | -7.7 mV; 162.7 mV / 0.742 UI | same |
 | smallest Vce, PRBS7 window (L4, T8); over the PRBS31 stretch | 0.289 V; gm_summer 0.337 V; stretch 0.273 V | 0.264 V; gm_summer 0.311 V; stretch 0.254 V | 0.310 V; gm_summer 0.393 V; stretch 0.294 V | trained front-end run, 89 HBTs of ctle_stage, gm_summer, ch_cell |
 | lim_amp delay; clk_buf delay | 17.6 ps; 10.4 ps | 22.1 ps; 12.8 ps | 14.0 ps; 8.6 ps | front-end run; clk_buf run |
-| whole-lane deck's cost (T9, target 2) | 1.22 CPU-s a bit | 1.17 CPU-s a bit | 1.63 CPU-s a bit | lane deck, 306 bits simulated with the lead-in |
+| whole-lane deck's cost (T9, target 2) | 1.22 CPU-s a bit; c13254f 2.24 | 1.17; c13254f 2.06 | 1.63; c13254f 2.91 | lane deck, 306 bits simulated with the lead-in; c13254f's run on a machine about 1.9 times slower (`signoff/pending`, review_t9_lane_deck_cost) |
 | the lane bench's CPU (target 40 CPU-minutes) | 877 CPU-s (14.6 min) | 861 CPU-s (14.3 min) | 1175 CPU-s (19.6 min) | the bench's own CPU |
 
 

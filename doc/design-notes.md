@@ -1478,3 +1478,13 @@ D[31:24] at 0 V in every word, CLKW running. No bench ran the back end with mism
   the error-path run found E's switching level outside its −1 … +7 mV search; sample 2: a DC
   threshold point 0.574 mV off its fitted line, against 0.5; sample 3: no operating point in the
   loop deck). The back end's sweep covers the blocks that failed.
+- **Sign-off run.** `.ci/run` on a clean clone of c13254f with an empty HOME (2026-12-22,
+  22:27–23:14, 8 cores, no other run on the machine): SIGNOFF OPEN, 18 of 25 rows met (the 7 that
+  fail are the parts not built yet), faults 5 of 5. Lane at typ / slow / fast: PRBS7 197 / 168 / 190
+  bits error-free; SUM eye, codes and agreement as at aedc5ff; 18.44 pJ/bit at typ (VDD 3.7 mW, 3.1
+  before). 161.1 CPU-minutes in all (lane 94.1, offset 29.7, loop 10.8, model 6.0), against
+  77.5–82.1 at cc87335 and aedc5ff: this machine runs about 1.9 times slower (the offset and loop
+  benches, unchanged, 1.9 and 2.5 times as long; the link model, no SPICE, 0.34–0.46 against 0.81
+  million bits a CPU-second), so the T9 aims and the 150 CPU-minutes before layout are missed here
+  (pending: review_t9_lane_deck_cost, offset_bench_cost, ci_cpu_before_layout); the whole-lane deck
+  cost 2.24 / 2.06 / 2.91 CPU-s a bit.
