@@ -16,8 +16,8 @@ XRl2 VCC CP   VSS rppd w=1u l=6.6u       ; attenuator's ~16 uA (its DC drop is c
 CwC1 CN VSS 3f ; EST-WIRE
 CwC2 CP VSS 3f ; EST-WIRE
 * --- level into the 1.2 V domain (the design review of the lean lane, U1, U2): the DC level by a
-*     ratio of like resistors, AP = 0.4 * CP, no Vbe term: CM 0.87 V at slow, 0.98 V at fast, at
-*     most ~1.03 V in idle (tail off, CP at ~VCC), all under 1.32 V.
+*     ratio of like resistors, AP = 0.4 * CP, no Vbe term: CM 0.87 V at slow, 0.98 V at fast; in
+*     idle (tail off, CP at ~VCC) AP at most 1.12 V in its first ns, all under 1.32 V.
 *     The edge by a capacitor across the upper leg: XCa1 against AP's own ~9 fF (pair gate, switch
 *     drain, wire, the legs' ends) passes ~0.77 of CP's swing, so AP/AN swing ~0.3 V a side
 *     (0.74-1.03 V at slow) where the resistive ratio alone gives 0.14 V (a pair that 0.14 V leaves
@@ -39,7 +39,7 @@ CwA2 AN VSS 2f ; EST-WIRE
 *     through XCa1 at ~0.77, before the legs restore 0.4 (AP at 1.93 V at fast). While PUB, VDD's
 *     ramp delayed ~1.5 ns by XRu and XCu, is low, a pMOS switch hangs XCba under AP: the divider is
 *     then compensated (0.4 by R and by C) and AP follows 0.4 CP through the ramp (at most 1.11 V
-*     over the whole run at every corner run). In mission PUB sits at VDD and the switch is off;
+*     over the whole run at fast, slow, slow_cold, ss_passives_bcs). In mission PUB is VDD, switch off;
 *     XCba keeps AP's level, so the switch leaves no step. A slower ramp needs no switch: the
 *     legs follow it.
 XRu  VDD PUB VSS rhigh w=0.5u l=17u      ; ~50 kohm: with XCu PUB lags VDD by ~1.5 ns

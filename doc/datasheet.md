@@ -136,7 +136,7 @@ sweep (schematic).
 | the bench's CPU (target 20 CPU-minutes) | 15.4 CPU-minutes (9–20 operating points a sample; 22.4, 19.0 and 26.0 in the sign-off runs of d20e0f9, c78533b and aee980d on a machine loaded by other runs) | same |
 
 ## Crossed corners (`make crossed`, `sweeps/crossed.toml`, outside CI)
-The crossings that the specification's ranges allow (`sweeps/corners.toml` says why each): slow_cold
+The crossings that the specification's ranges allow (`sweeps/common.toml` says why each): slow_cold
 (ss, wcs, 1.14/2.375 V, −40 °C), fast_hot_low (ff, bcs, 1.14/2.375 V, 105 °C), ss_passives_bcs (ss
 MOS, wcs HBT, bcs R and C, 1.14/2.375 V, 105 °C), ff_passives_wcs (ff MOS, bcs HBT, wcs R and C,
 1.26/2.625 V, −40 °C); the back end's and the tree's benches also at typ, slow, fast and ff_hot_high

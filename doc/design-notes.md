@@ -1407,7 +1407,7 @@ D[31:24] at 0 V in every word, CLKW running. No bench ran the back end with mism
 - **The project's bench.** `make mismatch` (sweeps/mismatch.toml) runs the bench backend on the
   kit's mismatch sections, one fixed seed a sample: 20 samples at slow, 10 at typ and fast, 5 at
   each crossing and ff_hot_high; every sample must read its words right and keep the copy-phase
-  margin. The corners moved to sweeps/corners.toml, shared with the crossed sweep. The bench's
+  margin. The corners and the bench moved to sweeps/common.toml, shared with the crossed sweep. The bench's
   largest step went from 2 to 5 ps first (every figure within 0.1 ps and 0.3 mV at slow, 239 against
   503 CPU-s), and a copy phase that is not found now prints copy_margin_ps = -1000 (the lost copy)
   where the deck used a failed measure before.
@@ -1462,7 +1462,7 @@ D[31:24] at 0 V in every word, CLKW running. No bench ran the back end with mism
   0.47–0.56 and its low half 351–421 ps (σ 8–16 ps at a corner), against 0.43–0.72 at slow before.
   SIGNOFF FAIL on one sample: slow_cold sample 3 read 1 of 17 bits wrong after wake. Its waveforms
   (hand run of that sample's deck): the clock shifter's first pulse after wake was 205 ps wide (the
-  receiver's tail returns through NB, ~65 kΩ into ~40 fF of mirror gates, while the clock runs), so
+  receiver's tail returns through NB, ~65 kΩ into ~40 fF of the tail's and its reference's gates, while the clock runs), so
   the sampler closed 0.2 ns after DINB's first edge with MID at 0.73 V, NB2 moved during the next
   PH0, S0 caught 0.57 V and Q0 read 0.88 V in the first word read (4.3 ns after the restart). The
   same sample with a faster reference (XRb 12u, XMb 1u: twice the reference current) gave a 315 ps
